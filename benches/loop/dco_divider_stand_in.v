@@ -6,37 +6,40 @@ module dco_divider_stand_in (
   input  [4:0] modulus,
   output reg   div
 );
-  real f0, f1, f2, delay_ps, width_ps, period_ps, start_ps;
+  real f0, f1, f2, delay_ps, width_ps, period_ps, start_ps, check_after_ps;
   integer fd, status, count, held, fitted_band;
 
-  initial begin
-    fd = $fopen("stand_in.txt", "r");
-    if (fd == 0) $fatal(1, "stand_in.txt missing");
-    status = $fscanf(fd, "%d %f %f %f %f %f %f %d\n",
-                     fitted_band, f0, f1, f2, delay_ps, width_ps, start_ps, held);
-    if (status != 8) $fatal(1, "stand_in.txt: expected 8 fields, read %0d", status);
-    $fclose(fd);
-    div = 1'b0;
-    count = 0;
-  end
-
-  // frequency from the fitted polynomial of the calibrated band
   function real frequency_hz(input integer c);
     frequency_hz = f0 + f1 * c + f2 * c * c;
   endfunction
 
-  always begin
-    if ($realtime == 0) #(start_ps);
-    if (band != fitted_band[3:0]) $fatal(1, "band %0d was not fitted (fitted %0d)", band, fitted_band);
-    period_ps = 1.0e12 / frequency_hz(code);
-    #(period_ps);
-    count = count + 1;
-    if (count >= held) begin
-      count = 0;
-      // a word below the divider's range only appears before reset releases
-      if (modulus >= 8) held = modulus;
-      div <= #(delay_ps) 1'b1;
-      div <= #(delay_ps + width_ps) 1'b0;
+  initial begin
+    div = 1'b0;
+    count = 0;
+
+    fd = $fopen("stand_in.txt", "r");
+    if (fd == 0) $fatal(1, "stand_in.txt missing");
+    status = $fscanf(fd, "%d %f %f %f %f %f %f %f %d\n",
+                     fitted_band, f0, f1, f2, delay_ps, width_ps, start_ps, check_after_ps, held);
+    if (status != 9) $fatal(1, "stand_in.txt: expected 9 fields, read %0d", status);
+    $fclose(fd);
+
+    #(start_ps);
+    forever begin
+      // the logic holds its reset band until its first falling reference edge
+      if ($realtime > check_after_ps && band != fitted_band[3:0])
+        $fatal(1, "band %0d was not fitted (fitted %0d)", band, fitted_band);
+      period_ps = 1.0e12 / frequency_hz(code);
+      #(period_ps);
+
+      count = count + 1;
+      if (count >= held) begin
+        count = 0;
+        // a word below the divider's range only appears before reset releases
+        if (modulus >= 8) held = modulus;
+        div <= #(delay_ps) 1'b1;
+        div <= #(delay_ps + width_ps) 1'b0;
+      end
     end
   end
 endmodule

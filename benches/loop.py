@@ -1,0 +1,605 @@
+#!/usr/bin/env python3
+"""Closed-loop bench of devspread at one corner.
+
+Run by signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
+SIGNOFF_VDD come from the environment. Every figure line names the run that made it.
+"""
+
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import lock, ring, waveform  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1.0 / F_REF
+F_TARGET = 1.2e9
+N_MEAN = 24.0
+WINDOW_TARGET = 2.0e-9
+PHASE_STEP = 400e-12
+EDGE_0_100 = 0.625e-9
+CELLS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COSIM = ROOT / "build" / "cosim" / "devspread_cosim.so"
+STAND_IN = ROOT / "benches" / "loop" / "dco_divider_stand_in.v"
+
+# settling run
+SETTLE_CYCLES = 170
+STEP_CYCLE = 50
+LOCK_CYCLES = 16
+
+# transistor run
+TRANSISTOR_CYCLES = 10
+PREROLL_CYCLES = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.header = Path(setting("SIGNOFF_HEADER"))
+        self.netlist = Path(setting("SIGNOFF_NETLIST"))
+        self.folder = Path(setting("SIGNOFF_DIR"))
+        self.name = setting("SIGNOFF_CORNER")
+        self.vdd = float(setting("SIGNOFF_VDD"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+
+def prelude(corner, title, parents):
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {CELLS}",
+    ]
+    lines += [f".include {ROOT / 'circuits' / (parent + '.spice')}" for parent in parents]
+    lines += [
+        ".option method=trap",
+        "vdd vdd 0 {vdd}",
+        "vlogic vdd_logic 0 {vdd}",
+        "vss vss 0 0",
+    ]
+    return lines
+
+
+def logic_buffer(source, net):
+    """A logic output as the analog block sees it: through a kit buffer on the logic supply."""
+    return f"xlb_{net} {source} vss vss vdd_logic vdd_logic {net} sky130_fd_sc_hd__buf_2"
+
+
+def run_spice(corner, name, deck_lines, timeout_count=None):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(deck_lines) + "\n.end\n")
+    log = folder / "ngspice.log"
+    started = time.perf_counter()
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    elapsed = time.perf_counter() - started
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\b(error|fatal|aborted|singular|timestep too small)\b", line, re.I)
+           and "Warning" not in line]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice run {name} failed (exit {result.returncode}): "
+                         + "; ".join(bad[:3]) + f"; see {log}")
+    points = re.search(r"[Tt]ransient timepoints\s*=?\s*(\d+)", text)
+    return folder, elapsed, int(points.group(1)) if points else None
+
+
+# reference source
+def reference_pwl(vdd, cycles, first_edge, step_cycle=None, step=0.0):
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        rise = first_edge + k * T_REF + (step if step_cycle is not None and k >= step_cycle else 0.0)
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + EDGE_0_100, vdd), (fall, vdd), (fall + EDGE_0_100, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def reference_lines(vdd, cycles, first_edge, step_cycle=None, step=0.0):
+    return [
+        f"vrefsrc ref_src 0 pwl({reference_pwl(vdd, cycles, first_edge, step_cycle, step)})",
+        "rref ref_src ref_in 50",
+        "cpad ref_in 0 0.5p",
+    ]
+
+
+# oscillator fit
+def oscillator_deck(corner, band, code, stop):
+    lines = prelude(corner, f"oscillator at band {band} code {code}", ["dco", "divider"])
+    for bit in range(10):
+        level = corner.vdd if (code >> bit) & 1 else 0.0
+        lines += [f"vc{bit} c{bit}_src 0 {level}", logic_buffer(f"c{bit}_src", f"c{bit}")]
+    for bit in range(4):
+        level = corner.vdd if (band >> bit) & 1 else 0.0
+        lines += [f"vb{bit} b{bit}_src 0 {level}", logic_buffer(f"b{bit}_src", f"b{bit}")]
+    for bit in range(5):
+        level = corner.vdd if (int(N_MEAN) >> bit) & 1 else 0.0
+        lines += [f"vp{bit} p{bit}_src 0 {level}", logic_buffer(f"p{bit}_src", f"p_in{bit}")]
+    lines += [
+        "vbyp byp_src 0 {vdd}", logic_buffer("byp_src", "byp"),
+        "xdco " + " ".join(f"c{b}" for b in range(10)) + " " + " ".join(f"b{b}" for b in range(4))
+        + " byp osc vdd vss dco",
+        "xdiv osc " + " ".join(f"p_in{b}" for b in range(5)) + " div vdd vss divider",
+        "xbuf osc clk_out vdd vss clk_buffer",
+        "ctree clk_out 0 0.5p",
+        "xpre osc mon_clk vdd vss mon_prescaler",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop:.3e}",
+        "wrdata osc.txt v(osc) v(div)",
+        "rusage tranpoints",
+        ".endc",
+    ]
+    return lines
+
+
+def measure_oscillator(corner, band, code, stop=80e-9):
+    folder, _, _ = run_spice(corner, f"osc_b{band}_c{code}", oscillator_deck(corner, band, code, stop))
+    t, traces = waveform.load_wrdata(folder / "osc.txt", ["osc", "div"])
+    half = corner.vdd / 2
+    osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
+    osc_rises = osc_rises[osc_rises > stop / 2]
+    if len(osc_rises) < 10:
+        raise BenchError(f"oscillator at band {band} code {code} gave {len(osc_rises)} edges")
+    frequency = (len(osc_rises) - 1) / (osc_rises[-1] - osc_rises[0])
+    div_rises = waveform.crossings(t, traces["div"], half, "rise")
+    delays = []
+    for edge in div_rises[div_rises > stop / 2]:
+        before = osc_rises[osc_rises < edge]
+        if len(before):
+            delays.append(edge - before[-1])
+    return frequency, (float(np.median(delays)) if delays else None)
+
+
+def fit_oscillator(corner):
+    """Band by binary search at mid-code, then the chosen band's curve, as the sequencer would."""
+    target = F_TARGET * (1 - 0.0025)
+    measured = {}
+
+    def mid(band):
+        if band not in measured:
+            measured[band] = measure_oscillator(corner, band, 512)[0]
+        return measured[band]
+
+    low, high = 0, 15
+    slow_high = mid(15) < mid(0)
+    while high - low > 1:
+        middle = (low + high) // 2
+        faster = mid(middle) > target
+        if faster == slow_high:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda b: abs(mid(b) - target))
+
+    codes = [128, 512, 896]
+    curve = [measure_oscillator(corner, band, c) for c in codes]
+    frequencies = np.array([f for f, _ in curve])
+    delays = [d for _, d in curve if d is not None]
+    if not delays:
+        raise BenchError("divider gave no edge in the oscillator fit")
+    coefficients = np.polyfit(codes, frequencies, 2)
+    kdco = (frequencies[2] - frequencies[0]) / (codes[2] - codes[0])
+    if kdco <= 0:
+        raise BenchError(f"oscillator gain {kdco:.3g} Hz/LSB is not positive in band {band}")
+    roots = np.roots(coefficients - np.array([0, 0, target]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and -50 <= r.real <= 1073]
+    if not real:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz "
+                         f"({frequencies[0] / 1e9:.4f} to {frequencies[2] / 1e9:.4f} GHz at codes 128 to 896)")
+    code = int(round(min(real, key=lambda r: abs(r - 512))))
+    return {
+        "band": band,
+        "code": max(0, min(1023, code)),
+        "kdco": kdco,
+        "poly": coefficients,
+        "divider_delay": float(np.median(delays)),
+        "mid_codes": measured,
+        "curve": dict(zip(codes, frequencies)),
+    }
+
+
+# tdc fit
+def tdc_deck(corner, windows, stop):
+    lines = prelude(corner, "tdc step", ["tdc"])
+    lines += reference_lines(corner.vdd, len(windows) + 1, 5e-9)
+    lines += ["xrx ref_in ref_clk vdd vss ref_receiver"]
+    points = [(0.0, 0.0)]
+    for k, window in enumerate(windows):
+        rise = 5e-9 + k * T_REF + window
+        points += [(rise, 0.0), (rise + 100e-12, corner.vdd), (rise + 4e-9, corner.vdd),
+                   (rise + 4e-9 + 100e-12, 0.0)]
+    pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    outputs = " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
+    lines += [
+        f"vdivsrc div_src 0 pwl({pwl})",
+        "rdiv div_src div_drive 1k",
+        logic_buffer("div_drive", "div"),
+        f"xtdc ref_clk div {outputs} sign over vdd vss tdc",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop:.3e}",
+        "wrdata tdc.txt v(ref_clk) " + " ".join(f"v(s{k})" for k in range(15)) + " "
+        + " ".join(f"v(q{k})" for k in range(5)) + " v(sign) v(over)",
+        ".endc",
+    ]
+    return lines
+
+
+def read_tdc(t, traces, vdd, sample_times):
+    """Decoded phase, sign and over-range at each sampling instant."""
+    readings = []
+    for when in sample_times:
+        index = np.searchsorted(t, when)
+        bit = {name: int(trace[index] > vdd / 2) for name, trace in traces.items()}
+        stages = [bit[f"s{k}"] for k in range(15)]
+        count = sum(bit[f"q{k}"] << k for k in range(5))
+        readings.append((ring.total_phase(stages, count), bit["sign"], bit["over"]))
+    return readings
+
+
+def fit_tdc(corner):
+    # the first window only sets the held state
+    windows = [1.0e-9] + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    stop = 5e-9 + (len(windows) - 1 + 0.8) * T_REF
+    folder, _, _ = run_spice(corner, "tdc_fit", tdc_deck(corner, windows, stop))
+    names = ["ref_clk"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
+    t, traces = waveform.load_wrdata(folder / "tdc.txt", names)
+    falls = waveform.crossings(t, traces.pop("ref_clk"), corner.vdd / 2, "fall")
+    if len(falls) < len(windows):
+        raise BenchError(f"tdc fit saw {len(falls)} reference falls, expected {len(windows)}")
+    readings = read_tdc(t, traces, corner.vdd, falls[: len(windows)] + 1e-9)
+    codes = []
+    for k in range(1, len(readings)):
+        phase, sign, over = readings[k]
+        if over or sign != 1:
+            raise BenchError(f"tdc window {windows[k] * 1e9:.2f} ns read sign {sign} over {over}")
+        codes.append(ring.phase_difference(phase, readings[k - 1][0]))
+    slope, offset = np.polyfit(np.array(windows[1:]), np.array(codes), 1)
+    if slope <= 0:
+        raise BenchError(f"tdc code falls with the window ({slope:.3g} per second)")
+    return {"step": 1.0 / slope, "offset_steps": offset, "codes": codes, "windows": windows}
+
+
+# logic in the loop
+def cosim_lines(vdd):
+    """The RTL in d_cosim: one input vector and one output vector, most significant bit first."""
+    din = (["over", "sign"] + [f"q{k}" for k in reversed(range(5))]
+           + [f"s{k}" for k in reversed(range(15))] + ["rst_n", "ref_logic"])
+    dout = (["lol_d", "lock_d", "byp_d"] + [f"mod{k}_d" for k in reversed(range(5))]
+            + [f"band{k}_d" for k in reversed(range(4))] + [f"code{k}_d" for k in reversed(range(10))])
+    return [
+        logic_buffer("ref_clk", "ref_clk_logic"),
+        "aref [ref_clk_logic] [ref_logic] to_logic",
+        "atdc [" + " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
+        + " sign over] [" + " ".join(f"s{k}_d" for k in range(15)) + " "
+        + " ".join(f"q{k}_d" for k in range(5)) + " sign_d over_d] to_logic",
+        "arst [rst_src] [rst_n] to_logic",
+        f".model to_logic adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
+        "acore [" + " ".join(n if n in ("rst_n", "ref_logic") else n + "_d" for n in din) + "] ["
+        + " ".join(dout) + "] devspread_logic",
+        f".model devspread_logic d_cosim simulation=\"{COSIM}\" delay=1p",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p",
+    ]
+
+
+def write_config(folder, calibration, tdc):
+    t_out = N_MEAN / F_TARGET / N_MEAN
+    g = (1.0 / F_TARGET) / tdc["step"]
+    entries = {
+        "n": N_MEAN,
+        "spread": 1,
+        "band": calibration["band"],
+        "code": calibration["code"],
+        "g": g,
+        "kdco_hz": calibration["kdco"],
+        "c0_periods": WINDOW_TARGET / t_out,
+        "lock_cycles": LOCK_CYCLES,
+        "bias_wait_cycles": 0,
+    }
+    (folder / "cosim_config.txt").write_text("".join(f"{k} {v}\n" for k, v in entries.items()))
+    return entries
+
+
+def settling_deck(corner, calibration, stand_in_vvp, release):
+    vdd = corner.vdd
+    stop = (SETTLE_CYCLES + 0.8) * T_REF
+    lines = prelude(corner, "settling run: transistor receiver and tdc, behavioural oscillator and divider",
+                    ["tdc"])
+    lines += reference_lines(vdd, SETTLE_CYCLES + 1, 0.0, STEP_CYCLE, PHASE_STEP)
+    outputs = " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
+    lines += [
+        "xrx ref_in ref_clk vdd vss ref_receiver",
+        f"xtdc ref_clk div {outputs} sign over vdd vss tdc",
+        f"vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd:g})",
+    ]
+    lines += cosim_lines(vdd)
+    lines += [
+        "astand [" + " ".join(f"band{k}_d" for k in reversed(range(4))) + " "
+        + " ".join(f"code{k}_d" for k in reversed(range(10))) + " "
+        + " ".join(f"mod{k}_d" for k in reversed(range(5))) + "] [div_d] stand_in",
+        f".model stand_in d_cosim simulation=\"ivlng\" sim_args=[\"{stand_in_vvp}\"] delay=1p",
+        "adiv [div_d] [div_drive] to_analog",
+        logic_buffer("div_drive", "div"),
+        ".control",
+        "set num_threads=1",
+        "save v(ref_clk) v(div)",
+        f"tran 20p {stop:.4e} 0 20p",
+        "wrdata edges.txt v(ref_clk) v(div)",
+        "rusage tranpoints",
+        ".endc",
+    ]
+    return lines
+
+
+def build_stand_in(folder):
+    vvp = folder / "stand_in.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(STAND_IN)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on the stand-in: {result.stderr.strip()}")
+    return vvp
+
+
+def read_cosim_log(path):
+    if not path.is_file():
+        raise BenchError(f"the logic wrote no log at {path}")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    needed = {"cycle", "e_q", "phi", "dac_code", "modulus", "lock"}
+    if not rows or not needed <= set(rows[0]):
+        raise BenchError(f"{path} lacks columns {sorted(needed - set(rows[0] if rows else {}))}")
+    try:
+        return [{key: float(row[key]) for key in needed} for row in rows]
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def edge_pairs(t, ref_clk, div, vdd, cycles):
+    """Reference and divider edge times for each falling edge of ref_clk, as the logic counts them."""
+    half = vdd / 2
+    ref_rises = waveform.crossings(t, ref_clk, half, "rise")
+    ref_falls = waveform.crossings(t, ref_clk, half, "fall")
+    div_rises = waveform.crossings(t, div, half, "rise")
+    pairs = []
+    for fall in ref_falls[:cycles]:
+        earlier = ref_rises[ref_rises < fall]
+        if not len(earlier):
+            pairs.append((None, None))
+            continue
+        t_ref = earlier[-1]
+        near = div_rises[np.abs(div_rises - t_ref) < T_REF / 2]
+        pairs.append((t_ref, near[np.argmin(np.abs(near - t_ref))] if len(near) else None))
+    return pairs
+
+
+def write_loop_log(path, rows, pairs, first_cycle):
+    written = 0
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["cycle", "t_ref", "t_div", "e_q", "lock", "dac_code", "phi"])
+        for index, row in enumerate(rows):
+            if index < first_cycle or index >= len(pairs):
+                continue
+            t_ref, t_div = pairs[index]
+            if t_ref is None or t_div is None:
+                raise BenchError(f"cycle {index}: no divider edge within half a reference period")
+            out.writerow([index, f"{t_ref:.6e}", f"{t_div:.6e}", row["e_q"], int(row["lock"]),
+                          int(row["dac_code"]), row["phi"]])
+            written += 1
+    return written
+
+
+def run_settling(corner, calibration, tdc):
+    folder = corner.folder / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = build_stand_in(folder)
+    config = write_config(folder, calibration, tdc)
+    f0, f1, f2 = calibration["poly"][2], calibration["poly"][1], calibration["poly"][0]
+    t_out = 1.0 / (f0 + f1 * config["code"] + f2 * config["code"] ** 2)
+    # first divider edge near the second reference edge plus the window target
+    start = T_REF + WINDOW_TARGET - calibration["divider_delay"] - int(N_MEAN) * t_out
+    (folder / "stand_in.txt").write_text(
+        f"{calibration['band']} {f0:.9e} {f1:.9e} {f2:.9e} {calibration['divider_delay'] * 1e12:.3f} "
+        f"4000 {max(start, 1e-12) * 1e12:.3f} {0.6 * T_REF * 1e12:.1f} {int(N_MEAN)}\n")
+    release = 2e-9
+    _, elapsed, points = run_spice(corner, "settling", settling_deck(corner, calibration, vvp, release))
+    rows = read_cosim_log(folder / "cosim_log.csv")
+    t, traces = waveform.load_wrdata(folder / "edges.txt", ["ref_clk", "div"])
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd, len(rows))
+    log_path = folder / "loop_log.csv"
+    written = write_loop_log(log_path, rows, pairs, STEP_CYCLE - 8)
+    log = lock.read_loop_log(log_path)
+    t_out_mean = 1.0 / (F_TARGET * (1 - 0.0025))
+    return {
+        "locked": lock.locked(log, t_out_mean),
+        "log": log_path,
+        "rows": written,
+        "elapsed": elapsed,
+        "points": points,
+        "final_code": int(rows[-1]["dac_code"]),
+        "config": config,
+    }
+
+
+# transistor run
+def transistor_deck(corner, shift, stop, release, first_edge):
+    vdd = corner.vdd
+    cycles = int(stop / T_REF) + 2
+    lines = prelude(corner, "transistor run: every analog block on transistors, logic in d_cosim",
+                    ["tdc", "dco", "divider", "devspread_analog"])
+    lines += [f"vrefsrc ref_src 0 pwl({shifted_reference(vdd, cycles, first_edge, shift)})",
+              "rref ref_src ref_in 50", "cpad ref_in 0 0.5p",
+              f"vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd:g})"]
+    lines += cosim_lines(vdd)
+    drives = ([(f"code{k}_d", f"c{k}") for k in range(10)] + [(f"band{k}_d", f"b{k}") for k in range(4)]
+              + [(f"mod{k}_d", f"p_in{k}") for k in range(5)] + [("byp_d", "byp")])
+    for digital, pin in drives:
+        lines += [f"ad_{pin} [{digital}] [{pin}_drive] to_analog", logic_buffer(f"{pin}_drive", pin)]
+    lines += [
+        "xtop ref_in " + " ".join(f"c{k}" for k in range(10)) + " " + " ".join(f"b{k}" for k in range(4))
+        + " byp " + " ".join(f"p_in{k}" for k in range(5)) + " ref_clk "
+        + " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
+        + " sign over div clk_out mon_clk vdd vss devspread_analog",
+        "ctree clk_out 0 0.5p",
+        ".control",
+        "set num_threads=1",
+        "save v(ref_clk) v(div) v(xtop.osc) i(vdd)",
+        f"tran 2p {stop:.4e} 0 5p",
+        "wrdata transistor.txt v(ref_clk) v(div) v(xtop.osc) i(vdd)",
+        "rusage tranpoints",
+        ".endc",
+    ]
+    return lines
+
+
+def shifted_reference(vdd, cycles, first_edge, shift):
+    """Nominal edges for the first two cycles, then every edge moved by `shift`."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        rise = first_edge + k * T_REF + (shift if k >= 2 else 0.0)
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + EDGE_0_100, vdd), (fall, vdd), (fall + EDGE_0_100, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def prepare_transistor_folder(corner, name, calibration, tdc, code):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    settled = dict(calibration, code=code)
+    write_config(folder, settled, tdc)
+    return folder
+
+
+def run_transistor(corner, calibration, tdc, code):
+    """Ten reference cycles on transistors, started in lock with the settled code.
+
+    A short first run finds where the divider edge of cycle 2 falls; the second run moves the
+    reference from cycle 2 on so that the window starts at its target plus the specification's
+    400 ps phase step, and the loop must correct it."""
+    first_edge, release = 5e-9, 1e-9
+    prepare_transistor_folder(corner, "transistor_align", calibration, tdc, code)
+    stop_align = first_edge + 2 * T_REF + 12e-9
+    folder, _, _ = run_spice(corner, "transistor_align",
+                             transistor_deck(corner, 0.0, stop_align, release, first_edge))
+    t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd, 3)
+    if pairs[2][1] is None:
+        raise BenchError("no divider edge near reference cycle 2 in the alignment run")
+    shift = pairs[2][1] - pairs[2][0] - WINDOW_TARGET + PHASE_STEP
+
+    prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
+    stop = first_edge + (2 + TRANSISTOR_CYCLES + 0.8) * T_REF + shift
+    folder, elapsed, points = run_spice(corner, "transistor",
+                                        transistor_deck(corner, shift, stop, release, first_edge))
+    rows = read_cosim_log(folder / "cosim_log.csv")
+    t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
+    half = corner.vdd / 2
+    osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd, len(rows))
+
+    # count: the word put out at fall k is counted from divider edge k+1 to k+2
+    count_errors, checked = 0, 0
+    for k in range(1, len(rows) - 2):
+        start, end = pairs[k + 1][1], pairs[k + 2][1]
+        if start is None or end is None:
+            continue
+        periods = int(np.sum((osc_rises > start - 1e-12) & (osc_rises <= end - 1e-12)))
+        checked += 1
+        count_errors += int(periods != int(rows[k]["modulus"]))
+    if checked < TRANSISTOR_CYCLES - 3:
+        raise BenchError(f"only {checked} division cycles could be counted")
+
+    # sign: a late divider (phi > 0) must raise the code
+    phis = [row["phi"] for row in rows[2:]]
+    codes = [row["dac_code"] for row in rows[2:]]
+    first_error = next((p for p in phis if abs(p) > 0.1), None)
+    if first_error is None:
+        raise BenchError("the transistor run showed no phase error to correct")
+    sign_ok = int((max(codes) - code if first_error > 0 else code - min(codes)) > 0)
+
+    begin, end = pairs[2][0], t[-1]
+    window = (t >= begin) & (t <= end)
+    power = -float(np.trapz(traces["ivdd"][window], t[window]) / (end - begin)) * corner.vdd
+    return {
+        "count_errors": count_errors,
+        "checked": checked,
+        "sign_ok": sign_ok,
+        "power_mw": power * 1e3,
+        "elapsed": elapsed,
+        "points": points,
+        "simulated": stop,
+    }
+
+
+def main():
+    corner = Corner()
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM} is missing; build it with 'make cosim'")
+
+    calibration = fit_oscillator(corner)
+    print(f"run oscillator fit: transistors, band {calibration['band']}, codes 128 512 896")
+    print(f"fit_band = {calibration['band']}")
+    print(f"fit_code = {calibration['code']}")
+    print(f"fit_kdco_khz = {calibration['kdco'] / 1e3:.4g}")
+    print(f"fit_divider_delay_ps = {calibration['divider_delay'] * 1e12:.4g}")
+
+    tdc = fit_tdc(corner)
+    print("run tdc fit: transistors, windows 1 to 4 ns")
+    print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
+
+    settling = run_settling(corner, calibration, tdc)
+    print("run settling: transistor receiver and tdc, logic in d_cosim, behavioural oscillator and divider "
+          "fitted above, 400 ps reference phase step, spread on, lock judged on the cancelled error")
+    print(f"settling_locked = {settling['locked']}")
+    print(f"settling_final_code = {settling['final_code']}")
+    print(f"settling_minutes = {settling['elapsed'] / 60:.3g}")
+
+    transistor = run_transistor(corner, calibration, tdc, settling["final_code"])
+    print("run transistor: every analog block on transistors, logic in d_cosim, ten reference cycles "
+          "started in lock with the settled code and a 400 ps window offset")
+    print(f"transistor_count_errors = {transistor['count_errors']}")
+    print(f"transistor_cycles_counted = {transistor['checked']}")
+    print(f"transistor_sign_ok = {transistor['sign_ok']}")
+    print(f"power_mw = {transistor['power_mw']:.4g}")
+    rate = transistor["points"] / transistor["elapsed"] if transistor["points"] else None
+    if rate:
+        print(f"transistor_steps_per_s = {rate:.4g}")
+        full = transistor["elapsed"] * 3e-6 / transistor["simulated"] / 60
+        print(f"full_run_estimate_min = {full:.4g}")
+
+    both = settling["locked"] == 1 and transistor["count_errors"] == 0 and transistor["sign_ok"] == 1
+    print("locked: settling run locked, and the transistor run counted every modulus and corrected with the right sign")
+    print(f"locked = {int(both)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, FileNotFoundError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
