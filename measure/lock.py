@@ -1,0 +1,114 @@
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+
+LOG_COLUMNS = ("cycle", "t_ref", "t_div", "e_q", "lock")
+LOG_ROWS = 40
+
+
+def read_loop_log(path):
+    """Loop log as a dict of arrays, one per column (extra columns such as dac_code kept)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None:
+            raise ValueError(f"{path}: empty log")
+        header = [name.strip() for name in header]
+        missing = [name for name in LOG_COLUMNS if name not in header]
+        if missing:
+            raise ValueError(f"{path}: missing columns {missing}")
+        if len(set(header)) != len(header):
+            raise ValueError(f"{path}: repeated column in {header}")
+
+        rows = []
+        for row in reader:
+            if not row or all(not field.strip() for field in row):
+                continue
+            if len(row) != len(header):
+                raise ValueError(f"{path}:{reader.line_num}: {len(row)} fields, expected {len(header)}")
+            values = []
+            for name, field in zip(header, row):
+                try:
+                    value = float(field)
+                except ValueError:
+                    raise ValueError(f"{path}:{reader.line_num}: {name} is not a number: {field!r}") from None
+                if not math.isfinite(value):
+                    raise ValueError(f"{path}:{reader.line_num}: {name} is not finite: {field!r}")
+                values.append(value)
+            rows.append(values)
+
+    if len(rows) < LOG_ROWS:
+        raise ValueError(f"{path}: {len(rows)} rows, need at least {LOG_ROWS}")
+    data = np.array(rows)
+    log = {name: data[:, k] for k, name in enumerate(header)}
+    if np.any(np.diff(log["cycle"]) <= 0):
+        raise ValueError(f"{path}: cycle is not strictly increasing")
+    if np.any(np.diff(log["t_ref"]) <= 0):
+        raise ValueError(f"{path}: t_ref is not strictly increasing")
+    if not np.all(np.isin(log["lock"], (0.0, 1.0))):
+        raise ValueError(f"{path}: lock holds a value other than 0 or 1")
+    return log
+
+
+def cancelled_error(t_ref, t_div, e_q, t_out):
+    """Divider-to-reference time error less the MASH error e_q (output periods), in seconds."""
+    t_ref, t_div, e_q = (np.asarray(x, dtype=float) for x in (t_ref, t_div, e_q))
+    if not t_out > 0:
+        raise ValueError(f"output period {t_out} is not positive")
+    return (t_div - t_ref) - e_q * t_out
+
+
+def locked(log, t_out, window=32, tol=100e-12):
+    """1 if the lock flag is set at the end and the cancelled error stays within tol of its mean."""
+    if len(log["cycle"]) < window:
+        raise ValueError(f"{len(log['cycle'])} rows, window needs {window}")
+    if log["lock"][-1] != 1:
+        return 0
+    error = cancelled_error(log["t_ref"], log["t_div"], log["e_q"], t_out)[-window:]
+    spread = np.max(np.abs(error - np.mean(error)))
+    return int(spread <= tol)
+
+
+def agreement_pct(t_a, err_a, t_b, err_b, t_step, span=2e-6, tail=32):
+    """Rms difference of model (b) and transistor (a) step responses, in percent of a's rms.
+
+    Each trajectory is taken from its own settled level, the mean of its last `tail` samples,
+    because the lock point (the TDC target, about 2 ns) is not part of the step response.
+    """
+    t_a, err_a = _series(t_a, err_a, "a")
+    t_b, err_b = _series(t_b, err_b, "b")
+    for name, t in (("a", t_a), ("b", t_b)):
+        if len(t) < tail:
+            raise ValueError(f"trajectory {name} has {len(t)} samples, fewer than the tail of {tail}")
+        if t[0] > t_step or t[-1] < t_step + span:
+            raise ValueError(f"trajectory {name} [{t[0]:.6e}, {t[-1]:.6e}] s does not cover the span after the step")
+
+    inside = (t_a >= t_step) & (t_a <= t_step + span)
+    if np.count_nonzero(inside) < 8:
+        raise ValueError("fewer than 8 samples of a inside the span")
+    # interpolate b from its samples after the step only, so that no sample of a is matched
+    # to a mixture of the levels before and after the step
+    after = t_b >= t_step
+    response_a = err_a[inside] - np.mean(err_a[-tail:])
+    response_b = np.interp(t_a[inside], t_b[after], err_b[after]) - np.mean(err_b[-tail:])
+    scale = np.sqrt(np.mean(response_a ** 2))
+    if scale == 0:
+        raise ValueError("trajectory a has no response over the span")
+    return 100.0 * float(np.sqrt(np.mean((response_a - response_b) ** 2)) / scale)
+
+
+def _series(t, v, name):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"trajectory {name}: time and error shapes differ")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError(f"trajectory {name}: non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError(f"trajectory {name}: time is not strictly increasing")
+    return t, v
