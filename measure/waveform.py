@@ -1,3 +1,4 @@
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -17,22 +18,17 @@ def load_wrdata(path, columns):
         raise FileNotFoundError(f"{path}: no such file")
 
     width = 2 * len(names)
-    rows = []
-    with path.open() as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != width:
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {width}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
-    if not rows:
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, comments=None, ndmin=2)
+    except ValueError:
+        _scan(path, width)
+        raise
+    if data.size == 0:
         raise ValueError(f"{path}: no data")
-
-    data = np.array(rows)
+    if data.shape[1] != width:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {width}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
     t = data[:, 0]
@@ -42,6 +38,21 @@ def load_wrdata(path, columns):
     if len(t) < 2 or np.any(np.diff(t) <= 0):
         raise ValueError(f"{path}: time is not strictly increasing")
     return t, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def _scan(path, width):
+    # the slow pass runs only to name the first bad line when the fast reader fails
+    with path.open() as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {width}")
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
 
 
 def _trace(t, v):
