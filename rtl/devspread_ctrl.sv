@@ -33,19 +33,164 @@ module devspread_ctrl (
   output logic               debug_code_valid,
   output logic signed [31:0] debug_e_q,
   output logic signed [23:0] debug_phi,
-  output logic [23:0]        debug_gain
+  output logic [23:0]        debug_gain,
+  output logic [9:0]         debug_phase
 );
 
-  assign band             = cal_band;
-  assign dac_code         = cal_code;
-  assign modulus          = n_target[28:24];
-  assign byp              = 1'b0;
-  assign lock             = 1'b0;
-  assign lol              = 1'b1;
-  assign debug_code       = '0;
-  assign debug_code_valid = 1'b0;
-  assign debug_e_q        = '0;
-  assign debug_phi        = '0;
-  assign debug_gain       = cal_gain;
+  // K2 Kdco = 2 pi 0.68 MHz / Kf
+  localparam logic [37:0] K2_NUMERATOR = 38'd73700 << 20;
+  localparam logic [25:0] F_REF        = 26'd50_000_000;
+  localparam int          REF_CLEAN    = 16;
+
+  typedef enum logic [2:0] {START, BIAS, RUN, REF_WAIT} state_t;
+  state_t     state;
+  logic [15:0] wait_count;
+  logic        lor_seen, divide_start;
+
+  logic [23:0] k2;
+  logic [31:0] feed_step;
+  logic        k2_done, feed_done;
+
+  logic [28:0] n_value;
+  logic [11:0] spread_step;
+  logic signed [1:0] slope;
+
+  logic [9:0]  phase;
+  logic signed [10:0] code;
+  logic        code_valid, sign_seen, over_seen;
+
+  logic signed [27:0] error;
+  logic signed [31:0] error_used;
+  logic signed [23:0] phi;
+  logic [23:0] gain;
+  logic        at_rail;
+
+  logic running;
+  assign running = state == RUN;
+
+  // sequencer
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= START;
+      wait_count   <= '0;
+      band         <= '0;
+      byp          <= 1'b1;
+      lor_seen     <= 1'b0;
+      divide_start <= 1'b0;
+    end else begin
+      lor_seen     <= lor;
+      divide_start <= state == START;
+      case (state)
+        START: begin
+          band       <= cal_band;
+          wait_count <= '0;
+          byp        <= bias_wait_cycles != 0;
+          state      <= BIAS;
+        end
+        BIAS: begin
+          if (wait_count < bias_wait_cycles) wait_count <= wait_count + 16'd1;
+          byp <= wait_count + 16'd1 < bias_wait_cycles;
+          if (wait_count >= bias_wait_cycles && k2_done && feed_done && !divide_start) begin
+            state <= RUN;
+          end
+        end
+        RUN: begin
+          if (lor_seen) begin
+            state      <= REF_WAIT;
+            wait_count <= '0;
+          end
+        end
+        default: begin
+          if (lor_seen) wait_count <= '0;
+          else if (wait_count == 16'(REF_CLEAN - 1)) begin
+            band  <= cal_band;
+            state <= RUN;
+          end else wait_count <= wait_count + 16'd1;
+        end
+      endcase
+    end
+  end
+
+  // loop gain and slope feed from the stored oscillator gain
+  serial_divider #(.NUMERATOR(38), .DENOMINATOR(24), .QUOTIENT(24)) k2_divider (
+    .clk(ref_clk), .rst_n, .start(divide_start),
+    .numerator(K2_NUMERATOR), .denominator(cal_kdco),
+    .quotient(k2), .done(k2_done)
+  );
+
+  serial_divider #(.NUMERATOR(38), .DENOMINATOR(24), .QUOTIENT(32)) feed_divider (
+    .clk(ref_clk), .rst_n, .start(divide_start),
+    .numerator({26'd0, spread_step} * {12'd0, F_REF}), .denominator(cal_kdco),
+    .quotient(feed_step), .done(feed_done)
+  );
+
+  logic signed [31:0] feed;
+  always_comb begin
+    case (slope)
+      2'sd1:   feed = $signed(feed_step);
+      -2'sd1:  feed = -$signed(feed_step);
+      default: feed = '0;
+    endcase
+  end
+
+  spread_triangle triangle (
+    .clk(ref_clk), .rst_n,
+    .enable(running && spread_enable),
+    .n_target, .n_value, .step(spread_step), .slope
+  );
+
+  // excite the cancellation when N sits within 1/256 of an integer
+  logic excite;
+  assign excite = !spread_enable && (n_target[23:16] == 8'h00 || n_target[23:16] == 8'hff);
+
+  mash2 modulator (
+    .clk(ref_clk), .rst_n,
+    .n_value, .excite, .modulus, .error
+  );
+
+  tdc_decode decoder (
+    .clk(ref_clk), .rst_n, .enable(running),
+    .state(tdc_state), .count(tdc_count), .sign(tdc_sign), .over(tdc_over),
+    .phase, .code, .valid(code_valid), .sign_seen, .over_seen
+  );
+
+  qnc_lms canceller (
+    .clk(ref_clk), .rst_n,
+    .load(state == START), .run(running),
+    .gain_preset(cal_gain), .c0(cal_c0),
+    .code, .code_valid, .sign_seen, .over_seen, .error,
+    .phi, .error_used, .gain
+  );
+
+  loop_filter filter (
+    .clk(ref_clk), .rst_n, .run(running),
+    .preset_code(cal_code), .phi, .k2, .feed,
+    .dac_code, .at_rail
+  );
+
+  lock_detect detector (
+    .clk(ref_clk), .rst_n, .lor, .run(running),
+    .phi, .phi_valid(running && code_valid), .at_rail, .lock_cycles,
+    .lock, .lol
+  );
+
+  // debug row, registered with the DAC code it produced
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      debug_code       <= '0;
+      debug_code_valid <= 1'b0;
+      debug_e_q        <= '0;
+      debug_phi        <= '0;
+      debug_gain       <= '0;
+      debug_phase      <= '0;
+    end else begin
+      debug_code       <= code;
+      debug_code_valid <= running && code_valid;
+      debug_e_q        <= error_used;
+      debug_phi        <= phi;
+      debug_gain       <= gain;
+      debug_phase      <= phase;
+    end
+  end
 
 endmodule

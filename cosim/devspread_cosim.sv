@@ -1,0 +1,134 @@
+module devspread_cosim (
+  input  logic [23:0] din,
+  output logic [21:0] dout
+);
+
+  logic [28:0] n_target;
+  logic        spread_enable;
+  logic [3:0]  cal_band;
+  logic [9:0]  cal_code;
+  logic [23:0] cal_gain, cal_kdco;
+  logic [15:0] cal_c0;
+  logic [9:0]  lock_cycles;
+  logic [15:0] bias_wait_cycles;
+
+  integer log_file;
+
+  function automatic real checked(input string key, input real value, input real low, input real high);
+    if (value < low || value > high) $fatal(1, "cosim_config.txt: %s %g is outside %g to %g", key, value, low, high);
+    return value;
+  endfunction
+
+  // configuration, read once at the first evaluation
+  initial begin
+    integer config_file, fields, seen;
+    string  line, key, extra;
+    real    value;
+
+    config_file = $fopen("cosim_config.txt", "r");
+    if (config_file == 0) $fatal(1, "cosim_config.txt: cannot open in the working directory");
+    seen = 0;
+    while ($fgets(line, config_file) != 0) begin
+      key   = "";
+      extra = "";
+      fields = $sscanf(line, "%s %f %s", key, value, extra);
+      if (key == "") continue;
+      if (fields != 2) $fatal(1, "cosim_config.txt: cannot read line '%s'", line);
+      case (key)
+        "n": begin
+          n_target = 29'($rtoi(checked(key, value, 8.0, 31.9) * 16777216.0 + 0.5));
+          seen |= 1;
+        end
+        "spread": begin
+          spread_enable = checked(key, value, 0.0, 1.0) != 0.0;
+          seen |= 2;
+        end
+        "band": begin
+          cal_band = 4'($rtoi(checked(key, value, 0.0, 15.0)));
+          seen |= 4;
+        end
+        "code": begin
+          cal_code = 10'($rtoi(checked(key, value, 0.0, 1023.0)));
+          seen |= 8;
+        end
+        "g": begin
+          cal_gain = 24'($rtoi(checked(key, value, 8.0, 255.0) * 65536.0 + 0.5));
+          seen |= 16;
+        end
+        "kdco_hz": begin
+          cal_kdco = 24'($rtoi(checked(key, value, 1.0, 16.0e6) + 0.5));
+          seen |= 32;
+        end
+        "c0_periods": begin
+          cal_c0 = 16'($rtoi(checked(key, value, 0.0, 15.9) * 4096.0 + 0.5));
+          seen |= 64;
+        end
+        "lock_cycles": begin
+          lock_cycles = 10'($rtoi(checked(key, value, 0.0, 1023.0)));
+          seen |= 128;
+        end
+        "bias_wait_cycles": begin
+          bias_wait_cycles = 16'($rtoi(checked(key, value, 0.0, 65535.0)));
+          seen |= 256;
+        end
+        default: $fatal(1, "cosim_config.txt: unknown key '%s'", key);
+      endcase
+    end
+    $fclose(config_file);
+    if (seen != 511) $fatal(1, "cosim_config.txt: missing keys (found mask %0d of 511)", seen);
+
+    log_file = $fopen("cosim_log.csv", "w");
+    if (log_file == 0) $fatal(1, "cosim_log.csv: cannot open for writing");
+    $fwrite(log_file, "cycle,phase,code,sign,over,e_q,phi,dac_code,band,modulus,g,lock,lol\n");
+    $fflush(log_file);
+  end
+
+  logic [3:0]  band;
+  logic [9:0]  dac_code;
+  logic [4:0]  modulus;
+  logic        byp, lock, lol;
+  logic signed [10:0] debug_code;
+  logic        debug_code_valid;
+  logic signed [31:0] debug_e_q;
+  logic signed [23:0] debug_phi;
+  logic [23:0] debug_gain;
+  logic [9:0]  debug_phase;
+
+  devspread_ctrl ctrl (
+    .ref_clk(din[0]), .rst_n(din[1]),
+    .tdc_state(din[16:2]), .tdc_count(din[21:17]), .tdc_sign(din[22]), .tdc_over(din[23]),
+    .lor(1'b0),
+    .n_target, .spread_enable, .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
+    .lock_cycles, .bias_wait_cycles,
+    .band, .dac_code, .modulus, .byp, .lock, .lol,
+    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
+  );
+
+  assign dout = {lol, lock, byp, modulus, band, dac_code};
+
+  // The debug row was registered at the previous falling edge from the reading
+  // taken one edge before that, so sign and over are delayed by two edges.
+  integer cycle;
+  logic   sign_d1, sign_d2, over_d1, over_d2;
+  initial begin
+    cycle   = 0;
+    sign_d1 = 1'b0;
+    sign_d2 = 1'b0;
+    over_d1 = 1'b0;
+    over_d2 = 1'b0;
+  end
+
+  always @(negedge din[0]) begin
+    $fwrite(log_file, "%0d,%0d,%0d,%0d,%0d,%.8f,%.6f,%0d,%0d,%0d,%.5f,%0d,%0d\n",
+            cycle, debug_phase, debug_code, sign_d2, over_d2,
+            $itor(debug_e_q) / 16777216.0, $itor(debug_phi) / 65536.0,
+            dac_code, band, modulus, $itor(debug_gain) / 65536.0, lock, lol);
+    $fflush(log_file);
+    cycle   <= cycle + 1;
+    sign_d1 <= din[22];
+    sign_d2 <= sign_d1;
+    over_d1 <= din[23];
+    over_d2 <= over_d1;
+  end
+
+endmodule

@@ -1,0 +1,115 @@
+module qnc_lms #(
+  parameter int MU_SHIFT = 6
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               load,
+  input  logic               run,
+  input  logic [23:0]        gain_preset,
+  input  logic [15:0]        c0,
+  input  logic signed [10:0] code,
+  input  logic               code_valid,
+  input  logic               sign_seen,
+  input  logic               over_seen,
+  input  logic signed [27:0] error,
+  output logic signed [23:0] phi,
+  output logic signed [31:0] error_used,
+  output logic [23:0]        gain
+);
+
+  localparam logic [23:0] GAIN_MIN = 24'd8 << 16;
+  localparam logic signed [31:0] OVER_PHI = 32'sd4 <<< 24;
+
+  // The modulus leaves on falling edge k, the divider loads it at its edge k+1
+  // and counts it up to edge k+2, so its error reaches the reading of k+2.
+  logic signed [27:0] error_d1, error_d2;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      error_d1 <= '0;
+      error_d2 <= '0;
+    end else begin
+      error_d1 <= error;
+      error_d2 <= error_d1;
+    end
+  end
+  assign error_used = 32'(error_d2);
+
+  // reciprocal of the gain, one Newton step every two cycles
+  logic [23:0] reciprocal;
+  logic [25:0] trial;
+  logic        newton_phase;
+
+  function automatic logic [23:0] seed(input logic [23:0] value);
+    seed = 24'd1 << 20;
+    for (int p = 19; p <= 23; p++) begin
+      if (value[p]) seed = 24'd1 << (39 - p);
+    end
+  endfunction
+
+  logic [47:0] gain_times_reciprocal;
+  logic [49:0] refined;
+  logic [25:0] correction;
+  assign gain_times_reciprocal = gain * reciprocal;
+  assign correction = (26'd2 << 24) - trial;
+  assign refined    = {26'd0, reciprocal} * {24'd0, correction};
+
+  // phase error in output periods, 24 fraction bits
+  logic signed [35:0] scaled_code;
+  logic signed [31:0] target, phi_full;
+  assign scaled_code = 36'(code) * $signed({12'd0, reciprocal});
+  assign target      = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
+
+  always_comb begin
+    if (!run || !(code_valid || over_seen)) phi_full = '0;
+    else if (over_seen)                     phi_full = sign_seen ? OVER_PHI : -OVER_PHI;
+    else                                    phi_full = 32'(scaled_code) - target;
+  end
+  assign phi = 24'(phi_full >>> 8);
+
+  // sign-data LMS on the gain, from the previous row
+  logic signed [23:0] phi_row;
+  logic               error_negative, error_zero, row_used;
+  logic signed [47:0] residual;
+  logic signed [47:0] gain_sum;
+  assign residual = $signed({24'd0, gain}) * 48'(phi_row);
+  assign gain_sum = error_negative ? $signed({24'd0, gain}) - (residual >>> (16 + MU_SHIFT))
+                                   : $signed({24'd0, gain}) + (residual >>> (16 + MU_SHIFT));
+
+  logic small_phi;
+  assign small_phi = (phi_full < (32'sd2 <<< 24)) && (phi_full > -(32'sd2 <<< 24));
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain           <= GAIN_MIN;
+      reciprocal     <= 24'd1 << 20;
+      trial          <= 26'd1 << 24;
+      newton_phase   <= 1'b0;
+      phi_row        <= '0;
+      error_negative <= 1'b0;
+      error_zero     <= 1'b1;
+      row_used       <= 1'b0;
+    end else if (load) begin
+      gain           <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
+      reciprocal     <= seed((gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset);
+      newton_phase   <= 1'b0;
+      row_used       <= 1'b0;
+    end else begin
+      newton_phase <= ~newton_phase;
+      if (!newton_phase) trial      <= (gain_times_reciprocal[47:41] != 0) ? (26'd2 << 24) - 26'd1
+                                                                         : gain_times_reciprocal[41:16];
+      else               reciprocal <= refined[47:24];
+
+      phi_row        <= phi;
+      error_negative <= error_d2 < 0;
+      error_zero     <= error_d2 == 0;
+      row_used       <= run && code_valid && small_phi;
+
+      if (row_used && !error_zero) begin
+        if (gain_sum < $signed({24'd0, GAIN_MIN}))  gain <= GAIN_MIN;
+        else if (gain_sum > 48'sh00_0000_ffffff)   gain <= 24'hffffff;
+        else                                       gain <= gain_sum[23:0];
+      end
+    end
+  end
+
+endmodule

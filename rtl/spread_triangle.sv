@@ -1,0 +1,49 @@
+module spread_triangle (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              enable,
+  input  logic [28:0]       n_target,
+  output logic [28:0]       n_value,
+  output logic [11:0]       step,
+  output logic signed [1:0] slope
+);
+
+  localparam int HALF = 800;
+
+  // 0.5% of N over 800 cycles is N/160000, here N * 26844 / 2^32
+  logic [11:0] step_next;
+  assign step_next = 12'(({15'd0, n_target} * 44'd26844 + 44'h80000000) >> 32);
+
+  logic [10:0] count;
+  logic [21:0] offset;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count   <= '0;
+      offset  <= '0;
+      step    <= '0;
+      slope   <= '0;
+      n_value <= '0;
+    end else begin
+      if (!enable) begin
+        count   <= '0;
+        offset  <= '0;
+        step    <= step_next;
+        slope   <= 2'sd0;
+        n_value <= n_target;
+      end else begin
+        count <= (count == 11'(2 * HALF - 1)) ? 11'd0 : count + 11'd1;
+        if (count < 11'(HALF)) begin
+          offset  <= offset + {10'd0, step};
+          n_value <= n_target - {7'd0, offset + {10'd0, step}};
+          slope   <= -2'sd1;
+        end else begin
+          offset  <= offset - {10'd0, step};
+          n_value <= n_target - {7'd0, offset - {10'd0, step}};
+          slope   <= 2'sd1;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+module tdc_decode (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic [14:0]        state,
+  input  logic [4:0]         count,
+  input  logic               sign,
+  input  logic               over,
+  output logic [9:0]         phase,
+  output logic signed [10:0] code,
+  output logic               valid,
+  output logic               sign_seen,
+  output logic               over_seen
+);
+
+  localparam int STAGES = 15;
+  localparam int RANGE  = 960;
+
+  logic [14:0] state_q;
+  logic [4:0]  count_q;
+  logic        sign_q, over_q, have_base;
+  logic [9:0]  phase_base;
+
+  // capture on the falling edge, when the ring is frozen
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q    <= '0;
+      count_q    <= '0;
+      sign_q     <= 1'b0;
+      over_q     <= 1'b0;
+      have_base  <= 1'b0;
+      phase_base <= '0;
+    end else begin
+      state_q    <= state;
+      count_q    <= count;
+      sign_q     <= sign;
+      over_q     <= over;
+      have_base  <= enable;
+      phase_base <= phase;
+    end
+  end
+
+  // unstable stages
+  logic [14:0] candidate, middle, isolated;
+  always_comb begin
+    for (int i = 0; i < STAGES; i++) begin
+      candidate[i] = state_q[i] == state_q[(i + STAGES - 1) % STAGES];
+    end
+    for (int i = 0; i < STAGES; i++) begin
+      middle[i]   = candidate[i] & candidate[(i + STAGES - 1) % STAGES]
+                  & candidate[(i + 1) % STAGES];
+      isolated[i] = candidate[i] & ~candidate[(i + STAGES - 1) % STAGES]
+                  & ~candidate[(i + 1) % STAGES];
+    end
+  end
+
+  // A read bubble adds a pair of neighbouring candidates. The isolated candidate
+  // is then the edge, and a run of three has the edge in its middle.
+  function automatic logic [3:0] first_set(input logic [14:0] bits);
+    first_set = 4'd0;
+    for (int i = STAGES - 1; i >= 0; i--) begin
+      if (bits[i]) first_set = 4'(i);
+    end
+  endfunction
+
+  logic [3:0] unstable, fine;
+  always_comb begin
+    if (|middle)        unstable = first_set(middle);
+    else if (|isolated) unstable = first_set(isolated);
+    else                unstable = first_set(candidate);
+    fine = (unstable == 4'd0) ? 4'd14 : unstable - 4'd1;
+  end
+
+  // phase and its increase since the last reading
+  logic [4:0]  ring_phase;
+  logic [10:0] difference;
+  logic [9:0]  increase;
+
+  assign ring_phase = state_q[0] ? {1'b0, fine} : 5'd15 + {1'b0, fine};
+  assign phase      = {5'd0, count_q} * 10'd30 + {5'd0, ring_phase};
+  assign difference = {1'b0, phase} - {1'b0, phase_base};
+  assign increase   = difference[10] ? 10'(difference + 11'(RANGE)) : difference[9:0];
+  assign code       = sign_q ? $signed({1'b0, increase}) : -$signed({1'b0, increase});
+
+  // a reading after an over-range window becomes the next base and nothing else
+  assign valid     = have_base & ~over_q;
+  assign sign_seen = sign_q;
+  assign over_seen = over_q;
+
+endmodule
