@@ -8,9 +8,10 @@ BINS_IN_BAND = 6
 def shaping_slope(err, fs, band=None, segment=None):
     """Slope in dB per decade of the power spectrum of err, fitted over band (Hz).
 
-    The spectrum is a Welch average of Hann-windowed segments. The default band is fs/100 to
-    fs/10, and the default segment is the shortest power of two that puts four bins below the
-    band's lower edge, so that the window's main lobe stays clear of DC.
+    The spectrum is a Welch average of Hann-windowed segments, each with its linear trend
+    removed so that a TDC gain error on the ramped input stays out of the band. The default
+    band is fs/100 to fs/10. The default segment is the shortest power of two that puts four
+    bins below the lower edge of the band, which keeps the window's main lobe clear of DC.
     """
     err = np.asarray(err, dtype=float)
     if err.ndim != 1 or not np.all(np.isfinite(err)):
@@ -26,7 +27,7 @@ def shaping_slope(err, fs, band=None, segment=None):
     if segment > len(err):
         raise ValueError(f"{len(err)} samples, band needs segments of {segment}")
     frequencies, power = signal.welch(err, fs=fs, window="hann", nperseg=segment,
-                                      noverlap=segment // 2, detrend="constant")
+                                      noverlap=segment // 2, detrend="linear")
 
     chosen = (frequencies >= low) & (frequencies <= high)
     if np.count_nonzero(chosen) < BINS_IN_BAND:

@@ -181,6 +181,14 @@ def test_log_lock_not_binary(tmp_path):
         read_loop_log(path)
 
 
+def test_log_rows_out_of_order(tmp_path):
+    lines = write_log(tmp_path / "loop.csv", locked_loop()).read_text().splitlines()
+    lines[60], lines[61] = lines[61], lines[60]
+    (tmp_path / "order.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="cycle"):
+        read_loop_log(tmp_path / "order.csv")
+
+
 # model against transistors
 
 def step_error(t, t_step, zeta, fn, gain=1.0, step=400e-12, level=TARGET):

@@ -67,3 +67,9 @@ def test_bad_inputs_raise():
         shaping_slope(np.where(np.arange(SAMPLES) == 9, np.nan, error), FS)
     with pytest.raises(ValueError, match="power"):
         shaping_slope(np.zeros(SAMPLES), FS)
+
+
+def test_gain_error_on_the_ramp_is_ignored():
+    error = gated_ring_error()
+    ramp = np.linspace(-5, 5, SAMPLES)
+    assert shaping_slope(error + ramp, FS) == pytest.approx(shaping_slope(error, FS), abs=0.05)

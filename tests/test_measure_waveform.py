@@ -101,6 +101,16 @@ def test_wrdata_time_not_increasing(tmp_path):
         load_wrdata(tmp_path / "swapped.txt", ["ramp", "fall"])
 
 
+def test_wrdata_time_columns_differ(tmp_path):
+    lines = (CASES / "measure_wrdata_two.txt").read_text().splitlines()
+    fields = lines[2].split()
+    fields[2] = "2.50000000e-12"
+    lines[2] = " " + "  ".join(fields) + " "
+    (tmp_path / "scales.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="time column of fall"):
+        load_wrdata(tmp_path / "scales.txt", ["ramp", "fall"])
+
+
 # crossings and frequency
 
 def test_sine_frequency():
@@ -118,6 +128,7 @@ def test_square_frequency_with_real_edges():
     measured = frequency(t, v, VDD / 2, skip=3)
     assert measured == pytest.approx(f, rel=1e-4)
     assert periods(t, v, VDD / 2, skip=3) == pytest.approx(np.full(146, 1 / f), rel=1e-3)
+    assert len(periods(t, v, VDD / 2)) == 149
 
 
 def test_crossing_times_and_edges():
