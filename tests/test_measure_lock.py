@@ -116,6 +116,13 @@ def test_single_excursion_either_way(sign):
     assert locked(log, T_OUT) == 1
 
 
+def test_window_longer_than_log_raises():
+    log = locked_loop(cycles=48)
+    assert locked(log, T_OUT, window=48) in (0, 1)
+    with pytest.raises(ValueError, match="window"):
+        locked(log, T_OUT, window=64)
+
+
 def test_cancelled_error_sign():
     assert cancelled_error(0.0, 1e-9, 1.0, 0.25e-9) == pytest.approx(0.75e-9)
     assert cancelled_error(0.0, 1e-9, -1.0, 0.25e-9) == pytest.approx(1.25e-9)
