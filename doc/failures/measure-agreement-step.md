@@ -4,4 +4,4 @@ The first version of `agreement_pct` interpolated the model trajectory onto the 
 
 The cause was the first transistor sample after the step. It was matched to a straight line between a model sample taken before the step and one taken after it, so one sample in a hundred carried most of a 400 ps error.
 
-The model trajectory is now interpolated from its samples at or after the step only, and the value of its first such sample is held back to the step. The same test reads below 0.01%, and a doubled loop gain still reads 42% and 57% in the two argument orders.
+The model trajectory is now interpolated from its samples at or after the step only, and the value of its first such sample is held back to the step. The same test now reads 1.2% in both argument orders, and a doubled loop gain reads 42% and 57%.
