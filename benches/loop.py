@@ -408,7 +408,7 @@ def write_loop_log(path, rows, pairs, first_cycle):
             t_ref, t_div = pairs[index]
             if t_ref is None or t_div is None:
                 raise BenchError(f"cycle {index}: no divider edge within half a reference period")
-            out.writerow([index, f"{t_ref:.6e}", f"{t_div:.6e}", row["e_q"], int(row["lock"]),
+            out.writerow([index, f"{t_ref:.12e}", f"{t_div:.12e}", row["e_q"], int(row["lock"]),
                           int(row["dac_code"]), row["phi"]])
             written += 1
     return written
