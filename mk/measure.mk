@@ -1,5 +1,4 @@
 .PHONY: measure-test lock-plot
-test: measure-test
 
 measure-test:
 	$(PYTHON) -m pytest -q tests/test_measure_*.py
