@@ -31,9 +31,14 @@ module devspread_cosim (
     while ($fgets(line, config_file) != 0) begin
       key   = "";
       extra = "";
-      fields = $sscanf(line, "%s %f %s", key, value, extra);
+      void'($sscanf(line, "%s", key));
       if (key == "") continue;
-      if (fields != 2) $fatal(1, "cosim_config.txt: cannot read line '%s'", line);
+
+      // Icarus returns the count and Verilator -1 when the line runs out early
+      fields = $sscanf(line, "%s %s %s", key, extra, extra);
+      if (fields == 3 || $sscanf(line, "%s %f", key, value) != 2) begin
+        $fatal(1, "cosim_config.txt: cannot read line '%s'", line);
+      end
       case (key)
         "n": begin
           n_target = 29'($rtoi(checked(key, value, 8.0, 31.9) * 16777216.0 + 0.5));

@@ -63,7 +63,7 @@ module devspread_ctrl (
   logic signed [31:0] error_used;
   logic signed [23:0] phi;
   logic [23:0] gain;
-  logic        at_rail;
+  logic        at_rail, settled;
 
   logic running;
   assign running = state == RUN;
@@ -158,7 +158,7 @@ module devspread_ctrl (
     .clk(ref_clk), .rst_n,
     .load(state == START), .run(running),
     .gain_preset(cal_gain), .c0(cal_c0),
-    .code, .code_valid, .sign_seen, .over_seen, .error,
+    .code, .code_valid, .sign_seen, .over_seen, .settled, .error,
     .phi, .error_used, .gain
   );
 
@@ -171,7 +171,7 @@ module devspread_ctrl (
   lock_detect detector (
     .clk(ref_clk), .rst_n, .lor, .run(running),
     .phi, .phi_valid(running && code_valid), .at_rail, .lock_cycles,
-    .lock, .lol
+    .lock, .lol, .settled
   );
 
   // debug row, registered with the DAC code it produced

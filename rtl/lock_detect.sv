@@ -8,7 +8,8 @@ module lock_detect (
   input  logic               at_rail,
   input  logic [9:0]         lock_cycles,
   output logic               lock,
-  output logic               lol
+  output logic               lol,
+  output logic               settled
 );
 
   localparam int DEPTH = 16;
@@ -45,6 +46,7 @@ module lock_detect (
   // the 16-cycle mean within a quarter period, outside half a period
   logic mean_good, outside;
   assign mean_good = (filled == 5'(DEPTH)) && (sum <= 16'sd1024) && (sum >= -16'sd1024);
+  assign settled   = mean_good;
   assign outside   = !phi_valid || (phi > (24'sd1 <<< 15)) || (phi < -(24'sd1 <<< 15));
 
   // Loss of reference clears lock without a clock, so only a full relock after

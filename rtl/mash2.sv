@@ -48,7 +48,7 @@ module mash2 (
       step       <= '0;
       exciting   <= 1'b0;
       excite_sum <= '0;
-      modulus    <= '0;
+      modulus    <= 5'd16;
     end else begin
       acc1       <= sum1[23:0];
       acc2       <= sum2[23:0];

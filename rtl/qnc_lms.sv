@@ -11,6 +11,7 @@ module qnc_lms #(
   input  logic               code_valid,
   input  logic               sign_seen,
   input  logic               over_seen,
+  input  logic               settled,
   input  logic signed [27:0] error,
   output logic signed [23:0] phi,
   output logic signed [31:0] error_used,
@@ -66,7 +67,8 @@ module qnc_lms #(
   end
   assign phi = 24'(phi_full >>> 8);
 
-  // sign-data LMS on the gain, from the previous row
+  // Sign-data LMS on the gain, from the previous row. It waits for a settled
+  // mean phase because a pull-in ramp correlates with the excitation sequence.
   logic signed [23:0] phi_row;
   logic               error_negative, error_zero, row_used;
   logic signed [47:0] residual;
@@ -76,7 +78,7 @@ module qnc_lms #(
                                    : $signed({24'd0, gain}) + (residual >>> (16 + MU_SHIFT));
 
   logic small_phi;
-  assign small_phi = (phi_full < (32'sd2 <<< 24)) && (phi_full > -(32'sd2 <<< 24));
+  assign small_phi = (phi_full < (32'sd1 <<< 24)) && (phi_full > -(32'sd1 <<< 24));
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -102,7 +104,7 @@ module qnc_lms #(
       phi_row        <= phi;
       error_negative <= error_d2 < 0;
       error_zero     <= error_d2 == 0;
-      row_used       <= run && code_valid && small_phi;
+      row_used       <= run && code_valid && small_phi && settled;
 
       if (row_used && !error_zero) begin
         if (gain_sum < $signed({24'd0, GAIN_MIN}))  gain <= GAIN_MIN;
