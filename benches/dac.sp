@@ -1,0 +1,94 @@
+* dco_dac static currents and dnl at the major carries
+
+.option method=trap
+
+* supply, bias and code drivers
+vsupply vdd 0 {vdd}
+vbyp byp_in 0 0
+xbyp byp_in 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2
+xbias byp vbp vbc vbn vdd 0 bias_gen
+v0 d0 0 0
+v1 d1 0 0
+v2 d2 0 0
+v3 d3 0 0
+v4 d4 0 0
+v5 d5 0 0
+v6 d6 0 0
+v7 d7 0 0
+v8 d8 0 0
+v9 d9 0 0
+xbuf0 d0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xbuf1 d1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xbuf2 d2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xbuf3 d3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xbuf4 d4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xbuf5 d5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
+xbuf6 d6 0 0 vdd vdd c6 sky130_fd_sc_hd__buf_2
+xbuf7 d7 0 0 vdd vdd c7 sky130_fd_sc_hd__buf_2
+xbuf8 d8 0 0 vdd vdd c8 sky130_fd_sc_hd__buf_2
+xbuf9 d9 0 0 vdd vdd c9 sky130_fd_sc_hd__buf_2
+xdut c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vbp vbc iout vdd 0 dco_dac
+
+* stand-in for the ring top node, about 1 V at 2 mA
+vsense iout top 0
+xload top top 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+.control
+set num_threads=1
+op
+set high = $&v(vdd)
+
+* one operating point for each code, end points first, then each carry after the code below it
+set carry = 0
+set worst = -1
+foreach code 0 1023 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 511 512
+  let k = 0
+  while k < 10
+    let level = $high * (floor($code / 2^k) - 2 * floor($code / 2^(k + 1)))
+    alter v$&k dc = $&level
+    let k = k + 1
+  end
+  op
+  if $code = 0
+    set lowest = $curplot
+  end
+  if $code = 1023
+    set highest = $curplot
+  end
+  if $carry = 1
+    let lsb = ({$highest}.vsense#branch - {$lowest}.vsense#branch) / 1023
+    let dnl = (vsense#branch - {$previous}.vsense#branch) / lsb - 1
+    let magnitude = abs(dnl)
+    echo "dnl_carry_$code = $&dnl"
+    if lsb > 0 and magnitude > $worst
+      set worst = $&magnitude
+    end
+    set carry = 0
+  else
+    if $code > 0 and $code < 512
+      set carry = 1
+    end
+  end
+  if $code = 512
+    set middle = $curplot
+  end
+  set previous = $curplot
+end
+
+let lsb = ({$highest}.vsense#branch - {$lowest}.vsense#branch) / 1023
+let code0 = 1e3 * {$lowest}.vsense#branch
+let code512 = 1e3 * {$middle}.vsense#branch
+let code1023 = 1e3 * {$highest}.vsense#branch
+let step = 1e6 * lsb
+echo "iout_code0_ma = $&code0"
+echo "iout_code512_ma = $&code512"
+echo "iout_code1023_ma = $&code1023"
+echo "lsb_ua = $&step"
+if lsb > 0
+  echo "dnl_lsb = $worst"
+else
+  echo "dac output does not rise with code"
+end
+.endc
+
+.end
