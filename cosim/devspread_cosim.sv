@@ -22,9 +22,11 @@ module devspread_cosim (
   // configuration, read once at the first evaluation
   initial begin
     integer config_file, fields, seen;
+    string  names [9];
     string  line, key, extra;
     real    value;
 
+    names = '{"n", "spread", "band", "code", "g", "kdco_hz", "c0_periods", "lock_cycles", "bias_wait_cycles"};
     config_file = $fopen("cosim_config.txt", "r");
     if (config_file == 0) $fatal(1, "cosim_config.txt: cannot open in the working directory");
     seen = 0;
@@ -80,7 +82,9 @@ module devspread_cosim (
       endcase
     end
     $fclose(config_file);
-    if (seen != 511) $fatal(1, "cosim_config.txt: missing keys (found mask %0d of 511)", seen);
+    foreach (names[i]) begin
+      if (!seen[i]) $fatal(1, "cosim_config.txt: missing %s", names[i]);
+    end
 
     log_file = $fopen("cosim_log.csv", "w");
     if (log_file == 0) $fatal(1, "cosim_log.csv: cannot open for writing");

@@ -22,8 +22,8 @@ $(COSIM_LIBRARY): cosim/devspread_cosim.sv $(RTL_SOURCES) mk/rtl.mk
 	grep -q 'new Vlng{contextp}' $(COSIM_DIR)/src/verilator_shim.cpp
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module devspread_cosim -Wno-UNUSEDSIGNAL \
 	    $(abspath cosim/devspread_cosim.sv $(RTL_SOURCES)) > vlnggen.log 2>&1
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; false; }
 	grep -q 'src/verilator_shim.cpp' $(COSIM_DIR)/vlnggen.log
-	test -f $(COSIM_DIR)/.so
 	mv $(COSIM_DIR)/.so $@
 
 rtl-lint:

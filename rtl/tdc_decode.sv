@@ -63,6 +63,12 @@ module tdc_decode (
     end
   endfunction
 
+  function automatic logic [3:0] ahead(input logic [3:0] stage, input logic [3:0] distance);
+    logic [4:0] sum;
+    sum = {1'b0, stage} + {1'b0, distance};
+    ahead = (sum >= 5'd15) ? 4'(sum - 5'd15) : sum[3:0];
+  endfunction
+
   logic [3:0] unstable, fine;
   always_comb begin
     if (|middle)        unstable = first_set(middle);
@@ -71,12 +77,22 @@ module tdc_decode (
     fine = (unstable == 4'd0) ? 4'd14 : unstable - 4'd1;
   end
 
+  // The half period is set by s0 of the clean state. It is inferred from three
+  // stages opposite the edge, so one misread stage anywhere moves phase by one step at most.
+  logic edge_level, first_half;
+  always_comb begin
+    edge_level = (state_q[ahead(unstable, 4'd6)] & ~state_q[ahead(unstable, 4'd7)])
+               | (state_q[ahead(unstable, 4'd6)] & state_q[ahead(unstable, 4'd8)])
+               | (~state_q[ahead(unstable, 4'd7)] & state_q[ahead(unstable, 4'd8)]);
+    first_half = edge_level ^ ((unstable != 4'd0) & ~unstable[0]);
+  end
+
   // phase and its increase since the last reading
   logic [4:0]  ring_phase;
   logic [10:0] difference;
   logic [9:0]  increase;
 
-  assign ring_phase = state_q[0] ? {1'b0, fine} : 5'd15 + {1'b0, fine};
+  assign ring_phase = first_half ? {1'b0, fine} : 5'd15 + {1'b0, fine};
   assign phase      = {5'd0, count_q} * 10'd30 + {5'd0, ring_phase};
   assign difference = {1'b0, phase} - {1'b0, phase_base};
   assign increase   = difference[10] ? 10'(difference + 11'(RANGE)) : difference[9:0];

@@ -1,0 +1,39 @@
+`timescale 1ns / 1ps
+
+module rtl_tb_filter;
+
+  logic        clk = 1'b1, rst_n = 1'b1;
+  logic        run = 1'b0;
+  logic [9:0]  preset_code = '0;
+  logic signed [23:0] phi = '0;
+  logic [23:0] k2 = '0;
+  logic signed [31:0] feed = '0;
+  logic [9:0]  dac_code;
+  logic        at_rail;
+
+  loop_filter dut (.clk, .rst_n, .run, .preset_code, .phi, .k2, .feed, .dac_code, .at_rail);
+
+  integer stimulus, response, fields, run_in, preset_in, phi_in, k2_in, feed_in;
+  initial begin
+    stimulus = $fopen("stimulus.txt", "r");
+    response = $fopen("response.txt", "w");
+    if (stimulus == 0 || response == 0) $fatal(1, "rtl_tb_filter: cannot open the case files");
+    #1 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+    forever begin
+      fields = $fscanf(stimulus, "%d %d %d %d %d\n", run_in, preset_in, phi_in, k2_in, feed_in);
+      if (fields != 5) break;
+      run         = 1'(run_in);
+      preset_code = 10'(preset_in);
+      phi         = 24'(phi_in);
+      k2          = 24'(k2_in);
+      feed        = 32'(feed_in);
+      #5 clk = 1'b0;
+      #1 $fwrite(response, "%0d %0d\n", dac_code, at_rail);
+      #4 clk = 1'b1;
+    end
+    $fclose(response);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,70 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH = ROOT / "tests" / "cases" / "rtl_tb_loop.sv"
+WORK = ROOT / "build" / "rtl" / "loop"
+
+
+@pytest.fixture(scope="module")
+def loop_bench():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    WORK.mkdir(parents=True, exist_ok=True)
+    image = WORK / "loop.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "rtl_tb_loop", str(BENCH)]
+                           + [str(path) for path in RTL], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return image
+
+
+def run_case(image, arguments):
+    result = subprocess.run(["vvp", "-n", str(image)] + [f"+{a}" for a in arguments],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    checks = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("PASS", "FAIL"):
+            checks[fields[1]] = (fields[0], float(fields[2]))
+    assert "lock_cycle" in checks, result.stdout
+    return checks, result.stdout
+
+
+CASES = {
+    "integer_1200": ["n=24.0"],
+    "fraction_1000": ["n=20.37"],
+    "spread_1200": ["n=24.0", "spread=1", "cycles=2400"],
+    "spread_800_slow_tdc": ["n=15.93", "spread=1", "cycles=2400", "step_ps=45"],
+    "fast_tdc_800": ["n=16.0", "step_ps=20"],
+    "gain_low": ["n=23.37", "gain_error=0.75"],
+    "gain_high_spread": ["n=24.0", "spread=1", "cycles=2400", "gain_error=1.3"],
+    "kdco_low": ["kdco_error=0.8"],
+    "kdco_high": ["kdco_error=1.25"],
+    "over_range_start": ["phase_ps=9500", "code_offset=30"],
+}
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_loop_locks(loop_bench, name):
+    checks, log = run_case(loop_bench, CASES[name])
+    failed = {key: value for key, value in checks.items() if value[0] != "PASS"}
+    assert not failed, log
+
+
+def test_loop_lock_figures_are_tight(loop_bench):
+    checks, _ = run_case(loop_bench, ["n=24.0", "spread=1", "cycles=2400"])
+    assert checks["depth_pct"][1] == pytest.approx(0.5, abs=0.02)
+    assert abs(checks["gain_error_pct"][1]) < 2.0
+    assert checks["cancelled_rms_ps"][1] < 20.0
+
+
+def test_loop_fails_with_the_wrong_gain_sign(loop_bench):
+    # an oscillator gain of the wrong sign must show up as a failed case
+    checks, _ = run_case(loop_bench, ["kdco_hz=-250000"])
+    assert checks["lock_cycle"][0] == "FAIL"

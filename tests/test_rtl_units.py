@@ -1,0 +1,379 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+WORK = ROOT / "build" / "rtl" / "units"
+
+FRACTION = 1 << 24
+STAGES = 15
+
+
+def run_bench(name, rows, tag):
+    """Run tests/cases/rtl_tb_<name>.sv in Icarus on the rows and return its rows."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    folder = WORK / f"{name}_{tag}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    bench = CASES / f"rtl_tb_{name}.sv"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), "-s", f"rtl_tb_{name}", str(bench)]
+        + [str(path) for path in RTL],
+        capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    (folder / "stimulus.txt").write_text("".join(" ".join(str(v) for v in row) + "\n" for row in rows))
+    result = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = (folder / "response.txt").read_text().split("\n")
+    response = [[int(v) for v in line.split()] for line in lines if line.strip()]
+    assert len(response) == len(rows), f"{name}: {len(response)} rows back for {len(rows)}"
+    return response
+
+
+# ring state and counter for a phase, in the order the ring runs
+
+def ring_levels(phase):
+    fine = phase % (2 * STAGES)
+    unstable = (fine % STAGES + 1) % STAGES
+    first = 1 if fine < STAGES else 0
+    levels = [0] * STAGES
+    offset = (-unstable) % STAGES
+    base = first ^ (offset & 1)
+    for i in range(STAGES):
+        levels[(unstable + i) % STAGES] = base ^ (i & 1)
+    return levels
+
+
+def ring_by_propagation():
+    # one edge running round an odd ring, one stage delay per step
+    levels = [1, 1] + [k % 2 for k in range(2, STAGES)]
+    unstable = 1
+    states = []
+    for _ in range(2 * STAGES):
+        states.append(list(levels))
+        levels[unstable] ^= 1
+        unstable = (unstable + 1) % STAGES
+    return states
+
+
+def word(levels):
+    return sum(bit << i for i, bit in enumerate(levels))
+
+
+def test_ring_encoding_matches_propagation():
+    assert [ring_levels(p) for p in range(2 * STAGES)] == ring_by_propagation()
+
+
+def test_decode_every_phase():
+    rows = [(int(p > 0), format(word(ring_levels(p)), "x"), p // 30, 1, 0) for p in range(960)]
+    response = run_bench("decode", rows, "every")
+    assert [r[0] for r in response] == list(range(960))
+    assert response[0][2] == 0
+    assert all(r[1] == 1 and r[2] == 1 for r in response[1:])
+
+
+def test_decode_windows_sign_and_wrap():
+    rng = np.random.default_rng(7)
+    phase, rows, expected = 0, [], []
+    for k in range(400):
+        window = int(rng.integers(0, 400))
+        sign = int(rng.integers(0, 2))
+        phase = (phase + window) % 960
+        rows.append((int(k > 0), format(word(ring_levels(phase)), "x"), phase // 30, sign, 0))
+        expected.append(window if sign else -window)
+    response = run_bench("decode", rows, "windows")
+    assert [r[1] for r in response[1:]] == expected[1:]
+    assert [r[2] for r in response] == [0] + [1] * 399
+
+
+def test_decode_single_misread_moves_one_step():
+    rows, truth = [], []
+    for phase in list(range(60)) + [400, 417, 959]:
+        for stage in range(STAGES):
+            levels = ring_levels(phase)
+            levels[stage] ^= 1
+            rows.append((1, format(word(levels), "x"), phase // 30, 1, 0))
+            truth.append(phase)
+    response = run_bench("decode", rows, "misread")
+    # the counter has no say in a misread of the ring, so compare within one ring period
+    errors = [(r[0] - p + 15) % 30 - 15 for r, p in zip(response, truth)]
+    assert max(abs(e) for e in errors) == 1
+
+
+def test_decode_over_range_reseeds():
+    phases = [100, 160, 500, 530, 600]
+    overs = [0, 0, 1, 0, 0]
+    rows = [(int(k > 0), format(word(ring_levels(p)), "x"), p // 30, 1, o)
+            for k, (p, o) in enumerate(zip(phases, overs))]
+    response = run_bench("decode", rows, "over")
+    assert [r[2] for r in response] == [0, 1, 0, 1, 1]
+    assert response[1][1] == 60
+    assert response[3][1] == 30
+    assert response[4][1] == 70
+
+
+def test_decode_restart_discards_first():
+    rows = [(e, format(word(ring_levels(p)), "x"), p // 30, 0, 0)
+            for e, p in [(0, 10), (1, 30), (0, 50), (1, 90), (1, 95)]]
+    response = run_bench("decode", rows, "restart")
+    # the reading taken at the edge that enables the decoder is only a base
+    assert [r[2] for r in response] == [0, 1, 0, 1, 1]
+    assert response[1][1] == -20
+    assert response[3][1] == -40
+    assert response[4][1] == -5
+
+
+def test_decode_sequence_from_the_ring_bench():
+    sequence = CASES / "gro_state_sequence.txt"
+    if not sequence.exists():
+        pytest.xfail("gro_state_sequence.txt has not been written by the ring bench yet")
+    pytest.fail("the ring bench sequence is present and has no check here yet")
+
+
+# modulator
+
+def mash_rows(n, cycles, excite=0):
+    return [(int(round(n * FRACTION)), excite)] * cycles
+
+
+@pytest.mark.parametrize("n", [24.37, 15.92, 20.001, 23.999])
+def test_mash_mean_and_range(n):
+    response = run_bench("mash", mash_rows(n, 6000), f"mean_{n}")
+    moduli = np.array([r[0] for r in response[16:]])
+    assert abs(moduli.mean() - n) < 2e-3
+    assert moduli.min() >= int(n) - 1 and moduli.max() <= int(n) + 2
+    if n % 1 > 0.05:
+        assert moduli.min() == int(n) - 1 or moduli.max() == int(n) + 2
+
+
+def test_mash_error_is_running_sum():
+    n = 19.905
+    response = run_bench("mash", mash_rows(n, 3000), "error")
+    moduli = np.array([r[0] for r in response[1:]], dtype=float)
+    error = np.array([r[1] for r in response[1:]], dtype=float) / FRACTION
+    running = np.cumsum(moduli - n) + error[0] - (moduli[0] - n)
+    assert np.max(np.abs(running - error)) < 1e-3
+    assert np.max(np.abs(error)) <= 1.0
+    assert abs(error.mean()) < 0.05
+
+
+def test_mash_noise_is_high_pass():
+    response = run_bench("mash", mash_rows(22.3141, 8192), "shape")
+    moduli = np.array([r[0] for r in response[64:]], dtype=float)
+    freq, power = signal.welch(moduli - moduli.mean(), nperseg=1024)
+    low = power[(freq > 0.005) & (freq < 0.02)].mean()
+    high = power[(freq > 0.3) & (freq < 0.5)].mean()
+    assert high > 100 * low
+
+
+def test_mash_excitation_at_integer_n():
+    response = run_bench("mash", mash_rows(24.0, 64, excite=1), "excite")
+    moduli = [r[0] for r in response[8:40]]
+    offsets = sorted({m - 24 for m in moduli})
+    assert offsets == [-1, 1]
+    assert sum(m - 24 for m in moduli) == 0
+    errors = [r[1] / FRACTION for r in response[8:40]]
+    assert max(errors) <= 1.0 + 1e-5 and min(errors) >= -1.0 - 1e-5
+    assert abs(np.mean(errors)) < 0.05
+
+
+# triangle
+
+def test_triangle_depth_and_period():
+    n = 24.0
+    n_raw = int(n * FRACTION)
+    rows = [(0, n_raw)] * 4 + [(1, n_raw)] * 3300
+    response = run_bench("triangle", rows, "spread")
+    values = np.array([r[0] for r in response[4:]], dtype=float) / FRACTION
+    slopes = [r[2] for r in response[4:]]
+    assert values.argmin() == 799
+    assert (n - values.min()) / n == pytest.approx(0.005, abs=2e-5)
+    assert values[1599] == n and values[3199] == n
+    assert np.allclose(values[:1600], values[1600:3200])
+    assert slopes[0] == -1 and slopes[799] == -1 and slopes[800] == 1 and slopes[1599] == 1
+    steps = np.diff(values[:1600])
+    assert np.all(steps[:799] < 0) and np.all(steps[800:] > 0)
+
+
+def test_triangle_off_holds_n():
+    n_raw = int(16.25 * FRACTION)
+    response = run_bench("triangle", [(0, n_raw)] * 50, "off")
+    assert all(r[0] == n_raw and r[2] == 0 for r in response)
+
+
+# loop filter
+
+A = 23 / 64
+KF = 58
+
+
+def filter_reference(phi, k2, feed, preset):
+    # H(z) = K2 (1 - a) / (1 - a z^-1) (Kf + 1 / (1 - z^-1)) plus the fed slope,
+    # with the integral held inside the DAC range
+    y = signal.lfilter([1 - A], [1, -A], phi)
+    integral = float(preset)
+    codes = []
+    for value in y:
+        integral = min(max(integral + k2 * value + feed, 0.0), 1024 - 2**-24)
+        codes.append(min(max(np.floor(k2 * KF * value + integral + 0.5), 0), 1023))
+    return np.array(codes)
+
+
+@pytest.mark.parametrize("k2,step", [(0.2948, 0.5), (0.2948, -0.5), (1.1, 0.1)])
+def test_filter_step_response(k2, step):
+    cycles = 120
+    phi = np.full(cycles, step)
+    rows = [(0, 500, 0, int(k2 * 2**20), 0)] * 3
+    rows += [(1, 500, int(round(step * 2**16)), int(k2 * 2**20), 0)] * cycles
+    response = run_bench("filter", rows, f"step_{k2}_{step}")
+    codes = np.array([r[0] for r in response[3:]])
+    expected = filter_reference(phi, int(k2 * 2**20) / 2**20, 0.0, 500)
+    assert np.max(np.abs(codes - expected)) <= 1
+    assert abs(codes[0] - 500) > 2
+
+
+def test_filter_feed_ramps_the_integral():
+    feed = 0.25
+    rows = [(0, 300, 0, int(0.3 * 2**20), 0)] * 2 + [(1, 300, 0, int(0.3 * 2**20), int(feed * FRACTION))] * 200
+    response = run_bench("filter", rows, "feed")
+    codes = np.array([r[0] for r in response[2:]])
+    assert np.max(np.abs(codes - np.round(300 + feed * np.arange(1, 201)))) <= 1
+
+
+def test_filter_rails_without_windup():
+    k2 = 0.5
+    phi = np.array([2.0] * 100 + [-0.25] * 40)
+    rows = [(0, 1000, 0, int(k2 * 2**20), 0)] * 2
+    rows += [(1, 1000, int(v * 2**16), int(k2 * 2**20), 0) for v in phi]
+    response = run_bench("filter", rows, "rails")
+    codes = np.array([r[0] for r in response[2:]])
+    assert codes.max() == 1023 and response[60][1] == 1
+    assert np.max(np.abs(codes - filter_reference(phi, k2, 0.0, 1000))) <= 1
+    # a wound-up integral would hold the rail for about 400 cycles
+    assert codes[105] < 1020
+
+
+# lock detector
+
+PERIOD = 1 << 16
+
+
+def lock_rows(values, valid=1, rail=0, lor=0, cycles=64):
+    return [(1, int(round(v * PERIOD)), valid, rail, lor, cycles) for v in values]
+
+
+def test_lock_after_the_configured_cycles():
+    rows = [(0, 0, 0, 0, 0, 64)] * 2 + lock_rows([0.2] * 120)
+    response = run_bench("lock", rows, "lock")
+    first = next(i for i, r in enumerate(response) if r[0] == 1)
+    # 16 cycles fill the mean, then 64 good cycles
+    assert first - 2 == 16 + 64 - 1
+    assert response[first][1] == 0 and response[first - 1][1] == 1
+
+
+def test_lock_window_edges():
+    inside = run_bench("lock", lock_rows([0.24] * 150, cycles=20), "inside")
+    outside = run_bench("lock", lock_rows([0.26] * 150, cycles=20), "outside")
+    negative = run_bench("lock", lock_rows([-0.26] * 150, cycles=20), "negative")
+    assert inside[-1][0] == 1
+    assert outside[-1][0] == 0 and negative[-1][0] == 0
+
+
+def test_loss_after_four_cycles_beyond_half_period():
+    base = lock_rows([0.0] * 60, cycles=16)
+    three = run_bench("lock", base + lock_rows([0.6, -0.6, 0.6] + [0.0] * 5, cycles=16), "three")
+    four = run_bench("lock", base + lock_rows([0.6, -0.6, 0.6, -0.6] + [0.0] * 5, cycles=16), "four")
+    assert all(r[0] == 1 for r in three[60:])
+    assert four[62][0] == 1 and four[63][0] == 0 and four[63][1] == 1
+
+
+def test_loss_at_a_dac_rail():
+    rows = lock_rows([0.0] * 60, cycles=16) + lock_rows([0.0], rail=1, cycles=16) + lock_rows([0.0] * 3, cycles=16)
+    response = run_bench("lock", rows, "rail")
+    assert response[59][0] == 1 and response[60][0] == 0 and response[60][1] == 1
+
+
+def test_loss_of_reference_clears_lock_at_once():
+    rows = lock_rows([0.0] * 60, cycles=16) + lock_rows([0.0], lor=1, cycles=16) + lock_rows([0.0] * 40, cycles=16)
+    response = run_bench("lock", rows, "lor")
+    assert response[59][0] == 1
+    assert response[60][3] == 0 and response[60][4] == 1
+    relock = next(i for i in range(61, 101) if response[i][0] == 1)
+    assert relock - 60 >= 16
+
+
+# cancellation and gain
+
+def qnc_rows(g_true, g_start, errors, c0=2.0, settled=1, mismatch=1.0):
+    rows = [(1, 0, int(g_start * PERIOD), int(c0 * 4096), 0, 0, 1, 0, 0, 0)]
+    history = [0.0, 0.0]
+    for k, e in enumerate(errors):
+        used = history[-2]
+        code = int(round(g_true * mismatch * (used + c0)))
+        rows.append((0, 1, int(g_start * PERIOD), int(c0 * 4096), code, 1, 1, 0, settled,
+                     int(round(e * FRACTION))))
+        history.append(e)
+    return rows
+
+
+def mash_errors(n, cycles):
+    response = run_bench("mash", mash_rows(n, cycles), f"errors_{n}")
+    return [r[1] / FRACTION for r in response]
+
+
+def test_qnc_uses_the_error_two_cycles_back():
+    errors = mash_errors(23.37, 200)
+    response = run_bench("qnc", qnc_rows(30.0, 30.0, errors, settled=0), "aligned")
+    phi = np.array([r[0] for r in response[20:]]) / PERIOD
+    assert np.max(np.abs(phi)) < 0.02
+    used = np.array([r[1] for r in response[1:]]) / FRACTION
+    assert np.allclose(used[2:], errors[:-2])
+
+
+def test_qnc_one_cycle_slip_is_visible():
+    errors = mash_errors(23.37, 200)
+    rows = qnc_rows(30.0, 30.0, [0.0] + errors[:-1], settled=0)
+    rows = [row[:9] + (int(round(e * FRACTION)),) for row, e in zip(rows, [0.0] + errors)]
+    response = run_bench("qnc", rows, "slip")
+    phi = np.array([r[0] for r in response[20:]]) / PERIOD
+    assert np.std(phi) > 0.2
+
+
+@pytest.mark.parametrize("g_start", [24.0, 36.0])
+def test_qnc_gain_converges_from_both_sides(g_start):
+    errors = mash_errors(23.37, 1500)
+    response = run_bench("qnc", qnc_rows(30.0, g_start, errors), f"lms_{g_start}")
+    gain = np.array([r[2] for r in response]) / PERIOD
+    assert gain[1] == pytest.approx(g_start, abs=1e-3)
+    assert gain[-1] == pytest.approx(30.0, rel=0.02)
+    assert abs(gain[300] - 30.0) < abs(g_start - 30.0)
+
+
+def test_qnc_gain_holds_until_settled():
+    errors = mash_errors(23.37, 400)
+    response = run_bench("qnc", qnc_rows(30.0, 24.0, errors, settled=0), "hold")
+    assert all(r[2] == 24 * PERIOD for r in response[1:])
+
+
+def test_qnc_phase_scaled_by_gain():
+    errors = [0.0] * 60
+    response = run_bench("qnc", qnc_rows(30.0, 30.0, errors, c0=1.5, settled=0, mismatch=2.0), "scale")
+    phi = np.array([r[0] for r in response[10:]]) / PERIOD
+    assert np.allclose(phi, 1.5, atol=0.02)
+
+
+def test_qnc_over_range_uses_the_sign():
+    rows = qnc_rows(30.0, 30.0, [0.0] * 12, settled=0)
+    rows[8] = rows[8][:5] + (0, 1, 1) + rows[8][8:]
+    rows[10] = rows[10][:5] + (0, 0, 1) + rows[10][8:]
+    response = run_bench("qnc", rows, "over")
+    assert response[8][0] == 4 * PERIOD and response[10][0] == -4 * PERIOD
