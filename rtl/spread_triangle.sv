@@ -19,31 +19,28 @@ module spread_triangle (
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count   <= '0;
-      offset  <= '0;
-      step    <= '0;
-      slope   <= '0;
-      n_value <= '0;
+      count  <= '0;
+      offset <= '0;
+      step   <= '0;
+      slope  <= '0;
+    end else if (!enable) begin
+      count  <= '0;
+      offset <= '0;
+      step   <= step_next;
+      slope  <= 2'sd0;
     end else begin
-      if (!enable) begin
-        count   <= '0;
-        offset  <= '0;
-        step    <= step_next;
-        slope   <= 2'sd0;
-        n_value <= n_target;
+      count <= (count == 11'(2 * HALF - 1)) ? 11'd0 : count + 11'd1;
+      if (count < 11'(HALF)) begin
+        offset <= offset + {10'd0, step};
+        slope  <= -2'sd1;
       end else begin
-        count <= (count == 11'(2 * HALF - 1)) ? 11'd0 : count + 11'd1;
-        if (count < 11'(HALF)) begin
-          offset  <= offset + {10'd0, step};
-          n_value <= n_target - {7'd0, offset + {10'd0, step}};
-          slope   <= -2'sd1;
-        end else begin
-          offset  <= offset - {10'd0, step};
-          n_value <= n_target - {7'd0, offset - {10'd0, step}};
-          slope   <= 2'sd1;
-        end
+        offset <= offset - {10'd0, step};
+        slope  <= 2'sd1;
       end
     end
   end
+
+  // combinational, so that the first modulus after reset already follows N
+  assign n_value = n_target - {7'd0, offset};
 
 endmodule

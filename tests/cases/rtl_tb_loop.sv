@@ -113,6 +113,7 @@ module rtl_tb_loop;
 
   // checks
   integer failures = 0, row = 0, lock_cycle = -1, lol_after_lock = 0, rail_after_lock = 0;
+  integer modulus_low = 31, modulus_high = 0, released = 0;
   real cancelled, sum_c, sum_c2, sum_phi2, n_rows, t_out, f_now, f_max, f_min;
   initial begin
     sum_c = 0; sum_c2 = 0; sum_phi2 = 0; n_rows = 0; f_max = 0; f_min = 1.0e12;
@@ -127,6 +128,10 @@ module rtl_tb_loop;
                              dac_code, modulus, $itor(debug_gain) / 65536.0, lock, lol);
     f_now = 1.0e12 / period;
     if (lock && lock_cycle < 0) lock_cycle = row;
+    // the reset value 16 stands until the first falling edge after release
+    if (rst_n) released = released + 1;
+    if (released > 1 && modulus < modulus_low) modulus_low = modulus;
+    if (released > 1 && modulus > modulus_high) modulus_high = modulus;
     if (lock_cycle >= 0 && lol) lol_after_lock = lol_after_lock + 1;
     if (lock_cycle >= 0 && (dac_code == 0 || dac_code == 1023)) rail_after_lock = rail_after_lock + 1;
     if (row > cycles - 512 && debug_code_valid) begin
@@ -185,6 +190,8 @@ module rtl_tb_loop;
              g_true, $itor(debug_gain) / 65536.0, lock_cycle, sum_c / n_rows, depth);
     check("lock_cycle", lock_cycle > 0 && lock_cycle < lock_limit, lock_cycle);
     check("lol_after_lock", lol_after_lock == 0, lol_after_lock);
+    check("modulus_low", modulus_low >= $rtoi(n_mean * 0.995) - 2, modulus_low);
+    check("modulus_high", modulus_high <= $rtoi(n_mean) + 2, modulus_high);
     check("rail_after_lock", rail_after_lock == 0, rail_after_lock);
     check("cancelled_rms_ps", rms_c < step_ps, rms_c);
     check("phi_rms_periods", rms_phi < 0.1, rms_phi);
