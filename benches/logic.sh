@@ -1,0 +1,46 @@
+#!/bin/bash
+# self-checking logic bench around the real-number model, and the Icarus reset test
+set -u -o pipefail
+cd "$(dirname "$0")/.."
+
+work=${SIGNOFF_DIR:-build/model/logic}
+mkdir -p "$work"
+cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 calibration_fails"}
+
+die() {
+  echo "logic.sh: $*" >&2
+  exit 1
+}
+
+command -v iverilog >/dev/null || die "iverilog not found"
+command -v vvp >/dev/null || die "vvp not found"
+
+# build
+iverilog -g2012 -o "$work/logic_bench.vvp" -s logic_bench model/*.sv rtl/*.sv benches/logic_bench.sv \
+  > "$work/build_bench.log" 2>&1 || { cat "$work/build_bench.log" >&2; die "bench does not build"; }
+iverilog -g2012 -o "$work/logic_reset.vvp" -s logic_reset rtl/*.sv benches/logic_reset.sv \
+  > "$work/build_reset.log" 2>&1 || { cat "$work/build_reset.log" >&2; die "reset test does not build"; }
+
+# cases, one simulation each; a case that fails to finish is an error, not a pass
+failures=0
+for name in $cases; do
+  log="$work/$name.log"
+  vvp -n "$work/logic_bench.vvp" +case="$name" +trace="$work/$name.trace" > "$log" 2>&1 \
+    || { cat "$log" >&2; die "case $name did not run"; }
+  result=$(grep -E "^case $name: (pass|FAIL)" "$log") || { cat "$log" >&2; die "case $name gave no result"; }
+  grep -E "^  " "$log" | sed "s/^/$name:/"
+  echo "$result"
+  case $result in
+    *": pass") ;;
+    *) failures=$((failures + 1)) ;;
+  esac
+done
+
+# reset test
+vvp -n "$work/logic_reset.vvp" > "$work/reset.log" 2>&1 || { cat "$work/reset.log" >&2; die "reset test did not run"; }
+unknowns=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$work/reset.log")
+[ -n "$unknowns" ] || { cat "$work/reset.log" >&2; die "reset test gave no count"; }
+grep -E "^  " "$work/reset.log"
+
+echo "failures = $failures"
+echo "reset_unknowns = $unknowns"

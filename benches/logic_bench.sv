@@ -1,0 +1,238 @@
+`timescale 1ps/1fs
+
+module logic_bench;
+
+  logic        rst_n = 1'b0;
+  logic        lor = 1'b0;
+  logic [28:0] n_target;
+  logic        spread_enable;
+  logic [3:0]  cal_band;
+  logic [9:0]  cal_code;
+  logic [23:0] cal_gain;
+  logic [23:0] cal_kdco;
+  logic [15:0] cal_c0;
+  logic [9:0]  lock_cycles = 10'd64;
+  logic [15:0] bias_wait_cycles = 16'd100;
+  logic        ref_clk;
+  logic        lock;
+  logic        lol;
+
+  pll_model pll (.*);
+
+  string case_name;
+  string why = "";
+  int failures = 0;
+
+  real n_value;
+  real target_hz;
+  real period_ps;
+  real step_ps;
+  real gain_error;
+  real gain_true;
+  real c0_ps = 2000.0;
+  real run_us;
+  real release_ps;
+  real lock_ps = -1.0;
+  int  unknown_controls;
+  bit  checking = 1'b0;
+  bit  spread;
+  bit  expect_failure = 1'b0;
+
+  // each reason is counted and printed once
+  string reasons [$];
+
+  task automatic fail(input string reason, input string detail = "");
+    bit known = 1'b0;
+    foreach (reasons[i]) if (reasons[i] == reason) known = 1'b1;
+    if (!known) begin
+      reasons.push_back(reason);
+      failures++;
+      if (why == "") why = reason;
+      $display("  %0.3f us: %s%s", $realtime / 1.0e6, reason, detail);
+    end
+  endtask
+
+  // stored calibration from the oscillator table
+  function automatic int nearest_band(input real f);
+    int best = 0;
+    real error, best_error = 1.0e30;
+    for (int b = 0; b < 16; b++) begin
+      error = pll.dco.frequency(b, 512) / f - 1.0;
+      if (error < 0.0) error = -error;
+      if (error < best_error) begin
+        best_error = error;
+        best = b;
+      end
+    end
+    return best;
+  endfunction
+
+  function automatic int code_for(input int b, input real f);
+    int low = 0, high = 1023, middle;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (pll.dco.frequency(b, middle) < f) low = middle;
+      else high = middle;
+    end
+    return (f - pll.dco.frequency(b, low) < pll.dco.frequency(b, high) - f) ? low : high;
+  endfunction
+
+  function automatic real chord_kdco(input int b);
+    return (pll.dco.frequency(b, 896) - pll.dco.frequency(b, 128)) / 768.0;
+  endfunction
+
+  task automatic store_calibration(input int b, input real gain_scale);
+    cal_band = b[3:0];
+    cal_code = code_for(b, spread ? target_hz * 0.9975 : target_hz);
+    cal_kdco = $rtoi(chord_kdco(b));
+    gain_true = period_ps / step_ps;
+    cal_gain = $rtoi(gain_true * gain_scale * 65536.0 + 0.5);
+    cal_c0 = $rtoi(c0_ps / period_ps * 4096.0 + 0.5);
+  endtask
+
+  // the table must fall with band at every code
+  task automatic check_band_order;
+    for (int b = 1; b < 16; b++)
+      for (int c = 0; c < 1024; c += 1023)
+        if (pll.dco.frequency(b, c) >= pll.dco.frequency(b - 1, c))
+          fail("oscillator table out of band order", $sformatf(" (band %0d code %0d)", b, c));
+  endtask
+
+  // running assertions on every reference cycle after release
+  real cancelled_ps;
+  real window_start_ps;
+  real frequency_ratio;
+  int  beyond = 0;
+  int  held_band = -1;
+  int  window_cycles = 0;
+  longint window_periods = 0;
+  bit  lock_seen = 1'b0;
+  bit  lock_lost = 1'b0;
+  int  modulus_seen [32];
+
+  always @(negedge ref_clk) if (checking) begin
+    #2;
+    // Icarus misreads $isunknown of a concatenation, so each output is tested alone
+    if ($isunknown(lock) || $isunknown(lol) || $isunknown(pll.band) || $isunknown(pll.dac_code)
+        || $isunknown(pll.modulus) || $isunknown(pll.byp))
+      fail("unknown output after reset", $sformatf(" (lock %b lol %b band %b dac %b modulus %b byp %b)",
+           lock, lol, pll.band, pll.dac_code, pll.modulus, pll.byp));
+    modulus_seen[pll.modulus]++;
+
+    cancelled_ps = pll.time_error_ps - (pll.debug_e_q / 16777216.0) * period_ps - c0_ps;
+    if (lock) begin
+      if (!lock_seen) lock_ps = $realtime;
+      lock_seen = 1'b1;
+      if (cancelled_ps > 0.5 * period_ps || cancelled_ps < -0.5 * period_ps) beyond++;
+      else beyond = 0;
+      if (beyond == 5) fail("lock asserted while the cancelled error stays beyond half a period");
+      if (lol) fail("lock and loss of lock asserted together");
+      if (held_band >= 0 && pll.band != held_band) fail("band changed while locked");
+      held_band = pll.band;
+      if (pll.dac_code == 0 || pll.dac_code == 1023) fail("DAC code at a rail while locked");
+    end else begin
+      if (lock_seen && !lock_lost) begin
+        lock_lost = 1'b1;
+        $display("  %0.3f us: lock dropped", $realtime / 1.0e6);
+      end
+      beyond = 0;
+      held_band = -1;
+    end
+  end
+
+  // spread bounds on the mean frequency of 16 divider cycles
+  always @(posedge pll.divided) if (checking) begin
+    if (window_cycles == 0) window_start_ps = $realtime;
+    else window_periods += pll.periods_in_cycle;
+    window_cycles++;
+    if (window_cycles == 17) begin
+      frequency_ratio = window_periods / (($realtime - window_start_ps) * 1.0e-12) / target_hz - 1.0;
+      if (lock && (frequency_ratio > 0.0015 || frequency_ratio < (spread ? -0.0065 : -0.0015)))
+        fail("mean frequency outside the spread bounds while locked",
+             $sformatf(" (%.4f%%)", 100.0 * frequency_ratio));
+      window_cycles = 0;
+      window_periods = 0;
+    end
+  end
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_bench: no +case given");
+    #1;
+    step_ps = 30.0;
+    check_band_order();
+
+    if (case_name == "stored_1200") begin
+      n_value = 24.0; spread = 1'b1; run_us = 45.0;
+      pll.reference.step_at_ps = 25.0e6;
+      pll.reference.step_ps = 400.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz * 0.9975), 1.0);
+    end else if (case_name == "spread_800") begin
+      n_value = 16.0; spread = 1'b1; run_us = 75.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz * 0.9975), 1.0);
+    end else if (case_name == "tdc_45ps") begin
+      n_value = 24.0; spread = 1'b1; run_us = 75.0;
+      step_ps = 45.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz * 0.9975), 1.0);
+    end else if (case_name == "integer_24") begin
+      n_value = 24.0; spread = 1'b0; run_us = 100.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz), 1.3);
+    end else if (case_name == "calibration_fails") begin
+      n_value = 24.0; spread = 1'b0; run_us = 40.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(12, 1.0);
+      expect_failure = 1'b1;
+    end else begin
+      $fatal(1, "logic_bench: unknown case %s", case_name);
+    end
+
+    pll.tdc.step_ps = step_ps;
+    n_target = $rtoi(n_value * 16777216.0);
+    spread_enable = spread;
+    $display("case %s: band %0d code %0d gain %.3f kdco %0d Hz c0 %.4f", case_name,
+             cal_band, cal_code, cal_gain / 65536.0, cal_kdco, cal_c0 / 4096.0);
+
+    #(200000.0);
+    rst_n = 1'b1;
+    release_ps = $realtime;
+    unknown_controls = pll.dco.unknown_controls;
+    @(negedge ref_clk);
+    @(negedge ref_clk);
+    checking = 1'b1;
+    #(run_us * 1.0e6 - ($realtime - release_ps));
+
+    // end-of-run checks
+    if (case_name == "integer_24") begin
+      if (!lock_seen) fail("lock never asserted");
+      gain_error = pll.debug_gain / 65536.0 / gain_true - 1.0;
+      $display("  gain %.3f, true %.3f (%.1f%%)", pll.debug_gain / 65536.0, gain_true, 100.0 * gain_error);
+      if (gain_error > 0.1 || gain_error < -0.1) fail("gain not within 10% of the true steps per period");
+    end else if (case_name == "calibration_fails") begin
+      if (lock_seen) fail("lock asserted although the DAC rails");
+    end else begin
+      if (!lock_seen) fail("lock never asserted");
+      else if (lock_lost || !lock) fail("lock not held");
+    end
+    if (case_name == "spread_800" && (modulus_seen[15] == 0 || modulus_seen[16] == 0))
+      fail("modulus never crossed 15/16");
+    if (pll.divider.out_of_range != 0 || pll.divider.unknown_moduli != 0)
+      fail("divider given a modulus outside its range");
+    if (pll.dco.unknown_controls != unknown_controls) fail("oscillator given unknown controls");
+
+    if (lock_seen) $display("  lock at %.3f us after reset release", (lock_ps - release_ps) / 1.0e6);
+    $display("case %s: %s%s", case_name, failures == 0 ? "pass" : "FAIL ", why);
+    $display("case failures: %0d", failures);
+    $finish;
+  end
+
+  // lol must stay high through a calibration that cannot succeed
+  always @(negedge ref_clk)
+    if (checking && expect_failure) begin
+      #2;
+      if (!lol) fail("loss of lock released although the DAC rails");
+    end
+
+endmodule

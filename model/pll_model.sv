@@ -1,0 +1,109 @@
+`timescale 1ps/1fs
+
+module pll_model (
+  input  logic        rst_n,
+  input  logic        lor,
+  input  logic [28:0] n_target,
+  input  logic        spread_enable,
+  input  logic [3:0]  cal_band,
+  input  logic [9:0]  cal_code,
+  input  logic [23:0] cal_gain,
+  input  logic [23:0] cal_kdco,
+  input  logic [15:0] cal_c0,
+  input  logic [9:0]  lock_cycles,
+  input  logic [15:0] bias_wait_cycles,
+  output logic        ref_clk,
+  output logic        lock,
+  output logic        lol
+);
+
+  logic [14:0] tdc_state;
+  logic [4:0]  tdc_count;
+  logic        tdc_sign;
+  logic        tdc_over;
+  logic [3:0]  band;
+  logic [9:0]  dac_code;
+  logic [4:0]  modulus;
+  logic        byp;
+  logic signed [10:0] debug_code;
+  logic        debug_code_valid;
+  logic signed [31:0] debug_e_q;
+  logic signed [23:0] debug_phi;
+  logic [23:0] debug_gain;
+  logic        oscillator;
+  logic        divided;
+  logic        prescaled;
+  real         frequency_hz;
+  real         reference_offset_ps;
+
+  reference_source reference (.clock(ref_clk), .offset_ps(reference_offset_ps));
+
+  devspread_ctrl control (
+    .ref_clk, .rst_n,
+    .tdc_state, .tdc_count, .tdc_sign, .tdc_over, .lor,
+    .n_target, .spread_enable,
+    .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
+    .lock_cycles, .bias_wait_cycles,
+    .band, .dac_code, .modulus, .byp, .lock, .lol,
+    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain
+  );
+
+  tdc_model tdc (
+    .reference(ref_clk), .divided,
+    .state(tdc_state), .count(tdc_count), .sign(tdc_sign), .over(tdc_over)
+  );
+
+  oscillator_model dco (.band, .code(dac_code), .out(oscillator), .frequency_hz);
+
+  divider_model divider (.oscillator, .modulus, .divided, .prescaled);
+
+  // edge times and the time error of each reference cycle
+  real reference_edge_ps = 0.0;
+  real divided_edge_ps = -1.0e9;
+  real previous_divided_edge_ps = -1.0e9;
+  real time_error_ps = 0.0;
+  longint cycles = 0;
+  longint oscillator_edges = 0;
+  longint edges_at_divided = 0;
+  longint periods_in_cycle = 0;
+
+  always @(posedge oscillator) oscillator_edges++;
+
+  always @(posedge ref_clk) begin
+    reference_edge_ps = $realtime;
+    cycles++;
+  end
+
+  always @(posedge divided) begin
+    previous_divided_edge_ps = divided_edge_ps;
+    divided_edge_ps = $realtime;
+    periods_in_cycle = oscillator_edges - edges_at_divided;
+    edges_at_divided = oscillator_edges;
+  end
+
+  always @(negedge ref_clk)
+    time_error_ps = (divided_edge_ps > reference_edge_ps - 10000.0)
+                  ? divided_edge_ps - reference_edge_ps
+                  : divided_edge_ps + 20000.0 - reference_edge_ps;
+
+  // per-cycle trace, written just after the logic has acted
+  int trace = 0;
+  string trace_file;
+
+  initial
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace = $fopen(trace_file, "w");
+      if (trace == 0) $fatal(1, "pll_model: cannot write %s", trace_file);
+      $fwrite(trace, "cycle time_ns ref_offset_ps divided_ps error_ps periods sign over tdc_code code_valid e_q phi gain band dac modulus lock lol frequency_hz\n");
+    end
+
+  always @(negedge ref_clk) if (trace != 0) begin
+    #1;
+    $fwrite(trace, "%0d %.3f %.3f %.3f %.3f %0d %b %b %0d %b %.8f %.6f %.6f %0d %0d %0d %b %b %.1f\n",
+            cycles, $realtime / 1000.0, reference_offset_ps, divided_edge_ps, time_error_ps,
+            periods_in_cycle, tdc_sign, tdc_over, debug_code, debug_code_valid,
+            debug_e_q / 16777216.0, debug_phi / 65536.0, debug_gain / 65536.0,
+            band, dac_code, modulus, lock, lol, frequency_hz);
+  end
+
+endmodule

@@ -1,0 +1,56 @@
+`timescale 1ps/1fs
+
+module reference_source (
+  output logic clock,
+  output real  offset_ps
+);
+
+  real period_ps;
+  real step_at_ps;
+  real step_ps;
+  real modulation_ps;
+  real modulation_hz;
+  real stop_at_ps;
+  real stop_for_ps;
+  real edge_ps;
+  real next_ps;
+  longint cycle = 0;
+
+  function automatic real offset(input real t);
+    real value;
+    value = (t >= step_at_ps) ? step_ps : 0.0;
+    if (modulation_ps != 0.0)
+      value += modulation_ps * $sin(2.0 * 3.14159265358979 * modulation_hz * t * 1.0e-12);
+    return value;
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("ref_period_ps=%f", period_ps)) period_ps = 20000.0;
+    if (!$value$plusargs("ref_step_at_ns=%f", step_at_ps)) step_at_ps = 1.0e12;
+    if (!$value$plusargs("ref_step_ps=%f", step_ps)) step_ps = 0.0;
+    if (!$value$plusargs("ref_modulation_ps=%f", modulation_ps)) modulation_ps = 0.0;
+    if (!$value$plusargs("ref_modulation_hz=%f", modulation_hz)) modulation_hz = 0.0;
+    if (!$value$plusargs("ref_stop_at_ns=%f", stop_at_ps)) stop_at_ps = 1.0e12;
+    if (!$value$plusargs("ref_stop_for_ns=%f", stop_for_ps)) stop_for_ps = 0.0;
+    step_at_ps *= 1000.0;
+    stop_at_ps *= 1000.0;
+    stop_for_ps *= 1000.0;
+    clock = 1'b0;
+    offset_ps = 0.0;
+    edge_ps = period_ps / 2.0;
+
+    // rising edges at k*T plus the offset, 50% duty cycle
+    forever begin
+      #(edge_ps - $realtime);
+      if ($realtime < stop_at_ps || $realtime >= stop_at_ps + stop_for_ps) begin
+        clock = 1'b1;
+        #(period_ps / 2.0) clock = 1'b0;
+      end
+      cycle++;
+      next_ps = (cycle + 0.5) * period_ps;
+      offset_ps = offset(next_ps);
+      edge_ps = next_ps + offset_ps;
+    end
+  end
+
+endmodule
