@@ -3,7 +3,7 @@
 .option method=trap
 .param tstart=1u
 .param tstop=112u
-.param hold=3u
+.param hold=2u
 
 * supplies, 0.5 ohm of grid resistance each
 vfast supply_fast 0 pwl(0 0 {tstart} 0 {tstart+10n} {vdd})
@@ -11,7 +11,7 @@ vslow supply_slow 0 pwl(0 0 {tstart} 0 {tstart+100u} {vdd})
 rgrid_fast supply_fast vdd_fast 0.5
 rgrid_slow supply_slow vdd_slow 0.5
 
-* bypass request, released 3 us after each ramp
+* bypass request, released 2 us after each ramp
 vhold_fast hold_fast 0 pwl(0 0 {tstart} 0 {tstart+10n} {vdd} {tstart+10n+hold} {vdd} {tstart+10n+hold+0.2n} 0)
 vhold_slow hold_slow 0 pwl(0 0 {tstart} 0 {tstart+100u} {vdd} {tstart+100u+hold} {vdd} {tstart+100u+hold+0.2n} 0)
 

@@ -16,34 +16,48 @@ xms3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * dac reference, the dac unit cell at m = 128
 xmn3 vbp_raw vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 uA, gm for a 0.4 us settle
-xmpr src_ref vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=7.2 m=128 mult=128 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ dac unit source
-xmpc vbp_raw vbc src_ref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dac unit cascode
+xmpr src_ref vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=128 mult=128 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ dac unit source
+xmpc vbp_raw vbc src_ref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=128 mult=128 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dac unit cascode
 
-* reference boost while byp is high, scaled copies so vbp does not move
-xmn3b boost_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=30 mult=30 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three times xmn3
-xmn3s vbp_raw byp boost_drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch in the drain, so xmn3b keeps its vgs
-xmprb src_boost vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=7.2 m=384 mult=384 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ three times xmpr
-xmpcb cas_boost vbc src_boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=384 mult=384 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three times xmpc
-xmpsb vbp_raw byp_b cas_boost vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ switch, small drop at 300 uA
+* reference boost, a scaled copy of the reference joined to it while byp is high
+xmn3b raw_boost vbn_boost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=70 mult=70 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ seven times xmn3
+xmprb src_boost raw_boost vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=896 mult=896 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ seven times xmpr
+xmpcb raw_boost vbc_boost src_boost vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=896 mult=896 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ seven times xmpc
+xmrn raw_boost byp_late vbp_raw vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ join, carries the 700 uA slew current
+xmrp raw_boost byp_late_b vbp_raw vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ join, vbp_raw starts near vdd
+xmru raw_boost byp_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the copy off
 
 * cascode bias
 xmn4 vbc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA
-xmb1 stack vbc vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=7.2 m=6 mult=6 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ overdriven copy of the unit source, sets its vds
-xmb2 vbc vbc stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode at the unit current density
-xmn4b boost_cascode_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three times xmn4, while byp is high
-xmn4s vbc byp boost_cascode_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-xmb1b stack_boost vbc vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=7.2 m=18 mult=18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ three times xmb1
-xmb2b cascode_boost vbc stack_boost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=39 mult=39 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three times xmb2
-xmbsb vbc byp_b cascode_boost vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xmb1 stack vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=6 mult=6 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ overdriven copy of the unit source, sets its vds
+xmb2 vbc vbc stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=13 mult=13 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode at the unit current density
+
+* cascode bias boost, joined while byp is high
+xmn4b vbc_boost vbn_boost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ seven times xmn4
+xmb1b stack_boost vbc_boost vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=42 mult=42 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ seven times xmb1
+xmb2b vbc_boost vbc_boost stack_boost vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=91 mult=91 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ seven times xmb2
+xmcn vbc_boost byp_late vbc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join
+xmcp vbc_boost byp_late_b vbc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join
+xmcu vbc_boost byp_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the copy off
 xcvbc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vbc to vdd
 
 * vbp filter and bypass
 xrf vbp_raw vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=270 $ 2 Mohm
 xcf vbp vdd sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, returned to vdd so vbp follows supply ripple
-xmtn vbp_raw byp vbp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bypass, charges the dac gates fast
-xmtp vbp_raw byp_b vbp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bypass, vbp sits below vdd/2
+xmtn vbp_raw byp vbp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bypass, charges the dac gates fast
+xmtp vbp_raw byp_b vbp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.44 pd=64.74 ps=77.68 $ bypass, vbp sits below vdd/2
 xmin byp_b byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmip byp_b byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+
+* late release of the boost
+* the boost copies are cut off a few ns after the bypass has opened, so their step never reaches vbp
+* every boost gate is cut from the shared node, because switching the boost at its drains kicked vbn and vbc by up to 120 mV
+xmdn byp_late byp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a few ns of delay
+xmdp byp_late byp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a few ns of delay
+xmln byp_late_b byp_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmlp byp_late_b byp_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xmgs vbn byp_late vbn_boost vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, small for little charge on vbn
+xmgd vbn_boost byp_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost sinks off
 
 * wiring estimates
 cw_vbn vbn vss 20f
@@ -51,5 +65,7 @@ cw_pcore pcore vss 10f
 cw_vbp_raw vbp_raw vss 30f
 cw_vbc vbc vss 100f
 cw_vbp vbp vss 100f
+cw_raw_boost raw_boost vss 30f
+cw_vbc_boost vbc_boost vss 30f
 
 .ends bias_gen
