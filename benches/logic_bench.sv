@@ -37,6 +37,7 @@ module logic_bench;
   bit  checking = 1'b0;
   bit  spread;
   bit  expect_failure = 1'b0;
+  bit  skip_bounds = 1'b0;
 
   // each reason is counted and printed once
   string reasons [$];
@@ -100,12 +101,12 @@ module logic_bench;
 
   // running assertions on every reference cycle after release
   real cancelled_ps;
+  real previous_error_ps = 0.0;
   real window_start_ps;
   real frequency_ratio;
   int  beyond = 0;
   int  held_band = -1;
   int  window_cycles = 0;
-  longint window_periods = 0;
   bit  lock_seen = 1'b0;
   bit  lock_lost = 1'b0;
   int  modulus_seen [32];
@@ -119,7 +120,9 @@ module logic_bench;
            lock, lol, pll.band, pll.dac_code, pll.modulus, pll.byp));
     modulus_seen[pll.modulus]++;
 
-    cancelled_ps = pll.time_error_ps - (pll.debug_e_q / 16777216.0) * period_ps - c0_ps;
+    // the logic reports a window one cycle after the window closed
+    cancelled_ps = previous_error_ps - (pll.debug_e_q / 16777216.0 + cal_c0 / 4096.0) * period_ps;
+    previous_error_ps = pll.time_error_ps;
     if (lock) begin
       if (!lock_seen) lock_ps = $realtime;
       lock_seen = 1'b1;
@@ -141,18 +144,23 @@ module logic_bench;
   end
 
   // spread bounds on the mean frequency of 16 divider cycles
+  longint window_start_edges;
+
   always @(posedge pll.divided) if (checking) begin
-    if (window_cycles == 0) window_start_ps = $realtime;
-    else window_periods += pll.periods_in_cycle;
-    window_cycles++;
-    if (window_cycles == 17) begin
-      frequency_ratio = window_periods / (($realtime - window_start_ps) * 1.0e-12) / target_hz - 1.0;
-      if (lock && (frequency_ratio > 0.0015 || frequency_ratio < (spread ? -0.0065 : -0.0015)))
+    #1;
+    if (window_cycles == 16) begin
+      frequency_ratio = (pll.edges_at_divided - window_start_edges)
+                      / (($realtime - window_start_ps) * 1.0e-12) / target_hz - 1.0;
+      if (lock && !skip_bounds && (frequency_ratio > 0.0015 || frequency_ratio < (spread ? -0.0065 : -0.0015)))
         fail("mean frequency outside the spread bounds while locked",
              $sformatf(" (%.4f%%)", 100.0 * frequency_ratio));
       window_cycles = 0;
-      window_periods = 0;
     end
+    if (window_cycles == 0) begin
+      window_start_ps = $realtime;
+      window_start_edges = pll.edges_at_divided;
+    end
+    window_cycles++;
   end
 
   initial begin
@@ -185,6 +193,12 @@ module logic_bench;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(12, 1.0);
       expect_failure = 1'b1;
+    end else if (case_name == "response") begin
+      n_value = 24.0; spread = 1'b0;
+      if (!$value$plusargs("run_us=%f", run_us)) $fatal(1, "logic_bench: response needs +run_us");
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz), 1.0);
+      skip_bounds = 1'b1;
     end else begin
       $fatal(1, "logic_bench: unknown case %s", case_name);
     end
@@ -223,7 +237,8 @@ module logic_bench;
     if (pll.dco.unknown_controls != unknown_controls) fail("oscillator given unknown controls");
 
     if (lock_seen) $display("  lock at %.3f us after reset release", (lock_ps - release_ps) / 1.0e6);
-    $display("case %s: %s%s", case_name, failures == 0 ? "pass" : "FAIL ", why);
+    if (failures == 0) $display("case %s: pass", case_name);
+    else $display("case %s: FAIL %s", case_name, why);
     $display("case failures: %0d", failures);
     $finish;
   end

@@ -67,10 +67,19 @@ module pll_model (
   longint edges_at_divided = 0;
   longint periods_in_cycle = 0;
 
-  always @(posedge oscillator) oscillator_edges++;
+  real oscillator_edge_ps = 0.0;
+  real edge_before_reference_ps = 0.0;
+  longint edges_at_reference = 0;
+
+  always @(posedge oscillator) begin
+    oscillator_edges++;
+    oscillator_edge_ps = $realtime;
+  end
 
   always @(posedge ref_clk) begin
     reference_edge_ps = $realtime;
+    edges_at_reference = oscillator_edges;
+    edge_before_reference_ps = oscillator_edge_ps;
     cycles++;
   end
 
@@ -94,16 +103,16 @@ module pll_model (
     if ($value$plusargs("trace=%s", trace_file)) begin
       trace = $fopen(trace_file, "w");
       if (trace == 0) $fatal(1, "pll_model: cannot write %s", trace_file);
-      $fwrite(trace, "cycle time_ns ref_offset_ps divided_ps error_ps periods sign over tdc_code code_valid e_q phi gain band dac modulus lock lol frequency_hz\n");
+      $fwrite(trace, "cycle time_ns ref_offset_ps divided_ps error_ps periods sign over tdc_code code_valid e_q phi gain band dac modulus lock lol frequency_hz oscillator_edges oscillator_edge_ps\n");
     end
 
   always @(negedge ref_clk) if (trace != 0) begin
     #1;
-    $fwrite(trace, "%0d %.3f %.3f %.3f %.3f %0d %b %b %0d %b %.8f %.6f %.6f %0d %0d %0d %b %b %.1f\n",
+    $fwrite(trace, "%0d %.3f %.3f %.3f %.3f %0d %b %b %0d %b %.8f %.6f %.6f %0d %0d %0d %b %b %.1f %0d %.3f\n",
             cycles, $realtime / 1000.0, reference_offset_ps, divided_edge_ps, time_error_ps,
             periods_in_cycle, tdc_sign, tdc_over, debug_code, debug_code_valid,
             debug_e_q / 16777216.0, debug_phi / 65536.0, debug_gain / 65536.0,
-            band, dac_code, modulus, lock, lol, frequency_hz);
+            band, dac_code, modulus, lock, lol, frequency_hz, edges_at_reference, edge_before_reference_ps);
   end
 
 endmodule

@@ -10,17 +10,19 @@ module reference_source (
   real step_ps;
   real modulation_ps;
   real modulation_hz;
+  real modulation_at_ps;
   real stop_at_ps;
   real stop_for_ps;
   real edge_ps;
   real next_ps;
+  real next_offset_ps = 0.0;
   longint cycle = 0;
 
   function automatic real offset(input real t);
     real value;
     value = (t >= step_at_ps) ? step_ps : 0.0;
-    if (modulation_ps != 0.0)
-      value += modulation_ps * $sin(2.0 * 3.14159265358979 * modulation_hz * t * 1.0e-12);
+    if (modulation_ps != 0.0 && t >= modulation_at_ps)
+      value += modulation_ps * $sin(2.0 * 3.14159265358979 * modulation_hz * (t - modulation_at_ps) * 1.0e-12);
     return value;
   endfunction
 
@@ -30,10 +32,12 @@ module reference_source (
     if (!$value$plusargs("ref_step_ps=%f", step_ps)) step_ps = 0.0;
     if (!$value$plusargs("ref_modulation_ps=%f", modulation_ps)) modulation_ps = 0.0;
     if (!$value$plusargs("ref_modulation_hz=%f", modulation_hz)) modulation_hz = 0.0;
+    if (!$value$plusargs("ref_modulation_at_ns=%f", modulation_at_ps)) modulation_at_ps = 0.0;
     if (!$value$plusargs("ref_stop_at_ns=%f", stop_at_ps)) stop_at_ps = 1.0e12;
     if (!$value$plusargs("ref_stop_for_ns=%f", stop_for_ps)) stop_for_ps = 0.0;
     step_at_ps *= 1000.0;
     stop_at_ps *= 1000.0;
+    modulation_at_ps *= 1000.0;
     stop_for_ps *= 1000.0;
     clock = 1'b0;
     offset_ps = 0.0;
@@ -42,14 +46,15 @@ module reference_source (
     // rising edges at k*T plus the offset, 50% duty cycle
     forever begin
       #(edge_ps - $realtime);
+      offset_ps = next_offset_ps;
       if ($realtime < stop_at_ps || $realtime >= stop_at_ps + stop_for_ps) begin
         clock = 1'b1;
         #(period_ps / 2.0) clock = 1'b0;
       end
       cycle++;
       next_ps = (cycle + 0.5) * period_ps;
-      offset_ps = offset(next_ps);
-      edge_ps = next_ps + offset_ps;
+      next_offset_ps = offset(next_ps);
+      edge_ps = next_ps + next_offset_ps;
     end
   end
 
