@@ -1,0 +1,78 @@
+#!/bin/bash
+# divider bench: every modulus change at 1.32 GHz, words from a kit flop on the falling reference edge
+set -euo pipefail
+
+root=$(pwd)
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+input_hz=${DIV_INPUT_HZ:-1.32e9}
+
+for file in "$header" "$netlist" "$cells" "$root/circuits/divider.spice" "$root/benches/div_bench.py"; do
+  [[ -r $file ]] || { echo "div: cannot read $file" >&2; exit 1; }
+done
+for leaf in div23 div_retime; do
+  grep -qi "^\.subckt  *$leaf " "$netlist" || { echo "div: $leaf is not in $netlist" >&2; exit 1; }
+done
+command -v ngspice >/dev/null || { echo "div: ngspice not found" >&2; exit 1; }
+
+vdd=${SIGNOFF_VDD:-$(sed -n 's/^\.param vdd=//p' "$header" | tail -1)}
+[[ -n $vdd ]] || { echo "div: no supply voltage in SIGNOFF_VDD or $header" >&2; exit 1; }
+
+mkdir -p "$run"
+cd "$run"
+rm -f div_wave.txt div.log div.spice
+sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd")
+stop=$(python3 "$root/benches/div_bench.py" stop)
+
+cat > div.spice <<END
+* divider bench
+.include $header
+.include $netlist
+.include $root/circuits/divider.spice
+.include $cells
+.param input_hz=$input_hz
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* oscillator stand-in, a pulse through a kit inverter chain
+vclock clock_source vss pulse(0 {vdd} 0.2n 60p 60p {0.5/input_hz-60e-12} {1/input_hz})
+rclock clock_source clock_gate 100
+xclock1 clock_gate vss vss vdd vdd clock_mid sky130_fd_sc_hd__inv_2
+xclock2 clock_mid vss vss vdd vdd osc sky130_fd_sc_hd__inv_4
+
+* 50 MHz reference through 50 ohm, words taken on its falling edge
+vref ref_source vss pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
+rref ref_source ref_in 50
+xref ref_in vss vss vdd vdd word_clock sky130_fd_sc_hd__inv_1
+$sources
+$(for k in 0 1 2 3 4; do
+  echo "rword$k word${k}_source word${k}_d 1k"
+  echo "xword$k word_clock word${k}_d vss vss vdd vdd word${k}_q sky130_fd_sc_hd__dfxtp_1"
+  echo "xdrive$k word${k}_q vss vss vdd vdd p_in$k sky130_fd_sc_hd__buf_2"
+done)
+
+xdivider osc p_in0 p_in1 p_in2 p_in3 p_in4 div vdd vss divider
+* tdc start flop as the div load
+xtdc_load div vss vss vss vdd vdd tdc_q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+option method=trap klu
+tran 15p $stop
+wrdata div_wave.txt v(osc) v(div) v(p_in0) v(p_in1) v(p_in2) v(p_in3) v(p_in4)
+quit 0
+.endc
+.end
+END
+
+ngspice -b div.spice > div.log 2>&1 || { echo "div: ngspice failed, see $run/div.log" >&2; exit 1; }
+if grep -qiE '^(error|fatal)|timestep too small|singular matrix' div.log; then
+  echo "div: ngspice reported an error, see $run/div.log" >&2
+  exit 1
+fi
+[[ -s div_wave.txt ]] || { echo "div: no waveform written, see $run/div.log" >&2; exit 1; }
+
+python3 "$root/benches/div_bench.py" count --vdd "$vdd" div_wave.txt
