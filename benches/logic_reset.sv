@@ -17,6 +17,7 @@ module logic_reset_target #(parameter string scenario = "") (
   logic signed [31:0] debug_e_q;
   logic signed [23:0] debug_phi;
   logic [23:0] debug_gain;
+  logic [9:0]  debug_phase;
 
   devspread_ctrl control (
     .ref_clk, .rst_n,
@@ -25,7 +26,7 @@ module logic_reset_target #(parameter string scenario = "") (
     .cal_band(4'd5), .cal_code(10'd526), .cal_gain(24'd1820445), .cal_kdco(24'd418892),
     .cal_c0(16'd9830), .lock_cycles(10'd64), .bias_wait_cycles(16'd100),
     .band, .dac_code, .modulus, .byp, .lock, .lol,
-    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain
+    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
   );
 
   string flagged [$];
@@ -54,6 +55,7 @@ module logic_reset_target #(parameter string scenario = "") (
     look("debug_e_q", $isunknown(debug_e_q));
     look("debug_phi", $isunknown(debug_phi));
     look("debug_gain", $isunknown(debug_gain));
+    look("debug_phase", $isunknown(debug_phase));
   endtask
 
   initial unknowns = 0;

@@ -30,6 +30,7 @@ module pll_model (
   logic signed [31:0] debug_e_q;
   logic signed [23:0] debug_phi;
   logic [23:0] debug_gain;
+  logic [9:0]  debug_phase;
   logic        oscillator;
   logic        divided;
   logic        prescaled;
@@ -45,7 +46,7 @@ module pll_model (
     .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
     .lock_cycles, .bias_wait_cycles,
     .band, .dac_code, .modulus, .byp, .lock, .lol,
-    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain
+    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
   );
 
   tdc_model tdc (
