@@ -5,7 +5,8 @@ cd "$(dirname "$0")/.."
 
 work=${SIGNOFF_DIR:-build/model/logic}
 mkdir -p "$work"
-cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 calibration_fails"}
+cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 calibration_fails
+  reference_stop_1200 reference_stop_800 $(printf 'acquisition_%d ' $(seq 0 15))"}
 
 die() {
   echo "logic.sh: $*" >&2
@@ -28,7 +29,7 @@ for name in $cases; do
   vvp -n "$work/logic_bench.vvp" +case="$name" +trace="$work/$name.trace" > "$log" 2>&1 \
     || { cat "$log" >&2; die "case $name did not run"; }
   result=$(grep -E "^case $name: (pass|FAIL)" "$log") || { cat "$log" >&2; die "case $name gave no result"; }
-  grep -E "^  " "$log" | sed "s/^/$name:/"
+  grep -E "^  " "$log" | sed "s/^  /$name: /"
   echo "$result"
   case $result in
     *": pass") ;;

@@ -2,8 +2,7 @@
 
 module logic_bench;
 
-  logic        rst_n = 1'b0;
-  logic        lor = 1'b0;
+  logic        rst_n;
   logic [28:0] n_target;
   logic        spread_enable;
   logic [3:0]  cal_band;
@@ -34,10 +33,14 @@ module logic_bench;
   real release_ps;
   real lock_ps = -1.0;
   int  unknown_controls;
+  int  divider_faults;
   bit  checking = 1'b0;
   bit  spread;
   bit  expect_failure = 1'b0;
   bit  skip_bounds = 1'b0;
+  bit  stop_case = 1'b0;
+  bit  relocked = 1'b0;
+  int  divider_phase;
 
   // each reason is counted and printed once
   string reasons [$];
@@ -166,6 +169,7 @@ module logic_bench;
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_bench: no +case given");
     #1;
+    rst_n = 1'b0;
     step_ps = 30.0;
     check_band_order();
 
@@ -193,6 +197,18 @@ module logic_bench;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(12, 1.0);
       expect_failure = 1'b1;
+    end else if (case_name == "reference_stop_1200" || case_name == "reference_stop_800") begin
+      n_value = (case_name == "reference_stop_800") ? 16.0 : 24.0; spread = 1'b1; run_us = 60.0;
+      pll.reference.stop_at_ps = 20.0e6;
+      pll.reference.stop_for_ps = 5.0e6;
+      stop_case = 1'b1;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz * 0.9975), 1.0);
+    end else if ($sscanf(case_name, "acquisition_%d", divider_phase) == 1 && divider_phase >= 0 && divider_phase < 16) begin
+      n_value = 24.0; spread = 1'b1; run_us = 40.0;
+      pll.divider.periods = divider_phase * 3 / 2;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz * 0.9975), 1.0);
     end else if (case_name == "response") begin
       n_value = 24.0; spread = 1'b0;
       if (!$value$plusargs("run_us=%f", run_us)) $fatal(1, "logic_bench: response needs +run_us");
@@ -213,6 +229,7 @@ module logic_bench;
     rst_n = 1'b1;
     release_ps = $realtime;
     unknown_controls = pll.dco.unknown_controls;
+    divider_faults = pll.divider.out_of_range + pll.divider.unknown_moduli;
     @(negedge ref_clk);
     @(negedge ref_clk);
     checking = 1'b1;
@@ -226,13 +243,16 @@ module logic_bench;
       if (gain_error > 0.1 || gain_error < -0.1) fail("gain not within 10% of the true steps per period");
     end else if (case_name == "calibration_fails") begin
       if (lock_seen) fail("lock asserted although the DAC rails");
+    end else if (stop_case) begin
+      if (!relocked) fail("lock not back within 30 us of the reference's return");
+      else if (!lock) fail("lock not held after the reference returned");
     end else begin
       if (!lock_seen) fail("lock never asserted");
       else if (lock_lost || !lock) fail("lock not held");
     end
     if (case_name == "spread_800" && (modulus_seen[15] == 0 || modulus_seen[16] == 0))
       fail("modulus never crossed 15/16");
-    if (pll.divider.out_of_range != 0 || pll.divider.unknown_moduli != 0)
+    if (pll.divider.out_of_range + pll.divider.unknown_moduli != divider_faults)
       fail("divider given a modulus outside its range");
     if (pll.dco.unknown_controls != unknown_controls) fail("oscillator given unknown controls");
 
@@ -241,6 +261,23 @@ module logic_bench;
     else $display("case %s: FAIL %s", case_name, why);
     $display("case failures: %0d", failures);
     $finish;
+  end
+
+  // reference stopped for 5 us in lock
+
+  initial begin
+    #(1.0);
+    wait (stop_case);
+    #(20.0e6 - $realtime);
+    if (!lock) fail("no lock before the reference stopped");
+    #(0.5e6);
+    if (lock || !lol) fail("lock not cleared within 0.5 us of the reference stopping");
+    #(4.5e6);
+    while ($realtime < 55.0e6 && !relocked) begin
+      @(negedge ref_clk);
+      relocked = lock;
+    end
+    if (relocked) $display("  lock back %.3f us after the reference returned", ($realtime - 25.0e6) / 1.0e6);
   end
 
   // lol must stay high through a calibration that cannot succeed

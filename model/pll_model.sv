@@ -2,7 +2,6 @@
 
 module pll_model (
   input  logic        rst_n,
-  input  logic        lor,
   input  logic [28:0] n_target,
   input  logic        spread_enable,
   input  logic [3:0]  cal_band,
@@ -36,6 +35,7 @@ module pll_model (
   logic        prescaled;
   real         frequency_hz;
   real         reference_offset_ps;
+  logic        lor;
 
   reference_source reference (.clock(ref_clk), .offset_ps(reference_offset_ps));
 
@@ -57,6 +57,9 @@ module pll_model (
   oscillator_model dco (.band, .code(dac_code), .out(oscillator), .frequency_hz);
 
   divider_model divider (.oscillator, .modulus, .divided, .prescaled);
+
+  // the watchdog of the monitor domain is not part of devspread_ctrl
+  lor_watchdog_model watchdog (.ref_clk, .mon_clk(prescaled), .lor);
 
   // edge times and the time error of each reference cycle
   real reference_edge_ps = 0.0;
