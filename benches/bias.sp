@@ -38,13 +38,18 @@ set num_threads=1
 tran 2n 112u 0 20n
 
 * time from the supply at 90% to the last rise through 5% of the final current
+* every figure starts from a value that fails, because a failed meas keeps the previous one
 foreach ramp fast slow
+  let ifinal = 0
+  let supplied = 0
+  let tsupply = -1
+  let tcurrent = -1
   meas tran ifinal avg i(vsense_$ramp) from=108u to=112u
   let threshold = 0.05 * ifinal
   let supplied = 0.9 * v(supply_$ramp)[length(v(supply_$ramp)) - 1]
   meas tran tsupply when v(vdd_$ramp)=$&supplied rise=1
   meas tran tcurrent when i(vsense_$ramp)=$&threshold cross=last
-  if ifinal > 1e-3
+  if ifinal > 1e-3 and supplied > 1 and tsupply > 0 and tcurrent > 0
     let delay = tcurrent - tsupply
     if delay < 0
       let delay = 0
@@ -52,7 +57,7 @@ foreach ramp fast slow
     let startup = delay * 1e6
     echo "startup_us = $&startup"
   else
-    echo "no start-up, final current $&ifinal A"
+    echo "no start-up on the $ramp ramp, final current $&ifinal A"
   end
 end
 .endc

@@ -40,6 +40,7 @@ set high = $&v(vdd)
 
 * one operating point for each code, end points first, then each carry after the code below it
 set carry = 0
+set carries = 0
 set worst = -1
 foreach code 0 1023 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 511 512
   let k = 0
@@ -56,6 +57,7 @@ foreach code 0 1023 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 511 512
     set highest = $curplot
   end
   if $carry = 1
+    let lsb = 0
     let lsb = ({$highest}.vsense#branch - {$lowest}.vsense#branch) / 1023
     let dnl = (vsense#branch - {$previous}.vsense#branch) / lsb - 1
     let magnitude = abs(dnl)
@@ -63,6 +65,8 @@ foreach code 0 1023 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 511 512
     if lsb > 0 and magnitude > $worst
       set worst = $&magnitude
     end
+    let counted = $carries + 1
+    set carries = $&counted
     set carry = 0
   else
     if $code > 0 and $code < 512
@@ -75,6 +79,8 @@ foreach code 0 1023 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 511 512
   set previous = $curplot
 end
 
+* the figure needs every carry and a rising output
+let lsb = 0
 let lsb = ({$highest}.vsense#branch - {$lowest}.vsense#branch) / 1023
 let code0 = 1e3 * {$lowest}.vsense#branch
 let code512 = 1e3 * {$middle}.vsense#branch
@@ -84,10 +90,10 @@ echo "iout_code0_ma = $&code0"
 echo "iout_code512_ma = $&code512"
 echo "iout_code1023_ma = $&code1023"
 echo "lsb_ua = $&step"
-if lsb > 0
+if lsb > 0 and $carries = 9 and $worst >= 0
   echo "dnl_lsb = $worst"
 else
-  echo "dac output does not rise with code"
+  echo "no dnl, lsb $&lsb A after $carries carries"
 end
 .endc
 
