@@ -8,6 +8,7 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 input_hz=${DIV_INPUT_HZ:-1.32e9}
+sequence=${DIV_SEQUENCE:-full}
 
 for file in "$header" "$netlist" "$cells" "$root/circuits/divider.spice" "$root/benches/div_bench.py"; do
   [[ -r $file ]] || { echo "div: cannot read $file" >&2; exit 1; }
@@ -23,8 +24,9 @@ vdd=${SIGNOFF_VDD:-$(sed -n 's/^\.param vdd=//p' "$header" | tail -1)}
 mkdir -p "$run"
 cd "$run"
 rm -f div_wave.txt div.log div.spice
-sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd")
-stop=$(python3 "$root/benches/div_bench.py" stop)
+sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd" --sequence "$sequence")
+stop=$(python3 "$root/benches/div_bench.py" stop --sequence "$sequence")
+step=$(python3 -c "print(f'{1 / (50 * $input_hz):.3e}')")
 
 cat > div.spice <<END
 * divider bench
@@ -54,15 +56,20 @@ $(for k in 0 1 2 3 4; do
   echo "xdrive$k word${k}_q vss vss vdd vdd p_in$k sky130_fd_sc_hd__buf_2"
 done)
 
-xdivider osc p_in0 p_in1 p_in2 p_in3 p_in4 div vdd vss divider
+* the divider has its own supply source so that its power can be read
+vdivider divider_vdd 0 {vdd}
+xdivider osc p_in0 p_in1 p_in2 p_in3 p_in4 div divider_vdd vss divider
 * tdc start flop as the div load
 xtdc_load div vss vss vss vdd vdd tdc_q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
 option method=trap klu
-tran 15p $stop
+tran $step $stop
 wrdata div_wave.txt v(osc) v(div) v(p_in0) v(p_in1) v(p_in2) v(p_in3) v(p_in4)
+meas tran divider_current avg i(vdivider) from=45n to=$stop
+let divider_power_mw = -1000 * $vdd * divider_current
+print divider_power_mw
 quit 0
 .endc
 .end
@@ -75,4 +82,8 @@ if grep -qiE '^(error|fatal)|timestep too small|singular matrix' div.log; then
 fi
 [[ -s div_wave.txt ]] || { echo "div: no waveform written, see $run/div.log" >&2; exit 1; }
 
-python3 "$root/benches/div_bench.py" count --vdd "$vdd" div_wave.txt
+power=$(sed -n 's/^divider_power_mw *= *//p' div.log | tail -1)
+[[ -n $power ]] || { echo "div: no divider power in $run/div.log" >&2; exit 1; }
+echo "div: divider supply $power mW at $input_hz Hz"
+
+python3 "$root/benches/div_bench.py" count --vdd "$vdd" --sequence "$sequence" div_wave.txt

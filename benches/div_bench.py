@@ -11,6 +11,10 @@ REFERENCE_PERIOD = 20e-9
 WARMUP_WORDS = (24, 24)
 PAIRS = ((15, 16), (19, 20), (23, 24), (14, 17), (22, 26))
 SWEEP = tuple(range(14, 27))
+# short run for the speed search: both chain lengths, the extension change and every swallow
+SPEED_WORDS = (24, 24, 15, 16, 31, 15, 31, 16, 14, 17)
+# the loop's own operating point, 1.2 GHz divided by 24
+POWER_WORDS = (24,) * 6
 BITS = 5
 COLUMNS = ("in", "div") + tuple(f"p_in{k}" for k in range(BITS))
 
@@ -20,7 +24,13 @@ COLLISION_WINDOW = 0.5e-9
 EDGE_GUARD = 30e-12
 
 
-def word_sequence():
+def word_sequence(name="full"):
+    if name == "speed":
+        return list(SPEED_WORDS)
+    if name == "power":
+        return list(POWER_WORDS)
+    if name != "full":
+        raise ValueError(f"unknown word sequence {name!r}")
     words = list(WARMUP_WORDS)
     for first, second in PAIRS:
         words += [first, second, first, second]
@@ -122,13 +132,13 @@ def prescaler_cycles(t, data, vdd, start, ratio=16):
 
 
 def deck_command(args):
-    words = word_sequence()
+    words = word_sequence(args.sequence)
     for k in range(BITS):
         print(f"vword{k} word{k}_source vss pwl({word_pwl(words, k, args.vdd)})")
 
 
 def stop_command(args):
-    print(f"{len(word_sequence()) * REFERENCE_PERIOD + 12e-9:.4e}")
+    print(f"{len(word_sequence(args.sequence)) * REFERENCE_PERIOD + 12e-9:.4e}")
 
 
 def count_command(args):
@@ -138,7 +148,7 @@ def count_command(args):
     for when, count, choices in miscounts:
         expected = " or ".join(str(c) for c in choices)
         print(f"div: cycle at {when * 1e9:.3f} ns counted {count}, expected {expected}")
-    gaps = coverage_gaps(cycles)
+    gaps = coverage_gaps(cycles) if args.sequence == "full" else []
     collisions = sum(1 for _, _, choices in cycles if len(choices) > 1)
     delay = retime_delay(t, data, args.vdd, args.start)
     print(f"div: {len(cycles)} cycles, {collisions} with a word change at the edge, "
@@ -167,9 +177,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     deck = commands.add_parser("deck")
     deck.add_argument("--vdd", type=float, required=True)
-    commands.add_parser("stop")
+    deck.add_argument("--sequence", choices=("full", "speed", "power"), default="full")
+    stop = commands.add_parser("stop")
+    stop.add_argument("--sequence", choices=("full", "speed", "power"), default="full")
     count = commands.add_parser("count")
     count.add_argument("--vdd", type=float, required=True)
+    count.add_argument("--sequence", choices=("full", "speed", "power"), default="full")
     count.add_argument("--start", type=float, default=2 * REFERENCE_PERIOD + 5e-9)
     count.add_argument("wave")
     prescaler = commands.add_parser("prescaler")

@@ -41,7 +41,8 @@ rclock clock_source clock_gate 100
 xclock1 clock_gate vss vss vdd vdd clock_mid sky130_fd_sc_hd__inv_2
 xclock2 clock_mid vss vss vdd vdd osc sky130_fd_sc_hd__inv_4
 
-xprescaler osc mon_clk vdd vss mon_prescaler
+vprescaler prescaler_vdd 0 {vdd}
+xprescaler osc mon_clk prescaler_vdd vss mon_prescaler
 * monitor counter input
 xload mon_clk vss vss vdd vdd mon_load sky130_fd_sc_hd__buf_2
 
@@ -50,6 +51,9 @@ set num_threads=1
 option method=trap klu
 tran $step $stop
 wrdata prescaler_wave.txt v(osc) v(mon_clk)
+meas tran prescaler_current avg i(vprescaler) from=5n to=$stop
+let prescaler_power_mw = -1000 * $vdd * prescaler_current
+print prescaler_power_mw
 quit 0
 .endc
 .end
@@ -61,5 +65,9 @@ if grep -qiE '^(error|fatal)|timestep too small|singular matrix' prescaler.log; 
   exit 1
 fi
 [[ -s prescaler_wave.txt ]] || { echo "prescaler: no waveform written, see $run/prescaler.log" >&2; exit 1; }
+
+power=$(sed -n 's/^prescaler_power_mw *= *//p' prescaler.log | tail -1)
+[[ -n $power ]] || { echo "prescaler: no supply power in $run/prescaler.log" >&2; exit 1; }
+echo "prescaler: supply $power mW at $input_hz Hz"
 
 python3 "$root/benches/div_bench.py" prescaler --vdd "$vdd" --cycles "$cycles" prescaler_wave.txt
