@@ -46,12 +46,14 @@ foreach f 0.8g 1.0g 1.2g
   if t_rise > 0 and t_fall > t_rise and t_next > t_fall and t_in > 0 and t_in_fall > t_in and t_in_next > t_in_fall and t_out > t_in
     let duty = 100 * (t_fall - t_rise) / (t_next - t_rise)
     let duty_in = 100 * (t_in_fall - t_in) / (t_in_next - t_in)
+    let shift = duty - duty_in
     let delay = 1e12 * (t_out - t_in)
     let power = -1e3 * supply * vh * 2
     let frequency = 1e-9 / (t_next - t_rise)
     echo "frequency_ghz = $&frequency"
     echo "duty_in_pct = $&duty_in"
     echo "duty_pct = $&duty"
+    echo "duty_shift_pct = $&shift"
     echo "delay_ps = $&delay"
     echo "power_mw = $&power"
   else

@@ -200,6 +200,7 @@ def test_buffer_known_duty_delay_power(tmp_path):
     assert figures(output, "frequency_ghz") == pytest.approx([0.8, 1.0, 1.2], rel=1e-3)
     assert figures(output, "duty_pct") == pytest.approx([45.0] * 3, abs=0.1)
     assert figures(output, "duty_in_pct") == pytest.approx([50.0] * 3, abs=0.1)
+    assert figures(output, "duty_shift_pct") == pytest.approx([-5.0] * 3, abs=0.1)
     assert figures(output, "delay_ps") == pytest.approx([100.0] * 3, abs=1)
     assert figures(output, "power_mw") == pytest.approx([1.8] * 3, rel=1e-3)
 

@@ -2,7 +2,7 @@
 
 **What failed.** With dco_ring loading the DAC at ss, code 1023 and band 0, the ring's top node sat at 1.34 to 1.36 V, above the 0.9 to 1.2 V of the plan. The first cut of the DAC lost 1% of its current at 1.32 V at ss, so it would have delivered a few percent less than its DC figure at the top codes.
 
-**Cause.** The unit source (4.8/6.4 um was 2.4/7.2 um) had a saturation voltage of 0.28 V at ss, and the 1/0.5 um cascode needed about 0.1 V more, so the stack ran out of headroom near vdd - 0.4 V.
+**Cause.** The first unit source (2.4/7.2 um) had a saturation voltage of 0.28 V at ss, and the 1/0.5 um cascode needed about 0.1 V more, so the stack ran out of headroom near vdd - 0.4 V.
 
 **Fix.** The unit source is now 4.8/6.4 um (0.19 V saturation voltage at ss, nearly the same matching, since its area grew with its gm/I) and the unit cascode 3/0.5 um. The 1% point moved to 1.42 V at ss. Over 0.6 V to vdd - 0.55 V the current holds within 0.03% at ss.
 
