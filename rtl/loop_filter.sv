@@ -25,11 +25,14 @@ module loop_filter (
   assign lead_scaled = 39'(lead) * 39'sd41;
   assign y_next      = y + 32'(lead_scaled >>> 6);
 
-  logic signed [56:0] product;
+  // K2 y with y cut to 16 fraction bits, which leaves 2^-16 of a period
+  logic signed [23:0] y_short;
+  logic signed [48:0] product;
   logic signed [47:0] gained, integral_sum, total, rounded;
   logic signed [35:0] integral_next;
-  assign product      = $signed({33'd0, k2}) * 57'(y_next);
-  assign gained       = 48'(product >>> 20);
+  assign y_short      = 24'(y_next >>> 8);
+  assign product      = $signed({1'b0, k2}) * y_short;
+  assign gained       = 48'(product >>> 12);
   assign integral_sum = 48'(integral) + gained + 48'(feed);
 
   // clamp the integral to the DAC range to avoid windup

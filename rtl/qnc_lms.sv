@@ -69,13 +69,13 @@ module qnc_lms #(
 
   // Sign-data LMS on the gain, from the previous row. It waits for a settled
   // mean phase because a pull-in ramp correlates with the excitation sequence.
-  logic signed [23:0] phi_row;
+  logic signed [11:0] phi_row;
   logic               error_negative, error_zero, row_used;
-  logic signed [47:0] residual;
-  logic signed [47:0] gain_sum;
-  assign residual = $signed({24'd0, gain}) * 48'(phi_row);
-  assign gain_sum = error_negative ? $signed({24'd0, gain}) - (residual >>> (16 + MU_SHIFT))
-                                   : $signed({24'd0, gain}) + (residual >>> (16 + MU_SHIFT));
+  logic signed [36:0] residual;
+  logic signed [36:0] gain_sum;
+  assign residual = $signed({1'b0, gain}) * phi_row;
+  assign gain_sum = error_negative ? $signed({13'd0, gain}) - (residual >>> (8 + MU_SHIFT))
+                                   : $signed({13'd0, gain}) + (residual >>> (8 + MU_SHIFT));
 
   logic small_phi;
   assign small_phi = (phi_full < (32'sd1 <<< 24)) && (phi_full > -(32'sd1 <<< 24));
@@ -101,14 +101,14 @@ module qnc_lms #(
                                                                          : gain_times_reciprocal[41:16];
       else               reciprocal <= refined[47:24];
 
-      phi_row        <= phi;
+      phi_row        <= 12'(phi >>> 8);
       error_negative <= error_d2 < 0;
       error_zero     <= error_d2 == 0;
       row_used       <= run && code_valid && small_phi && settled;
 
       if (row_used && !error_zero) begin
-        if (gain_sum < $signed({24'd0, GAIN_MIN}))  gain <= GAIN_MIN;
-        else if (gain_sum > 48'sh00_0000_ffffff)   gain <= 24'hffffff;
+        if (gain_sum < $signed({13'd0, GAIN_MIN}))  gain <= GAIN_MIN;
+        else if (gain_sum > 37'sh00_00ffffff)      gain <= 24'hffffff;
         else                                       gain <= gain_sum[23:0];
       end
     end

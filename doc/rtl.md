@@ -1,6 +1,8 @@
 # Loop logic
 
-The loop logic (`devspread_ctrl`) runs in the reference domain. Every register is clocked on the falling edge of `ref_clk`, so the TDC state, frozen since the window closed, is sampled 10 ns after the reference edge, and every output changes at that falling edge. Reset is asynchronous and active low.
+The loop logic (`devspread_ctrl`) runs in the reference domain. Every register is clocked on the falling edge of `ref_clk`, so the TDC state, frozen since the window closed, is sampled 10 ns after the reference edge. The DAC code computed from that reading leaves at the next falling edge, 1.5 reference periods after the edge it measures, and is then held for a period. Reset is asynchronous and active low, and every register has a reset value, so no output is unknown while `rst_n` is low even with `ref_clk` held still.
+
+The logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. The loop starts at falling edge max(`bias_wait_cycles` + 2, 41) after reset release, and the reading at that edge is only a base.
 
 ## Ports of devspread_ctrl
 
@@ -17,19 +19,133 @@ The loop logic (`devspread_ctrl`) runs in the reference domain. Every register i
 | spread_enable | in | 1 | | Down-spread triangle on |
 | cal_band | in | 4 | | Stored oscillator band |
 | cal_code | in | 10 | | Stored DAC code |
-| cal_gain | in | 24 | unsigned, 8 integer and 16 fraction bits | Stored cancellation gain g, raw TDC steps per output period |
+| cal_gain | in | 24 | unsigned, 8 integer and 16 fraction bits | Stored cancellation gain g, raw TDC steps per output period, 8 or more |
 | cal_kdco | in | 24 | unsigned integer | Stored oscillator gain in Hz per DAC LSB |
 | cal_c0 | in | 16 | unsigned, 4 integer and 12 fraction bits | TDC target c0 in output periods |
 | lock_cycles | in | 10 | unsigned integer | Cycles within the window before lock (64 by default) |
 | bias_wait_cycles | in | 16 | unsigned integer | Reference cycles with `byp` high after reset (0 allowed) |
 | band | out | 4 | | Oscillator band b3..b0 |
 | dac_code | out | 10 | | Oscillator DAC code c9..c0 |
-| modulus | out | 5 | | Divider modulus, loaded by the divider's own output pulse |
-| byp | out | 1 | | Bias filter bypass |
+| modulus | out | 5 | | Divider modulus, 16 during reset |
+| byp | out | 1 | | Bias filter bypass, high during reset and the bias wait |
 | lock | out | 1 | | Lock flag |
-| lol | out | 1 | | Loss of lock flag |
+| lol | out | 1 | | Loss of lock flag, high from reset until the first lock |
 | debug_code | out | 11 | signed integer | TDC code in raw steps |
 | debug_code_valid | out | 1 | | Low for a discarded or over-range code |
-| debug_e_q | out | 32 | signed, 8 integer and 24 fraction bits | Accumulated quantization error e_q in output periods, as subtracted from this cycle's code |
+| debug_e_q | out | 32 | signed, 8 integer and 24 fraction bits | Accumulated quantization error e_q in output periods, as subtracted from this row's code |
 | debug_phi | out | 24 | signed, 8 integer and 16 fraction bits | Phase error phi in output periods |
 | debug_gain | out | 24 | unsigned, 8 integer and 16 fraction bits | Cancellation gain g |
+| debug_phase | out | 10 | unsigned integer | Decoded ring phase P, 0 to 959 |
+
+The debug outputs form one row. They are registered at the same edge as the DAC code computed from them, from the reading captured one falling edge earlier.
+
+## Phase measurement
+
+`tdc_decode` turns the ring state and count into the phase P = 30q + ph (mod 960). The unstable stage u is the one whose level equals that of the stage before it. A clean state has one such stage. When a misread stage adds a pair of neighbouring candidates, the isolated candidate is taken, and a run of three is taken at its middle. The fine phase is (u - 1) mod 15 in the first half of the ring period and 15 more in the second. The half is taken from the level at the edge, found as the majority of the three stages 6, 7 and 8 places ahead of u, so that one misread stage moves the phase by one step at most. For a clean state this is the same as reading s0.
+
+The code is the increase of P since the previous reading, taken in 0 to 959 and negated when `tdc_sign` is 0. The previous reading is replaced by the current one every cycle, so a reading taken with `tdc_over` set becomes the base of the next difference and is itself marked invalid.
+
+## Cancellation and normalization
+
+The modulus that leaves at falling edge k is loaded by the divider output at its edge k+1 and counted up to edge k+2, so its error appears in the reading of reference edge k+2. `qnc_lms` therefore delays e_q by two cycles. The phase error is
+
+phi = code/g - e_q - c0
+
+in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window.
+
+The gain follows the sign-data update g += 2^-6 sign(e_q) g phi. It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256.
+
+## Loop filter
+
+`loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 23/64 (pole at 8.1 MHz) and Kf = 58. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 73700 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.68 MHz) and is computed by a serial divider in 38 cycles.
+
+The triangle's slope is fed into the accumulator. Each cycle of the ramp adds f_ref dN / Kdco DAC codes, computed once as step * 50e6 / Kdco by a second serial divider, with the sign of the ramp.
+
+## Modulator and spread
+
+`mash2` is a MASH 1-1 on the 24-bit fraction. A 23-bit LFSR (x^23 + x^18 + 1, fixed seed) adds one LSB of dither. The output adds -1 to +2 to the integer part of N. Its running error is read from the modulator state as carry2 - acc1, taken against the dithered N, so it stays bounded without a separate accumulator.
+
+When spread is off and the fraction of N lies within 1/256 of an integer, the sequence +1, -1, -1, +1 is added to the modulus and to e_q so that the gain can still be measured. It starts and stops only where its running sum is zero.
+
+`spread_triangle` lowers N by step = N/160000 per cycle for 800 cycles and raises it by the same amount for 800 cycles, a depth of 0.5% of N (step rounded to 24 fraction bits). It starts at the top of the triangle when the loop starts and is held at N otherwise.
+
+## Lock detection
+
+Lock is set after `lock_cycles` consecutive cycles with the 16-cycle mean of phi within +/-0.25 output period. Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023. `lor` clears lock and sets `lol` without a clock, and while the loss of reference lasts the sequencer stops the loop. After 16 clean cycles it presets band and code again and the loop restarts with a discarded first difference, so lock returns only after a complete relock.
+
+## Co-simulation wrapper
+
+`cosim/devspread_cosim.sv` wraps `devspread_ctrl` for d_cosim with one input and one output vector. `lor` is tied low. The d_cosim port lists the most significant bit first, so the first node of the input vector is `din[23]` and the first node of the output vector is `dout[21]`.
+
+| Bits | Signal |
+|---|---|
+| din[0] | ref_clk |
+| din[1] | rst_n |
+| din[16:2] | s0..s14 (din[2] is s0) |
+| din[21:17] | q0..q4 |
+| din[22] | sign |
+| din[23] | over |
+| dout[9:0] | dac_code |
+| dout[13:10] | band |
+| dout[18:14] | modulus |
+| dout[19] | byp |
+| dout[20] | lock |
+| dout[21] | lol |
+
+At its first evaluation the wrapper reads `cosim_config.txt` from the working directory, one `key value` pair a line. A missing file, an unknown or missing key, a line with other than two fields, a value that is not a number or a value out of range ends the run with `$fatal`.
+
+| Key | Meaning | Range | Converted to |
+|---|---|---|---|
+| n | Mean N | 8 to 31.9 | n_target, rounded to 2^-24 |
+| spread | Spread on | 0 or 1 | spread_enable |
+| band | Stored band | 0 to 15 | cal_band |
+| code | Stored DAC code | 0 to 1023 | cal_code |
+| g | Gain preset, TDC steps per output period | 8 to 255 | cal_gain, rounded to 2^-16 |
+| kdco_hz | Oscillator gain, Hz per LSB | 1 to 16e6 | cal_kdco, rounded to 1 Hz |
+| c0_periods | TDC target, output periods | 0 to 15.9 | cal_c0, rounded to 2^-12 |
+| lock_cycles | Lock count | 0 to 1023 | lock_cycles |
+| bias_wait_cycles | Bias wait | 0 to 65535 | bias_wait_cycles |
+
+At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` and flushes it. A row holds the debug outputs as they stand before that edge, so row k describes the reading taken at falling edge k-2 and the DAC code computed from it. The cycle count starts at 0 at the first falling edge of the run, reset included.
+
+| Column | Format |
+|---|---|
+| cycle | Falling edges since the start of the run |
+| phase | Decoded P, 0 to 959 |
+| code | TDC code in raw steps, as decoded even when invalid |
+| sign, over | The reading's window flags |
+| e_q | Output periods, the value subtracted from this row's code |
+| phi | Output periods |
+| dac_code | The code computed from this row |
+| band, modulus | Outputs before the edge |
+| g | Gain in TDC steps per output period |
+| lock, lol | Flags before the edge |
+
+`make cosim` builds `build/cosim/devspread_cosim.so` from source with ngspice's `vlnggen`. The stock shim frees the Verilator context when setup returns, and the first `$fopen` then crashes ngspice, so the build places a copy of the shim with the context kept alive in the working folder, where `vlnggen` finds it first.
+
+## Tests
+
+`make rtl-test` runs the three pytest files. Each unit bench is an Icarus testbench in `tests/cases` driven row by row from Python. The loop cases close the RTL around a behavioural oscillator, divider and gated ring (`tests/cases/rtl_tb_loop.sv`), which is not the project's fitted model.
+
+| Test | Checks |
+|---|---|
+| test_rtl_units.py | Decode of all 960 phases and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, gain held until settled, over-range phi |
+| test_rtl_loop.py | Ten loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails |
+| test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading, the order of every input and output bit, the bias wait, the modulus mean, and six bad configurations that must end the run |
+
+The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
+
+| Case | Lock cycle | Final g error | Cancelled error rms | Depth |
+|---|---|---|---|---|
+| N 24, 30 ps step | 203 | +0.20% | 14.1 ps | |
+| N 20.37 | 259 | -0.05% | 13.0 ps | |
+| N 24, spread | 207 | +0.55% | 13.3 ps | 0.500% |
+| N 15.93, spread, 45 ps step | 149 | +0.74% | 20.9 ps | 0.502% |
+| N 16, 20 ps step | 151 | +0.34% | 17.2 ps | |
+| N 23.37, g preset 25% low | 142 | +0.02% | 12.5 ps | |
+| N 24, spread, g preset 30% high | 222 | +0.66% | 13.3 ps | 0.500% |
+| Kdco stored 20% low | 188 | +0.11% | 13.9 ps | |
+| Kdco stored 25% high | 218 | +0.31% | 15.2 ps | |
+| Start 9.5 ns late, code 30 LSB low | 171 | +0.47% | 13.7 ps | |
+
+The lock cycle counts from the start of the run and includes five cycles of reset and the 41 cycles of the start sequence.
