@@ -33,25 +33,23 @@ module oscillator_model (
 
   // one line a band: band mid_hz low span exponent
   task automatic load_table(input string path);
-    int fd, b, fields, seen;
+    int fd, b, fields;
+    bit [BANDS-1:0] loaded = '0;
     real mid, low, span, exponent;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "oscillator_model: cannot open table %s", path);
-    seen = 0;
-    while (!$feof(fd)) begin
+    forever begin
       fields = $fscanf(fd, "%d %f %f %f %f\n", b, mid, low, span, exponent);
-      if (fields == 5 && b >= 0 && b < BANDS) begin
-        band_mid_hz[b] = mid;
-        band_low[b] = low;
-        band_span[b] = span;
-        band_exponent[b] = exponent;
-        seen++;
-      end else if (fields > 0) begin
-        $fatal(1, "oscillator_model: unreadable line in %s", path);
-      end
+      if (fields < 0) break;
+      if (fields != 5 || b < 0 || b >= BANDS) $fatal(1, "oscillator_model: unreadable line in %s", path);
+      band_mid_hz[b] = mid;
+      band_low[b] = low;
+      band_span[b] = span;
+      band_exponent[b] = exponent;
+      loaded[b] = 1'b1;
     end
     $fclose(fd);
-    if (seen != BANDS) $fatal(1, "oscillator_model: %s holds %0d of %0d bands", path, seen, BANDS);
+    if (!(&loaded)) $fatal(1, "oscillator_model: %s lacks a band", path);
   endtask
 
   initial begin
@@ -64,16 +62,20 @@ module oscillator_model (
   int unknown_controls = 0;
   assign frequency_hz = ($isunknown(band) || $isunknown(code)) ? 1.0e9 : frequency(band, code);
 
-  // the next half period takes the frequency at the current edge, which is
-  // exact to within one half period of a code change
+  // The next half period takes the frequency at the current edge, which is
+  // exact to within one half period of a code change. Edge times are kept in
+  // a real so that rounding to the time precision does not accumulate.
+  real edge_ps;
+
   initial begin
     out = 1'b0;
     #0;
-    #(start_phase * 0.5e12 / frequency_hz);
+    edge_ps = start_phase * 0.5e12 / frequency_hz;
     forever begin
-      if (($isunknown(band) || $isunknown(code))) unknown_controls++;
+      #(edge_ps - $realtime) out = ~out;
+      if ($isunknown(band) || $isunknown(code)) unknown_controls++;
       half_period_ps = 0.5e12 / frequency_hz;
-      #(half_period_ps) out = ~out;
+      edge_ps += half_period_ps;
     end
   end
 

@@ -1,0 +1,67 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def simulate(tmp_path, top, model, *plusargs):
+    simulation = tmp_path / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(simulation), "-s", top,
+                    os.path.join(ROOT, "model", model), os.path.join(ROOT, "benches", f"{top}.sv")],
+                   check=True)
+    return subprocess.run(["vvp", "-n", str(simulation), *plusargs], capture_output=True, text=True)
+
+
+def test_oscillator_default_table(tmp_path):
+    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv")
+    assert result.returncode == 0
+    first = re.search(r"band 5 code 526 table (\S+) edges (\S+)", result.stdout)
+    second = re.search(r"band 12 code 0 table (\S+)", result.stdout)
+    expected = 1.75e9 / 1.08 ** 5 * (0.8 + 0.4 * 526 / 1024) ** 0.9
+    assert float(first.group(1)) == pytest.approx(expected, rel=1e-9)
+    assert float(first.group(2)) == pytest.approx(expected, rel=1e-6)
+    assert float(second.group(1)) == pytest.approx(1.75e9 / 1.08 ** 12 * 0.8 ** 0.9, rel=1e-9)
+
+
+def table_lines(bands):
+    return "".join(f"{b} {1.0e9 + 1.0e7 * b} 1.0 0.5 1.0\n" for b in bands)
+
+
+def test_oscillator_fitted_table(tmp_path):
+    table = tmp_path / "fit.tab"
+    table.write_text(table_lines(range(16)))
+    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv", f"+osc_table={table}")
+    assert result.returncode == 0
+    first = re.search(r"band 5 code 526 table (\S+)", result.stdout)
+    second = re.search(r"band 12 code 0 table (\S+)", result.stdout)
+    assert float(first.group(1)) == pytest.approx(1.05e9 * (1.0 + 0.5 * 526 / 1024), rel=1e-9)
+    assert float(second.group(1)) == pytest.approx(1.12e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [table_lines(range(15)), table_lines([0] + list(range(15))), table_lines(range(16)) + "16 1e9 1 0.5 x\n",
+                                  "five 1e9 1 0.5 1\n" + table_lines(range(16))])
+def test_oscillator_table_short_or_garbled_fails(tmp_path, text):
+    table = tmp_path / "bad.tab"
+    table.write_text(text)
+    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv", f"+osc_table={table}")
+    assert result.returncode != 0
+
+
+def test_oscillator_table_missing_fails(tmp_path):
+    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv",
+                      f"+osc_table={tmp_path / 'absent.tab'}")
+    assert result.returncode != 0
+
+
+def test_divider_counts_the_held_word(tmp_path):
+    result = simulate(tmp_path, "logic_divider_check", "divider_model.sv")
+    assert result.returncode == 0
+    divided = [float(t) for t in re.findall(r"divided (\S+)", result.stdout)]
+    prescaled = [float(t) for t in re.findall(r"prescaled (\S+)", result.stdout)]
+    # 1 ns oscillator with rising edges at 0.5 ns + k ns, and a 150 ps retiming delay
+    assert divided[0] == pytest.approx(23500.0 + 150.0)
+    assert [round((b - a) / 1000.0) for a, b in zip(divided, divided[1:])] == [20, 17, 17]
+    assert {round((b - a) / 1000.0) for a, b in zip(prescaled, prescaled[1:])} == {16}
