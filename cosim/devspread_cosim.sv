@@ -115,12 +115,12 @@ module devspread_cosim (
 
   assign dout = {lol, lock, byp, modulus, band, dac_code};
 
-  // The debug row was registered at the previous falling edge from the reading
-  // taken one edge before that, so sign and over are delayed by two edges.
-  integer cycle;
+  // A reading sampled at falling edge k is decoded before edge k+1, where its
+  // row is registered, and that row is written at edge k+2 with cycle k.
+  integer edges;
   logic   sign_d1, sign_d2, over_d1, over_d2;
   initial begin
-    cycle   = 0;
+    edges   = 0;
     sign_d1 = 1'b0;
     sign_d2 = 1'b0;
     over_d1 = 1'b0;
@@ -128,12 +128,14 @@ module devspread_cosim (
   end
 
   always @(negedge din[0]) begin
-    $fwrite(log_file, "%0d,%0d,%0d,%0d,%0d,%.8f,%.6f,%0d,%0d,%0d,%.5f,%0d,%0d\n",
-            cycle, debug_phase, debug_code, sign_d2, over_d2,
-            $itor(debug_e_q) / 16777216.0, $itor(debug_phi) / 65536.0,
-            dac_code, band, modulus, $itor(debug_gain) / 65536.0, lock, lol);
-    $fflush(log_file);
-    cycle   <= cycle + 1;
+    if (edges >= 2) begin
+      $fwrite(log_file, "%0d,%0d,%0d,%0d,%0d,%.8f,%.6f,%0d,%0d,%0d,%.5f,%0d,%0d\n",
+              edges - 2, debug_phase, debug_code, sign_d2, over_d2,
+              $itor(debug_e_q) / 16777216.0, $itor(debug_phi) / 65536.0,
+              dac_code, band, modulus, $itor(debug_gain) / 65536.0, lock, lol);
+      $fflush(log_file);
+    end
+    edges   <= edges + 1;
     sign_d1 <= din[22];
     sign_d2 <= sign_d1;
     over_d1 <= din[23];

@@ -84,27 +84,40 @@ def bus(waves, names, time):
 
 def test_log_has_a_row_per_falling_edge(good_run):
     rows, _ = good_run
-    assert len(rows) == 59
-    assert [int(r["cycle"]) for r in rows] == list(range(59))
+    # 59 falling edges, the last two readings have no row yet
+    assert len(rows) == 57
+    assert [int(r["cycle"]) for r in rows] == list(range(57))
 
 
 def test_input_vector_order(good_run):
     rows, _ = good_run
-    # the frozen ring and count in the deck decode to 94, with sign 1 and over 0
-    late = rows[10:]
-    assert all(int(r["phase"]) == 94 for r in late)
-    assert all(r["sign"] == "1" and r["over"] == "0" for r in late)
+    # the frozen ring and count in the deck decode to 94 with sign 1, and to 100 with
+    # sign 0 from the reading at falling edge 48
+    assert all(int(r["phase"]) == 94 and r["sign"] == "1" for r in rows[10:48])
+    assert all(int(r["phase"]) == 100 and r["sign"] == "0" for r in rows[48:])
+    assert all(r["over"] == "0" for r in rows[10:])
+
+
+def test_rows_align_with_readings(good_run):
+    rows, _ = good_run
+    codes = [int(r["code"]) for r in rows]
+    # the loop runs from the reading at edge 41, so the step shows in phi too
+    assert codes[48] == -6
+    assert all(code == 0 for k, code in enumerate(codes[10:], start=10) if k != 48)
+    assert float(rows[48]["phi"]) < float(rows[47]["phi"]) - 0.1
+    assert float(rows[41]["phi"]) == 0.0 and float(rows[42]["phi"]) != 0.0
 
 
 def test_output_vector_order(good_run):
     rows, waves = good_run
-    for row in (rows[20], rows[45], rows[58]):
-        time = (int(row["cycle"]) + 1) * 20e-9 - 5e-9
+    for row in (rows[20], rows[45], rows[56]):
+        # row k is written at falling edge k+2, from outputs set at edge k+1
+        time = (int(row["cycle"]) + 3) * 20e-9 - 5e-9
         assert bus(waves, ["b3", "b2", "b1", "b0"], time) == int(row["band"])
         assert bus(waves, ["m4", "m3", "m2", "m1", "m0"], time) == int(row["modulus"])
         assert bus(waves, [f"c{i}" for i in range(9, -1, -1)], time) == int(row["dac_code"])
     assert int(rows[20]["dac_code"]) == 700 and int(rows[20]["band"]) == 9
-    assert int(rows[58]["dac_code"]) != 700
+    assert int(rows[56]["dac_code"]) != 700
 
 
 def test_bias_wait_and_flags(good_run):

@@ -106,20 +106,20 @@ At its first evaluation the wrapper reads `cosim_config.txt` from the working di
 | lock_cycles | Lock count | 0 to 1023 | lock_cycles |
 | bias_wait_cycles | Bias wait | 0 to 65535 | bias_wait_cycles |
 
-At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` and flushes it. A row holds the debug outputs as they stand before that edge, so row k describes the reading taken at falling edge k-2 and the DAC code computed from it. The cycle count starts at 0 at the first falling edge of the run, reset included.
+At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` and flushes it. Row k describes the TDC reading sampled at falling edge k of the run (counted from 0, reset included), that is the window opened by the reference edge just before it. The reading is decoded before edge k+1, where its row is registered, and the row is written at edge k+2, so the log ends two readings before the run.
 
 | Column | Format |
 |---|---|
-| cycle | Falling edges since the start of the run |
+| cycle | Falling edge at which the reading was sampled |
 | phase | Decoded P, 0 to 959 |
 | code | TDC code in raw steps, as decoded even when invalid |
 | sign, over | The reading's window flags |
 | e_q | Output periods, the value subtracted from this row's code |
 | phi | Output periods |
-| dac_code | The code computed from this row |
-| band, modulus | Outputs before the edge |
+| dac_code | The code computed from this row, applied at edge k+1 |
+| band, modulus | Outputs set at edge k+1 |
 | g | Gain in TDC steps per output period |
-| lock, lol | Flags before the edge |
+| lock, lol | Flags set at edge k+1 |
 
 `make cosim` builds `build/cosim/devspread_cosim.so` from source with ngspice's `vlnggen`. The stock shim frees the Verilator context when setup returns, and the first `$fopen` then crashes ngspice, so the build places a copy of the shim with the context kept alive in the working folder, where `vlnggen` finds it first.
 
@@ -131,7 +131,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 |---|---|
 | test_rtl_units.py | Decode of all 960 phases and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, gain held until settled, over-range phi |
 | test_rtl_loop.py | Ten loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails |
-| test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading, the order of every input and output bit, the bias wait, the modulus mean, and six bad configurations that must end the run |
+| test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and six bad configurations that must end the run |
 
 The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
 
