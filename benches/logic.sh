@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 work=${SIGNOFF_DIR:-build/model/logic}
 mkdir -p "$work"
-cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 calibration_fails
+cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 integer_24_low calibration_fails
   reference_stop_1200 reference_stop_800 $(printf 'acquisition_%d ' $(seq 0 15))"}
 
 die() {
@@ -16,7 +16,8 @@ die() {
 command -v iverilog >/dev/null || die "iverilog not found"
 command -v vvp >/dev/null || die "vvp not found"
 
-# build
+# Icarus runs the model because it keeps real delays at 1 fs and four-state
+# values, so an unknown from the logic reaches the checks instead of a zero
 iverilog -g2012 -o "$work/logic_bench.vvp" -s logic_bench model/*.sv rtl/*.sv benches/logic_bench.sv \
   > "$work/build_bench.log" 2>&1 || { cat "$work/build_bench.log" >&2; die "bench does not build"; }
 iverilog -g2012 -o "$work/logic_reset.vvp" -s logic_reset rtl/*.sv benches/logic_reset.sv \

@@ -188,10 +188,10 @@ module logic_bench;
       step_ps = 45.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz * 0.9975), 1.0);
-    end else if (case_name == "integer_24") begin
+    end else if (case_name == "integer_24" || case_name == "integer_24_low") begin
       n_value = 24.0; spread = 1'b0; run_us = 100.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
-      store_calibration(nearest_band(target_hz), 1.3);
+      store_calibration(nearest_band(target_hz), (case_name == "integer_24") ? 1.3 : 0.7);
     end else if (case_name == "calibration_fails") begin
       n_value = 24.0; spread = 1'b0; run_us = 40.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
@@ -236,7 +236,7 @@ module logic_bench;
     #(run_us * 1.0e6 - ($realtime - release_ps));
 
     // end-of-run checks
-    if (case_name == "integer_24") begin
+    if (case_name == "integer_24" || case_name == "integer_24_low") begin
       if (!lock_seen) fail("lock never asserted");
       gain_error = pll.debug_gain / 65536.0 / gain_true - 1.0;
       $display("  gain %.3f, true %.3f (%.1f%%)", pll.debug_gain / 65536.0, gain_true, 100.0 * gain_error);
