@@ -4,13 +4,21 @@ module loop_filter (
   input  logic               run,
   input  logic [9:0]         preset_code,
   input  logic signed [23:0] phi,
+  input  logic signed [10:0] code,
+  input  logic signed [31:0] target,
+  input  logic [23:0]        reciprocal,
   input  logic [23:0]        k2,
   input  logic signed [31:0] feed,
   output logic [9:0]         dac_code,
   output logic               at_rail
 );
 
-  localparam int KF = 58;
+  // phi = code * reciprocal - target, in output periods with 24 fraction bits.
+  // The DAC path multiplies the code once, by a coefficient that already holds
+  // 1/g, K2 and the filter, and adds a sum taken from registers alone, so the
+  // new code is ready one cycle after the reading.
+
+  localparam logic signed [47:0] KF_PLUS_ONE = 48'sd59;
   localparam logic signed [47:0] TOP = 48'sd1024 <<< 24;
 
   // y in periods and the integral in DAC codes, both with 24 fraction bits
@@ -25,25 +33,40 @@ module loop_filter (
   assign lead_scaled = 39'(lead) * 39'sd41;
   assign y_next      = y + 32'(lead_scaled >>> 6);
 
-  // K2 y with y cut to 16 fraction bits, which leaves 2^-16 of a period
-  logic signed [23:0] y_short;
-  logic signed [48:0] product;
-  logic signed [47:0] gained, integral_sum, total, rounded;
-  logic signed [35:0] integral_next;
-  assign y_short      = 24'(y_next >>> 8);
-  assign product      = $signed({1'b0, k2}) * y_short;
-  assign gained       = 48'(product >>> 12);
-  assign integral_sum = 48'(integral) + gained + 48'(feed);
+  // per-step coefficients K2 (1 - a)/g and (Kf + 1) times that, one cycle old
+  logic [47:0] k2_reciprocal;
+  logic [29:0] step_gain, step_gain_next;
+  logic [35:0] out_gain;
+  assign k2_reciprocal  = k2 * reciprocal;
+  assign step_gain_next = 30'((54'(k2_reciprocal) * 54'd41) >> 26);
 
-  // clamp the integral to the DAC range to avoid windup
+  // K2 (a y - (1 - a) target), from registers
+  logic signed [39:0] settled_sum;
+  logic signed [23:0] settled_short;
+  logic signed [48:0] settled_product;
+  logic signed [47:0] settled_gain;
+  assign settled_sum     = (40'(y) * 40'sd23 - 40'(target) * 40'sd41) >>> 6;
+  assign settled_short   = (settled_sum > 40'sh007fffffff) ? 24'sh7fffff
+                         : (settled_sum < -40'sh0080000000) ? -24'sh800000
+                         : 24'(settled_sum >>> 8);
+  assign settled_product = $signed({1'b0, k2}) * settled_short;
+  assign settled_gain    = 48'(settled_product >>> 12);
+
+  // integral, clamped to the DAC range to avoid windup
+  logic signed [47:0] step_product, integral_sum, out_sum, out_base, rounded;
+  logic signed [35:0] integral_next;
+  assign step_product = $signed({18'd0, step_gain}) * 48'(code);
+  assign integral_sum = 48'(integral) + step_product + settled_gain + 48'(feed);
   always_comb begin
     if (integral_sum < 0)         integral_next = '0;
     else if (integral_sum >= TOP) integral_next = 36'(TOP - 1);
     else                          integral_next = 36'(integral_sum);
   end
 
-  assign total   = gained * KF + 48'(integral_next);
-  assign rounded = (total + (48'sd1 <<< 23)) >>> 24;
+  // DAC code, rounded; the integral clamp only matters beyond a rail
+  assign out_base = settled_gain * KF_PLUS_ONE + 48'(integral) + 48'(feed) + (48'sd1 <<< 23);
+  assign out_sum  = $signed({12'd0, out_gain}) * 48'(code) + out_base;
+  assign rounded  = out_sum >>> 24;
 
   logic [9:0] code_next;
   always_comb begin
@@ -54,17 +77,23 @@ module loop_filter (
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      y        <= '0;
-      integral <= '0;
-      dac_code <= 10'd512;
-    end else if (!run) begin
-      y        <= '0;
-      integral <= $signed({2'b00, preset_code, 24'd0});
-      dac_code <= preset_code;
+      y         <= '0;
+      integral  <= '0;
+      dac_code  <= 10'd512;
+      step_gain <= '0;
+      out_gain  <= '0;
     end else begin
-      y        <= y_next;
-      integral <= integral_next;
-      dac_code <= code_next;
+      step_gain <= step_gain_next;
+      out_gain  <= 36'(step_gain_next) * 36'd59;
+      if (!run) begin
+        y        <= '0;
+        integral <= $signed({2'b00, preset_code, 24'd0});
+        dac_code <= preset_code;
+      end else begin
+        y        <= y_next;
+        integral <= integral_next;
+        dac_code <= code_next;
+      end
     end
   end
 

@@ -14,6 +14,9 @@ module qnc_lms #(
   input  logic               settled,
   input  logic signed [27:0] error,
   output logic signed [23:0] phi,
+  output logic signed [10:0] code_used,
+  output logic signed [31:0] target_used,
+  output logic [23:0]        reciprocal,
   output logic signed [31:0] error_used,
   output logic [23:0]        gain
 );
@@ -36,7 +39,6 @@ module qnc_lms #(
   assign error_used = 32'(error_d2);
 
   // reciprocal of the gain, one Newton step every two cycles
-  logic [23:0] reciprocal;
   logic [25:0] trial;
   logic        newton_phase;
 
@@ -54,18 +56,29 @@ module qnc_lms #(
   assign correction = (26'd2 << 24) - trial;
   assign refined    = {26'd0, reciprocal} * {24'd0, correction};
 
-  // phase error in output periods, 24 fraction bits
-  logic signed [35:0] scaled_code;
-  logic signed [31:0] target, phi_full;
-  assign scaled_code = 36'(code) * $signed({12'd0, reciprocal});
-  assign target      = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
+  // Phase error in output periods, 24 fraction bits, as code/g less a target.
+  // A discarded reading counts as zero and an over-range one as 4 periods.
+  logic signed [31:0] target;
+  assign target = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
 
   always_comb begin
-    if (!run || !(code_valid || over_seen)) phi_full = '0;
-    else if (over_seen)                     phi_full = sign_seen ? OVER_PHI : -OVER_PHI;
-    else                                    phi_full = 32'(scaled_code) - target;
+    if (!run || !(code_valid || over_seen)) begin
+      code_used   = '0;
+      target_used = '0;
+    end else if (over_seen) begin
+      code_used   = '0;
+      target_used = sign_seen ? -OVER_PHI : OVER_PHI;
+    end else begin
+      code_used   = code;
+      target_used = target;
+    end
   end
-  assign phi = 24'(phi_full >>> 8);
+
+  logic signed [35:0] scaled_code;
+  logic signed [31:0] phi_full;
+  assign scaled_code = 36'(code_used) * $signed({12'd0, reciprocal});
+  assign phi_full    = 32'(scaled_code) - target_used;
+  assign phi         = 24'(phi_full >>> 8);
 
   // Sign-data LMS on the gain, from the previous row. It waits for a settled
   // mean phase because a pull-in ramp correlates with the excitation sequence.
@@ -104,7 +117,7 @@ module qnc_lms #(
       phi_row        <= 12'(phi >>> 8);
       error_negative <= error_d2 < 0;
       error_zero     <= error_d2 == 0;
-      row_used       <= run && code_valid && small_phi && settled;
+      row_used       <= run && code_valid && !over_seen && small_phi && settled;
 
       if (row_used && !error_zero) begin
         if (gain_sum < $signed({13'd0, GAIN_MIN}))  gain <= GAIN_MIN;

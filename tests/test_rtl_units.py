@@ -228,23 +228,39 @@ def filter_reference(phi, k2, feed, preset):
     return np.array(codes)
 
 
-@pytest.mark.parametrize("k2,step", [(0.2948, 0.5), (0.2948, -0.5), (1.1, 0.1)])
+def filter_rows(phi, k2, feed=0.0, preset=500, idle=3, g=32):
+    # phi enters as code/g less a target of 2 periods, with 1/g exact
+    reciprocal = (1 << 24) // g
+    rows = [(0, preset, 0, 0, reciprocal, int(k2 * 2**20), 0)] * idle
+    for value in phi:
+        code = int(round((value + 2.0) * g))
+        rows.append((1, preset, code, 2 << 24, reciprocal, int(k2 * 2**20), int(feed * FRACTION)))
+    return rows
+
+
+@pytest.mark.parametrize("k2,step", [(0.2948, 0.5), (0.2948, -0.5), (1.1, 0.125)])
 def test_filter_step_response(k2, step):
-    cycles = 120
-    phi = np.full(cycles, step)
-    rows = [(0, 500, 0, int(k2 * 2**20), 0)] * 3
-    rows += [(1, 500, int(round(step * 2**16)), int(k2 * 2**20), 0)] * cycles
-    response = run_bench("filter", rows, f"step_{k2}_{step}")
+    phi = np.full(120, step)
+    response = run_bench("filter", filter_rows(phi, k2), f"step_{k2}_{step}")
     codes = np.array([r[0] for r in response[3:]])
     expected = filter_reference(phi, int(k2 * 2**20) / 2**20, 0.0, 500)
     assert np.max(np.abs(codes - expected)) <= 1
     assert abs(codes[0] - 500) > 2
 
 
+def test_filter_follows_a_changing_phase():
+    k2 = 0.35
+    phi = 0.6 * np.sin(np.arange(300) * 2 * np.pi / 37) + np.where(np.arange(300) > 150, -0.3, 0.2)
+    phi = np.round(phi * 32) / 32
+    response = run_bench("filter", filter_rows(phi, k2), "sine")
+    codes = np.array([r[0] for r in response[3:]])
+    expected = filter_reference(phi, int(k2 * 2**20) / 2**20, 0.0, 500)
+    assert np.max(np.abs(codes - expected)) <= 1
+
+
 def test_filter_feed_ramps_the_integral():
     feed = 0.25
-    rows = [(0, 300, 0, int(0.3 * 2**20), 0)] * 2 + [(1, 300, 0, int(0.3 * 2**20), int(feed * FRACTION))] * 200
-    response = run_bench("filter", rows, "feed")
+    response = run_bench("filter", filter_rows(np.zeros(200), 0.3, feed=feed, preset=300, idle=2), "feed")
     codes = np.array([r[0] for r in response[2:]])
     assert np.max(np.abs(codes - np.round(300 + feed * np.arange(1, 201)))) <= 1
 
@@ -252,12 +268,11 @@ def test_filter_feed_ramps_the_integral():
 def test_filter_rails_without_windup():
     k2 = 0.5
     phi = np.array([2.0] * 100 + [-0.25] * 40)
-    rows = [(0, 1000, 0, int(k2 * 2**20), 0)] * 2
-    rows += [(1, 1000, int(v * 2**16), int(k2 * 2**20), 0) for v in phi]
-    response = run_bench("filter", rows, "rails")
+    response = run_bench("filter", filter_rows(phi, k2, preset=1000, idle=2), "rails")
     codes = np.array([r[0] for r in response[2:]])
     assert codes.max() == 1023 and response[60][1] == 1
-    assert np.max(np.abs(codes - filter_reference(phi, k2, 0.0, 1000))) <= 1
+    # beyond a rail the output follows the unclamped integral for a cycle
+    assert np.max(np.abs(codes - filter_reference(phi, k2, 0.0, 1000))) <= 2
     # a wound-up integral would hold the rail for about 400 cycles
     assert codes[105] < 1020
 

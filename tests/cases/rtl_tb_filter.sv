@@ -5,15 +5,24 @@ module rtl_tb_filter;
   logic        clk = 1'b1, rst_n = 1'b1;
   logic        run = 1'b0;
   logic [9:0]  preset_code = '0;
-  logic signed [23:0] phi = '0;
+  logic signed [10:0] code = '0;
+  logic signed [31:0] target = '0;
+  logic [23:0] reciprocal = '0;
   logic [23:0] k2 = '0;
   logic signed [31:0] feed = '0;
+  logic signed [23:0] phi;
   logic [9:0]  dac_code;
   logic        at_rail;
 
-  loop_filter dut (.clk, .rst_n, .run, .preset_code, .phi, .k2, .feed, .dac_code, .at_rail);
+  // phi as the canceller forms it
+  logic signed [35:0] scaled;
+  assign scaled = 36'(code) * $signed({12'd0, reciprocal});
+  assign phi    = 24'((32'(scaled) - target) >>> 8);
 
-  integer stimulus, response, fields, run_in, preset_in, phi_in, k2_in, feed_in;
+  loop_filter dut (.clk, .rst_n, .run, .preset_code, .phi, .code, .target, .reciprocal, .k2, .feed,
+                   .dac_code, .at_rail);
+
+  integer stimulus, response, fields, run_in, preset_in, code_in, target_in, reciprocal_in, k2_in, feed_in;
   initial begin
     stimulus = $fopen("stimulus.txt", "r");
     response = $fopen("response.txt", "w");
@@ -21,11 +30,14 @@ module rtl_tb_filter;
     #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;
     forever begin
-      fields = $fscanf(stimulus, "%d %d %d %d %d\n", run_in, preset_in, phi_in, k2_in, feed_in);
-      if (fields != 5) break;
+      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d\n", run_in, preset_in, code_in, target_in,
+                       reciprocal_in, k2_in, feed_in);
+      if (fields != 7) break;
       run         = 1'(run_in);
       preset_code = 10'(preset_in);
-      phi         = 24'(phi_in);
+      code        = 11'(code_in);
+      target      = 32'(target_in);
+      reciprocal  = 24'(reciprocal_in);
       k2          = 24'(k2_in);
       feed        = 32'(feed_in);
       #5 clk = 1'b0;
