@@ -210,7 +210,8 @@ module logic_bench;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz * 0.9975), 1.0);
     end else if (case_name == "response") begin
-      n_value = 24.0; spread = 1'b0;
+      if (!$value$plusargs("response_n=%f", n_value)) n_value = 24.0;
+      spread = 1'b0;
       if (!$value$plusargs("run_us=%f", run_us)) $fatal(1, "logic_bench: response needs +run_us");
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz), 1.0);

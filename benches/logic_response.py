@@ -81,9 +81,9 @@ def bandwidth(tones_hz, gains):
     return corner, max(0.0, float(np.max(gains_db)))
 
 
-def run_tone(simulation, folder, tone_hz, amplitude_ps, start_us, run_us):
-    trace = os.path.join(folder, f"tone_{tone_hz / 1e6:.3f}MHz.trace")
-    command = ["vvp", "-n", simulation, "+case=response", f"+run_us={run_us}",
+def run_tone(simulation, folder, divide_ratio, tone_hz, amplitude_ps, start_us, run_us):
+    trace = os.path.join(folder, f"n{divide_ratio:g}_tone_{tone_hz / 1e6:.3f}MHz.trace")
+    command = ["vvp", "-n", simulation, "+case=response", f"+response_n={divide_ratio}", f"+run_us={run_us}",
                f"+ref_modulation_ps={amplitude_ps}", f"+ref_modulation_hz={tone_hz}",
                f"+ref_modulation_at_ns={start_us * 1000.0}", f"+trace={trace}"]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -96,6 +96,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("simulation", help="compiled logic bench (vvp)")
     parser.add_argument("folder", help="run folder for the traces")
+    parser.add_argument("--divide-ratio", type=int, default=24, help="integer N, spread off")
     parser.add_argument("--deviation-hz", type=float, default=3.0e6,
                         help="peak output frequency deviation that sets each tone's amplitude")
     parser.add_argument("--lock-us", type=float, default=10.0, help="time allowed for lock before the tone")
@@ -103,7 +104,7 @@ def main():
     parser.add_argument("--tones-mhz", default="0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.4,1.6,2.0,3.0")
     arguments = parser.parse_args()
 
-    frequency_hz = 24 * 50.0e6
+    frequency_hz = arguments.divide_ratio * 50.0e6
     tones = [float(value) * 1e6 for value in arguments.tones_mhz.split(",")]
     gains = []
     os.makedirs(arguments.folder, exist_ok=True)
@@ -112,7 +113,8 @@ def main():
         # every tone is given the same frequency deviation to keep the loop linear.
         amplitude_ps = arguments.deviation_hz / (2.0 * np.pi * tone * frequency_hz) * 1.0e12
         measured_us = max(20.0, 8.0e6 / tone)
-        path = run_tone(arguments.simulation, arguments.folder, tone, amplitude_ps, arguments.lock_us,
+        path = run_tone(arguments.simulation, arguments.folder, arguments.divide_ratio, tone, amplitude_ps,
+                        arguments.lock_us,
                         arguments.lock_us + arguments.settle_us + measured_us)
         trace = read_trace(path)
         tone_start = int(arguments.lock_us * 1e6 / REFERENCE_PERIOD_PS)
