@@ -31,13 +31,9 @@ module logic_bench;
   real c0_ps = 2000.0;
   real run_us;
   real release_ps;
-  real lock_ps = -1.0;
-  int  unknown_controls;
-  int  divider_faults;
   bit  checking = 1'b0;
   bit  spread;
   bit  expect_failure = 1'b0;
-  bit  skip_bounds = 1'b0;
   bit  stop_case = 1'b0;
   bit  relocked = 1'b0;
   int  divider_phase;
@@ -94,76 +90,17 @@ module logic_bench;
     cal_c0 = $rtoi(c0_ps / period_ps * 4096.0 + 0.5);
   endtask
 
-  // the table must fall with band at every code
-  task automatic check_band_order;
-    for (int b = 1; b < 16; b++)
-      for (int c = 0; c < 1024; c += 1023)
-        if (pll.dco.frequency(b, c) >= pll.dco.frequency(b - 1, c))
-          fail("oscillator table out of band order", $sformatf(" (band %0d code %0d)", b, c));
-  endtask
-
-  // running assertions on every reference cycle after release
-  real cancelled_ps;
-  real previous_error_ps = 0.0;
-  real window_start_ps;
-  real frequency_ratio;
-  int  beyond = 0;
-  int  held_band = -1;
-  int  window_cycles = 0;
-  bit  lock_seen = 1'b0;
+  // case state on every reference cycle after release
   bit  lock_lost = 1'b0;
   int  modulus_seen [32];
 
   always @(negedge ref_clk) if (checking) begin
     #2;
-    // Icarus misreads $isunknown of a concatenation, so each output is tested alone
-    if ($isunknown(lock) || $isunknown(lol) || $isunknown(pll.band) || $isunknown(pll.dac_code)
-        || $isunknown(pll.modulus) || $isunknown(pll.byp))
-      fail("unknown output after reset", $sformatf(" (lock %b lol %b band %b dac %b modulus %b byp %b)",
-           lock, lol, pll.band, pll.dac_code, pll.modulus, pll.byp));
     modulus_seen[pll.modulus]++;
-
-    // the logic reports a window one cycle after the window closed
-    cancelled_ps = previous_error_ps - (pll.debug_e_q / 16777216.0 + cal_c0 / 4096.0) * period_ps;
-    previous_error_ps = pll.time_error_ps;
-    if (lock) begin
-      if (!lock_seen) lock_ps = $realtime;
-      lock_seen = 1'b1;
-      if (cancelled_ps > 0.5 * period_ps || cancelled_ps < -0.5 * period_ps) beyond++;
-      else beyond = 0;
-      if (beyond == 5) fail("lock asserted while the cancelled error stays beyond half a period");
-      if (lol) fail("lock and loss of lock asserted together");
-      if (held_band >= 0 && pll.band != held_band) fail("band changed while locked");
-      held_band = pll.band;
-      if (pll.dac_code == 0 || pll.dac_code == 1023) fail("DAC code at a rail while locked");
-    end else begin
-      if (lock_seen && !lock_lost) begin
-        lock_lost = 1'b1;
-        $display("  %0.3f us: lock dropped", $realtime / 1.0e6);
-      end
-      beyond = 0;
-      held_band = -1;
+    if (!lock && pll.lock_seen && !lock_lost) begin
+      lock_lost = 1'b1;
+      $display("  %0.3f us: lock dropped", $realtime / 1.0e6);
     end
-  end
-
-  // spread bounds on the mean frequency of 16 divider cycles
-  longint window_start_edges;
-
-  always @(posedge pll.divided) if (checking) begin
-    #1;
-    if (window_cycles == 16) begin
-      frequency_ratio = (pll.edges_at_divided - window_start_edges)
-                      / (($realtime - window_start_ps) * 1.0e-12) / target_hz - 1.0;
-      if (lock && !skip_bounds && (frequency_ratio > 0.0015 || frequency_ratio < (spread ? -0.0065 : -0.0015)))
-        fail("mean frequency outside the spread bounds while locked",
-             $sformatf(" (%.4f%%)", 100.0 * frequency_ratio));
-      window_cycles = 0;
-    end
-    if (window_cycles == 0) begin
-      window_start_ps = $realtime;
-      window_start_edges = pll.edges_at_divided;
-    end
-    window_cycles++;
   end
 
   initial begin
@@ -171,7 +108,6 @@ module logic_bench;
     #1;
     rst_n = 1'b0;
     step_ps = 30.0;
-    check_band_order();
 
     if (case_name == "stored_1200") begin
       n_value = 24.0; spread = 1'b1; run_us = 45.0;
@@ -215,7 +151,7 @@ module logic_bench;
       if (!$value$plusargs("run_us=%f", run_us)) $fatal(1, "logic_bench: response needs +run_us");
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz), 1.0);
-      skip_bounds = 1'b1;
+      pll.check_spread_bounds = 1'b0;
     end else begin
       $fatal(1, "logic_bench: unknown case %s", case_name);
     end
@@ -229,8 +165,6 @@ module logic_bench;
     #(200000.0);
     rst_n = 1'b1;
     release_ps = $realtime;
-    unknown_controls = pll.dco.unknown_controls;
-    divider_faults = pll.divider.out_of_range + pll.divider.unknown_moduli;
     @(negedge ref_clk);
     @(negedge ref_clk);
     checking = 1'b1;
@@ -238,26 +172,27 @@ module logic_bench;
 
     // end-of-run checks
     if (case_name == "integer_24" || case_name == "integer_24_low") begin
-      if (!lock_seen) fail("lock never asserted");
+      if (!pll.lock_seen) fail("lock never asserted");
       gain_error = pll.debug_gain / 65536.0 / gain_true - 1.0;
       $display("  gain %.3f, true %.3f (%.1f%%)", pll.debug_gain / 65536.0, gain_true, 100.0 * gain_error);
       if (gain_error > 0.1 || gain_error < -0.1) fail("gain not within 10% of the true steps per period");
     end else if (case_name == "calibration_fails") begin
-      if (lock_seen) fail("lock asserted although the DAC rails");
+      if (pll.lock_seen) fail("lock asserted although the DAC rails");
     end else if (stop_case) begin
       if (!relocked) fail("lock not back within 30 us of the reference's return");
       else if (!lock) fail("lock not held after the reference returned");
     end else begin
-      if (!lock_seen) fail("lock never asserted");
+      if (!pll.lock_seen) fail("lock never asserted");
       else if (lock_lost || !lock) fail("lock not held");
     end
     if (case_name == "spread_800" && (modulus_seen[15] == 0 || modulus_seen[16] == 0))
       fail("modulus never crossed 15/16");
-    if (pll.divider.out_of_range + pll.divider.unknown_moduli != divider_faults)
-      fail("divider given a modulus outside its range");
-    if (pll.dco.unknown_controls != unknown_controls) fail("oscillator given unknown controls");
+    if (pll.assertion_failures != 0) begin
+      failures += pll.assertion_failures;
+      if (why == "") why = pll.first_assertion;
+    end
 
-    if (lock_seen) $display("  lock at %.3f us after reset release", (lock_ps - release_ps) / 1.0e6);
+    if (pll.lock_seen) $display("  lock at %.3f us after reset release", (pll.lock_ps - release_ps) / 1.0e6);
     if (failures == 0) $display("case %s: pass", case_name);
     else $display("case %s: FAIL %s", case_name, why);
     $display("case failures: %0d", failures);
@@ -265,7 +200,6 @@ module logic_bench;
   end
 
   // reference stopped for 5 us in lock
-
   initial begin
     #(1.0);
     wait (stop_case);

@@ -99,6 +99,113 @@ module pll_model (
                   ? divided_edge_ps - reference_edge_ps
                   : divided_edge_ps + 20000.0 - reference_edge_ps;
 
+  // assertions on lock, band order and spread bounds, from two cycles after reset release
+  int    assertion_failures = 0;
+  string first_assertion = "";
+  string assertions [$];
+  bit    check_spread_bounds = 1'b1;
+  bit    checking = 1'b0;
+  bit    lock_seen = 1'b0;
+  real   lock_ps = -1.0;
+  real   release_ps = 0.0;
+  real   target_hz;
+  real   output_period_ps;
+  real   cancelled_ps;
+  real   previous_error_ps = 0.0;
+  real   window_start_ps;
+  real   frequency_ratio;
+  longint window_start_edges;
+  int    window_cycles = 0;
+  int    beyond = 0;
+  int    held_band = -1;
+  int    unknown_controls_at_release;
+  int    divider_faults_at_release;
+
+  task automatic flag(input string reason, input string detail = "");
+    bit known = 1'b0;
+    foreach (assertions[i]) if (assertions[i] == reason) known = 1'b1;
+    if (!known) begin
+      assertions.push_back(reason);
+      assertion_failures++;
+      if (first_assertion == "") first_assertion = reason;
+      $display("  %0.3f us: %s%s", $realtime / 1.0e6, reason, detail);
+    end
+  endtask
+
+  // the table must fall with band at both ends of the DAC
+  initial begin
+    #1;
+    for (int b = 1; b < 16; b++)
+      for (int c = 0; c < 1024; c += 1023)
+        if (dco.frequency(b, c) >= dco.frequency(b - 1, c))
+          flag("oscillator table out of band order", $sformatf(" (band %0d code %0d)", b, c));
+  end
+
+  always @(posedge rst_n) begin
+    release_ps = $realtime;
+    checking = 1'b0;
+    unknown_controls_at_release = dco.unknown_controls;
+    divider_faults_at_release = divider.out_of_range + divider.unknown_moduli;
+    @(negedge ref_clk);
+    @(negedge ref_clk);
+    checking = rst_n;
+  end
+
+  always @(negedge rst_n) checking = 1'b0;
+
+  always @(negedge ref_clk) if (checking) begin
+    #2;
+    target_hz = n_target / 16777216.0 * 1.0e12 / reference.period_ps;
+    output_period_ps = 1.0e12 / target_hz;
+
+    // Icarus misreads $isunknown of a concatenation, so each output is tested alone
+    if ($isunknown(lock) || $isunknown(lol) || $isunknown(band) || $isunknown(dac_code)
+        || $isunknown(modulus) || $isunknown(byp))
+      flag("unknown output after reset", $sformatf(" (lock %b lol %b band %b dac %b modulus %b byp %b)",
+           lock, lol, band, dac_code, modulus, byp));
+    if (dco.unknown_controls != unknown_controls_at_release)
+      flag("oscillator given unknown controls");
+    if (divider.out_of_range + divider.unknown_moduli != divider_faults_at_release)
+      flag("divider given a modulus outside its range");
+
+    // the logic reports a window one cycle after the window closed
+    cancelled_ps = previous_error_ps - (debug_e_q / 16777216.0 + cal_c0 / 4096.0) * output_period_ps;
+    previous_error_ps = time_error_ps;
+    if (lock) begin
+      if (!lock_seen) lock_ps = $realtime;
+      lock_seen = 1'b1;
+      if (cancelled_ps > 0.5 * output_period_ps || cancelled_ps < -0.5 * output_period_ps) beyond++;
+      else beyond = 0;
+      if (beyond == 5) flag("lock asserted while the cancelled error stays beyond half a period");
+      if (lol) flag("lock and loss of lock asserted together");
+      if (held_band >= 0 && band != held_band) flag("band changed while locked");
+      held_band = band;
+      if (dac_code == 0 || dac_code == 1023) flag("DAC code at a rail while locked");
+    end else begin
+      beyond = 0;
+      held_band = -1;
+    end
+  end
+
+  // spread bounds on the mean frequency of 16 divider cycles
+  always @(posedge divided) if (checking) begin
+    #1;
+    if (window_cycles == 16) begin
+      frequency_ratio = (edges_at_divided - window_start_edges)
+                      / (($realtime - window_start_ps) * 1.0e-12) / target_hz - 1.0;
+      if (lock && check_spread_bounds
+          && (frequency_ratio > 0.0015 || frequency_ratio < (spread_enable ? -0.0065 : -0.0015)))
+        flag("mean frequency outside the spread bounds while locked",
+             $sformatf(" (%.4f%%)", 100.0 * frequency_ratio));
+      window_cycles = 0;
+    end
+    if (window_cycles == 0) begin
+      window_start_ps = $realtime;
+      window_start_edges = edges_at_divided;
+    end
+    window_cycles++;
+  end
+
   // per-cycle trace, written just after the logic has acted
   int trace = 0;
   string trace_file;

@@ -90,7 +90,9 @@ def test_bench_prints_both_figures(tmp_path):
 
 
 @pytest.mark.parametrize("patch, case", [("model_tdc_sign.patch", "stored_1200"),
-                                         ("model_divider_live_modulus.patch", "spread_800")])
+                                         ("model_divider_live_modulus.patch", "spread_800"),
+                                         ("model_oscillator_band_order.patch", "stored_1200"),
+                                         ("model_divider_extra_period.patch", "stored_1200")])
 def test_planted_model_bug_is_counted(tmp_path, patch, case):
     tree = copy_tree(tmp_path)
     with open(os.path.join(CASES, patch)) as handle:
