@@ -47,6 +47,7 @@ CASES = {
     "kdco_low": ["kdco_error=0.8"],
     "kdco_high": ["kdco_error=1.25"],
     "over_range_start": ["phase_ps=9500", "code_offset=30"],
+    "loss_of_reference": ["stop_ref=700", "cycles=2400"],
 }
 
 

@@ -22,7 +22,7 @@ module rtl_tb_loop;
   localparam real WINDOW_MAX = 8000.0;
   localparam integer CODE_LOCK = 600;
 
-  logic        ref_clk = 1'b0, rst_n = 1'b1;
+  logic        ref_clk = 1'b0, rst_n = 1'b1, lor = 1'b0;
   logic [14:0] tdc_state = '0;
   logic [4:0]  tdc_count = '0;
   logic        tdc_sign = 1'b0, tdc_over = 1'b0;
@@ -42,7 +42,7 @@ module rtl_tb_loop;
   logic [15:0] cal_c0;
 
   devspread_ctrl dut (
-    .ref_clk, .rst_n, .tdc_state, .tdc_count, .tdc_sign, .tdc_over, .lor(1'b0),
+    .ref_clk, .rst_n, .tdc_state, .tdc_count, .tdc_sign, .tdc_over, .lor,
     .n_target, .spread_enable(spread != 0), .cal_band(4'd9), .cal_code(10'(CODE_LOCK - code_offset)),
     .cal_gain, .cal_kdco, .cal_c0, .lock_cycles(10'(lock_cycles)), .bias_wait_cycles(16'(bias_wait)),
     .band, .dac_code, .modulus, .byp, .lock, .lol,
@@ -114,6 +114,20 @@ module rtl_tb_loop;
   // checks
   integer failures = 0, row = 0, lock_cycle = -1, lol_after_lock = 0, rail_after_lock = 0;
   integer modulus_low = 31, modulus_high = 0, released = 0;
+
+  // loss of reference as a watchdog would flag it, 0.5 us into a 5 us stop
+  integer returned_row = -1, relock_row = -1, dropped = -1;
+  initial begin
+    void'($value$plusargs("stop_ref=%d", stop_ref));
+    if (stop_ref > 0) begin
+      wait (ref_edges == stop_ref);
+      #(T_REF + 500000.0) lor = 1'b1;
+      #1 dropped = (lock == 1'b0 && lol == 1'b1) ? 1 : 0;
+      wait (ref_edges == stop_ref + 1);
+      #(T_REF) lor = 1'b0;
+      returned_row = row;
+    end
+  end
   real cancelled, sum_c, sum_c2, sum_phi2, n_rows, t_out, f_now, f_max, f_min;
   initial begin
     sum_c = 0; sum_c2 = 0; sum_phi2 = 0; n_rows = 0; f_max = 0; f_min = 1.0e12;
@@ -132,7 +146,8 @@ module rtl_tb_loop;
     if (rst_n) released = released + 1;
     if (released > 1 && modulus < modulus_low) modulus_low = modulus;
     if (released > 1 && modulus > modulus_high) modulus_high = modulus;
-    if (lock_cycle >= 0 && lol) lol_after_lock = lol_after_lock + 1;
+    if (lock_cycle >= 0 && lol && stop_ref == 0) lol_after_lock = lol_after_lock + 1;
+    if (returned_row > 0 && lock && relock_row < 0) relock_row = row;
     if (lock_cycle >= 0 && (dac_code == 0 || dac_code == 1023)) rail_after_lock = rail_after_lock + 1;
     if (row > cycles - 512 && debug_code_valid) begin
       cancelled = $itor(debug_code) * step_ps - $itor(debug_e_q) / 16777216.0 * t_out;
@@ -198,6 +213,11 @@ module rtl_tb_loop;
     check("gain_error_pct", $abs($itor(debug_gain) / 65536.0 / g_true - 1.0) < 0.05,
           ($itor(debug_gain) / 65536.0 / g_true - 1.0) * 100.0);
     if (spread != 0) check("depth_pct", depth > 0.45 && depth < 0.55, depth);
+    if (stop_ref > 0) begin
+      check("lock_dropped_without_clock", dropped == 1, dropped);
+      check("relock_cycles", relock_row > returned_row && relock_row - returned_row < lock_limit,
+            relock_row - returned_row);
+    end
     $display("failures %0d", failures);
     $finish;
   end
