@@ -132,7 +132,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 | Test | Checks |
 |---|---|
 | test_rtl_units.py | Decode of all 960 phases and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, gain held until settled, over-range phi |
-| test_rtl_loop.py | Ten loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails |
+| test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails |
 | test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and six bad configurations that must end the run |
 
 The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
@@ -149,5 +149,6 @@ The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bia
 | Kdco stored 20% low | 188 | +0.11% | 13.9 ps | |
 | Kdco stored 25% high | 218 | +0.31% | 15.2 ps | |
 | Start 9.5 ns late, code 30 LSB low | 171 | +0.47% | 13.7 ps | |
+| Reference stopped for 5 us at cycle 700 | 202, then 119 after the return | +0.38% | 13.4 ps | |
 
-The lock cycle counts from the start of the run and includes five cycles of reset and the 41 cycles of the start sequence.
+The lock cycle counts from the start of the run and includes five cycles of reset and the 41 cycles of the start sequence. In the case with the reference stopped, `lor` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls at once without a clock edge, and the relock count includes the 16-cycle wait.
