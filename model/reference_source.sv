@@ -41,7 +41,8 @@ module reference_source (
     stop_for_ps *= 1000.0;
     clock = 1'b0;
     offset_ps = 0.0;
-    edge_ps = period_ps / 2.0;
+    next_offset_ps = offset(period_ps / 2.0);
+    edge_ps = period_ps / 2.0 + next_offset_ps;
 
     // rising edges at k*T plus the offset, 50% duty cycle
     forever begin

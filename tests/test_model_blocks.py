@@ -65,3 +65,30 @@ def test_divider_counts_the_held_word(tmp_path):
     assert divided[0] == pytest.approx(23500.0 + 150.0)
     assert [round((b - a) / 1000.0) for a, b in zip(divided, divided[1:])] == [20, 17, 17]
     assert {round((b - a) / 1000.0) for a, b in zip(prescaled, prescaled[1:])} == {16}
+
+
+def reference_edges(tmp_path, *plusargs):
+    result = simulate(tmp_path, "logic_reference_check", "reference_source.sv", *plusargs)
+    assert result.returncode == 0
+    rises = [(float(t), float(o)) for t, o in re.findall(r"rise (\S+) offset (\S+)", result.stdout)]
+    falls = [float(t) for t in re.findall(r"fall (\S+)", result.stdout)]
+    return rises, falls
+
+
+def test_reference_step_delays_later_edges(tmp_path):
+    rises, falls = reference_edges(tmp_path, "+ref_step_at_ns=100", "+ref_step_ps=400")
+    assert [t for t, _ in rises[:7]] == pytest.approx([10000, 30000, 50000, 70000, 90000, 110400, 130400])
+    assert [o for _, o in rises[:7]] == pytest.approx([0, 0, 0, 0, 0, 400, 400])
+    assert falls[5] - rises[5][0] == pytest.approx(10000)
+
+
+def test_reference_stop_removes_edges(tmp_path):
+    rises, _ = reference_edges(tmp_path, "+ref_stop_at_ns=40", "+ref_stop_for_ns=60")
+    assert [t for t, _ in rises[:4]] == pytest.approx([10000, 30000, 110000, 130000])
+
+
+def test_reference_phase_modulation(tmp_path):
+    rises, _ = reference_edges(tmp_path, "+ref_modulation_ps=100", "+ref_modulation_hz=12.5e6")
+    offsets = [o for _, o in rises[:4]]
+    assert offsets == pytest.approx([70.711, 70.711, -70.711, -70.711], abs=0.01)
+    assert [t for t, _ in rises[:4]] == pytest.approx([10070.711, 30070.711, 49929.289, 69929.289], abs=0.01)
