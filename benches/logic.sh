@@ -23,7 +23,7 @@ iverilog -g2012 -o "$work/logic_bench.vvp" -s logic_bench model/*.sv rtl/*.sv be
 iverilog -g2012 -o "$work/logic_reset.vvp" -s logic_reset rtl/*.sv benches/logic_reset.sv \
   > "$work/build_reset.log" 2>&1 || { cat "$work/build_reset.log" >&2; die "reset test does not build"; }
 
-# cases, one simulation each; a case that fails to finish is an error, not a pass
+# one simulation a case, and a case that does not finish is an error
 failures=0
 for name in $cases; do
   log="$work/$name.log"

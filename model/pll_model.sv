@@ -64,7 +64,6 @@ module pll_model (
   // edge times and the time error of each reference cycle
   real reference_edge_ps = 0.0;
   real divided_edge_ps = -1.0e9;
-  real previous_divided_edge_ps = -1.0e9;
   real time_error_ps = 0.0;
   longint cycles = 0;
   longint oscillator_edges = 0;
@@ -88,7 +87,6 @@ module pll_model (
   end
 
   always @(posedge divided) begin
-    previous_divided_edge_ps = divided_edge_ps;
     divided_edge_ps = $realtime;
     periods_in_cycle = oscillator_edges - edges_at_divided;
     edges_at_divided = oscillator_edges;
@@ -107,7 +105,6 @@ module pll_model (
   bit    checking = 1'b0;
   bit    lock_seen = 1'b0;
   real   lock_ps = -1.0;
-  real   release_ps = 0.0;
   real   target_hz;
   real   output_period_ps;
   real   cancelled_ps;
@@ -142,7 +139,6 @@ module pll_model (
   end
 
   always @(posedge rst_n) begin
-    release_ps = $realtime;
     checking = 1'b0;
     unknown_controls_at_release = dco.unknown_controls;
     divider_faults_at_release = divider.out_of_range + divider.unknown_moduli;
@@ -214,14 +210,14 @@ module pll_model (
     if ($value$plusargs("trace=%s", trace_file)) begin
       trace = $fopen(trace_file, "w");
       if (trace == 0) $fatal(1, "pll_model: cannot write %s", trace_file);
-      $fwrite(trace, "cycle time_ns ref_offset_ps divided_ps error_ps periods sign over tdc_code code_valid e_q phi gain band dac modulus lock lol frequency_hz oscillator_edges oscillator_edge_ps\n");
+      $fwrite(trace, "cycle time_ns ref_offset_ps divided_ps error_ps periods sign over tdc_phase tdc_code code_valid e_q phi gain band dac modulus lock lol frequency_hz oscillator_edges oscillator_edge_ps\n");
     end
 
   always @(negedge ref_clk) if (trace != 0) begin
     #1;
-    $fwrite(trace, "%0d %.3f %.3f %.3f %.3f %0d %b %b %0d %b %.8f %.6f %.6f %0d %0d %0d %b %b %.1f %0d %.3f\n",
+    $fwrite(trace, "%0d %.3f %.3f %.3f %.3f %0d %b %b %0d %0d %b %.8f %.6f %.6f %0d %0d %0d %b %b %.1f %0d %.3f\n",
             cycles, $realtime / 1000.0, reference_offset_ps, divided_edge_ps, time_error_ps,
-            periods_in_cycle, tdc_sign, tdc_over, debug_code, debug_code_valid,
+            periods_in_cycle, tdc_sign, tdc_over, debug_phase, debug_code, debug_code_valid,
             debug_e_q / 16777216.0, debug_phi / 65536.0, debug_gain / 65536.0,
             band, dac_code, modulus, lock, lol, frequency_hz, edges_at_reference, edge_before_reference_ps);
   end
