@@ -124,6 +124,12 @@ module logic_bench;
       step_ps = 45.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz * 0.9975), 1.0);
+    end else if (case_name == "duty_45_tdc_45ps" || case_name == "duty_55_tdc_45ps") begin
+      n_value = 24.0; spread = 1'b1; run_us = 45.0;
+      step_ps = 45.0;
+      pll.reference.duty = (case_name == "duty_45_tdc_45ps") ? 0.45 : 0.55;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz * 0.9975), 1.0);
     end else if (case_name == "integer_24" || case_name == "integer_24_low") begin
       n_value = 24.0; spread = 1'b0; run_us = 100.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;

@@ -6,6 +6,7 @@ module reference_source (
 );
 
   real period_ps;
+  real duty;
   real step_at_ps;
   real step_ps;
   real modulation_ps;
@@ -28,6 +29,7 @@ module reference_source (
 
   initial begin
     if (!$value$plusargs("ref_period_ps=%f", period_ps)) period_ps = 20000.0;
+    if (!$value$plusargs("ref_duty=%f", duty)) duty = 0.5;
     if (!$value$plusargs("ref_step_at_ns=%f", step_at_ps)) step_at_ps = 1.0e12;
     if (!$value$plusargs("ref_step_ps=%f", step_ps)) step_ps = 0.0;
     if (!$value$plusargs("ref_modulation_ps=%f", modulation_ps)) modulation_ps = 0.0;
@@ -44,13 +46,13 @@ module reference_source (
     next_offset_ps = offset(period_ps / 2.0);
     edge_ps = period_ps / 2.0 + next_offset_ps;
 
-    // rising edges at k*T plus the offset, 50% duty cycle
+    // rising edges at (k + 1/2) T plus the offset
     forever begin
       #(edge_ps - $realtime);
       offset_ps = next_offset_ps;
       if ($realtime < stop_at_ps || $realtime >= stop_at_ps + stop_for_ps) begin
         clock = 1'b1;
-        #(period_ps / 2.0) clock = 1'b0;
+        #(period_ps * duty) clock = 1'b0;
       end
       cycle++;
       next_ps = (cycle + 0.5) * period_ps;

@@ -82,6 +82,12 @@ def test_reference_step_delays_later_edges(tmp_path):
     assert falls[5] - rises[5][0] == pytest.approx(10000)
 
 
+def test_reference_duty(tmp_path):
+    rises, falls = reference_edges(tmp_path, "+ref_duty=0.45")
+    assert falls[0] - rises[0][0] == pytest.approx(9000)
+    assert rises[1][0] - rises[0][0] == pytest.approx(20000)
+
+
 def test_reference_stop_removes_edges(tmp_path):
     rises, _ = reference_edges(tmp_path, "+ref_stop_at_ns=40", "+ref_stop_for_ns=60")
     assert [t for t, _ in rises[:4]] == pytest.approx([10000, 30000, 110000, 130000])
