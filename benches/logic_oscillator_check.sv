@@ -27,7 +27,7 @@ module logic_oscillator_check;
              1000.0e12 / ($realtime - first_edge_ps));
     band = 4'd12;
     code = 10'd0;
-    #1;
+    repeat (2) @(posedge out);
     $display("band %0d code %0d table %.1f", band, code, frequency_hz);
     $finish;
   end

@@ -60,20 +60,27 @@ module oscillator_model (
 
   // unknown controls run the ring at 1 GHz and are counted at each edge
   int unknown_controls = 0;
-  assign frequency_hz = ($isunknown(band) || $isunknown(code)) ? 1.0e9 : frequency(band, code);
 
-  // The next half period takes the frequency at the current edge, which is
-  // exact to within one half period of a code change. Edge times are kept in
-  // a real so that rounding to the time precision does not accumulate.
+  function automatic real present_frequency;
+    if ($isunknown(band) || $isunknown(code)) begin
+      unknown_controls++;
+      return 1.0e9;
+    end
+    return frequency(band, code);
+  endfunction
+
+  // each half period takes the frequency at its first edge, and edge times are
+  // kept in a real so that rounding to the time precision does not build up
   real edge_ps;
 
   initial begin
     out = 1'b0;
     #0;
+    frequency_hz = present_frequency();
     edge_ps = start_phase * 0.5e12 / frequency_hz;
     forever begin
       #(edge_ps - $realtime) out = ~out;
-      if ($isunknown(band) || $isunknown(code)) unknown_controls++;
+      frequency_hz = present_frequency();
       half_period_ps = 0.5e12 / frequency_hz;
       edge_ps += half_period_ps;
     end
