@@ -1,0 +1,110 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.waveform import crossings, load_wrdata  # noqa: E402
+
+CYCLES = 20
+DIVIDE = 16
+BANDS = 16
+
+
+class MeasureError(Exception):
+    pass
+
+
+def ring_frequency(t, v, level, start, cycles=CYCLES):
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= start]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising edges after settling, {cycles + 1} needed")
+    return cycles / (edges[cycles] - edges[0])
+
+
+def prescaler_miscounts(t, ring, prescaled, level, start, periods=3):
+    ring_edges = crossings(t, ring, level, "rise")
+    prescaler_edges = crossings(t, prescaled, level, "rise")
+    prescaler_edges = prescaler_edges[prescaler_edges >= start]
+    if len(prescaler_edges) < periods + 1:
+        raise MeasureError(f"{len(prescaler_edges)} prescaler edges after settling, {periods + 1} needed")
+    counts = np.diff(np.searchsorted(ring_edges, prescaler_edges))
+    return int(np.sum(np.abs(counts - DIVIDE)))
+
+
+def coverage(bands):
+    """Covered range and least overlap of adjacent bands from {band: (f_code0, f_code1023)}."""
+    if sorted(bands) != list(range(len(bands))) or len(bands) < 2:
+        raise MeasureError("bands must be numbered from 0 without gaps")
+    intervals = [(min(bands[b]), max(bands[b])) for b in sorted(bands)]
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(intervals, intervals[1:]):
+        span = max(high_a - low_a, high_b - low_b)
+        if span <= 0:
+            raise MeasureError("a band has no span")
+        overlaps.append(100 * (min(high_a, high_b) - max(low_a, low_b)) / span)
+
+    # merge the bands and keep the widest piece, so a gap never counts as covered
+    pieces = []
+    for low, high in sorted(intervals):
+        if pieces and low <= pieces[-1][1]:
+            pieces[-1][1] = max(pieces[-1][1], high)
+        else:
+            pieces.append([low, high])
+    low, high = max(pieces, key=lambda piece: piece[1] - piece[0])
+    return low, high, min(overlaps)
+
+
+def run_name(path):
+    match = re.fullmatch(r"osc_band(\d+)_code(\d+)\.txt", Path(path).name)
+    if not match:
+        raise MeasureError(f"unexpected file {path}")
+    return int(match.group(1)), int(match.group(2))
+
+
+def measure(folder, vdd, settle):
+    level = vdd / 2
+    bands = {}
+    miscounts = 0
+    for band in range(BANDS):
+        pair = []
+        for code in (0, 1023):
+            path = Path(folder) / f"osc_band{band}_code{code}.txt"
+            if not path.exists():
+                raise MeasureError(f"{path} is missing")
+            t, traces = load_wrdata(path, ["ring", "prescaled"])
+            ring, prescaled = traces["ring"], traces["prescaled"]
+            pair.append(ring_frequency(t, ring, level, settle))
+            if code == 1023:
+                miscounts += prescaler_miscounts(t, ring, prescaled, level, settle)
+        bands[band] = tuple(pair)
+    return bands, miscounts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--settle", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        bands, miscounts = measure(args.folder, args.vdd, args.settle)
+        low, high, overlap = coverage(bands)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+    for band, (f0, f1023) in bands.items():
+        print(f"band{band}_f0_ghz = {f0 / 1e9:.4f}")
+        print(f"band{band}_f1023_ghz = {f1023 / 1e9:.4f}")
+    print(f"f_low_ghz = {low / 1e9:.4f}")
+    print(f"f_high_ghz = {high / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.1f}")
+    print(f"prescaler_miscounts = {miscounts}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

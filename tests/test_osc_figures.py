@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import osc_figures  # noqa: E402
+from measure.waveform import crossings  # noqa: E402
+from osc_figures import MeasureError, coverage, prescaler_miscounts, ring_frequency  # noqa: E402
+
+VDD = 1.8
+
+
+def square(t, frequency, duty=0.5, delay=0.0, rise=20e-12):
+    phase = ((t - delay) * frequency) % 1.0
+    high = np.clip(phase / (rise * frequency), 0, 1) * (phase < duty)
+    fall = np.clip(1 - (phase - duty) / (rise * frequency), 0, 1) * (phase >= duty)
+    return VDD * (high + fall)
+
+
+def divided(t, ring_frequency_hz, ratio, delay=150e-12):
+    ring_edges = np.arange(0, t[-1], 1 / ring_frequency_hz)
+    output = np.zeros_like(t)
+    state = 0.0
+    for count, edge in enumerate(ring_edges):
+        if count % (ratio / 2) == 0:
+            state = VDD - state
+            output[t >= edge + delay] = state
+    return output
+
+
+def test_frequency_known_answer():
+    t = np.arange(0, 60e-9, 5e-12)
+    frequency = ring_frequency(t, square(t, 1.234e9), VDD / 2, 10e-9)
+    assert frequency == pytest.approx(1.234e9, rel=1e-3)
+
+
+def test_frequency_ignores_edges_before_settling():
+    t = np.arange(0, 60e-9, 5e-12)
+    v = np.where(t < 20e-9, square(t, 0.6e9), square(t, 1.5e9))
+    assert ring_frequency(t, v, VDD / 2, 21e-9) == pytest.approx(1.5e9, rel=1e-3)
+
+
+def test_rise_and_fall_are_told_apart():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = square(t, 0.5e9, duty=0.3, delay=0.1e-9)
+    rise = crossings(t, v, VDD / 2, "rise")
+    fall = crossings(t, v, VDD / 2, "fall")
+    assert rise[0] == pytest.approx(0.11e-9, abs=2e-12)
+    assert fall[0] - rise[0] == pytest.approx(0.6e-9, abs=2e-12)
+
+
+def test_too_few_cycles_fail():
+    t = np.arange(0, 20e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        ring_frequency(t, square(t, 0.8e9), VDD / 2, 5e-9)
+
+
+def test_prescaler_exact_division_counts_zero():
+    t = np.arange(0, 120e-9, 5e-12)
+    ring = square(t, 1.6e9)
+    assert prescaler_miscounts(t, ring, divided(t, 1.6e9, 16), VDD / 2, 10e-9) == 0
+
+
+@pytest.mark.parametrize("ratio", [14, 18])
+def test_prescaler_wrong_ratio_is_counted(ratio):
+    t = np.arange(0, 120e-9, 5e-12)
+    ring = square(t, 1.6e9)
+    prescaled = divided(t, 1.6e9, ratio)
+    edges = crossings(t, prescaled, VDD / 2, "rise")
+    intervals = len(edges[edges >= 10e-9]) - 1
+    assert prescaler_miscounts(t, ring, prescaled, VDD / 2, 10e-9) == 2 * intervals
+
+
+def test_prescaler_that_stops_fails():
+    t = np.arange(0, 120e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        prescaler_miscounts(t, square(t, 1.6e9), np.zeros_like(t), VDD / 2, 10e-9)
+
+
+def test_coverage_known_answer():
+    bands = {0: (1.5e9, 2.0e9), 1: (1.2e9, 1.6e9), 2: (1.0e9, 1.3e9)}
+    low, high, overlap = coverage(bands)
+    assert (low, high) == (1.0e9, 2.0e9)
+    assert overlap == pytest.approx(100 * 0.1 / 0.5)
+
+
+def test_coverage_picks_least_overlap_in_either_order():
+    first_worst = {0: (1.5e9, 2.0e9), 1: (1.45e9, 1.55e9), 2: (1.0e9, 1.5e9)}
+    last_worst = {0: (1.5e9, 2.0e9), 1: (1.1e9, 1.6e9), 2: (0.7e9, 1.15e9)}
+    assert coverage(first_worst)[2] == pytest.approx(100 * 0.05 / 0.5)
+    assert coverage(last_worst)[2] == pytest.approx(100 * 0.05 / 0.5)
+
+
+def test_coverage_code_order_does_not_matter():
+    forward = {0: (1.5e9, 2.0e9), 1: (1.2e9, 1.6e9)}
+    reversed_codes = {0: (2.0e9, 1.5e9), 1: (1.6e9, 1.2e9)}
+    assert coverage(forward) == coverage(reversed_codes)
+
+
+def test_gap_is_negative_and_not_covered():
+    bands = {0: (1.5e9, 2.0e9), 1: (1.0e9, 1.4e9), 2: (0.8e9, 1.1e9)}
+    low, high, overlap = coverage(bands)
+    assert overlap < 0
+    assert (low, high) == (0.8e9, 1.4e9)
+
+
+def test_coverage_needs_numbered_bands():
+    with pytest.raises(MeasureError):
+        coverage({0: (1.5e9, 2.0e9), 2: (1.0e9, 1.6e9)})
+
+
+def write_run(folder, frequency_for):
+    t = np.arange(0, 140e-9, 10e-12)
+    for band in range(osc_figures.BANDS):
+        for code in (0, 1023):
+            frequency = frequency_for(band, code)
+            ring = square(t, frequency)
+            prescaled = divided(t, frequency, 16)
+            table = np.column_stack([t, ring, t, prescaled])
+            np.savetxt(folder / f"osc_band{band}_code{code}.txt", table)
+
+
+def plan(band, code):
+    return 1.75e9 / (1 + 0.15 * band) * (0.8 if code == 0 else 1.0)
+
+
+def test_main_prints_every_figure(tmp_path, capsys):
+    write_run(tmp_path, plan)
+    assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["band0_f1023_ghz"]) == pytest.approx(1.75, abs=2e-3)
+    assert float(lines["band15_f0_ghz"]) == pytest.approx(0.8 * 1.75 / 3.25, abs=2e-3)
+    assert float(lines["f_low_ghz"]) == pytest.approx(0.8 * 1.75 / 3.25, abs=2e-3)
+    assert float(lines["f_high_ghz"]) == pytest.approx(1.75, abs=2e-3)
+    assert int(lines["prescaler_miscounts"]) == 0
+    assert len(lines) == 2 * osc_figures.BANDS + 4
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    write_run(tmp_path, plan)
+    (tmp_path / "osc_band7_code1023.txt").unlink()
+    assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9"]) == 1
+    assert "f_low_ghz" not in capsys.readouterr().out
+
+
+def test_garbled_run_fails(tmp_path, capsys):
+    write_run(tmp_path, plan)
+    (tmp_path / "osc_band3_code0.txt").write_text("time v(ring_out)\n1e-9 nan x\n")
+    assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9"]) == 1
+    assert capsys.readouterr().out == ""
