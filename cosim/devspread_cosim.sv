@@ -19,7 +19,7 @@ module devspread_cosim (
     return value;
   endfunction
 
-  // configuration, read once at the first evaluation
+  // configuration
   initial begin
     integer config_file, fields, seen;
     string  names [9];
@@ -36,7 +36,7 @@ module devspread_cosim (
       void'($sscanf(line, "%s", key));
       if (key == "") continue;
 
-      // Icarus returns the count and Verilator -1 when the line runs out early
+      // icarus returns the count and verilator -1 when a line runs out early
       fields = $sscanf(line, "%s %s %s", key, extra, extra);
       if (fields == 3 || $sscanf(line, "%s %f", key, value) != 2) begin
         $fatal(1, "cosim_config.txt: cannot read line '%s'", line);
@@ -115,8 +115,8 @@ module devspread_cosim (
 
   assign dout = {lol, lock, byp, modulus, band, dac_code};
 
-  // A reading sampled at falling edge k is decoded before edge k+1, where its
-  // row is registered, and that row is written at edge k+2 with cycle k.
+  // the row of the reading sampled at falling edge k is registered at edge k+1
+  // and written at edge k+2, as cycle k.
   integer edges;
   logic   sign_d1, sign_d2, over_d1, over_d2;
   initial begin

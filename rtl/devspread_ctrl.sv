@@ -37,7 +37,7 @@ module devspread_ctrl (
   output logic [9:0]         debug_phase
 );
 
-  // K2 Kdco = 2 pi 0.68 MHz / Kf
+  // K2 Kdco Kf = 2 pi 0.68 MHz
   localparam logic [37:0] K2_NUMERATOR = 38'd73700 << 20;
   localparam logic [25:0] F_REF        = 26'd50_000_000;
   localparam int          REF_CLEAN    = 16;
@@ -113,7 +113,7 @@ module devspread_ctrl (
     end
   end
 
-  // loop gain and slope feed from the stored oscillator gain
+  // loop gain and slope feed
   serial_divider #(.NUMERATOR(38), .DENOMINATOR(24), .QUOTIENT(24)) k2_divider (
     .clk(ref_clk), .rst_n, .start(divide_start),
     .numerator(K2_NUMERATOR), .denominator(cal_kdco),
@@ -141,7 +141,7 @@ module devspread_ctrl (
     .n_target, .n_value, .step(spread_step), .slope
   );
 
-  // excite the cancellation when N sits within 1/256 of an integer
+  // excitation near integer N
   logic excite;
   assign excite = !spread_enable && (n_target[23:16] == 8'h00 || n_target[23:16] == 8'hff);
 
@@ -177,7 +177,7 @@ module devspread_ctrl (
     .lock, .lol, .settled
   );
 
-  // debug row, registered with the DAC code it produced
+  // debug row
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       debug_code       <= '0;

@@ -14,7 +14,7 @@ module lock_detect (
 
   localparam int DEPTH = 16;
 
-  // phi with 8 fraction bits, limited to +/-8 periods
+  // phi to 8 fraction bits
   logic signed [11:0] sample;
   always_comb begin
     if (phi > (24'sd2047 <<< 8))         sample = 12'sd2047;
@@ -43,14 +43,13 @@ module lock_detect (
     end
   end
 
-  // the 16-cycle mean within a quarter period, outside half a period
+  // window tests
   logic mean_good, outside;
   assign mean_good = (filled == 5'(DEPTH)) && (sum <= 16'sd1024) && (sum >= -16'sd1024);
   assign settled   = mean_good;
   assign outside   = !phi_valid || (phi > (24'sd1 <<< 15)) || (phi < -(24'sd1 <<< 15));
 
-  // Loss of reference clears lock without a clock, so only a full relock after
-  // it can raise lock again.
+  // lor clears lock without a clock, so only a full relock raises it again
   logic       clear_n;
   logic [9:0] good;
   logic [2:0] bad;

@@ -13,19 +13,17 @@ module loop_filter (
   output logic               at_rail
 );
 
-  // phi = code * reciprocal - target, in output periods with 24 fraction bits.
-  // The DAC path multiplies the code once, by a coefficient that already holds
-  // 1/g, K2 and the filter, and adds a sum taken from registers alone, so the
-  // new code is ready one cycle after the reading.
+  // phi = code * reciprocal - target. the DAC path multiplies the code once, by a
+  // coefficient holding 1/g, K2 and the filter, so the code is ready in one cycle.
 
   localparam logic signed [47:0] KF_PLUS_ONE = 48'sd59;
   localparam logic signed [47:0] TOP = 48'sd1024 <<< 24;
 
-  // y in periods and the integral in DAC codes, both with 24 fraction bits
+  // state, 24 fraction bits
   logic signed [31:0] y;
   logic signed [35:0] integral;
 
-  // IIR pole a = 23/64, close to 0.36
+  // pole a = 23/64
   logic signed [32:0] lead;
   logic signed [38:0] lead_scaled;
   logic signed [31:0] y_next;
@@ -33,14 +31,14 @@ module loop_filter (
   assign lead_scaled = 39'(lead) * 39'sd41;
   assign y_next      = y + 32'(lead_scaled >>> 6);
 
-  // per-step coefficients K2 (1 - a)/g and (Kf + 1) times that, one cycle old
+  // coefficients per TDC step
   logic [47:0] k2_reciprocal;
   logic [29:0] step_gain, step_gain_next;
   logic [35:0] out_gain;
   assign k2_reciprocal  = k2 * reciprocal;
   assign step_gain_next = 30'((54'(k2_reciprocal) * 54'd41) >> 26);
 
-  // K2 (a y - (1 - a) target), from registers
+  // part from registers
   logic signed [39:0] settled_sum;
   logic signed [23:0] settled_short;
   logic signed [48:0] settled_product;
@@ -52,7 +50,7 @@ module loop_filter (
   assign settled_product = $signed({1'b0, k2}) * settled_short;
   assign settled_gain    = 48'(settled_product >>> 12);
 
-  // integral, clamped to the DAC range to avoid windup
+  // integral without windup
   logic signed [47:0] step_product, integral_sum, out_sum, out_base, rounded;
   logic signed [35:0] integral_next;
   assign step_product = $signed({18'd0, step_gain}) * 48'(code);
@@ -63,7 +61,7 @@ module loop_filter (
     else                          integral_next = 36'(integral_sum);
   end
 
-  // DAC code, rounded; the integral clamp only matters beyond a rail
+  // the output takes the integral before its clamp, which differs only beyond a rail
   assign out_base = settled_gain * KF_PLUS_ONE + 48'(integral) + 48'(feed) + (48'sd1 <<< 23);
   assign out_sum  = $signed({12'd0, out_gain}) * 48'(code) + out_base;
   assign rounded  = out_sum >>> 24;

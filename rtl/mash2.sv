@@ -14,7 +14,7 @@ module mash2 (
   logic              exciting;
   logic signed [1:0] excite_sum;
 
-  // first and second stage
+  // two stages
   logic [24:0] sum1, sum2;
   logic        dither;
   assign dither = lfsr[0];
@@ -25,8 +25,8 @@ module mash2 (
   assign shaped = $signed({2'b00, sum1[24]}) + $signed({2'b00, sum2[24]})
                 - $signed({2'b00, carry2});
 
-  // Zero-mean sequence +1 -1 -1 +1 keeps the cancellation gain observable at
-  // integer N. It starts and stops only at step 0, where its running sum is 0.
+  // the sequence +1 -1 -1 +1 keeps g measurable at integer N. it starts and stops
+  // only at step 0, where its running sum is zero.
   logic signed [1:0] extra;
   logic              exciting_next;
   assign exciting_next = (step == 2'd0) ? excite : exciting;
@@ -61,8 +61,7 @@ module mash2 (
     end
   end
 
-  // The running sum of (modulus - N) telescopes to carry2 - acc1 plus the
-  // excitation sum, with N taken with its dither bit.
+  // the running sum of modulus - N telescopes to carry2 - acc1, with N dithered
   assign error = $signed({3'b000, carry2, 24'd0}) - $signed({4'b0000, acc1})
                + $signed({{2{excite_sum[1]}}, excite_sum, 24'd0});
 

@@ -24,8 +24,8 @@ module qnc_lms #(
   localparam logic [23:0] GAIN_MIN = 24'd8 << 16;
   localparam logic signed [31:0] OVER_PHI = 32'sd4 <<< 24;
 
-  // The modulus leaves on falling edge k, the divider loads it at its edge k+1
-  // and counts it up to edge k+2, so its error reaches the reading of k+2.
+  // a modulus leaving at edge k is loaded at divider edge k+1 and counted up to
+  // edge k+2, so its error reaches the reading two cycles later.
   logic signed [27:0] error_d1, error_d2;
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -38,7 +38,7 @@ module qnc_lms #(
   end
   assign error_used = 32'(error_d2);
 
-  // reciprocal of the gain, one Newton step every two cycles
+  // 1/g by Newton steps
   logic [25:0] trial;
   logic        newton_phase;
 
@@ -56,8 +56,7 @@ module qnc_lms #(
   assign correction = (26'd2 << 24) - trial;
   assign refined    = {26'd0, reciprocal} * {24'd0, correction};
 
-  // Phase error in output periods, 24 fraction bits, as code/g less a target.
-  // A discarded reading counts as zero and an over-range one as 4 periods.
+  // a discarded reading counts as zero and an over-range one as 4 periods
   logic signed [31:0] target;
   assign target = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
 
@@ -80,8 +79,8 @@ module qnc_lms #(
   assign phi_full    = 32'(scaled_code) - target_used;
   assign phi         = 24'(phi_full >>> 8);
 
-  // Sign-data LMS on the gain, from the previous row. It waits for a settled
-  // mean phase because a pull-in ramp correlates with the excitation sequence.
+  // sign-data LMS, held until the mean phase settles because a pull-in ramp
+  // correlates with the excitation sequence
   logic signed [11:0] phi_row;
   logic               error_negative, error_zero, row_used;
   logic signed [36:0] residual;

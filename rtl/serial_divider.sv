@@ -21,7 +21,7 @@ module serial_divider #(
   assign trial = {remainder[DENOMINATOR-1:0], shifter[NUMERATOR-1]};
   assign fits  = trial >= {1'b0, denominator};
 
-  // restoring division, one quotient bit a cycle, saturated at the end
+  // restoring division
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       shifter   <= '0;

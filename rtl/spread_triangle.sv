@@ -10,7 +10,7 @@ module spread_triangle (
 
   localparam int HALF = 800;
 
-  // 0.5% of N over 800 cycles is N/160000, here N * 26844 / 2^32
+  // N/160000 as N * 26844 / 2^32
   logic [11:0] step_next;
   assign step_next = 12'(({15'd0, n_target} * 44'd26844 + 44'h80000000) >> 32);
 
@@ -40,7 +40,7 @@ module spread_triangle (
     end
   end
 
-  // combinational, so that the first modulus after reset already follows N
+  // combinational, so the first modulus after reset follows N
   assign n_value = n_target - {7'd0, offset};
 
 endmodule

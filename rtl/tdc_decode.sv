@@ -21,7 +21,7 @@ module tdc_decode (
   logic        sign_q, over_q, have_base;
   logic [9:0]  phase_base;
 
-  // capture on the falling edge, when the ring is frozen
+  // capture
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q    <= '0;
@@ -54,8 +54,8 @@ module tdc_decode (
     end
   end
 
-  // A read bubble adds a pair of neighbouring candidates. The isolated candidate
-  // is then the edge, and a run of three has the edge in its middle.
+  // a misread stage adds two neighbouring candidates. the isolated one is then the
+  // edge, and a run of three has the edge in its middle.
   function automatic logic [3:0] first_set(input logic [14:0] bits);
     first_set = 4'd0;
     for (int i = STAGES - 1; i >= 0; i--) begin
@@ -77,8 +77,8 @@ module tdc_decode (
     fine = (unstable == 4'd0) ? 4'd14 : unstable - 4'd1;
   end
 
-  // The half period is set by s0 of the clean state. It is inferred from three
-  // stages opposite the edge, so one misread stage anywhere moves phase by one step at most.
+  // s0 of the clean state is inferred from three stages opposite the edge, so that
+  // one misread stage moves the phase by one step at most.
   logic edge_level, first_half;
   always_comb begin
     edge_level = (state_q[ahead(unstable, 4'd6)] & ~state_q[ahead(unstable, 4'd7)])
@@ -87,7 +87,7 @@ module tdc_decode (
     first_half = edge_level ^ ((unstable != 4'd0) & ~unstable[0]);
   end
 
-  // phase and its increase since the last reading
+  // increase since the last reading
   logic [4:0]  ring_phase;
   logic [10:0] difference;
   logic [9:0]  increase;
@@ -98,7 +98,7 @@ module tdc_decode (
   assign increase   = difference[10] ? 10'(difference + 11'(RANGE)) : difference[9:0];
   assign code       = sign_q ? $signed({1'b0, increase}) : -$signed({1'b0, increase});
 
-  // a reading after an over-range window becomes the next base and nothing else
+  // an over-range reading is only a base
   assign valid     = have_base & ~over_q;
   assign sign_seen = sign_q;
   assign over_seen = over_q;
