@@ -39,7 +39,6 @@ module devspread_ctrl (
 
   // K2 Kdco Kf = 2 pi 0.68 MHz
   localparam logic [37:0] K2_NUMERATOR = 38'd73700 << 20;
-  localparam logic [25:0] F_REF        = 26'd50_000_000;
   localparam int          REF_CLEAN    = 16;
 
   typedef enum logic [2:0] {START, BIAS, RUN, REF_WAIT} state_t;
@@ -120,9 +119,10 @@ module devspread_ctrl (
     .quotient(k2), .done(k2_done)
   );
 
-  serial_divider #(.NUMERATOR(38), .DENOMINATOR(24), .QUOTIENT(32)) feed_divider (
+  // f_ref step / Kdco with step = N/160000, as N * 625 / (2 Kdco)
+  serial_divider #(.NUMERATOR(39), .DENOMINATOR(25), .QUOTIENT(32)) feed_divider (
     .clk(ref_clk), .rst_n, .start(divide_start),
-    .numerator({26'd0, spread_step} * {12'd0, F_REF}), .denominator(cal_kdco),
+    .numerator({10'd0, n_target} * 39'd625), .denominator({cal_kdco, 1'b0}),
     .quotient(feed_step), .done(feed_done)
   );
 

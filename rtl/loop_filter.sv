@@ -34,7 +34,6 @@ module loop_filter (
   // coefficients per TDC step
   logic [47:0] k2_reciprocal;
   logic [29:0] step_gain, step_gain_next;
-  logic [35:0] out_gain;
   assign k2_reciprocal  = k2 * reciprocal;
   assign step_gain_next = 30'((54'(k2_reciprocal) * 54'd41) >> 26);
 
@@ -63,7 +62,7 @@ module loop_filter (
 
   // the output takes the integral before its clamp, which differs only beyond a rail
   assign out_base = settled_gain * KF_PLUS_ONE + 48'(integral) + 48'(feed) + (48'sd1 <<< 23);
-  assign out_sum  = $signed({12'd0, out_gain}) * 48'(code) + out_base;
+  assign out_sum  = (step_product <<< 6) - (step_product <<< 2) - step_product + out_base;
   assign rounded  = out_sum >>> 24;
 
   logic [9:0] code_next;
@@ -79,10 +78,8 @@ module loop_filter (
       integral  <= '0;
       dac_code  <= 10'd512;
       step_gain <= '0;
-      out_gain  <= '0;
     end else begin
       step_gain <= step_gain_next;
-      out_gain  <= 36'(step_gain_next) * 36'd59;
       if (!run) begin
         y        <= '0;
         integral <= $signed({2'b00, preset_code, 24'd0});

@@ -81,13 +81,21 @@ module qnc_lms #(
 
   // sign-data LMS, held until the mean phase settles because a pull-in ramp
   // correlates with the excitation sequence
+  // g rounded down to a power of two, so the step is 0.5 to 1 times 2^-6 g phi
   logic signed [11:0] phi_row;
   logic               error_negative, error_zero, row_used;
+  logic [2:0]         octave;
   logic signed [36:0] residual;
   logic signed [36:0] gain_sum;
-  assign residual = $signed({1'b0, gain}) * phi_row;
-  assign gain_sum = error_negative ? $signed({13'd0, gain}) - (residual >>> (8 + MU_SHIFT))
-                                   : $signed({13'd0, gain}) + (residual >>> (8 + MU_SHIFT));
+  always_comb begin
+    octave = 3'd0;
+    for (int p = 20; p <= 23; p++) begin
+      if (gain[p]) octave = 3'(p - 19);
+    end
+  end
+  assign residual = (37'(phi_row) <<< (5'd19 + {2'd0, octave})) >>> (8 + MU_SHIFT);
+  assign gain_sum = error_negative ? $signed({13'd0, gain}) - residual
+                                   : $signed({13'd0, gain}) + residual;
 
   logic small_phi;
   assign small_phi = (phi_full < (32'sd1 <<< 24)) && (phi_full > -(32'sd1 <<< 24));
