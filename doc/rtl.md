@@ -53,15 +53,15 @@ phi = code/g - e_q - c0
 
 in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window.
 
-The gain follows the sign-data update g += 2^-6 sign(e_q) g phi. It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256.
+The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256.
 
 ## Loop filter
 
 `loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 23/64 (pole at 8.1 MHz) and Kf = 58. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 73700 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.68 MHz) and is computed by a serial divider in 38 cycles.
 
-The filter receives phi both as a value and as its parts, the code and the target (phi = code/g - target). To have the DAC code one cycle after the reading, the code is multiplied once, by the register (Kf + 1) K2 (1 - a)/g, and added to a sum formed from registers only: K2 (Kf + 1)(a y - (1 - a) target), the accumulator and the slope feed. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
+The filter receives phi both as a value and as its parts, the code and the target (phi = code/g - target). To have the DAC code one cycle after the reading, the code is multiplied once, by the register K2 (1 - a)/g, and the product, shifted and added to make (Kf + 1) times it, is added to a sum formed from registers only: K2 (Kf + 1)(a y - (1 - a) target), the accumulator and the slope feed. The same product feeds the accumulator. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
 
-The triangle's slope is fed into the accumulator. Each cycle of the ramp adds f_ref dN / Kdco DAC codes, computed once as step * 50e6 / Kdco by a second serial divider, with the sign of the ramp.
+The triangle's slope is fed into the accumulator. Each cycle of the ramp adds f_ref dN / Kdco DAC codes with the sign of the ramp. With dN = N/160000 this is N * 312.5 / Kdco, computed once as N * 625 / (2 Kdco) by a second serial divider in parallel with the first.
 
 ## Modulator and spread
 
