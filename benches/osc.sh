@@ -31,9 +31,9 @@ fi
 # run lengths and steps from the typical band plan, scaled for the process corner
 process=${SIGNOFF_PROCESS:-$corner}
 case $process in
-  tt) slow=0.9; fast=1.05 ;;
-  ss) slow=0.7; fast=0.95 ;;
-  ff) slow=1.0; fast=1.35 ;;
+  tt) slow=0.95; fast=1.05 ;;
+  ss) slow=0.8; fast=0.95 ;;
+  ff) slow=1.0; fast=1.2 ;;
   *) slow=0.7; fast=1.35 ;;
 esac
 settle_ns=6
@@ -72,7 +72,8 @@ vband0 band0_source vss {band0*vdd}
 vband1 band1_source vss {band1*vdd}
 vband2 band2_source vss {band2*vdd}
 vband3 band3_source vss {band3*vdd}
-vbypass bypass_source vss {vdd}
+* the operating point is found with the vbp filter bypassed, which is then released as after the bias wait
+vbypass bypass_source vss pwl(0 {vdd} 1n {vdd} 1.1n 0)
 * one buffer serves the ten code lines, which are equal in every run here
 xcode code_source vss vss vdd vdd code_line sky130_fd_sc_hd__buf_2
 $(for i in $(seq 0 3); do echo "xband$i band${i}_source vss vss vdd vdd b$i sky130_fd_sc_hd__buf_2"; done)

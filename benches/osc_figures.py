@@ -58,11 +58,27 @@ def coverage(bands):
     return low, high, min(overlaps)
 
 
-def run_name(path):
-    match = re.fullmatch(r"osc_band(\d+)_code(\d+)\.txt", Path(path).name)
-    if not match:
-        raise MeasureError(f"unexpected file {path}")
-    return int(match.group(1)), int(match.group(2))
+def code_slope(codes, frequencies):
+    """Least-squares frequency change per DAC step."""
+    codes = np.asarray(codes, float)
+    if len(codes) < 2 or len(set(codes)) < 2 or len(frequencies) != len(codes):
+        raise MeasureError("a slope needs two different codes, each with a frequency")
+    return float(np.polyfit(codes, np.asarray(frequencies, float), 1)[0])
+
+
+def measure_slope(folder, vdd, settle):
+    folder = Path(folder)
+    currents = {}
+    for line in (folder / "slope_current.txt").read_text().splitlines():
+        match = re.fullmatch(r"code(\d+) supply_current (\S+)", line.strip())
+        if not match:
+            raise MeasureError(f"unreadable line {line!r}")
+        currents[int(match.group(1))] = -float(match.group(2))
+    frequencies = {}
+    for code in sorted(currents):
+        t, traces = load_wrdata(folder / f"slope_code{code}.txt", ["ring"])
+        frequencies[code] = ring_frequency(t, traces["ring"], vdd / 2, settle)
+    return frequencies, currents
 
 
 def measure(folder, vdd, settle):
@@ -89,7 +105,20 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--settle", type=float, required=True)
+    parser.add_argument("--slope", action="store_true")
     args = parser.parse_args(argv)
+    if args.slope:
+        try:
+            frequencies, currents = measure_slope(args.folder, args.vdd, args.settle)
+            slope = code_slope(list(frequencies), list(frequencies.values()))
+        except (MeasureError, OSError, ValueError) as error:
+            print(f"osc: {error}", file=sys.stderr)
+            return 1
+        for code, frequency in frequencies.items():
+            print(f"code{code}_ghz = {frequency / 1e9:.5f}")
+            print(f"code{code}_dco_power_mw = {currents[code] * args.vdd * 1e3:.2f}")
+        print(f"slope_khz_per_lsb = {slope / 1e3:.1f}")
+        return 0
     try:
         bands, miscounts = measure(args.folder, args.vdd, args.settle)
         low, high, overlap = coverage(bands)

@@ -152,3 +152,35 @@ def test_garbled_run_fails(tmp_path, capsys):
     (tmp_path / "osc_band3_code0.txt").write_text("time v(ring_out)\n1e-9 nan x\n")
     assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_slope_known_answer_and_sign():
+    codes = [480, 512, 544, 576]
+    rising = [1.2e9 + 300e3 * (code - 512) for code in codes]
+    assert osc_figures.code_slope(codes, rising) == pytest.approx(300e3)
+    assert osc_figures.code_slope(codes, rising[::-1]) == pytest.approx(-300e3)
+
+
+def test_slope_needs_two_codes():
+    with pytest.raises(MeasureError):
+        osc_figures.code_slope([512, 512], [1.2e9, 1.2e9])
+
+
+def test_slope_run_reads_currents(tmp_path, capsys):
+    t = np.arange(0, 60e-9, 5e-12)
+    lines = []
+    for code, frequency in ((512, 1.2e9), (576, 1.2192e9)):
+        np.savetxt(tmp_path / f"slope_code{code}.txt", np.column_stack([t, square(t, frequency)]))
+        lines.append(f"code{code} supply_current -2.0e-03")
+    (tmp_path / "slope_current.txt").write_text("\n".join(lines) + "\n")
+    assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9", "--slope"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["slope_khz_per_lsb"]) == pytest.approx(300.0, rel=0.01)
+    assert float(printed["code512_dco_power_mw"]) == pytest.approx(3.6)
+
+
+def test_slope_run_with_garbled_current_fails(tmp_path):
+    t = np.arange(0, 60e-9, 5e-12)
+    np.savetxt(tmp_path / "slope_code512.txt", np.column_stack([t, square(t, 1.2e9)]))
+    (tmp_path / "slope_current.txt").write_text("code512 supply_current\n")
+    assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9", "--slope"]) == 1
