@@ -1,0 +1,294 @@
+"""Testbench of the gated-ring TDC: reference through 50 ohm, divider edge delayed by a set interval."""
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tdc_measure as tm
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PERIOD = 20e-9
+FIRST = 6e-9
+WARMUP = 4
+OUTPUTS = [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
+
+
+def sweep_intervals():
+    """Warm-up, a 37 ps sweep from 0.5 to 6 ns, a few div-first windows, then the over-range cases."""
+    warm = [2e-9] * WARMUP
+    sweep = list(np.arange(0.5e-9, 6.0e-9, 37e-12))
+    early = [-0.6e-9, -1.5e-9, -2.4e-9, 2e-9]
+    over = [9e-9, 2e-9, 12e-9, 2e-9, 15e-9, 2e-9, 2e-9]
+    return warm + sweep + early + over
+
+
+def short_intervals():
+    """A quick check: a coarse sweep and the over-range cases."""
+    return [2e-9] * WARMUP + list(np.arange(0.5e-9, 6.0e-9, 0.61e-9)) + [-1.5e-9, 2e-9, 9e-9, 2e-9, 15e-9, 2e-9]
+
+
+def tiny_intervals():
+    """Edges only: a few ordinary windows for the gate timing."""
+    return [2e-9] * WARMUP + [1.3e-9, 2.6e-9, 3.1e-9, 1.7e-9]
+
+
+def ramp_intervals(cycles=256):
+    """Slow ramp for the step and shaping figures, 5.1 ps a cycle from 1 ns."""
+    warm = [2e-9] * WARMUP
+    return warm + list(1.0e-9 + np.arange(cycles) * 5.1e-12)
+
+
+def pwl_edges(times, rise, high):
+    points = ["0 0"]
+    for t, width in times:
+        points += [f"{t:.6e} 0", f"{t + rise:.6e} {{vdd}}", f"{t + width:.6e} {{vdd}}", f"{t + width + rise:.6e} 0"]
+    return " ".join(points)
+
+
+def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False):
+    refs = [FIRST + k * PERIOD for k in range(len(intervals))]
+    stop = refs[-1] + PERIOD + 25e-9
+    # 0.5 ns 10-90% is 0.625 ns end to end
+    ref_pwl = pwl_edges([(t, PERIOD / 2) for t in refs], 0.625e-9, None)
+    div_pwl = pwl_edges([(t + d, 4e-9) for t, d in zip(refs, intervals)], 0.1e-9, None)
+    lines = [
+        "* gated-ring tdc bench",
+        f".include {header}",
+        f".include {STDCELLS}",
+        f".include {netlist}",
+        f".include {ROOT}/circuits/tdc.spice",
+        "",
+        "vbench vdd_bench 0 {vdd}",
+        "vreceiver vdd_rx 0 {vdd}",
+        "vtdc vdd_tdc 0 {vdd}",
+        "",
+        "* reference through 50 ohm",
+        f"vrefsource refsource 0 pwl({ref_pwl})",
+        "rrefsource refsource ref_in 50",
+        "cw_ref_in ref_in 0 50f",
+        "xreceiver ref_in ref_clk vdd_rx 0 ref_receiver",
+        "cw_ref_clk ref_clk 0 20f",
+        "xlogicclock ref_clk 0 0 vdd_bench vdd_bench logic_clk sky130_fd_sc_hd__buf_2",
+        "xreadclock logic_clk 0 0 vdd_bench vdd_bench read_clk sky130_fd_sc_hd__clkinv_2",
+        "",
+        "* divider edge through a resistor into a kit buffer",
+        f"vdivsource divsource 0 pwl({div_pwl})",
+        "rdivsource divsource div_in 1k",
+        "xdivbuffer div_in 0 0 vdd_bench vdd_bench div sky130_fd_sc_hd__buf_2",
+        "cw_div div 0 10f",
+        "",
+        "xtdc ref_clk div " + " ".join(OUTPUTS) + " vdd_tdc 0 tdc",
+        "",
+        "* logic inputs, captured on the falling edge of ref_clk",
+    ]
+    for name in OUTPUTS:
+        if capture:
+            lines.append(f"xcapture_{name} read_clk {name} 0 0 vdd_bench vdd_bench read_{name} sky130_fd_sc_hd__dfxtp_1")
+        else:
+            lines.append(f"xload_{name} {name} 0 0 vdd_bench vdd_bench read_{name} sky130_fd_sc_hd__inv_1")
+        lines.append(f"cw_{name} {name} 0 5f")
+    saved = ["v(ref_clk)", "v(read_clk)", "v(div)", "v(xtdc.en)"] + [f"v({n})" for n in OUTPUTS]
+    lines += [
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran {step_out:.3e} {stop:.6e}",
+        "meas tran q_rx integ i(vreceiver) from=20n to=" + f"{stop - 5e-9:.6e}",
+        "meas tran q_tdc integ i(vtdc) from=20n to=" + f"{stop - 5e-9:.6e}",
+        f"let p_rx_mw = -q_rx * {vdd} / {stop - 25e-9:.6e} * 1e3",
+        f"let p_tdc_mw = -q_tdc * {vdd} / {stop - 25e-9:.6e} * 1e3",
+        "print p_rx_mw p_tdc_mw",
+        "wrdata fine.txt v(div) v(xtdc.en) v(xtdc.xwindow.alive) v(ref_clk) v(xtdc.en_b)",
+        "linearize " + " ".join(saved),
+        "wrdata samples.txt " + " ".join(saved),
+        "echo bench done",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return refs
+
+
+def crossings(t, v, level, rising=True):
+    above = v > level
+    idx = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def analyse(run, refs, intervals, vdd):
+    data = np.loadtxt(os.path.join(run, "samples.txt"))
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise tm.DecodeError("no samples written")
+    names = ["ref_clk", "read_clk", "div", "en"] + OUTPUTS
+    t = data[:, 0]
+    col = {n: data[:, 1 + i] for i, n in enumerate(names)}
+    half = vdd / 2
+
+    def level(name, when):
+        v = np.interp(when, t, col[name])
+        if abs(v - half) < 0.25 * vdd:
+            raise tm.DecodeError(f"{name} at {when * 1e9:.2f} ns sits at {v:.2f} V")
+        return int(v > half)
+
+    reads = crossings(t, col["read_clk"], half)
+    phases, signs, overs, held = [], [], [], []
+    for k, ref in enumerate(refs):
+        after = reads[(reads > ref) & (reads < ref + PERIOD)]
+        if after.size != 1:
+            raise tm.DecodeError(f"cycle {k}: {after.size} read edges")
+        when = after[0]
+        state = [level(f"s{i}", when) for i in range(15)]
+        count = sum(level(f"q{i}", when) << i for i in range(5))
+        try:
+            phases.append(tm.phase(state, count))
+        except ValueError as error:
+            print(f"cycle {k}: {error}")
+            phases.append(-1)
+        signs.append(level("sign", when))
+        overs.append(level("over", when))
+        # hold: raw outputs at the read edge and just before the next window
+        nxt = ref + PERIOD + min(0.0, intervals[k + 1] if k + 1 < len(intervals) else 0.0) - 0.3e-9
+        early = [level(f"s{i}", after[0]) for i in range(15)] + [level(f"q{i}", after[0]) for i in range(5)]
+        late = [level(f"s{i}", nxt) for i in range(15)] + [level(f"q{i}", nxt) for i in range(5)]
+        held.append(early == late)
+    return np.array(phases), np.array(signs), np.array(overs), np.array(held)
+
+
+def run_bench(run, header, netlist, intervals, step_out=50e-12, vdd=None, timeout=None):
+    os.makedirs(run, exist_ok=True)
+    if vdd is None:
+        vdd = header_vdd(header)
+    refs = write_deck(os.path.join(run, "deck.spice"), header, netlist, intervals, step_out, vdd)
+    with open(os.path.join(run, "log.txt"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.DEVNULL, timeout=timeout)
+    text = open(os.path.join(run, "log.txt")).read()
+    bad = [w for w in ("aborted", "Fatal", "Error", "failed") if w in text]
+    if result.returncode != 0 or "bench done" not in text or bad:
+        raise tm.DecodeError(f"ngspice failed in {run} ({', '.join(bad) or 'no result'})")
+    power = {}
+    for line in text.splitlines():
+        for key in ("p_rx_mw", "p_tdc_mw"):
+            if line.startswith(key):
+                power[key] = float(line.split("=")[1])
+    return refs, analyse(run, refs, intervals, vdd), power
+
+
+def header_vdd(header):
+    for line in open(header):
+        parts = line.replace("=", " ").split()
+        if len(parts) == 3 and parts[0] == ".param" and parts[1] == "vdd":
+            return float(parts[2])
+    raise tm.DecodeError(f"no vdd in {header}")
+
+
+def latency(run, refs, intervals, vdd):
+    """Divider edge to en falling, for the ordinary windows after warm-up."""
+    data = np.loadtxt(os.path.join(run, "fine.txt"))
+    t, div, en, alive, en_b = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 5]
+    div_up = crossings(t, div, vdd / 2)
+    en_down = crossings(t, en, vdd / 2, rising=False)
+    en_up = crossings(t, en, vdd / 2)
+    en_b_up = crossings(t, en_b, vdd / 2)
+    en_b_down = crossings(t, en_b, vdd / 2, rising=False)
+    if en_up.size == en_b_down.size and en_down.size == en_b_up.size:
+        skew = ((en_b_down - en_up).mean(), (en_b_up - en_down).mean())
+    else:
+        skew = (float("nan"), float("nan"))
+    alive_down = crossings(t, alive, vdd / 2, rising=False)
+    stops, over_stops = [], []
+    for ref, d in zip(refs, intervals):
+        edge = div_up[(div_up > ref + d - 1e-9) & (div_up < ref + d + 1e-9)]
+        fall = en_down[(en_down > ref) & (en_down < ref + PERIOD)]
+        if 0 < d < 8e-9 and edge.size == 1 and fall.size:
+            stops.append(fall[0] - edge[0])
+        if d > 8e-9:
+            timeout = alive_down[(alive_down > ref) & (alive_down < ref + PERIOD)]
+            rise = en_up[(en_up > ref) & (en_up < ref + PERIOD)]
+            if timeout.size and fall.size and rise.size:
+                over_stops.append((fall[0] - rise[0], fall[0] - timeout[0]))
+    return np.array(stops), over_stops, skew
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--stimulus", choices=["sweep", "short", "tiny", "ramp"], default="sweep")
+    parser.add_argument("--figures", action="store_true", help="print only the figures that signoff judges")
+    args = parser.parse_args()
+
+    intervals = {"sweep": sweep_intervals, "short": short_intervals, "tiny": tiny_intervals,
+                 "ramp": ramp_intervals}[args.stimulus]()
+    vdd = header_vdd(args.header)
+    refs, (phases, signs, overs, held), power = run_bench(args.run, args.header, args.netlist, intervals, vdd=vdd)
+
+    # windows that count: after warm-up, read cleanly, with no over-range on either side
+    bad = phases < 0
+    code = tm.codes(np.where(bad, 0, phases), signs)
+    window = np.array(intervals[1:])
+    normal = (np.arange(1, len(intervals)) > WARMUP) & (np.abs(window) < 7e-9)
+    normal &= ~overs[1:].astype(bool) & ~overs[:-1].astype(bool)
+    normal &= ~bad[1:] & ~bad[:-1]
+    step, offset, residual = tm.step_fit(window[normal], code[normal])
+    sign_errors = int(((window[normal] > 0) != (signs[1:][normal] == 1)).sum())
+    hold_changes = int((~held[WARMUP:]).sum())
+    np.savetxt(os.path.join(args.run, "codes.txt"), np.column_stack([window, code, overs[1:]]), fmt="%.4e %d %d")
+
+    failures = []
+    if bad.any():
+        failures.append(f"{int(bad.sum())} readings did not decode")
+    if hold_changes:
+        failures.append(f"the state changed during hold in {hold_changes} cycles")
+    if sign_errors:
+        failures.append(f"{sign_errors} windows read the wrong sign")
+
+    if args.stimulus == "ramp":
+        if overs[WARMUP:].any():
+            failures.append("over-range raised on the ramp")
+        shaping = tm.shaping_slope(residual)
+    if args.figures:
+        for failure in failures:
+            print(f"tdc: {failure}", file=sys.stderr)
+        if failures:
+            sys.exit(1)
+        print(f"step_ps = {step * 1e12:.2f}")
+        print(f"shaping_db_dec = {shaping:.2f}")
+        return
+
+    print(f"step_ps = {step * 1e12:.2f}")
+    if args.stimulus == "ramp":
+        print(f"shaping_db_dec = {shaping:.2f}")
+    print(f"offset_codes = {offset:.2f}")
+    print(f"residual_rms_codes = {residual.std():.3f}")
+    quarters = [q for q in np.array_split(np.where(normal)[0], 4) if q.size > 5]
+    if len(quarters) == 4:
+        parts = [tm.step_fit(window[q], code[q])[0] * 1e12 for q in quarters]
+        print(f"step_by_quarter_ps = {' '.join(f'{p:.2f}' for p in parts)}")
+    print(f"hold_changes = {hold_changes}")
+    print(f"sign_errors = {sign_errors}")
+    print(f"decode_errors = {int(bad.sum())}")
+    print(f"over_flags_last = {''.join(str(int(v)) for v in overs[-8:])}")
+    print(f"p_receiver_mw = {power.get('p_rx_mw', float('nan')):.3f}")
+    print(f"p_tdc_mw = {power.get('p_tdc_mw', float('nan')):.3f}")
+    stops, over_stops, skew = latency(args.run, refs, intervals, vdd)
+    print(f"en_b_lead_ps = {-skew[0] * 1e12:.0f} at start, {-skew[1] * 1e12:.0f} at stop")
+    if stops.size:
+        print(f"latency_ps = {stops.mean() * 1e12:.0f} (min {stops.min() * 1e12:.0f}, max {stops.max() * 1e12:.0f})")
+    for total, gate in over_stops:
+        print(f"longest_window_ns = {total * 1e9:.2f} (timer to en {gate * 1e12:.0f} ps)")
+    for failure in failures:
+        print(f"failure: {failure}")
+    if failures:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

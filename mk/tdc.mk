@@ -1,0 +1,37 @@
+.PHONY: tdc-test tdc-bench tdc-sweep tdc-sequence
+
+TDC_CORNERS := tt ss ff
+TDC_LEAVES := circuits/ref_receiver.spice circuits/tdc_window.spice circuits/gro.spice circuits/tdc_counter.spice
+TDC_SOURCES := $(TDC_LEAVES) circuits/tdc.spice benches/tdc_bench.py benches/tdc_measure.py
+
+test: tdc-test
+
+tdc-test:
+	$(PYTHON) -m pytest -q tests/test_tdc_*.py
+
+$(BUILD)/tdc/%/header.spice: benches/corner_header.sh
+	mkdir -p $(dir $@)
+	benches/corner_header.sh $* > $@
+
+$(BUILD)/tdc/cells.spice: $(TDC_LEAVES)
+	mkdir -p $(dir $@)
+	cat $(TDC_LEAVES) > $@
+
+# the command bench as signoff runs it, one folder a corner
+tdc-bench: $(addprefix tdc-bench-,$(TDC_CORNERS))
+
+tdc-bench-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc.sh
+	set -o pipefail; SIGNOFF_HEADER=$(abspath $(BUILD)/tdc/$*/header.spice) SIGNOFF_NETLIST=$(abspath $(BUILD)/tdc/cells.spice) \
+	  SIGNOFF_DIR=$(abspath $(BUILD)/tdc/$*) bash benches/tdc.sh | tee $(BUILD)/tdc/$*/result.txt
+
+# 37 ps sweep from 0.5 to 6 ns, div-first windows and the over-range cases
+tdc-sweep: $(addprefix tdc-sweep-,$(TDC_CORNERS))
+
+tdc-sweep-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
+	set -o pipefail; $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	  --run $(BUILD)/tdc/sweep-$* --stimulus sweep | tee $(BUILD)/tdc/sweep-$*.txt
+
+# state order over one ring period, read by the decoder's test
+tdc-sequence: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc_sequence.py
+	$(PYTHON) benches/tdc_sequence.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	  --run $(BUILD)/tdc/sequence --out tests/cases/gro_state_sequence.txt
