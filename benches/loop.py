@@ -12,6 +12,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,14 +33,21 @@ CELLS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc
 COSIM = ROOT / "build" / "cosim" / "devspread_cosim.so"
 STAND_IN = ROOT / "benches" / "loop" / "dco_divider_stand_in.v"
 
-# settling run
-SETTLE_CYCLES = 170
-STEP_CYCLE = 50
+# the logic's start sequence (stored calibration, two serial divisions) takes this many falling edges
+START_EDGES = 41
+PRECLOCK_PERIOD = 1e-9
+FIRST_EDGE = 45e-9
+
+# settling run, in reference cycles after the first analog edge
+SETTLE_CYCLES = 250
+STEP_CYCLE = 100
 LOCK_CYCLES = 16
+
+# parallel ngspice processes for the block fits
+WORKERS = 4
 
 # transistor run
 TRANSISTOR_CYCLES = 10
-PREROLL_CYCLES = 3
 
 
 class BenchError(RuntimeError):
@@ -74,7 +82,8 @@ def prelude(corner, title, parents):
     ]
     lines += [f".include {ROOT / 'circuits' / (parent + '.spice')}" for parent in parents]
     lines += [
-        ".option method=trap",
+        "* a 10 GOhm shunt on every node gives the open bank plates and dynamic nodes a dc path",
+        ".option method=trap rshunt=1e10",
         "vdd vdd 0 {vdd}",
         "vlogic vdd_logic 0 {vdd}",
         "vss vss 0 0",
@@ -147,9 +156,10 @@ def oscillator_deck(corner, band, code, stop):
         "xbuf osc clk_out vdd vss clk_buffer",
         "ctree clk_out 0 0.5p",
         "xpre osc mon_clk vdd vss mon_prescaler",
+        ".ic v(xdco.n1)=0 v(xdco.n2)={0.7*vdd} v(xdco.n3)=0",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.3e}",
+        f"tran 10p {stop:.3e} 0 10p",
         "wrdata osc.txt v(osc) v(div)",
         "rusage tranpoints",
         ".endc",
@@ -157,47 +167,47 @@ def oscillator_deck(corner, band, code, stop):
     return lines
 
 
-def measure_oscillator(corner, band, code, stop=80e-9):
+def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
     folder, _, _ = run_spice(corner, f"osc_b{band}_c{code}", oscillator_deck(corner, band, code, stop))
     t, traces = waveform.load_wrdata(folder / "osc.txt", ["osc", "div"])
     half = corner.vdd / 2
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
-    osc_rises = osc_rises[osc_rises > stop / 2]
+    osc_rises = osc_rises[osc_rises > settle]
     if len(osc_rises) < 10:
         raise BenchError(f"oscillator at band {band} code {code} gave {len(osc_rises)} edges")
     frequency = (len(osc_rises) - 1) / (osc_rises[-1] - osc_rises[0])
     div_rises = waveform.crossings(t, traces["div"], half, "rise")
     delays = []
-    for edge in div_rises[div_rises > stop / 2]:
+    for edge in div_rises[div_rises > settle]:
         before = osc_rises[osc_rises < edge]
         if len(before):
             delays.append(edge - before[-1])
     return frequency, (float(np.median(delays)) if delays else None)
 
 
-def fit_oscillator(corner):
-    """Band by binary search at mid-code, then the chosen band's curve, as the sequencer would."""
+def fit_oscillator(corner, pool):
+    """Band nearest the target at mid-code, then the chosen band's curve, as the sequencer would."""
     target = F_TARGET * (1 - 0.0025)
     measured = {}
 
-    def mid(band):
-        if band not in measured:
-            measured[band] = measure_oscillator(corner, band, 512)[0]
-        return measured[band]
+    def measure_bands(bands):
+        jobs = {b: pool.submit(measure_oscillator, corner, b, 512) for b in bands if b not in measured}
+        for band, job in jobs.items():
+            measured[band] = job.result()[0]
 
-    low, high = 0, 15
-    slow_high = mid(15) < mid(0)
-    while high - low > 1:
-        middle = (low + high) // 2
-        faster = mid(middle) > target
-        if faster == slow_high:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(mid(b) - target))
+    # coarse bands, then a log-linear guess and its neighbours
+    measure_bands([0, 5, 10, 15])
+    bands = sorted(measured)
+    slope, offset = np.polyfit(bands, np.log([measured[b] for b in bands]), 1)
+    guess = int(round((math.log(target) - offset) / slope))
+    guess = max(0, min(15, guess))
+    measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 15])
+    band = min(measured, key=lambda b: abs(measured[b] - target))
 
     codes = [128, 512, 896]
-    curve = [measure_oscillator(corner, band, c) for c in codes]
+    # long enough for two divider edges after settling
+    jobs = [pool.submit(measure_oscillator, corner, band, c, 65e-9) for c in codes]
+    curve = [job.result() for job in jobs]
     frequencies = np.array([f for f, _ in curve])
     delays = [d for _, d in curve if d is not None]
     if not delays:
@@ -242,7 +252,7 @@ def tdc_deck(corner, windows, stop):
         f"xtdc ref_clk div {outputs} sign over vdd vss tdc",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.3e}",
+        f"tran 20p {stop:.3e} 0 50p",
         "wrdata tdc.txt v(ref_clk) " + " ".join(f"v(s{k})" for k in range(15)) + " "
         + " ".join(f"v(q{k})" for k in range(5)) + " v(sign) v(over)",
         ".endc",
@@ -286,6 +296,20 @@ def fit_tdc(corner):
 
 
 # logic in the loop
+def preclock_lines(vdd):
+    """The logic's start sequence depends on nothing analog, so its edges are clocked through at 1 GHz
+    from a digital source before the reference arrives. Only the logic sees these edges."""
+    points = [(0.0, 0.0)]
+    for k in range(START_EDGES):
+        rise = 1e-9 + k * PRECLOCK_PERIOD
+        points += [(rise, 0.0), (rise + 20e-12, vdd), (rise + PRECLOCK_PERIOD / 2, vdd),
+                   (rise + PRECLOCK_PERIOD / 2 + 20e-12, 0.0)]
+    pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return [f"vpre pre_src 0 pwl({pwl})", "apre [pre_src] [pre_clk] to_logic",
+            "aclock [ref_analog pre_clk] ref_logic clock_or",
+            ".model clock_or d_or(rise_delay=1p fall_delay=1p)"]
+
+
 def cosim_lines(vdd):
     """The RTL in d_cosim: one input vector and one output vector, most significant bit first."""
     din = (["over", "sign"] + [f"q{k}" for k in reversed(range(5))]
@@ -294,7 +318,7 @@ def cosim_lines(vdd):
             + [f"band{k}_d" for k in reversed(range(4))] + [f"code{k}_d" for k in reversed(range(10))])
     return [
         logic_buffer("ref_clk", "ref_clk_logic"),
-        "aref [ref_clk_logic] [ref_logic] to_logic",
+        "aref [ref_clk_logic] [ref_analog] to_logic",
         "atdc [" + " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
         + " sign over] [" + " ".join(f"s{k}_d" for k in range(15)) + " "
         + " ".join(f"q{k}_d" for k in range(5)) + " sign_d over_d] to_logic",
@@ -304,7 +328,7 @@ def cosim_lines(vdd):
         + " ".join(dout) + "] devspread_logic",
         f".model devspread_logic d_cosim simulation=\"{COSIM}\" delay=1p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p",
-    ]
+    ] + preclock_lines(vdd)
 
 
 def write_config(folder, calibration, tdc):
@@ -325,17 +349,17 @@ def write_config(folder, calibration, tdc):
     return entries
 
 
-def settling_deck(corner, calibration, stand_in_vvp, release):
+def settling_deck(corner, stand_in_vvp):
     vdd = corner.vdd
-    stop = (SETTLE_CYCLES + 0.8) * T_REF
+    stop = FIRST_EDGE + (SETTLE_CYCLES + 0.8) * T_REF
     lines = prelude(corner, "settling run: transistor receiver and tdc, behavioural oscillator and divider",
                     ["tdc"])
-    lines += reference_lines(vdd, SETTLE_CYCLES + 1, 0.0, STEP_CYCLE, PHASE_STEP)
+    lines += reference_lines(vdd, SETTLE_CYCLES + 1, FIRST_EDGE, STEP_CYCLE, PHASE_STEP)
     outputs = " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
     lines += [
         "xrx ref_in ref_clk vdd vss ref_receiver",
         f"xtdc ref_clk div {outputs} sign over vdd vss tdc",
-        f"vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd:g})",
+        f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})",
     ]
     lines += cosim_lines(vdd)
     lines += [
@@ -348,7 +372,7 @@ def settling_deck(corner, calibration, stand_in_vvp, release):
         ".control",
         "set num_threads=1",
         "save v(ref_clk) v(div)",
-        f"tran 20p {stop:.4e} 0 20p",
+        f"tran 20p {stop:.4e} 0 50p",
         "wrdata edges.txt v(ref_clk) v(div)",
         "rusage tranpoints",
         ".endc",
@@ -379,14 +403,14 @@ def read_cosim_log(path):
         raise BenchError(f"{path}: {error}") from None
 
 
-def edge_pairs(t, ref_clk, div, vdd, cycles):
-    """Reference and divider edge times for each falling edge of ref_clk, as the logic counts them."""
+def edge_pairs(t, ref_clk, div, vdd):
+    """Reference and divider edge times for each analog falling edge of ref_clk."""
     half = vdd / 2
     ref_rises = waveform.crossings(t, ref_clk, half, "rise")
     ref_falls = waveform.crossings(t, ref_clk, half, "fall")
     div_rises = waveform.crossings(t, div, half, "rise")
     pairs = []
-    for fall in ref_falls[:cycles]:
+    for fall in ref_falls:
         earlier = ref_rises[ref_rises < fall]
         if not len(earlier):
             pairs.append((None, None))
@@ -397,12 +421,18 @@ def edge_pairs(t, ref_clk, div, vdd, cycles):
     return pairs
 
 
+def analog_index(row):
+    """Analog reference cycle of a log row: the logic's first edges come from the start clock."""
+    return int(row["cycle"]) - START_EDGES
+
+
 def write_loop_log(path, rows, pairs, first_cycle):
     written = 0
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["cycle", "t_ref", "t_div", "e_q", "lock", "dac_code", "phi"])
-        for index, row in enumerate(rows):
+        for row in rows:
+            index = analog_index(row)
             if index < first_cycle or index >= len(pairs):
                 continue
             t_ref, t_div = pairs[index]
@@ -421,18 +451,18 @@ def run_settling(corner, calibration, tdc):
     config = write_config(folder, calibration, tdc)
     f0, f1, f2 = calibration["poly"][2], calibration["poly"][1], calibration["poly"][0]
     t_out = 1.0 / (f0 + f1 * config["code"] + f2 * config["code"] ** 2)
-    # first divider edge near the second reference edge plus the window target
-    start = T_REF + WINDOW_TARGET - calibration["divider_delay"] - int(N_MEAN) * t_out
+    # divider edges near the reference edges plus the window target
+    start = (FIRST_EDGE + WINDOW_TARGET - calibration["divider_delay"]) % (int(N_MEAN) * t_out)
     (folder / "stand_in.txt").write_text(
         f"{calibration['band']} {f0:.9e} {f1:.9e} {f2:.9e} {calibration['divider_delay'] * 1e12:.3f} "
-        f"4000 {max(start, 1e-12) * 1e12:.3f} {0.6 * T_REF * 1e12:.1f} {int(N_MEAN)}\n")
-    release = 2e-9
-    _, elapsed, points = run_spice(corner, "settling", settling_deck(corner, calibration, vvp, release))
+        f"4000 {max(start, 1e-12) * 1e12:.3f} {(2e-9 + START_EDGES * PRECLOCK_PERIOD) * 1e12:.1f} "
+        f"{int(N_MEAN)}\n")
+    _, elapsed, points = run_spice(corner, "settling", settling_deck(corner, vvp))
     rows = read_cosim_log(folder / "cosim_log.csv")
     t, traces = waveform.load_wrdata(folder / "edges.txt", ["ref_clk", "div"])
-    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd, len(rows))
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     log_path = folder / "loop_log.csv"
-    written = write_loop_log(log_path, rows, pairs, STEP_CYCLE - 8)
+    written = write_loop_log(log_path, rows, pairs, STEP_CYCLE - 20)
     log = lock.read_loop_log(log_path)
     t_out_mean = 1.0 / (F_TARGET * (1 - 0.0025))
     return {
@@ -447,14 +477,14 @@ def run_settling(corner, calibration, tdc):
 
 
 # transistor run
-def transistor_deck(corner, shift, stop, release, first_edge):
+def transistor_deck(corner, shift, stop):
     vdd = corner.vdd
-    cycles = int(stop / T_REF) + 2
+    cycles = int((stop - FIRST_EDGE) / T_REF) + 2
     lines = prelude(corner, "transistor run: every analog block on transistors, logic in d_cosim",
                     ["tdc", "dco", "divider", "devspread_analog"])
-    lines += [f"vrefsrc ref_src 0 pwl({shifted_reference(vdd, cycles, first_edge, shift)})",
+    lines += [f"vrefsrc ref_src 0 pwl({shifted_reference(vdd, cycles, shift)})",
               "rref ref_src ref_in 50", "cpad ref_in 0 0.5p",
-              f"vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd:g})"]
+              f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})"]
     lines += cosim_lines(vdd)
     drives = ([(f"code{k}_d", f"c{k}") for k in range(10)] + [(f"band{k}_d", f"b{k}") for k in range(4)]
               + [(f"mod{k}_d", f"p_in{k}") for k in range(5)] + [("byp_d", "byp")])
@@ -466,10 +496,11 @@ def transistor_deck(corner, shift, stop, release, first_edge):
         + " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
         + " sign over div clk_out mon_clk vdd vss devspread_analog",
         "ctree clk_out 0 0.5p",
+        ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={0.7*vdd} v(xtop.xdco.n3)=0",
         ".control",
         "set num_threads=1",
         "save v(ref_clk) v(div) v(xtop.osc) i(vdd)",
-        f"tran 2p {stop:.4e} 0 5p",
+        f"tran 10p {stop:.4e} 0 10p",
         "wrdata transistor.txt v(ref_clk) v(div) v(xtop.osc) i(vdd)",
         "rusage tranpoints",
         ".endc",
@@ -477,11 +508,11 @@ def transistor_deck(corner, shift, stop, release, first_edge):
     return lines
 
 
-def shifted_reference(vdd, cycles, first_edge, shift):
-    """Nominal edges for the first two cycles, then every edge moved by `shift`."""
+def shifted_reference(vdd, cycles, shift):
+    """Analog reference edges from FIRST_EDGE, every edge from cycle 2 on moved by `shift`."""
     points = [(0.0, 0.0)]
     for k in range(cycles):
-        rise = first_edge + k * T_REF + (shift if k >= 2 else 0.0)
+        rise = FIRST_EDGE + k * T_REF + (shift if k >= 2 else 0.0)
         fall = rise + T_REF / 2
         points += [(rise, 0.0), (rise + EDGE_0_100, vdd), (fall, vdd), (fall + EDGE_0_100, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
@@ -490,57 +521,54 @@ def shifted_reference(vdd, cycles, first_edge, shift):
 def prepare_transistor_folder(corner, name, calibration, tdc, code):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    settled = dict(calibration, code=code)
-    write_config(folder, settled, tdc)
+    write_config(folder, dict(calibration, code=code), tdc)
     return folder
 
 
 def run_transistor(corner, calibration, tdc, code):
     """Ten reference cycles on transistors, started in lock with the settled code.
 
-    A short first run finds where the divider edge of cycle 2 falls; the second run moves the
-    reference from cycle 2 on so that the window starts at its target plus the specification's
-    400 ps phase step, and the loop must correct it."""
-    first_edge, release = 5e-9, 1e-9
+    A short first run finds where the divider edge of cycle 2 falls. The second run moves the
+    reference from cycle 2 on so that the window is its target plus the 400 ps phase step, which
+    the loop must correct. Nothing the logic does before cycle 2 reaches that divider edge."""
     prepare_transistor_folder(corner, "transistor_align", calibration, tdc, code)
-    stop_align = first_edge + 2 * T_REF + 12e-9
-    folder, _, _ = run_spice(corner, "transistor_align",
-                             transistor_deck(corner, 0.0, stop_align, release, first_edge))
+    stop_align = FIRST_EDGE + 2 * T_REF + 12e-9
+    folder, _, _ = run_spice(corner, "transistor_align", transistor_deck(corner, 0.0, stop_align))
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
-    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd, 3)
-    if pairs[2][1] is None:
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
+    if len(pairs) < 3 or pairs[2][1] is None:
         raise BenchError("no divider edge near reference cycle 2 in the alignment run")
-    shift = pairs[2][1] - pairs[2][0] - WINDOW_TARGET + PHASE_STEP
+    shift = pairs[2][1] - pairs[2][0] - WINDOW_TARGET - PHASE_STEP
 
     prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
-    stop = first_edge + (2 + TRANSISTOR_CYCLES + 0.8) * T_REF + shift
-    folder, elapsed, points = run_spice(corner, "transistor",
-                                        transistor_deck(corner, shift, stop, release, first_edge))
-    rows = read_cosim_log(folder / "cosim_log.csv")
+    stop = FIRST_EDGE + (2 + TRANSISTOR_CYCLES + 0.8) * T_REF + shift
+    folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, shift, stop))
+    rows = [row for row in read_cosim_log(folder / "cosim_log.csv") if analog_index(row) >= 0]
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
     half = corner.vdd / 2
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
-    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd, len(rows))
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
 
-    # count: the word put out at fall k is counted from divider edge k+1 to k+2
+    # count: a row's modulus leaves at the next falling edge and is counted between the divider
+    # edges of the two cycles after that
     count_errors, checked = 0, 0
-    for k in range(1, len(rows) - 2):
-        start, end = pairs[k + 1][1], pairs[k + 2][1]
-        if start is None or end is None:
+    for row in rows:
+        first = analog_index(row) + 2
+        if first + 1 >= len(pairs) or pairs[first][1] is None or pairs[first + 1][1] is None:
             continue
-        periods = int(np.sum((osc_rises > start - 1e-12) & (osc_rises <= end - 1e-12)))
+        start, end = pairs[first][1], pairs[first + 1][1]
+        periods = int(np.sum((osc_rises > start) & (osc_rises <= end)))
         checked += 1
-        count_errors += int(periods != int(rows[k]["modulus"]))
-    if checked < TRANSISTOR_CYCLES - 3:
+        count_errors += int(periods != int(row["modulus"]))
+    if checked < TRANSISTOR_CYCLES - 4:
         raise BenchError(f"only {checked} division cycles could be counted")
 
-    # sign: a late divider (phi > 0) must raise the code
-    phis = [row["phi"] for row in rows[2:]]
-    codes = [row["dac_code"] for row in rows[2:]]
-    first_error = next((p for p in phis if abs(p) > 0.1), None)
-    if first_error is None:
-        raise BenchError("the transistor run showed no phase error to correct")
-    sign_ok = int((max(codes) - code if first_error > 0 else code - min(codes)) > 0)
+    # sign: the divider starts late (phi > 0), so the code must rise above the settled one
+    measured = [row for row in rows if analog_index(row) >= 2]
+    if not measured or measured[0]["phi"] <= 0.1:
+        raise BenchError(f"the transistor run did not start with the divider late "
+                         f"(phi {measured[0]['phi'] if measured else 'missing'})")
+    sign_ok = int(max(row["dac_code"] for row in measured) > code)
 
     begin, end = pairs[2][0], t[-1]
     window = (t >= begin) & (t <= end)
@@ -553,6 +581,7 @@ def run_transistor(corner, calibration, tdc, code):
         "elapsed": elapsed,
         "points": points,
         "simulated": stop,
+        "rows": measured,
     }
 
 
@@ -561,14 +590,17 @@ def main():
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; build it with 'make cosim'")
 
-    calibration = fit_oscillator(corner)
+    # independent block fits run side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tdc_job = pool.submit(fit_tdc, corner)
+        calibration = fit_oscillator(corner, pool)
+        tdc = tdc_job.result()
     print(f"run oscillator fit: transistors, band {calibration['band']}, codes 128 512 896")
     print(f"fit_band = {calibration['band']}")
     print(f"fit_code = {calibration['code']}")
     print(f"fit_kdco_khz = {calibration['kdco'] / 1e3:.4g}")
     print(f"fit_divider_delay_ps = {calibration['divider_delay'] * 1e12:.4g}")
 
-    tdc = fit_tdc(corner)
     print("run tdc fit: transistors, windows 1 to 4 ns")
     print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
 
