@@ -62,7 +62,8 @@ module devspread_ctrl (
   logic signed [31:0] error_used;
   logic signed [23:0] phi;
   logic signed [10:0] code_used;
-  logic signed [31:0] target_used;
+  logic [1:0]  target_kind;
+  logic signed [31:0] target_ahead;
   logic [23:0] gain, reciprocal;
   logic        at_rail, settled;
 
@@ -161,12 +162,12 @@ module devspread_ctrl (
     .load(state == START), .run(running),
     .gain_preset(cal_gain), .c0(cal_c0),
     .code, .code_valid, .sign_seen, .over_seen, .settled, .error,
-    .phi, .code_used, .target_used, .reciprocal, .error_used, .gain
+    .phi, .code_used, .target_kind, .target_ahead, .reciprocal, .error_used, .gain
   );
 
   loop_filter filter (
     .clk(ref_clk), .rst_n, .run(running),
-    .preset_code(cal_code), .phi, .code(code_used), .target(target_used), .reciprocal,
+    .preset_code(cal_code), .code(code_used), .target_kind, .target_ahead, .reciprocal,
     .k2, .feed,
     .dac_code, .at_rail
   );

@@ -15,7 +15,8 @@ module qnc_lms #(
   input  logic signed [27:0] error,
   output logic signed [23:0] phi,
   output logic signed [10:0] code_used,
-  output logic signed [31:0] target_used,
+  output logic [1:0]         target_kind,
+  output logic signed [31:0] target_ahead,
   output logic [23:0]        reciprocal,
   output logic signed [31:0] error_used,
   output logic [23:0]        gain
@@ -57,19 +58,23 @@ module qnc_lms #(
   assign refined    = {26'd0, reciprocal} * {24'd0, correction};
 
   // a discarded reading counts as zero and an over-range one as 4 periods
-  logic signed [31:0] target;
-  assign target = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
+  logic signed [31:0] target, target_used;
+  assign target       = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
+  assign target_ahead = 32'(error_d1) + $signed({4'd0, c0, 12'd0});
 
   always_comb begin
     if (!run || !(code_valid || over_seen)) begin
       code_used   = '0;
       target_used = '0;
+      target_kind = 2'd1;
     end else if (over_seen) begin
       code_used   = '0;
       target_used = sign_seen ? -OVER_PHI : OVER_PHI;
+      target_kind = sign_seen ? 2'd2 : 2'd3;
     end else begin
       code_used   = code;
       target_used = target;
+      target_kind = 2'd0;
     end
   end
 

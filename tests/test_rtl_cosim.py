@@ -101,11 +101,11 @@ def test_input_vector_order(good_run):
 def test_rows_align_with_readings(good_run):
     rows, _ = good_run
     codes = [int(r["code"]) for r in rows]
-    # the loop runs from the reading at edge 41, so the step shows in phi too
+    # the loop runs from the reading at edge 42, so the step shows in phi too
     assert codes[48] == -6
     assert all(code == 0 for k, code in enumerate(codes[10:], start=10) if k != 48)
     assert float(rows[48]["phi"]) < float(rows[47]["phi"]) - 0.1
-    assert float(rows[41]["phi"]) == 0.0 and float(rows[42]["phi"]) != 0.0
+    assert float(rows[42]["phi"]) == 0.0 and float(rows[43]["phi"]) != 0.0
 
 
 def test_output_vector_order(good_run):

@@ -231,7 +231,7 @@ def filter_reference(phi, k2, feed, preset):
 def filter_rows(phi, k2, feed=0.0, preset=500, idle=3, g=32):
     # phi enters as code/g less a target of 2 periods, with 1/g exact
     reciprocal = (1 << 24) // g
-    rows = [(0, preset, 0, 0, reciprocal, int(k2 * 2**20), 0)] * idle
+    rows = [(0, preset, 0, 2 << 24, reciprocal, int(k2 * 2**20), 0)] * idle
     for value in phi:
         code = int(round((value + 2.0) * g))
         rows.append((1, preset, code, 2 << 24, reciprocal, int(k2 * 2**20), int(feed * FRACTION)))

@@ -10,17 +10,15 @@ module rtl_tb_filter;
   logic [23:0] reciprocal = '0;
   logic [23:0] k2 = '0;
   logic signed [31:0] feed = '0;
-  logic signed [23:0] phi;
   logic [9:0]  dac_code;
   logic        at_rail;
 
-  // phi as the canceller forms it
-  logic signed [35:0] scaled;
-  assign scaled = 36'(code) * $signed({12'd0, reciprocal});
-  assign phi    = 24'((32'(scaled) - target) >>> 8);
+  // the target of a row is also given ahead, as it stays the same from row to row
+  logic [1:0]  target_kind;
+  assign target_kind = run ? 2'd0 : 2'd1;
 
-  loop_filter dut (.clk, .rst_n, .run, .preset_code, .phi, .code, .target, .reciprocal, .k2, .feed,
-                   .dac_code, .at_rail);
+  loop_filter dut (.clk, .rst_n, .run, .preset_code, .code, .target_kind, .target_ahead(target),
+                   .reciprocal, .k2, .feed, .dac_code, .at_rail);
 
   integer stimulus, response, fields, run_in, preset_in, code_in, target_in, reciprocal_in, k2_in, feed_in;
   initial begin

@@ -2,7 +2,7 @@
 
 The loop logic (`devspread_ctrl`) runs in the reference domain. Every register is clocked on the falling edge of `ref_clk`, so the TDC state, frozen since the window closed, is sampled 10 ns after the reference edge. The DAC code computed from that reading leaves at the next falling edge, 1.5 reference periods after the edge it measures, and is then held for a period. Reset is asynchronous and active low, and every register has a reset value, so no output is unknown while `rst_n` is low even with `ref_clk` held still.
 
-The logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. The loop starts at falling edge max(`bias_wait_cycles` + 2, 41) after reset release, and the reading at that edge is only a base.
+The logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. The loop starts at falling edge max(`bias_wait_cycles` + 2, 42) after reset release, and the reading at that edge is only a base.
 
 ## Ports of devspread_ctrl
 
@@ -59,7 +59,7 @@ The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g ro
 
 `loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 23/64 (pole at 8.1 MHz) and Kf = 58. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 73700 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.68 MHz) and is computed by a serial divider in 38 cycles.
 
-The filter receives phi both as a value and as its parts, the code and the target (phi = code/g - target). To have the DAC code one cycle after the reading, the code is multiplied once, by the register K2 (1 - a)/g, and the product, shifted and added to make (Kf + 1) times it, is added to a sum formed from registers only: K2 (Kf + 1)(a y - (1 - a) target), the accumulator and the slope feed. The same product feeds the accumulator. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
+The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are registers formed one cycle ahead (the target from e_q of the next row, which is known a cycle early, or the over-range value of 4 periods, chosen by the reading's flags). After the reading, the code is therefore multiplied once, and the product, shifted and added to make (Kf + 1) times it, is added to a sum formed from registers. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
 
 The triangle's slope is fed into the accumulator. Each cycle of the ramp adds f_ref dN / Kdco DAC codes with the sign of the ramp. With dN = N/160000 this is N * 312.5 / Kdco, computed once as N * 625 / (2 Kdco) by a second serial divider in parallel with the first.
 
@@ -151,4 +151,4 @@ The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bia
 | Start 9.5 ns late, code 30 LSB low | 171 | +0.47% | 13.7 ps | |
 | Reference stopped for 5 us at cycle 700 | 202, then 119 after the return | +0.38% | 13.4 ps | |
 
-The lock cycle counts from the start of the run and includes five cycles of reset and the 41 cycles of the start sequence. In the case with the reference stopped, `lor` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls at once without a clock edge, and the relock count includes the 16-cycle wait.
+The lock cycle counts from the start of the run and includes five cycles of reset and the 42 cycles of the start sequence. In the case with the reference stopped, `lor` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls at once without a clock edge, and the relock count includes the 16-cycle wait.
