@@ -24,15 +24,14 @@ module loop_filter (
   logic signed [47:0] gained;
   logic signed [35:0] integral;
 
-  // K2 (1 - a)/g per TDC step, K2 (1 - a) target and K2 (1 - a) 4, with a = 23/64
+  // K2 (1 - a)/g per TDC step, K2 (1 - a) target and K2 (1 - a) 4, with a = 23/64.
+  // each takes two cycles, so the target arrives two rows ahead.
   logic [29:0] step_gain;
   logic signed [47:0] target_gain, over_gain;
   logic [47:0] k2_reciprocal;
-  logic signed [23:0] ahead_short;
   logic signed [48:0] ahead_product;
-  assign k2_reciprocal = k2 * reciprocal;
-  assign ahead_short   = 24'(target_ahead >>> 8);
-  assign ahead_product = $signed({1'b0, k2}) * ahead_short;
+  logic signed [23:0] ahead_short;
+  assign ahead_short = 24'(target_ahead >>> 8);
 
   logic signed [47:0] target_term;
   always_comb begin
@@ -79,13 +78,17 @@ module loop_filter (
       gained      <= '0;
       integral    <= '0;
       dac_code    <= 10'd512;
-      step_gain   <= '0;
-      target_gain <= '0;
-      over_gain   <= '0;
+      step_gain     <= '0;
+      target_gain   <= '0;
+      over_gain     <= '0;
+      k2_reciprocal <= '0;
+      ahead_product <= '0;
     end else begin
-      step_gain   <= 30'((54'(k2_reciprocal) * 54'd41) >> 26);
-      target_gain <= (48'(ahead_product) * 48'sd41) >>> 18;
-      over_gain   <= $signed({24'd0, k2}) * 48'sd41;
+      k2_reciprocal <= k2 * reciprocal;
+      ahead_product <= $signed({1'b0, k2}) * ahead_short;
+      step_gain     <= 30'((54'(k2_reciprocal) * 54'd41) >> 26);
+      target_gain   <= (48'(ahead_product) * 48'sd41) >>> 18;
+      over_gain     <= $signed({24'd0, k2}) * 48'sd41;
       if (!run) begin
         gained   <= '0;
         integral <= $signed({2'b00, preset_code, 24'd0});

@@ -60,7 +60,7 @@ module qnc_lms #(
   // a discarded reading counts as zero and an over-range one as 4 periods
   logic signed [31:0] target, target_used;
   assign target       = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
-  assign target_ahead = 32'(error_d1) + $signed({4'd0, c0, 12'd0});
+  assign target_ahead = 32'(error) + $signed({4'd0, c0, 12'd0});
 
   always_comb begin
     if (!run || !(code_valid || over_seen)) begin
