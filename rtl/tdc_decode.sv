@@ -19,84 +19,96 @@ module tdc_decode (
   logic [14:0] state_q;
   logic [4:0]  count_q;
   logic        sign_q, over_q, have_base;
-  logic [9:0]  phase_base;
+  logic signed [11:0] base, base_less_range;
 
   // capture
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q    <= '0;
-      count_q    <= '0;
-      sign_q     <= 1'b0;
-      over_q     <= 1'b0;
-      have_base  <= 1'b0;
-      phase_base <= '0;
+      state_q         <= '0;
+      count_q         <= '0;
+      sign_q          <= 1'b0;
+      over_q          <= 1'b0;
+      have_base       <= 1'b0;
+      base            <= '0;
+      base_less_range <= -12'(RANGE);
     end else begin
-      state_q    <= state;
-      count_q    <= count;
-      sign_q     <= sign;
-      over_q     <= over;
-      have_base  <= enable;
-      phase_base <= phase;
+      state_q         <= state;
+      count_q         <= count;
+      sign_q          <= sign;
+      over_q          <= over;
+      have_base       <= enable;
+      base            <= $signed({2'b00, phase});
+      base_less_range <= $signed({2'b00, phase}) - 12'(RANGE);
     end
   end
+
+  function automatic int wrap(input int stage);
+    return (stage + 2 * STAGES) % STAGES;
+  endfunction
 
   // unstable stages
   logic [14:0] candidate, middle, isolated;
   always_comb begin
     for (int i = 0; i < STAGES; i++) begin
-      candidate[i] = state_q[i] == state_q[(i + STAGES - 1) % STAGES];
+      candidate[i] = state_q[i] == state_q[wrap(i - 1)];
     end
     for (int i = 0; i < STAGES; i++) begin
-      middle[i]   = candidate[i] & candidate[(i + STAGES - 1) % STAGES]
-                  & candidate[(i + 1) % STAGES];
-      isolated[i] = candidate[i] & ~candidate[(i + STAGES - 1) % STAGES]
-                  & ~candidate[(i + 1) % STAGES];
+      middle[i]   = candidate[i] & candidate[wrap(i - 1)] & candidate[wrap(i + 1)];
+      isolated[i] = candidate[i] & ~candidate[wrap(i - 1)] & ~candidate[wrap(i + 1)];
     end
   end
 
   // a misread stage adds two neighbouring candidates. the isolated one is then the
   // edge, and a run of three has the edge in its middle.
-  function automatic logic [3:0] first_set(input logic [14:0] bits);
-    first_set = 4'd0;
-    for (int i = STAGES - 1; i >= 0; i--) begin
-      if (bits[i]) first_set = 4'(i);
-    end
+  function automatic logic [14:0] lowest(input logic [14:0] bits);
+    logic [14:0] seen;
+    seen[0] = 1'b0;
+    for (int i = 1; i < STAGES; i++) seen[i] = seen[i - 1] | bits[i - 1];
+    return bits & ~seen;
   endfunction
 
-  function automatic logic [3:0] ahead(input logic [3:0] stage, input logic [3:0] distance);
-    logic [4:0] sum;
-    sum = {1'b0, stage} + {1'b0, distance};
-    ahead = (sum >= 5'd15) ? 4'(sum - 5'd15) : sum[3:0];
-  endfunction
-
-  logic [3:0] unstable, fine;
+  logic [14:0] chosen;
   always_comb begin
-    if (|middle)        unstable = first_set(middle);
-    else if (|isolated) unstable = first_set(isolated);
-    else                unstable = first_set(candidate);
-    fine = (unstable == 4'd0) ? 4'd14 : unstable - 4'd1;
+    if (|middle)        chosen = lowest(middle);
+    else if (|isolated) chosen = lowest(isolated);
+    else                chosen = lowest(candidate);
   end
 
   // s0 of the clean state is inferred from three stages opposite the edge, so that
   // one misread stage moves the phase by one step at most.
-  logic edge_level, first_half;
+  logic [4:0] ring_phase;
   always_comb begin
-    edge_level = (state_q[ahead(unstable, 4'd6)] & ~state_q[ahead(unstable, 4'd7)])
-               | (state_q[ahead(unstable, 4'd6)] & state_q[ahead(unstable, 4'd8)])
-               | (~state_q[ahead(unstable, 4'd7)] & state_q[ahead(unstable, 4'd8)]);
-    first_half = edge_level ^ ((unstable != 4'd0) & ~unstable[0]);
+    logic level, first_half;
+    ring_phase = '0;
+    for (int i = 0; i < STAGES; i++) begin
+      level = (state_q[wrap(i + 6)] & ~state_q[wrap(i + 7)])
+            | (state_q[wrap(i + 6)] & state_q[wrap(i + 8)])
+            | (~state_q[wrap(i + 7)] & state_q[wrap(i + 8)]);
+      first_half = level ^ ((i != 0) && (i % 2 == 0));
+      if (chosen[i]) ring_phase = ring_phase | 5'(wrap(i - 1) + (first_half ? 0 : STAGES));
+    end
   end
 
-  // increase since the last reading
-  logic [4:0]  ring_phase;
-  logic [10:0] difference;
-  logic [9:0]  increase;
+  // phase and its increase since the last reading, both ways round
+  logic [9:0] whole;
+  always_comb begin
+    whole = '0;
+    for (int q = 0; q < 32; q++) begin
+      if (count_q == 5'(q)) whole = 10'(30 * q);
+    end
+  end
+  assign phase = whole + {5'd0, ring_phase};
 
-  assign ring_phase = first_half ? {1'b0, fine} : 5'd15 + {1'b0, fine};
-  assign phase      = {5'd0, count_q} * 10'd30 + {5'd0, ring_phase};
-  assign difference = {1'b0, phase} - {1'b0, phase_base};
-  assign increase   = difference[10] ? 10'(difference + 11'(RANGE)) : difference[9:0];
-  assign code       = sign_q ? $signed({1'b0, increase}) : -$signed({1'b0, increase});
+  logic signed [11:0] forward, forward_wrapped, backward, backward_wrapped;
+  assign forward          = $signed({2'b00, phase}) - base;
+  assign forward_wrapped  = $signed({2'b00, phase}) - base_less_range;
+  assign backward         = base - $signed({2'b00, phase});
+  assign backward_wrapped = base_less_range - $signed({2'b00, phase});
+
+  always_comb begin
+    if (sign_q) code = 11'(forward[11] ? forward_wrapped : forward);
+    else        code = 11'(backward[11] || backward == 0 ? backward : backward_wrapped);
+  end
 
   // an over-range reading is only a base
   assign valid     = have_base & ~over_q;
