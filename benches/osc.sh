@@ -72,8 +72,8 @@ vband0 band0_source vss {band0*vdd}
 vband1 band1_source vss {band1*vdd}
 vband2 band2_source vss {band2*vdd}
 vband3 band3_source vss {band3*vdd}
-* the operating point is found with the vbp filter bypassed, which is then released as after the bias wait
-vbypass bypass_source vss pwl(0 {vdd} 1n {vdd} 1.1n 0)
+* byp stays high, because its release kicks the ring by several percent for about 20 ns
+vbypass bypass_source vss {vdd}
 * one buffer serves the ten code lines, which are equal in every run here
 xcode code_source vss vss vdd vdd code_line sky130_fd_sc_hd__buf_2
 $(for i in $(seq 0 3); do echo "xband$i band${i}_source vss vss vdd vdd b$i sky130_fd_sc_hd__buf_2"; done)
@@ -87,8 +87,7 @@ c_tree clock_out vss 0.5p
 xprescaler ring_out prescaled vdd vss mon_prescaler
 $divider_load
 
-* n3 starts near its running mean, so the restorer coupling cap holds its running charge from the start
-.ic v(xdco.n1)=0 v(xdco.n2)={vdd*0.7} v(xdco.n3)={vdd*0.35}
+.ic v(xdco.n1)=0 v(xdco.n2)={vdd*0.7} v(xdco.n3)=0
 END
 
 # one operating point first, whose node voltages seed every later one (each takes seconds from scratch)

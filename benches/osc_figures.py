@@ -18,11 +18,12 @@ class MeasureError(Exception):
 
 
 def ring_frequency(t, v, level, start, cycles=CYCLES):
+    """Mean frequency over the last whole cycles of the record, all of them after start."""
     edges = crossings(t, v, level, "rise")
     edges = edges[edges >= start]
     if len(edges) < cycles + 1:
         raise MeasureError(f"{len(edges)} rising edges after settling, {cycles + 1} needed")
-    return cycles / (edges[cycles] - edges[0])
+    return cycles / (edges[-1] - edges[-cycles - 1])
 
 
 def prescaler_miscounts(t, ring, prescaled, level, start, periods=3):

@@ -23,8 +23,8 @@ for code in $codes; do
 "
   done
   control+="reset
-tran 12p 40n 0 12p
-meas tran supply_current avg i(vsupply_dco) from=10n to=40n
+tran 12p 60n 0 12p
+meas tran supply_current avg i(vsupply_dco) from=25n to=60n
 echo \"code$code supply_current \$&supply_current\" >> slope_current.txt
 wrdata slope_code$code.txt v(ring_out)
 "
@@ -47,7 +47,7 @@ vground vss 0 0
 $(for i in $(seq 0 9); do echo "vcode$i code${i}_source vss {bit$i*vdd}"; echo "xcode$i code${i}_source vss vss vdd vdd c$i sky130_fd_sc_hd__buf_2"; done)
 $(for i in $(seq 0 3); do echo "vband$i band${i}_source vss $(((band >> i) & 1 ? 1 : 0))"; done | sed "s/ 1\$/ {vdd}/")
 $(for i in $(seq 0 3); do echo "xband$i band${i}_source vss vss vdd vdd b$i sky130_fd_sc_hd__buf_2"; done)
-* the operating point is found with the vbp filter bypassed, which is then released as after the bias wait
+* byp is released as after the bias wait, and the ring is measured once the kick has settled
 vbypass bypass_source vss pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xbypass bypass_source vss vss vdd vdd byp sky130_fd_sc_hd__buf_2
 
@@ -59,7 +59,7 @@ c_tree clock_out vss 0.5p
 xprescaler ring_out prescaled vdd vss mon_prescaler
 c_divider_load ring_out vss 8f \$ estimated clock input of the first div23 cell
 
-.ic v(xdco.n1)=0 v(xdco.n2)={vdd*0.7} v(xdco.n3)={vdd*0.35}
+.ic v(xdco.n1)=0 v(xdco.n2)={vdd*0.7} v(xdco.n3)=0
 .control
 set num_threads=1
 option method=trap
@@ -70,4 +70,4 @@ quit 0
 END
 
 ngspice -b slope.spice > slope.log 2>&1 || { echo "osc_slope: ngspice failed, see $run/slope.log" >&2; exit 1; }
-python3 "$root/benches/osc_figures.py" --vdd "$vdd" --settle 10e-9 --slope "$run"
+python3 "$root/benches/osc_figures.py" --vdd "$vdd" --settle 25e-9 --slope "$run"

@@ -38,5 +38,5 @@ osc-ss-cold osc-ff-hot:
 	  -e 's/^\.param vdd=.*/.param vdd=$(OSC_VDD)/' > $(BUILD)/osc/$@/header.spice
 	cat $(wildcard $(addprefix circuits/,$(addsuffix .spice,$(OSC_CELLS)))) > $(BUILD)/osc/$@/cells.spice
 	set -o pipefail; SIGNOFF_HEADER=$(BUILD)/osc/$@/header.spice SIGNOFF_NETLIST=$(BUILD)/osc/$@/cells.spice \
-	  SIGNOFF_DIR=$(BUILD)/osc/$@/run SIGNOFF_CORNER=$@ SIGNOFF_PROCESS=$(OSC_PROCESS) SIGNOFF_VDD=$(OSC_VDD) \
+	  SIGNOFF_DIR=$(BUILD)/osc/$@/run SIGNOFF_CORNER=$@ SIGNOFF_VDD=$(OSC_VDD) \
 	  bash benches/osc.sh | tee $(BUILD)/osc/$@/figures.txt

@@ -44,6 +44,12 @@ def test_frequency_ignores_edges_before_settling():
     assert ring_frequency(t, v, VDD / 2, 21e-9) == pytest.approx(1.5e9, rel=1e-3)
 
 
+def test_frequency_is_taken_at_the_end():
+    t = np.arange(0, 80e-9, 5e-12)
+    v = np.where(t < 40e-9, square(t, 1.0e9), square(t, 1.5e9))
+    assert ring_frequency(t, v, VDD / 2, 5e-9) == pytest.approx(1.5e9, rel=1e-3)
+
+
 def test_rise_and_fall_are_told_apart():
     t = np.arange(0, 10e-9, 1e-12)
     v = square(t, 0.5e9, duty=0.3, delay=0.1e-9)
