@@ -139,16 +139,16 @@ The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bia
 
 | Case | Lock cycle | Final g error | Cancelled error rms | Depth |
 |---|---|---|---|---|
-| N 24, 30 ps step | 203 | +0.20% | 14.1 ps | |
-| N 20.37 | 259 | -0.05% | 13.0 ps | |
-| N 24, spread | 207 | +0.55% | 13.3 ps | 0.500% |
-| N 15.93, spread, 45 ps step | 149 | +0.74% | 20.9 ps | 0.502% |
-| N 16, 20 ps step | 151 | +0.34% | 17.2 ps | |
-| N 23.37, g preset 25% low | 142 | +0.02% | 12.5 ps | |
-| N 24, spread, g preset 30% high | 222 | +0.66% | 13.3 ps | 0.500% |
-| Kdco stored 20% low | 188 | +0.11% | 13.9 ps | |
-| Kdco stored 25% high | 218 | +0.31% | 15.2 ps | |
-| Start 9.5 ns late, code 30 LSB low | 171 | +0.47% | 13.7 ps | |
-| Reference stopped for 5 us at cycle 700 | 202, then 119 after the return | +0.38% | 13.4 ps | |
+| N 24, 30 ps step | 206 | +0.08% | 13.6 ps | |
+| N 20.37 | 261 | -0.02% | 12.8 ps | |
+| N 24, spread | 207 | +0.01% | 13.4 ps | 0.500% |
+| N 15.93, spread, 45 ps step | 151 | +0.22% | 19.7 ps | 0.502% |
+| N 16, 20 ps step | 152 | +0.52% | 12.3 ps | |
+| N 23.37, g preset 25% low | 143 | -0.22% | 12.8 ps | |
+| N 24, spread, g preset 30% high | 221 | +0.24% | 13.2 ps | 0.500% |
+| Kdco stored 20% low | 190 | +0.15% | 13.8 ps | |
+| Kdco stored 25% high | 221 | -0.33% | 16.1 ps | |
+| Start 9.5 ns late, code 30 LSB low | 170 | +0.28% | 13.2 ps | |
+| Reference stopped for 5 us at cycle 700 | 206, then 119 after the return | +0.34% | 14.1 ps | |
 
 The lock cycle counts from the start of the run and includes five cycles of reset and the 42 cycles of the start sequence. In the case with the reference stopped, `lor` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls at once without a clock edge, and the relock count includes the 16-cycle wait.
