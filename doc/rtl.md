@@ -59,7 +59,7 @@ The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g ro
 
 `loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 23/64 (pole at 8.1 MHz) and Kf = 58. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 73700 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.68 MHz) and is computed by a serial divider in 38 cycles.
 
-The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are registers formed one cycle ahead (the target from e_q of the next row, which is known a cycle early, or the over-range value of 4 periods, chosen by the reading's flags). After the reading, the code is therefore multiplied once, and the product, shifted and added to make (Kf + 1) times it, is added to a sum formed from registers. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
+The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are formed ahead in two register stages each. The target term comes from the modulator's current error, which is the e_q of the row two cycles later, and the reading's flags choose between it, zero and the over-range value of 4 periods. After the reading, the code is therefore multiplied once, and the product, shifted and added to make (Kf + 1) times it, is added to a sum formed from registers. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
 
 The triangle's slope is fed into the accumulator. Each cycle of the ramp adds f_ref dN / Kdco DAC codes with the sign of the ramp. With dN = N/160000 this is N * 312.5 / Kdco, computed once as N * 625 / (2 Kdco) by a second serial divider in parallel with the first.
 
