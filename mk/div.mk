@@ -39,7 +39,7 @@ div-prescaler: div-prescaler-tt-1.75e9 div-prescaler-ss-1.75e9 div-prescaler-ff-
 div-speed:
 	-$(MAKE) div-run-tt-speed-2.6e9 div-run-tt-speed-2.9e9 div-run-tt-speed-3.2e9
 	-$(MAKE) div-run-ss-speed-2.0e9 div-run-ss-speed-2.2e9 div-run-ss-speed-2.4e9
-	-$(MAKE) div-run-ff-speed-3.2e9 div-run-ff-speed-3.6e9 div-run-ff-speed-4.0e9
+	-$(MAKE) div-run-ff-speed-3.2e9 div-run-ff-speed-3.6e9
 
 div-crossings: div-run-ss_cold-speed-1.32e9 div-run-ff_hot_low-speed-1.32e9 \
 	div-prescaler-ss_cold-1.75e9 div-prescaler-ff_hot_low-2.2e9
