@@ -56,9 +56,9 @@ module loop_filter (
   // integral without windup
   assign integral_sum = 48'(integral) + gained_next + 48'(feed);
   always_comb begin
-    if (integral_sum < 0)         integral_next = '0;
-    else if (integral_sum >= TOP) integral_next = 36'(TOP - 1);
-    else                          integral_next = 36'(integral_sum);
+    if (integral_sum[47])           integral_next = '0;
+    else if (|integral_sum[46:34])  integral_next = 36'(TOP - 1);
+    else                            integral_next = 36'(integral_sum);
   end
 
   // the output takes the integral before its clamp, which differs only beyond a rail
@@ -68,8 +68,8 @@ module loop_filter (
 
   logic [9:0] code_next;
   always_comb begin
-    if (rounded < 0)          code_next = 10'd0;
-    else if (rounded > 1023)  code_next = 10'd1023;
+    if (rounded[47])          code_next = 10'd0;
+    else if (|rounded[46:10]) code_next = 10'd1023;
     else                      code_next = rounded[9:0];
   end
 

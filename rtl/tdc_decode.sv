@@ -76,27 +76,25 @@ module tdc_decode (
 
   // s0 of the clean state is inferred from three stages opposite the edge, so that
   // one misread stage moves the phase by one step at most.
-  logic [4:0] ring_phase;
+  logic [4:0]  ring_phase;
+  logic [14:0] phase_bits [5];
   always_comb begin
     logic level, first_half;
-    ring_phase = '0;
+    logic [4:0] value;
     for (int i = 0; i < STAGES; i++) begin
       level = (state_q[wrap(i + 6)] & ~state_q[wrap(i + 7)])
             | (state_q[wrap(i + 6)] & state_q[wrap(i + 8)])
             | (~state_q[wrap(i + 7)] & state_q[wrap(i + 8)]);
       first_half = level ^ ((i != 0) && (i % 2 == 0));
-      if (chosen[i]) ring_phase = ring_phase | 5'(wrap(i - 1) + (first_half ? 0 : STAGES));
+      value = 5'(wrap(i - 1) + (first_half ? 0 : STAGES));
+      for (int b = 0; b < 5; b++) phase_bits[b][i] = chosen[i] & value[b];
     end
+    for (int b = 0; b < 5; b++) ring_phase[b] = |phase_bits[b];
   end
 
   // phase and its increase since the last reading, both ways round
   logic [9:0] whole;
-  always_comb begin
-    whole = '0;
-    for (int q = 0; q < 32; q++) begin
-      if (count_q == 5'(q)) whole = 10'(30 * q);
-    end
-  end
+  assign whole = {count_q, 5'd0} - {4'd0, count_q, 1'b0};
   assign phase = whole + {5'd0, ring_phase};
 
   logic signed [11:0] forward, forward_wrapped, backward, backward_wrapped;

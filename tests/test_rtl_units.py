@@ -132,11 +132,40 @@ def test_decode_restart_discards_first():
     assert response[4][1] == -5
 
 
+def read_ring_sequence(path):
+    states = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2 or len(fields[0]) != STAGES or set(fields[0]) - {"0", "1"} \
+                or not fields[1].isdigit() or int(fields[1]) > 31:
+            raise ValueError(f"{path.name} line {number}: cannot read '{line}'")
+        # written s14 first
+        states.append(([int(bit) for bit in reversed(fields[0])], int(fields[1])))
+    return states
+
+
 def test_decode_sequence_from_the_ring_bench():
     sequence = CASES / "gro_state_sequence.txt"
     if not sequence.exists():
         pytest.xfail("gro_state_sequence.txt has not been written by the ring bench yet")
-    pytest.fail("the ring bench sequence is present and has no check here yet")
+    states = read_ring_sequence(sequence)
+    assert len(states) == 2 * STAGES
+    rows = [(1, format(word(levels), "x"), count, 1, 0) for levels, count in states]
+    response = run_bench("decode", rows, "ring_bench")
+    # one ring period from just after s0 rises, one step a state
+    first = 30 * states[0][1]
+    assert [r[0] for r in response] == list(range(first, first + 2 * STAGES))
+    assert all(r[1] == 1 for r in response[1:])
+
+
+def test_ring_sequence_reader_rejects_garbled_lines(tmp_path):
+    bad = tmp_path / "sequence.txt"
+    for text in ("01010101010101 6\n", "0101010101010x1 6\n", "010101010101011\n", "010101010101011 32\n"):
+        bad.write_text("# s14..s0 q\n" + text)
+        with pytest.raises(ValueError):
+            read_ring_sequence(bad)
 
 
 # modulator
