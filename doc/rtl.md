@@ -75,6 +75,12 @@ When spread is off and the fraction of N lies within 1/256 of an integer, the se
 
 Lock is set after `lock_cycles` consecutive cycles with the 16-cycle mean of phi within +/-0.25 output period. Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023. `lor` clears lock and sets `lol` without a clock, and while the loss of reference lasts the sequencer stops the loop. After 16 clean cycles it presets band and code again and the loop restarts with a discarded first difference, so lock returns only after a complete relock.
 
+## Timing
+
+Every path that starts at the TDC reading must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed, and all other products (the coefficient, the target term, 1/g and the gain update) run between registers. The only timing constraint is the 50 MHz clock on the falling edge of `ref_clk`, and the TDC inputs are sampled by the logic's own flops.
+
+The logic has not been through the OpenROAD flow here. A Yosys mapping of the logic to generic gates with Han-Carlson adders and Booth multipliers, without ABC, gives a longest path of 122 gates, from the captured ring state through the decode, the 1/g product and the lock detector's sum. With Yosys's default adders (ripple carry) a mapping to the ss 100C 1.60 V library, unsized and unplaced, misses 20 ns by about 47 ns, so the flow must use prefix adders (its wrapped-operator options) for this logic. The same default mapping keeps ABC busy for over 20 minutes on the array multipliers.
+
 ## Co-simulation wrapper
 
 `cosim/devspread_cosim.sv` wraps `devspread_ctrl` for d_cosim with one input and one output vector. `lor` is tied low. The d_cosim port lists the most significant bit first, so the first node of the input vector is `din[23]` and the first node of the output vector is `dout[21]`.
