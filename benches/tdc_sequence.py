@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tdc_bench as bench
 import tdc_measure as tm
 
+READ_THRESHOLD = 0.45
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -22,22 +24,26 @@ def main():
     vdd = bench.header_vdd(args.header)
     intervals = [2e-9] * 3 + [6.5e-9]
     os.makedirs(args.run, exist_ok=True)
-    refs = bench.write_deck(os.path.join(args.run, "deck.spice"), args.header, args.netlist, intervals, 2e-12, vdd)
+    # raw time points at a 5 ps maximum step, since a 2 ps output grid stalls the solver
+    refs = bench.write_deck(os.path.join(args.run, "deck.spice"), args.header, args.netlist, intervals, 50e-12, vdd,
+                            max_step=5e-12)
     with open(os.path.join(args.run, "log.txt"), "w") as log:
         subprocess.run(["ngspice", "-b", "deck.spice"], cwd=args.run, stdout=log, stderr=subprocess.DEVNULL, check=True)
     if "bench done" not in open(os.path.join(args.run, "log.txt")).read():
         raise tm.DecodeError("ngspice did not finish")
 
     data = np.loadtxt(os.path.join(args.run, "samples.txt"))
-    names = ["ref_clk", "read_clk", "div", "en"] + bench.OUTPUTS
+    names = ["ref_clk", "read_clk", "div", "en"] + bench.OUTPUTS + bench.RING
     col = {n: data[:, 1 + i] for i, n in enumerate(names)}
     t = data[:, 0]
-    ring = np.column_stack([col[f"s{k}"] for k in range(15)]) > vdd / 2
+    # ring nodes at the kit buffer's threshold, which is what the buffers pass on once the ring stops
+    threshold = READ_THRESHOLD * vdd
+    ring = np.column_stack([col[f"xtdc.r{k}"] for k in range(15)]) > threshold
     count = sum((col[f"q{k}"] > vdd / 2).astype(int) << k for k in range(5))
 
     # the second and third rises of s0 inside the long window bound one clean period
     last = refs[-1]
-    s0_up = bench.crossings(t, col["s0"], vdd / 2)
+    s0_up = bench.crossings(t, col["xtdc.r0"], threshold)
     s0_up = s0_up[(s0_up > last) & (s0_up < last + intervals[-1])]
     if s0_up.size < 3:
         raise tm.DecodeError("the long window holds fewer than two ring periods")
@@ -59,7 +65,7 @@ def main():
 
     with open(args.out, "w") as f:
         f.write("# s14..s0 q, one ring period from just after s0 rises\n")
-        f.write(f"# whole TDC schematic at {os.path.basename(args.header)}, buffered outputs at vdd/2\n")
+        f.write(f"# whole TDC schematic, {os.path.basename(os.path.dirname(os.path.abspath(args.header)))} corner, ring nodes at {READ_THRESHOLD} vdd\n")
         for state in states:
             f.write("".join(str(v) for v in reversed(state)) + f" {settled}\n")
     period = stop - start

@@ -18,7 +18,7 @@ xoverflop live vss alive vss vss vdd vdd over sky130_fd_sc_hd__dfstp_1
 
 * over-range timer
 * a p+ diffusion resistor rises with temperature and an oxide cap barely moves, so the timeout is longest at ss
-xprecharge timer live vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ refills the cap within 4 ns after a 15 ns window
+xprecharge timer live vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ refills the cap within 4 ns after a 15 ns window
 xdischarge timer live tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, well under a tenth of the resistor
 xrtimer tail vss vdd sky130_fd_pr__res_generic_pd w=0.42 l=10.5 $ sets the ss timeout with the gate cap
 xctimer vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pf gate cap, in inversion over the whole ramp
@@ -28,7 +28,7 @@ xpalive alive expired vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xnalive alive expired vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as its pmos, half width
 
 * window gate, low while the ring runs
-xpgate1 run_b open vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nand3 pull-up, sized to drive the 18 um split stage
+xpgate1 run_b open vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nand3 pull-up, drives the 21 um split stage
 xpgate2 run_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as above
 xpgate3 run_b alive vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as above
 xngate1 run_b open gate1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three in series, 1.5x the pull-up each
@@ -37,9 +37,9 @@ xngate3 gate2 alive vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 p
 
 * matched split into en and en_b
 * the pass gate stands in for an inverter delay so that both branches have two stages
-xpinvert run run_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inverting branch, loads run_b like the pass gate
+xpinvert run run_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inverting branch into the en_b driver, 2.5x the pass gate as their loads are
 xninvert run run_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as its pmos, half width
-xnpass pass vdd run_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass branch, same widths as the inverter
+xnpass pass vdd run_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass branch into the en driver
 xppass pass vss run_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xpalign1 pass run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak cross-coupled pair pulls the two edges together
 xnalign1 pass run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above

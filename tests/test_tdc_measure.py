@@ -1,0 +1,172 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import tdc_measure as tm  # noqa: E402
+import tdc_bench  # noqa: E402
+
+SEQUENCE = os.path.join(ROOT, "tests", "cases", "gro_state_sequence.txt")
+
+
+def ideal_states(flips):
+    """States of a plain 15-stage inverting ring from just after s0 rises, one stage flip at a time."""
+    state = [1] + [k % 2 for k in range(1, 15)]
+    states = [list(state)]
+    for _ in range(flips):
+        u = [k for k in range(15) if state[k] == state[k - 1]][0]
+        state[u] ^= 1
+        states.append(list(state))
+    return states
+
+
+def test_first_state_after_s0_rises_is_phase_zero():
+    state = [1] + [k % 2 for k in range(1, 15)]
+    assert tm.phase(state, 0) == 0
+    assert tm.phase(state, 3) == 90
+
+
+def test_every_flip_adds_one_and_the_counter_carries_at_s0():
+    states = ideal_states(60)
+    count, phases = 0, []
+    for previous, state in zip([None] + states[:-1], states):
+        if previous is not None and previous[0] == 0 and state[0] == 1:
+            count += 1
+        phases.append(tm.phase(state, count))
+    assert np.all(np.diff(phases) == 1)
+    assert phases[30] - phases[0] == 30
+
+
+def test_phase_wraps_at_960():
+    state = ideal_states(29)[-1]
+    assert tm.phase(state, 31) == 959
+    assert tm.phase(ideal_states(30)[-1], 0) == 0
+
+
+def test_codes_are_signed_and_unwrapped():
+    code = tm.codes([950, 10, 40, 30], [1, 1, 0, 1])
+    assert list(code) == [20, -30, 950]
+
+
+@pytest.mark.parametrize("state", [
+    [0, 0, 0] + [1, 0] * 6,
+    [1, 1, 1, 1] + [0, 1] * 5 + [0],
+    [1, 0] * 7,
+    [1, 0] * 7 + [2],
+])
+def test_garbled_states_fail(state):
+    with pytest.raises(tm.DecodeError):
+        tm.phase(state, 0)
+
+
+def test_counter_out_of_range_fails():
+    with pytest.raises(tm.DecodeError):
+        tm.phase([1] + [k % 2 for k in range(1, 15)], 32)
+
+
+def test_codes_need_matching_signs():
+    with pytest.raises(tm.DecodeError):
+        tm.codes([0, 10, 20], [1, 1])
+    with pytest.raises(tm.DecodeError):
+        tm.codes([0], [1])
+
+
+def quantized_codes(step, intervals, offset=0.3):
+    """Gated ring that keeps its phase between windows: code is the rise of floor(total phase)."""
+    total = offset + np.cumsum(np.asarray(intervals) / step)
+    read = np.floor(np.concatenate([[offset], total]))
+    return np.diff(read)
+
+
+def test_step_fit_recovers_the_step():
+    intervals = np.arange(0.5e-9, 6e-9, 37e-12)
+    for step in (25e-12, 45e-12):
+        fitted, _, residual = tm.step_fit(intervals, quantized_codes(step, intervals))
+        assert abs(fitted / step - 1) < 0.01
+        assert np.abs(residual).max() < 1.5
+
+
+def test_step_fit_rejects_a_falling_code():
+    intervals = np.arange(0.5e-9, 6e-9, 37e-12)
+    with pytest.raises(tm.DecodeError):
+        tm.step_fit(intervals, -quantized_codes(30e-12, intervals))
+
+
+def test_step_fit_rejects_bad_input():
+    with pytest.raises(tm.DecodeError):
+        tm.step_fit([1e-9, 2e-9], [1, 2])
+    with pytest.raises(tm.DecodeError):
+        tm.step_fit([1e-9] * 5, [1, 2, 3, 4, 5])
+
+
+def test_shaping_slope_of_differenced_white_error_is_near_20():
+    # first-order shaping of a white quantization error, as a held ring gives with a dithered ramp
+    rng = np.random.default_rng(4)
+    assert 17 < tm.shaping_slope(np.diff(rng.uniform(-0.5, 0.5, 257))) < 23
+
+
+def test_shaping_slope_tells_white_and_second_order_apart():
+    rng = np.random.default_rng(4)
+    assert abs(tm.shaping_slope(rng.uniform(-0.5, 0.5, 256))) < 4
+    assert tm.shaping_slope(np.diff(rng.uniform(-0.5, 0.5, 258), 2)) > 30
+
+
+def test_shaping_slope_of_the_bench_ramp_on_an_ideal_held_ring():
+    # one 256-cycle record scatters by a few dB per decade, so the mean over steps is checked
+    intervals = np.array(tdc_bench.ramp_intervals()[tdc_bench.WARMUP:])
+    slopes = []
+    for step in np.arange(18.5e-12, 35e-12, 0.5e-12):
+        error = quantized_codes(step, intervals) - intervals / step
+        slopes.append(tm.shaping_slope(error))
+    assert 17.5 < np.mean(slopes) < 20.5
+    assert np.percentile(slopes, 10) > 13
+
+
+def test_shaping_slope_rejects_short_or_garbled_records():
+    with pytest.raises(tm.DecodeError):
+        tm.shaping_slope(np.zeros(10))
+    bad = np.ones(256)
+    bad[5] = np.nan
+    with pytest.raises(tm.DecodeError):
+        tm.shaping_slope(bad)
+
+
+def test_crossings_find_rising_and_falling_edges():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t > 2) & (t < 7), 1.0, 0.0)
+    assert np.allclose(tdc_bench.crossings(t, v, 0.5), [2.005], atol=0.01)
+    assert np.allclose(tdc_bench.crossings(t, v, 0.5, rising=False), [7.005], atol=0.01)
+
+
+def test_header_without_vdd_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n.temp 27\n")
+    with pytest.raises(tm.DecodeError):
+        tdc_bench.header_vdd(str(header))
+
+
+def test_missing_samples_fail(tmp_path):
+    with pytest.raises(OSError):
+        tdc_bench.analyse(str(tmp_path), [6e-9], [2e-9], 1.8)
+
+
+def read_sequence():
+    rows = []
+    for line in open(SEQUENCE):
+        if line.startswith("#") or not line.strip():
+            continue
+        bits, count = line.split()
+        rows.append(([int(b) for b in reversed(bits)], int(count)))
+    return rows
+
+
+def test_simulated_sequence_follows_the_decode_convention():
+    rows = read_sequence()
+    assert len(rows) == 30
+    phases = [tm.phase(state, count) for state, count in rows]
+    assert phases[0] % 30 == 0
+    assert np.all(np.diff(phases) == 1)
+    assert rows[0][0][0] == 1 and rows[14][0][0] == 1 and rows[15][0][0] == 0
