@@ -172,9 +172,10 @@ module devspread_ctrl (
     .dac_code, .at_rail
   );
 
+  // lock is judged on the registered row, a cycle after the DAC code
   lock_detect detector (
     .clk(ref_clk), .rst_n, .lor, .run(running),
-    .phi, .phi_valid(running && code_valid), .at_rail, .lock_cycles,
+    .phi(debug_phi), .phi_valid(debug_code_valid), .at_rail, .lock_cycles,
     .lock, .lol, .settled
   );
 
