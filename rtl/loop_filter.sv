@@ -54,7 +54,7 @@ module loop_filter (
   assign gained_next  = settled + step_product;
 
   // integral without windup
-  assign integral_sum = 48'(integral) + gained_next + 48'(feed);
+  assign integral_sum = 48'(integral) + settled + step_product + 48'(feed);
   always_comb begin
     if (integral_sum[47])           integral_next = '0;
     else if (|integral_sum[46:34])  integral_next = 36'(TOP - 1);
