@@ -77,9 +77,16 @@ Lock is set after `lock_cycles` consecutive cycles with the 16-cycle mean of phi
 
 ## Timing
 
-Every path that starts at the TDC reading must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed, and all other products (the coefficient, the target term, 1/g and the gain update) run between registers. The only timing constraint is the 50 MHz clock on the falling edge of `ref_clk`, and the TDC inputs are sampled by the logic's own flops.
+Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`, and `lor` acts only through asynchronous clears.
 
-The logic has not been through the OpenROAD flow here. A Yosys mapping of the logic to generic gates with Han-Carlson adders and Booth multipliers, without ABC, gives a longest path of 122 gates, from the captured ring state through the decode, the 1/g product and the lock detector's sum. With Yosys's default adders (ripple carry) a mapping to the ss 100C 1.60 V library, unsized and unplaced, misses 20 ns by about 47 ns, so the flow must use prefix adders (its wrapped-operator options) for this logic. The same default mapping keeps ABC busy for over 20 minutes on the array multipliers.
+The logic has not been through the project's OpenROAD flow. The results below come from Yosys and OpenROAD runs outside it, on the ss 100C 1.60 V library with a 5% derate.
+
+| Mapping | Placement and repair | Worst setup slack | Path |
+|---|---|---|---|
+| Yosys defaults with Booth multipliers (ripple-carry adders) | none, unsized | -31.1 ns | ring state to accumulator |
+| same | global placement, `repair_design`, `repair_timing` | -15.4 ns | ring state to accumulator |
+
+Mapped to generic gates with Han-Carlson adders, the longest path is 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). The ripple-carry adders of the default mapping account for most of the miss, so the flow must use prefix adders for this logic (the wrapped-operator or arithmetic-swap options of the stock flow). With the default mapping, ABC also runs for more than 20 minutes on the array multipliers unless Booth multipliers are chosen.
 
 ## Co-simulation wrapper
 
