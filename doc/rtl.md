@@ -79,7 +79,7 @@ Lock is set after `lock_cycles` consecutive cycles with the 16-cycle mean of phi
 
 Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`, and `lor` acts only through asynchronous clears.
 
-The logic has not been through the project's OpenROAD flow. The results below come from Yosys and OpenROAD runs outside it, on the ss 100C 1.60 V library with a 5% derate.
+The logic has not been through the project's OpenROAD flow. The results below come from Yosys and OpenROAD runs outside it, on the logic of commit 7ed72b1, with the ss 100C 1.60 V library and a 5% derate.
 
 | Mapping | Placement and repair | Worst setup slack | Path |
 |---|---|---|---|
