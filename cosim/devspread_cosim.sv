@@ -19,6 +19,11 @@ module devspread_cosim (
     return value;
   endfunction
 
+  function automatic integer whole(input string key, input real value, input real low, input real high);
+    if (value != $floor(value)) $fatal(1, "cosim_config.txt: %s %g is not a whole number", key, value);
+    return $rtoi(checked(key, value, low, high));
+  endfunction
+
   // configuration
   initial begin
     integer config_file, fields, seen;
@@ -41,21 +46,24 @@ module devspread_cosim (
       if (fields == 3 || $sscanf(line, "%s %f", key, value) != 2) begin
         $fatal(1, "cosim_config.txt: cannot read line '%s'", line);
       end
+      foreach (names[i]) begin
+        if (key == names[i] && seen[i]) $fatal(1, "cosim_config.txt: %s given twice", key);
+      end
       case (key)
         "n": begin
           n_target = 29'($rtoi(checked(key, value, 8.0, 31.9) * 16777216.0 + 0.5));
           seen |= 1;
         end
         "spread": begin
-          spread_enable = checked(key, value, 0.0, 1.0) != 0.0;
+          spread_enable = whole(key, value, 0.0, 1.0) != 0;
           seen |= 2;
         end
         "band": begin
-          cal_band = 4'($rtoi(checked(key, value, 0.0, 15.0)));
+          cal_band = 4'(whole(key, value, 0.0, 15.0));
           seen |= 4;
         end
         "code": begin
-          cal_code = 10'($rtoi(checked(key, value, 0.0, 1023.0)));
+          cal_code = 10'(whole(key, value, 0.0, 1023.0));
           seen |= 8;
         end
         "g": begin
@@ -71,11 +79,11 @@ module devspread_cosim (
           seen |= 64;
         end
         "lock_cycles": begin
-          lock_cycles = 10'($rtoi(checked(key, value, 0.0, 1023.0)));
+          lock_cycles = 10'(whole(key, value, 0.0, 1023.0));
           seen |= 128;
         end
         "bias_wait_cycles": begin
-          bias_wait_cycles = 16'($rtoi(checked(key, value, 0.0, 65535.0)));
+          bias_wait_cycles = 16'(whole(key, value, 0.0, 65535.0));
           seen |= 256;
         end
         default: $fatal(1, "cosim_config.txt: unknown key '%s'", key);

@@ -141,6 +141,8 @@ def test_modulus_follows_n(good_run):
     ("garbled_value", config_text({"g": "fast"}), "cannot read line"),
     ("extra_field", config_text({"band": "9 10"}), "cannot read line"),
     ("out_of_range", config_text({"code": "2048"}), "outside"),
+    ("not_whole", config_text({"band": "9.5"}), "not a whole number"),
+    ("repeated_key", config_text() + "band 3\n", "band given twice"),
 ])
 def test_bad_configuration_fails_loudly(library, name, text, message):
     folder, result = run_deck(library, name, text)

@@ -107,7 +107,7 @@ Mapped to generic gates with Han-Carlson adders, the longest path is 116 two-inp
 | dout[20] | lock |
 | dout[21] | lol |
 
-At its first evaluation the wrapper reads `cosim_config.txt` from the working directory, one `key value` pair a line. A missing file, an unknown or missing key, a line with other than two fields, a value that is not a number or a value out of range ends the run with `$fatal`.
+At its first evaluation the wrapper reads `cosim_config.txt` from the working directory, one `key value` pair a line. A missing file, an unknown, missing or repeated key, a line with other than two fields, a value that is not a number, a fraction where a whole number is needed or a value out of range ends the run with `$fatal`.
 
 | Key | Meaning | Range | Converted to |
 |---|---|---|---|
@@ -146,7 +146,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 |---|---|
 | test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, gain held until settled, over-range phi |
 | test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails |
-| test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and six bad configurations that must end the run |
+| test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
 The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
 
