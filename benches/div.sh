@@ -1,5 +1,7 @@
 #!/bin/bash
-# divider bench: every modulus change at 1.32 GHz, words from a kit flop on the falling reference edge
+# divider bench: every modulus change, words from a kit flop on the falling reference edge
+# the input runs at 1.35 GHz, 27 reference periods and a little above the 1.32 GHz the divider must reach,
+# so that each word change keeps one phase to the input edges
 set -euo pipefail
 
 root=$(pwd)
@@ -7,7 +9,7 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-input_hz=${DIV_INPUT_HZ:-1.32e9}
+input_hz=${DIV_INPUT_HZ:-1.35e9}
 sequence=${DIV_SEQUENCE:-full}
 
 for file in "$header" "$netlist" "$cells" "$root/circuits/divider.spice" "$root/benches/div_bench.py"; do
@@ -26,6 +28,7 @@ cd "$run"
 rm -f div_wave.txt div.log div.spice
 sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd" --sequence "$sequence")
 stop=$(python3 "$root/benches/div_bench.py" stop --sequence "$sequence")
+delay=$(python3 "$root/benches/div_bench.py" delay --input-hz "$input_hz")
 step=$(python3 -c "print(f'{1 / (50 * $input_hz):.3e}')")
 
 cat > div.spice <<END
@@ -40,7 +43,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * oscillator stand-in, a pulse through a kit inverter chain
-vclock clock_source vss pulse(0 {vdd} 0.2n 60p 60p {0.5/input_hz-60e-12} {1/input_hz})
+vclock clock_source vss pulse(0 {vdd} $delay 60p 60p {0.5/input_hz-60e-12} {1/input_hz})
 rclock clock_source clock_gate 100
 xclock1 clock_gate vss vss vdd vdd clock_mid sky130_fd_sc_hd__inv_2
 xclock2 clock_mid vss vss vdd vdd osc sky130_fd_sc_hd__inv_4

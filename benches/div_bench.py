@@ -8,18 +8,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.waveform import crossings, load_wrdata
 
 REFERENCE_PERIOD = 20e-9
-WARMUP_WORDS = (24, 24)
+# the idle fourth cell holds its power-up state until four cycles of 16 or more have run
+WARMUP_WORDS = (16, 16, 16)
 PAIRS = ((15, 16), (19, 20), (23, 24), (14, 17), (22, 26))
 SWEEP = tuple(range(14, 27))
 # short run for the speed search: both chain lengths, the extension change and every swallow
-SPEED_WORDS = (24, 24, 15, 16, 31, 15, 31, 16, 14, 17)
+SPEED_WORDS = WARMUP_WORDS + (15, 16, 31, 15, 31, 16, 14, 17)
 # the loop's own operating point, 1.2 GHz divided by 24
-POWER_WORDS = (24,) * 6
+POWER_WORDS = (24,) * 7
 BITS = 5
 COLUMNS = ("in", "div") + tuple(f"p_in{k}" for k in range(BITS))
 
-# a word change this close to a div edge may be taken by either cycle
-COLLISION_WINDOW = 0.5e-9
+# The input runs at a whole multiple of the reference, so every word change keeps one phase to the
+# input edges. That phase is set half an input period away from the register's load, as the loop
+# keeps the logic's write away from div, and a change this close to a div edge fails the run.
+COLLISION_WINDOW = 0.2e-9
+# word change at p_in, and register load after the edge of the input pulse source, both at tt
+WORD_CHANGE = 10.71e-9
+LOAD_AFTER_INPUT = 0.22e-9
 # an input edge this close to a div edge makes the count ambiguous
 EDGE_GUARD = 30e-12
 
@@ -50,6 +56,15 @@ def word_pwl(words, bit, vdd, edge=100e-12):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
+def clock_delay(input_hz):
+    """Delay of the input pulse that puts the word changes half an input period from the loads."""
+    ratio = input_hz * REFERENCE_PERIOD
+    if ratio < 1 or abs(ratio - round(ratio)) > 1e-6:
+        raise ValueError(f"input at {input_hz:.6g} Hz is not a whole multiple of the reference")
+    period = 1 / input_hz
+    return (WORD_CHANGE - LOAD_AFTER_INPUT - period / 2) % period
+
+
 def count_cycles(t, data, vdd, start):
     """Input periods between successive div rises after `start`, with the word each must count."""
     level = vdd / 2
@@ -70,10 +85,17 @@ def count_cycles(t, data, vdd, start):
         bit_edges.append(np.sort(np.concatenate([crossings(t, v, level, "rise"),
                                                   crossings(t, v, level, "fall")])))
 
+    changes = np.sort(np.concatenate(bit_edges))
+    if len(changes):
+        gap = np.min(np.abs(changes[:, None] - div[None, :]), axis=0)
+        if np.any(gap < COLLISION_WINDOW):
+            where = div[np.argmin(gap)]
+            raise ValueError(f"p_in changes within {COLLISION_WINDOW:.0e} s of the div edge at {where:.4e} s")
+
     cycles = []
     for j in range(len(div) - 1):
         count = int(np.count_nonzero((clock > div[j]) & (clock <= div[j + 1])))
-        cycles.append((div[j], count, word_choices(t, data, vdd, div[j], bit_edges)))
+        cycles.append((div[j], count, word_at(t, data, vdd, div[j])))
     return cycles
 
 
@@ -87,21 +109,11 @@ def word_at(t, data, vdd, when):
     return word
 
 
-def word_choices(t, data, vdd, when, bit_edges):
-    """The word a div edge loads, or both words when p_in changes inside the collision window."""
-    near = any(np.any(np.abs(edges - when) < COLLISION_WINDOW) for edges in bit_edges)
-    if not near:
-        return (word_at(t, data, vdd, when),)
-    before = word_at(t, data, vdd, when - COLLISION_WINDOW)
-    after = word_at(t, data, vdd, when + COLLISION_WINDOW)
-    return tuple(sorted({before, after}))
-
-
 def coverage_gaps(cycles):
-    """Moduli and pair changes the bench must reach that no cleanly loaded cycle reached."""
-    clean = [choices[0] if len(choices) == 1 else None for _, _, choices in cycles]
-    missing = [f"modulus {m}" for m in SWEEP if m not in clean]
-    steps = set(zip(clean[:-1], clean[1:]))
+    """Moduli and pair changes the bench must reach that no counted cycle reached."""
+    words = [word for _, _, word in cycles]
+    missing = [f"modulus {m}" for m in SWEEP if m not in words]
+    steps = set(zip(words[:-1], words[1:]))
     for first, second in PAIRS:
         for step in ((first, second), (second, first)):
             if step not in steps:
@@ -137,6 +149,10 @@ def deck_command(args):
         print(f"vword{k} word{k}_source vss pwl({word_pwl(words, k, args.vdd)})")
 
 
+def delay_command(args):
+    print(f"{clock_delay(args.input_hz):.4e}")
+
+
 def stop_command(args):
     print(f"{len(word_sequence(args.sequence)) * REFERENCE_PERIOD + 12e-9:.4e}")
 
@@ -144,15 +160,12 @@ def stop_command(args):
 def count_command(args):
     t, data = load_wrdata(args.wave, COLUMNS)
     cycles = count_cycles(t, data, args.vdd, args.start)
-    miscounts = [(when, count, choices) for when, count, choices in cycles if count not in choices]
-    for when, count, choices in miscounts:
-        expected = " or ".join(str(c) for c in choices)
-        print(f"div: cycle at {when * 1e9:.3f} ns counted {count}, expected {expected}")
+    miscounts = [(when, count, word) for when, count, word in cycles if count != word]
+    for when, count, word in miscounts:
+        print(f"div: cycle at {when * 1e9:.3f} ns counted {count}, expected {word}")
     gaps = coverage_gaps(cycles) if args.sequence == "full" else []
-    collisions = sum(1 for _, _, choices in cycles if len(choices) > 1)
     delay = retime_delay(t, data, args.vdd, args.start)
-    print(f"div: {len(cycles)} cycles, {collisions} with a word change at the edge, "
-          f"input to div delay {delay * 1e12:.0f} ps")
+    print(f"div: {len(cycles)} cycles, input to div delay {delay * 1e12:.0f} ps")
     if gaps:
         print("div: not reached: " + ", ".join(gaps), file=sys.stderr)
         return 1
@@ -178,12 +191,14 @@ def main(argv=None):
     deck = commands.add_parser("deck")
     deck.add_argument("--vdd", type=float, required=True)
     deck.add_argument("--sequence", choices=("full", "speed", "power"), default="full")
+    delay = commands.add_parser("delay")
+    delay.add_argument("--input-hz", type=float, required=True)
     stop = commands.add_parser("stop")
     stop.add_argument("--sequence", choices=("full", "speed", "power"), default="full")
     count = commands.add_parser("count")
     count.add_argument("--vdd", type=float, required=True)
     count.add_argument("--sequence", choices=("full", "speed", "power"), default="full")
-    count.add_argument("--start", type=float, default=2 * REFERENCE_PERIOD + 5e-9)
+    count.add_argument("--start", type=float, default=len(WARMUP_WORDS) * REFERENCE_PERIOD + 5e-9)
     count.add_argument("wave")
     prescaler = commands.add_parser("prescaler")
     prescaler.add_argument("--vdd", type=float, required=True)
@@ -193,6 +208,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.command == "deck":
         deck_command(args)
+        return 0
+    if args.command == "delay":
+        delay_command(args)
         return 0
     if args.command == "stop":
         stop_command(args)

@@ -29,8 +29,8 @@ div-prescaler-%: $(DIV_LEAVES) $(DIV_SCRIPTS)
 	  SIGNOFF_DIR=$(abspath $(BUILD)/div/prescaler-$*) PRESCALER_INPUT_HZ=$(word 2,$(parts)) \
 	  bash benches/div_prescaler.sh | tee $(BUILD)/div/prescaler-$*/result.txt
 
-# the whole word sequence at 1.32 GHz at each corner
-div-bench: div-run-tt-full-1.32e9 div-run-ss-full-1.32e9 div-run-ff-full-1.32e9
+# the whole word sequence at 1.35 GHz at each corner
+div-bench: div-run-tt-full-1.35e9 div-run-ss-full-1.35e9 div-run-ff-full-1.35e9
 
 # prescaler at the top of the bands: 1.75 GHz at tt and ss, 2.2 GHz at ff
 div-prescaler: div-prescaler-tt-1.75e9 div-prescaler-ss-1.75e9 div-prescaler-ff-2.2e9
@@ -41,7 +41,7 @@ div-speed:
 	-$(MAKE) div-run-ss-speed-2.0e9 div-run-ss-speed-2.2e9 div-run-ss-speed-2.4e9
 	-$(MAKE) div-run-ff-speed-3.2e9 div-run-ff-speed-3.6e9
 
-div-crossings: div-run-ss_cold-speed-1.32e9 div-run-ff_hot_low-speed-1.32e9 \
+div-crossings: div-run-ss_cold-speed-1.35e9 div-run-ff_hot_low-speed-1.35e9 \
 	div-prescaler-ss_cold-1.75e9 div-prescaler-ff_hot_low-2.2e9
 
 # divider supply at the loop's operating point, 1.2 GHz divided by 24

@@ -9,7 +9,7 @@ import div_bench
 from div_bench import BITS, COLUMNS, REFERENCE_PERIOD, count_cycles, coverage_gaps, main, word_sequence
 
 VDD = 1.8
-CLOCK = 1 / 1.32e9
+CLOCK = 1 / 1.35e9
 EDGE = 40e-12
 STEP = 5e-12
 
@@ -32,7 +32,7 @@ def pulses(t, starts, width):
     return v
 
 
-def ideal_run(words, delay=250e-12, slip=None, change_offset=10.4e-9, div_width=CLOCK, first_edge=3e-9):
+def ideal_run(words, delay=250e-12, slip=None, change_offset=10.51e-9, div_width=CLOCK, first_edge=3e-9):
     """Waveforms of a divider that loads the word at p_in on each div edge and counts it exactly.
 
     slip maps a cycle number to a count error, to plant a miscount.
@@ -79,11 +79,9 @@ def test_exact_divider_has_no_miscount(clean_run):
     t, data, edges = clean_run
     cycles = count_cycles(t, data, VDD, 45e-9)
     assert len(cycles) > 40
-    assert all(count in choices for _, count, choices in cycles)
+    assert all(count == word for _, count, word in cycles)
     assert coverage_gaps(cycles) == []
-    # every counted cycle is the word loaded at its own first edge
-    words = [choices[0] for _, _, choices in cycles if len(choices) == 1]
-    assert set(words) >= set(range(14, 27))
+    assert set(word for _, _, word in cycles) >= set(range(14, 27))
 
 
 def test_counts_match_known_words():
@@ -107,7 +105,7 @@ def test_double_count_is_found():
     words = [24, 24, 16, 16, 16, 16]
     t, data, _ = ideal_run(words, slip={4: 16})
     cycles = count_cycles(t, data, VDD, 45e-9)
-    wrong = [count for _, count, choices in cycles if count not in choices]
+    wrong = [count for _, count, word in cycles if count != word]
     assert wrong == [32]
 
 
@@ -116,7 +114,7 @@ def test_falling_div_edges_are_not_counted():
     words = [24, 24, 18, 18, 18, 18]
     t, data, _ = ideal_run(words, div_width=lambda k: CLOCK * (1 + (k % 3)))
     cycles = count_cycles(t, data, VDD, 45e-9)
-    assert all(count in choices for _, count, choices in cycles)
+    assert all(count == word for _, count, word in cycles)
 
 
 def test_passes_whole_file(clean_run, tmp_path, capsys):
@@ -126,33 +124,33 @@ def test_passes_whole_file(clean_run, tmp_path, capsys):
     assert "miscounts = 0" in capsys.readouterr().out
 
 
-def test_word_change_at_the_edge_takes_either_word():
+def test_word_change_at_a_div_edge_fails():
     words = [24, 24, 16, 20, 16, 20]
     t, data, edges = ideal_run(words)
-    target = edges[(edges > 50e-9)][0]
+    target = edges[edges > 50e-9][0]
     # move the word changes so that one lands 0.1 ns after a div edge
-    offset = target + 0.1e-9 - 2 * REFERENCE_PERIOD
-    t, data, edges = ideal_run(words, change_offset=offset)
-    cycles = count_cycles(t, data, VDD, 45e-9)
-    both = [choices for _, _, choices in cycles if len(choices) == 2]
-    assert both
+    t, data, edges = ideal_run(words, change_offset=target + 0.1e-9 - 2 * REFERENCE_PERIOD)
+    with pytest.raises(ValueError, match="p_in changes within"):
+        count_cycles(t, data, VDD, 45e-9)
 
 
-def test_collision_cycle_that_counts_neither_word_is_a_miscount():
-    words = [24, 24, 16, 20, 16, 20]
-    t, data, edges = ideal_run(words)
-    target = edges[(edges > 50e-9)][0]
-    offset = target + 0.1e-9 - 2 * REFERENCE_PERIOD
-    t, data, edges = ideal_run(words, change_offset=offset)
-    index = int(np.flatnonzero(edges == edges[(edges > 50e-9)][0])[0])
-    t, data, edges = ideal_run(words, change_offset=offset, slip={index: 7})
-    cycles = count_cycles(t, data, VDD, 45e-9)
-    wrong = [(count, choices) for _, count, choices in cycles if count not in choices]
-    assert len(wrong) == 1 and len(wrong[0][1]) == 2
+def test_clock_delay_puts_word_changes_between_loads():
+    for input_hz in (1.35e9, 2.0e9, 3.2e9):
+        period = 1 / input_hz
+        delay = div_bench.clock_delay(input_hz)
+        assert 0 <= delay < period
+        phase = (div_bench.WORD_CHANGE - delay - div_bench.LOAD_AFTER_INPUT) % period
+        assert phase == pytest.approx(period / 2, abs=1e-15)
+
+
+def test_clock_delay_needs_a_whole_multiple():
+    with pytest.raises(ValueError, match="whole multiple"):
+        div_bench.clock_delay(1.32e9)
 
 
 def test_missing_modulus_is_reported(tmp_path, capsys):
-    words = [24, 24] + [w for w in word_sequence()[2:] if w != 21]
+    warmup = len(div_bench.WARMUP_WORDS)
+    words = word_sequence()[:warmup] + [w for w in word_sequence()[warmup:] if w != 21]
     t, data, _ = ideal_run(words)
     write_wave(tmp_path / "wave.txt", t, data)
     assert main(["count", "--vdd", str(VDD), str(tmp_path / "wave.txt")]) == 1
