@@ -8,7 +8,7 @@ BIAS_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 bias-test:
 	$(PYTHON) -m pytest -q tests/test_bias_*.py
 
-bias-benches: $(foreach corner,$(BIAS_CORNERS),bias-startup-$(corner) bias-dac-$(corner) bias-buffer-$(corner))
+bias-benches: $(foreach corner,$(BIAS_CORNERS),bias-startup-$(corner) bias-dac-$(corner) bias-carry-$(corner) bias-buffer-$(corner))
 
 # plain decks outside signoff: the bench's title, the corner's models, the kit cells, the leaves, then the bench
 define bias_deck
@@ -26,6 +26,10 @@ bias-startup-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/bias.sp
 bias-dac-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac.sp
 	$(call bias_deck,dac-$*,benches/dac.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
 	grep -q '^dnl_lsb' $(BIAS_BUILD)/dac-$*/result.txt
+
+bias-carry-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac_glitch.sp
+	$(call bias_deck,carry-$*,benches/dac_glitch.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
+	grep -q '^carry_error_fc' $(BIAS_BUILD)/carry-$*/result.txt
 
 bias-buffer-%: circuits/clk_buffer.spice benches/clk_buffer.sp
 	$(call bias_deck,buffer-$*,benches/clk_buffer.sp,$*,,circuits/clk_buffer.spice)

@@ -214,3 +214,36 @@ def test_buffer_stuck_output_prints_nothing(tmp_path):
     output = run(tmp_path, "clk_buffer.sp", buffer_netlist(toggling=False))
     assert figures(output, "duty_pct") == []
     assert output.count("no clean edges") == 3
+
+
+# dac charge error at the carry
+
+
+def carry_netlist(rise_fc, fall_fc, step=UNIT):
+    def pulse(start, charge_fc):
+        level = charge_fc * 1e-15 / 1e-9
+        return f"{start + 10e-9:.9g} 0 {start + 10.01e-9:.9g} {level:.9g} {start + 11e-9:.9g} {level:.9g} {start + 11.01e-9:.9g} 0"
+    steps = f"0 0 1.5u 0 1.5001u {step:.9g} 1.7u {step:.9g} 1.7001u 0 1.9u 0"
+    return f"""
+ibase 0 iout {BASE}
+istep 0 iout pwl({steps})
+irise 0 iout pwl(0 0 {pulse(1.5e-6, rise_fc)})
+ifall 0 iout pwl(0 0 {pulse(1.7e-6, fall_fc)})
+vsense iout 0 0
+"""
+
+
+@pytest.mark.parametrize("rise, fall", [(-30, -50), (-50, -30), (40, -10)])
+def test_carry_known_charge_errors(tmp_path, rise, fall):
+    output = run(tmp_path, "dac_glitch.sp", carry_netlist(rise, fall))
+    assert figures(output, "carry_error_rise_fc") == pytest.approx([rise], abs=0.5)
+    assert figures(output, "carry_error_fall_fc") == pytest.approx([fall], abs=0.5)
+    assert figures(output, "carry_error_fc") == pytest.approx([max(abs(rise), abs(fall))], abs=0.5)
+
+
+def test_carry_without_step_prints_nothing(tmp_path):
+    assert figures(run(tmp_path, "dac_glitch.sp", carry_netlist(-30, -50, step=0)), "carry_error_fc") == []
+
+
+def test_carry_reversed_step_prints_nothing(tmp_path):
+    assert figures(run(tmp_path, "dac_glitch.sp", carry_netlist(-30, -50, step=-UNIT)), "carry_error_fc") == []
