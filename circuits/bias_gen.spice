@@ -7,7 +7,7 @@ xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 
 xmn2 pcore vbn sense vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ k = 4 against xmn1
 xmp1 vbn pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, 20 uA
 xmp2 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, 20 uA
-xrs sense vss vss sky130_fd_pr__res_generic_nd w=1 l=32 $ sets 20 uA; positive tc offsets the mobility
+xrs sense vss vss sky130_fd_pr__res_generic_nd w=1 l=32 $ 20 uA, ndiff tc and corner spread keep the current flat over the corners
 
 * start-up
 xms1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
@@ -15,7 +15,7 @@ xms2 kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xms3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down from the zero state
 
 * dac reference, the dac unit cell at m = 128
-xmn3 vbp_raw vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 uA, gm for a 0.4 us settle
+xmn3 vbp_raw vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 uA, 128 units at the 0.78 uA lsb
 xmpr src_ref vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=128 mult=128 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ dac unit source
 xmpc vbp_raw vbc src_ref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=128 mult=128 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dac unit cascode
 
