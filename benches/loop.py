@@ -38,9 +38,10 @@ START_EDGES = 41
 PRECLOCK_PERIOD = 1e-9
 FIRST_EDGE = 45e-9
 
-# settling run, in reference cycles after the first analog edge
-SETTLE_CYCLES = 250
-STEP_CYCLE = 100
+# settling run, in reference cycles after the first analog edge: about 3 us, the step once the
+# loop has its first reading
+SETTLE_CYCLES = 160
+STEP_CYCLE = 3
 LOCK_CYCLES = 16
 
 # parallel ngspice processes for the block fits
@@ -186,7 +187,8 @@ def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
 
 
 def fit_oscillator(corner, pool):
-    """Band nearest the target at mid-code, then the chosen band's curve, as the sequencer would."""
+    """Band nearest the spread's centre at mid-code, then the band's curve, as the sequencer would.
+    The stored code is the one for the top of the triangle, where the spread starts."""
     target = F_TARGET * (1 - 0.0025)
     measured = {}
 
@@ -216,10 +218,10 @@ def fit_oscillator(corner, pool):
     kdco = (frequencies[2] - frequencies[0]) / (codes[2] - codes[0])
     if kdco <= 0:
         raise BenchError(f"oscillator gain {kdco:.3g} Hz/LSB is not positive in band {band}")
-    roots = np.roots(coefficients - np.array([0, 0, target]))
+    roots = np.roots(coefficients - np.array([0, 0, F_TARGET]))
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and -50 <= r.real <= 1073]
     if not real:
-        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz "
+        raise BenchError(f"band {band} does not reach {F_TARGET / 1e9:.4f} GHz "
                          f"({frequencies[0] / 1e9:.4f} to {frequencies[2] / 1e9:.4f} GHz at codes 128 to 896)")
     code = int(round(min(real, key=lambda r: abs(r - 512))))
     return {
@@ -273,8 +275,9 @@ def read_tdc(t, traces, vdd, sample_times):
 
 
 def fit_tdc(corner):
-    # the first window only sets the held state
-    windows = [1.0e-9] + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    # the ring leaves its power-up state in the first windows, which only set the held state
+    warmup = 4
+    windows = [1.0e-9] * warmup + [1.0e-9 + 0.25e-9 * k for k in range(13)]
     stop = 5e-9 + (len(windows) - 1 + 0.8) * T_REF
     folder, _, _ = run_spice(corner, "tdc_fit", tdc_deck(corner, windows, stop))
     names = ["ref_clk"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
@@ -282,14 +285,14 @@ def fit_tdc(corner):
     falls = waveform.crossings(t, traces.pop("ref_clk"), corner.vdd / 2, "fall")
     if len(falls) < len(windows):
         raise BenchError(f"tdc fit saw {len(falls)} reference falls, expected {len(windows)}")
-    readings = read_tdc(t, traces, corner.vdd, falls[: len(windows)] + 1e-9)
+    readings = [None] * (warmup - 1) + read_tdc(t, traces, corner.vdd, falls[warmup - 1: len(windows)] + 1e-9)
     codes = []
-    for k in range(1, len(readings)):
+    for k in range(warmup, len(readings)):
         phase, sign, over = readings[k]
         if over or sign != 1:
             raise BenchError(f"tdc window {windows[k] * 1e9:.2f} ns read sign {sign} over {over}")
         codes.append(ring.phase_difference(phase, readings[k - 1][0]))
-    slope, offset = np.polyfit(np.array(windows[1:]), np.array(codes), 1)
+    slope, offset = np.polyfit(np.array(windows[warmup:]), np.array(codes), 1)
     if slope <= 0:
         raise BenchError(f"tdc code falls with the window ({slope:.3g} per second)")
     return {"step": 1.0 / slope, "offset_steps": offset, "codes": codes, "windows": windows}
@@ -366,13 +369,14 @@ def settling_deck(corner, stand_in_vvp):
         "astand [" + " ".join(f"band{k}_d" for k in reversed(range(4))) + " "
         + " ".join(f"code{k}_d" for k in reversed(range(10))) + " "
         + " ".join(f"mod{k}_d" for k in reversed(range(5))) + "] [div_d] stand_in",
-        f".model stand_in d_cosim simulation=\"ivlng\" sim_args=[\"{stand_in_vvp}\"] delay=1p",
+        # a second co-simulation needs its own irreversible index, or ngspice crashes
+        f".model stand_in d_cosim simulation=\"ivlng\" sim_args=[\"{stand_in_vvp}\"] delay=1p irreversible=2",
         "adiv [div_d] [div_drive] to_analog",
         logic_buffer("div_drive", "div"),
         ".control",
         "set num_threads=1",
         "save v(ref_clk) v(div)",
-        f"tran 20p {stop:.4e} 0 50p",
+        f"tran 20p {stop:.4e} 0 100p",
         "wrdata edges.txt v(ref_clk) v(div)",
         "rusage tranpoints",
         ".endc",
@@ -394,7 +398,7 @@ def read_cosim_log(path):
         raise BenchError(f"the logic wrote no log at {path}")
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    needed = {"cycle", "e_q", "phi", "dac_code", "modulus", "lock"}
+    needed = {"cycle", "e_q", "phi", "dac_code", "modulus", "band", "lock"}
     if not rows or not needed <= set(rows[0]):
         raise BenchError(f"{path} lacks columns {sorted(needed - set(rows[0] if rows else {}))}")
     try:
@@ -451,14 +455,21 @@ def run_settling(corner, calibration, tdc):
     config = write_config(folder, calibration, tdc)
     f0, f1, f2 = calibration["poly"][2], calibration["poly"][1], calibration["poly"][0]
     t_out = 1.0 / (f0 + f1 * config["code"] + f2 * config["code"] ** 2)
-    # divider edges near the reference edges plus the window target
-    start = (FIRST_EDGE + WINDOW_TARGET - calibration["divider_delay"]) % (int(N_MEAN) * t_out)
+    # first divider edge at the first reference edge plus the window target; an earlier one would
+    # open a window that only the next reference edge closes
+    start = FIRST_EDGE + WINDOW_TARGET - calibration["divider_delay"] - int(N_MEAN) * t_out
+    if start <= 0:
+        raise BenchError(f"the first reference edge at {FIRST_EDGE * 1e9:.0f} ns is too early for the stand-in")
     (folder / "stand_in.txt").write_text(
         f"{calibration['band']} {f0:.9e} {f1:.9e} {f2:.9e} {calibration['divider_delay'] * 1e12:.3f} "
-        f"4000 {max(start, 1e-12) * 1e12:.3f} {(2e-9 + START_EDGES * PRECLOCK_PERIOD) * 1e12:.1f} "
-        f"{int(N_MEAN)}\n")
+        f"4000 {start * 1e12:.3f} {int(N_MEAN)}\n")
     _, elapsed, points = run_spice(corner, "settling", settling_deck(corner, vvp))
     rows = read_cosim_log(folder / "cosim_log.csv")
+    if analog_index(rows[-1]) < SETTLE_CYCLES - 3:
+        raise BenchError(f"the logic's log ends at cycle {analog_index(rows[-1])} of {SETTLE_CYCLES}")
+    wrong_band = [row for row in rows if row["band"] != calibration["band"]]
+    if wrong_band:
+        raise BenchError(f"the logic left the fitted band {calibration['band']} at cycle {wrong_band[0]['cycle']:.0f}")
     t, traces = waveform.load_wrdata(folder / "edges.txt", ["ref_clk", "div"])
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     log_path = folder / "loop_log.csv"

@@ -96,3 +96,55 @@ list (``signoff/pending``).
      - medium
      - Speed measured first; the two-run form where the full run does not fit 30 minutes a corner.
      - Loop bench prints its steps per second and the estimate of the full run.
+
+A second reading of the plan and the specification found five more faults, each worked by hand and not
+simulated. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - SR-1
+     - The DAC spans +/-10% about mid-code. After a band search that leaves the target 6.5% from mid-code
+       and 0.5% of spread, about 3% is left for drift, while a supply falling slowly from 1.80 V to 1.71 V
+       slows the ring by up to 5.7%. The DAC reaches its rail and lock is lost, and nothing returns to the
+       band search.
+     - high
+     - The DAC spans +/-20% of the mid-code current (1.6 to 2.4 mA at tt), enough for half a band step, the
+       spread and fixed-band supply and temperature drift.
+     - Own row ``drift_hold`` at every process corner (*to come*).
+   * - SR-2
+     - At integer N with spread off the MASH fraction is zero, e_q stays near zero and the LMS gain never
+       leaves its preset, so at ss the loop gain is 0.67 of nominal and the bandwidth falls below 0.75 MHz.
+     - high
+     - While the fraction cannot excite the LMS, the zero-mean modulus sequence +1, -1, -1, +1 is added
+       and included in e_q.
+     - Logic bench case ``integer_24`` (gain preset 30% high and low); own row ``integer_n_bandwidth``
+       in the model bench (*to come*).
+   * - SR-3
+     - At 1.2 GHz one triangle holds exactly 2394 prescaled periods, so the prescaler phase at each
+       quarter boundary repeats and the depth reads 0.67% or 0.33% instead of 0.50%, however many
+       triangles are averaged.
+     - medium
+     - While spread is on, mean N is lowered by 17/25600 so the prescaler phase walks through 17 whole
+       counts in 256 triangles; depth rows judged at 1.2 GHz too.
+     - Own row ``depth_at_1200`` with the monitor (*to come*).
+   * - SR-4
+     - agree_pct divides the rms difference by the 400 ps step, but the response itself has an rms of only
+       about 25% of the step over 2 us, so a model with twice the loop gain passes the 20% row.
+     - high
+     - The rms difference is divided by the rms of the transistor response over the same 2 us.
+     - ``tests/test_measure_lock.py``: a doubled loop gain reads 42% and 57% in the two argument orders.
+   * - SR-5
+     - When a lost reference returns, the frozen lock register shows 1 until lock_detect or a synchronised
+       flag clears it, up to 40 ns, while the loop is unlocked.
+     - medium
+     - Loss of reference clears lock and sets loss of lock without a clock, so only a completed relock
+       raises lock again.
+     - ``tests/test_rtl_units.py`` (asynchronous ``lor``); logic bench case with the reference stopped;
+       own row ``lock_on_reference_return`` with the watchdog (*to come*).

@@ -6,7 +6,7 @@ module dco_divider_stand_in (
   input  [4:0] modulus,
   output reg   div
 );
-  real f0, f1, f2, delay_ps, width_ps, period_ps, start_ps, check_after_ps;
+  real f0, f1, f2, delay_ps, width_ps, period_ps, start_ps;
   integer fd, status, count, held, fitted_band;
 
   function real frequency_hz(input integer c);
@@ -19,16 +19,14 @@ module dco_divider_stand_in (
 
     fd = $fopen("stand_in.txt", "r");
     if (fd == 0) $fatal(1, "stand_in.txt missing");
-    status = $fscanf(fd, "%d %f %f %f %f %f %f %f %d\n",
-                     fitted_band, f0, f1, f2, delay_ps, width_ps, start_ps, check_after_ps, held);
-    if (status != 9) $fatal(1, "stand_in.txt: expected 9 fields, read %0d", status);
+    // the band is fixed in a stored-calibration run, and the bench checks the logic's band itself
+    status = $fscanf(fd, "%d %f %f %f %f %f %f %d\n",
+                     fitted_band, f0, f1, f2, delay_ps, width_ps, start_ps, held);
+    if (status != 8) $fatal(1, "stand_in.txt: expected 8 fields, read %0d", status);
     $fclose(fd);
 
     #(start_ps);
     forever begin
-      // the logic holds its reset band until its first falling reference edge
-      if ($realtime > check_after_ps && band != fitted_band[3:0])
-        $fatal(1, "band %0d was not fitted (fitted %0d)", band, fitted_band);
       period_ps = 1.0e12 / frequency_hz(code);
       #(period_ps);
 

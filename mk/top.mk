@@ -1,0 +1,33 @@
+# set-up, the main job and the tests
+
+PIP_PACKAGES := numpy scipy matplotlib pytest
+
+.PHONY: deps loop test pytest signoff pending
+
+deps: build/.deps cosim
+
+build/.deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_PACKAGES)
+	mkdir -p build && touch $@
+
+# closed loop at tt, with its lock-transient plot
+loop: deps
+	signoff sim signoff/devspread.toml loop --corner tt | tee build/loop_tt.txt
+	$(PYTHON) scripts/plot_lock.py build/signoff/devspread.sim.loop/spec/loop/tt/settling/loop_log.csv \
+	  doc/plots/lock_transient.png --title "settling run at tt, schematic"
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: pytest signoff pending

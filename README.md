@@ -1,0 +1,80 @@
+# devspread
+
+devspread is a spread-spectrum clock generator for the fabric of a network-switch chip, on SKY130 at
+1.8 V. It is a digital fractional-N PLL that makes 0.8 to 1.2 GHz from a 50 MHz reference, with 0.5%
+triangle down-spread at 31.25 kHz. Its phase detector is a multipath gated-ring-oscillator TDC: the
+ring holds its state between measurements, so each quantization error carries into the next one and
+is shaped to first order. Logic at the reference rate filters the TDC result, cancels the MASH
+modulator's quantization error, and steers a three-stage current-starved ring through a 10-bit current
+DAC and a 4-bit capacitor band.
+
+```
+ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──► tdc_counter
+  (50 Ω source)           │      ▲ div          │ state, count, sign, over
+                          │      │              ▼
+                          └─► ref_clk ──► devspread_ctrl (falling edge of ref_clk)
+                                 │              │ band[3:0], dac_code[9:0]      │ modulus[4:0]
+                                 │              ▼                               ▼
+ bias_gen ──► dco_dac ──► dco_ring + dco_bank ──┬──► clk_buffer ──► clk_out (0.5 pF)
+                                                ├──► div23 ×4, range extension, div_retime ──► div
+                                                └──► mon_prescaler (÷16) ──► mon_clk
+```
+
+## Results
+
+Every figure names the run that made it. All of them come from schematics (no block is drawn yet) or
+from the real-number model; none comes from an extracted layout. The closed loop on transistors uses
+the specification's two-run form (see [Closed loop](#closed-loop)).
+
+RESULTS_TABLE
+
+Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs ngspice 45 (with XSPICE and `d_cosim`), Icarus Verilog, Verilator, Yosys, Python 3
+with numpy, scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed stands on the pending list.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make loop` | Installs the Python packages, builds the logic for `d_cosim`, runs the loop bench at tt and writes `doc/plots/lock_transient.png` |
+| `make test` | Installs, builds, runs the measurement and unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`bash .ci/run` is what CI runs: it checks the machine's tools and calls `make test`.
+
+## Closed loop
+
+The whole loop on transistors at tt runs at about TRANSISTOR_RATE steps per second on one core, so
+the 3 us run would take about FULL_RUN_MIN minutes a corner, above the 30 minutes the specification
+allows. The loop bench therefore uses the two-run form at every corner:
+
+1. The settling run holds the reference receiver and the TDC as transistors and the logic in
+   `d_cosim` (Verilator), with the oscillator and divider as a behavioural stand-in
+   (`benches/loop/dco_divider_stand_in.v`, Icarus in `d_cosim`) fitted by the same bench at its corner.
+   It starts from stored calibration at 1.2 GHz with spread on and a 400 ps reference phase step, and
+   `settling_locked` is judged on the cancelled error (the reference-to-divider time error less e_q
+   times the output period).
+2. The transistor run holds every analog block as transistors and runs ten reference cycles started
+   at the settled code, with the divider 400 ps late. It must count every modulus the logic sent
+   (`transistor_count_errors`) and raise the DAC code (`transistor_sign_ok`). It also gives `power_mw`.
+
+`locked` is 1 only when both runs pass. The logic's start sequence (two serial divisions, 41 edges)
+depends on nothing analog, so those edges are clocked through at 1 GHz from a digital source before
+the reference arrives; only the logic sees them.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One SPICE subcircuit a block, on kit devices; parents only instantiate leaves and kit cells |
+| `rtl/`, `cosim/` | Loop logic in SystemVerilog and its `d_cosim` wrapper |
+| `model/` | Real-number model of the oscillator, TDC and divider around the logic |
+| `benches/` | ngspice decks and command benches run by `signoff` |
+| `measure/` | Measurements the benches use, with tests in `tests/` |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review, design-failure notes, logic reference, plots |
