@@ -1,14 +1,26 @@
 .subckt tdc_counter clk q0 q1 q2 q3 q4 vdd vss
 
+* schmitt input and clock restore
+* a ring node frozen at the readout buffer's threshold can leave clk at mid-rail for the whole hold,
+* where a bare TSPC stage toggles again and again, so the clock passes a schmitt stage first
+xpin1 clk_pmid clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-up, 2x the nmos
+xpin2 clk_b clk clk_pmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xnin1 clk_nmid clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stacked pull-down
+xnin2 clk_b clk clk_nmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xpfeed clk_pmid clk_b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback, minimum for a narrow hysteresis
+xnfeed clk_nmid clk_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xprestore clock clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the four clocked gates of bit 0
+xnrestore clock clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as its pmos, half width
+
 * bit 0
 xpdata0 x0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, equal to the clocked pmos in series
-xpclk0 a0 clk x0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage clocked pmos
+xpclk0 a0 clock x0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage clocked pmos
 xndata0 a0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input stage pull-down, minimum
-xpprech0 b0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge of the middle node, fast enough at 1.7 GHz ff
+xpprech0 b0 clock vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge of the middle node, fast enough at 1.7 GHz ff
 xneval0 b0 a0 y0 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ middle stage evaluate, 1 um each in the stack
-xnfoot0 y0 clk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ middle stage clocked foot
+xnfoot0 y0 clock vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ middle stage clocked foot
 xpout0 t0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output pull-up, 2 um for the 20 fF toggle node
-xnout0 t0 clk z0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ output stack, 1.2 um each to match the pull-up
+xnout0 t0 clock z0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ output stack, 1.2 um each to match the pull-up
 xnoutb0 z0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ output stack lower device
 xpbuf0 q0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ bit inverter into the readout buffer
 xnbuf0 q0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bit inverter, minimum

@@ -20,7 +20,7 @@ xoverflop live vss alive vss vss vdd vdd over sky130_fd_sc_hd__dfstp_1
 * a p+ diffusion resistor rises with temperature and an oxide cap barely moves, so the timeout is longest at ss
 xprecharge timer live vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ refills the cap within 4 ns after a 15 ns window
 xdischarge timer live tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, well under a tenth of the resistor
-xrtimer tail vss vdd sky130_fd_pr__res_generic_pd w=0.42 l=10.5 $ sets the ss timeout with the gate cap
+xrtimer tail vss vdd sky130_fd_pr__res_generic_pd w=0.42 l=11.5 $ sets the ss timeout with the gate cap
 xctimer vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pf gate cap, in inversion over the whole ramp
 xpsense expired timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sense inverter, threshold near vdd/2
 xnsense expired timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense inverter, minimum
