@@ -2,6 +2,7 @@
 
 * ring stages
 * pmos at minimum length because its threshold rises steeply with length (0.3 um gives a fifth of the current)
+* the ring pfets sit in their own well tied to iring, to avoid body effect at the reduced supply
 xstage1_p n1 n3 iring iring sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ sets iring near 1.25 V at 2 mA
 xstage1_n n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ twice minimum length for flicker noise
 xstage2_p n2 n1 iring iring sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ as stage 1
@@ -10,11 +11,11 @@ xstage3_p n3 n2 iring iring sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as
 xstage3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ as stage 1
 
 * top node decoupling
-xdecouple iring vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF keeps the ripple of iring near 0.1 V
+xdecouple iring vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF holds the ripple of iring near 10 mV pp
 
 * level restorer
 * the first inverter is biased at its own threshold through the resistor, so the duty cycle does not follow the ring swing
-xcouple n3 sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, ten times the sense node
+xcouple n3 sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, several times the sense node
 xfeedback restore1 sense vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 110 kohm, 5 ns against the 50 fF
 xsense_p restore1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold near mid-supply
 xsense_n restore1 sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the coupling cap
