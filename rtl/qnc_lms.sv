@@ -63,18 +63,18 @@ module qnc_lms #(
   assign target_ahead = 32'(error) + $signed({4'd0, c0, 12'd0});
 
   always_comb begin
-    if (!run || !(code_valid || over_seen)) begin
-      code_used   = '0;
-      target_used = '0;
-      target_kind = 2'd1;
-    end else if (over_seen) begin
+    if (code_valid) begin
+      code_used   = code;
+      target_used = target;
+      target_kind = 2'd0;
+    end else if (over_seen && run) begin
       code_used   = '0;
       target_used = sign_seen ? -OVER_PHI : OVER_PHI;
       target_kind = sign_seen ? 2'd2 : 2'd3;
     end else begin
-      code_used   = code;
-      target_used = target;
-      target_kind = 2'd0;
+      code_used   = '0;
+      target_used = '0;
+      target_kind = 2'd1;
     end
   end
 
