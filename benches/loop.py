@@ -44,6 +44,10 @@ SETTLE_CYCLES = 160
 STEP_CYCLE = 3
 LOCK_CYCLES = 16
 
+# an input that reaches the Icarus stand-in late by less than this moves a code or modulus change by
+# a negligible part of an output period
+MAX_REVERSAL = 50e-12
+
 # parallel ngspice processes for the block fits
 WORKERS = 4
 
@@ -109,7 +113,9 @@ def run_spice(corner, name, deck_lines, timeout_count=None):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     elapsed = time.perf_counter() - started
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
+    # Icarus reports an input that reaches it after ngspice stepped back; those are judged by the caller
+    lines = [re.sub(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!", "", line) for line in text.splitlines()]
+    bad = [line for line in lines
            if re.search(r"\b(error|fatal|aborted|singular|timestep too small)\b", line, re.I)
            and "Warning" not in line]
     if result.returncode != 0 or bad:
@@ -464,6 +470,10 @@ def run_settling(corner, calibration, tdc):
         f"{calibration['band']} {f0:.9e} {f1:.9e} {f2:.9e} {calibration['divider_delay'] * 1e12:.3f} "
         f"4000 {start * 1e12:.3f} {int(N_MEAN)}\n")
     _, elapsed, points = run_spice(corner, "settling", settling_deck(corner, vvp))
+    reversals = [float(a) - float(b) for a, b in re.findall(
+        r"time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus", (folder / "ngspice.log").read_text())]
+    if reversals and max(reversals) > MAX_REVERSAL:
+        raise BenchError(f"an input reached the stand-in {max(reversals) * 1e12:.1f} ps late")
     rows = read_cosim_log(folder / "cosim_log.csv")
     if analog_index(rows[-1]) < SETTLE_CYCLES - 3:
         raise BenchError(f"the logic's log ends at cycle {analog_index(rows[-1])} of {SETTLE_CYCLES}")
@@ -484,6 +494,7 @@ def run_settling(corner, calibration, tdc):
         "points": points,
         "final_code": int(rows[-1]["dac_code"]),
         "config": config,
+        "reversals": reversals,
     }
 
 
@@ -620,6 +631,9 @@ def main():
           "fitted above, 400 ps reference phase step, spread on, lock judged on the cancelled error")
     print(f"settling_locked = {settling['locked']}")
     print(f"settling_final_code = {settling['final_code']}")
+    late = settling["reversals"]
+    print(f"settling_late_inputs = {len(late)}")
+    print(f"settling_latest_input_ps = {max(late) * 1e12 if late else 0.0:.3g}")
     print(f"settling_minutes = {settling['elapsed'] / 60:.3g}")
 
     transistor = run_transistor(corner, calibration, tdc, settling["final_code"])
