@@ -28,9 +28,10 @@ xmrp raw_boost byp_late_b vbp_raw vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 a
 xmru raw_boost byp_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the copy off
 
 * cascode bias
-xmn4 vbc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA
-xmb1 stack vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=6 mult=6 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ overdriven copy of the unit source, sets its vds
-xmb2 vbc vbc stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=13 mult=13 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode at the unit current density
+xmn4 vbc_source vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA
+xmb1 stack vbc_source vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=6 mult=6 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ overdriven copy of the unit source, sets its vds
+xmb2 vbc_source vbc_source stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=13 mult=13 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode at the unit current density
+xrc vbc_source vbc vss sky130_fd_pr__res_xhigh_po_0p35 l=27 $ 200 kohm, with the cascode gates a 25 khz filter for the core noise
 
 * cascode bias boost, joined while byp is high
 xmn4b vbc_boost vbn_boost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ seven times xmn4
@@ -64,6 +65,7 @@ cw_vbn vbn vss 20f
 cw_pcore pcore vss 10f
 cw_vbp_raw vbp_raw vss 30f
 cw_vbc vbc vss 100f
+cw_vbc_source vbc_source vss 10f
 cw_vbp vbp vss 100f
 cw_raw_boost raw_boost vss 30f
 cw_vbc_boost vbc_boost vss 30f
