@@ -79,14 +79,16 @@ Lock is set after `lock_cycles` consecutive cycles with the 16-cycle mean of phi
 
 Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`, and `lor` acts only through asynchronous clears.
 
-The logic has not been through the project's OpenROAD flow. The results below come from Yosys and OpenROAD runs outside it, on the logic of commit 7ed72b1, with the ss 100C 1.60 V library and a 5% derate.
+The logic has not been through the project's OpenROAD flow. The results below come from Yosys and OpenROAD runs outside it, with the ss 100C 1.60 V library and a 5% derate. Both placed runs used global placement, `repair_design` and `repair_timing`, without clock tree or routing.
 
-| Mapping | Placement and repair | Worst setup slack | Path |
-|---|---|---|---|
-| Yosys defaults with Booth multipliers (ripple-carry adders) | none, unsized | -31.1 ns | ring state to accumulator |
-| same | global placement, `repair_design`, `repair_timing` | -15.4 ns | ring state to accumulator |
+| Logic | Mapping | Placement and repair | Worst setup slack | Path |
+|---|---|---|---|---|
+| commit 7ed72b1 | Yosys defaults, Booth multipliers, ripple-carry adders | none, unsized | -31.1 ns | ring state to accumulator |
+| commit 7ed72b1 | same | placed and repaired | -15.4 ns | ring state to accumulator |
+| commit c2bb0ff | Booth multipliers, Han-Carlson adders | none, unsized | -29.3 ns | sequencer state to DAC code |
+| commit c2bb0ff | same | placed and repaired | -10.1 ns | ring state to accumulator |
 
-Mapped to generic gates with Han-Carlson adders, the longest path is 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). The ripple-carry adders of the default mapping account for most of the miss, so the flow must use prefix adders for this logic (the wrapped-operator or arithmetic-swap options of the stock flow). With the default mapping, ABC also runs for more than 20 minutes on the array multipliers unless Booth multipliers are chosen.
+The path after the reading therefore takes about 30 ns at the slow corner, against 20 ns. Mapped to generic gates with Han-Carlson adders, it is 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). Prefix adders are needed in any case, and with the default mapping ABC runs for more than 20 minutes on the array multipliers unless Booth multipliers are chosen. Closing the remaining 10 ns needs a shorter decode (the counter difference formed beside the ring decode) and the multiplier and sum merged into one carry-save tree. Moving the DAC update to the following rising edge would also close it, at the cost of half a period of loop delay, which the loop design does not include.
 
 ## Co-simulation wrapper
 
