@@ -10,21 +10,26 @@ cosim: $(COSIM_LIBRARY)
 
 # The stock shim frees the Verilator context at the end of Cosim_setup, and the
 # first $fopen then crashes ngspice. vlnggen searches the working folder before
-# its own, so a copy with the context kept alive is placed there.
+# its own, so a copy with the context kept alive is placed there. Each build runs
+# in its own folder and renames the library into place, so parallel builds do not
+# collide.
 $(COSIM_LIBRARY): cosim/devspread_cosim.sv $(RTL_SOURCES) mk/rtl.mk
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)/src
-	cp -r $(NGSPICE_SHIM)/ngspice $(NGSPICE_SHIM)/verilator_main.cpp $(COSIM_DIR)/src/
+	@set -e; mkdir -p $(COSIM_DIR); \
+	work=$$(mktemp -d $(abspath $(COSIM_DIR))/build-XXXXXX); \
+	mkdir -p $$work/src; \
+	cp -r $(NGSPICE_SHIM)/ngspice $(NGSPICE_SHIM)/verilator_main.cpp $$work/src/; \
 	sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
 	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
-	    $(NGSPICE_SHIM)/verilator_shim.cpp > $(COSIM_DIR)/src/verilator_shim.cpp
-	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(COSIM_DIR)/src/verilator_shim.cpp
-	grep -q 'new Vlng{contextp}' $(COSIM_DIR)/src/verilator_shim.cpp
-	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module devspread_cosim -Wno-UNUSEDSIGNAL \
-	    $(abspath cosim/devspread_cosim.sv $(RTL_SOURCES)) > vlnggen.log 2>&1
-	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; false; }
-	grep -q 'src/verilator_shim.cpp' $(COSIM_DIR)/vlnggen.log
-	mv $(COSIM_DIR)/.so $@
+	    $(NGSPICE_SHIM)/verilator_shim.cpp > $$work/src/verilator_shim.cpp; \
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $$work/src/verilator_shim.cpp; \
+	grep -q 'new Vlng{contextp}' $$work/src/verilator_shim.cpp; \
+	(cd $$work && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL ngspice vlnggen -- --top-module devspread_cosim -Wno-UNUSEDSIGNAL \
+	    $(abspath cosim/devspread_cosim.sv $(RTL_SOURCES)) > vlnggen.log 2>&1) || true; \
+	cp $$work/vlnggen.log $(COSIM_DIR)/vlnggen.log; \
+	test -f $$work/.so || { cat $$work/vlnggen.log; rm -rf $$work; exit 1; }; \
+	grep -q 'src/verilator_shim.cpp' $$work/vlnggen.log; \
+	mv $$work/.so $@.$$$$; mv -f $@.$$$$ $@; rm -rf $$work; \
+	echo "built $@"
 
 rtl-lint:
 	$(VERILATOR_LINT) --top-module devspread_ctrl $(RTL_SOURCES)
