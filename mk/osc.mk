@@ -21,7 +21,7 @@ osc-slope:
 	mkdir -p $(BUILD)/osc/slope
 	benches/corner_header.sh tt > $(BUILD)/osc/slope/header.spice
 	cat $(wildcard $(addprefix circuits/,$(addsuffix .spice,$(OSC_CELLS)))) > $(BUILD)/osc/slope/cells.spice
-	set -o pipefail; OSC_BAND=3 OSC_CODES="448 512 576 640" SIGNOFF_HEADER=$(BUILD)/osc/slope/header.spice \
+	set -o pipefail; OSC_BAND=3 OSC_CODES="576 608 640 672 704" SIGNOFF_HEADER=$(BUILD)/osc/slope/header.spice \
 	  SIGNOFF_NETLIST=$(BUILD)/osc/slope/cells.spice SIGNOFF_DIR=$(BUILD)/osc/slope/run \
 	  bash benches/osc_slope.sh | tee $(BUILD)/osc/slope/figures.txt
 
