@@ -147,23 +147,23 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 | Test | Checks |
 |---|---|
 | test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, gain held until settled, over-range phi |
-| test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails |
+| test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, an oscillator of the wrong sign fails, and the planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) fails the cancelled-error and gain checks |
 | test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
 The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
 
 | Case | Lock cycle | Final g error | Cancelled error rms | Depth |
 |---|---|---|---|---|
-| N 24, 30 ps step | 206 | +0.08% | 13.6 ps | |
-| N 20.37 | 261 | -0.02% | 12.8 ps | |
-| N 24, spread | 207 | +0.01% | 13.4 ps | 0.500% |
-| N 15.93, spread, 45 ps step | 151 | +0.22% | 19.7 ps | 0.502% |
-| N 16, 20 ps step | 152 | +0.52% | 12.3 ps | |
-| N 23.37, g preset 25% low | 143 | -0.22% | 12.8 ps | |
-| N 24, spread, g preset 30% high | 221 | +0.24% | 13.2 ps | 0.500% |
-| Kdco stored 20% low | 190 | +0.15% | 13.8 ps | |
-| Kdco stored 25% high | 221 | -0.33% | 16.1 ps | |
-| Start 9.5 ns late, code 30 LSB low | 170 | +0.28% | 13.2 ps | |
-| Reference stopped for 5 us at cycle 700 | 206, then 119 after the return | +0.34% | 14.1 ps | |
+| N 24, 30 ps step | 207 | +0.07% | 15.2 ps | |
+| N 20.37 | 262 | -0.24% | 14.2 ps | |
+| N 24, spread | 208 | +0.61% | 13.4 ps | 0.500% |
+| N 15.93, spread, 45 ps step | 152 | +0.43% | 21.0 ps | 0.502% |
+| N 16, 20 ps step | 153 | +0.12% | 12.3 ps | |
+| N 23.37, g preset 25% low | 144 | -0.29% | 12.5 ps | |
+| N 24, spread, g preset 30% high | 221 | +0.20% | 13.5 ps | 0.500% |
+| Kdco stored 20% low | 192 | +0.31% | 13.9 ps | |
+| Kdco stored 25% high | 220 | +0.22% | 14.5 ps | |
+| Start 9.5 ns late, code 30 LSB low | 171 | +0.48% | 13.5 ps | |
+| Reference stopped for 5 us at cycle 700 | 207, then 120 after the return | +0.44% | 14.1 ps | |
 
 The lock cycle counts from the start of the run and includes five cycles of reset and the 42 cycles of the start sequence. In the case with the reference stopped, `lor` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls at once without a clock edge, and the relock count includes the 16-cycle wait.
