@@ -16,12 +16,12 @@ xms3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * dac reference, the dac unit cell at m = 128
 xmn3 vbp_raw vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 uA, 128 units at the 0.78 uA lsb
-xmpr src_ref vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=128 mult=128 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ dac unit source
+xmpr src_ref vbp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=128 mult=128 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ dac unit source
 xmpc vbp_raw vbc src_ref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=128 mult=128 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dac unit cascode
 
 * reference boost, a scaled copy of the reference joined to it while byp is high
 xmn3b raw_boost vbn_boost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=70 mult=70 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ seven times xmn3
-xmprb src_boost raw_boost vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=896 mult=896 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ seven times xmpr
+xmprb src_boost raw_boost vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=896 mult=896 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ seven times xmpr
 xmpcb raw_boost vbc_boost src_boost vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=896 mult=896 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ seven times xmpc
 xmrn raw_boost byp_late vbp_raw vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ join, carries the 700 uA slew current
 xmrp raw_boost byp_late_b vbp_raw vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ join, vbp_raw starts near vdd
@@ -29,13 +29,13 @@ xmru raw_boost byp_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 
 * cascode bias
 xmn4 vbc_source vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA
-xmb1 stack vbc_source vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=6 mult=6 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ overdriven copy of the unit source, sets its vds
+xmb1 stack vbc_source vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=6 mult=6 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ overdriven copy of the unit source, sets its vds
 xmb2 vbc_source vbc_source stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=13 mult=13 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode at the unit current density
 xrc vbc_source vbc vss sky130_fd_pr__res_xhigh_po_0p35 l=27 $ 200 kohm, with the cascode gates a 25 khz filter for the core noise
 
 * cascode bias boost, joined while byp is high
 xmn4b vbc_boost vbn_boost vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ seven times xmn4
-xmb1b stack_boost vbc_boost vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=42 mult=42 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ seven times xmb1
+xmb1b stack_boost vbc_boost vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=42 mult=42 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ seven times xmb1
 xmb2b vbc_boost vbc_boost stack_boost vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=91 mult=91 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ seven times xmb2
 xmcn vbc_boost byp_late vbc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ join
 xmcp vbc_boost byp_late_b vbc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ join

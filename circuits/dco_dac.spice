@@ -3,12 +3,12 @@
 .subckt dco_dac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vbp vbc iout vdd vss
 
 * base current
-xsb base_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=2048 mult=2048 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source, 2048 units for 1.6 mA
+xsb base_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=2048 mult=2048 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source, 2048 units for 1.6 mA
 xcb base_cascode vbc base_source vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=2048 mult=2048 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xob iout vss base_cascode vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2048 mult=2048 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch, always on, so every unit sees the same drop
 
 * bit 0
-xs0 a0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs0 a0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=1 mult=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc0 b0 vbc a0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo0 iout c0_b b0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd0 dump c0_d b0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -20,7 +20,7 @@ xnd0 c0_d c0_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xpd0 c0_d c0_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 1
-xs1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=2 mult=2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc1 b1 vbc a1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo1 iout c1_b b1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd1 dump c1_d b1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -32,7 +32,7 @@ xnd1 c1_d c1_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xpd1 c1_d c1_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 2
-xs2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=4 mult=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=4 mult=4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc2 b2 vbc a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo2 iout c2_b b2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd2 dump c2_d b2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -44,7 +44,7 @@ xnd2 c2_d c2_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xpd2 c2_d c2_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 3
-xs3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=8 mult=8 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=8 mult=8 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc3 b3 vbc a3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo3 iout c3_b b3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd3 dump c3_d b3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -56,7 +56,7 @@ xnd3 c3_d c3_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xpd3 c3_d c3_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 4
-xs4 a4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=16 mult=16 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs4 a4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=16 mult=16 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc4 b4 vbc a4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=16 mult=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo4 iout c4_b b4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd4 dump c4_d b4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -68,7 +68,7 @@ xnd4 c4_d c4_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xpd4 c4_d c4_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 5
-xs5 a5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=32 mult=32 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs5 a5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=32 mult=32 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc5 b5 vbc a5 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=32 mult=32 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo5 iout c5_b b5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd5 dump c5_d b5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -80,7 +80,7 @@ xnd5 c5_d c5_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xpd5 c5_d c5_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 6
-xs6 a6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=64 mult=64 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs6 a6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=64 mult=64 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc6 b6 vbc a6 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=64 mult=64 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo6 iout c6_b b6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd6 dump c6_d b6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -92,7 +92,7 @@ xnd6 c6_d c6_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.243
 xpd6 c6_d c6_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 7
-xs7 a7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=128 mult=128 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs7 a7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=128 mult=128 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc7 b7 vbc a7 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=128 mult=128 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo7 iout c7_b b7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd7 dump c7_d b7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -104,7 +104,7 @@ xnd7 c7_d c7_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.243
 xpd7 c7_d c7_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 8
-xs8 a8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=256 mult=256 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs8 a8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=256 mult=256 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc8 b8 vbc a8 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=256 mult=256 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo8 iout c8_b b8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd8 dump c8_d b8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -116,7 +116,7 @@ xnd8 c8_d c8_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.243
 xpd8 c8_d c8_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise turns it off after the output switch is on
 
 * bit 9
-xs9 a9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=512 mult=512 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit source
+xs9 a9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=512 mult=512 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit source
 xc9 b9 vbc a9 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=512 mult=512 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xo9 iout c9_b b9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 mult=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
 xd9 dump c9_d b9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 mult=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch
@@ -136,9 +136,9 @@ xcbypass dump shift sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, xmdump acts as 
 xcregulate regulate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, dominant pole near 7 MHz
 
 * regulation amplifier
-xmbleed bleed_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=64 mult=64 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit sources, 50 uA keeps the dump loop alive at code 1023
+xmbleed bleed_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=64 mult=64 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit sources, 50 uA keeps the dump loop alive at code 1023
 xmbleedc dump vbc bleed_source vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=64 mult=64 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
-xmtailsrc tail_bias_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=6.4 m=26 mult=26 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ unit sources, 20 uA
+xmtailsrc tail_bias_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=7.2 m=26 mult=26 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ unit sources, 20 uA
 xmtailcas tail_bias vbc tail_bias_source vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=26 mult=26 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit cascode
 xmtailref tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA a unit
 xmtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA tail
