@@ -4,6 +4,6 @@
 
 **Cause.** vbp carries the gates of 3,200 DAC unit sources, about 0.5 nF with the filter capacitor. With the bypass closed it is slewed by the reference current alone, about 0.2 V/us, and the filter then holds any error for about 1 ms (2 Mohm against 0.5 nF).
 
-**Fix.** A copy of the reference seven times larger (sink, unit sources and cascodes, and the same for the vbc stack) is joined to vbp_raw and vbc while byp is high, and the bypass switch is widened. Because the copy has the same ratios, vbp does not move when it is cut off. The DAC current now reaches 5% of its final value 0.58 to 0.61 us after the supply and is within 0.1% of its final value 2 us after the ramp at ss.
+**Fix.** A copy of the reference seven times larger (sink, unit sources and cascodes, and the same for the vbc stack) is joined to vbp_raw and vbc while byp is high, and the bypass switch is widened. Because the copy has the same ratios, vbp does not move when it is cut off. With the final 5.4/7.2 um unit source the DAC current reaches 5% of its final value 0.71 to 0.73 us after the supply. At the end of a 2 us bias wait it is still 1.1% below its DC value at ss, and the filter then removes that error with its 1 ms time constant. A larger boost does not help much, because the boost copy loads vbp with its own gates.
 
-**Run.** benches/bias.sp at tt, ss and ff (schematic, block runs outside signoff), with the DAC current traced through the release of byp.
+**Run.** benches/bias.sp at tt, ss and ff (schematic, block runs outside signoff), with the DAC current traced through the release of byp and compared with the DC operating point. A boost of eleven was tried with a 6/8 um source and left 2.3% at the release.
