@@ -14,7 +14,7 @@ vdd=${SIGNOFF_VDD:-$(sed -n 's/^\.param vdd=//p' "$header" | tail -1)}
 mkdir -p "$run"
 run=$(realpath "$run")
 cd "$run"
-rm -f slope_code*.txt slope*.log
+rm -f slope_code*.txt slope_current.txt slope*.log
 
 control=""
 for code in $codes; do
