@@ -1,5 +1,4 @@
 #!/bin/bash
-# oscillator bench: every band at codes 0 and 1023, loaded as in the loop
 set -euo pipefail
 
 root=$(pwd)
@@ -20,13 +19,6 @@ header=$(realpath "$header")
 netlist=$(realpath "$netlist")
 cd "$run"
 rm -f osc_band*.txt osc*.log osc_op_values.txt osc_nodeset.spice
-
-# the first divider cell is the third load on out; its input alone is an estimate until div23 exists
-if grep -qi '^\.subckt  *div23 ' "$netlist"; then
-  divider_load='xdivider ring_out vss vss divider_out divider_modout vdd vss div23'
-else
-  divider_load='c_divider_load ring_out vss 8f $ estimated clock input of the first div23 cell'
-fi
 
 # run lengths and steps from the typical band plan, scaled for the process corner
 process=${SIGNOFF_PROCESS:-$corner}
@@ -85,7 +77,7 @@ xdco code_line code_line code_line code_line code_line code_line code_line code_
 xbuffer ring_out clock_out vdd vss clk_buffer
 c_tree clock_out vss 0.5p
 xprescaler ring_out prescaled vdd vss mon_prescaler
-$divider_load
+xdivider ring_out vss vss divider_out divider_modout vdd vss div23
 
 .ic v(xdco.n1)=0 v(xdco.n2)={vdd*0.7} v(xdco.n3)=0
 END
@@ -103,7 +95,10 @@ quit 0
 .end
 END
 ngspice -b osc_op.spice > osc_op.log 2>&1 || { echo "osc: operating point failed, see $run/osc_op.log" >&2; exit 1; }
-[[ -s osc_op_values.txt ]] || { echo "osc: no operating point, see $run/osc_op.log" >&2; exit 1; }
+if [[ ! -s osc_op_values.txt ]] || grep -qiE '^(error|fatal)' osc_op.log; then
+  echo "osc: no operating point, see $run/osc_op.log" >&2
+  exit 1
+fi
 awk '$2 == "=" && $1 !~ /#/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' osc_op_values.txt > osc_nodeset.spice
 
 cat > osc.spice <<END

@@ -1,5 +1,4 @@
 #!/bin/bash
-# frequency against code in one band, and the oscillator's own supply current, outside signoff
 set -euo pipefail
 
 root=$(pwd)
@@ -57,7 +56,7 @@ xdco c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 b3 byp ring_out vdd_dco vss dco
 xbuffer ring_out clock_out vdd vss clk_buffer
 c_tree clock_out vss 0.5p
 xprescaler ring_out prescaled vdd vss mon_prescaler
-c_divider_load ring_out vss 8f \$ estimated clock input of the first div23 cell
+xdivider ring_out vss vss divider_out divider_modout vdd vss div23
 
 .ic v(xdco.n1)=0 v(xdco.n2)={vdd*0.7} v(xdco.n3)=0
 .control
