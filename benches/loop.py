@@ -53,6 +53,7 @@ WORKERS = 4
 
 # transistor run
 TRANSISTOR_CYCLES = 10
+DIV_LEAD = 0.5e-9
 
 
 class BenchError(RuntimeError):
@@ -404,7 +405,7 @@ def read_cosim_log(path):
         raise BenchError(f"the logic wrote no log at {path}")
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    needed = {"cycle", "e_q", "phi", "dac_code", "modulus", "band", "lock"}
+    needed = {"cycle", "e_q", "phi", "dac_code", "modulus", "band", "lock", "over"}
     if not rows or not needed <= set(rows[0]):
         raise BenchError(f"{path} lacks columns {sorted(needed - set(rows[0] if rows else {}))}")
     try:
@@ -548,11 +549,14 @@ def prepare_transistor_folder(corner, name, calibration, tdc, code):
 
 
 def run_transistor(corner, calibration, tdc, code):
-    """Ten reference cycles on transistors, started in lock with the settled code.
+    """Ten reference cycles on transistors, started at the settled code.
 
-    A short first run finds where the divider edge of cycle 2 falls. The second run moves the
-    reference from cycle 2 on so that the window is its target plus the 400 ps phase step, which
-    the loop must correct. Nothing the logic does before cycle 2 reaches that divider edge."""
+    The divider runs from power-up, so divider edges come before the first reference edge. The
+    window pairs each edge with the next edge of the other input, so from then on every divider
+    edge pairs with the following reference edge. A short first run finds the divider edge of
+    cycle 2, and the second run moves the reference from cycle 2 on to follow it by DIV_LEAD: the
+    windows are then in range, with the divider early against the target, and the loop must
+    correct that. Nothing the logic does before cycle 2 reaches that divider edge."""
     prepare_transistor_folder(corner, "transistor_align", calibration, tdc, code)
     stop_align = FIRST_EDGE + 2 * T_REF + 12e-9
     folder, _, _ = run_spice(corner, "transistor_align", transistor_deck(corner, 0.0, stop_align))
@@ -560,7 +564,7 @@ def run_transistor(corner, calibration, tdc, code):
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     if len(pairs) < 3 or pairs[2][1] is None:
         raise BenchError("no divider edge near reference cycle 2 in the alignment run")
-    shift = pairs[2][1] - pairs[2][0] - WINDOW_TARGET - PHASE_STEP
+    shift = pairs[2][1] - pairs[2][0] + DIV_LEAD
 
     prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
     stop = FIRST_EDGE + (2 + TRANSISTOR_CYCLES + 0.8) * T_REF + shift
@@ -585,16 +589,18 @@ def run_transistor(corner, calibration, tdc, code):
     if checked < TRANSISTOR_CYCLES - 4:
         raise BenchError(f"only {checked} division cycles could be counted")
 
-    # sign: the divider starts late (phi > 0), so the code must rise above the settled one
-    measured = [row for row in rows if analog_index(row) >= 2]
-    if not measured or measured[0]["phi"] <= 0.1:
-        raise BenchError(f"the transistor run did not start with the divider late "
-                         f"(phi {measured[0]['phi'] if measured else 'missing'})")
-    sign_ok = int(max(row["dac_code"] for row in measured) > code)
+    # sign: the first reading in range must move the code the same way as its phase error
+    measured = [row for row in rows if analog_index(row) >= 3]
+    first = next((row for row in measured if not row["over"] and abs(row["phi"]) > 0.1), None)
+    if first is None:
+        raise BenchError("the transistor run gave no reading in range with a phase error to correct")
+    after = [row["dac_code"] for row in measured if row["cycle"] >= first["cycle"]]
+    moved = (max(after) - code) if first["phi"] > 0 else (code - min(after))
+    sign_ok = int(moved > 0)
 
     begin, end = pairs[2][0], t[-1]
     window = (t >= begin) & (t <= end)
-    power = -float(np.trapz(traces["ivdd"][window], t[window]) / (end - begin)) * corner.vdd
+    power = -float(np.trapezoid(traces["ivdd"][window], t[window]) / (end - begin)) * corner.vdd
     return {
         "count_errors": count_errors,
         "checked": checked,
@@ -604,6 +610,7 @@ def run_transistor(corner, calibration, tdc, code):
         "points": points,
         "simulated": stop,
         "rows": measured,
+        "first_phi": first["phi"],
     }
 
 
@@ -638,7 +645,7 @@ def main():
 
     transistor = run_transistor(corner, calibration, tdc, settling["final_code"])
     print("run transistor: every analog block on transistors, logic in d_cosim, ten reference cycles "
-          "started in lock with the settled code and a 400 ps window offset")
+          "started at the settled code with the divider 0.5 ns ahead of the reference")
     print(f"transistor_count_errors = {transistor['count_errors']}")
     print(f"transistor_cycles_counted = {transistor['checked']}")
     print(f"transistor_sign_ok = {transistor['sign_ok']}")

@@ -60,8 +60,12 @@ allows. The loop bench therefore uses the two-run form at every corner:
    `settling_locked` is judged on the cancelled error (the reference-to-divider time error less e_q
    times the output period).
 2. The transistor run holds every analog block as transistors and runs ten reference cycles started
-   at the settled code, with the divider 400 ps late. It must count every modulus the logic sent
-   (`transistor_count_errors`) and raise the DAC code (`transistor_sign_ok`). It also gives `power_mw`.
+   at the settled code. The divider runs from power-up, so its first edges come before the first
+   reference edge and every later divider edge pairs with the following reference edge. The
+   reference is therefore placed 0.5 ns after the divider edge, which keeps each window in range with
+   the divider early against the target. The run must count every modulus the logic sent
+   (`transistor_count_errors`) and move the DAC code the way the first reading in range asks
+   (`transistor_sign_ok`). It also gives `power_mw`.
 
 `locked` is 1 only when both runs pass. The logic's start sequence (two serial divisions, 41 edges)
 depends on nothing analog, so those edges are clocked through at 1 GHz from a digital source before
