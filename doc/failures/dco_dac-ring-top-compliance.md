@@ -6,4 +6,4 @@
 
 **Fix.** The unit source now has W/L = 0.75 (0.19 V saturation voltage at ss) and the unit cascode is 3/0.5 um. The source was first made 4.8/6.4 um and later 5.4/7.2 um, so that its area outgrew its higher gm/I and the DNL kept its margin at ff. The 1% point moved to 1.42 V at ss. Over 0.6 V to vdd - 0.55 V the current holds within 0.025% at ss.
 
-**Run.** DC sweep of the DAC output at each corner (schematic), and bias_gen, dco_dac, dco_ring, dco_bank and clk_buffer together at ss with byp released after 1 us. With the 4.8/6.4 um source the DAC delivered 2.497 mA at code 1023 into a ring top at 1.36 V, against 2.501 mA in DC at the same output voltage. That loaded run was not repeated after the last change of the source area.
+**Run.** DC sweep of the DAC output at each corner (schematic), and bias_gen, dco_dac, dco_ring, dco_bank and clk_buffer together at ss with byp released after 1 us. With the final 5.4/7.2 um source the DAC delivered 2.496 mA at code 1023 into a ring top at 1.36 V, against 2.506 mA in DC at 1.0 V.
