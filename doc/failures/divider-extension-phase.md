@@ -1,6 +1,6 @@
 # Range extension miscounts at the change from 15 to 16
 
-With the usual range extension, where the fourth cell keeps dividing while an OR gate holds the modulus input of the third cell high, the first cycle after a change from a word below 16 to a word of 16 or more counted 8 or 24 instead of 16. A word of 15 sets p3, so the idle fourth cell divides the third cell's output by 3, and the phase in which it rejoins the chain depends on how many three-cell cycles came before.
+With the usual range extension, where the fourth cell keeps dividing while an OR gate holds the modulus input of the third cell high, the first cycle after a change from a word below 16 to a word of 16 or more counted 8 instead of 16, or 9 instead of 17. A word of 15 sets p3, so the idle fourth cell divides the third cell's output by 3, and the phase in which it rejoins the chain depends on how many three-cell cycles came before.
 
 The fourth cell's clock now passes through a kit clock gate (sky130_fd_sc_hd__dlclkp_1) enabled by p4. The cell stops in the state that the last four-cell cycle left and resumes from that state, which is the state a steady four-cell chain has at the start of a cycle. Because its clock can stay low for many reference cycles, every flop in div23 carries a weak keeper.
 
