@@ -4,7 +4,6 @@ TDC_CORNERS := tt ss ff
 TDC_LEAVES := circuits/ref_receiver.spice circuits/tdc_window.spice circuits/gro.spice circuits/tdc_counter.spice
 TDC_SOURCES := $(TDC_LEAVES) circuits/tdc.spice benches/tdc_bench.py benches/tdc_measure.py
 
-test: tdc-test
 
 tdc-test:
 	$(PYTHON) -m pytest -q tests/test_tdc_*.py
