@@ -51,6 +51,9 @@ MAX_REVERSAL = 50e-12
 # parallel ngspice processes for the block fits
 WORKERS = 4
 
+# corners the bench runs now; the others stand on the pending list
+RUN_CORNERS = ("tt",)
+
 # transistor run
 TRANSISTOR_CYCLES = 10
 DIV_LEAD = 0.5e-9
@@ -145,7 +148,9 @@ def reference_lines(vdd, cycles, first_edge, step_cycle=None, step=0.0):
 
 
 # oscillator fit
-def oscillator_deck(corner, band, code, stop):
+def oscillator_deck(corner, band, code, stop, start_state=None):
+    """Oscillator with its loads. Without a start state the deck writes its operating point for
+    later decks of the band; with one it seeds its own operating point from those node voltages."""
     lines = prelude(corner, f"oscillator at band {band} code {code}", ["dco", "divider"])
     for bit in range(10):
         level = corner.vdd if (code >> bit) & 1 else 0.0
@@ -164,19 +169,38 @@ def oscillator_deck(corner, band, code, stop):
         "xbuf osc clk_out vdd vss clk_buffer",
         "ctree clk_out 0 0.5p",
         "xpre osc mon_clk vdd vss mon_prescaler",
-        ".ic v(xdco.n1)=0 v(xdco.n2)={0.7*vdd} v(xdco.n3)=0",
-        ".control",
-        "set num_threads=1",
-        f"tran 10p {stop:.3e} 0 10p",
-        "wrdata osc.txt v(osc) v(div)",
-        "rusage tranpoints",
-        ".endc",
     ]
+    if start_state is None:
+        lines += [".ic v(xdco.n1)=0 v(xdco.n2)={0.7*vdd} v(xdco.n3)=0", ".control", "set num_threads=1",
+                  "op", "print all > op_values.txt", f"tran 10p {stop:.3e} 0 10p"]
+    else:
+        lines += [".ic v(xdco.n1)=0 v(xdco.n2)={0.7*vdd} v(xdco.n3)=0"]
+        lines += [f".nodeset v({name})={value:.6g}" for name, value in start_state.items()]
+        lines += [".control", "set num_threads=1", f"tran 10p {stop:.3e} 0 10p"]
+    lines += ["wrdata osc.txt v(osc) v(div)", "rusage tranpoints", ".endc"]
     return lines
 
 
-def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
-    folder, _, _ = run_spice(corner, f"osc_b{band}_c{code}", oscillator_deck(corner, band, code, stop))
+def read_operating_point(path):
+    """Node voltages printed by 'print all', without branch currents."""
+    if not path.is_file():
+        raise BenchError(f"no operating point at {path}")
+    state = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and "#" not in fields[0]:
+            try:
+                state[fields[0]] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"{path}: unreadable line {line!r}") from None
+    if not state:
+        raise BenchError(f"{path} holds no node voltage")
+    return state
+
+
+def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9, start_state=None):
+    name = f"osc_b{band}_c{code}" + ("_from_op" if start_state else "")
+    folder, _, _ = run_spice(corner, name, oscillator_deck(corner, band, code, stop, start_state))
     t, traces = waveform.load_wrdata(folder / "osc.txt", ["osc", "div"])
     half = corner.vdd / 2
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
@@ -190,7 +214,7 @@ def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
         before = osc_rises[osc_rises < edge]
         if len(before):
             delays.append(edge - before[-1])
-    return frequency, (float(np.median(delays)) if delays else None)
+    return frequency, (float(np.median(delays)) if delays else None), folder
 
 
 def fit_oscillator(corner, pool):
@@ -198,11 +222,12 @@ def fit_oscillator(corner, pool):
     The stored code is the one for the top of the triangle, where the spread starts."""
     target = F_TARGET * (1 - 0.0025)
     measured = {}
+    folders = {}
 
     def measure_bands(bands):
         jobs = {b: pool.submit(measure_oscillator, corner, b, 512) for b in bands if b not in measured}
         for band, job in jobs.items():
-            measured[band] = job.result()[0]
+            measured[band], _, folders[band] = job.result()
 
     # coarse bands, then a log-linear guess and its neighbours
     measure_bands([0, 5, 10, 15])
@@ -213,12 +238,14 @@ def fit_oscillator(corner, pool):
     measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 15])
     band = min(measured, key=lambda b: abs(measured[b] - target))
 
+    # the band's mid-code operating point seeds the others, because a search from scratch can fail
+    # there; long enough for two divider edges after settling
+    state = read_operating_point(folders[band] / "op_values.txt")
     codes = [128, 512, 896]
-    # long enough for two divider edges after settling
-    jobs = [pool.submit(measure_oscillator, corner, band, c, 65e-9) for c in codes]
+    jobs = [pool.submit(measure_oscillator, corner, band, c, 65e-9, 15e-9, state) for c in codes]
     curve = [job.result() for job in jobs]
-    frequencies = np.array([f for f, _ in curve])
-    delays = [d for _, d in curve if d is not None]
+    frequencies = np.array([f for f, _, _ in curve])
+    delays = [d for _, d, _ in curve if d is not None]
     if not delays:
         raise BenchError("divider gave no edge in the oscillator fit")
     coefficients = np.polyfit(codes, frequencies, 2)
@@ -616,6 +643,9 @@ def run_transistor(corner, calibration, tdc, code):
 
 def main():
     corner = Corner()
+    if corner.name not in RUN_CORNERS:
+        raise BenchError(f"the closed loop is not run at {corner.name} yet: it takes about 45 CPU minutes a "
+                         f"corner, and only {', '.join(RUN_CORNERS)} is run while its figures are being brought up")
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; build it with 'make cosim'")
 

@@ -26,7 +26,25 @@ Every figure names the run that made it. All of them come from schematics (no bl
 from the real-number model; none comes from an extracted layout. The closed loop on transistors uses
 the specification's two-run form (see [Closed loop](#closed-loop)).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest covered frequency | at most 0.796 GHz | 0.506 | 0.459 | 0.574 | osc bench, schematic |
+| Highest covered frequency | at least 1.2 GHz | 1.712 | 1.581 | 1.868 | osc bench, schematic |
+| Band overlap | at least 25% | 65.7 | 62.8 | 69.0 | osc bench, schematic |
+| Prescaler miscounts at each band top | 0 | 0 | 0 | 0 | osc bench, schematic |
+| DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.66 | | | dac bench, schematic |
+| TDC raw step | at most 45 ps | TDC_STEP_TT | TDC_STEP_SS | TDC_STEP_FF | tdc bench, schematic (not yet extracted) |
+| TDC error spectrum slope | 17 to 23 dB/decade | TDC_SHAPE_TT | TDC_SHAPE_SS | TDC_SHAPE_FF | tdc bench, schematic; unmet |
+| Divider miscounts, moduli 14 to 26 at 1.35 GHz | 0 | 0 | 0 | DIV_FF | div bench, schematic |
+| Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | BIAS_SS | BIAS_FF | bias bench, schematic |
+| Closed loop locks (two-run form) | 1 | LOOP_TT | LOOP_SS | LOOP_FF | loop bench: settling run (schematic TDC, behavioural oscillator and divider) and transistor run (schematic) |
+| Analog power in lock at 1.2 GHz | at most 35 mW | POWER_TT | | | loop bench, transistor run, schematic |
+| Logic bench failures | 0 | 1 of 26 | | | logic bench around the model; unmet |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
+| Loop bandwidth and peaking at 1.2 GHz | 0.75 to 1.25 MHz, under 2 dB | 1.08 MHz, 1.32 dB | | | model with its default oscillator table and a 30 ps TDC, not yet fitted at a corner |
+
+Jitter, supply-induced jitter and duty, lock time with band search, spread depth, the spur, the model's
+agreement with the transistors and the logic's flow figures have no bench yet.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
