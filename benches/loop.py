@@ -575,6 +575,42 @@ def prepare_transistor_folder(corner, name, calibration, tdc, code):
     return folder
 
 
+def division_count_errors(rows, pairs, osc_rises):
+    """Division cycles whose count of oscillator periods differs from the modulus the logic sent.
+
+    A row's modulus leaves at the next falling edge and is counted between the divider edges of
+    the two cycles after that."""
+    errors, checked = 0, 0
+    for row in rows:
+        first = analog_index(row) + 2
+        if first < 0 or first + 1 >= len(pairs) or pairs[first][1] is None or pairs[first + 1][1] is None:
+            continue
+        start, end = pairs[first][1], pairs[first + 1][1]
+        periods = int(np.sum((osc_rises > start) & (osc_rises <= end)))
+        checked += 1
+        errors += int(periods != int(row["modulus"]))
+    return errors, checked
+
+
+def correction_sign(rows, code):
+    """1 when the first reading in range moves the DAC code from `code` the way its phase error asks."""
+    measured = [row for row in rows if analog_index(row) >= 3]
+    first = next((row for row in measured if not row["over"] and abs(row["phi"]) > 0.1), None)
+    if first is None:
+        raise BenchError("no reading in range with a phase error to correct")
+    after = [row["dac_code"] for row in measured if row["cycle"] >= first["cycle"]]
+    moved = (max(after) - code) if first["phi"] > 0 else (code - min(after))
+    return int(moved > 0), first
+
+
+def mean_power(t, current, vdd, begin, end):
+    """Mean power drawn from a supply between two instants (the source current flows out of +)."""
+    window = (t >= begin) & (t <= end)
+    if np.count_nonzero(window) < 2 or end <= begin:
+        raise BenchError(f"no samples between {begin:.3e} and {end:.3e} s for the power")
+    return -float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])) * vdd
+
+
 def run_transistor(corner, calibration, tdc, code):
     """Ten reference cycles on transistors, started at the settled code.
 
@@ -602,32 +638,12 @@ def run_transistor(corner, calibration, tdc, code):
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
 
-    # count: a row's modulus leaves at the next falling edge and is counted between the divider
-    # edges of the two cycles after that
-    count_errors, checked = 0, 0
-    for row in rows:
-        first = analog_index(row) + 2
-        if first + 1 >= len(pairs) or pairs[first][1] is None or pairs[first + 1][1] is None:
-            continue
-        start, end = pairs[first][1], pairs[first + 1][1]
-        periods = int(np.sum((osc_rises > start) & (osc_rises <= end)))
-        checked += 1
-        count_errors += int(periods != int(row["modulus"]))
+    count_errors, checked = division_count_errors(rows, pairs, osc_rises)
     if checked < TRANSISTOR_CYCLES - 4:
         raise BenchError(f"only {checked} division cycles could be counted")
+    sign_ok, first = correction_sign(rows, code)
 
-    # sign: the first reading in range must move the code the same way as its phase error
-    measured = [row for row in rows if analog_index(row) >= 3]
-    first = next((row for row in measured if not row["over"] and abs(row["phi"]) > 0.1), None)
-    if first is None:
-        raise BenchError("the transistor run gave no reading in range with a phase error to correct")
-    after = [row["dac_code"] for row in measured if row["cycle"] >= first["cycle"]]
-    moved = (max(after) - code) if first["phi"] > 0 else (code - min(after))
-    sign_ok = int(moved > 0)
-
-    begin, end = pairs[2][0], t[-1]
-    window = (t >= begin) & (t <= end)
-    power = -float(np.trapezoid(traces["ivdd"][window], t[window]) / (end - begin)) * corner.vdd
+    power = mean_power(t, traces["ivdd"], corner.vdd, pairs[2][0], t[-1])
     return {
         "count_errors": count_errors,
         "checked": checked,
@@ -636,7 +652,6 @@ def run_transistor(corner, calibration, tdc, code):
         "elapsed": elapsed,
         "points": points,
         "simulated": stop,
-        "rows": measured,
         "first_phi": first["phi"],
     }
 

@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+
+VDD = 1.8
+
+
+def square(edges, width, stop, rise=50e-12):
+    """Piecewise-linear clock with the given rising edges (each the 50% point)."""
+    t, v = [0.0], [0.0]
+    for edge in edges:
+        for when, level in ((edge - rise / 2, 0.0), (edge + rise / 2, VDD),
+                            (edge + width - rise / 2, VDD), (edge + width + rise / 2, 0.0)):
+            t.append(when)
+            v.append(level)
+    t.append(stop)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def on_grid(t_grid, t, v):
+    return np.interp(t_grid, t, v)
+
+
+def edges_pair(offset):
+    ref_edges = [10e-9 + k * loop.T_REF for k in range(4)]
+    div_edges = [edge + offset for edge in ref_edges]
+    grid = np.linspace(0, 100e-9, 200001)
+    ref = on_grid(grid, *square(ref_edges, loop.T_REF / 2, 100e-9))
+    div = on_grid(grid, *square(div_edges, 4e-9, 100e-9))
+    return loop.edge_pairs(grid, ref, div, VDD), ref_edges
+
+
+@pytest.mark.parametrize("offset", [2.0e-9, -3.0e-9])
+def test_edge_pairs_keep_the_sign_of_the_window(offset):
+    pairs, ref_edges = edges_pair(offset)
+    assert len(pairs) == len(ref_edges)
+    for (t_ref, t_div), edge in zip(pairs, ref_edges):
+        assert t_ref == pytest.approx(edge, abs=2e-12)
+        assert t_div - t_ref == pytest.approx(offset, abs=2e-12)
+
+
+def rows_for(moduli, phis=None, codes=None, over=None):
+    rows = []
+    for k, modulus in enumerate(moduli):
+        rows.append({"cycle": loop.START_EDGES + k, "modulus": modulus,
+                     "phi": phis[k] if phis else 0.0, "dac_code": codes[k] if codes else 500,
+                     "over": over[k] if over else 0})
+    return rows
+
+
+def division(moduli, period=1e-9, start=5e-9):
+    """Oscillator edges and the divider edges that a divider with these moduli would give."""
+    osc = start + period * np.arange(1, 40 * max(moduli) + 1)
+    div_edges = [start]
+    for modulus in moduli:
+        div_edges.append(div_edges[-1] + modulus * period)
+    return osc, div_edges
+
+
+def test_count_matches_the_modulus_two_cycles_later():
+    sent = [24, 23, 25, 24, 24, 26, 22, 24]
+    counted = [24, 24] + sent
+    osc, div_edges = division(counted)
+    pairs = [(edge - 2e-9, edge) for edge in div_edges]
+    errors, checked = loop.division_count_errors(rows_for(sent), pairs, osc)
+    assert checked == len(sent)
+    assert errors == 0
+
+
+def test_count_catches_a_slipped_or_doubled_word():
+    sent = [24, 23, 25, 24, 24, 26, 22, 24]
+    slipped = [24, 24, 24] + sent[:-1]
+    osc, div_edges = division(slipped)
+    pairs = [(edge - 2e-9, edge) for edge in div_edges]
+    errors, _ = loop.division_count_errors(rows_for(sent), pairs, osc)
+    assert errors >= 4
+
+    osc, div_edges = division([24, 24] + [2 * m for m in sent])
+    pairs = [(edge - 2e-9, edge) for edge in div_edges]
+    errors, _ = loop.division_count_errors(rows_for(sent), pairs, osc)
+    assert errors == len(sent)
+
+
+@pytest.mark.parametrize("phi, codes, expected", [
+    (0.5, [500, 500, 500, 506, 509, 510], 1),
+    (0.5, [500, 500, 500, 494, 491, 490], 0),
+    (-0.5, [500, 500, 500, 494, 491, 490], 1),
+    (-0.5, [500, 500, 500, 506, 509, 510], 0),
+])
+def test_correction_sign_in_both_directions(phi, codes, expected):
+    phis = [0.0, 0.0, 0.0, phi, phi * 0.8, phi * 0.6]
+    rows = rows_for([24] * 6, phis, codes)
+    sign, first = loop.correction_sign(rows, 500)
+    assert sign == expected
+    assert first["phi"] == phi
+
+
+def test_correction_sign_skips_over_range_and_fails_without_a_reading():
+    phis = [0.0, 0.0, 0.0, -4.0, 0.5, 0.4]
+    codes = [500, 500, 500, 480, 490, 505]
+    rows = rows_for([24] * 6, phis, codes, over=[0, 0, 0, 1, 0, 0])
+    sign, first = loop.correction_sign(rows, 500)
+    assert first["phi"] == 0.5
+    assert sign == 1
+    with pytest.raises(loop.BenchError):
+        loop.correction_sign(rows_for([24] * 6), 500)
+
+
+def test_mean_power_of_a_known_current():
+    t = np.linspace(0, 100e-9, 1001)
+    current = np.where(t < 50e-9, -2e-3, -4e-3)
+    assert loop.mean_power(t, current, VDD, 0, 100e-9) == pytest.approx(VDD * 3e-3, rel=1e-2)
+    assert loop.mean_power(t, current, VDD, 60e-9, 100e-9) == pytest.approx(VDD * 4e-3, rel=1e-6)
+    assert loop.mean_power(t, -current, VDD, 60e-9, 100e-9) < 0
+    with pytest.raises(loop.BenchError):
+        loop.mean_power(t, current, VDD, 200e-9, 300e-9)
+
+
+def test_cosim_log_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.read_cosim_log(tmp_path / "absent.csv")
+    header = "cycle,phase,code,sign,over,e_q,phi,dac_code,band,modulus,g,lock,lol\n"
+    good = "41,100,80,1,0,0.10,0.05,500,3,24,33.7,0,1\n"
+    path = tmp_path / "log.csv"
+    path.write_text(header + good)
+    assert loop.read_cosim_log(path)[0]["modulus"] == 24
+    path.write_text(header + good.replace("0.05", "x"))
+    with pytest.raises(loop.BenchError):
+        loop.read_cosim_log(path)
+    path.write_text(header.replace("modulus", "word") + good)
+    with pytest.raises(loop.BenchError):
+        loop.read_cosim_log(path)
+
+
+def test_operating_point_reader(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("xdco.n1 = 1.200000e+00\nvdd#branch = -3.0e-03\nosc = 9.0e-01\n")
+    assert loop.read_operating_point(path) == {"xdco.n1": 1.2, "osc": 0.9}
+    path.write_text("xdco.n1 = high\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_operating_point(path)
+    path.write_text("nothing here\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_operating_point(path)
+    with pytest.raises(loop.BenchError):
+        loop.read_operating_point(tmp_path / "absent.txt")
