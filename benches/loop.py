@@ -149,8 +149,8 @@ def reference_lines(vdd, cycles, first_edge, step_cycle=None, step=0.0):
 
 # oscillator fit
 def oscillator_deck(corner, band, code, stop, start_state=None):
-    """Oscillator with its loads. Without a start state the deck writes its operating point for
-    later decks of the band; with one it seeds its own operating point from those node voltages."""
+    """Oscillator with its loads. Without a start state the deck only finds and writes its operating
+    point; with one it seeds the transient's operating point from those node voltages."""
     lines = prelude(corner, f"oscillator at band {band} code {code}", ["dco", "divider"])
     for bit in range(10):
         level = corner.vdd if (code >> bit) & 1 else 0.0
@@ -170,15 +170,20 @@ def oscillator_deck(corner, band, code, stop, start_state=None):
         "ctree clk_out 0 0.5p",
         "xpre osc mon_clk vdd vss mon_prescaler",
     ]
+    return lines + start_lines(start_state, "xdco", [f"tran 10p {stop:.3e} 0 10p",
+                                                     "wrdata osc.txt v(osc) v(div)"])
+
+
+def start_lines(start_state, dco, analysis):
+    """Control lines: an operating point alone, or the analysis from a seeded operating point.
+
+    The ring needs initial conditions to start, and with them the operating point search fails
+    from scratch, so a first run finds the plain operating point and the second is seeded by it."""
     if start_state is None:
-        lines += [".ic v(xdco.n1)=0 v(xdco.n2)={0.7*vdd} v(xdco.n3)=0", ".control", "set num_threads=1",
-                  "op", "print all > op_values.txt", f"tran 10p {stop:.3e} 0 10p"]
-    else:
-        lines += [".ic v(xdco.n1)=0 v(xdco.n2)={0.7*vdd} v(xdco.n3)=0"]
-        lines += [f".nodeset v({name})={value:.6g}" for name, value in start_state.items()]
-        lines += [".control", "set num_threads=1", f"tran 10p {stop:.3e} 0 10p"]
-    lines += ["wrdata osc.txt v(osc) v(div)", "rusage tranpoints", ".endc"]
-    return lines
+        return [".control", "set num_threads=1", "op", "print all > op_values.txt", ".endc"]
+    lines = [f".ic v({dco}.n1)=0 v({dco}.n2)={{0.7*vdd}} v({dco}.n3)=0"]
+    lines += [f".nodeset v({name})={value:.6g}" for name, value in start_state.items()]
+    return lines + [".control", "set num_threads=1"] + analysis + ["rusage tranpoints", ".endc"]
 
 
 def read_operating_point(path):
@@ -198,9 +203,11 @@ def read_operating_point(path):
     return state
 
 
-def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9, start_state=None):
-    name = f"osc_b{band}_c{code}" + ("_from_op" if start_state else "")
-    folder, _, _ = run_spice(corner, name, oscillator_deck(corner, band, code, stop, start_state))
+def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
+    name = f"osc_b{band}_c{code}"
+    folder, _, _ = run_spice(corner, name + "_op", oscillator_deck(corner, band, code, stop))
+    state = read_operating_point(folder / "op_values.txt")
+    folder, _, _ = run_spice(corner, name, oscillator_deck(corner, band, code, stop, state))
     t, traces = waveform.load_wrdata(folder / "osc.txt", ["osc", "div"])
     half = corner.vdd / 2
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
@@ -214,7 +221,7 @@ def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9, start_state
         before = osc_rises[osc_rises < edge]
         if len(before):
             delays.append(edge - before[-1])
-    return frequency, (float(np.median(delays)) if delays else None), folder
+    return frequency, (float(np.median(delays)) if delays else None)
 
 
 def fit_oscillator(corner, pool):
@@ -222,12 +229,11 @@ def fit_oscillator(corner, pool):
     The stored code is the one for the top of the triangle, where the spread starts."""
     target = F_TARGET * (1 - 0.0025)
     measured = {}
-    folders = {}
 
     def measure_bands(bands):
         jobs = {b: pool.submit(measure_oscillator, corner, b, 512) for b in bands if b not in measured}
         for band, job in jobs.items():
-            measured[band], _, folders[band] = job.result()
+            measured[band] = job.result()[0]
 
     # coarse bands, then a log-linear guess and its neighbours
     measure_bands([0, 5, 10, 15])
@@ -238,14 +244,12 @@ def fit_oscillator(corner, pool):
     measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 15])
     band = min(measured, key=lambda b: abs(measured[b] - target))
 
-    # the band's mid-code operating point seeds the others, because a search from scratch can fail
-    # there; long enough for two divider edges after settling
-    state = read_operating_point(folders[band] / "op_values.txt")
+    # long enough for two divider edges after settling
     codes = [128, 512, 896]
-    jobs = [pool.submit(measure_oscillator, corner, band, c, 65e-9, 15e-9, state) for c in codes]
+    jobs = [pool.submit(measure_oscillator, corner, band, c, 65e-9) for c in codes]
     curve = [job.result() for job in jobs]
-    frequencies = np.array([f for f, _, _ in curve])
-    delays = [d for _, d, _ in curve if d is not None]
+    frequencies = np.array([f for f, _ in curve])
+    delays = [d for _, d in curve if d is not None]
     if not delays:
         raise BenchError("divider gave no edge in the oscillator fit")
     coefficients = np.polyfit(codes, frequencies, 2)
@@ -527,7 +531,7 @@ def run_settling(corner, calibration, tdc):
 
 
 # transistor run
-def transistor_deck(corner, shift, stop):
+def transistor_deck(corner, shift, stop, start_state=None):
     vdd = corner.vdd
     cycles = int((stop - FIRST_EDGE) / T_REF) + 2
     lines = prelude(corner, "transistor run: every analog block on transistors, logic in d_cosim",
@@ -546,16 +550,11 @@ def transistor_deck(corner, shift, stop):
         + " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
         + " sign over div clk_out mon_clk vdd vss devspread_analog",
         "ctree clk_out 0 0.5p",
-        ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={0.7*vdd} v(xtop.xdco.n3)=0",
-        ".control",
-        "set num_threads=1",
+    ]
+    return lines + start_lines(start_state, "xtop.xdco", [
         "save v(ref_clk) v(div) v(xtop.osc) i(vdd)",
         f"tran 10p {stop:.4e} 0 10p",
-        "wrdata transistor.txt v(ref_clk) v(div) v(xtop.osc) i(vdd)",
-        "rusage tranpoints",
-        ".endc",
-    ]
-    return lines
+        "wrdata transistor.txt v(ref_clk) v(div) v(xtop.osc) i(vdd)"])
 
 
 def shifted_reference(vdd, cycles, shift):
@@ -620,9 +619,13 @@ def run_transistor(corner, calibration, tdc, code):
     cycle 2, and the second run moves the reference from cycle 2 on to follow it by DIV_LEAD: the
     windows are then in range, with the divider early against the target, and the loop must
     correct that. Nothing the logic does before cycle 2 reaches that divider edge."""
+    prepare_transistor_folder(corner, "transistor_op", calibration, tdc, code)
+    folder, _, _ = run_spice(corner, "transistor_op", transistor_deck(corner, 0.0, 100e-9))
+    state = read_operating_point(folder / "op_values.txt")
+
     prepare_transistor_folder(corner, "transistor_align", calibration, tdc, code)
     stop_align = FIRST_EDGE + 2 * T_REF + 12e-9
-    folder, _, _ = run_spice(corner, "transistor_align", transistor_deck(corner, 0.0, stop_align))
+    folder, _, _ = run_spice(corner, "transistor_align", transistor_deck(corner, 0.0, stop_align, state))
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     if len(pairs) < 3 or pairs[2][1] is None:
@@ -631,7 +634,7 @@ def run_transistor(corner, calibration, tdc, code):
 
     prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
     stop = FIRST_EDGE + (2 + TRANSISTOR_CYCLES + 0.8) * T_REF + shift
-    folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, shift, stop))
+    folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, shift, stop, state))
     rows = [row for row in read_cosim_log(folder / "cosim_log.csv") if analog_index(row) >= 0]
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
     half = corner.vdd / 2

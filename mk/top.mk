@@ -12,9 +12,10 @@ build/.deps:
 
 # closed loop at tt, with its lock-transient plot
 loop: deps
-	signoff sim signoff/devspread.toml loop --corner tt | tee build/loop_tt.txt
+	set -o pipefail; signoff sim signoff/devspread.toml loop --corner tt | tee build/loop_tt.txt
+	mkdir -p doc/plots
 	$(PYTHON) scripts/plot_lock.py build/signoff/devspread.sim.loop/spec/loop/tt/settling/loop_log.csv \
-	  doc/plots/lock_transient.png --title "settling run at tt, schematic"
+	  doc/plots/lock_transient.png --title "loop bench settling run at tt: schematic tdc, behavioural oscillator"
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

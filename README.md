@@ -22,9 +22,12 @@ ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──►
 
 ## Results
 
-Every figure names the run that made it. All of them come from schematics (no block is drawn yet) or
-from the real-number model; none comes from an extracted layout. The closed loop on transistors uses
-the specification's two-run form (see [Closed loop](#closed-loop)).
+Every figure names the bench that made it. Unless marked, the figures come from one `signoff run
+signoff/devspread.toml` in a clean clone of this tree; (a) marks the tdc bench's own make target
+(`make tdc-bench-ff`) on the same circuits, because that signoff run's ff tdc bench ran out of its time
+on a loaded machine. All figures come from schematics (no block is drawn yet) or from the real-number
+model; none comes from an extracted layout. The closed loop on transistors uses the specification's
+two-run form (see [Closed loop](#closed-loop)).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -33,10 +36,10 @@ the specification's two-run form (see [Closed loop](#closed-loop)).
 | Band overlap | at least 25% | 65.7 | 62.8 | 69.0 | osc bench, schematic |
 | Prescaler miscounts at each band top | 0 | 0 | 0 | 0 | osc bench, schematic |
 | DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.66 | | | dac bench, schematic |
-| TDC raw step | at most 45 ps | TDC_STEP_TT | TDC_STEP_SS | TDC_STEP_FF | tdc bench, schematic (not yet extracted) |
-| TDC error spectrum slope | 17 to 23 dB/decade | TDC_SHAPE_TT | TDC_SHAPE_SS | TDC_SHAPE_FF | tdc bench, schematic; unmet |
-| Divider miscounts, moduli 14 to 26 at 1.35 GHz | 0 | 0 | 0 | DIV_FF | div bench, schematic |
-| Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | BIAS_SS | BIAS_FF | bias bench, schematic |
+| TDC raw step | at most 45 ps | 24.80 | 32.52 | 19.20 (a) | tdc bench, schematic (not yet extracted) |
+| TDC error spectrum slope | 17 to 23 dB/decade | 11.04 | 10.44 | 13.24 (a) | tdc bench, schematic; unmet |
+| Divider miscounts, moduli 14 to 26 at 1.35 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
+| Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.71 | bias bench, schematic |
 | Closed loop locks (two-run form) | 1 | LOOP_TT | LOOP_SS | LOOP_FF | loop bench: settling run (schematic TDC, behavioural oscillator and divider) and transistor run (schematic) |
 | Analog power in lock at 1.2 GHz | at most 35 mW | POWER_TT | | | loop bench, transistor run, schematic |
 | Logic bench failures | 0 | 1 of 26 | | | logic bench around the model; unmet |
