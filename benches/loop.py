@@ -148,9 +148,8 @@ def reference_lines(vdd, cycles, first_edge, step_cycle=None, step=0.0):
 
 
 # oscillator fit
-def oscillator_deck(corner, band, code, stop, start_state=None):
-    """Oscillator with its loads. Without a start state the deck only finds and writes its operating
-    point; with one it seeds the transient's operating point from those node voltages."""
+def oscillator_deck(corner, band, code, stop):
+    """Oscillator with its loads, started from ring initial conditions."""
     lines = prelude(corner, f"oscillator at band {band} code {code}", ["dco", "divider"])
     for bit in range(10):
         level = corner.vdd if (code >> bit) & 1 else 0.0
@@ -170,44 +169,21 @@ def oscillator_deck(corner, band, code, stop, start_state=None):
         "ctree clk_out 0 0.5p",
         "xpre osc mon_clk vdd vss mon_prescaler",
     ]
-    return lines + start_lines(start_state, "xdco", [f"tran 10p {stop:.3e} 0 10p",
+    return lines + start_lines("xdco", [f"tran 10p {stop:.3e} 0 10p",
                                                      "wrdata osc.txt v(osc) v(div)"])
 
 
-def start_lines(start_state, dco, analysis):
-    """Control lines: an operating point alone, or the analysis from a seeded operating point.
+def start_lines(dco, analysis):
+    """Initial conditions that start the ring, then the analysis.
 
-    The ring needs initial conditions to start, and with them the operating point search fails
-    from scratch, so a first run finds the plain operating point and the second is seeded by it."""
-    if start_state is None:
-        return [".control", "set num_threads=1", "op", "print all > op_values.txt", ".endc"]
-    lines = [f".ic v({dco}.n1)=0 v({dco}.n2)={{0.7*vdd}} v({dco}.n3)=0"]
-    lines += [f".nodeset v({name})={value:.6g}" for name, value in start_state.items()]
-    return lines + [".control", "set num_threads=1"] + analysis + ["rusage tranpoints", ".endc"]
-
-
-def read_operating_point(path):
-    """Node voltages printed by 'print all', without branch currents."""
-    if not path.is_file():
-        raise BenchError(f"no operating point at {path}")
-    state = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[1] == "=" and "#" not in fields[0]:
-            try:
-                state[fields[0]] = float(fields[2])
-            except ValueError:
-                raise BenchError(f"{path}: unreadable line {line!r}") from None
-    if not state:
-        raise BenchError(f"{path} holds no node voltage")
-    return state
+    With the middle node at vdd and the outer two at ground the operating point converged at every
+    band and code tried; with it at 0.7 vdd the search failed at some codes."""
+    return [f".ic v({dco}.n1)=0 v({dco}.n2)={{vdd}} v({dco}.n3)=0", ".control", "set num_threads=1"] \
+        + analysis + ["rusage tranpoints", ".endc"]
 
 
 def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
-    name = f"osc_b{band}_c{code}"
-    folder, _, _ = run_spice(corner, name + "_op", oscillator_deck(corner, band, code, stop))
-    state = read_operating_point(folder / "op_values.txt")
-    folder, _, _ = run_spice(corner, name, oscillator_deck(corner, band, code, stop, state))
+    folder, _, _ = run_spice(corner, f"osc_b{band}_c{code}", oscillator_deck(corner, band, code, stop))
     t, traces = waveform.load_wrdata(folder / "osc.txt", ["osc", "div"])
     half = corner.vdd / 2
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
@@ -531,7 +507,7 @@ def run_settling(corner, calibration, tdc):
 
 
 # transistor run
-def transistor_deck(corner, shift, stop, start_state=None):
+def transistor_deck(corner, shift, stop):
     vdd = corner.vdd
     cycles = int((stop - FIRST_EDGE) / T_REF) + 2
     lines = prelude(corner, "transistor run: every analog block on transistors, logic in d_cosim",
@@ -551,7 +527,7 @@ def transistor_deck(corner, shift, stop, start_state=None):
         + " sign over div clk_out mon_clk vdd vss devspread_analog",
         "ctree clk_out 0 0.5p",
     ]
-    return lines + start_lines(start_state, "xtop.xdco", [
+    return lines + start_lines("xtop.xdco", [
         "save v(ref_clk) v(div) v(xtop.osc) i(vdd)",
         f"tran 10p {stop:.4e} 0 10p",
         "wrdata transistor.txt v(ref_clk) v(div) v(xtop.osc) i(vdd)"])
@@ -619,13 +595,9 @@ def run_transistor(corner, calibration, tdc, code):
     cycle 2, and the second run moves the reference from cycle 2 on to follow it by DIV_LEAD: the
     windows are then in range, with the divider early against the target, and the loop must
     correct that. Nothing the logic does before cycle 2 reaches that divider edge."""
-    prepare_transistor_folder(corner, "transistor_op", calibration, tdc, code)
-    folder, _, _ = run_spice(corner, "transistor_op", transistor_deck(corner, 0.0, 100e-9))
-    state = read_operating_point(folder / "op_values.txt")
-
     prepare_transistor_folder(corner, "transistor_align", calibration, tdc, code)
     stop_align = FIRST_EDGE + 2 * T_REF + 12e-9
-    folder, _, _ = run_spice(corner, "transistor_align", transistor_deck(corner, 0.0, stop_align, state))
+    folder, _, _ = run_spice(corner, "transistor_align", transistor_deck(corner, 0.0, stop_align))
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     if len(pairs) < 3 or pairs[2][1] is None:
@@ -634,7 +606,7 @@ def run_transistor(corner, calibration, tdc, code):
 
     prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
     stop = FIRST_EDGE + (2 + TRANSISTOR_CYCLES + 0.8) * T_REF + shift
-    folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, shift, stop, state))
+    folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, shift, stop))
     rows = [row for row in read_cosim_log(folder / "cosim_log.csv") if analog_index(row) >= 0]
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
     half = corner.vdd / 2

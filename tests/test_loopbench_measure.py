@@ -138,17 +138,3 @@ def test_cosim_log_missing_or_garbled_fails(tmp_path):
     path.write_text(header.replace("modulus", "word") + good)
     with pytest.raises(loop.BenchError):
         loop.read_cosim_log(path)
-
-
-def test_operating_point_reader(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("xdco.n1 = 1.200000e+00\nvdd#branch = -3.0e-03\nosc = 9.0e-01\n")
-    assert loop.read_operating_point(path) == {"xdco.n1": 1.2, "osc": 0.9}
-    path.write_text("xdco.n1 = high\n")
-    with pytest.raises(loop.BenchError):
-        loop.read_operating_point(path)
-    path.write_text("nothing here\n")
-    with pytest.raises(loop.BenchError):
-        loop.read_operating_point(path)
-    with pytest.raises(loop.BenchError):
-        loop.read_operating_point(tmp_path / "absent.txt")
