@@ -451,7 +451,7 @@ def write_loop_log(path, rows, pairs, first_cycle):
         out.writerow(["cycle", "t_ref", "t_div", "e_q", "lock", "dac_code", "phi"])
         for row in rows:
             index = analog_index(row)
-            if index < first_cycle or index >= len(pairs):
+            if index < max(first_cycle, 0) or index >= len(pairs):
                 continue
             t_ref, t_div = pairs[index]
             if t_ref is None or t_div is None:
@@ -491,7 +491,7 @@ def run_settling(corner, calibration, tdc):
     t, traces = waveform.load_wrdata(folder / "edges.txt", ["ref_clk", "div"])
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     log_path = folder / "loop_log.csv"
-    written = write_loop_log(log_path, rows, pairs, STEP_CYCLE - 20)
+    written = write_loop_log(log_path, rows, pairs, 0)
     log = lock.read_loop_log(log_path)
     t_out_mean = 1.0 / (F_TARGET * (1 - 0.0025))
     return {
