@@ -40,11 +40,18 @@ two-run form (see [Closed loop](#closed-loop)).
 | TDC error spectrum slope | 17 to 23 dB/decade | 11.04 | 10.44 | 13.24 (a) | tdc bench, schematic; unmet |
 | Divider miscounts, moduli 14 to 26 at 1.35 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
 | Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.71 | bias bench, schematic |
-| Closed loop locks (two-run form) | 1 | LOOP_TT | LOOP_SS | LOOP_FF | loop bench: settling run (schematic TDC, behavioural oscillator and divider) and transistor run (schematic) |
-| Analog power in lock at 1.2 GHz | at most 35 mW | POWER_TT | | | loop bench, transistor run, schematic |
+| Settling run locks, cancelled error judged | 1 | 1 (b) | not run | not run | loop bench settling run: schematic receiver and TDC, behavioural oscillator and divider |
+| Transistor run counts and corrects | 1 | not completed | not run | not run | loop bench transistor run, schematic |
+| Analog power in lock at 1.2 GHz | at most 35 mW | not completed (c) | | | loop bench transistor run, schematic |
 | Logic bench failures | 0 | 1 of 26 | | | logic bench around the model; unmet |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Loop bandwidth and peaking at 1.2 GHz | 0.75 to 1.25 MHz, under 2 dB | 1.08 MHz, 1.32 dB | | | model with its default oscillator table and a 30 ps TDC, not yet fitted at a corner |
+
+(b) `signoff sim signoff/devspread.toml loop --corner tt` on this tree: lock flag set 0.9 us after the
+first reference edge, cancelled error within -11.7 and +14.9 ps of its mean over the last 32 cycles, DAC
+code settled at 605 in band 3 (fitted oscillator gain 340.6 kHz per LSB, TDC step 24.78 ps). The lock
+transient is `doc/plots/lock_transient.png`. (c) An earlier cut of the circuits gave 9.5 mW in a
+ten-cycle transistor run at tt, in which every division counted the modulus the logic sent.
 
 Jitter, supply-induced jitter and duty, lock time with band search, spread depth, the spur, the model's
 agreement with the transistors and the logic's flow figures have no bench yet.
@@ -70,9 +77,10 @@ means that everything that failed stands on the pending list.
 
 ## Closed loop
 
-The whole loop on transistors at tt runs at about TRANSISTOR_RATE steps per second on one core, so
-the 3 us run would take about FULL_RUN_MIN minutes a corner, above the 30 minutes the specification
-allows. The loop bench therefore uses the two-run form at every corner:
+The whole loop on transistors at tt advanced about 6 ns of simulated time a minute on one core with
+the final circuits (about 33 steps a second on an earlier cut, 41688 steps for 306 ns), so the 3 us run
+would take over eight hours a corner, far above the 30 minutes the specification allows. The loop bench
+therefore uses the two-run form, and prints its own steps per second and the estimate of the full run:
 
 1. The settling run holds the reference receiver and the TDC as transistors and the logic in
    `d_cosim` (Verilator), with the oscillator and divider as a behavioural stand-in
@@ -88,7 +96,8 @@ allows. The loop bench therefore uses the two-run form at every corner:
    (`transistor_count_errors`) and move the DAC code the way the first reading in range asks
    (`transistor_sign_ok`). It also gives `power_mw`.
 
-`locked` is 1 only when both runs pass. The logic's start sequence (two serial divisions, 41 edges)
+`locked` is 1 only when both runs pass. The bench runs at tt only for now; at ss and ff it stops
+with that reason, and the rows stand on the pending list. The logic's start sequence (two serial divisions, 41 edges)
 depends on nothing analog, so those edges are clocked through at 1 GHz from a digital source before
 the reference arrives; only the logic sees them.
 
