@@ -95,7 +95,10 @@ list (``signoff/pending``).
      - The whole loop on transistors is hundreds of thousands of steps, 20 to 55 minutes a corner.
      - medium
      - Speed measured first; the two-run form where the full run does not fit 30 minutes a corner.
-     - Loop bench prints its steps per second and the estimate of the full run.
+     - Measured on the loop bench's transistor decks at tt: about 33 steps a second on an earlier cut
+       (41688 steps for 306 ns) and about 6 ns of simulated time a minute with the final circuits, so the
+       full 3 us run would take hours. The bench uses the two-run form and prints its steps per second and
+       the estimate of the full run.
 
 A second reading of the plan and the specification found five more faults, each worked by hand and not
 simulated. Each held for the plan as written.
