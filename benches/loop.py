@@ -105,7 +105,7 @@ def logic_buffer(source, net):
     return f"xlb_{net} {source} vss vss vdd_logic vdd_logic {net} sky130_fd_sc_hd__buf_2"
 
 
-def run_spice(corner, name, deck_lines, timeout_count=None):
+def run_spice(corner, name, deck_lines):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
@@ -349,8 +349,8 @@ def cosim_lines(vdd):
 
 
 def write_config(folder, calibration, tdc):
-    t_out = N_MEAN / F_TARGET / N_MEAN
-    g = (1.0 / F_TARGET) / tdc["step"]
+    t_out = 1.0 / F_TARGET
+    g = t_out / tdc["step"]
     entries = {
         "n": N_MEAN,
         "spread": 1,
@@ -444,14 +444,14 @@ def analog_index(row):
     return int(row["cycle"]) - START_EDGES
 
 
-def write_loop_log(path, rows, pairs, first_cycle):
+def write_loop_log(path, rows, pairs):
     written = 0
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["cycle", "t_ref", "t_div", "e_q", "lock", "dac_code", "phi"])
         for row in rows:
             index = analog_index(row)
-            if index < max(first_cycle, 0) or index >= len(pairs):
+            if index < 0 or index >= len(pairs):
                 continue
             t_ref, t_div = pairs[index]
             if t_ref is None or t_div is None:
@@ -491,7 +491,7 @@ def run_settling(corner, calibration, tdc):
     t, traces = waveform.load_wrdata(folder / "edges.txt", ["ref_clk", "div"])
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     log_path = folder / "loop_log.csv"
-    written = write_loop_log(log_path, rows, pairs, 0)
+    written = write_loop_log(log_path, rows, pairs)
     log = lock.read_loop_log(log_path)
     t_out_mean = 1.0 / (F_TARGET * (1 - 0.0025))
     return {
@@ -512,9 +512,9 @@ def transistor_deck(corner, shift, stop):
     cycles = int((stop - FIRST_EDGE) / T_REF) + 2
     lines = prelude(corner, "transistor run: every analog block on transistors, logic in d_cosim",
                     ["tdc", "dco", "divider", "devspread_analog"])
-    lines += [f"vrefsrc ref_src 0 pwl({shifted_reference(vdd, cycles, shift)})",
-              "rref ref_src ref_in 50", "cpad ref_in 0 0.5p",
-              f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})"]
+    # every reference edge from cycle 2 on follows the divider edge found by the alignment run
+    lines += reference_lines(vdd, cycles, FIRST_EDGE, 2, shift)
+    lines += [f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})"]
     lines += cosim_lines(vdd)
     drives = ([(f"code{k}_d", f"c{k}") for k in range(10)] + [(f"band{k}_d", f"b{k}") for k in range(4)]
               + [(f"mod{k}_d", f"p_in{k}") for k in range(5)] + [("byp_d", "byp")])
@@ -531,16 +531,6 @@ def transistor_deck(corner, shift, stop):
         "save v(ref_clk) v(div) v(xtop.osc) i(vdd)",
         f"tran 10p {stop:.4e} 0 10p",
         "wrdata transistor.txt v(ref_clk) v(div) v(xtop.osc) i(vdd)"])
-
-
-def shifted_reference(vdd, cycles, shift):
-    """Analog reference edges from FIRST_EDGE, every edge from cycle 2 on moved by `shift`."""
-    points = [(0.0, 0.0)]
-    for k in range(cycles):
-        rise = FIRST_EDGE + k * T_REF + (shift if k >= 2 else 0.0)
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + EDGE_0_100, vdd), (fall, vdd), (fall + EDGE_0_100, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
 def prepare_transistor_folder(corner, name, calibration, tdc, code):
