@@ -31,8 +31,8 @@ list (``signoff/pending``).
        has its -3 dB point at 1.31 to 1.43 MHz.
      - high
      - Loop designed in discrete time: fn 0.30 MHz, zeta 1.1, Kf 58, pole at 8.1 MHz (a = 23/64).
-     - Model bench bw_mhz and peaking_db at every corner (*to come*); the logic bench's model gives
-       1.08 MHz and 1.32 dB at 1.2 GHz.
+     - Model bench bw_mhz and peaking_db at every corner (*to come*); ``make model-response`` on the
+       model (default oscillator table, 30 ps TDC step) gives 1.08 MHz and 1.32 dB at 1.2 GHz.
    * - DR-3
      - Oscillator gain from 64-cycle counts of the divide-by-16 clock at codes 256 and 768 is off by up to
        31%, which moves the bandwidth from 0.74 to 1.5 MHz.

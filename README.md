@@ -45,7 +45,7 @@ two-run form (see [Closed loop](#closed-loop)).
 | Analog power in lock at 1.2 GHz | at most 35 mW | not completed (c) | | | loop bench transistor run, schematic |
 | Logic bench failures | 0 | 1 of 26 | | | logic bench around the model; unmet |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
-| Loop bandwidth and peaking at 1.2 GHz | 0.75 to 1.25 MHz, under 2 dB | 1.08 MHz, 1.32 dB | | | model with its default oscillator table and a 30 ps TDC, not yet fitted at a corner |
+| Loop bandwidth and peaking at 1.2 GHz | 0.75 to 1.25 MHz, under 2 dB | 1.08 MHz, 1.32 dB | | | `make model-response`: model with its default oscillator table and a 30 ps TDC, not yet fitted at a corner |
 
 (b) `signoff sim signoff/devspread.toml loop --corner tt` on this tree: lock flag set 0.9 us after the
 first reference edge, cancelled error within -11.7 and +14.9 ps of its mean over the last 32 cycles, DAC
