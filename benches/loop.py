@@ -9,10 +9,10 @@ import csv
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,25 +38,20 @@ START_EDGES = 41
 PRECLOCK_PERIOD = 1e-9
 FIRST_EDGE = 45e-9
 
-# settling run, in reference cycles after the first analog edge: about 3 us, the step once the
-# loop has its first reading
-SETTLE_CYCLES = 160
+# settling run, in reference cycles after the first analog edge: the lock flag, the 32-cycle lock
+# window and 2 us after the step, the step once the loop has its first reading
+SETTLE_CYCLES = 110
 STEP_CYCLE = 3
 LOCK_CYCLES = 16
-
-# an input that reaches the Icarus stand-in late by less than this moves a code or modulus change by
-# a negligible part of an output period
-MAX_REVERSAL = 50e-12
-
-# parallel ngspice processes for the block fits
-WORKERS = 4
 
 # corners the bench runs now; the others stand on the pending list
 RUN_CORNERS = ("tt",)
 
-# transistor run
+# transistor run: the divider edge it aligns to comes after the logic's start sequence has settled,
+# and the first reference edge follows that divider edge by CLOSE_AFTER
 TRANSISTOR_CYCLES = 10
-DIV_LEAD = 0.5e-9
+ALIGN_AFTER = 44e-9
+CLOSE_AFTER = 0.5e-9
 
 
 class BenchError(RuntimeError):
@@ -82,7 +77,7 @@ class Corner:
                 raise BenchError(f"missing {path}")
 
 
-def prelude(corner, title, parents):
+def prelude(corner, title, parents, klu=True):
     lines = [
         title,
         f".include {corner.header}",
@@ -97,6 +92,9 @@ def prelude(corner, title, parents):
         "vlogic vdd_logic 0 {vdd}",
         "vss vss 0 0",
     ]
+    if klu:
+        lines += ["* klu finds the whole deck's operating point where the default solver's stepping fails",
+                  ".option klu"]
     return lines
 
 
@@ -200,30 +198,38 @@ def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
     return frequency, (float(np.median(delays)) if delays else None)
 
 
-def fit_oscillator(corner, pool):
+def choose_band(frequency_of, target):
+    """Band nearest the target at mid-code: the two end bands give a log-linear guess, then the guess
+    and its neighbour on the target's side are measured. frequency_of(band) runs one measurement."""
+    measured = {band: frequency_of(band) for band in (0, 15)}
+    slope = math.log(measured[15] / measured[0]) / 15
+    if slope == 0:
+        raise BenchError("bands 0 and 15 run at the same frequency")
+    guess = max(0, min(15, int(round(math.log(target / measured[0]) / slope))))
+    if guess not in measured:
+        measured[guess] = frequency_of(guess)
+    toward = 1 if (measured[guess] < target) == (slope > 0) else -1
+    neighbour = guess + toward
+    if 0 <= neighbour <= 15 and neighbour not in measured:
+        measured[neighbour] = frequency_of(neighbour)
+    return min(measured, key=lambda b: abs(measured[b] - target)), measured
+
+
+def fit_oscillator(corner, measure=None):
     """Band nearest the spread's centre at mid-code, then the band's curve, as the sequencer would.
     The stored code is the one for the top of the triangle, where the spread starts."""
-    target = F_TARGET * (1 - 0.0025)
-    measured = {}
+    measure = measure or (lambda band, code: measure_oscillator(corner, band, code))
+    runs = {}
 
-    def measure_bands(bands):
-        jobs = {b: pool.submit(measure_oscillator, corner, b, 512) for b in bands if b not in measured}
-        for band, job in jobs.items():
-            measured[band] = job.result()[0]
+    def at(band, code):
+        if (band, code) not in runs:
+            runs[band, code] = measure(band, code)
+        return runs[band, code]
 
-    # coarse bands, then a log-linear guess and its neighbours
-    measure_bands([0, 5, 10, 15])
-    bands = sorted(measured)
-    slope, offset = np.polyfit(bands, np.log([measured[b] for b in bands]), 1)
-    guess = int(round((math.log(target) - offset) / slope))
-    guess = max(0, min(15, guess))
-    measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 15])
-    band = min(measured, key=lambda b: abs(measured[b] - target))
+    band, mid_codes = choose_band(lambda b: at(b, 512)[0], F_TARGET * (1 - 0.0025))
 
-    # long enough for two divider edges after settling
     codes = [128, 512, 896]
-    jobs = [pool.submit(measure_oscillator, corner, band, c, 65e-9) for c in codes]
-    curve = [job.result() for job in jobs]
+    curve = [at(band, code) for code in codes]
     frequencies = np.array([f for f, _ in curve])
     delays = [d for _, d in curve if d is not None]
     if not delays:
@@ -244,8 +250,9 @@ def fit_oscillator(corner, pool):
         "kdco": kdco,
         "poly": coefficients,
         "divider_delay": float(np.median(delays)),
-        "mid_codes": measured,
+        "mid_codes": mid_codes,
         "curve": dict(zip(codes, frequencies)),
+        "runs": len(runs),
     }
 
 
@@ -269,7 +276,7 @@ def tdc_deck(corner, windows, stop):
         ".control",
         "set num_threads=1",
         f"tran 20p {stop:.3e} 0 50p",
-        "wrdata tdc.txt v(ref_clk) " + " ".join(f"v(s{k})" for k in range(15)) + " "
+        "wrdata tdc.txt v(ref_clk) v(div) " + " ".join(f"v(s{k})" for k in range(15)) + " "
         + " ".join(f"v(q{k})" for k in range(5)) + " v(sign) v(over)",
         ".endc",
     ]
@@ -288,28 +295,41 @@ def read_tdc(t, traces, vdd, sample_times):
     return readings
 
 
+def tdc_line(leads, codes):
+    """Step, and the lead from the reference source's edge to the divider edge that reads the loop's
+    target code, from codes read against that lead."""
+    slope, offset = np.polyfit(np.asarray(leads, dtype=float), np.asarray(codes, dtype=float), 1)
+    if slope <= 0:
+        raise BenchError(f"tdc code falls with the window ({slope:.3g} per second)")
+    step = 1.0 / slope
+    return {"step": step, "offset_steps": offset, "lock_lead": WINDOW_TARGET - offset * step}
+
+
 def fit_tdc(corner):
     # the ring leaves its power-up state in the first windows, which only set the held state
     warmup = 4
     windows = [1.0e-9] * warmup + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    sources = 5e-9 + np.arange(len(windows)) * T_REF
     stop = 5e-9 + (len(windows) - 1 + 0.8) * T_REF
     folder, _, _ = run_spice(corner, "tdc_fit", tdc_deck(corner, windows, stop))
-    names = ["ref_clk"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
+    names = ["ref_clk", "div"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
     t, traces = waveform.load_wrdata(folder / "tdc.txt", names)
     falls = waveform.crossings(t, traces.pop("ref_clk"), corner.vdd / 2, "fall")
+    div_rises = waveform.crossings(t, traces.pop("div"), corner.vdd / 2, "rise")
     if len(falls) < len(windows):
         raise BenchError(f"tdc fit saw {len(falls)} reference falls, expected {len(windows)}")
     readings = [None] * (warmup - 1) + read_tdc(t, traces, corner.vdd, falls[warmup - 1: len(windows)] + 1e-9)
-    codes = []
+    codes, leads = [], []
     for k in range(warmup, len(readings)):
         phase, sign, over = readings[k]
         if over or sign != 1:
             raise BenchError(f"tdc window {windows[k] * 1e9:.2f} ns read sign {sign} over {over}")
         codes.append(ring.phase_difference(phase, readings[k - 1][0]))
-    slope, offset = np.polyfit(np.array(windows[warmup:]), np.array(codes), 1)
-    if slope <= 0:
-        raise BenchError(f"tdc code falls with the window ({slope:.3g} per second)")
-    return {"step": 1.0 / slope, "offset_steps": offset, "codes": codes, "windows": windows}
+        edge = div_rises[(div_rises > sources[k]) & (div_rises < sources[k] + T_REF / 2)]
+        if not len(edge):
+            raise BenchError(f"no divider edge within half a period of reference source edge {k}")
+        leads.append(edge[0] - sources[k])
+    return dict(tdc_line(leads, codes), codes=codes, windows=windows)
 
 
 # logic in the loop
@@ -369,8 +389,9 @@ def write_config(folder, calibration, tdc):
 def settling_deck(corner, stand_in_vvp):
     vdd = corner.vdd
     stop = FIRST_EDGE + (SETTLE_CYCLES + 0.8) * T_REF
+    # with klu this deck took three times the Newton iterations and twice the time of the default solver
     lines = prelude(corner, "settling run: transistor receiver and tdc, behavioural oscillator and divider",
-                    ["tdc"])
+                    ["tdc"], klu=False)
     lines += reference_lines(vdd, SETTLE_CYCLES + 1, FIRST_EDGE, STEP_CYCLE, PHASE_STEP)
     outputs = " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
     lines += [
@@ -389,6 +410,7 @@ def settling_deck(corner, stand_in_vvp):
         logic_buffer("div_drive", "div"),
         ".control",
         "set num_threads=1",
+        "set xtrtol=7",
         "save v(ref_clk) v(div)",
         f"tran 20p {stop:.4e} 0 100p",
         "wrdata edges.txt v(ref_clk) v(div)",
@@ -478,10 +500,18 @@ def run_settling(corner, calibration, tdc):
         f"{calibration['band']} {f0:.9e} {f1:.9e} {f2:.9e} {calibration['divider_delay'] * 1e12:.3f} "
         f"4000 {start * 1e12:.3f} {int(N_MEAN)}\n")
     _, elapsed, points = run_spice(corner, "settling", settling_deck(corner, vvp))
+    text = (folder / "ngspice.log").read_text()
     reversals = [float(a) - float(b) for a, b in re.findall(
-        r"time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus", (folder / "ngspice.log").read_text())]
-    if reversals and max(reversals) > MAX_REVERSAL:
-        raise BenchError(f"an input reached the stand-in {max(reversals) * 1e12:.1f} ps late")
+        r"time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus", text)]
+    gaps = [float(gap) * 1e-12 for gap in re.findall(r"stand_in: modulus \d+ arrived ([-+.\d]+) ps after a load", text)]
+    if not gaps:
+        raise BenchError("the stand-in reported no modulus word")
+    # a late code word moves the output phase by under a picosecond; a late modulus word is wrong
+    # only where it should have reached the stand-in before a load that it missed
+    latest = max(reversals, default=0.0)
+    if min(gaps) <= latest:
+        raise BenchError(f"a modulus word reached the stand-in {min(gaps) * 1e12:.1f} ps after a load, within "
+                         f"the {latest * 1e12:.1f} ps by which an input can arrive late")
     rows = read_cosim_log(folder / "cosim_log.csv")
     if analog_index(rows[-1]) < SETTLE_CYCLES - 3:
         raise BenchError(f"the logic's log ends at cycle {analog_index(rows[-1])} of {SETTLE_CYCLES}")
@@ -503,18 +533,37 @@ def run_settling(corner, calibration, tdc):
         "final_code": int(rows[-1]["dac_code"]),
         "config": config,
         "reversals": reversals,
+        "closest_modulus": min(gaps),
     }
 
 
 # transistor run
-def transistor_deck(corner, shift, stop):
+def transistor_deck(corner, lock_lead):
+    """Every analog block on transistors, the loop started in lock.
+
+    The divider runs from power-up, and each of its edges opens a TDC window that only a reference
+    edge closes. The run pauses at the first divider edge after the logic's start sequence. The first
+    reference edge then follows it by CLOSE_AFTER, closing that window in range, and the logic takes
+    that reading as its base. The next divider edge is predicted from the modulus on the divider's
+    inputs and the oscillator's period, and the reference train from the second edge on is moved to
+    lead it by lock_lead, which reads the loop's target. The first reference period is therefore
+    about 17 ns, a phase jump before the loop has a reading."""
     vdd = corner.vdd
-    cycles = int((stop - FIRST_EDGE) / T_REF) + 2
+    half = vdd / 2
+    run = (TRANSISTOR_CYCLES - 1 + 0.8) * T_REF
+    latest = ALIGN_AFTER + 2 * T_REF + run
     lines = prelude(corner, "transistor run: every analog block on transistors, logic in d_cosim",
                     ["tdc", "dco", "divider", "devspread_analog"])
-    # every reference edge from cycle 2 on follows the divider edge found by the alignment run
-    lines += reference_lines(vdd, cycles, FIRST_EDGE, 2, shift)
-    lines += [f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})"]
+    close = reference_pwl(vdd, 1, FIRST_EDGE)
+    train = reference_pwl(vdd, TRANSISTOR_CYCLES, FIRST_EDGE, STEP_CYCLE - 1, PHASE_STEP)
+    # both sources wait beyond the run until it places them
+    lines += [
+        f"vrefclose ref_src ref_train pwl({close}) td=1u",
+        f"vrefsrc ref_train 0 pwl({train}) td=1u",
+        "rref ref_src ref_in 50",
+        "cpad ref_in 0 0.5p",
+        f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})",
+    ]
     lines += cosim_lines(vdd)
     drives = ([(f"code{k}_d", f"c{k}") for k in range(10)] + [(f"band{k}_d", f"b{k}") for k in range(4)]
               + [(f"mod{k}_d", f"p_in{k}") for k in range(5)] + [("byp_d", "byp")])
@@ -527,9 +576,41 @@ def transistor_deck(corner, shift, stop):
         + " sign over div clk_out mon_clk vdd vss devspread_analog",
         "ctree clk_out 0 0.5p",
     ]
+    word = " + ".join(f"{1 << k} * (v(p_in{k})[last] gt {half:g})" for k in range(5))
+    # delete all also drops the saves, which the running analysis keeps
     return lines + start_lines("xtop.xdco", [
-        "save v(ref_clk) v(div) v(xtop.osc) i(vdd)",
-        f"tran 10p {stop:.4e} 0 10p",
+        "set xtrtol=7",
+        "save v(ref_clk) v(div) v(xtop.osc) i(vdd) " + " ".join(f"v(p_in{k})" for k in range(5)),
+        f"stop when time = {ALIGN_AFTER:.4e}",
+        f"tran 10p {latest:.4e} 0 10p",
+        "delete all",
+        "let last = length(time) - 1",
+        f"if v(div)[last] gt {half:g}",
+        f"  stop when v(div) lt {vdd / 4:g}",
+        "  resume",
+        "  delete all",
+        "end",
+        f"stop when v(div) gt {half:g}",
+        "resume",
+        "delete all",
+        "let last = length(time) - 1",
+        f"meas tran align_div when v(div)={half:g} rise=last",
+        f"let align_word = {word}",
+        f"meas tran osc_last when v(xtop.osc)={half:g} rise=last",
+        "let osc_from = osc_last - 5.5n",
+        f"meas tran osc_first when v(xtop.osc)={half:g} rise=1 from=$&osc_from",
+        f"let osc_periods = floor((osc_last - osc_first) * {F_TARGET:.6e} + 0.5)",
+        "let next_div = align_div + align_word * (osc_last - osc_first) / osc_periods",
+        f"let close_shift = align_div + {CLOSE_AFTER:.4e} - {FIRST_EDGE:.4e}",
+        f"let align_shift = next_div - {lock_lead:.6e} - {FIRST_EDGE:.4e}",
+        "echo \"align_word = $&align_word\"",
+        "echo \"align_next_div = $&next_div\"",
+        "echo \"align_shift = $&align_shift\"",
+        "alter @vrefclose[td] = close_shift",
+        "alter @vrefsrc[td] = align_shift",
+        f"let run_end = {FIRST_EDGE + run:.4e} + align_shift",
+        "stop when time = $&run_end",
+        "resume",
         "wrdata transistor.txt v(ref_clk) v(div) v(xtop.osc) i(vdd)"])
 
 
@@ -557,15 +638,19 @@ def division_count_errors(rows, pairs, osc_rises):
     return errors, checked
 
 
-def correction_sign(rows, code):
-    """1 when the first reading in range moves the DAC code from `code` the way its phase error asks."""
-    measured = [row for row in rows if analog_index(row) >= 3]
-    first = next((row for row in measured if not row["over"] and abs(row["phi"]) > 0.1), None)
+def correction_sign(rows, from_cycle):
+    """1 when the first reading in range from `from_cycle` on moves the DAC code, from the code it
+    found, the way its phase error asks."""
+    first = next((k for k, row in enumerate(rows) if analog_index(row) >= from_cycle and not row["over"]
+                  and abs(row["phi"]) > 0.1), None)
     if first is None:
         raise BenchError("no reading in range with a phase error to correct")
-    after = [row["dac_code"] for row in measured if row["cycle"] >= first["cycle"]]
-    moved = (max(after) - code) if first["phi"] > 0 else (code - min(after))
-    return int(moved > 0), first
+    if first == 0:
+        raise BenchError("no code before the first reading to correct")
+    base = rows[first - 1]["dac_code"]
+    after = [row["dac_code"] for row in rows[first:]]
+    moved = (max(after) - base) if rows[first]["phi"] > 0 else (base - min(after))
+    return int(moved > 0), rows[first]
 
 
 def mean_power(t, current, vdd, begin, end):
@@ -577,38 +662,34 @@ def mean_power(t, current, vdd, begin, end):
 
 
 def run_transistor(corner, calibration, tdc, code):
-    """Ten reference cycles on transistors, started at the settled code.
+    """Ten reference cycles on transistors, started in lock at the settled code, with the reference
+    phase step of the settling run.
 
-    The divider runs from power-up, so divider edges come before the first reference edge. The
-    window pairs each edge with the next edge of the other input, so from then on every divider
-    edge pairs with the following reference edge. A short first run finds the divider edge of
-    cycle 2, and the second run moves the reference from cycle 2 on to follow it by DIV_LEAD: the
-    windows are then in range, with the divider early against the target, and the loop must
-    correct that. Nothing the logic does before cycle 2 reaches that divider edge."""
-    prepare_transistor_folder(corner, "transistor_align", calibration, tdc, code)
-    stop_align = FIRST_EDGE + 2 * T_REF + 12e-9
-    folder, _, _ = run_spice(corner, "transistor_align", transistor_deck(corner, 0.0, stop_align))
-    t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
-    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
-    if len(pairs) < 3 or pairs[2][1] is None:
-        raise BenchError("no divider edge near reference cycle 2 in the alignment run")
-    shift = pairs[2][1] - pairs[2][0] + DIV_LEAD
-
-    prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
-    stop = FIRST_EDGE + (2 + TRANSISTOR_CYCLES + 0.8) * T_REF + shift
-    folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, shift, stop))
+    The divider runs from power-up, so the run places the reference against it (transistor_deck)
+    rather than the other way round. Lock at the start is checked on the logic's own phase error."""
+    folder = prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
+    folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, tdc["lock_lead"]))
+    log = (folder / "ngspice.log").read_text()
+    found = dict(re.findall(r"^(align_word|align_next_div|align_shift) = (\S+)", log, re.M))
+    if len(found) != 3:
+        raise BenchError("the transistor run did not reach the divider edge it aligns to")
+    shift = float(found["align_shift"])
     rows = [row for row in read_cosim_log(folder / "cosim_log.csv") if analog_index(row) >= 0]
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
     half = corner.vdd / 2
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
+    if len(pairs) < 2 or None in pairs[1]:
+        raise BenchError("no divider edge pairs with the second reference edge")
+    predicted = float(found["align_next_div"]) - pairs[1][1]
 
+    start = start_phase(rows)
     count_errors, checked = division_count_errors(rows, pairs, osc_rises)
     if checked < TRANSISTOR_CYCLES - 4:
         raise BenchError(f"only {checked} division cycles could be counted")
-    sign_ok, first = correction_sign(rows, code)
+    sign_ok, first = correction_sign(rows, STEP_CYCLE)
 
-    power = mean_power(t, traces["ivdd"], corner.vdd, pairs[2][0], t[-1])
+    power = mean_power(t, traces["ivdd"], corner.vdd, pairs[1][0], t[-1])
     return {
         "count_errors": count_errors,
         "checked": checked,
@@ -616,9 +697,32 @@ def run_transistor(corner, calibration, tdc, code):
         "power_mw": power * 1e3,
         "elapsed": elapsed,
         "points": points,
-        "simulated": stop,
+        "simulated": FIRST_EDGE + shift + (TRANSISTOR_CYCLES - 1 + 0.8) * T_REF,
         "first_phi": first["phi"],
+        "start_phi": start,
+        "prediction_error": predicted,
+        "word": int(float(found["align_word"])),
     }
+
+
+def start_phase(rows, limit=0.25):
+    """Largest phase error, in output periods, of the readings before the step. The first reading
+    only seeds the decoder. A reading out of range or beyond the lock window fails the run."""
+    before = [row for row in rows if 1 <= analog_index(row) < STEP_CYCLE]
+    if not before:
+        raise BenchError("no reading before the step")
+    for row in before:
+        if row["over"] or abs(row["phi"]) > limit:
+            raise BenchError(f"the run did not start in lock: cycle {analog_index(row)} read phi {row['phi']:.3f} "
+                             f"periods, over-range {int(row['over'])}")
+    return max((row["phi"] for row in before), key=abs)
+
+
+def cpu_minutes():
+    """CPU time of this bench and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
@@ -629,12 +733,10 @@ def main():
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; build it with 'make cosim'")
 
-    # independent block fits run side by side, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        tdc_job = pool.submit(fit_tdc, corner)
-        calibration = fit_oscillator(corner, pool)
-        tdc = tdc_job.result()
-    print(f"run oscillator fit: transistors, band {calibration['band']}, codes 128 512 896")
+    tdc = fit_tdc(corner)
+    calibration = fit_oscillator(corner)
+    print(f"run oscillator fit: transistors, {calibration['runs']} runs, band {calibration['band']} "
+          "at codes 128 512 896")
     print(f"fit_band = {calibration['band']}")
     print(f"fit_code = {calibration['code']}")
     print(f"fit_kdco_khz = {calibration['kdco'] / 1e3:.4g}")
@@ -642,6 +744,7 @@ def main():
 
     print("run tdc fit: transistors, windows 1 to 4 ns")
     print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
+    print(f"fit_lock_lead_ps = {tdc['lock_lead'] * 1e12:.4g}")
 
     settling = run_settling(corner, calibration, tdc)
     print("run settling: transistor receiver and tdc, logic in d_cosim, behavioural oscillator and divider "
@@ -651,24 +754,29 @@ def main():
     late = settling["reversals"]
     print(f"settling_late_inputs = {len(late)}")
     print(f"settling_latest_input_ps = {max(late) * 1e12 if late else 0.0:.3g}")
+    print(f"settling_closest_modulus_ps = {settling['closest_modulus'] * 1e12:.4g}")
     print(f"settling_minutes = {settling['elapsed'] / 60:.3g}")
 
     transistor = run_transistor(corner, calibration, tdc, settling["final_code"])
-    print("run transistor: every analog block on transistors, logic in d_cosim, ten reference cycles "
-          "started at the settled code with the divider 0.5 ns ahead of the reference")
+    print("run transistor: every analog block on transistors, logic in d_cosim, the settled code, a first "
+          "reference edge that closes the free-running divider's window, then ten cycles started in lock "
+          "with the 400 ps reference phase step at cycle 3")
+    print(f"transistor_start_phi = {transistor['start_phi']:.4g}")
+    print(f"transistor_prediction_error_ps = {transistor['prediction_error'] * 1e12:.4g}")
     print(f"transistor_count_errors = {transistor['count_errors']}")
     print(f"transistor_cycles_counted = {transistor['checked']}")
     print(f"transistor_sign_ok = {transistor['sign_ok']}")
     print(f"power_mw = {transistor['power_mw']:.4g}")
-    rate = transistor["points"] / transistor["elapsed"] if transistor["points"] else None
-    if rate:
-        print(f"transistor_steps_per_s = {rate:.4g}")
+    print(f"transistor_minutes = {transistor['elapsed'] / 60:.3g}")
+    if transistor["points"]:
+        print(f"transistor_steps_per_s = {transistor['points'] / transistor['elapsed']:.4g}")
         full = transistor["elapsed"] * 3e-6 / transistor["simulated"] / 60
         print(f"full_run_estimate_min = {full:.4g}")
 
     both = settling["locked"] == 1 and transistor["count_errors"] == 0 and transistor["sign_ok"] == 1
     print("locked: settling run locked, and the transistor run counted every modulus and corrected with the right sign")
     print(f"locked = {int(both)}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

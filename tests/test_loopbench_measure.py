@@ -98,20 +98,54 @@ def test_count_catches_a_slipped_or_doubled_word():
 def test_correction_sign_in_both_directions(phi, codes, expected):
     phis = [0.0, 0.0, 0.0, phi, phi * 0.8, phi * 0.6]
     rows = rows_for([24] * 6, phis, codes)
-    sign, first = loop.correction_sign(rows, 500)
+    sign, first = loop.correction_sign(rows, 3)
     assert sign == expected
     assert first["phi"] == phi
+
+
+def test_correction_sign_measures_from_the_code_the_reading_found():
+    # the code rose before the step; after a negative reading it falls, which is right
+    phis = [0.0, 0.05, 0.05, -0.5, -0.4, -0.3]
+    codes = [500, 520, 530, 524, 526, 528]
+    sign, first = loop.correction_sign(rows_for([24] * 6, phis, codes), 3)
+    assert first["phi"] == -0.5
+    assert sign == 1
+    sign, _ = loop.correction_sign(rows_for([24] * 6, [-p for p in phis], codes), 3)
+    assert sign == 0
 
 
 def test_correction_sign_skips_over_range_and_fails_without_a_reading():
     phis = [0.0, 0.0, 0.0, -4.0, 0.5, 0.4]
     codes = [500, 500, 500, 480, 490, 505]
     rows = rows_for([24] * 6, phis, codes, over=[0, 0, 0, 1, 0, 0])
-    sign, first = loop.correction_sign(rows, 500)
+    sign, first = loop.correction_sign(rows, 3)
     assert first["phi"] == 0.5
     assert sign == 1
     with pytest.raises(loop.BenchError):
-        loop.correction_sign(rows_for([24] * 6), 500)
+        loop.correction_sign(rows_for([24] * 6), 3)
+
+
+def test_start_phase_in_and_out_of_lock():
+    rows = rows_for([24] * 6, [3.0, 0.1, -0.2, 0.5, 0.3, 0.1])
+    assert loop.start_phase(rows) == pytest.approx(-0.2)
+    with pytest.raises(loop.BenchError):
+        loop.start_phase(rows_for([24] * 6, [0.0, 0.1, 0.3, 0.5, 0.3, 0.1]))
+    with pytest.raises(loop.BenchError):
+        loop.start_phase(rows_for([24] * 6, [0.0, -0.3, 0.1, 0.5, 0.3, 0.1]))
+    with pytest.raises(loop.BenchError):
+        loop.start_phase(rows_for([24] * 6, over=[0, 1, 0, 0, 0, 0]))
+
+
+@pytest.mark.parametrize("step, offset", [(25e-12, 0.3e-9), (50e-12, 0.3e-9), (25e-12, -0.4e-9)])
+def test_tdc_line_known_step_and_lock_lead(step, offset):
+    leads = 1.2e-9 + 0.25e-9 * np.arange(13)
+    codes = np.floor((leads - offset) / step + np.random.default_rng(3).uniform(0, 1, len(leads)))
+    fit = loop.tdc_line(leads, codes)
+    assert fit["step"] == pytest.approx(step, rel=0.02)
+    # the lead that reads the target code is the target window plus the path's offset
+    assert fit["lock_lead"] == pytest.approx(loop.WINDOW_TARGET + offset, abs=0.5 * step)
+    with pytest.raises(loop.BenchError):
+        loop.tdc_line(leads, -codes)
 
 
 def test_mean_power_of_a_known_current():
@@ -138,3 +172,62 @@ def test_cosim_log_missing_or_garbled_fails(tmp_path):
     path.write_text(header.replace("modulus", "word") + good)
     with pytest.raises(loop.BenchError):
         loop.read_cosim_log(path)
+
+
+def band_table(slope):
+    """Mid-code frequencies of 16 bands, 9% apart, falling (slope -1) or rising (slope +1) with the band."""
+    return {band: 1.75e9 * 1.09 ** (slope * band - (15 if slope > 0 else 0)) for band in range(16)}
+
+
+@pytest.mark.parametrize("slope", [-1, 1])
+@pytest.mark.parametrize("target", [1.197e9, 0.80e9, 1.0e9])
+def test_choose_band_finds_the_nearest_band(slope, target):
+    table = band_table(slope)
+    asked = []
+
+    def frequency_of(band):
+        asked.append(band)
+        return table[band]
+
+    band, measured = loop.choose_band(frequency_of, target)
+    assert band == min(table, key=lambda b: abs(table[b] - target))
+    assert len(asked) == len(set(asked)) <= 4
+    assert all(measured[b] == table[b] for b in measured)
+
+
+def oscillator_runs(f_mid, kdco, curvature=0.0, delay=150e-12):
+    def measure(band, code):
+        return f_mid[band] + kdco * (code - 512) + curvature * (code - 512) ** 2, delay
+    return measure
+
+
+def test_fit_oscillator_known_band_gain_and_code():
+    table = band_table(-1)
+    kdco = 340e3
+    fit = loop.fit_oscillator(None, oscillator_runs(table, kdco, curvature=-20.0))
+    band = min(table, key=lambda b: abs(table[b] - loop.F_TARGET * (1 - 0.0025)))
+    assert fit["band"] == band
+    # codes 128 and 896 sit symmetrically about 512, so the chord ignores the curvature
+    assert fit["kdco"] == pytest.approx(kdco, rel=1e-6)
+    expected = 512 + (loop.F_TARGET - table[band]) / kdco
+    assert fit["code"] == pytest.approx(expected, abs=25)
+    assert fit["divider_delay"] == pytest.approx(150e-12)
+    code = fit["code"]
+    f = table[band] + kdco * (code - 512) - 20.0 * (code - 512) ** 2
+    assert abs(f - loop.F_TARGET) < kdco
+
+
+def test_fit_oscillator_doubled_gain_and_falling_curve():
+    table = band_table(-1)
+    single = loop.fit_oscillator(None, oscillator_runs(table, 340e3))
+    double = loop.fit_oscillator(None, oscillator_runs(table, 680e3))
+    assert double["kdco"] == pytest.approx(2 * single["kdco"], rel=1e-6)
+    assert abs(double["code"] - 512) == pytest.approx(abs(single["code"] - 512) / 2, abs=1)
+    with pytest.raises(loop.BenchError):
+        loop.fit_oscillator(None, oscillator_runs(table, -340e3))
+
+
+def test_fit_oscillator_without_divider_edges_fails():
+    table = band_table(-1)
+    with pytest.raises(loop.BenchError):
+        loop.fit_oscillator(None, oscillator_runs(table, 340e3, delay=None))

@@ -6,7 +6,7 @@ module dco_divider_stand_in (
   input  [4:0] modulus,
   output reg   div
 );
-  real f0, f1, f2, delay_ps, width_ps, period_ps, start_ps;
+  real f0, f1, f2, delay_ps, width_ps, period_ps, start_ps, load_ps;
   integer fd, status, count, held, fitted_band;
 
   function real frequency_hz(input integer c);
@@ -16,6 +16,7 @@ module dco_divider_stand_in (
   initial begin
     div = 1'b0;
     count = 0;
+    load_ps = 0.0;
 
     fd = $fopen("stand_in.txt", "r");
     if (fd == 0) $fatal(1, "stand_in.txt missing");
@@ -35,9 +36,14 @@ module dco_divider_stand_in (
         count = 0;
         // a word below the divider's range only appears before reset releases
         if (modulus >= 8) held = modulus;
+        load_ps = $realtime;
         div <= #(delay_ps) 1'b1;
         div <= #(delay_ps + width_ps) 1'b0;
       end
     end
   end
+  // ngspice can hand an input over after a rejected step, up to one step late; the bench compares
+  // these gaps with the lateness it reads from the log
+  always @(modulus)
+    $display("stand_in: modulus %0d arrived %0.1f ps after a load", modulus, $realtime - load_ps);
 endmodule
