@@ -36,6 +36,7 @@ STAND_IN = ROOT / "benches" / "loop" / "dco_divider_stand_in.v"
 # the logic's start sequence (stored calibration, two serial divisions) takes this many falling edges
 START_EDGES = 41
 PRECLOCK_PERIOD = 1e-9
+BYPASS_OFF = 3e-9
 FIRST_EDGE = 45e-9
 
 # settling run, in reference cycles after the first analog edge: the lock flag, the 32-cycle lock
@@ -47,8 +48,8 @@ LOCK_CYCLES = 16
 # corners the bench runs now; the others stand on the pending list
 RUN_CORNERS = ("tt",)
 
-# transistor run: the divider edge it aligns to comes after the logic's start sequence has settled,
-# and the first reference edge follows that divider edge by CLOSE_AFTER
+# transistor run: the divider edge it aligns to comes after the digital start edges, and the first
+# reference edge, the start sequence's last, follows that divider edge by CLOSE_AFTER
 TRANSISTOR_CYCLES = 10
 ALIGN_AFTER = 44e-9
 CLOSE_AFTER = 0.5e-9
@@ -159,7 +160,10 @@ def oscillator_deck(corner, band, code, stop):
         level = corner.vdd if (int(N_MEAN) >> bit) & 1 else 0.0
         lines += [f"vp{bit} p{bit}_src 0 {level}", logic_buffer(f"p{bit}_src", f"p_in{bit}")]
     lines += [
-        "vbyp byp_src 0 {vdd}", logic_buffer("byp_src", "byp"),
+        # the bypass as the logic drives it in a stored-calibration start: on through the operating
+        # point, off at its first start edges; the filter then holds vbp far longer than any run
+        f"vbyp byp_src 0 pwl(0 {corner.vdd:g} {BYPASS_OFF:.3e} {corner.vdd:g} {BYPASS_OFF + 50e-12:.3e} 0)",
+        logic_buffer("byp_src", "byp"),
         "xdco " + " ".join(f"c{b}" for b in range(10)) + " " + " ".join(f"b{b}" for b in range(4))
         + " byp osc vdd vss dco",
         "xdiv osc " + " ".join(f"p_in{b}" for b in range(5)) + " div vdd vss divider",
@@ -333,11 +337,11 @@ def fit_tdc(corner):
 
 
 # logic in the loop
-def preclock_lines(vdd):
+def preclock_lines(vdd, edges):
     """The logic's start sequence depends on nothing analog, so its edges are clocked through at 1 GHz
     from a digital source before the reference arrives. Only the logic sees these edges."""
     points = [(0.0, 0.0)]
-    for k in range(START_EDGES):
+    for k in range(edges):
         rise = 1e-9 + k * PRECLOCK_PERIOD
         points += [(rise, 0.0), (rise + 20e-12, vdd), (rise + PRECLOCK_PERIOD / 2, vdd),
                    (rise + PRECLOCK_PERIOD / 2 + 20e-12, 0.0)]
@@ -347,8 +351,9 @@ def preclock_lines(vdd):
             ".model clock_or d_or(rise_delay=1p fall_delay=1p)"]
 
 
-def cosim_lines(vdd):
-    """The RTL in d_cosim: one input vector and one output vector, most significant bit first."""
+def cosim_lines(vdd, start_edges=START_EDGES):
+    """The RTL in d_cosim: one input vector and one output vector, most significant bit first.
+    start_edges of the start sequence come from the digital source, the rest from the reference."""
     din = (["over", "sign"] + [f"q{k}" for k in reversed(range(5))]
            + [f"s{k}" for k in reversed(range(15))] + ["rst_n", "ref_logic"])
     dout = (["lol_d", "lock_d", "byp_d"] + [f"mod{k}_d" for k in reversed(range(5))]
@@ -365,7 +370,7 @@ def cosim_lines(vdd):
         + " ".join(dout) + "] devspread_logic",
         f".model devspread_logic d_cosim simulation=\"{COSIM}\" delay=1p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p",
-    ] + preclock_lines(vdd)
+    ] + preclock_lines(vdd, start_edges)
 
 
 def write_config(folder, calibration, tdc):
@@ -541,13 +546,14 @@ def run_settling(corner, calibration, tdc):
 def transistor_deck(corner, lock_lead):
     """Every analog block on transistors, the loop started in lock.
 
-    The divider runs from power-up, and each of its edges opens a TDC window that only a reference
-    edge closes. The run pauses at the first divider edge after the logic's start sequence. The first
-    reference edge then follows it by CLOSE_AFTER, closing that window in range, and the logic takes
-    that reading as its base. The next divider edge is predicted from the modulus on the divider's
-    inputs and the oscillator's period, and the reference train from the second edge on is moved to
-    lead it by lock_lead, which reads the loop's target. The first reference period is therefore
-    about 17 ns, a phase jump before the loop has a reading."""
+    The divider runs from power-up. Each of its edges opens a TDC window that only a reference edge
+    closes, and a window that times out leaves the over-range flag set until the next one opens. The
+    run pauses at the first divider edge after the digital start edges. The first reference edge,
+    which is the start sequence's last, follows it by CLOSE_AFTER and closes that window while the
+    logic still ignores the TDC. The next divider edge is predicted from the modulus on the divider's
+    inputs and the oscillator's period, and the reference train is moved to lead it by lock_lead, which
+    reads the loop's target. The train's first edge gives the logic its base reading. The first
+    reference period is therefore about 17 ns, a phase jump before the loop has a reading."""
     vdd = corner.vdd
     half = vdd / 2
     run = (TRANSISTOR_CYCLES - 1 + 0.8) * T_REF
@@ -555,7 +561,7 @@ def transistor_deck(corner, lock_lead):
     lines = prelude(corner, "transistor run: every analog block on transistors, logic in d_cosim",
                     ["tdc", "dco", "divider", "devspread_analog"])
     close = reference_pwl(vdd, 1, FIRST_EDGE)
-    train = reference_pwl(vdd, TRANSISTOR_CYCLES, FIRST_EDGE, STEP_CYCLE - 1, PHASE_STEP)
+    train = reference_pwl(vdd, TRANSISTOR_CYCLES, FIRST_EDGE, STEP_CYCLE, PHASE_STEP)
     # both sources wait beyond the run until it places them
     lines += [
         f"vrefclose ref_src ref_train pwl({close}) td=1u",
@@ -564,7 +570,7 @@ def transistor_deck(corner, lock_lead):
         "cpad ref_in 0 0.5p",
         f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})",
     ]
-    lines += cosim_lines(vdd)
+    lines += cosim_lines(vdd, START_EDGES - 1)
     drives = ([(f"code{k}_d", f"c{k}") for k in range(10)] + [(f"band{k}_d", f"b{k}") for k in range(4)]
               + [(f"mod{k}_d", f"p_in{k}") for k in range(5)] + [("byp_d", "byp")])
     for digital, pin in drives:
@@ -678,10 +684,11 @@ def run_transistor(corner, calibration, tdc, code):
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
     half = corner.vdd / 2
     osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
-    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
-    if len(pairs) < 2 or None in pairs[1]:
-        raise BenchError("no divider edge pairs with the second reference edge")
-    predicted = float(found["align_next_div"]) - pairs[1][1]
+    # the closing edge belongs to the start sequence, so the log's analog cycles begin after it
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)[1:]
+    if not pairs or None in pairs[0]:
+        raise BenchError("no divider edge pairs with the train's first reference edge")
+    predicted = float(found["align_next_div"]) - pairs[0][1]
 
     start = start_phase(rows)
     count_errors, checked = division_count_errors(rows, pairs, osc_rises)
@@ -689,7 +696,7 @@ def run_transistor(corner, calibration, tdc, code):
         raise BenchError(f"only {checked} division cycles could be counted")
     sign_ok, first = correction_sign(rows, STEP_CYCLE)
 
-    power = mean_power(t, traces["ivdd"], corner.vdd, pairs[1][0], t[-1])
+    power = mean_power(t, traces["ivdd"], corner.vdd, pairs[0][0], t[-1])
     return {
         "count_errors": count_errors,
         "checked": checked,
@@ -728,7 +735,7 @@ def cpu_minutes():
 def main():
     corner = Corner()
     if corner.name not in RUN_CORNERS:
-        raise BenchError(f"the closed loop is not run at {corner.name} yet: it takes about 45 CPU minutes a "
+        raise BenchError(f"the closed loop is not run at {corner.name} yet: it takes about 30 CPU minutes a "
                          f"corner, and only {', '.join(RUN_CORNERS)} is run while its figures are being brought up")
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; build it with 'make cosim'")

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and again in a second
-reading of the plan and the specification. Each fault below was shown with a failing case worked by
-hand. The table keeps the failing case, its severity, the fix adopted, and the test or run that covers
+reading of the plan and the specification. Each fault below was shown with a failing case worked
+through on paper. The table keeps the failing case, its severity, the fix adopted, and the test or run that covers
 it. A cover marked *to come* belongs to a part that is not built yet, and its row stands on the pending
 list (``signoff/pending``).
 
@@ -100,8 +100,8 @@ list (``signoff/pending``).
        full 3 us run would take hours. The bench uses the two-run form and prints its steps per second and
        the estimate of the full run.
 
-A second reading of the plan and the specification found five more faults, each worked by hand and not
-simulated. Each held for the plan as written.
+A second reading of the plan and the specification found five more faults, each worked through on
+paper and not simulated. Each held for the plan as written.
 
 .. list-table::
    :header-rows: 1
