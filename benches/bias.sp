@@ -1,6 +1,6 @@
 * bias start-up for a 10 ns and a 100 us supply ramp
 
-.option method=trap
+.option method=trap klu
 .param tstart=1u
 .param tstop=112u
 .param hold=2u
@@ -60,6 +60,9 @@ foreach ramp fast slow
     echo "no start-up on the $ramp ramp, final current $&ifinal A"
   end
 end
+
+* cpu time of this run for the post script, in two -o options since the control parser splits at commas
+shell ps -ww -o times -o args -C ngspice
 .endc
 
 .end

@@ -95,6 +95,9 @@ if lsb > 0 and $carries = 9 and $worst >= 0
 else
   echo "no dnl, lsb $&lsb A after $carries carries"
 end
+
+* cpu time of this run for the post script, in two -o options since the control parser splits at commas
+shell ps -ww -o times -o args -C ngspice
 .endc
 
 .end

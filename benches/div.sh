@@ -25,7 +25,7 @@ vdd=${SIGNOFF_VDD:-$(sed -n 's/^\.param vdd=//p' "$header" | tail -1)}
 
 mkdir -p "$run"
 cd "$run"
-rm -f div_wave.txt div.log div.spice
+rm -f div_wave.txt div.log div.spice div_times.txt
 sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd" --sequence "$sequence")
 stop=$(python3 "$root/benches/div_bench.py" stop --sequence "$sequence")
 delay=$(python3 "$root/benches/div_bench.py" delay --input-hz "$input_hz")
@@ -68,7 +68,7 @@ xtdc_load div vss vss vss vdd vdd tdc_q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 option method=trap klu
-tran $step $stop
+tran $step $stop 0 $step
 wrdata div_wave.txt v(osc) v(div) v(p_in0) v(p_in1) v(p_in2) v(p_in3) v(p_in4)
 meas tran divider_current avg i(vdivider) from=45n to=$stop
 let divider_power_mw = -1000 * $vdd * divider_current
@@ -90,3 +90,6 @@ power=$(sed -n 's/^divider_power_mw *= *//p' div.log | tail -1)
 echo "div: divider supply $power mW at $input_hz Hz"
 
 python3 "$root/benches/div_bench.py" count --vdd "$vdd" --sequence "$sequence" div_wave.txt
+
+times > div_times.txt
+python3 "$root/benches/cpu_minutes.py" shell div_times.txt

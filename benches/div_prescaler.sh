@@ -49,7 +49,7 @@ xload mon_clk vss vss vdd vdd mon_load sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 option method=trap klu
-tran $step $stop
+tran $step $stop 0 $step
 wrdata prescaler_wave.txt v(osc) v(mon_clk)
 meas tran prescaler_current avg i(vprescaler) from=5n to=$stop
 let prescaler_power_mw = -1000 * $vdd * prescaler_current

@@ -18,7 +18,7 @@ run=$(realpath "$run")
 header=$(realpath "$header")
 netlist=$(realpath "$netlist")
 cd "$run"
-rm -f osc_band*.txt osc*.log osc_op_values.txt osc_nodeset.spice
+rm -f osc_band*.txt osc*.log osc_op_values.txt osc_nodeset.spice osc_times.txt
 
 # run lengths and steps from the typical band plan, scaled for the process corner
 process=${SIGNOFF_PROCESS:-$corner}
@@ -105,9 +105,10 @@ cat > osc.spice <<END
 oscillator bench
 .include osc_circuit.spice
 .include osc_nodeset.spice
+* options in the netlist, because reset drops those set by the control section's option command
+.options method=trap klu
 .control
 set num_threads=1
-option method=trap
 $control
 quit 0
 .endc
@@ -122,3 +123,6 @@ fi
 
 python3 "$root/benches/osc_figures.py" --vdd "${SIGNOFF_VDD:-$(sed -n 's/^\.param vdd=//p' "$header" | tail -1)}" \
   --settle "${settle_ns}e-9" "$run"
+
+times > osc_times.txt
+python3 "$root/benches/cpu_minutes.py" shell osc_times.txt

@@ -16,3 +16,6 @@ done
 command -v ngspice >/dev/null || { echo "tdc: ngspice not found" >&2; exit 1; }
 
 python3 "$root/benches/tdc_bench.py" --header "$header" --netlist "$netlist" --run "$run/tdc" --stimulus ramp --figures
+
+times > "$run/tdc_times.txt"
+python3 "$root/benches/cpu_minutes.py" shell "$run/tdc_times.txt"

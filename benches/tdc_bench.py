@@ -101,11 +101,11 @@ def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, m
     saved = ["v(ref_clk)", "v(read_clk)", "v(div)", "v(xtdc.en)"] + [f"v({n})" for n in OUTPUTS + RING]
     lines += [
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran {step_out:.3e} {stop:.6e}" + (f" 0 {max_step:.3e}" if max_step else ""),
+        f"tran {step_out:.3e} {stop:.6e} 0 {max_step or step_out:.3e}",
         "meas tran q_rx integ i(vreceiver) from=20n to=" + f"{stop - 5e-9:.6e}",
         "meas tran q_tdc integ i(vtdc) from=20n to=" + f"{stop - 5e-9:.6e}",
         f"let p_rx_mw = -q_rx * {vdd} / {stop - 25e-9:.6e} * 1e3",

@@ -77,29 +77,38 @@ means that everything that failed stands on the pending list.
 
 ## Closed loop
 
-The whole loop on transistors at tt advanced about 6 ns of simulated time a minute on one core with
-the final circuits (about 33 steps a second on an earlier cut, 41688 steps for 306 ns), so the 3 us run
-would take over eight hours a corner, far above the 30 minutes the specification allows. The loop bench
-therefore uses the two-run form, and prints its own steps per second and the estimate of the full run:
+The whole loop on transistors at tt advances about 18 ns of simulated time a minute on one core (31
+steps a second), so the 3 us run would take about 166 minutes a corner, far above the 30 minutes the
+specification allows. These figures come from the loop bench at tt run outside signoff on this tree. The loop bench therefore uses the two-run form, and prints its own steps per
+second and the estimate of the full run:
 
 1. The settling run holds the reference receiver and the TDC as transistors and the logic in
    `d_cosim` (Verilator), with the oscillator and divider as a behavioural stand-in
    (`benches/loop/dco_divider_stand_in.v`, Icarus in `d_cosim`) fitted by the same bench at its corner.
-   It starts from stored calibration at 1.2 GHz with spread on and a 400 ps reference phase step, and
-   `settling_locked` is judged on the cancelled error (the reference-to-divider time error less e_q
-   times the output period).
-2. The transistor run holds every analog block as transistors and runs ten reference cycles started
-   at the settled code. The divider runs from power-up, so its first edges come before the first
-   reference edge and every later divider edge pairs with the following reference edge. The
-   reference is therefore placed 0.5 ns after the divider edge, which keeps each window in range with
-   the divider early against the target. The run must count every modulus the logic sent
-   (`transistor_count_errors`) and move the DAC code the way the first reading in range asks
-   (`transistor_sign_ok`). It also gives `power_mw`.
+   It starts from stored calibration at 1.2 GHz with spread on and a 400 ps reference phase step, runs
+   110 reference cycles, and `settling_locked` is judged on the cancelled error (the
+   reference-to-divider time error less e_q times the output period).
+2. The transistor run holds every analog block as transistors, starts at the settled code, and runs
+   one closing cycle and ten cycles in lock. The divider runs from power-up, and each of its edges
+   opens a TDC window that only a reference edge closes, so the run pauses at the first divider edge
+   after the logic's start sequence and places the reference against it: a first edge 0.5 ns later
+   closes that window in range and gives the logic its base reading, and the train from the second
+   edge on leads the predicted next divider edge by the lead that reads the loop's target (fitted on
+   the TDC at the corner). The first reference period is therefore about 17 ns. The readings before
+   the step must lie within a quarter of an output period (`transistor_start_phi`), every division must
+   count the modulus the logic sent (`transistor_count_errors`), and after the 400 ps step at cycle 3
+   the DAC code must move the way the first reading in range asks (`transistor_sign_ok`). It also gives
+   `power_mw`.
 
 `locked` is 1 only when both runs pass. The bench runs at tt only for now; at ss and ff it stops
-with that reason, and the rows stand on the pending list. The logic's start sequence (two serial divisions, 41 edges)
-depends on nothing analog, so those edges are clocked through at 1 GHz from a digital source before
-the reference arrives; only the logic sees them.
+with that reason, and the rows stand on the pending list. The logic's start sequence (two serial
+divisions, 41 edges) depends on nothing analog, so those edges are clocked through at 1 GHz from a
+digital source before the reference arrives; only the logic sees them.
+
+Every deck of the bench runs on one ngspice thread, one at a time, and the bench prints its
+`cpu_minutes`. The transistor and fit decks use KLU, which finds the whole deck's operating point where
+the default solver's stepping fails; the settling deck keeps the default solver, which needed a third
+of KLU's Newton iterations there. Decks with XSPICE devices keep trtol at 7 (`set xtrtol=7`).
 
 ## Layout of the tree
 
