@@ -773,6 +773,8 @@ def main():
     print(f"transistor_count_errors = {transistor['count_errors']}")
     print(f"transistor_cycles_counted = {transistor['checked']}")
     print(f"transistor_sign_ok = {transistor['sign_ok']}")
+    print(f"transistor_step_phi = {transistor['first_phi']:.4g}")
+    print(f"transistor_align_word = {transistor['word']}")
     print(f"power_mw = {transistor['power_mw']:.4g}")
     print(f"transistor_minutes = {transistor['elapsed'] / 60:.3g}")
     if transistor["points"]:
