@@ -52,7 +52,8 @@ list (``signoff/pending``).
      - high
      - Lock and agreement judged on the cancelled error, the time error less e_q times the output period.
      - ``tests/test_measure_lock.py`` (1 with the subtraction, 0 without, factor 2 and swapped sign
-       caught); loop bench.
+       caught); loop bench settling run at tt (locked, cancelled error within -47.8 and +39.1 ps of its
+       mean over the last 32 cycles); ss and ff to come.
    * - DR-6
      - At 0.8 GHz the prescaled clock is coherent with the reference, so a watchdog sampling ref_clk raises
        loss of reference while the reference is present.
@@ -95,10 +96,11 @@ list (``signoff/pending``).
      - The whole loop on transistors is hundreds of thousands of steps, 20 to 55 minutes a corner.
      - medium
      - Speed measured first; the two-run form where the full run does not fit 30 minutes a corner.
-     - Measured on the loop bench's transistor decks at tt: about 33 steps a second on an earlier cut
-       (41688 steps for 306 ns) and about 6 ns of simulated time a minute with the final circuits, so the
-       full 3 us run would take hours. The bench uses the two-run form and prints its steps per second and
-       the estimate of the full run.
+     - Measured by the loop bench at tt in the signoff run of ``.ci/run``, schematic, one core: the
+       transistor run took 17.1 minutes at 26.6 steps a second (KLU, trtol 7), so the full 3 us run would
+       take about 196 minutes. The bench uses the two-run form, prints its steps per second, the estimate
+       of the full run and its CPU minutes (33.9 at tt for fits, settling and transistor runs), and locks
+       at tt. The ss and ff runs are to come.
 
 A second reading of the plan and the specification found five more faults, each worked through on
 paper and not simulated. Each held for the plan as written.

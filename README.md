@@ -23,11 +23,10 @@ ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──►
 ## Results
 
 Every figure names the bench that made it. Unless marked, the figures come from one `signoff run
-signoff/devspread.toml` in a clean clone of this tree; (a) marks the tdc bench's own make target
-(`make tdc-bench-ff`) on the same circuits, because that signoff run's ff tdc bench ran out of its time
-on a loaded machine. All figures come from schematics (no block is drawn yet) or from the real-number
-model; none comes from an extracted layout. The closed loop on transistors uses the specification's
-two-run form (see [Closed loop](#closed-loop)).
+signoff/devspread.toml` in a clean clone of this tree, the run that `.ci/run` makes. All figures come
+from schematics (no block is drawn yet) or from the real-number model; none comes from an extracted
+layout. The closed loop on transistors uses the specification's two-run form (see
+[Closed loop](#closed-loop)).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -36,25 +35,41 @@ two-run form (see [Closed loop](#closed-loop)).
 | Band overlap | at least 25% | 65.7 | 62.8 | 69.0 | osc bench, schematic |
 | Prescaler miscounts at each band top | 0 | 0 | 0 | 0 | osc bench, schematic |
 | DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.66 | | | dac bench, schematic |
-| TDC raw step | at most 45 ps | 24.80 | 32.52 | 19.20 (a) | tdc bench, schematic (not yet extracted) |
-| TDC error spectrum slope | 17 to 23 dB/decade | 11.04 | 10.44 | 13.24 (a) | tdc bench, schematic; unmet |
+| TDC raw step | at most 45 ps | 24.80 | 32.55 | 19.19 | tdc bench, schematic (not yet extracted) |
+| TDC error spectrum slope | 17 to 23 dB/decade | 10.14 | 13.82 | 10.39 | tdc bench, schematic; unmet |
 | Divider miscounts, moduli 14 to 26 at 1.35 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
 | Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.71 | bias bench, schematic |
 | Settling run locks, cancelled error judged | 1 | 1 (b) | not run | not run | loop bench settling run: schematic receiver and TDC, behavioural oscillator and divider |
-| Transistor run counts and corrects | 1 | not completed | not run | not run | loop bench transistor run, schematic |
-| Analog power in lock at 1.2 GHz | at most 35 mW | not completed (c) | | | loop bench transistor run, schematic |
+| Transistor run starts in lock, counts and corrects | 1 | 1 (c) | not run | not run | loop bench transistor run, schematic |
+| Closed loop locks (both runs) | 1 | 1 | not run | not run | loop bench, two-run form |
+| Analog power in lock at 1.2 GHz | at most 35 mW | 9.19 | | | loop bench transistor run, schematic |
 | Logic bench failures | 0 | 1 of 26 | | | logic bench around the model; unmet |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Loop bandwidth and peaking at 1.2 GHz | 0.75 to 1.25 MHz, under 2 dB | 1.08 MHz, 1.32 dB | | | `make model-response`: model with its default oscillator table and a 30 ps TDC, not yet fitted at a corner |
 
-(b) `signoff sim signoff/devspread.toml loop --corner tt` on this tree: lock flag set 0.9 us after the
-first reference edge, cancelled error within -11.7 and +14.9 ps of its mean over the last 32 cycles, DAC
-code settled at 605 in band 3 (fitted oscillator gain 340.6 kHz per LSB, TDC step 24.78 ps). The lock
-transient is `doc/plots/lock_transient.png`. (c) An earlier cut of the circuits gave 9.5 mW in a
-ten-cycle transistor run at tt, in which every division counted the modulus the logic sent.
+(b) Lock flag set 0.86 us after the first reference edge, cancelled error within -47.8 and +39.1 ps of
+its mean over the last 32 cycles, DAC code settled at 559 in band 3 (fitted oscillator gain 350.1 kHz
+per LSB, TDC step 24.73 ps). The lock transient of this run is `doc/plots/lock_transient.png`.
+(c) Readings before the step within 0.092 output periods of the target, the predicted divider edge
+2.3 ps from the simulated one, every one of the 7 divisions counted the modulus the logic sent, and
+after the 400 ps step (reading -0.38 periods) the DAC code fell from 559 to 554.
 
 Jitter, supply-induced jitter and duty, lock time with band search, spread depth, the spur, the model's
 agreement with the transistors and the logic's flow figures have no bench yet.
+
+The same run took 50.9 minutes of wall time on 8 cores, with `make deps` and the 314 measurement and
+unit tests before it. Each bench prints the CPU minutes of its corner:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 13.5 | 10.7 | 14.0 |
+| tdc | 28.2 | 24.2 | 43.1 |
+| div | 15.4 | 13.6 | 14.0 |
+| bias | 0.55 | 0.53 | 0.43 |
+| dac, each of 8 samples | 0.08 to 0.10 | | |
+| loop | 33.9 | stops at once | stops at once |
+
+The logic bench does not print its CPU minutes yet.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -77,10 +92,10 @@ means that everything that failed stands on the pending list.
 
 ## Closed loop
 
-The whole loop on transistors at tt advances about 18 ns of simulated time a minute on one core (31
-steps a second), so the 3 us run would take about 166 minutes a corner, far above the 30 minutes the
-specification allows. These figures come from the loop bench at tt run outside signoff on this tree. The loop bench therefore uses the two-run form, and prints its own steps per
-second and the estimate of the full run:
+In the signoff run above, the whole loop on transistors at tt advanced about 15 ns of simulated time a
+minute on one core (26.6 steps a second, 17.1 minutes for the transistor run), so the 3 us run would
+take about 196 minutes a corner, far above the 30 minutes the specification allows. The loop bench
+therefore uses the two-run form, and prints its own steps per second and the estimate of the full run:
 
 1. The settling run holds the reference receiver and the TDC as transistors and the logic in
    `d_cosim` (Verilator), with the oscillator and divider as a behavioural stand-in
@@ -91,19 +106,20 @@ second and the estimate of the full run:
 2. The transistor run holds every analog block as transistors, starts at the settled code, and runs
    one closing cycle and ten cycles in lock. The divider runs from power-up, and each of its edges
    opens a TDC window that only a reference edge closes, so the run pauses at the first divider edge
-   after the logic's start sequence and places the reference against it: a first edge 0.5 ns later
-   closes that window in range and gives the logic its base reading, and the train from the second
-   edge on leads the predicted next divider edge by the lead that reads the loop's target (fitted on
-   the TDC at the corner). The first reference period is therefore about 17 ns. The readings before
-   the step must lie within a quarter of an output period (`transistor_start_phi`), every division must
-   count the modulus the logic sent (`transistor_count_errors`), and after the 400 ps step at cycle 3
-   the DAC code must move the way the first reading in range asks (`transistor_sign_ok`). It also gives
-   `power_mw`.
+   after the logic's digital start edges and places the reference against it. A first edge 0.5 ns
+   later, the start sequence's last, closes that window while the logic still ignores the TDC. The
+   train from the second edge on leads the predicted next divider edge by the lead that reads the
+   loop's target (fitted on the TDC at the corner), and its first reading is the logic's base. The
+   first reference period is therefore about 17 ns. The readings before the step must lie within a
+   quarter of an output period (`transistor_start_phi`), every division must count the modulus the
+   logic sent (`transistor_count_errors`), and after the 400 ps step at cycle 3 the DAC code must move
+   the way the first reading in range asks (`transistor_sign_ok`). It also gives `power_mw`.
 
 `locked` is 1 only when both runs pass. The bench runs at tt only for now; at ss and ff it stops
 with that reason, and the rows stand on the pending list. The logic's start sequence (two serial
 divisions, 41 edges) depends on nothing analog, so those edges are clocked through at 1 GHz from a
-digital source before the reference arrives; only the logic sees them.
+digital source before the reference arrives (40 of them in the transistor run); only the logic sees
+them.
 
 Every deck of the bench runs on one ngspice thread, one at a time, and the bench prints its
 `cpu_minutes`. The transistor and fit decks use KLU, which finds the whole deck's operating point where
