@@ -300,8 +300,8 @@ def read_tdc(t, traces, vdd, sample_times):
 
 
 def tdc_line(leads, codes):
-    """Step, and the lead from the reference source's edge to the divider edge that reads the loop's
-    target code, from codes read against that lead."""
+    """Step, and the time from the reference source's edge to a divider edge that reads the loop's
+    target code (lock_lead), from codes read against that time."""
     slope, offset = np.polyfit(np.asarray(leads, dtype=float), np.asarray(codes, dtype=float), 1)
     if slope <= 0:
         raise BenchError(f"tdc code falls with the window ({slope:.3g} per second)")

@@ -142,7 +142,7 @@ def test_tdc_line_known_step_and_lock_lead(step, offset):
     codes = np.floor((leads - offset) / step + np.random.default_rng(3).uniform(0, 1, len(leads)))
     fit = loop.tdc_line(leads, codes)
     assert fit["step"] == pytest.approx(step, rel=0.02)
-    # the lead that reads the target code is the target window plus the path's offset
+    # a lead that reads the target code is the target window plus the path's offset
     assert fit["lock_lead"] == pytest.approx(loop.WINDOW_TARGET + offset, abs=0.5 * step)
     with pytest.raises(loop.BenchError):
         loop.tdc_line(leads, -codes)

@@ -108,7 +108,7 @@ therefore uses the two-run form, and prints its own steps per second and the est
    opens a TDC window that only a reference edge closes, so the run pauses at the first divider edge
    after the logic's digital start edges and places the reference against it. A first edge 0.5 ns
    later, the start sequence's last, closes that window while the logic still ignores the TDC. The
-   train from the second edge on leads the predicted next divider edge by the lead that reads the
+   train from the second edge on leads the predicted next divider edge by a lead that reads the
    loop's target (fitted on the TDC at the corner), and its first reading is the logic's base. The
    first reference period is therefore about 17 ns. The readings before the step must lie within a
    quarter of an output period (`transistor_start_phi`), every division must count the modulus the
