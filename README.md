@@ -124,7 +124,7 @@ them.
 Every deck of the bench runs on one ngspice thread, one at a time, and the bench prints its
 `cpu_minutes`. The transistor and fit decks use KLU, which finds the whole deck's operating point where
 the default solver's stepping fails; the settling deck keeps the default solver, which needed a third
-of KLU's Newton iterations there. Decks with XSPICE devices keep trtol at 7 (`set xtrtol=7`).
+of KLU's Newton iterations there (its first 245 ns at tt, schematic, run outside signoff). Decks with XSPICE devices keep trtol at 7 (`set xtrtol=7`).
 
 ## Layout of the tree
 
