@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, and again in a second
 reading of the plan and the specification. Each fault below was shown with a failing case worked
 through on paper. The table keeps the failing case, its severity, the fix adopted, and the test or run
-that covers it. A cover marked *to come* belongs to a part that is not built yet, and its row stands on the pending
-list (``signoff/pending``).
+that covers it. A cover marked *to come* belongs to a part that is not built yet, and its row stands
+on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
