@@ -46,7 +46,7 @@ STEP_CYCLE = 3
 LOCK_CYCLES = 16
 
 # corners the bench runs now; the others stand on the pending list
-RUN_CORNERS = ("tt",)
+RUN_CORNERS = ("tt", "ss", "ff")
 
 # transistor run: the divider edge it aligns to comes after the digital start edges, and the first
 # reference edge, the start sequence's last, follows that divider edge by CLOSE_AFTER
@@ -309,20 +309,15 @@ def tdc_line(leads, codes):
     return {"step": step, "offset_steps": offset, "lock_lead": WINDOW_TARGET - offset * step}
 
 
-def fit_tdc(corner):
-    # the ring leaves its power-up state in the first windows, which only set the held state
-    warmup = 4
-    windows = [1.0e-9] * warmup + [1.0e-9 + 0.25e-9 * k for k in range(13)]
-    sources = 5e-9 + np.arange(len(windows)) * T_REF
-    stop = 5e-9 + (len(windows) - 1 + 0.8) * T_REF
-    folder, _, _ = run_spice(corner, "tdc_fit", tdc_deck(corner, windows, stop))
-    names = ["ref_clk", "div"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
-    t, traces = waveform.load_wrdata(folder / "tdc.txt", names)
-    falls = waveform.crossings(t, traces.pop("ref_clk"), corner.vdd / 2, "fall")
-    div_rises = waveform.crossings(t, traces.pop("div"), corner.vdd / 2, "rise")
+def tdc_codes(t, traces, vdd, windows, sources, warmup):
+    """Codes read at each window after the warm-up, against the time from the reference source's edge
+    to the divider edge. traces holds ref_clk, div, s0..s14, q0..q4, sign and over."""
+    traces = dict(traces)
+    falls = waveform.crossings(t, traces.pop("ref_clk"), vdd / 2, "fall")
+    div_rises = waveform.crossings(t, traces.pop("div"), vdd / 2, "rise")
     if len(falls) < len(windows):
         raise BenchError(f"tdc fit saw {len(falls)} reference falls, expected {len(windows)}")
-    readings = [None] * (warmup - 1) + read_tdc(t, traces, corner.vdd, falls[warmup - 1: len(windows)] + 1e-9)
+    readings = [None] * (warmup - 1) + read_tdc(t, traces, vdd, falls[warmup - 1: len(windows)] + 1e-9)
     codes, leads = [], []
     for k in range(warmup, len(readings)):
         phase, sign, over = readings[k]
@@ -333,6 +328,19 @@ def fit_tdc(corner):
         if not len(edge):
             raise BenchError(f"no divider edge within half a period of reference source edge {k}")
         leads.append(edge[0] - sources[k])
+    return leads, codes
+
+
+def fit_tdc(corner):
+    # the ring leaves its power-up state in the first windows, which only set the held state
+    warmup = 4
+    windows = [1.0e-9] * warmup + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    sources = 5e-9 + np.arange(len(windows)) * T_REF
+    stop = 5e-9 + (len(windows) - 1 + 0.8) * T_REF
+    folder, _, _ = run_spice(corner, "tdc_fit", tdc_deck(corner, windows, stop))
+    names = ["ref_clk", "div"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
+    t, traces = waveform.load_wrdata(folder / "tdc.txt", names)
+    leads, codes = tdc_codes(t, traces, corner.vdd, windows, sources, warmup)
     return dict(tdc_line(leads, codes), codes=codes, windows=windows)
 
 

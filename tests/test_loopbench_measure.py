@@ -231,3 +231,94 @@ def test_fit_oscillator_without_divider_edges_fails():
     table = band_table(-1)
     with pytest.raises(loop.BenchError):
         loop.fit_oscillator(None, oscillator_runs(table, 340e3, delay=None))
+
+
+def ring_states():
+    """Stage levels (s0 first) for every ring phase, found by decoding all states."""
+    states = {}
+    for word in range(1 << 15):
+        stages = [(word >> k) & 1 for k in range(15)]
+        try:
+            states.setdefault(loop.ring.ring_phase(stages), stages)
+        except ValueError:
+            continue
+    return states
+
+
+STATES = ring_states()
+
+
+def tdc_traces(windows, step, offset, sign=1, skip_div=None):
+    """Reference, divider and frozen readout traces of a TDC whose code is (window - offset)/step."""
+    sources = 5e-9 + np.arange(len(windows)) * loop.T_REF
+    grid = np.arange(0, sources[-1] + loop.T_REF, 10e-12)
+    ref = on_grid(grid, *square(sources, loop.T_REF / 2, grid[-1]))
+    div_edges = [s + w for k, (s, w) in enumerate(zip(sources, windows)) if k != skip_div]
+    div = on_grid(grid, *square(div_edges, 4e-9, grid[-1]))
+    traces = {"ref_clk": ref, "div": div}
+    levels = {f"s{k}": np.zeros_like(grid) for k in range(15)}
+    levels.update({f"q{k}": np.zeros_like(grid) for k in range(5)})
+    levels["sign"] = np.full_like(grid, VDD * sign)
+    levels["over"] = np.zeros_like(grid)
+    total = 0
+    for k, (source, window) in enumerate(zip(sources, windows)):
+        total = (total + int(np.floor((window - offset) / step))) % loop.ring.FULL_SCALE
+        count, phase = divmod(total, loop.ring.PHASES)
+        held = grid >= source + loop.T_REF / 2
+        for stage, level in enumerate(STATES[phase]):
+            levels[f"s{stage}"][held] = VDD * level
+        for bit in range(5):
+            levels[f"q{bit}"][held] = VDD * ((count >> bit) & 1)
+    traces.update(levels)
+    return grid, traces, sources
+
+
+@pytest.mark.parametrize("step", [20e-12, 40e-12])
+def test_tdc_codes_read_the_known_step_through_the_line(step):
+    windows = [1.0e-9] * 4 + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    offset = 0.2e-9
+    t, traces, sources = tdc_traces(windows, step, offset)
+    leads, codes = loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+    assert leads == pytest.approx(windows[4:], abs=20e-12)
+    fit = loop.tdc_line(leads, codes)
+    assert fit["step"] == pytest.approx(step, rel=0.03)
+    assert fit["lock_lead"] == pytest.approx(loop.WINDOW_TARGET + offset, abs=step)
+
+
+def test_tdc_codes_fail_on_a_wrong_sign_or_a_missing_edge():
+    windows = [1.0e-9] * 4 + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    t, traces, sources = tdc_traces(windows, 25e-12, 0.2e-9, sign=0)
+    with pytest.raises(loop.BenchError):
+        loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+    t, traces, sources = tdc_traces(windows, 25e-12, 0.2e-9, skip_div=8)
+    with pytest.raises(loop.BenchError):
+        loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+    t, traces, sources = tdc_traces(windows[:10], 25e-12, 0.2e-9)
+    with pytest.raises(loop.BenchError):
+        loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+
+
+def loop_rows(cycles, start=loop.START_EDGES):
+    return [{"cycle": float(start + k), "e_q": 0.1 * k, "lock": float(k > 2), "dac_code": 500.0 + k,
+             "phi": -0.01 * k} for k in cycles]
+
+
+def test_write_loop_log_indexes_rows_by_analog_cycle(tmp_path):
+    cycles = 45
+    pairs = [(10e-9 + k * loop.T_REF, 12e-9 + k * loop.T_REF) for k in range(cycles)]
+    rows = loop_rows(range(-2, cycles + 3))
+    path = tmp_path / "loop_log.csv"
+    assert loop.write_loop_log(path, rows, pairs) == cycles
+    log = loop.lock.read_loop_log(path)
+    assert list(log["cycle"]) == list(range(cycles))
+    assert log["t_div"][3] - log["t_ref"][3] == pytest.approx(2e-9)
+    assert log["t_ref"][7] == pytest.approx(10e-9 + 7 * loop.T_REF)
+    assert list(log["dac_code"][:5]) == [500, 501, 502, 503, 504]
+    assert log["e_q"][4] == pytest.approx(0.4)
+    assert list(log["lock"][:5]) == [0, 0, 0, 1, 1]
+
+
+def test_write_loop_log_fails_on_a_missing_edge(tmp_path):
+    pairs = [(10e-9, 12e-9), (30e-9, None), (50e-9, 52e-9)]
+    with pytest.raises(loop.BenchError):
+        loop.write_loop_log(tmp_path / "loop_log.csv", loop_rows(range(3)), pairs)
