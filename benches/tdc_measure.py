@@ -8,9 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import ring, spectrum  # noqa: E402
 
 REFERENCE_HZ = 50e6
-# 64-sample segments keep seven averages in 256 cycles; the band spans fs/32 to fs/4
 SHAPING_BAND = (REFERENCE_HZ / 32, REFERENCE_HZ / 4)
-SHAPING_SEGMENT = 64
 
 
 class DecodeError(ValueError):
@@ -51,9 +49,13 @@ def step_fit(intervals, code):
 
 
 def shaping_slope(error):
-    """Slope in dB per decade of the code error spectrum, one sample per reference cycle."""
+    """Shaping figure of the code error, one reading per reference cycle.
+
+    It is the slope in dB per decade of |1 - z^-1| of the first-order shaper plus white error fitted
+    to the error spectrum, over fs/32 to fs/4: 20 for a ring whose only error is its held
+    quantization, 0 for white error, and 17 with about 0.05 steps rms of unshaped error per reading.
+    """
     try:
-        return spectrum.shaping_slope(np.asarray(error, dtype=float), REFERENCE_HZ,
-                                      band=SHAPING_BAND, segment=SHAPING_SEGMENT)
+        return spectrum.shaping_slope(np.asarray(error, dtype=float), REFERENCE_HZ, band=SHAPING_BAND)
     except ValueError as error:
         raise DecodeError(str(error)) from None

@@ -102,32 +102,52 @@ def test_step_fit_rejects_bad_input():
         tm.step_fit([1e-9] * 5, [1, 2, 3, 4, 5])
 
 
-def test_shaping_slope_of_differenced_white_error_is_near_20():
-    # first-order shaping of a white quantization error, as a held ring gives with a dithered ramp
+def test_shaping_slope_of_differenced_white_error_is_20():
     rng = np.random.default_rng(4)
-    assert 17 < tm.shaping_slope(np.diff(rng.uniform(-0.5, 0.5, 257))) < 23
+    assert tm.shaping_slope(np.diff(rng.uniform(-0.5, 0.5, 257))) == pytest.approx(20, abs=1)
 
 
-def test_shaping_slope_tells_white_and_second_order_apart():
+def test_shaping_slope_of_white_error_is_near_0():
     rng = np.random.default_rng(4)
-    assert abs(tm.shaping_slope(rng.uniform(-0.5, 0.5, 256))) < 4
-    assert tm.shaping_slope(np.diff(rng.uniform(-0.5, 0.5, 258), 2)) > 30
+    assert abs(tm.shaping_slope(rng.uniform(-0.5, 0.5, 256))) < 3
 
 
-def test_shaping_slope_of_the_bench_ramp_on_an_ideal_held_ring():
-    # one 256-cycle record scatters by a few dB per decade, so the mean over steps is checked
+def held_ring_slopes(white=0.0):
     intervals = np.array(tdc_bench.ramp_intervals()[tdc_bench.WARMUP:])
+    rng = np.random.default_rng(8)
     slopes = []
     for step in np.arange(18.5e-12, 35e-12, 0.5e-12):
         error = quantized_codes(step, intervals) - intervals / step
-        slopes.append(tm.shaping_slope(error))
-    assert 17.5 < np.mean(slopes) < 20.5
-    assert np.percentile(slopes, 10) > 13
+        slopes.append(tm.shaping_slope(error + white * rng.standard_normal(error.size)))
+    return np.array(slopes)
+
+
+def test_bench_ramp_on_an_ideal_held_ring_reads_20_at_every_step():
+    slopes = held_ring_slopes()
+    assert abs(slopes.mean() - 20) < 1
+    assert slopes.std() < 0.5
+    assert slopes.min() > 18.5
+
+
+def test_bench_ramp_with_a_tenth_of_a_step_unshaped_reads_low():
+    slopes = held_ring_slopes(0.1)
+    assert slopes.mean() < 15
+    assert np.percentile(slopes, 90) < 17
+
+
+def test_bench_ramp_residual_after_the_step_fit_reads_20():
+    # the step fit absorbs a gain error, so its residual must still read as a held ring
+    intervals = np.array(tdc_bench.ramp_intervals()[tdc_bench.WARMUP:])
+    code = quantized_codes(27.3e-12, intervals)
+    _, _, residual = tm.step_fit(intervals, code)
+    assert tm.shaping_slope(residual) == pytest.approx(20, abs=1)
 
 
 def test_shaping_slope_rejects_short_or_garbled_records():
     with pytest.raises(tm.DecodeError):
         tm.shaping_slope(np.zeros(10))
+    with pytest.raises(tm.DecodeError):
+        tm.shaping_slope(np.zeros(256))
     bad = np.ones(256)
     bad[5] = np.nan
     with pytest.raises(tm.DecodeError):
