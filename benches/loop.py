@@ -35,23 +35,29 @@ STAND_IN = ROOT / "benches" / "loop" / "dco_divider_stand_in.v"
 
 # the logic's start sequence (stored calibration, two serial divisions) takes this many falling edges
 START_EDGES = 41
-PRECLOCK_PERIOD = 1e-9
+PRECLOCK_PERIOD = 0.5e-9
 BYPASS_OFF = 3e-9
+
+# oscillator fit: the first segment of a run also starts the ring; the band choice needs less
+# precision than the curve
+FIRST_SETTLE = 15e-9
+BAND_SETTLE = 5e-9
+BAND_MEASURE = 6e-9
+CURVE_MEASURE = 12e-9
 FIRST_EDGE = 45e-9
 
-# settling run, in reference cycles after the first analog edge: the lock flag, the 32-cycle lock
-# window and 2 us after the step, the step once the loop has its first reading
+# settling run, in reference cycles after the first analog edge: the step once the loop has its first
+# reading, the run stopped a 32-cycle lock window and four rows of log latency after the lock flag
+# rises, or at SETTLE_CYCLES
 SETTLE_CYCLES = 110
+AFTER_LOCK_CYCLES = 36
 STEP_CYCLE = 3
 LOCK_CYCLES = 16
-
-# corners the bench runs now; the others stand on the pending list
-RUN_CORNERS = ("tt", "ss", "ff")
 
 # transistor run: the divider edge it aligns to comes after the digital start edges, and the first
 # reference edge, the start sequence's last, follows that divider edge by CLOSE_AFTER
 TRANSISTOR_CYCLES = 10
-ALIGN_AFTER = 44e-9
+ALIGN_AFTER = 24e-9
 CLOSE_AFTER = 0.5e-9
 
 
@@ -147,22 +153,46 @@ def reference_lines(vdd, cycles, first_edge, step_cycle=None, step=0.0):
 
 
 # oscillator fit
-def oscillator_deck(corner, band, code, stop):
-    """Oscillator with its loads, started from ring initial conditions."""
-    lines = prelude(corner, f"oscillator at band {band} code {code}", ["dco", "divider"])
+def segment_bounds(count, measure=CURVE_MEASURE):
+    """Start, start of measurement and end of each segment of an oscillator run. The first segment
+    also lets the ring start and the bias settle."""
+    bounds, start = [], 0.0
+    for k in range(count):
+        measure_from = start + (FIRST_SETTLE if k == 0 else BAND_SETTLE)
+        bounds.append((start, measure_from, measure_from + measure))
+        start = measure_from + measure
+    return bounds
+
+
+def stepped_source(name, node, vdd, levels, bounds):
+    points = [(0.0, levels[0])]
+    for (start, _, _), before, after in zip(bounds[1:], levels, levels[1:]):
+        points += [(start, before), (start + 50e-12, after)]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
+
+
+def oscillator_deck(corner, settings, measure):
+    """Oscillator with its loads, started from ring initial conditions and stepped through the
+    (band, code) settings, one segment each."""
+    bounds = segment_bounds(len(settings), measure)
+    vdd = corner.vdd
+    lines = prelude(corner, "oscillator at " + ", ".join(f"band {b} code {c}" for b, c in settings),
+                    ["dco", "divider"])
     for bit in range(10):
-        level = corner.vdd if (code >> bit) & 1 else 0.0
-        lines += [f"vc{bit} c{bit}_src 0 {level}", logic_buffer(f"c{bit}_src", f"c{bit}")]
+        levels = [vdd if (code >> bit) & 1 else 0.0 for _, code in settings]
+        lines += [stepped_source(f"vc{bit}", f"c{bit}_src", vdd, levels, bounds),
+                  logic_buffer(f"c{bit}_src", f"c{bit}")]
     for bit in range(4):
-        level = corner.vdd if (band >> bit) & 1 else 0.0
-        lines += [f"vb{bit} b{bit}_src 0 {level}", logic_buffer(f"b{bit}_src", f"b{bit}")]
+        levels = [vdd if (band >> bit) & 1 else 0.0 for band, _ in settings]
+        lines += [stepped_source(f"vb{bit}", f"b{bit}_src", vdd, levels, bounds),
+                  logic_buffer(f"b{bit}_src", f"b{bit}")]
     for bit in range(5):
-        level = corner.vdd if (int(N_MEAN) >> bit) & 1 else 0.0
+        level = vdd if (int(N_MEAN) >> bit) & 1 else 0.0
         lines += [f"vp{bit} p{bit}_src 0 {level}", logic_buffer(f"p{bit}_src", f"p_in{bit}")]
     lines += [
         # the bypass as the logic drives it in a stored-calibration start: on through the operating
         # point, off at its first start edges; the filter then holds vbp far longer than any run
-        f"vbyp byp_src 0 pwl(0 {corner.vdd:g} {BYPASS_OFF:.3e} {corner.vdd:g} {BYPASS_OFF + 50e-12:.3e} 0)",
+        f"vbyp byp_src 0 pwl(0 {vdd:g} {BYPASS_OFF:.3e} {vdd:g} {BYPASS_OFF + 50e-12:.3e} 0)",
         logic_buffer("byp_src", "byp"),
         "xdco " + " ".join(f"c{b}" for b in range(10)) + " " + " ".join(f"b{b}" for b in range(4))
         + " byp osc vdd vss dco",
@@ -171,8 +201,8 @@ def oscillator_deck(corner, band, code, stop):
         "ctree clk_out 0 0.5p",
         "xpre osc mon_clk vdd vss mon_prescaler",
     ]
-    return lines + start_lines("xdco", [f"tran 10p {stop:.3e} 0 10p",
-                                                     "wrdata osc.txt v(osc) v(div)"])
+    return lines + start_lines("xdco", [f"tran 10p {bounds[-1][2]:.4e} 0 10p",
+                                        "wrdata osc.txt v(osc) v(div)"])
 
 
 def start_lines(dco, analysis):
@@ -184,56 +214,69 @@ def start_lines(dco, analysis):
         + analysis + ["rusage tranpoints", ".endc"]
 
 
-def measure_oscillator(corner, band, code, stop=35e-9, settle=15e-9):
-    folder, _, _ = run_spice(corner, f"osc_b{band}_c{code}", oscillator_deck(corner, band, code, stop))
+def segment_figures(t, osc, div, vdd, settings, measure=CURVE_MEASURE):
+    """Frequency and divider delay (last oscillator edge to divider edge) in each segment. The delay
+    is a property of the retiming flop, so every divider edge after the ring's start counts."""
+    half = vdd / 2
+    osc_rises = waveform.crossings(t, osc, half, "rise")
+    div_rises = waveform.crossings(t, div, half, "rise")
+    figures = []
+    for (band, code), (start, begin, end) in zip(settings, segment_bounds(len(settings), measure)):
+        rises = osc_rises[(osc_rises > begin) & (osc_rises <= end)]
+        if len(rises) < 4:
+            raise BenchError(f"oscillator at band {band} code {code} gave {len(rises)} edges")
+        delays = []
+        for edge in div_rises[(div_rises > max(start, FIRST_SETTLE)) & (div_rises <= end)]:
+            before = osc_rises[osc_rises < edge]
+            if len(before):
+                delays.append(edge - before[-1])
+        figures.append(((len(rises) - 1) / (rises[-1] - rises[0]), float(np.median(delays)) if delays else None))
+    return figures
+
+
+def measure_oscillator(corner, settings, name, measure=CURVE_MEASURE):
+    folder, _, _ = run_spice(corner, name, oscillator_deck(corner, settings, measure))
     t, traces = waveform.load_wrdata(folder / "osc.txt", ["osc", "div"])
-    half = corner.vdd / 2
-    osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
-    osc_rises = osc_rises[osc_rises > settle]
-    if len(osc_rises) < 10:
-        raise BenchError(f"oscillator at band {band} code {code} gave {len(osc_rises)} edges")
-    frequency = (len(osc_rises) - 1) / (osc_rises[-1] - osc_rises[0])
-    div_rises = waveform.crossings(t, traces["div"], half, "rise")
-    delays = []
-    for edge in div_rises[div_rises > settle]:
-        before = osc_rises[osc_rises < edge]
-        if len(before):
-            delays.append(edge - before[-1])
-    return frequency, (float(np.median(delays)) if delays else None)
+    return segment_figures(t, traces["osc"], traces["div"], corner.vdd, settings, measure)
 
 
-def choose_band(frequency_of, target):
+def choose_band(frequencies_of, target):
     """Band nearest the target at mid-code: the two end bands give a log-linear guess, then the guess
-    and its neighbour on the target's side are measured. frequency_of(band) runs one measurement."""
-    measured = {band: frequency_of(band) for band in (0, 15)}
+    and its two neighbours are measured. frequencies_of(bands) runs one measurement of those bands."""
+    measured = dict(zip((0, 15), frequencies_of([0, 15])))
     slope = math.log(measured[15] / measured[0]) / 15
     if slope == 0:
         raise BenchError("bands 0 and 15 run at the same frequency")
     guess = max(0, min(15, int(round(math.log(target / measured[0]) / slope))))
-    if guess not in measured:
-        measured[guess] = frequency_of(guess)
-    toward = 1 if (measured[guess] < target) == (slope > 0) else -1
-    neighbour = guess + toward
-    if 0 <= neighbour <= 15 and neighbour not in measured:
-        measured[neighbour] = frequency_of(neighbour)
+    near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 15 and band not in measured]
+    if near:
+        measured.update(zip(near, frequencies_of(near)))
     return min(measured, key=lambda b: abs(measured[b] - target)), measured
 
 
 def fit_oscillator(corner, measure=None):
     """Band nearest the spread's centre at mid-code, then the band's curve, as the sequencer would.
-    The stored code is the one for the top of the triangle, where the spread starts."""
-    measure = measure or (lambda band, code: measure_oscillator(corner, band, code))
-    runs = {}
+    The stored code is the one for the top of the triangle, where the spread starts.
+    measure(settings, name, window) gives the frequency and divider delay at each (band, code).
 
-    def at(band, code):
-        if (band, code) not in runs:
-            runs[band, code] = measure(band, code)
-        return runs[band, code]
+    The band choice steps the band inside one run. The curve takes a run a code, because a large
+    code step kicks vbp through the DAC's source gates and its filter holds the kick far longer than
+    a run (768 codes read 1.2% slow 5 ns after the step)."""
+    measure = measure or (lambda settings, name, window: measure_oscillator(corner, settings, name, window))
+    runs = []
 
-    band, mid_codes = choose_band(lambda b: at(b, 512)[0], F_TARGET * (1 - 0.0025))
+    def mid_frequencies(bands):
+        runs.append(bands)
+        found = measure([(band, 512) for band in bands], "osc_bands_" + "_".join(map(str, bands)), BAND_MEASURE)
+        return [frequency for frequency, _ in found]
+
+    band, mid_codes = choose_band(mid_frequencies, F_TARGET * (1 - 0.0025))
 
     codes = [128, 512, 896]
-    curve = [at(band, code) for code in codes]
+    curve = []
+    for code in codes:
+        runs.append([band])
+        curve += measure([(band, code)], f"osc_b{band}_c{code}", CURVE_MEASURE)
     frequencies = np.array([f for f, _ in curve])
     delays = [d for _, d in curve if d is not None]
     if not delays:
@@ -257,6 +300,7 @@ def fit_oscillator(corner, measure=None):
         "mid_codes": mid_codes,
         "curve": dict(zip(codes, frequencies)),
         "runs": len(runs),
+        "settings": sum(map(len, runs)),
     }
 
 
@@ -332,9 +376,10 @@ def tdc_codes(t, traces, vdd, windows, sources, warmup):
 
 
 def fit_tdc(corner):
-    # the ring leaves its power-up state in the first windows, which only set the held state
+    # the ring leaves its power-up state in the first windows, which only set the held state; every
+    # window stays above the dead zone and the bend of the code above it (0.5 ns at the TDC)
     warmup = 4
-    windows = [1.0e-9] * warmup + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    windows = [2.0e-9] * warmup + [1.5e-9 + 0.25e-9 * k for k in range(13)]
     sources = 5e-9 + np.arange(len(windows)) * T_REF
     stop = 5e-9 + (len(windows) - 1 + 0.8) * T_REF
     folder, _, _ = run_spice(corner, "tdc_fit", tdc_deck(corner, windows, stop))
@@ -346,7 +391,7 @@ def fit_tdc(corner):
 
 # logic in the loop
 def preclock_lines(vdd, edges):
-    """The logic's start sequence depends on nothing analog, so its edges are clocked through at 1 GHz
+    """The logic's start sequence depends on nothing analog, so its edges are clocked through at 2 GHz
     from a digital source before the reference arrives. Only the logic sees these edges."""
     points = [(0.0, 0.0)]
     for k in range(edges):
@@ -421,11 +466,22 @@ def settling_deck(corner, stand_in_vvp):
         f".model stand_in d_cosim simulation=\"ivlng\" sim_args=[\"{stand_in_vvp}\"] delay=1p irreversible=2",
         "adiv [div_d] [div_drive] to_analog",
         logic_buffer("div_drive", "div"),
+        "alock [lock_d] [lock_a] to_analog",
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
-        "save v(ref_clk) v(div)",
+        "save v(ref_clk) v(div) v(lock_a)",
+        f"stop when v(lock_a) gt {vdd / 2:g}",
         f"tran 20p {stop:.4e} 0 100p",
+        # once the flag rises, run only as long as the lock judgement needs
+        "let lock_seen = time[length(time) - 1]",
+        "echo \"settling_lock_seen = $&lock_seen\"",
+        f"if lock_seen lt {stop - T_REF:.4e}",
+        "  delete all",
+        f"  let settle_end = lock_seen + {AFTER_LOCK_CYCLES * T_REF:.4e}",
+        "  stop when time = $&settle_end",
+        "  resume",
+        "end",
         "wrdata edges.txt v(ref_clk) v(div)",
         "rusage tranpoints",
         ".endc",
@@ -526,12 +582,13 @@ def run_settling(corner, calibration, tdc):
         raise BenchError(f"a modulus word reached the stand-in {min(gaps) * 1e12:.1f} ps after a load, within "
                          f"the {latest * 1e12:.1f} ps by which an input can arrive late")
     rows = read_cosim_log(folder / "cosim_log.csv")
-    if analog_index(rows[-1]) < SETTLE_CYCLES - 3:
-        raise BenchError(f"the logic's log ends at cycle {analog_index(rows[-1])} of {SETTLE_CYCLES}")
+    t, traces = waveform.load_wrdata(folder / "edges.txt", ["ref_clk", "div"])
+    last_cycle = int((t[-1] - FIRST_EDGE) / T_REF)
+    if analog_index(rows[-1]) < last_cycle - 3:
+        raise BenchError(f"the logic's log ends at cycle {analog_index(rows[-1])} of {last_cycle}")
     wrong_band = [row for row in rows if row["band"] != calibration["band"]]
     if wrong_band:
         raise BenchError(f"the logic left the fitted band {calibration['band']} at cycle {wrong_band[0]['cycle']:.0f}")
-    t, traces = waveform.load_wrdata(folder / "edges.txt", ["ref_clk", "div"])
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
     log_path = folder / "loop_log.csv"
     written = write_loop_log(log_path, rows, pairs)
@@ -742,22 +799,19 @@ def cpu_minutes():
 
 def main():
     corner = Corner()
-    if corner.name not in RUN_CORNERS:
-        raise BenchError(f"the closed loop is not run at {corner.name} yet: it takes about 30 CPU minutes a "
-                         f"corner, and only {', '.join(RUN_CORNERS)} is run while its figures are being brought up")
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; build it with 'make cosim'")
 
     tdc = fit_tdc(corner)
     calibration = fit_oscillator(corner)
-    print(f"run oscillator fit: transistors, {calibration['runs']} runs, band {calibration['band']} "
-          "at codes 128 512 896")
+    print(f"run oscillator fit: transistors, {calibration['settings']} settings in {calibration['runs']} runs, "
+          f"band {calibration['band']} at codes 128 512 896")
     print(f"fit_band = {calibration['band']}")
     print(f"fit_code = {calibration['code']}")
     print(f"fit_kdco_khz = {calibration['kdco'] / 1e3:.4g}")
     print(f"fit_divider_delay_ps = {calibration['divider_delay'] * 1e12:.4g}")
 
-    print("run tdc fit: transistors, windows 1 to 4 ns")
+    print("run tdc fit: transistors, windows 1.5 to 4.5 ns")
     print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
     print(f"fit_lock_lead_ps = {tdc['lock_lead'] * 1e12:.4g}")
 

@@ -183,21 +183,24 @@ def band_table(slope):
 @pytest.mark.parametrize("target", [1.197e9, 0.80e9, 1.0e9])
 def test_choose_band_finds_the_nearest_band(slope, target):
     table = band_table(slope)
-    asked = []
+    asked, calls = [], []
 
-    def frequency_of(band):
-        asked.append(band)
-        return table[band]
+    def frequencies_of(bands):
+        calls.append(bands)
+        asked.extend(bands)
+        return [table[band] for band in bands]
 
-    band, measured = loop.choose_band(frequency_of, target)
+    band, measured = loop.choose_band(frequencies_of, target)
     assert band == min(table, key=lambda b: abs(table[b] - target))
-    assert len(asked) == len(set(asked)) <= 4
+    assert len(asked) == len(set(asked)) <= 5
+    assert len(calls) <= 2
     assert all(measured[b] == table[b] for b in measured)
 
 
 def oscillator_runs(f_mid, kdco, curvature=0.0, delay=150e-12):
-    def measure(band, code):
-        return f_mid[band] + kdco * (code - 512) + curvature * (code - 512) ** 2, delay
+    def measure(settings, name, window):
+        return [(f_mid[band] + kdco * (code - 512) + curvature * (code - 512) ** 2, delay)
+                for band, code in settings]
     return measure
 
 
@@ -322,3 +325,37 @@ def test_write_loop_log_fails_on_a_missing_edge(tmp_path):
     pairs = [(10e-9, 12e-9), (30e-9, None), (50e-9, 52e-9)]
     with pytest.raises(loop.BenchError):
         loop.write_loop_log(tmp_path / "loop_log.csv", loop_rows(range(3)), pairs)
+
+
+def stepped_oscillator(settings, periods, vdd=VDD, div_every=12, div_delay=150e-12):
+    """Square oscillator whose period follows the segments, and a divider edge every div_every periods."""
+    bounds = loop.segment_bounds(len(settings))
+    edges, t, k = [], 1e-9, 0
+    for (start, _, end), period in zip(bounds, periods):
+        while t < end:
+            edges.append(t)
+            t += period
+    grid = np.arange(0, bounds[-1][2], 2e-12)
+    osc = on_grid(grid, *square(edges, periods[0] / 3, grid[-1], rise=20e-12))
+    div = on_grid(grid, *square([e + div_delay for e in edges[::div_every]], 1e-9, grid[-1], rise=20e-12))
+    return grid, osc, div
+
+
+def test_segment_figures_known_frequencies_in_order():
+    settings = [(3, 512), (3, 128), (3, 896)]
+    periods = [1 / 1.20e9, 1 / 1.10e9, 1 / 1.30e9]
+    t, osc, div = stepped_oscillator(settings, periods)
+    figures = loop.segment_figures(t, osc, div, VDD, settings)
+    for (frequency, delay), period in zip(figures, periods):
+        assert frequency == pytest.approx(1 / period, rel=2e-3)
+        assert delay == pytest.approx(150e-12, abs=5e-12)
+    swapped = loop.segment_figures(t, osc, div, VDD, settings[::-1])
+    assert swapped[0][0] == pytest.approx(1.20e9, rel=2e-3)
+
+
+def test_segment_figures_fail_without_edges():
+    settings = [(3, 512), (3, 128)]
+    t, osc, div = stepped_oscillator(settings, [1 / 1.2e9, 1 / 1.1e9])
+    flat = np.where(t > loop.segment_bounds(2)[1][0], 0.0, osc)
+    with pytest.raises(loop.BenchError):
+        loop.segment_figures(t, flat, div, VDD, settings)
