@@ -16,6 +16,7 @@ SOURCES = {
     "mon_counter": ["mon_counter", "reset_sync"],
     "lor_watchdog": ["lor_watchdog", "reset_sync"],
     "monitor": ["monitor", "reset_sync"],
+    "regs": ["regs", "reset_sync"],
 }
 
 
@@ -219,3 +220,36 @@ def test_monitor_fault_caught(patch, case, check):
     image = build("monitor", folder / "bench", [copy / "rtl" / f"{name}.sv" for name in SOURCES["monitor"]])
     checks, log = run(image, [case])
     assert checks[check][0] == "FAIL", log
+
+
+# register block, pclk at 33.3 MHz unless given
+
+REGS = {
+    "reset": ["reset_both_held", "reset_apply_before", "reset_ref_held", "reset_ref_released_held",
+              "reset_ref_host_kept", "reset_pclk_held", "reset_pclk_released_held", "reset_pclk_ref_kept"],
+    "readback": ["readback_reset_values", "readback_ones", "readback_pattern", "readback_no_restart"],
+    "apply": ["apply_not_yet", "apply_busy_readable", "apply_restart_once", "apply_shadow_exact",
+              "apply_control_bits", "apply_second_held", "apply_second_done", "apply_no_stray_change",
+              "apply_restart_one_cycle"],
+    "errors": ["error_unmapped_read", "error_unmapped_write", "error_read_only_write",
+               "error_mapped_clean", "error_writes_ignored", "error_pready_high"],
+    "status": ["status_running_locked", "status_ref_stopped", "status_apply_waits",
+               "status_apply_after_return", "status_ref_stopped_low"],
+    "readings": ["readings_calibration", "readings_frequency", "readings_quarters", "readings_phi",
+                 "readings_group_hold", "readings_not_torn", "readings_follow"],
+}
+
+
+@pytest.mark.parametrize("case", sorted(REGS))
+def test_regs(images, case):
+    checks, log = run(images("regs"), [case])
+    assert_passed(checks, log, REGS[case])
+
+
+@pytest.mark.parametrize("case", ["apply", "status", "readings"])
+@pytest.mark.parametrize("period", ["7.0", "140.0"])
+def test_regs_other_pclk(images, case, period):
+    # pclk faster and slower than the reference
+    checks, log = run(images("regs"), [case, f"pclk_ns={period}"])
+    assert_passed(checks, log, REGS[case])
+    assert f"pclk {float(period):.3f} ns" in log, log

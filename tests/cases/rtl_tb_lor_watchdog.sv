@@ -19,18 +19,23 @@ module rtl_tb_lor_watchdog;
     else        ref_toggle <= ~ref_toggle;
   end
 
-  // clocks run while enabled, each from its own half period
+  // clocks run while enabled, each with its own half period
   realtime ref_half = 10.0, mon_half = 10.0;
   bit      ref_run = 1'b0, mon_run = 1'b0;
 
+  // a clock stopped inside a half period stays at its level
   always begin
-    if (ref_run) #(ref_half) ref_clk = ~ref_clk;
-    else @(ref_run);
+    if (ref_run) begin
+      #(ref_half);
+      if (ref_run) ref_clk = ~ref_clk;
+    end else @(ref_run);
   end
 
   always begin
-    if (mon_run) #(mon_half) mon_clk = ~mon_clk;
-    else @(mon_run);
+    if (mon_run) begin
+      #(mon_half);
+      if (mon_run) mon_clk = ~mon_clk;
+    end else @(mon_run);
   end
 
   integer  failures = 0, unknowns = 0;
