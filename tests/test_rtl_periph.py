@@ -151,6 +151,7 @@ WATCHDOG = {
                  "coherent_50_rising"],
     "detuned": ["mon_50p5"],
     "fast": ["mon_140"],
+    "slow": ["mon_45"],
     "stop_high": ["stop_high_50_present", "stop_high_50_lor_edges", "stop_high_50_lor_held",
                   "stop_high_50_slow_return_held", "stop_high_50_clear_time", "stop_high_50_clear_held",
                   "stop_high_140_lor_edges", "stop_high_140_lor_held"],

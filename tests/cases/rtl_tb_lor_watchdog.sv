@@ -160,6 +160,7 @@ module rtl_tb_lor_watchdog;
     end
     else if ($test$plusargs("detuned"))     present_case("mon_50p5", 50.5e6, 3.0, 1.0e6);
     else if ($test$plusargs("fast"))        present_case("mon_140", 140.0e6, 3.0, 1.0e6);
+    else if ($test$plusargs("slow"))        present_case("mon_45", 45.0e6, 3.0, 1.0e6);
     else if ($test$plusargs("stop_high"))   begin
       stop_case("stop_high_50", 50.0e6, 1'b1, 1'b1);
       stop_case("stop_high_140", 140.0e6, 1'b1, 1'b0);
