@@ -122,7 +122,7 @@ def test_yosys_check(module, tmp_path):
     script = (f"read_slang {files}; hierarchy -check -top {module}; proc; check -assert; "
               "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$sr")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
-                            env={**os.environ, "TMPDIR": "/tmp"}, cwd=tmp_path)
+                            env={**os.environ, "TMPDIR": str(tmp_path)}, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
 
 

@@ -142,10 +142,9 @@ module rtl_tb_regs;
     penable = 1'b0;
   endtask
 
-  // a read that must succeed
   logic [31:0] value;
-  bit          error;
 
+  // transfers that must succeed
   task automatic read_ok(input logic [7:0] address, output logic [31:0] data);
     bit slave_error;
     apb_read(address, data, slave_error);
