@@ -41,8 +41,11 @@ done
 # reset test
 vvp -n "$work/logic_reset.vvp" > "$work/reset.log" 2>&1 || { cat "$work/reset.log" >&2; die "reset test did not run"; }
 unknowns=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$work/reset.log")
-[ -n "$unknowns" ] || { cat "$work/reset.log" >&2; die "reset test gave no count"; }
+late_starts=$(sed -n 's/^reset_start_failures = \([0-9][0-9]*\)$/\1/p' "$work/reset.log")
+[ -n "$unknowns" ] && [ -n "$late_starts" ] || { cat "$work/reset.log" >&2; die "reset test gave no count"; }
 grep -E "^  " "$work/reset.log"
+echo "reset_start_failures = $late_starts"
+failures=$((failures + late_starts))
 
 echo "failures = $failures"
 echo "reset_unknowns = $unknowns"

@@ -64,6 +64,9 @@ endmodule
 
 module logic_reset;
 
+  // the loop's base reading is taken at falling edge max(bias_wait_cycles + 4, 42) after release
+  localparam int BASE_EDGE = 104;
+
   logic running_clock = 1'b0;
   logic low_clock = 1'b0;
   logic high_clock = 1'b1;
@@ -78,7 +81,47 @@ module logic_reset;
   logic_reset_target #("clock held low") held_low (.ref_clk(low_clock), .rst_n(low_reset), .unknowns(low_unknowns));
   logic_reset_target #("clock held high") held_high (.ref_clk(high_clock), .rst_n(high_reset), .unknowns(high_unknowns));
 
+  logic sweep_clock = 1'b1;
+  logic sweep_reset = 1'b0;
+  int   sweep_unknowns;
+  int   start_failures = 0;
+  bit   sweep_done = 1'b0;
+
+  logic_reset_target #("release swept") sweep (.ref_clk(sweep_clock), .rst_n(sweep_reset), .unknowns(sweep_unknowns));
+
   always #(10000.0) running_clock = ~running_clock;
+  always #(10000.0) sweep_clock = ~sweep_clock;
+
+  // release of rst_n swept across a falling edge of ref_clk in 50 ps steps. On either side
+  // the base edge is counted from the first falling edge after the release, and a release
+  // on the edge itself may take either one.
+  initial begin
+    int edges, first_valid, earliest, latest;
+    real edge_ps;
+    for (int offset_ps = -1000; offset_ps <= 1000; offset_ps += 50) begin
+      sweep_reset = 1'b0;
+      repeat (4) @(negedge sweep_clock);
+      edge_ps = $realtime + 20000.0;
+      #(20000.0 + offset_ps) sweep_reset = 1'b1;
+      edges = 0;
+      first_valid = -1;
+      while (edges < BASE_EDGE + 20 && first_valid < 0) begin
+        @(negedge sweep_clock);
+        edges++;
+        #(1000.0);
+        sweep.check();
+        if (sweep.debug_code_valid) first_valid = edges;
+      end
+      earliest = (offset_ps == 0) ? BASE_EDGE + 1 : BASE_EDGE + 2;
+      latest = (offset_ps == 0) ? BASE_EDGE + 3 : BASE_EDGE + 2;
+      if (first_valid < earliest || first_valid > latest) begin
+        start_failures++;
+        $display("  release swept: release %0d ps from the edge, first valid row at edge %0d, expected %0d",
+                 offset_ps, first_valid, BASE_EDGE + 2);
+      end
+    end
+    sweep_done = 1'b1;
+  end
 
   // running clock: reset from power-up, released, then asserted again
   initial begin
@@ -102,7 +145,9 @@ module logic_reset;
     #(4000000.0);
     held_low.check();
     held_high.check();
-    $display("reset_unknowns = %0d", running_unknowns + low_unknowns + high_unknowns);
+    wait (sweep_done);
+    $display("reset_start_failures = %0d", start_failures);
+    $display("reset_unknowns = %0d", running_unknowns + low_unknowns + high_unknowns + sweep_unknowns);
     $finish;
   end
 

@@ -44,11 +44,11 @@ module devspread_ctrl (
   typedef enum logic [2:0] {START, BIAS, RUN, REF_WAIT} state_t;
   state_t     state;
   logic [15:0] wait_count;
-  logic        lor_seen, divide_start;
+  logic        lor_seen;
 
   logic [23:0] k2;
   logic [31:0] feed_step;
-  logic        k2_done, feed_done;
+  logic        k2_ready, feed_ready;
 
   logic [28:0] n_value;
   logic [11:0] spread_step;
@@ -70,18 +70,20 @@ module devspread_ctrl (
   logic running;
   assign running = state == RUN;
 
+  // reset released on the second falling edge
+  logic reset_n;
+  reset_sync #(.FALLING(1'b1)) reset_release (.clk(ref_clk), .rst_n, .sync_rst_n(reset_n));
+
   // sequencer
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state        <= START;
-      wait_count   <= '0;
-      band         <= '0;
-      byp          <= 1'b1;
-      lor_seen     <= 1'b0;
-      divide_start <= 1'b0;
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state      <= START;
+      wait_count <= '0;
+      band       <= '0;
+      byp        <= 1'b1;
+      lor_seen   <= 1'b0;
     end else begin
-      lor_seen     <= lor;
-      divide_start <= state == START;
+      lor_seen <= lor;
       case (state)
         START: begin
           band       <= cal_band;
@@ -92,7 +94,8 @@ module devspread_ctrl (
         BIAS: begin
           if (wait_count < bias_wait_cycles) wait_count <= wait_count + 16'd1;
           byp <= wait_count + 16'd1 < bias_wait_cycles;
-          if (wait_count >= bias_wait_cycles && k2_done && feed_done && !divide_start) begin
+          // the loop starts on the edge that completes both quotients
+          if (wait_count >= bias_wait_cycles && k2_ready && feed_ready) begin
             state <= RUN;
           end
         end
@@ -113,18 +116,21 @@ module devspread_ctrl (
     end
   end
 
-  // loop gain and slope feed
+  // loop gain and slope feed, both divisions held in load through START
+  logic divide_load;
+  assign divide_load = state == START;
+
   serial_divider #(.NUMERATOR(38), .DENOMINATOR(24), .QUOTIENT(24)) k2_divider (
-    .clk(ref_clk), .rst_n, .start(divide_start),
+    .clk(ref_clk), .rst_n(reset_n), .load(divide_load),
     .numerator(K2_NUMERATOR), .denominator(cal_kdco),
-    .quotient(k2), .done(k2_done)
+    .quotient(k2), .ready(k2_ready)
   );
 
   // f_ref step / Kdco with step = N/160000, as N * 625 / (2 Kdco)
   serial_divider #(.NUMERATOR(39), .DENOMINATOR(25), .QUOTIENT(32)) feed_divider (
-    .clk(ref_clk), .rst_n, .start(divide_start),
+    .clk(ref_clk), .rst_n(reset_n), .load(divide_load),
     .numerator({10'd0, n_target} * 39'd625), .denominator({cal_kdco, 1'b0}),
-    .quotient(feed_step), .done(feed_done)
+    .quotient(feed_step), .ready(feed_ready)
   );
 
   logic signed [31:0] feed;
@@ -137,7 +143,7 @@ module devspread_ctrl (
   end
 
   spread_triangle triangle (
-    .clk(ref_clk), .rst_n,
+    .clk(ref_clk), .rst_n(reset_n),
     .enable(running && spread_enable),
     .n_target, .n_value, .step(spread_step), .slope
   );
@@ -147,18 +153,18 @@ module devspread_ctrl (
   assign excite = !spread_enable && (n_target[23:16] == 8'h00 || n_target[23:16] == 8'hff);
 
   mash2 modulator (
-    .clk(ref_clk), .rst_n,
+    .clk(ref_clk), .rst_n(reset_n),
     .n_value, .excite, .modulus, .error
   );
 
   tdc_decode decoder (
-    .clk(ref_clk), .rst_n, .enable(running),
+    .clk(ref_clk), .rst_n(reset_n), .enable(running),
     .state(tdc_state), .count(tdc_count), .sign(tdc_sign), .over(tdc_over),
     .phase, .code, .valid(code_valid), .sign_seen, .over_seen
   );
 
   qnc_lms canceller (
-    .clk(ref_clk), .rst_n,
+    .clk(ref_clk), .rst_n(reset_n),
     .load(state == START), .run(running),
     .gain_preset(cal_gain), .c0(cal_c0),
     .code, .code_valid, .sign_seen, .over_seen, .settled, .error,
@@ -166,7 +172,7 @@ module devspread_ctrl (
   );
 
   loop_filter filter (
-    .clk(ref_clk), .rst_n, .run(running),
+    .clk(ref_clk), .rst_n(reset_n), .run(running),
     .preset_code(cal_code), .code(code_used), .target_kind, .target_ahead, .reciprocal,
     .k2, .feed,
     .dac_code, .at_rail
@@ -174,14 +180,14 @@ module devspread_ctrl (
 
   // lock is judged on the registered row, a cycle after the DAC code
   lock_detect detector (
-    .clk(ref_clk), .rst_n, .lor, .run(running),
+    .clk(ref_clk), .rst_n(reset_n), .lor, .run(running),
     .phi(debug_phi), .phi_valid(debug_code_valid), .at_rail, .lock_cycles,
     .lock, .lol, .settled
   );
 
   // debug row
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
       debug_code       <= '0;
       debug_code_valid <= 1'b0;
       debug_e_q        <= '0;

@@ -1,4 +1,5 @@
 import csv
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,8 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "rtl_cosim_deck.spice"
-LIBRARY = ROOT / "build" / "cosim" / "devspread_cosim.so"
-WORK = ROOT / "build" / "rtl" / "cosim"
+# BUILD names the build folder as make takes it, so a private build leaves build/cosim alone
+BUILD = os.environ.get("BUILD", "build")
+LIBRARY = ROOT / BUILD / "cosim" / "devspread_cosim.so"
+WORK = ROOT / BUILD / "rtl" / "cosim"
 
 CONFIG = {
     "n": "24.25",
@@ -32,7 +35,8 @@ def library():
     for tool in ("ngspice", "verilator", "make"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    build = subprocess.run(["make", "-C", str(ROOT), "cosim"], capture_output=True, text=True, timeout=900)
+    build = subprocess.run(["make", "-C", str(ROOT), f"BUILD={BUILD}", "cosim"], capture_output=True, text=True,
+                           timeout=900)
     assert build.returncode == 0, build.stdout + build.stderr
     assert LIBRARY.is_file()
     return LIBRARY
@@ -104,7 +108,9 @@ def test_rows_align_with_readings(good_run):
     # the loop runs from the reading at edge 42, so the step shows in phi too
     assert codes[48] == -6
     assert all(code == 0 for k, code in enumerate(codes[10:], start=10) if k != 48)
-    assert float(rows[48]["phi"]) < float(rows[47]["phi"]) - 0.1
+    # phi + e_q is code/g - c0, free of the modulator's sequence
+    moved = [float(rows[k]["phi"]) + float(rows[k]["e_q"]) for k in (47, 48)]
+    assert moved[1] == pytest.approx(moved[0] - 6 / 28.0, abs=0.002)
     assert float(rows[42]["phi"]) == 0.0 and float(rows[43]["phi"]) != 0.0
 
 

@@ -1,8 +1,8 @@
 # Loop logic
 
-The loop logic (`devspread_ctrl`) runs in the reference domain. Every register is clocked on the falling edge of `ref_clk`, so the TDC state, frozen since the window closed, is sampled 10 ns after the reference edge. The DAC code computed from that reading leaves at the next falling edge, 1.5 reference periods after the edge it measures, and is then held for a period. Reset is asynchronous and active low, and every register has a reset value, so no output is unknown while `rst_n` is low even with `ref_clk` held still.
+The loop logic (`devspread_ctrl`) runs in the reference domain. Every register is clocked on the falling edge of `ref_clk`, so the TDC state, frozen since the window closed, is sampled 10 ns after the reference edge. The DAC code computed from that reading leaves at the next falling edge, 1.5 reference periods after the edge it measures, and is then held for a period. Reset is active low. It is asserted asynchronously and released through a two-flop synchroniser (`reset_sync`) on the falling edge, so every register leaves reset on the same edge, two falling edges after `rst_n` rises. Every register has a reset value, so no output is unknown while `rst_n` is low even with `ref_clk` held still.
 
-The logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. The loop starts at falling edge max(`bias_wait_cycles` + 2, 42) after reset release, and the reading at that edge is only a base.
+The logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. Both divisions are held in load for as long as the sequencer is in START, so they start from a level and cannot miss a one-cycle pulse. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. Counting the first falling edge after `rst_n` rises as edge 1, the loop starts at falling edge max(`bias_wait_cycles` + 4, 42), and the reading at that edge is only a base. Without a bias wait this is the same edge as before the synchroniser, because the loop now starts on the edge that completes both quotients.
 
 ## Ports of devspread_ctrl
 
