@@ -44,6 +44,8 @@ FIRST_SETTLE = 15e-9
 BAND_SETTLE = 5e-9
 BAND_MEASURE = 6e-9
 CURVE_MEASURE = 12e-9
+# about 50 trapezoidal steps a cycle at 1.2 GHz
+MAX_STEP = 16e-12
 FIRST_EDGE = 45e-9
 
 # settling run, in reference cycles after the first analog edge: the step once the loop has its first
@@ -171,17 +173,19 @@ def stepped_source(name, node, vdd, levels, bounds):
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
 
 
-def oscillator_deck(corner, settings, measure):
-    """Oscillator with its loads, started from ring initial conditions and stepped through the
-    (band, code) settings, one segment each."""
-    bounds = segment_bounds(len(settings), measure)
+def oscillator_deck(corner, settings, measure, separate=False):
+    """Oscillator with its loads, started from ring initial conditions. It steps through the
+    (band, code) settings, one segment each, or with separate, runs each setting from its own
+    operating point."""
+    bounds = segment_bounds(1 if separate else len(settings), measure)
     vdd = corner.vdd
     lines = prelude(corner, "oscillator at " + ", ".join(f"band {b} code {c}" for b, c in settings),
                     ["dco", "divider"])
     for bit in range(10):
         levels = [vdd if (code >> bit) & 1 else 0.0 for _, code in settings]
-        lines += [stepped_source(f"vc{bit}", f"c{bit}_src", vdd, levels, bounds),
-                  logic_buffer(f"c{bit}_src", f"c{bit}")]
+        source = f"vc{bit} c{bit}_src 0 {levels[0]:g}" if separate else \
+            stepped_source(f"vc{bit}", f"c{bit}_src", vdd, levels, bounds)
+        lines += [source, logic_buffer(f"c{bit}_src", f"c{bit}")]
     for bit in range(4):
         levels = [vdd if (band >> bit) & 1 else 0.0 for band, _ in settings]
         lines += [stepped_source(f"vb{bit}", f"b{bit}_src", vdd, levels, bounds),
@@ -201,17 +205,27 @@ def oscillator_deck(corner, settings, measure):
         "ctree clk_out 0 0.5p",
         "xpre osc mon_clk vdd vss mon_prescaler",
     ]
-    return lines + start_lines("xdco", [f"tran 10p {bounds[-1][2]:.4e} 0 10p",
-                                        "wrdata osc.txt v(osc) v(div)"])
+    analysis = [f"tran {MAX_STEP:.3e} {bounds[-1][2]:.4e} 0 {MAX_STEP:.3e}", "wrdata osc0.txt v(osc) v(div)"]
+    if separate:
+        # alter and a new tran keep the parsed netlist, which costs about 40 s a run
+        for k, ((_, code), (_, previous)) in enumerate(zip(settings[1:], settings), start=1):
+            analysis += [f"alter vc{bit} = {vdd if (code >> bit) & 1 else 0.0:g}"
+                         for bit in range(10) if (code ^ previous) >> bit & 1]
+            analysis += [f"tran {MAX_STEP:.3e} {bounds[-1][2]:.4e} 0 {MAX_STEP:.3e}",
+                         f"wrdata osc{k}.txt v(osc) v(div)"]
+    return lines + start_lines("xdco", analysis)
 
 
 def start_lines(dco, analysis):
     """Initial conditions that start the ring, then the analysis.
 
     With the middle node at vdd and the outer two at ground the operating point converged at every
-    band and code tried; with it at 0.7 vdd the search failed at some codes."""
-    return [f".ic v({dco}.n1)=0 v({dco}.n2)={{vdd}} v({dco}.n3)=0", ".control", "set num_threads=1"] \
-        + analysis + ["rusage tranpoints", ".endc"]
+    band and code tried; with it at 0.7 vdd the search failed at some codes. The level restorer's
+    sense node is set high so that the ring's output, which clocks the divider, is low: with it
+    at its self-bias point or high, the divider's operating point failed every stepping method at
+    ss."""
+    return [f".ic v({dco}.n1)=0 v({dco}.n2)={{vdd}} v({dco}.n3)=0 v({dco}.xring.sense)={{vdd}}",
+            ".control", "set num_threads=1"] + analysis + ["rusage tranpoints", ".endc"]
 
 
 def segment_figures(t, osc, div, vdd, settings, measure=CURVE_MEASURE):
@@ -234,10 +248,16 @@ def segment_figures(t, osc, div, vdd, settings, measure=CURVE_MEASURE):
     return figures
 
 
-def measure_oscillator(corner, settings, name, measure=CURVE_MEASURE):
-    folder, _, _ = run_spice(corner, name, oscillator_deck(corner, settings, measure))
-    t, traces = waveform.load_wrdata(folder / "osc.txt", ["osc", "div"])
-    return segment_figures(t, traces["osc"], traces["div"], corner.vdd, settings, measure)
+def measure_oscillator(corner, settings, name, measure=CURVE_MEASURE, separate=False):
+    folder, _, _ = run_spice(corner, name, oscillator_deck(corner, settings, measure, separate))
+    if not separate:
+        t, traces = waveform.load_wrdata(folder / "osc0.txt", ["osc", "div"])
+        return segment_figures(t, traces["osc"], traces["div"], corner.vdd, settings, measure)
+    figures = []
+    for k, setting in enumerate(settings):
+        t, traces = waveform.load_wrdata(folder / f"osc{k}.txt", ["osc", "div"])
+        figures += segment_figures(t, traces["osc"], traces["div"], corner.vdd, [setting], measure)
+    return figures
 
 
 def choose_band(frequencies_of, target):
@@ -257,26 +277,26 @@ def choose_band(frequencies_of, target):
 def fit_oscillator(corner, measure=None):
     """Band nearest the spread's centre at mid-code, then the band's curve, as the sequencer would.
     The stored code is the one for the top of the triangle, where the spread starts.
-    measure(settings, name, window) gives the frequency and divider delay at each (band, code).
+    measure(settings, name, window, separate) gives the frequency and divider delay at each (band, code).
 
-    The band choice steps the band inside one run. The curve takes a run a code, because a large
-    code step kicks vbp through the DAC's source gates and its filter holds the kick far longer than
-    a run (768 codes read 1.2% slow 5 ns after the step)."""
-    measure = measure or (lambda settings, name, window: measure_oscillator(corner, settings, name, window))
+    The band choice steps the band inside one run. Each code of the curve starts from its own
+    operating point, because a large code step kicks vbp through the DAC's source gates and its
+    filter holds the kick far longer than a run (768 codes read 1.2% slow 5 ns after the step)."""
+    measure = measure or (lambda settings, name, window, separate:
+                          measure_oscillator(corner, settings, name, window, separate))
     runs = []
 
     def mid_frequencies(bands):
         runs.append(bands)
-        found = measure([(band, 512) for band in bands], "osc_bands_" + "_".join(map(str, bands)), BAND_MEASURE)
+        found = measure([(band, 512) for band in bands], "osc_bands_" + "_".join(map(str, bands)),
+                        BAND_MEASURE, False)
         return [frequency for frequency, _ in found]
 
     band, mid_codes = choose_band(mid_frequencies, F_TARGET * (1 - 0.0025))
 
     codes = [128, 512, 896]
-    curve = []
-    for code in codes:
-        runs.append([band])
-        curve += measure([(band, code)], f"osc_b{band}_c{code}", CURVE_MEASURE)
+    runs.append([band] * len(codes))
+    curve = measure([(band, code) for code in codes], f"osc_curve_b{band}", CURVE_MEASURE, True)
     frequencies = np.array([f for f, _ in curve])
     delays = [d for _, d in curve if d is not None]
     if not delays:

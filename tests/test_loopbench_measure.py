@@ -198,7 +198,7 @@ def test_choose_band_finds_the_nearest_band(slope, target):
 
 
 def oscillator_runs(f_mid, kdco, curvature=0.0, delay=150e-12):
-    def measure(settings, name, window):
+    def measure(settings, name, window, separate):
         return [(f_mid[band] + kdco * (code - 512) + curvature * (code - 512) ** 2, delay)
                 for band, code in settings]
     return measure
