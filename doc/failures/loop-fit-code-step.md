@@ -4,6 +4,6 @@
 
 **Cause.** A step of 768 codes moves the drains of many DAC units at once, and the charge couples through their source gates onto vbp. With the bypass off, the vbp filter (about 2 MOhm and 30 pF) holds that kick for tens of microseconds, so the current stays off its settled value for the rest of any run.
 
-**Fix.** Only the band search steps inside a run (band steps read within 0.2% of separate runs, enough to pick a band). Each code of the curve gets a run of its own from its operating point. The logic moves the code a few LSB a cycle in lock, so the kick does not arise there, but a counted gain calibration that jumps between codes 128 and 896 will see it.
+**Fix.** Only the band search steps inside a run (band steps read within 0.2% of separate runs, enough to pick a band). Each code of the curve starts from its own operating point, in one deck that alters the code between transient runs so the netlist is parsed once. The logic moves the code a few LSB a cycle in lock, so the kick does not arise there, but a counted gain calibration that jumps between codes 128 and 896 will see it.
 
 **Run.** Oscillator fit of the loop bench at tt, schematic, against the six single-setting runs of the signoff run of the previous tree.
