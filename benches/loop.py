@@ -42,7 +42,7 @@ BYPASS_OFF = 3e-9
 # precision than the curve
 FIRST_SETTLE = 15e-9
 BAND_SETTLE = 5e-9
-BAND_MEASURE = 6e-9
+BAND_MEASURE = 10e-9
 CURVE_MEASURE = 12e-9
 # about 50 trapezoidal steps a cycle at 1.2 GHz
 MAX_STEP = 16e-12
