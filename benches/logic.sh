@@ -47,5 +47,9 @@ grep -E "^  " "$work/reset.log"
 echo "reset_start_failures = $late_starts"
 failures=$((failures + late_starts))
 
+# user and system time of this shell and every simulation it waited for
+times > "$work/logic_times.txt"
+python3 benches/cpu_minutes.py shell "$work/logic_times.txt" || die "no CPU time"
+
 echo "failures = $failures"
 echo "reset_unknowns = $unknowns"

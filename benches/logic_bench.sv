@@ -3,8 +3,10 @@
 module logic_bench;
 
   logic        rst_n;
+  logic        restart = 1'b0;
   logic [28:0] n_target;
   logic        spread_enable;
+  logic        cal_stored = 1'b1;
   logic [3:0]  cal_band;
   logic [9:0]  cal_code;
   logic [23:0] cal_gain;

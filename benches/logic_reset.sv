@@ -19,13 +19,23 @@ module logic_reset_target #(parameter string scenario = "") (
   logic [23:0] debug_gain;
   logic [9:0]  debug_phase;
 
+  logic        cal_fail, running, spread_active, ref_toggle;
+  logic [1:0]  triangle_quarter;
+  logic [2:0]  mon_increment;
+  logic [3:0]  result_band;
+  logic [9:0]  result_code;
+  logic [23:0] result_gain, result_kdco;
+
   devspread_ctrl control (
-    .ref_clk, .rst_n,
-    .tdc_state(15'b010110101010101), .tdc_count(5'd2), .tdc_sign(1'b1), .tdc_over(1'b0), .lor(1'b0),
-    .n_target(29'd24 << 24), .spread_enable(1'b1),
+    .ref_clk, .rst_n, .restart(1'b0),
+    .tdc_state(15'b010110101010101), .tdc_count(5'd2), .tdc_sign(1'b1), .tdc_over(1'b0),
+    .mon_gray(6'b000001), .lor_async(1'b0),
+    .n_target(29'd24 << 24), .spread_enable(1'b1), .cal_stored(1'b1),
     .cal_band(4'd5), .cal_code(10'd526), .cal_gain(24'd1820445), .cal_kdco(24'd418892),
     .cal_c0(16'd9830), .lock_cycles(10'd64), .bias_wait_cycles(16'd100),
     .band, .dac_code, .modulus, .byp, .lock, .lol,
+    .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,
+    .result_band, .result_code, .result_gain, .result_kdco,
     .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
   );
 
@@ -50,6 +60,16 @@ module logic_reset_target #(parameter string scenario = "") (
     look("byp", $isunknown(byp));
     look("lock", $isunknown(lock));
     look("lol", $isunknown(lol));
+    look("cal_fail", $isunknown(cal_fail));
+    look("running", $isunknown(running));
+    look("triangle_quarter", $isunknown(triangle_quarter));
+    look("spread_active", $isunknown(spread_active));
+    look("ref_toggle", $isunknown(ref_toggle));
+    look("mon_increment", $isunknown(mon_increment));
+    look("result_band", $isunknown(result_band));
+    look("result_code", $isunknown(result_code));
+    look("result_gain", $isunknown(result_gain));
+    look("result_kdco", $isunknown(result_kdco));
     look("debug_code", $isunknown(debug_code));
     look("debug_code_valid", $isunknown(debug_code_valid));
     look("debug_e_q", $isunknown(debug_e_q));

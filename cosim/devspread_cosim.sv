@@ -104,6 +104,12 @@ module devspread_cosim (
   logic [9:0]  dac_code;
   logic [4:0]  modulus;
   logic        byp, lock, lol;
+  logic        cal_fail, running, spread_active, ref_toggle;
+  logic [1:0]  triangle_quarter;
+  logic [2:0]  mon_increment;
+  logic [3:0]  result_band;
+  logic [9:0]  result_code;
+  logic [23:0] result_gain, result_kdco;
   logic signed [10:0] debug_code;
   logic        debug_code_valid;
   logic signed [31:0] debug_e_q;
@@ -111,13 +117,16 @@ module devspread_cosim (
   logic [23:0] debug_gain;
   logic [9:0]  debug_phase;
 
+  // stored calibration, no monitor and no watchdog
   devspread_ctrl ctrl (
-    .ref_clk(din[0]), .rst_n(din[1]),
+    .ref_clk(din[0]), .rst_n(din[1]), .restart(1'b0),
     .tdc_state(din[16:2]), .tdc_count(din[21:17]), .tdc_sign(din[22]), .tdc_over(din[23]),
-    .lor(1'b0),
-    .n_target, .spread_enable, .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
+    .mon_gray(6'd0), .lor_async(1'b0),
+    .n_target, .spread_enable, .cal_stored(1'b1), .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
     .lock_cycles, .bias_wait_cycles,
     .band, .dac_code, .modulus, .byp, .lock, .lol,
+    .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,
+    .result_band, .result_code, .result_gain, .result_kdco,
     .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
   );
 

@@ -4,7 +4,7 @@ COSIM_LIBRARY  := $(COSIM_DIR)/devspread_cosim.so
 NGSPICE_SHIM   := /usr/local/share/ngspice/scripts/src
 VERILATOR_LINT := verilator --lint-only -Wall -Wno-UNUSEDSIGNAL
 
-.PHONY: cosim rtl-lint rtl-test
+.PHONY: cosim rtl-lint rtl-test logic-timing
 
 cosim: $(COSIM_LIBRARY)
 
@@ -38,3 +38,7 @@ rtl-lint:
 
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_rtl_*.py
+
+# setup slack of devspread_ctrl at ss, 100 C, 1.60 V with a 5% late derate
+logic-timing:
+	bash benches/logic_timing.sh $(BUILD)/logic-timing devspread_ctrl $(RTL_SOURCES)

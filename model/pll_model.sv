@@ -2,8 +2,10 @@
 
 module pll_model (
   input  logic        rst_n,
+  input  logic        restart,
   input  logic [28:0] n_target,
   input  logic        spread_enable,
+  input  logic        cal_stored,
   input  logic [3:0]  cal_band,
   input  logic [9:0]  cal_code,
   input  logic [23:0] cal_gain,
@@ -36,18 +38,38 @@ module pll_model (
   real         frequency_hz;
   real         reference_offset_ps;
   logic        lor;
+  logic        loop_lock, loop_lol;
+  logic        cal_fail, running, spread_active, ref_toggle;
+  logic [1:0]  triangle_quarter;
+  logic [2:0]  mon_increment;
+  logic [3:0]  result_band;
+  logic [9:0]  result_code;
+  logic [23:0] result_gain, result_kdco;
+  logic [5:0]  mon_count = '0;
+  logic [5:0]  mon_gray;
 
   reference_source reference (.clock(ref_clk), .offset_ps(reference_offset_ps));
 
   devspread_ctrl control (
-    .ref_clk, .rst_n,
-    .tdc_state, .tdc_count, .tdc_sign, .tdc_over, .lor,
-    .n_target, .spread_enable,
+    .ref_clk, .rst_n, .restart,
+    .tdc_state, .tdc_count, .tdc_sign, .tdc_over,
+    .mon_gray, .lor_async(lor),
+    .n_target, .spread_enable, .cal_stored,
     .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
     .lock_cycles, .bias_wait_cycles,
-    .band, .dac_code, .modulus, .byp, .lock, .lol,
+    .band, .dac_code, .modulus, .byp, .lock(loop_lock), .lol(loop_lol),
+    .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,
+    .result_band, .result_code, .result_gain, .result_kdco,
     .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
   );
+
+  // the pins as the top module gates them: no lock while the watchdog flags the reference
+  assign lock = loop_lock && !lor;
+  assign lol  = loop_lol || lor;
+
+  // Gray count of the prescaled output, as the monitor domain gives it
+  always @(posedge prescaled) mon_count <= mon_count + 6'd1;
+  assign mon_gray = mon_count ^ (mon_count >> 1);
 
   tdc_model tdc (
     .reference(ref_clk), .divided,

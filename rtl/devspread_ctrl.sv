@@ -1,17 +1,22 @@
 module devspread_ctrl (
   input  logic               ref_clk,
   input  logic               rst_n,
+  input  logic               restart,
 
   // tdc readout
   input  logic [14:0]        tdc_state,
   input  logic [4:0]         tdc_count,
   input  logic               tdc_sign,
   input  logic               tdc_over,
-  input  logic               lor,
 
-  // configuration and stored calibration
+  // monitor domain, unsynchronised
+  input  logic [5:0]         mon_gray,
+  input  logic               lor_async,
+
+  // configuration and stored calibration, taken in START
   input  logic [28:0]        n_target,
   input  logic               spread_enable,
+  input  logic               cal_stored,
   input  logic [3:0]         cal_band,
   input  logic [9:0]         cal_code,
   input  logic [23:0]        cal_gain,
@@ -27,6 +32,18 @@ module devspread_ctrl (
   output logic               byp,
   output logic               lock,
   output logic               lol,
+  output logic               cal_fail,
+  output logic               running,
+  output logic [1:0]         triangle_quarter,
+  output logic               spread_active,
+  output logic               ref_toggle,
+  output logic [2:0]         mon_increment,
+
+  // calibration read-back
+  output logic [3:0]         result_band,
+  output logic [9:0]         result_code,
+  output logic [23:0]        result_gain,
+  output logic [23:0]        result_kdco,
 
   // debug
   output logic signed [10:0] debug_code,
@@ -41,10 +58,10 @@ module devspread_ctrl (
   localparam logic [37:0] K2_NUMERATOR = 38'd73700 << 20;
   localparam int          REF_CLEAN    = 16;
 
-  typedef enum logic [2:0] {START, BIAS, RUN, REF_WAIT} state_t;
+  typedef enum logic [2:0] {START, BIAS, RUN, REF_WAIT, FAIL} state_t;
   state_t     state;
   logic [15:0] wait_count;
-  logic        lor_seen;
+  logic        bias_done, restart_pending;
 
   logic [23:0] k2;
   logic [31:0] feed_step;
@@ -53,6 +70,7 @@ module devspread_ctrl (
   logic [28:0] n_value;
   logic [11:0] spread_step;
   logic signed [1:0] slope;
+  logic        at_top;
 
   logic [9:0]  phase;
   logic signed [10:0] code;
@@ -65,54 +83,156 @@ module devspread_ctrl (
   logic [1:0]  target_kind;
   logic signed [31:0] target_ahead;
   logic [23:0] gain, reciprocal;
-  logic        at_rail, settled;
+  logic        at_rail, settled, gain_settled;
 
-  logic running;
   assign running = state == RUN;
 
   // reset released on the second falling edge
   logic reset_n;
   reset_sync #(.FALLING(1'b1)) reset_release (.clk(ref_clk), .rst_n, .sync_rst_n(reset_n));
 
+  // loss of reference through two flops
+  logic [1:0] lor_stages;
+  logic       lor;
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) lor_stages <= '0;
+    else          lor_stages <= {lor_stages[0], lor_async};
+  end
+  assign lor = lor_stages[1];
+
+  // configuration held from START. N and spread are taken straight from the inputs in START,
+  // so that the first modulus after reset already follows N.
+  logic [28:0] held_n;
+  logic        held_spread;
+  logic [3:0]  held_band;
+  logic [9:0]  held_code, held_lock_cycles;
+  logic [15:0] held_c0, held_bias_wait;
+  logic [28:0] n_used;
+  logic        spread_used;
+  assign n_used      = (state == START) ? n_target : held_n;
+  assign spread_used = (state == START) ? spread_enable : held_spread;
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      held_n           <= '0;
+      held_spread      <= 1'b0;
+      held_band        <= '0;
+      held_code        <= 10'd512;
+      held_c0          <= '0;
+      held_lock_cycles <= '0;
+      held_bias_wait   <= '0;
+    end else if (state == START) begin
+      held_n           <= n_target;
+      held_spread      <= spread_enable;
+      held_band        <= cal_band;
+      held_code        <= cal_code;
+      held_c0          <= cal_c0;
+      held_lock_cycles <= lock_cycles;
+      held_bias_wait   <= bias_wait_cycles;
+    end
+  end
+
+  // a restart waits for the triangle's top, so spread is never switched off below N
+  logic restart_now;
+  assign restart_now = (restart || restart_pending) && (!spread_active || at_top);
+
   // sequencer
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
-      state      <= START;
-      wait_count <= '0;
-      band       <= '0;
-      byp        <= 1'b1;
-      lor_seen   <= 1'b0;
+      state           <= START;
+      wait_count      <= '0;
+      band            <= '0;
+      byp             <= 1'b1;
+      bias_done       <= 1'b0;
+      restart_pending <= 1'b0;
+      cal_fail        <= 1'b0;
+    end else if (restart_now && state != START) begin
+      state           <= START;
+      restart_pending <= 1'b0;
+      cal_fail        <= 1'b0;
     end else begin
-      lor_seen <= lor;
+      if (restart && state != START) restart_pending <= 1'b1;
       case (state)
         START: begin
           band       <= cal_band;
           wait_count <= '0;
-          byp        <= bias_wait_cycles != 0;
-          state      <= BIAS;
+          byp        <= !bias_done && bias_wait_cycles != 0;
+          if (cal_stored) state <= BIAS;
+          else begin
+            // band search and gain counting are not built, so only stored calibration runs
+            cal_fail <= 1'b1;
+            state    <= FAIL;
+          end
         end
         BIAS: begin
-          if (wait_count < bias_wait_cycles) wait_count <= wait_count + 16'd1;
-          byp <= wait_count + 16'd1 < bias_wait_cycles;
+          if (wait_count < held_bias_wait && !bias_done) wait_count <= wait_count + 16'd1;
+          byp <= !bias_done && wait_count + 16'd1 < held_bias_wait;
           // the loop starts on the edge that completes both quotients
-          if (wait_count >= bias_wait_cycles && k2_ready && feed_ready) begin
-            state <= RUN;
+          if ((wait_count >= held_bias_wait || bias_done) && k2_ready && feed_ready) begin
+            state     <= RUN;
+            bias_done <= 1'b1;
           end
         end
         RUN: begin
-          if (lor_seen) begin
+          if (lor) begin
             state      <= REF_WAIT;
             wait_count <= '0;
           end
         end
-        default: begin
-          if (lor_seen) wait_count <= '0;
+        REF_WAIT: begin
+          if (lor) wait_count <= '0;
           else if (wait_count == 16'(REF_CLEAN - 1)) begin
-            band  <= cal_band;
+            band  <= held_band;
             state <= RUN;
           end else wait_count <= wait_count + 16'd1;
         end
+        default: ;
       endcase
+    end
+  end
+
+  // reference divided by two for the watchdog
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) ref_toggle <= 1'b0;
+    else          ref_toggle <= ~ref_toggle;
+  end
+
+  // mon_clk edges per reference cycle from the Gray count
+  logic [5:0] gray_stage, gray_sync, mon_count, mon_previous;
+  always_comb begin
+    for (int i = 0; i < 6; i++) mon_count[i] = ^(gray_sync >> i);
+  end
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      gray_stage    <= '0;
+      gray_sync     <= '0;
+      mon_previous  <= '0;
+      mon_increment <= '0;
+    end else begin
+      gray_stage    <= mon_gray;
+      gray_sync     <= gray_stage;
+      mon_previous  <= mon_count;
+      mon_increment <= 3'(mon_count - mon_previous);
+    end
+  end
+
+  // calibration read-back, the code and gain followed while locked
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      result_band <= '0;
+      result_code <= '0;
+      result_gain <= '0;
+      result_kdco <= '0;
+    end else if (state == START) begin
+      result_band <= cal_band;
+      result_code <= cal_code;
+      result_gain <= cal_gain;
+      result_kdco <= cal_kdco;
+    end else if (lock) begin
+      result_band <= band;
+      result_code <= dac_code;
+      result_gain <= gain;
     end
   end
 
@@ -142,15 +262,18 @@ module devspread_ctrl (
     endcase
   end
 
+  assign spread_active = running && held_spread;
+
   spread_triangle triangle (
     .clk(ref_clk), .rst_n(reset_n),
-    .enable(running && spread_enable),
-    .n_target, .n_value, .step(spread_step), .slope
+    .enable(spread_active),
+    .n_target(n_used), .n_value, .step(spread_step), .slope,
+    .quarter(triangle_quarter), .at_top
   );
 
   // excitation near integer N
   logic excite;
-  assign excite = !spread_enable && (n_target[23:16] == 8'h00 || n_target[23:16] == 8'hff);
+  assign excite = !spread_used && (n_used[23:16] == 8'h00 || n_used[23:16] == 8'hff);
 
   mash2 modulator (
     .clk(ref_clk), .rst_n(reset_n),
@@ -166,14 +289,14 @@ module devspread_ctrl (
   qnc_lms canceller (
     .clk(ref_clk), .rst_n(reset_n),
     .load(state == START), .run(running),
-    .gain_preset(cal_gain), .c0(cal_c0),
+    .gain_preset(cal_gain), .c0(held_c0),
     .code, .code_valid, .sign_seen, .over_seen, .settled, .error,
-    .phi, .code_used, .target_kind, .target_ahead, .reciprocal, .error_used, .gain
+    .phi, .code_used, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled
   );
 
   loop_filter filter (
     .clk(ref_clk), .rst_n(reset_n), .run(running),
-    .preset_code(cal_code), .code(code_used), .target_kind, .target_ahead, .reciprocal,
+    .preset_code(held_code), .code(code_used), .target_kind, .target_ahead, .reciprocal,
     .k2, .feed,
     .dac_code, .at_rail
   );
@@ -181,7 +304,7 @@ module devspread_ctrl (
   // lock is judged on the registered row, a cycle after the DAC code
   lock_detect detector (
     .clk(ref_clk), .rst_n(reset_n), .lor, .run(running),
-    .phi(debug_phi), .phi_valid(debug_code_valid), .at_rail, .lock_cycles,
+    .phi(debug_phi), .phi_valid(debug_code_valid), .at_rail, .gain_settled, .lock_cycles(held_lock_cycles),
     .lock, .lol, .settled
   );
 

@@ -6,6 +6,7 @@ module lock_detect (
   input  logic signed [23:0] phi,
   input  logic               phi_valid,
   input  logic               at_rail,
+  input  logic               gain_settled,
   input  logic [9:0]         lock_cycles,
   output logic               lock,
   output logic               lol,
@@ -45,13 +46,21 @@ module lock_detect (
 
   // window tests
   logic mean_good, outside;
+  logic [9:0] good;
   assign mean_good = (filled == 5'(DEPTH)) && (sum <= 16'sd1024) && (sum >= -16'sd1024);
-  assign settled   = mean_good;
   assign outside   = !phi_valid || (phi > (24'sd1 <<< 15)) || (phi < -(24'sd1 <<< 15));
+
+  // lock needs the gain settled and the DAC off its rails, because the integrator centres the
+  // mean phase for any gain and a slow slip at a rail looks settled
+  logic candidate;
+  assign candidate = mean_good && !at_rail;
+
+  // the gain adapts only after 16 such cycles, because a pull-in ramp that passes through the
+  // window correlates with the modulator's error
+  assign settled = candidate && good >= 10'd16;
 
   // lor clears lock without a clock, so only a full relock raises it again
   logic       clear_n;
-  logic [9:0] good;
   logic [2:0] bad;
   assign clear_n = rst_n & ~lor;
 
@@ -67,13 +76,13 @@ module lock_detect (
       good <= '0;
       bad  <= '0;
     end else begin
-      good <= mean_good ? ((good == 10'h3ff) ? good : good + 10'd1) : 10'd0;
+      good <= candidate ? ((good == 10'h3ff) ? good : good + 10'd1) : 10'd0;
       bad  <= outside ? ((bad == 3'd4) ? bad : bad + 3'd1) : 3'd0;
       if (lock && (at_rail || (outside && bad == 3'd3))) begin
         lock <= 1'b0;
         lol  <= 1'b1;
         good <= '0;
-      end else if (!lock && mean_good && good + 10'd1 >= lock_cycles) begin
+      end else if (!lock && candidate && gain_settled && good + 10'd1 >= lock_cycles) begin
         lock <= 1'b1;
         lol  <= 1'b0;
       end

@@ -1,5 +1,6 @@
 module qnc_lms #(
-  parameter int MU_SHIFT = 6
+  parameter int MU_SHIFT   = 6,
+  parameter int FAST_SHIFT = 4
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -19,7 +20,8 @@ module qnc_lms #(
   output logic signed [31:0] target_ahead,
   output logic [23:0]        reciprocal,
   output logic signed [31:0] error_used,
-  output logic [23:0]        gain
+  output logic [23:0]        gain,
+  output logic               gain_settled
 );
 
   localparam logic [23:0] GAIN_MIN = 24'd8 << 16;
@@ -98,9 +100,31 @@ module qnc_lms #(
       if (gain[p]) octave = 3'(p - 19);
     end
   end
-  assign residual = (37'(phi_row) <<< (5'd19 + {2'd0, octave})) >>> (8 + MU_SHIFT);
+  // the first updates take a four times larger step
+  localparam int FAST_UPDATES = 256;
+  localparam int WINDOW       = 64;
+  logic [8:0] fast_left;
+  logic       fast;
+  assign fast     = fast_left != 0;
+  assign residual = fast ? (37'(phi_row) <<< (5'd19 + {2'd0, octave})) >>> (8 + FAST_SHIFT)
+                         : (37'(phi_row) <<< (5'd19 + {2'd0, octave})) >>> (8 + MU_SHIFT);
   assign gain_sum = error_negative ? $signed({13'd0, gain}) - residual
                                    : $signed({13'd0, gain}) + residual;
+
+  logic [23:0] gain_next;
+  always_comb begin
+    if (gain_sum < $signed({13'd0, GAIN_MIN}))  gain_next = GAIN_MIN;
+    else if (gain_sum > 37'sh00_00ffffff)      gain_next = 24'hffffff;
+    else                                       gain_next = gain_sum[23:0];
+  end
+
+  // settled when a window of 64 updates moves g by less than g/256 at the normal step, or
+  // g/64 at the larger one
+  logic [5:0]  window_count;
+  logic [23:0] window_start;
+  logic [24:0] window_change;
+  assign window_change = (gain_next > window_start) ? {1'b0, gain_next - window_start}
+                                                    : {1'b0, window_start - gain_next};
 
   logic small_phi;
   assign small_phi = (phi_full < (32'sd1 <<< 24)) && (phi_full > -(32'sd1 <<< 24));
@@ -115,11 +139,19 @@ module qnc_lms #(
       error_negative <= 1'b0;
       error_zero     <= 1'b1;
       row_used       <= 1'b0;
+      fast_left      <= 9'(FAST_UPDATES);
+      window_count   <= '0;
+      window_start   <= GAIN_MIN;
+      gain_settled   <= 1'b0;
     end else if (load) begin
       gain           <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
       reciprocal     <= seed((gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset);
       newton_phase   <= 1'b0;
       row_used       <= 1'b0;
+      fast_left      <= 9'(FAST_UPDATES);
+      window_count   <= '0;
+      window_start   <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
+      gain_settled   <= 1'b0;
     end else begin
       newton_phase <= ~newton_phase;
       if (!newton_phase) trial      <= (gain_times_reciprocal[47:41] != 0) ? (26'd2 << 24) - 26'd1
@@ -132,9 +164,14 @@ module qnc_lms #(
       row_used       <= run && code_valid && !over_seen && small_phi && settled;
 
       if (row_used && !error_zero) begin
-        if (gain_sum < $signed({13'd0, GAIN_MIN}))  gain <= GAIN_MIN;
-        else if (gain_sum > 37'sh00_00ffffff)      gain <= 24'hffffff;
-        else                                       gain <= gain_sum[23:0];
+        gain         <= gain_next;
+        window_count <= window_count + 6'd1;
+        if (fast) fast_left <= fast_left - 9'd1;
+        if (window_count == 6'(WINDOW - 1)) begin
+          gain_settled <= fast ? window_change < {7'd0, gain_next[23:6]}
+                               : window_change < {9'd0, gain_next[23:8]};
+          window_start <= gain_next;
+        end
       end
     end
   end

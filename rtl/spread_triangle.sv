@@ -5,7 +5,9 @@ module spread_triangle (
   input  logic [28:0]       n_target,
   output logic [28:0]       n_value,
   output logic [11:0]       step,
-  output logic signed [1:0] slope
+  output logic signed [1:0] slope,
+  output logic [1:0]        quarter,
+  output logic              at_top
 );
 
   localparam int HALF = 800;
@@ -39,6 +41,15 @@ module spread_triangle (
       end
     end
   end
+
+  // quarters of 400 cycles from the top, 0 while held
+  always_comb begin
+    if (count < 11'(HALF / 2))          quarter = 2'd0;
+    else if (count < 11'(HALF))         quarter = 2'd1;
+    else if (count < 11'(3 * HALF / 2)) quarter = 2'd2;
+    else                                quarter = 2'd3;
+  end
+  assign at_top = count == 11'd0;
 
   // combinational, so the first modulus after reset follows N
   assign n_value = n_target - {7'd0, offset};

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure.ring import total_phase  # noqa: E402
 import logic_response  # noqa: E402
 
-FIGURES = re.compile(r"^failures = (\d+)\nreset_unknowns = (\d+)\n$")
+FIGURES = re.compile(r"^cpu_minutes = ([0-9.e+-]+)\nfailures = (\d+)\nreset_unknowns = (\d+)\n$")
 
 
 def tdc_readings(tmp_path, windows, *plusargs):
@@ -77,16 +77,24 @@ def run_bench(tree, cases, tmp_path):
 
 
 def figures(result):
-    tail = "\n".join(result.stdout.splitlines()[-2:]) + "\n"
+    tail = "\n".join(result.stdout.splitlines()[-3:]) + "\n"
     match = FIGURES.match(tail)
     assert match, result.stdout + result.stderr
-    return int(match.group(1)), int(match.group(2))
+    return int(match.group(2)), int(match.group(3))
 
 
 def test_bench_prints_both_figures(tmp_path):
     result = run_bench(ROOT, "calibration_fails", tmp_path)
     assert result.returncode == 0, result.stderr
     figures(result)
+
+
+def test_bench_prints_its_cpu_time(tmp_path):
+    # one short case and the reset test take seconds of CPU, never minutes
+    result = run_bench(ROOT, "calibration_fails", tmp_path)
+    assert result.returncode == 0, result.stderr
+    minutes = float(FIGURES.search("\n".join(result.stdout.splitlines()[-3:]) + "\n").group(1))
+    assert 0.02 < minutes < 2.0
 
 
 @pytest.mark.parametrize("patch, case", [("model_tdc_sign.patch", "stored_1200"),

@@ -311,17 +311,34 @@ def test_filter_rails_without_windup():
 PERIOD = 1 << 16
 
 
-def lock_rows(values, valid=1, rail=0, lor=0, cycles=64):
-    return [(1, int(round(v * PERIOD)), valid, rail, lor, cycles) for v in values]
+def lock_rows(values, valid=1, rail=0, lor=0, cycles=64, gain=1):
+    return [(1, int(round(v * PERIOD)), valid, rail, lor, cycles, gain) for v in values]
 
 
 def test_lock_after_the_configured_cycles():
-    rows = [(0, 0, 0, 0, 0, 64)] * 2 + lock_rows([0.2] * 120)
+    rows = [(0, 0, 0, 0, 0, 64, 1)] * 2 + lock_rows([0.2] * 120)
     response = run_bench("lock", rows, "lock")
     first = next(i for i, r in enumerate(response) if r[0] == 1)
     # 16 cycles fill the mean, then 64 good cycles
     assert first - 2 == 16 + 64 - 1
     assert response[first][1] == 0 and response[first - 1][1] == 1
+
+
+def test_lock_waits_for_the_gain():
+    # the count runs while the gain settles, and lock follows the first settled cycle
+    rows = lock_rows([0.0] * 100, cycles=20, gain=0) + lock_rows([0.0] * 40, cycles=20)
+    response = run_bench("lock", rows, "gain")
+    first = next(i for i, r in enumerate(response) if r[0] == 1)
+    assert first == 100
+
+
+def test_no_lock_at_a_rail():
+    # the count restarts after the last cycle at a rail
+    rows = lock_rows([0.0] * 60, rail=1, cycles=20) + lock_rows([0.0] * 40, cycles=20)
+    response = run_bench("lock", rows, "rail_hold")
+    assert all(r[0] == 0 for r in response[:60])
+    first = next(i for i, r in enumerate(response) if r[0] == 1)
+    assert first == 60 + 20 - 1
 
 
 def test_lock_window_edges():
@@ -400,6 +417,33 @@ def test_qnc_gain_converges_from_both_sides(g_start):
     assert gain[1] == pytest.approx(g_start, abs=1e-3)
     assert gain[-1] == pytest.approx(30.0, rel=0.02)
     assert abs(gain[300] - 30.0) < abs(g_start - 30.0)
+
+
+def test_qnc_gain_settles_only_near_the_true_gain():
+    errors = mash_errors(23.37, 1500)
+    response = run_bench("qnc", qnc_rows(30.0, 24.0, errors), "settle")
+    gain = np.array([r[2] for r in response]) / PERIOD
+    flag = np.array([r[3] for r in response])
+    assert flag[0] == 0
+    first = int(np.argmax(flag))
+    assert flag[first] == 1 and abs(gain[first] / 30.0 - 1) < 0.02
+    # the first windows at the larger step still move g by more than g/64
+    assert first >= 128
+
+
+def test_qnc_good_preset_settles_in_one_window():
+    errors = mash_errors(23.37, 200)
+    response = run_bench("qnc", qnc_rows(30.0, 30.0, errors), "good")
+    flag = [r[3] for r in response]
+    assert flag[64] == 0 and flag[68] == 1
+
+
+def test_qnc_first_updates_take_the_larger_step():
+    errors = mash_errors(23.37, 200)
+    response = run_bench("qnc", qnc_rows(30.0, 24.0, errors), "fast")
+    gain = np.array([r[2] for r in response]) / PERIOD
+    # from 20% low, 40 updates close 40% of the gap, about four times what the normal step does
+    assert gain[40] > 26.0
 
 
 def test_qnc_gain_holds_until_settled():

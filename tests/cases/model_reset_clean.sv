@@ -2,13 +2,16 @@
 module devspread_ctrl (
   input  logic               ref_clk,
   input  logic               rst_n,
+  input  logic               restart,
   input  logic [14:0]        tdc_state,
   input  logic [4:0]         tdc_count,
   input  logic               tdc_sign,
   input  logic               tdc_over,
-  input  logic               lor,
+  input  logic [5:0]         mon_gray,
+  input  logic               lor_async,
   input  logic [28:0]        n_target,
   input  logic               spread_enable,
+  input  logic               cal_stored,
   input  logic [3:0]         cal_band,
   input  logic [9:0]         cal_code,
   input  logic [23:0]        cal_gain,
@@ -22,6 +25,16 @@ module devspread_ctrl (
   output logic               byp,
   output logic               lock,
   output logic               lol,
+  output logic               cal_fail,
+  output logic               running,
+  output logic [1:0]         triangle_quarter,
+  output logic               spread_active,
+  output logic               ref_toggle,
+  output logic [2:0]         mon_increment,
+  output logic [3:0]         result_band,
+  output logic [9:0]         result_code,
+  output logic [23:0]        result_gain,
+  output logic [23:0]        result_kdco,
   output logic signed [10:0] debug_code,
   output logic               debug_code_valid,
   output logic signed [31:0] debug_e_q,
@@ -37,6 +50,16 @@ module devspread_ctrl (
       modulus <= 5'd16;
       byp <= 1'b1;
       lol <= 1'b1;
+      cal_fail <= 1'b0;
+      running <= 1'b0;
+      triangle_quarter <= '0;
+      spread_active <= 1'b0;
+      ref_toggle <= 1'b0;
+      mon_increment <= '0;
+      result_band <= '0;
+      result_code <= '0;
+      result_gain <= '0;
+      result_kdco <= '0;
       debug_code <= '0;
       debug_code_valid <= 1'b0;
       debug_e_q <= '0;
@@ -49,6 +72,7 @@ module devspread_ctrl (
       modulus <= n_target[28:24];
       byp <= 1'b0;
       lol <= 1'b1;
+      ref_toggle <= ~ref_toggle;
     end
 
   always_ff @(negedge ref_clk or negedge rst_n)

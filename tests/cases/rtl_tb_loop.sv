@@ -41,11 +41,22 @@ module rtl_tb_loop;
   logic [23:0] cal_gain, cal_kdco;
   logic [15:0] cal_c0;
 
+  logic        cal_fail, running, spread_active, ref_toggle;
+  logic [1:0]  triangle_quarter;
+  logic [2:0]  mon_increment;
+  logic [3:0]  result_band;
+  logic [9:0]  result_code;
+  logic [23:0] result_gain, result_kdco;
+
   devspread_ctrl dut (
-    .ref_clk, .rst_n, .tdc_state, .tdc_count, .tdc_sign, .tdc_over, .lor,
-    .n_target, .spread_enable(spread != 0), .cal_band(4'd9), .cal_code(10'(CODE_LOCK - code_offset)),
+    .ref_clk, .rst_n, .restart(1'b0), .tdc_state, .tdc_count, .tdc_sign, .tdc_over,
+    .mon_gray(6'd0), .lor_async(lor),
+    .n_target, .spread_enable(spread != 0), .cal_stored(1'b1),
+    .cal_band(4'd9), .cal_code(10'(CODE_LOCK - code_offset)),
     .cal_gain, .cal_kdco, .cal_c0, .lock_cycles(10'(lock_cycles)), .bias_wait_cycles(16'(bias_wait)),
     .band, .dac_code, .modulus, .byp, .lock, .lol,
+    .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,
+    .result_band, .result_code, .result_gain, .result_kdco,
     .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
   );
 
@@ -122,10 +133,12 @@ module rtl_tb_loop;
     if (stop_ref > 0) begin
       wait (ref_edges == stop_ref);
       #(T_REF + 500000.0) lor = 1'b1;
-      #1 dropped = (lock == 1'b0 && lol == 1'b1) ? 1 : 0;
       wait (ref_edges == stop_ref + 1);
       #(T_REF) lor = 1'b0;
       returned_row = row;
+      // lor reaches the loop through two flops, so lock falls only once the reference is back
+      dropped = 0;
+      repeat (8) @(negedge ref_clk) if (lock == 1'b0 && lol == 1'b1) dropped = 1;
     end
   end
   real cancelled, sum_c, sum_c2, sum_phi2, n_rows, t_out, f_now, f_max, f_min;
@@ -147,7 +160,7 @@ module rtl_tb_loop;
     if (released > 3 && modulus < modulus_low) modulus_low = modulus;
     if (released > 3 && modulus > modulus_high) modulus_high = modulus;
     if (lock_cycle >= 0 && lol && stop_ref == 0) lol_after_lock = lol_after_lock + 1;
-    if (returned_row > 0 && lock && relock_row < 0) relock_row = row;
+    if (returned_row > 0 && dropped == 1 && lock && relock_row < 0) relock_row = row;
     if (lock_cycle >= 0 && (dac_code == 0 || dac_code == 1023)) rail_after_lock = rail_after_lock + 1;
     if (row > cycles - 512 && debug_code_valid) begin
       cancelled = $itor(debug_code) * step_ps - $itor(debug_e_q) / 16777216.0 * t_out;
@@ -214,7 +227,7 @@ module rtl_tb_loop;
           ($itor(debug_gain) / 65536.0 / g_true - 1.0) * 100.0);
     if (spread != 0) check("depth_pct", depth > 0.45 && depth < 0.55, depth);
     if (stop_ref > 0) begin
-      check("lock_dropped_without_clock", dropped == 1, dropped);
+      check("lock_dropped_after_return", dropped == 1, dropped);
       check("relock_cycles", relock_row > returned_row && relock_row - returned_row < lock_limit,
             relock_row - returned_row);
     end

@@ -11,9 +11,10 @@ module rtl_tb_qnc;
   logic signed [23:0] phi;
   logic signed [31:0] error_used;
   logic [23:0] gain;
+  logic        gain_settled;
 
   qnc_lms dut (.clk, .rst_n, .load, .run, .gain_preset, .c0, .code, .code_valid, .sign_seen,
-               .over_seen, .settled, .error, .phi, .error_used, .gain);
+               .over_seen, .settled, .error, .phi, .error_used, .gain, .gain_settled);
 
   // phi is sampled before the edge that consumes it, the gain after
   integer stimulus, response, fields;
@@ -40,7 +41,7 @@ module rtl_tb_qnc;
       error = 28'(error_in);
       #4 $fwrite(response, "%0d %0d ", phi, error_used);
       #1 clk = 1'b0;
-      #1 $fwrite(response, "%0d\n", gain);
+      #1 $fwrite(response, "%0d %0d\n", gain, gain_settled);
       #4 clk = 1'b1;
     end
     $fclose(response);

@@ -1,0 +1,67 @@
+#!/bin/bash
+# setup timing of the reference-domain logic: yosys to sky130hd cells, then OpenSTA at the slow corner
+# usage: logic_timing.sh FOLDER TOP SOURCE...
+set -u -o pipefail
+
+die() {
+  echo "logic_timing: $*" >&2
+  exit 1
+}
+
+[ $# -ge 3 ] || die "usage: logic_timing.sh FOLDER TOP SOURCE..."
+folder=$1
+top=$2
+shift 2
+period_ns=${LOGIC_PERIOD_NS:-20}
+liberty=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+[ -f "$liberty" ] || die "slow library not found: $liberty"
+command -v yosys >/dev/null || die "yosys not found"
+command -v sta >/dev/null || die "sta not found"
+for source in "$@"; do
+  [ -f "$source" ] || die "no source $source"
+done
+mkdir -p "$folder"
+
+# prefix adders, Booth multipliers, delay-driven mapping to the slow library
+TMPDIR=/tmp yosys -q -l "$folder/synth.log" -p "
+  read_slang $*
+  hierarchy -check -top $top
+  synth -top $top -flatten -booth -run :fine
+  techmap -map +/techmap.v -map +/choices/kogge-stone.v
+  synth -top $top -run fine:
+  dfflibmap -liberty $liberty
+  abc -liberty $liberty -D $((period_ns * 1000))
+  opt_clean -purge
+  write_verilog -noattr $folder/netlist.v" > /dev/null 2>&1 \
+  || { tail -20 "$folder/synth.log" >&2; die "synthesis failed"; }
+
+# every register acts on the falling edge, so the clock falls at 0 and at each period.
+# the start and end are named by the nets their flops drive.
+cat > "$folder/sta.tcl" <<EOF
+read_liberty $liberty
+read_verilog $folder/netlist.v
+link_design $top
+create_clock -name ref_clk -period $period_ns -waveform {$(echo "$period_ns / 2" | bc -l) $period_ns} [get_ports ref_clk]
+set_timing_derate -late 1.05
+report_checks -path_delay max -format full -digits 3
+set path [lindex [find_timing_paths -path_delay max -group_path_count 1] 0]
+if {\$path eq ""} { puts "no constrained path"; exit 1 }
+proc driven_net {pin} {
+  set cell [get_cells -of_objects \$pin]
+  foreach output [get_pins -of_objects \$cell -filter "direction == output"] {
+    set net [get_nets -quiet -of_objects \$output]
+    if {\$net ne ""} { return [get_full_name \$net] }
+  }
+  return [get_full_name \$pin]
+}
+puts [format "setup_slack_ns = %.3f" [get_property \$path slack]]
+puts "critical_start = [driven_net [get_property \$path startpoint]]"
+puts "critical_end = [driven_net [get_property \$path endpoint]]"
+exit
+EOF
+sta -no_splash -exit "$folder/sta.tcl" > "$folder/sta.log" 2>&1 || { tail -20 "$folder/sta.log" >&2; die "sta failed"; }
+
+slack=$(sed -n 's/^setup_slack_ns = \(-\?[0-9][0-9]*\.[0-9]*\)$/\1/p' "$folder/sta.log")
+[ -n "$slack" ] || { tail -20 "$folder/sta.log" >&2; die "sta gave no slack"; }
+grep -E "^(setup_slack_ns|critical_start|critical_end) = " "$folder/sta.log"

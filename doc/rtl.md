@@ -2,21 +2,26 @@
 
 The loop logic (`devspread_ctrl`) runs in the reference domain. Every register is clocked on the falling edge of `ref_clk`, so the TDC state, frozen since the window closed, is sampled 10 ns after the reference edge. The DAC code computed from that reading leaves at the next falling edge, 1.5 reference periods after the edge it measures, and is then held for a period. Reset is active low. It is asserted asynchronously and released through a two-flop synchroniser (`reset_sync`) on the falling edge, so every register leaves reset on the same edge, two falling edges after `rst_n` rises. Every register has a reset value, so no output is unknown while `rst_n` is low even with `ref_clk` held still.
 
-The logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. Both divisions are held in load for as long as the sequencer is in START, so they start from a level and cannot miss a one-cycle pulse. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. Counting the first falling edge after `rst_n` rises as edge 1, the loop starts at falling edge max(`bias_wait_cycles` + 4, 42), and the reading at that edge is only a base. Without a bias wait this is the same edge as before the synchroniser, because the loop now starts on the edge that completes both quotients.
+With `cal_stored` set, the logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. Both divisions are held in load for as long as the sequencer is in START, so they start from a level and cannot miss a one-cycle pulse. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. Counting the first falling edge after `rst_n` rises as edge 1, the loop starts at falling edge max(`bias_wait_cycles` + 4, 42), and the reading at that edge is only a base. Without a bias wait this is the same edge as before the synchroniser, because the loop now starts on the edge that completes both quotients.
+
+The configuration and stored calibration are taken only in START, from the register block's shadow registers, and held until the next START. A `restart` pulse returns the sequencer to START from any state, so a new configuration takes effect through a relock from stored calibration without a reset. The bias wait runs only once after reset, so `byp` stays low through a restart. While spread is on, the restart waits for the top of the triangle, where N is back at its target and the DAC code is near the one it will be preset to. With `cal_stored` clear the sequencer would search the band and count the oscillator gain. That search is not built yet, so the sequencer raises `cal_fail`, keeps `lol` set and waits for a restart.
 
 ## Ports of devspread_ctrl
 
 | Port | Direction | Width | Format | Meaning |
 |---|---|---|---|---|
 | ref_clk | in | 1 | | Reference clock, registers act on its falling edge |
-| rst_n | in | 1 | | Asynchronous reset, active low |
+| rst_n | in | 1 | | Reset, active low, asserted asynchronously and released through two flops |
+| restart | in | 1 | | One-cycle pulse from the register block, returns the sequencer to START |
 | tdc_state | in | 15 | | Frozen ring state, bit i is stage s_i |
 | tdc_count | in | 5 | | Coarse counter q4..q0 |
 | tdc_sign | in | 1 | | 1 when the reference edge came first |
 | tdc_over | in | 1 | | Window beyond the readable range |
-| lor | in | 1 | | Loss of reference, clears lock asynchronously |
+| mon_gray | in | 6 | Gray code | Free-running count of mon_clk rising edges, unsynchronised |
+| lor_async | in | 1 | | Loss of reference from the watchdog in the monitor domain, unsynchronised |
 | n_target | in | 29 | unsigned, 5 integer and 24 fraction bits | Mean divide ratio N |
 | spread_enable | in | 1 | | Down-spread triangle on |
+| cal_stored | in | 1 | | Start from the stored calibration below |
 | cal_band | in | 4 | | Stored oscillator band |
 | cal_code | in | 10 | | Stored DAC code |
 | cal_gain | in | 24 | unsigned, 8 integer and 16 fraction bits | Stored cancellation gain g, raw TDC steps per output period, 8 or more |
@@ -30,12 +35,24 @@ The logic starts from stored calibration. After reset it sets the band, presets 
 | byp | out | 1 | | Bias filter bypass, high during reset and the bias wait |
 | lock | out | 1 | | Lock flag |
 | lol | out | 1 | | Loss of lock flag, high from reset until the first lock |
+| cal_fail | out | 1 | | Calibration failed, held until a restart |
+| running | out | 1 | | The phase loop runs |
+| triangle_quarter | out | 2 | | 0 and 1 for the first and second half of the falling ramp, 2 and 3 for the rising ramp, 0 while spread is off |
+| spread_active | out | 1 | | The triangle runs |
+| ref_toggle | out | 1 | | ref_clk divided by two, watched by the watchdog |
+| mon_increment | out | 3 | unsigned integer | mon_clk edges counted in the last reference cycle |
+| result_band | out | 4 | | Band in use |
+| result_code | out | 10 | | DAC code, followed while locked |
+| result_gain | out | 24 | as cal_gain | Gain g, followed while locked |
+| result_kdco | out | 24 | as cal_kdco | Oscillator gain in use |
 | debug_code | out | 11 | signed integer | TDC code in raw steps |
 | debug_code_valid | out | 1 | | Low for a discarded or over-range code |
 | debug_e_q | out | 32 | signed, 8 integer and 24 fraction bits | Accumulated quantization error e_q in output periods, as subtracted from this row's code |
 | debug_phi | out | 24 | signed, 8 integer and 16 fraction bits | Phase error phi in output periods |
 | debug_gain | out | 24 | unsigned, 8 integer and 16 fraction bits | Cancellation gain g |
 | debug_phase | out | 10 | unsigned integer | Decoded ring phase P, 0 to 959 |
+
+`mon_gray` and `lor_async` pass through two flops each. The Gray count is converted to binary after its flops and differenced each cycle, so one flop that settles a cycle late moves one edge between two increments and loses none. The result outputs are set from the configuration in START and then follow the band, the code and the gain while lock is set, so that the host can store them for a fast relock.
 
 The debug outputs form one row. They are registered at the same edge as the DAC code computed from them, from the reading captured one falling edge earlier.
 
@@ -53,7 +70,7 @@ phi = code/g - e_q - c0
 
 in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window.
 
-The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256.
+The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The first 256 updates after START take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value.
 
 ## Loop filter
 
@@ -73,11 +90,13 @@ When spread is off and the fraction of N lies within 1/256 of an integer, the se
 
 ## Lock detection
 
-Lock is set after `lock_cycles` consecutive cycles with the 16-cycle mean of phi within +/-0.25 output period. Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023. `lor` clears lock and sets `lol` without a clock, and while the loss of reference lasts the sequencer stops the loop. After 16 clean cycles it presets band and code again and the loop restarts with a discarded first difference, so lock returns only after a complete relock.
+Lock is set after `lock_cycles` consecutive cycles in which the 16-cycle mean of phi is within +/-0.25 output period, the gain is settled and the DAC code is off both rails. The integrator centres the mean phase for any gain, and a loop at a rail slips slowly enough to look settled, so the mean alone is not enough (the design review, RV-9). Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023.
+
+Loss of reference reaches the logic as `lor_async` through two flops, so it acts only on reference edges. When the reference stops, the top module forces the `lock` pin low and the `lol` pin high from the monitor domain. Once the reference returns, the synchronised flag clears lock, sets `lol` and stops the loop. After 16 clean cycles the sequencer presets band and code again and the loop restarts with a discarded first difference, so lock returns only after a complete relock.
 
 ## Timing
 
-Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`, and `lor` acts only through asynchronous clears.
+Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`. `mon_gray` and `lor_async` enter through two-flop synchronisers and are false paths up to their first flop.
 
 The logic has not been through the project's OpenROAD flow. The results below come from Yosys and OpenROAD runs outside it, with the ss 100C 1.60 V library and a 5% derate. Both placed runs used global placement, `repair_design` and `repair_timing`, without clock tree or routing.
 
@@ -92,7 +111,7 @@ The path after the reading therefore takes about 30 ns at the slow corner, again
 
 ## Co-simulation wrapper
 
-`cosim/devspread_cosim.sv` wraps `devspread_ctrl` for d_cosim with one input and one output vector. `lor` is tied low. The d_cosim port lists the most significant bit first, so the first node of the input vector is `din[23]` and the first node of the output vector is `dout[21]`.
+`cosim/devspread_cosim.sv` wraps `devspread_ctrl` for d_cosim with one input and one output vector. It always starts from stored calibration (`cal_stored` tied high), and `restart`, `mon_gray` and `lor_async` are tied low. The d_cosim port lists the most significant bit first, so the first node of the input vector is `din[23]` and the first node of the output vector is `dout[21]`.
 
 | Bits | Signal |
 |---|---|
