@@ -8,7 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.waveform import crossings, load_wrdata  # noqa: E402
 
-CYCLES = 20
+# one prescaler period, over which its load on the ring averages out
+CYCLES = 16
 DIVIDE = 16
 BANDS = 16
 
@@ -101,13 +102,59 @@ def measure(folder, vdd, settle):
     return bands, miscounts
 
 
+def initial_solutions(text):
+    """Node voltages of each initial transient solution that an ngspice log prints, in order."""
+    solutions = []
+    table = None
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("Initial Transient Solution"):
+            table = {}
+            solutions.append(table)
+            continue
+        if table is None or fields == ["Node", "Voltage"] or (fields and set("".join(fields)) == {"-"}):
+            continue
+        if not fields:
+            # blank lines stand before the header too, so only one after the first node ends the table
+            if table:
+                table = None
+        elif len(fields) != 2:
+            raise MeasureError(f"unreadable solution line {line!r}")
+        elif not fields[0].endswith("#branch"):
+            value = float(fields[1])
+            if not np.isfinite(value):
+                raise MeasureError(f"{fields[0]} is {fields[1]}")
+            table[fields[0]] = value
+    return solutions
+
+
+def write_nodesets(log, folder, codes=(0, 1023)):
+    """One .nodeset file for each code from the solutions of the operating-point log, in code order."""
+    solutions = initial_solutions(Path(log).read_text(errors="replace"))
+    if len(solutions) != len(codes) or not all(solutions):
+        raise MeasureError(f"{len(solutions)} initial solutions in {log}, expected {len(codes)}")
+    for code, solution in zip(codes, solutions):
+        lines = [f".nodeset v({node})={value:.6g}" for node, value in solution.items()]
+        (Path(folder) / f"osc_held_code{code}.spice").write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--settle", type=float, required=True)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--settle", type=float)
     parser.add_argument("--slope", action="store_true")
+    parser.add_argument("--nodesets", metavar="LOG", help="write the held operating points of LOG into folder")
     args = parser.parse_args(argv)
+    if args.nodesets:
+        try:
+            write_nodesets(args.nodesets, args.folder)
+        except (MeasureError, OSError, ValueError) as error:
+            print(f"osc: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if args.vdd is None or args.settle is None:
+        parser.error("--vdd and --settle are needed for figures")
     if args.slope:
         try:
             frequencies, currents = measure_slope(args.folder, args.vdd, args.settle)

@@ -190,3 +190,48 @@ def test_slope_run_with_garbled_current_fails(tmp_path):
     np.savetxt(tmp_path / "slope_code512.txt", np.column_stack([t, square(t, 1.2e9)]))
     (tmp_path / "slope_current.txt").write_text("code512 supply_current\n")
     assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9", "--slope"]) == 1
+
+
+def solution_log(*tables):
+    text = ["Note: Starting true gmin stepping", ""]
+    for table in tables:
+        text += ["Initial Transient Solution", "--------------------------", "", "Node" + " " * 35 + "Voltage",
+                 "----" + " " * 35 + "-------"]
+        text += [f"{node:<40}{value}" for node, value in table.items()]
+        text += ["vsupply#branch                      -0.00369", "", "", "No. of Data Rows : 3"]
+    return "\n".join(text) + "\n"
+
+
+def test_initial_solutions_in_order():
+    low = {"vdd": "1.8", "xdco.iring": "1.14515", "xdco.n2": "1.26"}
+    high = {"vdd": "1.8", "xdco.iring": "1.23", "xdco.n2": "1.26"}
+    solutions = osc_figures.initial_solutions(solution_log(low, high))
+    assert [s["xdco.iring"] for s in solutions] == [1.14515, 1.23]
+    assert all("vsupply#branch" not in s for s in solutions)
+
+
+def test_nodesets_written_for_each_code(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text(solution_log({"vdd": "1.8", "xdco.iring": "1.1"}, {"vdd": "1.8", "xdco.iring": "1.3"}))
+    osc_figures.write_nodesets(log, tmp_path)
+    assert (tmp_path / "osc_held_code0.spice").read_text().splitlines()[1] == ".nodeset v(xdco.iring)=1.1"
+    assert (tmp_path / "osc_held_code1023.spice").read_text().splitlines()[1] == ".nodeset v(xdco.iring)=1.3"
+
+
+def test_missing_solution_fails(tmp_path, capsys):
+    log = tmp_path / "op.log"
+    log.write_text(solution_log({"vdd": "1.8", "xdco.iring": "1.1"}))
+    assert osc_figures.main([str(tmp_path), "--nodesets", str(log)]) == 1
+    assert not (tmp_path / "osc_held_code0.spice").exists()
+
+
+def test_garbled_solution_fails(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text(solution_log({"vdd": "1.8", "xdco.iring": "nan"}, {"vdd": "1.8", "xdco.iring": "1.3"}))
+    assert osc_figures.main([str(tmp_path), "--nodesets", str(log)]) == 1
+    log.write_text(solution_log({"vdd": "1.8", "xdco.iring": "1.1 V"}, {"vdd": "1.8"}))
+    assert osc_figures.main([str(tmp_path), "--nodesets", str(log)]) == 1
+
+
+def test_absent_log_fails(tmp_path):
+    assert osc_figures.main([str(tmp_path), "--nodesets", str(tmp_path / "absent.log")]) == 1
