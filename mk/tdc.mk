@@ -1,8 +1,8 @@
-.PHONY: tdc-test tdc-bench tdc-sweep tdc-sequence
+.PHONY: tdc-test tdc-bench tdc-sweep tdc-sequence tdc-restart tdc-nodes tdc-solver
 
 TDC_CORNERS := tt ss ff
 TDC_LEAVES := circuits/ref_receiver.spice circuits/tdc_window.spice circuits/gro.spice circuits/tdc_counter.spice
-TDC_SOURCES := $(TDC_LEAVES) circuits/tdc.spice benches/tdc_bench.py benches/tdc_measure.py
+TDC_SOURCES := $(TDC_LEAVES) circuits/tdc.spice benches/tdc_bench.py benches/tdc_measure.py measure/spectrum.py
 
 
 tdc-test:
@@ -34,3 +34,24 @@ tdc-sweep-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
 tdc-sequence: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc_sequence.py
 	$(PYTHON) benches/tdc_sequence.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/sequence --out tests/cases/gro_state_sequence.txt
+
+# unshaped error of the gated ring at restart, against a free-running copy, one folder a corner
+tdc-restart: $(addprefix tdc-restart-,$(TDC_CORNERS))
+
+tdc-restart-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice benches/gro_restart.py
+	set -o pipefail; $(PYTHON) benches/gro_restart.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	  --run $(BUILD)/tdc/restart-$* | tee $(BUILD)/tdc/restart-$*.txt
+
+# output and inner-node capacitance of a held stage at tt
+tdc-nodes: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice benches/gro_nodes.py
+	set -o pipefail; $(PYTHON) benches/gro_nodes.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	  --run $(BUILD)/tdc/nodes | tee $(BUILD)/tdc/nodes.txt
+
+# the ramp at tt with the bench's solver settings, with the default solver and with a 5 ps maximum step
+tdc-solver: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
+	for case in "bench||" "sparse|--options|method=trap" "step|--max-step|5e-12"; do \
+	  IFS='|' read name flag value <<< "$$case"; \
+	  $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	    --run $(BUILD)/tdc/solver-$$name --stimulus ramp $$flag $$value > $(BUILD)/tdc/solver-$$name.txt & \
+	done; wait
+	grep -H "step_ps\|shaping_db_dec\|enable_skew_ps" $(BUILD)/tdc/solver-*.txt
