@@ -17,6 +17,16 @@ WARMUP = 4
 OUTPUTS = [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
 RING = [f"xtdc.r{k}" for k in range(15)]
 HOLD_LIMIT = 0.05
+# threshold probes: one switch device of each type with its source on the rail, as a switch sees at restart
+PROBES = ("xprobe_n.msky130_fd_pr__nfet_01v8", "xprobe_p.msky130_fd_pr__pfet_01v8")
+SOLVER = "method=trap klu"
+# 1 Tohm from every node lets the operating point converge by gmin stepping and costs a held node under 1 mV
+TOLERANCES = "rshunt=1e12"
+MAX_STEP = 1e-9
+PACE = 10e9
+# the pacer runs from before en rises at ff to after it falls at ss, timed from the reference source
+PACE_FROM = 0.6e-9
+PACE_UNTIL = 1.3e-9
 
 
 def sweep_intervals():
@@ -56,7 +66,24 @@ def pwl_edges(times, rise, high):
     return " ".join(points)
 
 
-def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, max_step=None):
+def pacer_lines(frequency, refs, intervals):
+    """A node swinging at frequency from each reference edge until the ring has stopped, off the circuit.
+
+    It holds the time step near a tenth of its period around the switch edges and while the ring runs,
+    and lets it grow during the hold, because ngspice has a single maximum step for the whole run.
+    """
+    if not frequency:
+        return []
+    spans = [(t + PACE_FROM, max(d, 0) + PACE_UNTIL - PACE_FROM) for t, d in zip(refs, intervals)]
+    gate = " ".join(p.replace("{vdd}", "1") for p in pwl_edges(spans, 50e-12, None).split(" "))
+    return ["* time-step pacer",
+            f"vpace_gate pace_gate 0 pwl({gate})",
+            f"bpace pace 0 v = sin({2 * np.pi * frequency:.6e} * time) * v(pace_gate)",
+            "cpace pace 0 1p", ""]
+
+
+def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, max_step=MAX_STEP,
+               options=f"{SOLVER} {TOLERANCES}", raw=False, pace=PACE):
     refs = [FIRST + k * PERIOD for k in range(len(intervals))]
     stop = refs[-1] + PERIOD + 25e-9
     # 0.5 ns 10-90% is 0.625 ns end to end
@@ -90,6 +117,12 @@ def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, m
         "",
         "xtdc ref_clk div " + " ".join(OUTPUTS) + " vdd_tdc 0 tdc",
         "",
+        *pacer_lines(pace, refs, intervals),
+        "* switch threshold probes, biased at mid-rail gate and drain",
+        "vprobe probe_mid 0 {vdd/2}",
+        "xprobe_n probe_mid probe_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "xprobe_p probe_mid probe_mid vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=5 l=0.15",
+        "",
         "* logic inputs, captured on the falling edge of ref_clk",
     ]
     for name in OUTPUTS:
@@ -101,18 +134,22 @@ def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, m
     saved = ["v(ref_clk)", "v(read_clk)", "v(div)", "v(xtdc.en)"] + [f"v({n})" for n in OUTPUTS + RING]
     lines += [
         "",
-        ".options method=trap klu",
+        f".options {options.strip()}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran {step_out:.3e} {stop:.6e} 0 {max_step or step_out:.3e}",
+        f"tran {step_out:.3e} {stop:.6e} 0 {max_step:.3e}",
+        "* the probes sit at a fixed bias, so their values at the last time point are their thresholds",
+        f"let vth_n = @m.{PROBES[0]}[vth]",
+        f"let vth_p = @m.{PROBES[1]}[vth]",
+        "print vth_n vth_p",
         "meas tran q_rx integ i(vreceiver) from=20n to=" + f"{stop - 5e-9:.6e}",
         "meas tran q_tdc integ i(vtdc) from=20n to=" + f"{stop - 5e-9:.6e}",
         f"let p_rx_mw = -q_rx * {vdd} / {stop - 25e-9:.6e} * 1e3",
         f"let p_tdc_mw = -q_tdc * {vdd} / {stop - 25e-9:.6e} * 1e3",
         "print p_rx_mw p_tdc_mw",
         "wrdata fine.txt v(div) v(xtdc.en) v(xtdc.xwindow.alive) v(ref_clk) v(xtdc.en_b)",
-        "" if max_step else "linearize " + " ".join(saved),
+        "" if raw else "linearize " + " ".join(saved),
         "wrdata samples.txt " + " ".join(saved),
         "echo bench done",
         ".endc",
@@ -123,10 +160,7 @@ def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, m
     return refs
 
 
-def crossings(t, v, level, rising=True):
-    above = v > level
-    idx = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+crossings = tm.crossings
 
 
 def analyse(run, refs, intervals, vdd, ring_nodes=True):
@@ -172,11 +206,11 @@ def analyse(run, refs, intervals, vdd, ring_nodes=True):
     return np.array(phases), np.array(signs), np.array(overs), np.array(drift), marginal
 
 
-def run_bench(run, header, netlist, intervals, step_out=50e-12, vdd=None, timeout=None):
+def run_bench(run, header, netlist, intervals, step_out=50e-12, vdd=None, timeout=None, **deck):
     os.makedirs(run, exist_ok=True)
     if vdd is None:
         vdd = header_vdd(header)
-    refs = write_deck(os.path.join(run, "deck.spice"), header, netlist, intervals, step_out, vdd)
+    refs = write_deck(os.path.join(run, "deck.spice"), header, netlist, intervals, step_out, vdd, **deck)
     with open(os.path.join(run, "log.txt"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.DEVNULL, timeout=timeout)
     text = open(os.path.join(run, "log.txt")).read()
@@ -185,7 +219,7 @@ def run_bench(run, header, netlist, intervals, step_out=50e-12, vdd=None, timeou
         raise tm.DecodeError(f"ngspice failed in {run} ({', '.join(bad) or 'no result'})")
     power = {}
     for line in text.splitlines():
-        for key in ("p_rx_mw", "p_tdc_mw"):
+        for key in ("p_rx_mw", "p_tdc_mw", "vth_n", "vth_p"):
             if line.startswith(key):
                 power[key] = float(line.split("=")[1])
     return refs, analyse(run, refs, intervals, vdd), power
@@ -199,19 +233,21 @@ def header_vdd(header):
     raise tm.DecodeError(f"no vdd in {header}")
 
 
+def skew_figures(run, vdd, power):
+    """Start and stop skews of en_b after en at the switch thresholds, in seconds."""
+    if "vth_n" not in power or "vth_p" not in power:
+        raise tm.DecodeError("the deck printed no switch thresholds")
+    data = np.loadtxt(os.path.join(run, "fine.txt"))
+    return tm.enable_skew(data[:, 0], data[:, 2], data[:, 5], vdd, power["vth_n"], power["vth_p"])
+
+
 def latency(run, refs, intervals, vdd):
     """Divider edge to en falling, for the ordinary windows after warm-up."""
     data = np.loadtxt(os.path.join(run, "fine.txt"))
-    t, div, en, alive, en_b = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 5]
+    t, div, en, alive = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     div_up = crossings(t, div, vdd / 2)
     en_down = crossings(t, en, vdd / 2, rising=False)
     en_up = crossings(t, en, vdd / 2)
-    en_b_up = crossings(t, en_b, vdd / 2)
-    en_b_down = crossings(t, en_b, vdd / 2, rising=False)
-    if en_up.size == en_b_down.size and en_down.size == en_b_up.size:
-        skew = ((en_b_down - en_up).mean(), (en_b_up - en_down).mean())
-    else:
-        skew = (float("nan"), float("nan"))
     alive_down = crossings(t, alive, vdd / 2, rising=False)
     stops, over_stops = [], []
     for ref, d in zip(refs, intervals):
@@ -224,7 +260,7 @@ def latency(run, refs, intervals, vdd):
             rise = en_up[(en_up > ref) & (en_up < ref + PERIOD)]
             if timeout.size and fall.size and rise.size:
                 over_stops.append((fall[0] - rise[0], fall[0] - timeout[0]))
-    return np.array(stops), over_stops, skew
+    return np.array(stops), over_stops
 
 
 def main():
@@ -234,12 +270,19 @@ def main():
     parser.add_argument("--run", required=True)
     parser.add_argument("--stimulus", choices=["sweep", "short", "tiny", "ramp"], default="sweep")
     parser.add_argument("--figures", action="store_true", help="print only the figures that signoff judges")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient maximum step in seconds")
+    parser.add_argument("--options", default=f"{SOLVER} {TOLERANCES}", help="the deck's .options line")
+    parser.add_argument("--pace", type=float, default=PACE, help="pacer frequency in Hz, 0 for none")
     args = parser.parse_args()
 
     intervals = {"sweep": sweep_intervals, "short": short_intervals, "tiny": tiny_intervals,
                  "ramp": ramp_intervals}[args.stimulus]()
     vdd = header_vdd(args.header)
-    refs, (phases, signs, overs, drift, marginal), power = run_bench(args.run, args.header, args.netlist, intervals, vdd=vdd)
+    refs, (phases, signs, overs, drift, marginal), power = run_bench(args.run, args.header, args.netlist, intervals, vdd=vdd,
+                                                                     max_step=args.max_step, options=args.options,
+                                                                     pace=args.pace)
+    start_skew, stop_skew = skew_figures(args.run, vdd, power)
+    skew = max(np.abs(start_skew).max(), np.abs(stop_skew).max())
 
     # windows that count: after warm-up, read cleanly, with no over-range on either side
     bad = phases < 0
@@ -272,6 +315,7 @@ def main():
             sys.exit(1)
         print(f"step_ps = {step * 1e12:.2f}")
         print(f"shaping_db_dec = {shaping:.2f}")
+        print(f"enable_skew_ps = {skew * 1e12:.2f}")
         return
 
     print(f"step_ps = {step * 1e12:.2f}")
@@ -290,8 +334,11 @@ def main():
     print(f"over_flags_last = {''.join(str(int(v)) for v in overs[-8:])}")
     print(f"p_receiver_mw = {power.get('p_rx_mw', float('nan')):.3f}")
     print(f"p_tdc_mw = {power.get('p_tdc_mw', float('nan')):.3f}")
-    stops, over_stops, skew = latency(args.run, refs, intervals, vdd)
-    print(f"en_b_lead_ps = {-skew[0] * 1e12:.0f} at start, {-skew[1] * 1e12:.0f} at stop")
+    print(f"enable_skew_ps = {skew * 1e12:.2f}")
+    print(f"skew_start_ps = {start_skew.mean() * 1e12:.2f} (min {start_skew.min() * 1e12:.2f}, max {start_skew.max() * 1e12:.2f})")
+    print(f"skew_stop_ps = {stop_skew.mean() * 1e12:.2f} (min {stop_skew.min() * 1e12:.2f}, max {stop_skew.max() * 1e12:.2f})")
+    print(f"switch_thresholds_v = {power['vth_n']:.3f}, {power['vth_p']:.3f}")
+    stops, over_stops = latency(args.run, refs, intervals, vdd)
     if stops.size:
         print(f"latency_ps = {stops.mean() * 1e12:.0f} (min {stops.min() * 1e12:.0f}, max {stops.max() * 1e12:.0f})")
     for total, gate in over_stops:

@@ -11,8 +11,44 @@ REFERENCE_HZ = 50e6
 SHAPING_BAND = (REFERENCE_HZ / 32, REFERENCE_HZ / 4)
 
 
+# an en edge and its en_b partner lie closer than this
+PAIRING = 0.3e-9
+
+
 class DecodeError(ValueError):
     pass
+
+
+def crossings(t, v, level, rising=True):
+    above = v > level
+    idx = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def enable_skew(t, en, en_b, vdd, vth_n, vth_p):
+    """Time by which en_b trails en at the switch thresholds, at every start and at every stop.
+
+    en turns the nmos switches on as it rises through vth_n, and en_b the pmos switches as it falls
+    through vdd - |vth_p|; at a stop the same levels are crossed the other way. Returns the start
+    and stop skews in seconds; every en edge must have exactly one en_b partner.
+    """
+    t, en, en_b = (np.asarray(x, dtype=float) for x in (t, en, en_b))
+    if t.ndim != 1 or t.shape != en.shape or t.shape != en_b.shape or t.size < 3:
+        raise DecodeError("en and en_b traces do not match their time axis")
+    if not 0 < vth_n < vdd or not 0 < abs(vth_p) < vdd:
+        raise DecodeError(f"switch thresholds {vth_n}, {vth_p} do not fit within {vdd} V")
+    level_p = vdd - abs(vth_p)
+    skews = []
+    for rising in (True, False):
+        edges = crossings(t, en, vth_n, rising)
+        partners = crossings(t, en_b, level_p, not rising)
+        if edges.size == 0 or edges.size != partners.size:
+            raise DecodeError(f"{edges.size} en edges against {partners.size} en_b edges")
+        skew = partners - edges
+        if np.any(np.abs(skew) > PAIRING):
+            raise DecodeError("an en edge has no en_b edge beside it")
+        skews.append(skew)
+    return skews[0], skews[1]
 
 
 def phase(state, count):

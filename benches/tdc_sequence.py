@@ -26,7 +26,7 @@ def main():
     os.makedirs(args.run, exist_ok=True)
     # raw time points at a 5 ps maximum step, since a 2 ps output grid stalls the solver
     refs = bench.write_deck(os.path.join(args.run, "deck.spice"), args.header, args.netlist, intervals, 50e-12, vdd,
-                            max_step=5e-12)
+                            max_step=5e-12, raw=True)
     with open(os.path.join(args.run, "log.txt"), "w") as log:
         subprocess.run(["ngspice", "-b", "deck.spice"], cwd=args.run, stdout=log, stderr=subprocess.DEVNULL, check=True)
     if "bench done" not in open(os.path.join(args.run, "log.txt")).read():

@@ -3,11 +3,13 @@
 xwindow ref div en en_b window_sign window_over vdd vss tdc_window
 xring en en_b r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 vdd vss gro
 
-* the counter runs from the same buffered s0 that the logic reads, so both agree on whether s0 rose
-xcounter s0 c0 c1 c2 c3 c4 vdd vss tdc_counter
+* the logic reads s0 from the counter's restored clock, so one decision serves both
+* a ring node frozen near a threshold then gives either the state before or the state after its edge, with the count to match
+xcounter s0_ring s0_counted c0 c1 c2 c3 c4 vdd vss tdc_counter
 
 * readout buffers
-xbuf_s0 r0 vss vss vdd vdd s0 sky130_fd_sc_hd__buf_1
+xbuf_s0 r0 vss vss vdd vdd s0_ring sky130_fd_sc_hd__buf_1 $ same load on r0 as on every other ring node
+xbuf_s0_read s0_counted vss vss vdd vdd s0 sky130_fd_sc_hd__buf_1
 xbuf_s1 r1 vss vss vdd vdd s1 sky130_fd_sc_hd__buf_1
 xbuf_s2 r2 vss vss vdd vdd s2 sky130_fd_sc_hd__buf_1
 xbuf_s3 r3 vss vss vdd vdd s3 sky130_fd_sc_hd__buf_1

@@ -1,4 +1,4 @@
-.subckt tdc_counter clk q0 q1 q2 q3 q4 vdd vss
+.subckt tdc_counter clk clock q0 q1 q2 q3 q4 vdd vss
 
 * schmitt input and clock restore
 * a ring node frozen at the readout buffer's threshold can leave clk at mid-rail for the whole hold,
@@ -9,7 +9,7 @@ xnin1 clk_nmid clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 xnin2 clk_b clk clk_nmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
 xpfeed clk_pmid clk_b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback, minimum for a narrow hysteresis
 xnfeed clk_nmid clk_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
-xprestore clock clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the four clocked gates of bit 0
+xprestore clock clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the four clocked gates of bit 0 and the s0 readout buffer
 xnrestore clock clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as its pmos, half width
 
 * bit 0

@@ -47,11 +47,11 @@ tdc-nodes: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice benches/gro_nod
 	set -o pipefail; $(PYTHON) benches/gro_nodes.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/nodes | tee $(BUILD)/tdc/nodes.txt
 
-# the ramp at tt with the bench's solver settings, with the default solver and with a 5 ps maximum step
+# the ramp at tt as the bench runs it, with the default sparse solver, and with the pacer's step halved
 tdc-solver: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
-	for case in "bench||" "sparse|--options|method=trap" "step|--max-step|5e-12"; do \
+	for case in "bench||" "sparse|--options|method=trap rshunt=1e12" "step|--pace|20e9"; do \
 	  IFS='|' read name flag value <<< "$$case"; \
 	  $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
-	    --run $(BUILD)/tdc/solver-$$name --stimulus ramp $$flag $$value > $(BUILD)/tdc/solver-$$name.txt & \
+	    --run $(BUILD)/tdc/solver-$$name --stimulus ramp $${flag:+"$$flag" "$$value"} > $(BUILD)/tdc/solver-$$name.txt & \
 	done; wait
 	grep -H "step_ps\|shaping_db_dec\|enable_skew_ps" $(BUILD)/tdc/solver-*.txt

@@ -190,3 +190,45 @@ def test_simulated_sequence_follows_the_decode_convention():
     assert phases[0] % 30 == 0
     assert np.all(np.diff(phases) == 1)
     assert rows[0][0][0] == 1 and rows[14][0][0] == 1 and rows[15][0][0] == 0
+
+
+def enable_traces(start_skew, stop_skew, vdd=1.8, en_edge=40e-12, en_b_edge=40e-12):
+    """Two windows of en with en_b as its complement, shifted by the given skews at each edge."""
+    t = np.arange(0, 8e-9, 0.5e-12)
+    en = np.zeros_like(t)
+    en_b = np.full_like(t, vdd)
+    for start, stop in ((1e-9, 3e-9), (5e-9, 7e-9)):
+        en += vdd * (np.clip((t - start) / en_edge, 0, 1) - np.clip((t - stop) / en_edge, 0, 1))
+        en_b -= vdd * (np.clip((t - start - start_skew) / en_b_edge, 0, 1)
+                       - np.clip((t - stop - stop_skew) / en_b_edge, 0, 1))
+    return t, en, en_b
+
+
+def test_enable_skew_reads_start_and_stop_apart():
+    for start_skew, stop_skew in ((3e-12, -1e-12), (-1e-12, 3e-12)):
+        t, en, en_b = enable_traces(start_skew, stop_skew)
+        start, stop = tm.enable_skew(t, en, en_b, 1.8, 0.9, -0.9)
+        assert np.allclose(start, start_skew, atol=0.1e-12)
+        assert np.allclose(stop, stop_skew, atol=0.1e-12)
+
+
+def test_enable_skew_is_taken_at_the_switch_thresholds():
+    # equal timing at mid-rail, but en_b's edge is twice as slow, so the pmos switches turn on
+    # 10 ps before the nmos switches and turn off 10 ps after them
+    t, en, en_b = enable_traces(-20e-12, -20e-12, en_edge=40e-12, en_b_edge=80e-12)
+    start, stop = tm.enable_skew(t, en, en_b, 1.8, 0.45, -0.45)
+    assert np.allclose(start, -10e-12, atol=0.1e-12)
+    assert np.allclose(stop, 10e-12, atol=0.1e-12)
+
+
+def test_enable_skew_fails_on_missing_edges_or_thresholds():
+    t, en, en_b = enable_traces(0, 0)
+    with pytest.raises(tm.DecodeError):
+        tm.enable_skew(t, en, np.full_like(t, 1.8), 1.8, 0.45, -0.45)
+    with pytest.raises(tm.DecodeError):
+        tm.enable_skew(t, en, en_b, 1.8, 2.0, -0.45)
+    with pytest.raises(tm.DecodeError):
+        tm.enable_skew(t, en, en_b[:-5], 1.8, 0.45, -0.45)
+    late = enable_traces(0.5e-9, 0)
+    with pytest.raises(tm.DecodeError):
+        tm.enable_skew(*late, 1.8, 0.45, -0.45)
