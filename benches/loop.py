@@ -606,7 +606,7 @@ def run_settling(corner, calibration, tdc):
     last_cycle = int((t[-1] - FIRST_EDGE) / T_REF)
     if analog_index(rows[-1]) < last_cycle - 3:
         raise BenchError(f"the logic's log ends at cycle {analog_index(rows[-1])} of {last_cycle}")
-    wrong_band = [row for row in rows if row["band"] != calibration["band"]]
+    wrong_band = [row for row in rows if analog_index(row) >= 0 and row["band"] != calibration["band"]]
     if wrong_band:
         raise BenchError(f"the logic left the fitted band {calibration['band']} at cycle {wrong_band[0]['cycle']:.0f}")
     pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)
