@@ -1,6 +1,6 @@
 * clk_buffer into the 0.5 pF tree at 0.8, 1.0 and 1.2 GHz
 
-.option method=trap
+.option method=trap klu
 .param freq=1.2g
 .param period={1/freq}
 

@@ -29,7 +29,8 @@ rm -f div_wave.txt div.log div.spice div_times.txt
 sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd" --sequence "$sequence")
 stop=$(python3 "$root/benches/div_bench.py" stop --sequence "$sequence")
 delay=$(python3 "$root/benches/div_bench.py" delay --input-hz "$input_hz")
-step=$(python3 -c "print(f'{1 / (50 * $input_hz):.3e}')")
+# 30 steps an input period, because the bench counts edges and does not time them
+step=$(python3 -c "print(f'{1 / (30 * $input_hz):.3e}')")
 
 cat > div.spice <<END
 * divider bench
@@ -65,10 +66,14 @@ xdivider osc p_in0 p_in1 p_in2 p_in3 p_in4 div divider_vdd vss divider
 * tdc start flop as the div load
 xtdc_load div vss vss vss vdd vdd tdc_q sky130_fd_sc_hd__dfxtp_1
 
+.options method=trap klu
+
+* the run starts from power-up (uic), and the warm-up words clear that state
+* A DC search fails every stepping method on this deck, and its transient fallback took about 100 s of CPU.
 .control
 set num_threads=1
-option method=trap klu
-tran $step $stop 0 $step
+save v(osc) v(div) v(p_in0) v(p_in1) v(p_in2) v(p_in3) v(p_in4) i(vdivider)
+tran $step $stop 0 $step uic
 wrdata div_wave.txt v(osc) v(div) v(p_in0) v(p_in1) v(p_in2) v(p_in3) v(p_in4)
 meas tran divider_current avg i(vdivider) from=45n to=$stop
 let divider_power_mw = -1000 * $vdd * divider_current
