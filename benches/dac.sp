@@ -100,7 +100,7 @@ end
 * charge moved by a step across each major carry and back, less that of an ideal one-code step, over 100 ns each
 * each carry starts from its own operating point, because a drift left by a large code step reads as carry charge
 * gear, because trap rings on the probe current at these step sizes and the integral follows the ringing
-option method=gear trtol=1
+option method=gear trtol=1 reltol=1e-4
 set carry_worst = -1
 set carry_runs = 0
 foreach upper 256 512 768
