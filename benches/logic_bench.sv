@@ -31,6 +31,7 @@ module logic_bench;
   real gain_error;
   real gain_true;
   real c0_ps = 2000.0;
+  real loop_gain;
   real run_us;
   real release_ps;
   bit  checking = 1'b0;
@@ -160,6 +161,8 @@ module logic_bench;
       if (!$value$plusargs("run_us=%f", run_us)) $fatal(1, "logic_bench: response needs +run_us");
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz), 1.0);
+      // a loop-gain error is made by storing the oscillator gain that much too low
+      if ($value$plusargs("loop_gain=%f", loop_gain)) cal_kdco = $rtoi(chord_kdco(cal_band) / loop_gain + 0.5);
       pll.check_spread_bounds = 1'b0;
     end else begin
       $fatal(1, "logic_bench: unknown case %s", case_name);

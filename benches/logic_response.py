@@ -81,11 +81,11 @@ def bandwidth(tones_hz, gains):
     return corner, max(0.0, float(np.max(gains_db)))
 
 
-def run_tone(simulation, folder, divide_ratio, tone_hz, amplitude_ps, start_us, run_us):
-    trace = os.path.join(folder, f"n{divide_ratio:g}_tone_{tone_hz / 1e6:.3f}MHz.trace")
+def run_tone(simulation, folder, divide_ratio, tone_hz, amplitude_ps, start_us, run_us, loop_gain=1.0):
+    trace = os.path.join(folder, f"n{divide_ratio:g}_gain{loop_gain:g}_tone_{tone_hz / 1e6:.3f}MHz.trace")
     command = ["vvp", "-n", simulation, "+case=response", f"+response_n={divide_ratio}", f"+run_us={run_us}",
                f"+ref_modulation_ps={amplitude_ps}", f"+ref_modulation_hz={tone_hz}",
-               f"+ref_modulation_at_ns={start_us * 1000.0}", f"+trace={trace}"]
+               f"+ref_modulation_at_ns={start_us * 1000.0}", f"+loop_gain={loop_gain}", f"+trace={trace}"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "case response:" not in result.stdout:
         raise RuntimeError(f"tone {tone_hz:g} Hz did not run:\n{result.stdout}{result.stderr}")
@@ -102,7 +102,11 @@ def main():
     parser.add_argument("--lock-us", type=float, default=10.0, help="time allowed for lock before the tone")
     parser.add_argument("--settle-us", type=float, default=5.0, help="time allowed after the tone starts")
     parser.add_argument("--tones-mhz", default="0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.4,1.6,2.0,3.0")
+    parser.add_argument("--gain-error", type=float, default=0.0,
+                        help="loop-gain error as a fraction, made by storing the oscillator gain too low")
     arguments = parser.parse_args()
+    if not -0.5 < arguments.gain_error < 1.0:
+        raise ValueError(f"gain error {arguments.gain_error} is outside -0.5 to 1")
 
     frequency_hz = arguments.divide_ratio * 50.0e6
     tones = [float(value) * 1e6 for value in arguments.tones_mhz.split(",")]
@@ -115,7 +119,7 @@ def main():
         measured_us = max(20.0, 8.0e6 / tone)
         path = run_tone(arguments.simulation, arguments.folder, arguments.divide_ratio, tone, amplitude_ps,
                         arguments.lock_us,
-                        arguments.lock_us + arguments.settle_us + measured_us)
+                        arguments.lock_us + arguments.settle_us + measured_us, 1.0 + arguments.gain_error)
         trace = read_trace(path)
         tone_start = int(arguments.lock_us * 1e6 / REFERENCE_PERIOD_PS)
         if trace["lock"][tone_start - 1] != 1:
@@ -125,6 +129,7 @@ def main():
         gains.append(gain)
         print(f"tone {tone / 1e6:.3f} MHz: {20 * np.log10(abs(gain)):+.2f} dB, {np.degrees(np.angle(gain)):+.1f} deg")
     corner, peaking = bandwidth(tones, gains)
+    print(f"loop_gain_error_pct = {100 * arguments.gain_error:+.0f}")
     print(f"bw_mhz = {corner / 1e6:.3f}")
     print(f"peaking_db = {peaking:.2f}")
 

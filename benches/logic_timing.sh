@@ -23,29 +23,30 @@ for source in "$@"; do
 done
 mkdir -p "$folder"
 
-# prefix adders, Booth multipliers, delay-driven mapping to the slow library
+# Booth multipliers, then delay-driven mapping to the slow library. Kogge-Stone adders kept
+# ABC busy for more than ten minutes, so yosys's own carry-lookahead is used.
 TMPDIR=/tmp yosys -q -l "$folder/synth.log" -p "
   read_slang $*
   hierarchy -check -top $top
-  synth -top $top -flatten -booth -run :fine
-  techmap -map +/techmap.v -map +/choices/kogge-stone.v
-  synth -top $top -run fine:
+  synth -top $top -flatten -booth
   dfflibmap -liberty $liberty
   abc -liberty $liberty -D $((period_ns * 1000))
   opt_clean -purge
   write_verilog -noattr $folder/netlist.v" > /dev/null 2>&1 \
   || { tail -20 "$folder/synth.log" >&2; die "synthesis failed"; }
 
-# every register acts on the falling edge, so the clock falls at 0 and at each period.
-# the start and end are named by the nets their flops drive.
+# every register acts on the falling edge, so the clock falls at 0 and at each period. Only
+# the clock's own path group is judged: the reset net has no buffer tree before placement, so
+# its recovery checks belong to the placed flow. The start and end are named by the nets
+# their flops drive.
 cat > "$folder/sta.tcl" <<EOF
 read_liberty $liberty
 read_verilog $folder/netlist.v
 link_design $top
 create_clock -name ref_clk -period $period_ns -waveform {$(echo "$period_ns / 2" | bc -l) $period_ns} [get_ports ref_clk]
 set_timing_derate -late 1.05
-report_checks -path_delay max -format full -digits 3
-set path [lindex [find_timing_paths -path_delay max -group_path_count 1] 0]
+report_checks -path_delay max -path_group ref_clk -format full -digits 3
+set path [lindex [find_timing_paths -path_delay max -group_path_count 1 -path_group ref_clk] 0]
 if {\$path eq ""} { puts "no constrained path"; exit 1 }
 proc driven_net {pin} {
   set cell [get_cells -of_objects \$pin]

@@ -8,8 +8,11 @@ model-bench:
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model_*.py
 
+# closed-loop response at loop-gain errors of -20%, 0 and +25%
 model-response: $(MODEL_BUILD)/logic/logic_bench.vvp
-	$(PYTHON) benches/logic_response.py $< $(MODEL_BUILD)/response
+	$(PYTHON) benches/logic_response.py --lock-us 15 --gain-error -0.2 $< $(MODEL_BUILD)/response
+	$(PYTHON) benches/logic_response.py --lock-us 15 --gain-error 0 $< $(MODEL_BUILD)/response
+	$(PYTHON) benches/logic_response.py --lock-us 15 --gain-error 0.25 $< $(MODEL_BUILD)/response
 
 $(MODEL_BUILD)/logic/logic_bench.vvp: $(wildcard model/*.sv rtl/*.sv) benches/logic_bench.sv
 	mkdir -p $(dir $@)

@@ -54,8 +54,8 @@ module devspread_ctrl (
   output logic [9:0]         debug_phase
 );
 
-  // K2 Kdco Kf = 2 pi 0.68 MHz
-  localparam logic [37:0] K2_NUMERATOR = 38'd73700 << 20;
+  // K2 Kdco Kf = 2 pi 0.63 MHz, which puts the closed-loop -3 dB point near 0.95 MHz
+  localparam logic [37:0] K2_NUMERATOR = 38'd83000 << 20;
   localparam int          REF_CLEAN    = 16;
 
   typedef enum logic [2:0] {START, BIAS, RUN, REF_WAIT, FAIL} state_t;
@@ -79,7 +79,8 @@ module devspread_ctrl (
   logic signed [27:0] error;
   logic signed [31:0] error_used;
   logic signed [23:0] phi;
-  logic signed [10:0] code_used;
+  logic signed [5:0]  count_step, fine_step;
+  logic        wrapped;
   logic [1:0]  target_kind;
   logic signed [31:0] target_ahead;
   logic [23:0] gain, reciprocal;
@@ -283,20 +284,20 @@ module devspread_ctrl (
   tdc_decode decoder (
     .clk(ref_clk), .rst_n(reset_n), .enable(running),
     .state(tdc_state), .count(tdc_count), .sign(tdc_sign), .over(tdc_over),
-    .phase, .code, .valid(code_valid), .sign_seen, .over_seen
+    .phase, .code, .valid(code_valid), .sign_seen, .over_seen, .count_step, .fine_step, .wrapped
   );
 
   qnc_lms canceller (
     .clk(ref_clk), .rst_n(reset_n),
     .load(state == START), .run(running),
     .gain_preset(cal_gain), .c0(held_c0),
-    .code, .code_valid, .sign_seen, .over_seen, .settled, .error,
-    .phi, .code_used, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled
+    .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error,
+    .phi, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled
   );
 
   loop_filter filter (
     .clk(ref_clk), .rst_n(reset_n), .run(running),
-    .preset_code(held_code), .code(code_used), .target_kind, .target_ahead, .reciprocal,
+    .preset_code(held_code), .count_step, .fine_step, .wrapped, .sign(sign_seen), .target_kind, .target_ahead, .reciprocal,
     .k2, .feed,
     .dac_code, .at_rail
   );

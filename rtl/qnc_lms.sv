@@ -8,14 +8,15 @@ module qnc_lms #(
   input  logic               run,
   input  logic [23:0]        gain_preset,
   input  logic [15:0]        c0,
-  input  logic signed [10:0] code,
+  input  logic signed [5:0]  count_step,
+  input  logic signed [5:0]  fine_step,
+  input  logic               wrapped,
   input  logic               code_valid,
   input  logic               sign_seen,
   input  logic               over_seen,
   input  logic               settled,
   input  logic signed [27:0] error,
   output logic signed [23:0] phi,
-  output logic signed [10:0] code_used,
   output logic [1:0]         target_kind,
   output logic signed [31:0] target_ahead,
   output logic [23:0]        reciprocal,
@@ -66,25 +67,35 @@ module qnc_lms #(
 
   always_comb begin
     if (code_valid) begin
-      code_used   = code;
       target_used = target;
       target_kind = 2'd0;
     end else if (over_seen && run) begin
-      code_used   = '0;
       target_used = sign_seen ? -OVER_PHI : OVER_PHI;
       target_kind = sign_seen ? 2'd2 : 2'd3;
     end else begin
-      code_used   = '0;
       target_used = '0;
       target_kind = 2'd1;
     end
   end
 
-  logic signed [35:0] scaled_code;
+  // code/g from the code's parts and multiples of 1/g taken a cycle earlier. the steps are
+  // zero for an invalid code.
+  logic signed [31:0] reciprocal_30, reciprocal_960, wrap_term;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reciprocal_30  <= '0;
+      reciprocal_960 <= '0;
+    end else begin
+      reciprocal_30  <= $signed({8'd0, reciprocal}) * 32'sd30;
+      reciprocal_960 <= $signed({8'd0, reciprocal}) * 32'sd960;
+    end
+  end
+  assign wrap_term = !wrapped ? 32'sd0 : sign_seen ? reciprocal_960 : -reciprocal_960;
+
   logic signed [31:0] phi_full;
-  assign scaled_code = 36'(code_used) * $signed({12'd0, reciprocal});
-  assign phi_full    = 32'(scaled_code) - target_used;
-  assign phi         = 24'(phi_full >>> 8);
+  assign phi_full = 32'(count_step) * reciprocal_30 + 32'(fine_step) * $signed({8'd0, reciprocal})
+                  + wrap_term - target_used;
+  assign phi      = 24'(phi_full >>> 8);
 
   // sign-data LMS, held until the mean phase settles because a pull-in ramp
   // correlates with the excitation sequence

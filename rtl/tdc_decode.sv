@@ -10,14 +10,18 @@ module tdc_decode (
   output logic signed [10:0] code,
   output logic               valid,
   output logic               sign_seen,
-  output logic               over_seen
+  output logic               over_seen,
+  output logic signed [5:0]  count_step,
+  output logic signed [5:0]  fine_step,
+  output logic               wrapped
 );
 
   localparam int STAGES = 15;
   localparam int RANGE  = 960;
 
   logic [14:0] state_q;
-  logic [4:0]  count_q;
+  logic [4:0]  count_q, count_before;
+  logic [4:0]  fine_before, ring_phase;
   logic        sign_q, over_q, have_base;
   logic signed [11:0] base, base_less_range;
 
@@ -31,6 +35,8 @@ module tdc_decode (
       have_base       <= 1'b0;
       base            <= '0;
       base_less_range <= -12'(RANGE);
+      count_before    <= '0;
+      fine_before     <= '0;
     end else begin
       state_q         <= state;
       count_q         <= count;
@@ -39,6 +45,8 @@ module tdc_decode (
       have_base       <= enable;
       base            <= $signed({2'b00, phase});
       base_less_range <= $signed({2'b00, phase}) - 12'(RANGE);
+      count_before    <= count_q;
+      fine_before     <= ring_phase;
     end
   end
 
@@ -62,21 +70,22 @@ module tdc_decode (
   // edge, and a run of three has the edge in its middle.
   function automatic logic [14:0] lowest(input logic [14:0] bits);
     logic [14:0] seen;
-    seen[0] = 1'b0;
-    for (int i = 1; i < STAGES; i++) seen[i] = seen[i - 1] | bits[i - 1];
+    for (int i = 0; i < STAGES; i++) seen[i] = |(bits & ((15'd1 << i) - 15'd1));
     return bits & ~seen;
   endfunction
 
-  logic [14:0] chosen;
+  logic [14:0] chosen, lowest_middle, lowest_isolated, lowest_candidate;
+  assign lowest_middle    = lowest(middle);
+  assign lowest_isolated  = lowest(isolated);
+  assign lowest_candidate = lowest(candidate);
   always_comb begin
-    if (|middle)        chosen = lowest(middle);
-    else if (|isolated) chosen = lowest(isolated);
-    else                chosen = lowest(candidate);
+    if (|middle)        chosen = lowest_middle;
+    else if (|isolated) chosen = lowest_isolated;
+    else                chosen = lowest_candidate;
   end
 
   // s0 of the clean state is inferred from three stages opposite the edge, so that
   // one misread stage moves the phase by one step at most.
-  logic [4:0]  ring_phase;
   logic [14:0] phase_bits [5];
   always_comb begin
     logic level, first_half;
@@ -107,6 +116,18 @@ module tdc_decode (
     if (sign_q) code = 11'(forward[11] ? forward_wrapped : forward);
     else        code = 11'(backward[11] || backward == 0 ? backward : backward_wrapped);
   end
+
+  // the increase again in parts, 30 (count - count before) + (fine - fine before) + 960 when
+  // negative, signed by the window, so that the count's share can be multiplied while the
+  // ring is still being decoded
+  logic signed [5:0] count_up, count_down, fine_up, fine_down;
+  assign count_up   = $signed({1'b0, count_q}) - $signed({1'b0, count_before});
+  assign count_down = $signed({1'b0, count_before}) - $signed({1'b0, count_q});
+  assign fine_up    = $signed({1'b0, ring_phase}) - $signed({1'b0, fine_before});
+  assign fine_down  = $signed({1'b0, fine_before}) - $signed({1'b0, ring_phase});
+  assign count_step = !valid ? 6'sd0 : sign_q ? count_up : count_down;
+  assign fine_step  = !valid ? 6'sd0 : sign_q ? fine_up : fine_down;
+  assign wrapped    = valid && (count_q < count_before || (count_q == count_before && ring_phase < fine_before));
 
   // an over-range reading is only a base
   assign valid     = have_base & ~over_q;

@@ -198,3 +198,13 @@ def test_trace_reader_rejects_garbled_traces(tmp_path):
         path.write_text(text)
         with pytest.raises(ValueError):
             logic_response.read_trace(path)
+
+
+@pytest.mark.parametrize("error", ["2", "-0.6", "fast"])
+def test_response_rejects_a_wrong_gain_error(tmp_path, error):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic_response.py"), "--gain-error", error,
+                             str(tmp_path / "absent.vvp"), str(tmp_path / "run")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "bw_mhz" not in result.stdout
+    # refused before any simulation is tried
+    assert "did not run" not in result.stderr

@@ -95,6 +95,28 @@ def test_decode_windows_sign_and_wrap():
     assert [r[2] for r in response] == [0] + [1] * 399
 
 
+def rebuilt_code(row):
+    _, _, _, count_step, fine_step, wrapped = row
+    rest = 30 * count_step + fine_step
+    return rest + (960 if wrapped else 0) * (-1 if rest > 0 else 1)
+
+
+def test_decode_parts_rebuild_the_code():
+    rng = np.random.default_rng(11)
+    phase, rows = 0, []
+    for k in range(600):
+        phase = (phase + int(rng.integers(0, 960))) % 960
+        over = int(rng.random() < 0.05)
+        rows.append((int(k > 2), format(word(ring_levels(phase)), "x"), phase // 30, int(rng.integers(0, 2)), over))
+    response = run_bench("decode", rows, "parts")
+    valid = [r for r in response if r[2] == 1]
+    assert len(valid) > 500
+    # the parts carry the window's sign, and a wrap adds 960 against the sign of the rest
+    assert all(rebuilt_code(r) == r[1] for r in valid)
+    assert sum(r[5] for r in valid) > 100
+    assert all(r[3:] == [0, 0, 0] for r in response if r[2] == 0)
+
+
 def test_decode_single_misread_moves_one_step():
     rows, truth = [], []
     for phase in list(range(60)) + [400, 417, 959]:
@@ -241,8 +263,8 @@ def test_triangle_off_holds_n():
 
 # loop filter
 
-A = 23 / 64
-KF = 58
+A = 8 / 64
+KF = 48
 
 
 def filter_reference(phi, k2, feed, preset):

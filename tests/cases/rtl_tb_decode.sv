@@ -8,11 +8,12 @@ module rtl_tb_decode;
   logic [4:0]  count = '0;
   logic [9:0]  phase;
   logic signed [10:0] code;
-  logic        valid, sign_seen, over_seen;
+  logic        valid, sign_seen, over_seen, wrapped;
+  logic signed [5:0] count_step, fine_step;
 
   tdc_decode dut (
     .clk, .rst_n, .enable, .state, .count, .sign, .over,
-    .phase, .code, .valid, .sign_seen, .over_seen
+    .phase, .code, .valid, .sign_seen, .over_seen, .count_step, .fine_step, .wrapped
   );
 
   integer stimulus, response, fields, enable_in, state_in, count_in, sign_in, over_in;
@@ -31,7 +32,7 @@ module rtl_tb_decode;
       sign   = 1'(sign_in);
       over   = 1'(over_in);
       #5 clk = 1'b0;
-      #1 $fwrite(response, "%0d %0d %0d\n", phase, code, valid);
+      #1 $fwrite(response, "%0d %0d %0d %0d %0d %0d\n", phase, code, valid, count_step, fine_step, wrapped);
       #4 clk = 1'b1;
     end
     $fclose(response);

@@ -17,8 +17,13 @@ module rtl_tb_filter;
   logic [1:0]  target_kind;
   assign target_kind = run ? 2'd0 : 2'd1;
 
-  loop_filter dut (.clk, .rst_n, .run, .preset_code, .code, .target_kind, .target_ahead(target),
-                   .reciprocal, .k2, .feed, .dac_code, .at_rail);
+  // the code in the parts the decoder gives, 30 count_step + fine_step, without a wrap
+  logic signed [5:0] count_step, fine_step;
+  assign count_step = 6'(code / 30);
+  assign fine_step  = 6'(code % 30);
+
+  loop_filter dut (.clk, .rst_n, .run, .preset_code, .count_step, .fine_step, .wrapped(1'b0), .sign(1'b1),
+                   .target_kind, .target_ahead(target), .reciprocal, .k2, .feed, .dac_code, .at_rail);
 
   integer stimulus, response, fields, run_in, preset_in, code_in, target_in, reciprocal_in, k2_in, feed_in;
   initial begin

@@ -13,8 +13,13 @@ module rtl_tb_qnc;
   logic [23:0] gain;
   logic        gain_settled;
 
-  qnc_lms dut (.clk, .rst_n, .load, .run, .gain_preset, .c0, .code, .code_valid, .sign_seen,
-               .over_seen, .settled, .error, .phi, .error_used, .gain, .gain_settled);
+  // the code in the parts the decoder gives, zero when invalid
+  logic signed [5:0] count_step, fine_step;
+  assign count_step = code_valid ? 6'(code / 30) : 6'sd0;
+  assign fine_step  = code_valid ? 6'(code % 30) : 6'sd0;
+
+  qnc_lms dut (.clk, .rst_n, .load, .run, .gain_preset, .c0, .count_step, .fine_step, .wrapped(1'b0),
+               .code_valid, .sign_seen, .over_seen, .settled, .error, .phi, .error_used, .gain, .gain_settled);
 
   // phi is sampled before the edge that consumes it, the gain after
   integer stimulus, response, fields;

@@ -62,21 +62,33 @@ The debug outputs form one row. They are registered at the same edge as the DAC 
 
 The code is the increase of P since the previous reading, taken in 0 to 959 and negated when `tdc_sign` is 0. The previous reading is replaced by the current one every cycle, so a reading taken with `tdc_over` set becomes the base of the next difference and is itself marked invalid.
 
+For the arithmetic the code is also given in parts: the count step s_q = ±(q - q'), the fine step s_f = ±(ph - ph') and a wrap flag w, with the sign of the window, so that code = 30 s_q + s_f ∓ 960 w (the wrap acts against the sign of the rest). The count step comes straight from registers, so its products are formed while the ring state is still being decoded. All three parts are zero for an invalid code.
+
 ## Cancellation and normalization
 
 The modulus that leaves at falling edge k is loaded by the divider output at its edge k+1 and counted up to edge k+2, so its error appears in the reading of reference edge k+2. `qnc_lms` therefore delays e_q by two cycles. The phase error is
 
 phi = code/g - e_q - c0
 
-in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window.
+in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. code/g is formed from the code's parts with 30/g and 960/g registered a cycle after 1/g. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window.
 
 The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The first 256 updates after START take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value.
 
 ## Loop filter
 
-`loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 23/64 (pole at 8.1 MHz) and Kf = 58. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 73700 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.68 MHz) and is computed by a serial divider in 38 cycles.
+`loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 8/64 (pole at 16.5 MHz) and Kf = 48. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 82600 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.63 MHz) and is computed by a serial divider in 38 cycles.
 
-The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are formed ahead in two register stages each. The target term comes from the modulator's current error, which is the e_q of the row two cycles later, and the reading's flags choose between it, zero and the over-range value of 4 periods. After the reading, the code is therefore multiplied once, and the product, shifted and added to make (Kf + 1) times it, is added to a sum formed from registers. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
+The earlier a = 23/64 and Kf = 58 put the model's -3 dB point at 0.723, 0.911 and 1.230 MHz for loop-gain errors of -20%, 0 and +25% (`make model-response` with K2 numerator 66200, from the model). The ratio of the outer two, 1.70, is wider than the 1.67 of the limits, so no K2 fits both. The model behaves like a discrete loop with about two reference periods of delay, in which a lower Kf narrows that ratio and a higher pole keeps the peaking at -20% under 2 dB. With the present values that calculation gives 0.757 to 1.239 MHz and at most 1.86 dB. The higher pole passes more of the shaped TDC error above the loop bandwidth, which the jitter budget has to carry.
+
+The figures below come from `make model-response`, run on the model (default oscillator table, 30 ps TDC, 1.2 GHz, spread off) with K2 numerator 83000. A loop-gain error is made by storing Kdco that much too low. The -3 dB point is interpolated between tones 0.1 MHz apart, so it is good to about 1%, and the -20% point lies on the lower limit.
+
+| Loop-gain error | -3 dB point | Peaking |
+|---|---|---|
+| -20% | 0.750 MHz | 1.71 dB |
+| 0 | 0.952 MHz | 1.47 dB |
+| +25% | 1.243 MHz | 1.34 dB |
+
+The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are formed ahead in two register stages each. The target term comes from the modulator's current error, which is the e_q of the row two cycles later, and the reading's flags choose between it, zero and the over-range value of 4 periods. After the reading, only the fine step and the wrap flag are still to come: the coefficient and its multiples by 30 and 960 are registered, the count step's product is formed during the decode, and the output uses the same three multiples of (Kf + 1) times the coefficient, so each sum is one carry-save tree ending in one carry-propagate adder. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
 
 The triangle's slope is fed into the accumulator. Each cycle of the ramp adds f_ref dN / Kdco DAC codes with the sign of the ramp. With dN = N/160000 this is N * 312.5 / Kdco, computed once as N * 625 / (2 Kdco) by a second serial divider in parallel with the first.
 
@@ -98,7 +110,9 @@ Loss of reference reaches the logic as `lor_async` through two flops, so it acts
 
 Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`. `mon_gray` and `lor_async` enter through two-flop synchronisers and are false paths up to their first flop.
 
-The logic has not been through the project's OpenROAD flow. The results below come from Yosys and OpenROAD runs outside it, with the ss 100C 1.60 V library and a 5% derate. Both placed runs used global placement, `repair_design` and `repair_timing`, without clock tree or routing.
+`make logic-timing` (`benches/logic_timing.sh`) is the short check: Yosys maps `devspread_ctrl` with Booth multipliers and ABC's delay-driven mapping (`abc -D 20000`) to the ss 100C 1.60 V library, and OpenSTA reports the worst setup slack with a 20 ns clock on the falling edge of `ref_clk` and a 5% late derate. Only the clock's own path group is judged, because the reset net gets its buffer tree in the placed flow and its recovery checks belong there. The netlist is unsized and unbuffered, and Yosys's carry-lookahead maps to ripple chains, so the figure is a pessimistic bound. Kogge-Stone adders in this run kept ABC busy for more than ten minutes and were dropped.
+
+The logic has not been through the project's OpenROAD flow. The earlier results below come from Yosys and OpenROAD runs outside it, with the same library and derate. Both placed runs used global placement, `repair_design` and `repair_timing`, without clock tree or routing.
 
 | Logic | Mapping | Placement and repair | Worst setup slack | Path |
 |---|---|---|---|---|
@@ -106,8 +120,11 @@ The logic has not been through the project's OpenROAD flow. The results below co
 | commit 7ed72b1 | same | placed and repaired | -15.4 ns | ring state to accumulator |
 | commit c2bb0ff | Booth multipliers, Han-Carlson adders | none, unsized | -29.3 ns | sequencer state to DAC code |
 | commit c2bb0ff | same | placed and repaired | -10.1 ns | ring state to accumulator |
+| code split into parts (this commit) | `make logic-timing`, Booth multipliers, Yosys carry-lookahead | none, unsized, unbuffered | -42.1 ns | sequencer state (`state[1]`) to `modulus[4]` |
 
-The path after the reading therefore takes about 30 ns at the slow corner, against 20 ns. Mapped to generic gates with Han-Carlson adders, it is 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). Prefix adders are needed in any case, and with the default mapping ABC runs for more than 20 minutes on the array multipliers unless Booth multipliers are chosen. Closing the remaining 10 ns needs a shorter decode (the counter difference formed beside the ring decode) and the multiplier and sum merged into one carry-save tree. Moving the DAC update to the following rising edge would also close it, at the cost of half a period of loop delay, which the loop design does not include.
+Before the code was split into parts, the path after the reading took about 30 ns at the slow corner, against 20 ns. Mapped to generic gates with Han-Carlson adders, it was 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). The count step's product is now formed beside the ring decode, and the priority in the decode is a prefix OR, so after the decode only a 6-bit fine step is multiplied and summed in one carry-save tree per result. Adding latency instead is not open: half a period more widens the spread of the -3 dB point over the gain tolerance beyond the limits (see Loop filter).
+
+In the unsized run the worst path starts at the sequencer state, whose START decode selects N for the modulator and fans out to several hundred gates through one cell (26 ns), and ends at the modulus after two 24-bit ripple chains in the modulator. A buffer tree and prefix adders, as the placed flow builds them, remove most of both, so setup closure at ss is still open until the design has been through the placed flow.
 
 ## Co-simulation wrapper
 
