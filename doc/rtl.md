@@ -178,28 +178,30 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 
 ## Tests
 
-`make rtl-test` runs the three pytest files. Each unit bench is an Icarus testbench in `tests/cases` driven row by row from Python. The loop cases close the RTL around a behavioural oscillator, divider and gated ring (`tests/cases/rtl_tb_loop.sv`), which is not the project's fitted model.
+`make rtl-test` runs the pytest files below. Each unit bench is an Icarus testbench in `tests/cases` driven row by row from Python. The loop cases close the RTL around a behavioural oscillator, divider and gated ring (`tests/cases/rtl_tb_loop.sv`), which is not the project's fitted model.
 
 | Test | Checks |
 |---|---|
-| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, gain held until settled, over-range phi |
+| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
 | test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, an oscillator of the wrong sign fails, and the planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) fails the cancelled-error and gain checks |
-| test_rtl_cosim.py | `make cosim`, the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
+| test_rtl_ports.py | `cal_fail` without stored calibration, a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
+| test_rtl_timing.py | `benches/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
+| test_rtl_cosim.py | `make cosim` (into the folder named by `BUILD`), the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
 The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
 
 | Case | Lock cycle | Final g error | Cancelled error rms | Depth |
 |---|---|---|---|---|
-| N 24, 30 ps step | 207 | +0.07% | 15.2 ps | |
-| N 20.37 | 262 | -0.24% | 14.2 ps | |
-| N 24, spread | 208 | +0.61% | 13.4 ps | 0.500% |
-| N 15.93, spread, 45 ps step | 152 | +0.43% | 21.0 ps | 0.502% |
-| N 16, 20 ps step | 153 | +0.12% | 12.3 ps | |
-| N 23.37, g preset 25% low | 144 | -0.29% | 12.5 ps | |
-| N 24, spread, g preset 30% high | 221 | +0.20% | 13.5 ps | 0.500% |
-| Kdco stored 20% low | 192 | +0.31% | 13.9 ps | |
-| Kdco stored 25% high | 220 | +0.22% | 14.5 ps | |
-| Start 9.5 ns late, code 30 LSB low | 171 | +0.48% | 13.5 ps | |
-| Reference stopped for 5 us at cycle 700 | 207, then 120 after the return | +0.44% | 14.1 ps | |
+| N 24, 30 ps step | 522 | +0.20% | 12.6 ps | |
+| N 20.37 | 219 | -0.27% | 12.3 ps | |
+| N 24, spread | 203 | +0.07% | 12.9 ps | 0.500% |
+| N 15.93, spread, 45 ps step | 219 | +0.40% | 19.7 ps | 0.502% |
+| N 16, 20 ps step | 334 | +0.12% | 7.6 ps | |
+| N 23.37, g preset 25% low | 456 | -0.21% | 12.1 ps | |
+| N 24, spread, g preset 30% high | 475 | +0.34% | 13.0 ps | 0.500% |
+| Kdco stored 20% low | 318 | +0.17% | 13.7 ps | |
+| Kdco stored 25% high | 407 | +0.02% | 14.3 ps | |
+| Start 9.5 ns late, code 30 LSB low | 307 | +0.06% | 14.3 ps | |
+| Reference stopped for 5 us at cycle 700 | 522, then 292 after the return | +0.10% | 14.8 ps | |
 
-The lock cycle counts from the start of the run and includes five cycles of reset and the 42 cycles of the start sequence. In the case with the reference stopped, `lor` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls at once without a clock edge, and the relock count includes the 16-cycle wait.
+The lock cycle counts from the start of the run and includes five cycles of reset and the 42 cycles of the start sequence. Lock now waits for the settled gain, so at integer N, where the gain is measured only through the excitation sequence, it comes later than with spread or a fractional N. In the case with the reference stopped, `lor_async` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls within the first cycles after the return, once the synchronised flag has stopped the loop, and the relock count includes the 16-cycle wait.
