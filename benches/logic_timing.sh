@@ -66,3 +66,17 @@ sta -no_splash -exit "$folder/sta.tcl" > "$folder/sta.log" 2>&1 || { tail -20 "$
 slack=$(sed -n 's/^setup_slack_ns = \(-\?[0-9][0-9]*\.[0-9]*\)$/\1/p' "$folder/sta.log")
 [ -n "$slack" ] || { tail -20 "$folder/sta.log" >&2; die "sta gave no slack"; }
 grep -E "^(setup_slack_ns|critical_start|critical_end) = " "$folder/sta.log"
+
+# the same netlist buffered and sized by OpenROAD's repair, still unplaced, with the
+# platform's wire RC and a fanout limit of 16
+platform=${FLOW_HOME:-}/platforms/sky130hd
+[ -f "$platform/setRC.tcl" ] || die "no sky130hd platform under FLOW_HOME"
+command -v openroad >/dev/null || die "openroad not found"
+sed -e '/^report_checks/d' -e '/^exit$/d' "$folder/sta.tcl" | sed '/^read_liberty/i read_lef '"$platform"'/lef/sky130_fd_sc_hd.tlef\nread_lef '"$platform"'/lef/sky130_fd_sc_hd_merged.lef' \
+  | sed 's/^puts \[format "setup_slack_ns/puts [format "repaired_setup_slack_ns/; s/^puts "critical_start/puts "repaired_critical_start/; s/^puts "critical_end/puts "repaired_critical_end/' \
+  | sed '/^set path/i source '"$platform"'/setRC.tcl\nset_max_fanout 16 [current_design]\nrepair_design\nrepair_timing -setup' > "$folder/repair.tcl"
+echo "report_checks -path_delay max -path_group ref_clk -format full -digits 3" >> "$folder/repair.tcl"
+echo "exit" >> "$folder/repair.tcl"
+openroad -no_splash -exit "$folder/repair.tcl" > "$folder/repair.log" 2>&1 || { tail -20 "$folder/repair.log" >&2; die "openroad failed"; }
+grep -qE "^repaired_setup_slack_ns = -?[0-9]" "$folder/repair.log" || { tail -20 "$folder/repair.log" >&2; die "repair gave no slack"; }
+grep -E "^repaired_(setup_slack_ns|critical_start|critical_end) = " "$folder/repair.log"

@@ -24,7 +24,7 @@ endmodule
 
 
 def run(tmp_path, sources, period=None, environment=None):
-    for tool in ("yosys", "sta"):
+    for tool in ("yosys", "sta", "openroad"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
     settings = dict(os.environ, **(environment or {}))
@@ -50,6 +50,9 @@ def test_half_period_path_is_the_worst(tmp_path, design):
     assert 8.0 < float(figures["setup_slack_ns"]) < 9.7
     assert figures["critical_start"].startswith("q[")
     assert figures["critical_end"].startswith("z[")
+    # repair can only help, and a path with slack to spare is left alone
+    assert float(figures["repaired_setup_slack_ns"]) >= float(figures["setup_slack_ns"])
+    assert figures["repaired_critical_end"].startswith("z[")
 
 
 def test_period_moves_the_slack_by_half_its_change(tmp_path, design):
@@ -63,3 +66,5 @@ def test_missing_source_or_library_fails(tmp_path, design):
     assert result.returncode != 0 and "setup_slack_ns" not in figures
     result, figures = run(tmp_path, [design], environment={"PDK_ROOT": str(tmp_path / "nokit")})
     assert result.returncode != 0 and "setup_slack_ns" not in figures
+    result, figures = run(tmp_path, [design], environment={"FLOW_HOME": str(tmp_path / "noflow")})
+    assert result.returncode != 0 and "repaired_setup_slack_ns" not in figures
