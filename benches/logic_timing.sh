@@ -23,12 +23,17 @@ for source in "$@"; do
 done
 mkdir -p "$folder"
 
-# Booth multipliers, then delay-driven mapping to the slow library. Kogge-Stone adders kept
-# ABC busy for more than ten minutes, so yosys's own carry-lookahead is used.
+# Booth multipliers and Sklansky adders, then delay-driven mapping to the slow library. The
+# generic mapping of synth's fine stage is skipped, and Kogge-Stone or Han-Carlson adders
+# kept ABC busy for more than ten minutes.
 TMPDIR=/tmp yosys -q -l "$folder/synth.log" -p "
   read_slang $*
   hierarchy -check -top $top
-  synth -top $top -flatten -booth
+  synth -top $top -flatten -booth -run :fine
+  memory_map
+  opt -full
+  techmap -map +/techmap.v -map +/choices/sklansky.v
+  opt -fast
   dfflibmap -liberty $liberty
   abc -liberty $liberty -D $((period_ns * 1000))
   opt_clean -purge
