@@ -1,0 +1,577 @@
+#!/usr/bin/env python3
+"""Model bench of devspread at one corner.
+
+Run by signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
+SIGNOFF_VDD come from the environment. The blocks are measured on transistors at the corner, the
+real-number model is fitted to them, and the model runs around the RTL in Icarus. Every figure line
+names the run that made it.
+"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from loop import BenchError  # noqa: E402
+from measure import waveform  # noqa: E402
+
+T_REF_PS = 1e12 / loop.F_REF
+BANDS = 16
+MID_CODE = 512
+# The sequencer's gain count uses codes 128 and 896, but at ss the operating point at code 128
+# fails every stepping method, so the curve is measured one code further out on each side.
+CURVE_CODES = (127, MID_CODE, 897)
+SPREAD = 0.005
+
+# oscillator runs: the first segment of a run starts the ring from its operating point and lets
+# the bias settle after the bypass opens; a band step settles within 0.1% in 2.5 ns
+FIRST_SETTLE = loop.FIRST_SETTLE
+BAND_SETTLE = 2.5e-9
+# at least two periods of a 0.5 GHz band
+MEASURE = 4.0e-9
+SUPPLY_DROP = 0.05
+
+# tdc fit: two warm-up windows set the ring's held state
+TDC_WARMUP = 2
+TDC_WINDOWS = tuple(1.5e-9 + 0.75e-9 * k for k in range(5))
+
+# model runs
+NOMINAL_STEP = 30e-12
+DEVIATION = 0.002
+TONES_HZ = tuple(1e3 * f for f in (250, 375, 500, 625, 750, 875, 1000, 1125, 1250, 1500, 1750))
+SETTLE_CYCLES = 250
+MEASURE_CYCLES = 800
+LOCK_LIMIT_US = 60.0
+NOMINAL_BANDWIDTH_HZ = 1e6
+TRACE_COLUMNS = ("cycle", "ref_offset_ps", "error_ps", "e_q", "gain", "lock")
+
+Case = namedtuple("Case", "name n spread")
+CASES = (
+    Case("spread_800", 16.0, True),
+    Case("spread_1200", 24.0, True),
+    Case("integer_1200", 24.0, False),
+)
+
+TableRow = namedtuple("TableRow", "mid low span exponent")
+Calibration = namedtuple("Calibration", "band code kdco gain c0")
+
+
+class NoFigure(BenchError):
+    """A case that ran but gave nothing to measure, such as a loop that never locked."""
+
+
+class CpuClock:
+    """CPU seconds of the bench and its waited children, split by step."""
+
+    def __init__(self):
+        self.steps = {}
+        self.last = self.total()
+
+    @staticmethod
+    def total():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def mark(self, step):
+        now = self.total()
+        self.steps[step] = self.steps.get(step, 0.0) + now - self.last
+        self.last = now
+
+
+# oscillator
+def segment_bounds(count):
+    """Start, start of measurement and end of each band segment of a run."""
+    bounds, start = [], 0.0
+    for k in range(count):
+        begin = start + (FIRST_SETTLE if k == 0 else BAND_SETTLE)
+        bounds.append((start, begin, begin + MEASURE))
+        start = begin + MEASURE
+    return bounds
+
+
+def oscillator_deck(corner, bands, runs):
+    """Oscillator with its loads. Every run starts from its own operating point at its (code, supply)
+    and steps through the same bands; alter and a new tran keep the parsed netlist."""
+    bounds = segment_bounds(len(bands))
+    stop = bounds[-1][2]
+    code, supply = runs[0]
+    lines = loop.prelude(corner, "oscillator at bands " + " ".join(map(str, bands)) + ", codes "
+                         + " ".join(str(c) for c, _ in runs), ["dco", "divider"])
+    lines[lines.index("vdd vdd 0 {vdd}")] = f"vdd vdd 0 {supply:g}"
+    lines[lines.index("vlogic vdd_logic 0 {vdd}")] = f"vlogic vdd_logic 0 {supply:g}"
+    for bit in range(10):
+        lines += [f"vc{bit} c{bit}_src 0 {corner.vdd if (code >> bit) & 1 else 0.0:g}",
+                  loop.logic_buffer(f"c{bit}_src", f"c{bit}")]
+    for bit in range(4):
+        levels = [corner.vdd if (band >> bit) & 1 else 0.0 for band in bands]
+        lines += [loop.stepped_source(f"vb{bit}", f"b{bit}_src", corner.vdd, levels, bounds),
+                  loop.logic_buffer(f"b{bit}_src", f"b{bit}")]
+    for bit in range(5):
+        level = corner.vdd if (int(loop.N_MEAN) >> bit) & 1 else 0.0
+        lines += [f"vp{bit} p{bit}_src 0 {level}", loop.logic_buffer(f"p{bit}_src", f"p_in{bit}")]
+    vdd = corner.vdd
+    lines += [
+        f"vbyp byp_src 0 pwl(0 {vdd:g} {loop.BYPASS_OFF:.3e} {vdd:g} {loop.BYPASS_OFF + 50e-12:.3e} 0)",
+        loop.logic_buffer("byp_src", "byp"),
+        "xdco " + " ".join(f"c{b}" for b in range(10)) + " " + " ".join(f"b{b}" for b in range(4))
+        + " byp osc vdd vss dco",
+        "xdiv osc " + " ".join(f"p_in{b}" for b in range(5)) + " div vdd vss divider",
+        "xbuf osc clk_out vdd vss clk_buffer",
+        "ctree clk_out 0 0.5p",
+        "xpre osc mon_clk vdd vss mon_prescaler",
+    ]
+    step = loop.MAX_STEP
+    analysis = []
+    for k, ((code, supply), (previous, previous_supply)) in enumerate(zip(runs, [runs[0]] + runs[:-1])):
+        analysis += [f"alter vc{bit} = {vdd if (code >> bit) & 1 else 0.0:g}"
+                     for bit in range(10) if (code ^ previous) >> bit & 1]
+        if supply != previous_supply:
+            analysis += [f"alter vdd = {supply:g}", f"alter vlogic = {supply:g}"]
+        analysis += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata osc{k}.txt v(osc) v(div)"]
+    return lines + loop.start_lines("xdco", analysis)
+
+
+def band_frequencies(t, osc, div, half, count):
+    """Frequency in each band segment from the rising edges inside its window, and the delays from
+    the last oscillator edge to each divider edge once the ring has settled."""
+    rises = waveform.crossings(t, osc, half, "rise")
+    frequencies = []
+    for k, (_, begin, end) in enumerate(segment_bounds(count)):
+        inside = rises[(rises > begin) & (rises <= end)]
+        if len(inside) < 2:
+            raise BenchError(f"band segment {k} gave {len(inside)} oscillator edges")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    delays = []
+    for edge in waveform.crossings(t, div, half, "rise"):
+        before = rises[rises < edge]
+        if edge > FIRST_SETTLE and len(before):
+            delays.append(edge - before[-1])
+    return frequencies, delays
+
+
+def measure_oscillator(corner, name, bands, runs):
+    """Frequencies (one list a run, one entry a band) and divider delays of one deck."""
+    folder, _, _ = loop.run_spice(corner, name, oscillator_deck(corner, bands, runs))
+    frequencies, delays = [], []
+    for k, (_, supply) in enumerate(runs):
+        t, traces = waveform.load_wrdata(folder / f"osc{k}.txt", ["osc", "div"])
+        found, run_delays = band_frequencies(t, traces["osc"], traces["div"], supply / 2, len(bands))
+        frequencies.append(found)
+        delays += run_delays
+    return frequencies, delays
+
+
+def fit_curve(low, middle, high):
+    """Table row f(c) = mid (low + span c/1024)^exponent through the frequencies at the three curve
+    codes, which lie symmetric about 512. With low + span/2 = 1, mid is the frequency at code 512.
+    Writing x = 1 + b (c - 512)/offset, the ratio of the two log steps fixes b and then the exponent."""
+    offset = CURVE_CODES[2] - MID_CODE
+    for value in (low, middle, high):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"oscillator frequency {value!r} is not positive")
+    if not low < middle < high:
+        raise BenchError(f"oscillator frequency does not rise with code ({low:.6g}, {middle:.6g}, {high:.6g} Hz)")
+    up, down = math.log(high / middle), math.log(low / middle)
+    ratio = up / down
+
+    def shape(b):
+        return math.log1p(b) / math.log1p(-b) - ratio
+
+    # shape rises from -inf to 0 as b runs from -1 to 1 and is -1 at b = 0, where the curve is an
+    # exponential; the limit is kept off by a small b
+    if abs(ratio + 1) < 1e-9:
+        b = 1e-6
+    else:
+        below, above = (-0.999999, -1e-12) if ratio < -1 else (1e-12, 0.999999)
+        for _ in range(200):
+            half = 0.5 * (below + above)
+            if shape(half) < 0:
+                below = half
+            else:
+                above = half
+        b = 0.5 * (below + above)
+    # both ends of the DAC must stay on the curve
+    if abs(b) * MID_CODE / offset >= 1:
+        raise BenchError(f"oscillator curve too bent to extend to the DAC's ends ({low:.6g}, {middle:.6g}, "
+                         f"{high:.6g} Hz)")
+    span = b * 1024 / offset
+    return TableRow(middle, 1 - span / 2, span, up / math.log1p(b))
+
+
+def table_frequency(row, code):
+    return row.mid * (row.low + row.span * code / 1024) ** row.exponent
+
+
+def build_table(mids, curves):
+    """A row per band. mids holds the 16 mid-code frequencies; curves maps a band to its frequencies at
+    the two outer curve codes. A band without a curve takes the shape of the nearest band that has one."""
+    if len(mids) != BANDS:
+        raise BenchError(f"{len(mids)} band frequencies, expected {BANDS}")
+    if not curves:
+        raise BenchError("no band has a measured curve")
+    for band in range(1, BANDS):
+        if not mids[band] < mids[band - 1]:
+            raise BenchError(f"band {band} runs at {mids[band] / 1e9:.4f} GHz, not below band {band - 1} "
+                             f"at {mids[band - 1] / 1e9:.4f} GHz")
+    shapes = {band: fit_curve(low, mids[band], high) for band, (low, high) in curves.items()}
+    table = []
+    for band in range(BANDS):
+        nearest = min(shapes, key=lambda b: (abs(b - band), b))
+        table.append(shapes[nearest]._replace(mid=mids[band]))
+    return table
+
+
+def write_table(path, table):
+    with open(path, "w") as handle:
+        for band, row in enumerate(table):
+            handle.write(f"{band} {row.mid:.6f} {row.low:.9f} {row.span:.9f} {row.exponent:.9f}\n")
+
+
+def read_table(path):
+    """The table as oscillator_model reads it."""
+    rows = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if len(fields) != 5:
+                raise BenchError(f"{path}:{number}: {len(fields)} fields, expected 5")
+            try:
+                band = int(fields[0])
+                values = [float(field) for field in fields[1:]]
+            except ValueError as error:
+                raise BenchError(f"{path}:{number}: {error}") from None
+            if not 0 <= band < BANDS or band in rows:
+                raise BenchError(f"{path}:{number}: band {band} out of range or repeated")
+            rows[band] = TableRow(*values)
+    if len(rows) != BANDS:
+        raise BenchError(f"{path} lacks bands {sorted(set(range(BANDS)) - set(rows))}")
+    return [rows[band] for band in range(BANDS)]
+
+
+def centre_frequency(case):
+    top = case.n * loop.F_REF
+    return top * (1 - SPREAD / 2) if case.spread else top
+
+
+def nearest_band(mids, frequency):
+    return min(range(len(mids)), key=lambda band: abs(mids[band] - frequency))
+
+
+def code_for(row, frequency):
+    """Code whose frequency is nearest, clamped to the DAC."""
+    codes = np.arange(1024)
+    return int(codes[np.argmin(np.abs(table_frequency(row, codes) - frequency))])
+
+
+def stored_calibration(table, case, step=NOMINAL_STEP):
+    """What the sequencer would store: the band nearest the spread's centre at mid-code, the code for
+    the top of the triangle, the chord gain between codes 128 and 896, the cancellation gain preset
+    from a nominal TDC step, and the window target."""
+    band = nearest_band([row.mid for row in table], centre_frequency(case))
+    row = table[band]
+    target = case.n * loop.F_REF
+    kdco = (table_frequency(row, 896) - table_frequency(row, 128)) / 768
+    period = 1 / target
+    return Calibration(band, code_for(row, target), kdco, period / step, loop.WINDOW_TARGET / period)
+
+
+# model response
+def read_trace(path):
+    """Columns of a model trace by name, as float arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no model trace at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        missing = [name for name in TRACE_COLUMNS if name not in header]
+        if missing:
+            raise BenchError(f"{path}: trace lacks columns {missing}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(fields[header.index(name)]) for name in TRACE_COLUMNS])
+            except ValueError as error:
+                raise BenchError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path}: trace holds too few cycles")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: non-finite value")
+    if np.any(np.diff(table[:, 0]) != 1):
+        raise BenchError(f"{path}: cycles are not consecutive")
+    return {name: table[:, k] for k, name in enumerate(TRACE_COLUMNS)}
+
+
+def output_phase(trace, n, c0):
+    """Output phase in ps at each divider edge: the reference offset plus the cancelled error. The
+    logic reports a window's e_q one cycle after it closed, so the last cycle has no phase."""
+    period = T_REF_PS / n
+    return trace["ref_offset_ps"][:-1] + trace["error_ps"][:-1] - (trace["e_q"][1:] + c0) * period
+
+
+def tone_gain(reference, output, tone_hz):
+    """Complex ratio of output to reference at one tone. Each is fitted with an offset, a line and
+    the tone together, so a residual frequency offset neither leaks into the tone nor takes part of
+    it over a short window."""
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if reference.ndim != 1 or reference.shape != output.shape:
+        raise BenchError("reference and output must be one-dimensional and of equal length")
+    if len(reference) * tone_hz / loop.F_REF < 1 or len(reference) < 16:
+        raise BenchError(f"fewer than one period of {tone_hz:g} Hz in {len(reference)} cycles")
+    k = np.arange(len(reference))
+    angle = 2 * np.pi * tone_hz / loop.F_REF * k
+    design = np.column_stack([np.ones(len(k)), k, np.cos(angle), np.sin(angle)])
+
+    def phasor(values):
+        fit, *_ = np.linalg.lstsq(design, values, rcond=None)
+        return complex(fit[3], fit[2])
+
+    reference_tone = phasor(reference)
+    if abs(reference_tone) < 1e-9 * max(1.0, float(np.max(np.abs(reference)))):
+        raise BenchError(f"the reference carries no tone at {tone_hz:g} Hz")
+    return phasor(output) / reference_tone
+
+
+def bandwidth(tones_hz, gains):
+    """The first -3 dB crossing, by interpolation of dB against log frequency between the tones around
+    it, and the peaking in dB (zero when the response never rises above 0 dB)."""
+    tones_hz = np.asarray(tones_hz, dtype=float)
+    magnitudes = np.abs(np.asarray(gains))
+    if len(tones_hz) < 2 or len(tones_hz) != len(magnitudes) or np.any(np.diff(tones_hz) <= 0):
+        raise BenchError("tones must rise, be at least two and have a gain each")
+    if not np.all(np.isfinite(magnitudes)) or np.any(magnitudes <= 0):
+        raise BenchError("a gain is zero or not finite")
+    gains_db = 20 * np.log10(magnitudes)
+    below = np.nonzero(gains_db < -3.0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise NoFigure("the -3 dB point is not bracketed by the tones")
+    i = below[0]
+    share = (gains_db[i - 1] + 3.0) / (gains_db[i - 1] - gains_db[i])
+    corner = math.exp(math.log(tones_hz[i - 1]) + share * math.log(tones_hz[i] / tones_hz[i - 1]))
+    return corner, max(0.0, float(np.max(gains_db)))
+
+
+def worst_case(results):
+    """Case whose bandwidth lies farthest from the 1 MHz nominal, and the largest peaking."""
+    if not results:
+        raise BenchError("no case to take the worst of")
+    bandwidth_case = max(results, key=lambda name: abs(results[name][0] - NOMINAL_BANDWIDTH_HZ))
+    peaking_case = max(results, key=lambda name: results[name][1])
+    return bandwidth_case, peaking_case
+
+
+def tone_windows(text):
+    """(tone, first cycle, last cycle) of each tone that the testbench reports."""
+    found = re.findall(r"^tone \d+: (\S+) Hz \S+ ps cycles (\d+) to (\d+)", text, re.M)
+    return [(float(hz), int(first), int(last)) for hz, first, last in found]
+
+
+def case_response(trace, windows, n, c0):
+    """Gain at each tone from the trace cycles of its window."""
+    phase = output_phase(trace, n, c0)
+    first_cycle = int(trace["cycle"][0])
+    gains = []
+    for tone, first, last in windows:
+        start, stop = first - first_cycle, last - first_cycle
+        if start < 0 or stop > len(phase) or stop - start < 16:
+            raise BenchError(f"tone {tone:g} Hz: cycles {first} to {last} are not in the trace")
+        gains.append(tone_gain(trace["ref_offset_ps"][start:stop], phase[start:stop], tone))
+    return gains
+
+
+def window_gain_error(trace, windows, true_gain):
+    """Mean cancellation gain over the tone windows, relative to the true steps per output period."""
+    first_cycle = int(trace["cycle"][0])
+    values = []
+    for _, first, last in windows:
+        start, stop = first - first_cycle, last - first_cycle
+        if start < 0 or stop > len(trace["gain"]) or stop <= start:
+            raise BenchError(f"cycles {first} to {last} are not in the trace")
+        values.append(trace["gain"][start:stop])
+    if not values or true_gain <= 0:
+        raise BenchError("no tone window or no true gain to compare with")
+    return float(np.mean(np.concatenate(values))) / true_gain - 1
+
+
+def build_model(folder):
+    """The testbench with the committed model and logic, compiled once."""
+    vvp = folder / "model_bench.vvp"
+    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "model_bench"] + [str(s) for s in sources] \
+        + [str(ROOT / "benches" / "model_bench.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on the model: {result.stderr.strip()[-2000:]}")
+    return vvp
+
+
+def run_case(vvp, folder, case, calibration, plusargs, step):
+    folder.mkdir(parents=True, exist_ok=True)
+    target = case.n * loop.F_REF
+    tones = folder / "tones.txt"
+    # The highest tones go first. Their phase error clears the lock flag, which holds the
+    # cancellation gain at its calibrated value through the tones that set the -3 dB point.
+    tones.write_text("".join(f"{tone:.6f} {DEVIATION / (2 * math.pi * tone) * 1e12:.4f}\n"
+                             for tone in sorted(TONES_HZ, reverse=True)))
+    trace = folder / "model.trace"
+    command = ["vvp", "-n", str(vvp), f"+n={case.n}", f"+spread={int(case.spread)}",
+               f"+band={calibration.band}", f"+code={calibration.code}", f"+kdco_hz={calibration.kdco:.3f}",
+               f"+gain={calibration.gain:.6f}", f"+c0_periods={calibration.c0:.6f}",
+               f"+lock_limit_us={LOCK_LIMIT_US}", f"+settle_cycles={SETTLE_CYCLES}",
+               f"+measure_cycles={MEASURE_CYCLES}", f"+tones={tones}", f"+trace={trace}"] + plusargs
+    (folder / "command.txt").write_text(" ".join(command) + "\n")
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "model_bench: done" not in result.stdout:
+        reason = re.search(r"^model_bench: (no lock.*)$", result.stdout, re.M)
+        if reason:
+            raise NoFigure(f"case {case.name}: {reason.group(1)}")
+        raise BenchError(f"case {case.name}: the model did not finish (exit {result.returncode}); "
+                         f"see {folder / 'model.log'}")
+    windows = sorted(tone_windows(result.stdout))
+    if [round(tone) for tone, _, _ in windows] != [round(tone) for tone in TONES_HZ]:
+        raise BenchError(f"case {case.name}: the testbench reported tones {[tone for tone, _, _ in windows]}")
+    samples = read_trace(trace)
+    return {
+        "gains": case_response(samples, windows, case.n, calibration.c0),
+        "gain_error": window_gain_error(samples, windows, 1 / target / step),
+        "lock_low": len(re.findall(r"^tone .* lock 0$", result.stdout, re.M)),
+    }
+
+
+# tdc
+def fit_tdc(corner):
+    windows = [2.0e-9] * TDC_WARMUP + list(TDC_WINDOWS)
+    sources = 5e-9 + np.arange(len(windows)) * loop.T_REF
+    stop = 5e-9 + (len(windows) - 1 + 0.8) * loop.T_REF
+    folder, _, _ = loop.run_spice(corner, "tdc_fit", loop.tdc_deck(corner, windows, stop))
+    names = ["ref_clk", "div"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
+    t, traces = waveform.load_wrdata(folder / "tdc.txt", names)
+    leads, codes = loop.tdc_codes(t, traces, corner.vdd, windows, sources, TDC_WARMUP)
+    return dict(loop.tdc_line(leads, codes), codes=codes)
+
+
+def main():
+    clock = CpuClock()
+    corner = loop.Corner()
+    model_folder = corner.folder / "model"
+    model_folder.mkdir(parents=True, exist_ok=True)
+
+    tdc = fit_tdc(corner)
+    clock.mark("tdc")
+    print("run tdc fit: transistors, windows 1.5 to 4.5 ns")
+    print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
+
+    # mid-code frequency of every band in one run
+    (mids,), delays = measure_oscillator(corner, "osc_bands", list(range(BANDS)), [(MID_CODE, corner.vdd)])
+    clock.mark("oscillator bands")
+    print(f"run oscillator bands: transistors, every band at code {MID_CODE} stepped in one run")
+    for band, frequency in enumerate(mids):
+        print(f"fit_band{band}_ghz = {frequency / 1e9:.5g}")
+
+    # outer curve codes of the bands the cases use, each code from its own operating point
+    used = sorted({nearest_band(mids, centre_frequency(case)) for case in CASES})
+    (lows, highs), curve_delays = measure_oscillator(
+        corner, "osc_curves", used, [(CURVE_CODES[0], corner.vdd), (CURVE_CODES[2], corner.vdd)])
+    delays += curve_delays
+    clock.mark("oscillator curves")
+    if not delays:
+        raise BenchError("the divider gave no edge in the oscillator runs")
+    curves = {band: (low, high) for band, low, high in zip(used, lows, highs)}
+    table = build_table(mids, curves)
+    divider_delay = float(np.median(delays))
+    print(f"run oscillator curves: transistors, bands {' '.join(map(str, used))} at codes "
+          f"{CURVE_CODES[0]} and {CURVE_CODES[2]}, each code from its own operating point")
+    for band in used:
+        low, high = curves[band]
+        print(f"fit_band{band}_code{CURVE_CODES[0]}_ghz = {low / 1e9:.5g}")
+        print(f"fit_band{band}_code{CURVE_CODES[2]}_ghz = {high / 1e9:.5g}")
+        chord = (table_frequency(table[band], 896) - table_frequency(table[band], 128)) / 768
+        print(f"fit_band{band}_kdco_khz = {chord / 1e3:.4g}")
+    print(f"fit_divider_delay_ps = {divider_delay * 1e12:.4g}")
+
+    calibrations = {case.name: stored_calibration(table, case) for case in CASES}
+
+    # supply sensitivity at the 1.2 GHz band and code
+    supply_case = calibrations["spread_1200"]
+    low_supply = corner.vdd * (1 - SUPPLY_DROP)
+    (dropped,), _ = measure_oscillator(corner, "osc_supply", [supply_case.band], [(supply_case.code, low_supply)])
+    clock.mark("oscillator supply")
+    nominal = table_frequency(table[supply_case.band], supply_case.code)
+    print(f"run oscillator supply: transistors, band {supply_case.band} code {supply_case.code} at "
+          f"{low_supply:.4g} V from its own operating point, against the fitted table at {corner.vdd:.4g} V")
+    print(f"osc_supply_nominal_ghz = {nominal / 1e9:.5g}")
+    print(f"osc_supply_low_ghz = {dropped[0] / 1e9:.5g}")
+    print(f"osc_supply_shift_pct = {100 * (dropped[0] / nominal - 1):.4g}")
+
+    # the model's parameter files
+    table_path = model_folder / "oscillator_table.txt"
+    write_table(table_path, table)
+    plusargs = [f"+osc_table={table_path}", f"+tdc_step_ps={tdc['step'] * 1e12:.4f}",
+                f"+divider_retime_ps={divider_delay * 1e12:.3f}"]
+    (model_folder / "plusargs.txt").write_text("".join(arg + "\n" for arg in plusargs))
+
+    vvp = build_model(model_folder)
+    clock.mark("model build")
+    results = {}
+    for case in CASES:
+        calibration = calibrations[case.name]
+        print(f"run model {case.name}: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, "
+              f"spread {'on' if case.spread else 'off'}, band {calibration.band} code {calibration.code}, "
+              f"gain chord {calibration.kdco / 1e3:.4g} kHz, cancellation gain preset for a "
+              f"{NOMINAL_STEP * 1e12:.0f} ps step, tones of {DEVIATION * 100:.3g}% peak deviation")
+        try:
+            run = run_case(vvp, model_folder / case.name, case, calibration, plusargs, tdc["step"])
+            corner_hz, peaking = bandwidth(TONES_HZ, run["gains"])
+        except NoFigure as error:
+            print(f"model {case.name}: no figure, {error}")
+            continue
+        finally:
+            clock.mark(f"model {case.name}")
+        results[case.name] = (corner_hz, peaking)
+        for tone, gain in zip(TONES_HZ, run["gains"]):
+            print(f"model {case.name} tone {tone / 1e6:.3f} MHz: {20 * math.log10(abs(gain)):+.2f} dB "
+                  f"{math.degrees(np.angle(gain)):+.1f} deg")
+        print(f"bw_mhz_{case.name} = {corner_hz / 1e6:.4g}")
+        print(f"peaking_db_{case.name} = {peaking:.3g}")
+        print(f"gain_error_pct_{case.name} = {100 * run['gain_error']:.3g}")
+        print(f"model {case.name}: lock flag low at the end of {run['lock_low']} of {len(TONES_HZ)} tone windows, "
+              "which holds the cancellation gain but does not act on the loop")
+
+    if len(results) == len(CASES):
+        bandwidth_case, peaking_case = worst_case(results)
+        print(f"bw_mhz: case farthest from 1 MHz, {bandwidth_case}")
+        print(f"bw_mhz = {results[bandwidth_case][0] / 1e6:.4g}")
+        print(f"peaking_db: largest, {peaking_case}")
+        print(f"peaking_db = {results[peaking_case][1]:.3g}")
+    else:
+        print(f"bw_mhz and peaking_db: not printed, {len(CASES) - len(results)} of {len(CASES)} cases gave no figure")
+
+    clock.mark("figures")
+    for step, seconds in clock.steps.items():
+        print(f"cpu {step}: {seconds:.1f} s")
+    print(f"cpu_minutes = {CpuClock.total() / 60:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, FileNotFoundError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

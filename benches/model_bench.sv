@@ -1,0 +1,135 @@
+`timescale 1ps/1fs
+
+module model_bench;
+
+  logic        rst_n = 1'b0;
+  logic        restart = 1'b0;
+  logic [28:0] n_target;
+  logic        spread_enable;
+  logic        cal_stored = 1'b1;
+  logic [3:0]  cal_band;
+  logic [9:0]  cal_code;
+  logic [23:0] cal_gain;
+  logic [23:0] cal_kdco;
+  logic [15:0] cal_c0;
+  logic [9:0]  lock_cycles = 10'd64;
+  logic [15:0] bias_wait_cycles = 16'd100;
+  logic        ref_clk;
+  logic        lock;
+  logic        lol;
+
+  pll_model pll (
+    .rst_n, .restart, .n_target, .spread_enable, .cal_stored,
+    .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
+    .lock_cycles, .bias_wait_cycles,
+    .ref_clk, .lock, .lol
+  );
+
+  real    n_value;
+  int     spread;
+  int     band;
+  int     code;
+  real    kdco_hz;
+  real    gain;
+  real    c0_periods;
+  real    lock_limit_us;
+  int     settle_cycles;
+  int     measure_cycles;
+  string  tone_file;
+  real    tone_hz [$];
+  real    tone_ps [$];
+  real    period_ps;
+  int     fd;
+  int     fields;
+  real    hz;
+  real    amplitude;
+  longint first;
+  longint last;
+  real    previous_offset;
+
+  task automatic need_real(input string name, output real value);
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "model_bench: no +%s given", name);
+  endtask
+
+  task automatic need_int(input string name, output int value);
+    if (!$value$plusargs({name, "=%d"}, value)) $fatal(1, "model_bench: no +%s given", name);
+  endtask
+
+  task automatic cycles(input longint count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  initial begin
+    need_real("n", n_value);
+    need_int("spread", spread);
+    need_int("band", band);
+    need_int("code", code);
+    need_real("kdco_hz", kdco_hz);
+    need_real("gain", gain);
+    need_real("c0_periods", c0_periods);
+    need_real("lock_limit_us", lock_limit_us);
+    need_int("settle_cycles", settle_cycles);
+    need_int("measure_cycles", measure_cycles);
+    if (!$value$plusargs("tones=%s", tone_file)) $fatal(1, "model_bench: no +tones given");
+    if (band < 0 || band > 15 || code < 0 || code > 1023 || kdco_hz < 1.0 || gain <= 0.0)
+      $fatal(1, "model_bench: stored calibration out of range");
+
+    // one tone a line: frequency in Hz, reference phase amplitude in ps
+    fd = $fopen(tone_file, "r");
+    if (fd == 0) $fatal(1, "model_bench: cannot open %s", tone_file);
+    forever begin
+      fields = $fscanf(fd, "%f %f\n", hz, amplitude);
+      if (fields < 0) break;
+      if (fields != 2 || hz <= 0.0 || amplitude <= 0.0) $fatal(1, "model_bench: unreadable line in %s", tone_file);
+      tone_hz.push_back(hz);
+      tone_ps.push_back(amplitude);
+    end
+    $fclose(fd);
+    if (tone_hz.size() == 0) $fatal(1, "model_bench: %s holds no tone", tone_file);
+
+    n_target = $rtoi(n_value * 16777216.0);
+    spread_enable = spread != 0;
+    cal_band = band[3:0];
+    cal_code = code[9:0];
+    cal_kdco = $rtoi(kdco_hz);
+    cal_gain = $rtoi(gain * 65536.0 + 0.5);
+    cal_c0 = $rtoi(c0_periods * 4096.0 + 0.5);
+    period_ps = pll.reference.period_ps;
+    // the tones move the mean frequency beyond the spread bounds on purpose
+    pll.check_spread_bounds = 1'b0;
+
+    #200000.0;
+    rst_n = 1'b1;
+    while (!lock && $realtime < lock_limit_us * 1.0e6) @(posedge ref_clk);
+    if (!lock) begin
+      $display("model_bench: no lock within %.1f us", lock_limit_us);
+      $finish;
+    end
+    $display("model_bench: lock at cycle %0d", pll.cycles);
+
+    // A tone starts at a reference edge with zero phase, and the next one waits for a
+    // zero crossing of the last, so the reference never takes a phase step.
+    foreach (tone_hz[k]) begin
+      pll.reference.modulation_at_ps = ($floor($realtime / period_ps) + 1.5) * period_ps;
+      pll.reference.modulation_hz = tone_hz[k];
+      pll.reference.modulation_ps = tone_ps[k];
+      cycles(2 + settle_cycles);
+      first = pll.cycles;
+      cycles(measure_cycles);
+      last = pll.cycles;
+      $display("tone %0d: %.6e Hz %.4f ps cycles %0d to %0d lock %b", k, tone_hz[k], tone_ps[k], first, last, lock);
+      previous_offset = pll.reference_offset_ps;
+      forever begin
+        @(posedge ref_clk);
+        if ((previous_offset <= 0.0) != (pll.reference_offset_ps <= 0.0)) break;
+        previous_offset = pll.reference_offset_ps;
+      end
+      pll.reference.modulation_ps = 0.0;
+    end
+
+    $display("model_bench: assertions %0d %s", pll.assertion_failures, pll.first_assertion);
+    $display("model_bench: done");
+    $finish;
+  end
+
+endmodule

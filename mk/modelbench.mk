@@ -1,0 +1,25 @@
+.PHONY: modelbench modelbench-test
+.PRECIOUS: $(BUILD)/modelbench/%/header.spice
+
+MODELBENCH_CORNERS := tt ss ff
+MODELBENCH_LEAVES := $(addprefix circuits/,$(addsuffix .spice,ref_receiver tdc_window gro tdc_counter \
+  dco_ring dco_bank dco_dac bias_gen div23 div_retime mon_prescaler clk_buffer))
+
+modelbench-test:
+	$(PYTHON) -m pytest -q tests/test_model_bench_fit.py
+
+$(BUILD)/modelbench/%/header.spice: benches/corner_header.sh
+	mkdir -p $(dir $@)
+	benches/corner_header.sh $* > $@
+
+$(BUILD)/modelbench/cells.spice: $(MODELBENCH_LEAVES)
+	mkdir -p $(dir $@)
+	cat $^ > $@
+
+# the command bench as signoff runs it, one folder a corner
+modelbench: $(addprefix modelbench-,$(MODELBENCH_CORNERS))
+
+modelbench-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice benches/model.py benches/model_bench.sv
+	set -o pipefail; SIGNOFF_HEADER=$(abspath $<) SIGNOFF_NETLIST=$(abspath $(BUILD)/modelbench/cells.spice) \
+	  SIGNOFF_DIR=$(abspath $(BUILD)/modelbench/$*/run) SIGNOFF_CORNER=$* \
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model.py | tee $(BUILD)/modelbench/$*/result.txt

@@ -1,0 +1,462 @@
+import math
+import re
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+from loop import BenchError  # noqa: E402
+
+VDD = 1.8
+
+
+def curve_points(row):
+    return [model.table_frequency(row, code) for code in model.CURVE_CODES]
+
+
+def falling_mids(top=1.6e9, ratio=1.08):
+    return [top / ratio ** band for band in range(model.BANDS)]
+
+
+# oscillator table
+@pytest.mark.parametrize("row", [
+    model.TableRow(1.2e9, 0.8, 0.4, 0.9),
+    model.TableRow(0.9e9, 0.7, 0.5, 1.3),
+    model.TableRow(1.0e9, 1.2, -0.3, -0.8),
+])
+def test_curve_fit_reproduces_the_table_at_every_code(row):
+    fitted = model.fit_curve(*curve_points(row))
+    for code in (0, 128, 300, 512, 700, 896, 1023):
+        assert model.table_frequency(fitted, code) == pytest.approx(model.table_frequency(row, code), rel=1e-7)
+    assert fitted.mid == pytest.approx(model.table_frequency(row, 512), rel=1e-12)
+    assert fitted.low + fitted.span / 2 == pytest.approx(1.0)
+
+
+def test_curve_fit_of_a_straight_line_has_unit_exponent():
+    fitted = model.fit_curve(0.8e9, 1.0e9, 1.2e9)
+    offset = model.CURVE_CODES[2] - 512
+    assert fitted.exponent == pytest.approx(1.0, rel=1e-6)
+    assert model.table_frequency(fitted, 0) == pytest.approx(1.0e9 * (1 - 512 / offset * 0.2), rel=1e-6)
+    assert model.table_frequency(fitted, model.CURVE_CODES[0]) == pytest.approx(0.8e9, rel=1e-9)
+
+
+def test_curve_fit_of_an_exponential_stays_finite():
+    fitted = model.fit_curve(1e9 / 1.1, 1e9, 1.1e9)
+    offset = model.CURVE_CODES[2] - 512
+    assert model.table_frequency(fitted, 700) == pytest.approx(1e9 * 1.1 ** ((700 - 512) / offset), rel=1e-4)
+
+
+@pytest.mark.parametrize("points", [
+    (1.0e9, 0.9e9, 1.1e9),
+    (0.9e9, 1.1e9, 1.0e9),
+    (0.0, 1.0e9, 1.1e9),
+    (0.9e9, float("nan"), 1.1e9),
+    (0.2e9, 1.0e9, 1.01e9),
+])
+def test_curve_fit_rejects_a_curve_it_cannot_hold(points):
+    with pytest.raises(BenchError):
+        model.fit_curve(*points)
+
+
+def test_table_keeps_each_band_at_its_own_frequency():
+    mids = falling_mids()
+    curves = {3: (mids[3] * 0.6 ** 0.9, mids[3] * 1.4 ** 0.9),
+              12: (mids[12] * (0.7 + 0.6 * 0.125) ** 1.2 / (0.7 + 0.3) ** 1.2,
+                   mids[12] * (0.7 + 0.6 * 0.875) ** 1.2 / (0.7 + 0.3) ** 1.2)}
+    table = model.build_table(mids, curves)
+    assert [row.mid for row in table] == mids
+    # bands take the shape of the nearest measured band, on either side
+    high = model.CURVE_CODES[2]
+    for band in (0, 3, 5, 7):
+        assert model.table_frequency(table[band], high) / mids[band] == pytest.approx(1.4 ** 0.9 / 1.0, rel=1e-6)
+    for band in (8, 12, 15):
+        expected = (0.7 + 0.6 * 0.875) ** 1.2 / (0.7 + 0.3) ** 1.2
+        assert model.table_frequency(table[band], high) / mids[band] == pytest.approx(expected, rel=1e-6)
+
+
+def test_table_rejects_swapped_bands():
+    mids = falling_mids()
+    mids[4], mids[5] = mids[5], mids[4]
+    with pytest.raises(BenchError, match="band 5"):
+        model.build_table(mids, {5: (mids[5] * 0.8, mids[5] * 1.2)})
+
+
+def test_table_needs_every_band_and_a_curve():
+    mids = falling_mids()
+    with pytest.raises(BenchError):
+        model.build_table(mids[:15], {3: (mids[3] * 0.8, mids[3] * 1.2)})
+    with pytest.raises(BenchError):
+        model.build_table(mids, {})
+
+
+def test_table_file_round_trip(tmp_path):
+    mids = falling_mids()
+    table = model.build_table(mids, {4: (mids[4] * 0.8, mids[4] * 1.2)})
+    path = tmp_path / "table.txt"
+    model.write_table(path, table)
+    for written, read in zip(table, model.read_table(path)):
+        for code in (0, 512, 1023):
+            assert model.table_frequency(read, code) == pytest.approx(model.table_frequency(written, code), rel=1e-8)
+
+
+@pytest.mark.parametrize("text", [
+    "0 1e9 0.8 0.4\n",
+    "zero 1e9 0.8 0.4 0.9\n",
+    "".join(f"{band} 1e9 0.8 0.4 0.9\n" for band in range(15)),
+    "".join(f"{min(band, 14)} 1e9 0.8 0.4 0.9\n" for band in range(16)),
+])
+def test_garbled_table_file_fails(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        model.read_table(path)
+
+
+def test_oscillator_model_reads_the_written_table(tmp_path):
+    mids = falling_mids()
+    table = model.build_table(mids, {6: (mids[6] * 0.78, mids[6] * 1.19)})
+    model.write_table(tmp_path / "table.txt", table)
+    top = tmp_path / "top.sv"
+    top.write_text("""`timescale 1ps/1fs
+module top;
+  logic [3:0] band = 4'd0;
+  logic [9:0] code = 10'd0;
+  logic out;
+  real frequency_hz;
+  oscillator_model dco (.band, .code, .out, .frequency_hz);
+  initial begin
+    #1;
+    for (int b = 0; b < 16; b += 5)
+      for (int c = 0; c < 1024; c += 341)
+        $display("%0d %0d %.6f", b, c, dco.frequency(b, c));
+    $finish;
+  end
+endmodule
+""")
+    vvp = tmp_path / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "top", str(ROOT / "model" / "oscillator_model.sv"),
+                    str(top)], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+osc_table={tmp_path / 'table.txt'}"],
+                            capture_output=True, text=True, check=True)
+    lines = [line.split() for line in result.stdout.splitlines() if len(line.split()) == 3]
+    assert len(lines) == 16
+    for band, code, frequency in lines:
+        assert float(frequency) == pytest.approx(model.table_frequency(table[int(band)], int(code)), rel=1e-7)
+
+
+# stored calibration
+def test_calibration_takes_the_band_nearest_the_spread_centre():
+    mids = [1.4e9, 1.3e9, 1.2025e9, 1.196e9] + [1.1e9 / 1.05 ** k for k in range(12)]
+    table = model.build_table(mids, {2: (mids[2] * 0.8, mids[2] * 1.2)})
+    spread = model.stored_calibration(table, model.Case("s", 24.0, True))
+    integer = model.stored_calibration(table, model.Case("i", 24.0, False))
+    assert spread.band == 3
+    assert integer.band == 2
+
+
+def test_calibration_gain_code_and_targets():
+    mids = falling_mids(1.7e9, 1.1)
+    table = model.build_table(mids, {4: (mids[4] * 0.75, mids[4] * 1.22)})
+    calibration = model.stored_calibration(table, model.Case("i", 24.0, False), step=25e-12)
+    row = table[calibration.band]
+    assert calibration.band == 4
+    low, high = model.CURVE_CODES[0], model.CURVE_CODES[2]
+    assert model.table_frequency(row, low) == pytest.approx(mids[4] * 0.75, rel=1e-9)
+    assert model.table_frequency(row, high) == pytest.approx(mids[4] * 1.22, rel=1e-9)
+    chord = (model.table_frequency(row, 896) - model.table_frequency(row, 128)) / 768
+    assert calibration.kdco == pytest.approx(chord, rel=1e-9)
+    assert calibration.kdco == pytest.approx(mids[4] * 0.47 / (high - low), rel=0.01)
+    assert calibration.gain == pytest.approx(833.333 / 25, rel=1e-5)
+    assert calibration.c0 == pytest.approx(2.0 / 0.833333, rel=1e-5)
+    assert abs(model.table_frequency(row, calibration.code) - 1.2e9) <= calibration.kdco
+
+
+# model response
+def synthetic_trace(theta_out, reference, e_q, n=24.0, c0=2.4):
+    """A trace whose cancelled error gives theta_out; e_q of a cycle is reported a row later."""
+    period = model.T_REF_PS / n
+    cycles = len(reference)
+    error = np.zeros(cycles)
+    error[:-1] = theta_out[:-1] - reference[:-1] + (e_q[1:] + c0) * period
+    return {"cycle": np.arange(100, 100 + cycles, dtype=float), "ref_offset_ps": reference,
+            "error_ps": error, "e_q": e_q, "lock": np.ones(cycles)}
+
+
+def test_output_phase_takes_e_q_from_the_next_row():
+    rng = np.random.default_rng(1)
+    cycles = 200
+    reference = 50 * np.sin(np.arange(cycles) / 7)
+    theta = 30 * np.cos(np.arange(cycles) / 5)
+    e_q = rng.uniform(-1, 2, cycles)
+    trace = synthetic_trace(theta, reference, e_q)
+    assert np.allclose(model.output_phase(trace, 24.0, 2.4), theta[:-1], atol=1e-9)
+    shifted = dict(trace, e_q=np.roll(e_q, 1))
+    assert not np.allclose(model.output_phase(shifted, 24.0, 2.4), theta[:-1], atol=1.0)
+
+
+@pytest.mark.parametrize("gain", [0.7 * np.exp(-0.9j), 1.15 * np.exp(-0.2j)])
+def test_tone_gain_reads_a_known_ratio_through_a_drift(gain):
+    tone = 625e3
+    k = np.arange(400)
+    phase = 2 * np.pi * tone / 50e6 * k
+    reference = 300 * np.sin(phase)
+    output = 300 * abs(gain) * np.sin(phase + np.angle(gain)) + 0.8 * k + 40
+    assert model.tone_gain(reference, output, tone) == pytest.approx(gain, abs=1e-6)
+
+
+def test_tone_gain_needs_a_tone_and_a_period():
+    with pytest.raises(BenchError):
+        model.tone_gain(np.zeros(400), np.ones(400), 1e6)
+    with pytest.raises(BenchError):
+        model.tone_gain(np.ones(40), np.ones(40), 250e3)
+    with pytest.raises(BenchError):
+        model.tone_gain(np.ones(400), np.ones(399), 1e6)
+
+
+def first_order(f, corner):
+    return 1 / (1 + 1j * f / corner)
+
+
+def second_order(f, natural, zeta):
+    s = 2j * np.pi * f
+    w = 2 * np.pi * natural
+    return w ** 2 / (s ** 2 + 2 * zeta * w * s + w ** 2)
+
+
+def type_two(f, natural, zeta):
+    s = 2j * np.pi * f
+    w = 2 * np.pi * natural
+    return (2 * zeta * w * s + w ** 2) / (s ** 2 + 2 * zeta * w * s + w ** 2)
+
+
+def exact_corner(response):
+    grid = np.logspace(4, 8, 400001)
+    db = 20 * np.log10(np.abs(response(grid)))
+    return grid[np.nonzero(db < -3)[0][0]], max(0.0, db.max())
+
+
+@pytest.mark.parametrize("response", [
+    lambda f: first_order(f, 1.0e6),
+    lambda f: first_order(f, 0.8e6),
+    lambda f: second_order(f, 0.9e6, 0.5),
+    lambda f: second_order(f, 0.7e6, 0.9),
+    lambda f: type_two(f, 0.3e6, 1.1),
+    lambda f: type_two(f, 0.45e6, 0.8),
+])
+def test_bandwidth_of_known_responses(response):
+    tones = np.array(model.TONES_HZ)
+    corner, peaking = model.bandwidth(tones, response(tones))
+    expected_corner, expected_peaking = exact_corner(response)
+    assert corner == pytest.approx(expected_corner, rel=0.02)
+    assert peaking == pytest.approx(expected_peaking, abs=0.1)
+
+
+def test_bandwidth_of_a_first_order_response_is_its_pole():
+    tones = np.array(model.TONES_HZ)
+    corner, peaking = model.bandwidth(tones, first_order(tones, 1.0e6))
+    assert corner == pytest.approx(1.0e6, rel=0.01)
+    assert peaking == 0.0
+
+
+def test_bandwidth_not_bracketed_gives_no_figure():
+    tones = np.array(model.TONES_HZ)
+    with pytest.raises(model.NoFigure):
+        model.bandwidth(tones, first_order(tones, 5e6))
+    with pytest.raises(model.NoFigure):
+        model.bandwidth(tones, first_order(tones, 0.1e6))
+
+
+def test_bandwidth_rejects_garbled_tones():
+    with pytest.raises(BenchError):
+        model.bandwidth([1e6], [0.5])
+    with pytest.raises(BenchError):
+        model.bandwidth([1e6, 0.5e6], [1.0, 0.5])
+    with pytest.raises(BenchError):
+        model.bandwidth([0.5e6, 1e6], [1.0, 0.0])
+    with pytest.raises(BenchError):
+        model.bandwidth([0.5e6, 1e6], [1.0])
+
+
+def test_response_of_a_synthetic_loop_trace():
+    n, c0 = 16.0, 3.1
+    rng = np.random.default_rng(3)
+    windows, pieces, cycle = [], [], 0
+    for tone in model.TONES_HZ:
+        k = np.arange(650)
+        reference = 400 * np.sin(2 * np.pi * tone / 50e6 * k)
+        gain = type_two(tone, 0.3e6, 1.1)
+        theta = 400 * abs(gain) * np.sin(2 * np.pi * tone / 50e6 * k + np.angle(gain))
+        pieces.append((reference, theta))
+        windows.append((tone, 100 + cycle + 250, 100 + cycle + 650))
+        cycle += 650
+    # the last window needs the row after it for its e_q
+    reference = np.concatenate([piece[0] for piece in pieces] + [[0.0]])
+    theta = np.concatenate([piece[1] for piece in pieces] + [[0.0]])
+    trace = synthetic_trace(theta, reference, rng.uniform(-1, 2, len(reference)), n, c0)
+    gains = model.case_response(trace, windows, n, c0)
+    corner, _ = model.bandwidth(model.TONES_HZ, gains)
+    expected, _ = exact_corner(lambda f: type_two(f, 0.3e6, 1.1))
+    assert corner == pytest.approx(expected, rel=0.03)
+    with pytest.raises(BenchError):
+        model.case_response(trace, [(1e6, 90, 500)], n, c0)
+
+
+def test_worst_case_in_both_orders():
+    low, high = ("a", (0.78e6, 1.1)), ("b", (1.2e6, 1.6))
+    for order in ([low, high], [high, low]):
+        bandwidth_case, peaking_case = model.worst_case(dict(order))
+        assert bandwidth_case == "a"
+        assert peaking_case == "b"
+    wide = ("c", (1.24e6, 0.4))
+    for order in ([low, wide], [wide, low]):
+        assert model.worst_case(dict(order)) == ("c", "a")
+    with pytest.raises(BenchError):
+        model.worst_case({})
+
+
+def test_tone_windows_from_the_testbench_log():
+    text = ("model_bench: lock at cycle 300\n"
+            "tone 0: 2.500000e+05 Hz 2122.0659 ps cycles 561 to 961 lock 1\n"
+            "tone 1: 1.000000e+06 Hz 530.5 ps cycles 1200 to 1600 lock 0\n")
+    assert model.tone_windows(text) == [(250e3, 561, 961), (1e6, 1200, 1600)]
+
+
+# traces
+TRACE_HEADER = ("cycle time_ns ref_offset_ps divided_ps error_ps periods sign over tdc_phase tdc_code code_valid e_q "
+                "phi gain band dac modulus lock lol frequency_hz oscillator_edges oscillator_edge_ps")
+
+
+def trace_line(cycle, error=1900.0, e_q=0.25):
+    return f"{cycle} 0 12.5 0 {error} 24 1 0 0 0 1 {e_q} 0 33.3 5 500 24 1 0 1.2e9 0 0"
+
+
+def test_trace_reads_by_column_name(tmp_path):
+    path = tmp_path / "model.trace"
+    path.write_text(TRACE_HEADER + "\n" + "\n".join(trace_line(c, 1900 + c, 0.1 * c) for c in range(5, 9)) + "\n")
+    trace = model.read_trace(path)
+    assert list(trace["cycle"]) == [5, 6, 7, 8]
+    assert list(trace["error_ps"]) == [1905, 1906, 1907, 1908]
+    assert trace["e_q"][2] == pytest.approx(0.7)
+    assert trace["ref_offset_ps"][0] == 12.5
+
+
+@pytest.mark.parametrize("text", [
+    TRACE_HEADER.replace(" e_q", "") + "\n" + "\n".join(trace_line(c) for c in range(3)),
+    TRACE_HEADER + "\n" + trace_line(1) + "\n" + trace_line(2).replace("1900.0", "x") + "\n",
+    TRACE_HEADER + "\n" + trace_line(1) + "\n" + trace_line(2)[:-4] + "\n",
+    TRACE_HEADER + "\n" + trace_line(1) + "\n" + trace_line(3) + "\n",
+    TRACE_HEADER + "\n" + trace_line(1) + "\n",
+    "",
+])
+def test_garbled_trace_fails(tmp_path, text):
+    path = tmp_path / "model.trace"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        model.read_trace(path)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(BenchError):
+        model.read_trace(tmp_path / "none.trace")
+
+
+# oscillator runs
+def ring(frequencies, bounds, stop, divider_delay=None, divide=24):
+    """Square oscillator trace that takes each frequency from the start of its segment, and a divider
+    that rises divider_delay after every divide-th oscillator edge."""
+    starts = [start for start, _, _ in bounds]
+    edges, now = [], 0.0
+    while now < stop:
+        edges.append(now)
+        now += 1 / frequencies[np.searchsorted(starts, now, side="right") - 1]
+    edges = np.array(edges)
+    t = np.arange(0.0, stop, 2e-12)
+    osc = np.zeros_like(t)
+    for edge, following in zip(edges, np.append(edges[1:], stop)):
+        osc[(t >= edge) & (t < (edge + following) / 2)] = VDD
+    div = np.zeros_like(t)
+    if divider_delay is not None:
+        for edge in edges[::divide]:
+            div[(t >= edge + divider_delay) & (t < edge + divider_delay + 2e-9)] = VDD
+    return t, osc, div
+
+
+def test_band_frequencies_of_a_known_ring():
+    frequencies = [1.5e9, 1.2e9, 0.9e9, 0.47e9]
+    bounds = model.segment_bounds(len(frequencies))
+    t, osc, div = ring(frequencies, bounds, bounds[-1][2], divider_delay=140e-12, divide=8)
+    found, delays = model.band_frequencies(t, osc, div, VDD / 2, len(frequencies))
+    assert found == pytest.approx(frequencies, rel=2e-3)
+    assert delays
+    assert np.median(delays) == pytest.approx(140e-12, abs=5e-12)
+
+
+def test_band_frequencies_need_two_edges():
+    frequencies = [1.2e9, 0.15e9]
+    bounds = model.segment_bounds(len(frequencies))
+    t, osc, div = ring(frequencies, bounds, bounds[-1][2])
+    with pytest.raises(BenchError, match="segment 1"):
+        model.band_frequencies(t, osc, div, VDD / 2, len(frequencies))
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.folder = folder
+        self.name = "tt"
+        self.vdd = VDD
+
+
+def test_oscillator_deck_sets_each_run(tmp_path):
+    deck = model.oscillator_deck(FakeCorner(tmp_path), [9, 2], [(128, VDD), (896, VDD), (531, 1.71)])
+    code = {bit: None for bit in range(10)}
+    for line in deck:
+        fields = line.split()
+        if fields and fields[0].startswith("vc") and len(fields) == 4:
+            code[int(fields[0][2:])] = float(fields[3])
+    assert sum(1 << bit for bit, level in code.items() if level > VDD / 2) == 128
+    runs, supplies, supply = [], [], VDD
+    for line in deck:
+        if line.startswith("alter vc"):
+            name, level = line.split()[1], float(line.split()[3])
+            code[int(name[2:])] = level
+        elif line.startswith("alter vdd"):
+            supply = float(line.split()[3])
+        elif line.startswith("tran"):
+            runs.append(sum(1 << bit for bit, level in code.items() if level > VDD / 2))
+            supplies.append(supply)
+    assert runs == [128, 896, 531]
+    assert supplies == [VDD, VDD, 1.71]
+    assert "alter vlogic = 1.71" in deck
+    band_sources = [line for line in deck if re.match(r"vb\d ", line)]
+    # band 9 first (1001), then band 2 (0010)
+    firsts = {line.split()[0]: float(line.split("pwl(")[1].split()[1]) for line in band_sources}
+    assert firsts == {"vb0": VDD, "vb1": 0.0, "vb2": 0.0, "vb3": VDD}
+
+
+def test_bench_fails_without_its_corner(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True, text=True,
+                            env=environment, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
+    assert "bw_mhz =" not in result.stdout
+
+
+def test_gain_error_over_the_tone_windows():
+    trace = {"cycle": np.arange(50, 150, dtype=float), "gain": np.where(np.arange(100) < 50, 30.0, 36.0)}
+    assert model.window_gain_error(trace, [(1e6, 60, 80)], 33.0) == pytest.approx(30 / 33 - 1)
+    assert model.window_gain_error(trace, [(1e6, 60, 80), (2e6, 120, 140)], 33.0) == pytest.approx(0.0)
+    assert model.window_gain_error(trace, [(2e6, 120, 140), (1e6, 60, 80)], 30.0) == pytest.approx(0.1)
+    with pytest.raises(BenchError):
+        model.window_gain_error(trace, [(1e6, 140, 160)], 33.0)
+    with pytest.raises(BenchError):
+        model.window_gain_error(trace, [], 33.0)
