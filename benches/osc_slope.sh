@@ -59,9 +59,10 @@ xprescaler ring_out prescaled vdd vss mon_prescaler
 xdivider ring_out vss vss divider_out divider_modout vdd vss div23
 
 .ic v(xdco.n1)=0 v(xdco.n2)={vdd*0.7} v(xdco.n3)=0
+* options in the netlist, because reset drops those of the control section's option command
+.options method=trap klu
 .control
 set num_threads=1
-option method=trap
 $control
 quit 0
 .endc
