@@ -22,7 +22,8 @@ PROBES = ("xprobe_n.msky130_fd_pr__nfet_01v8", "xprobe_p.msky130_fd_pr__pfet_01v
 SOLVER = "method=trap klu"
 # 1 Tohm from every node lets the operating point converge by gmin stepping and costs a held node under 1 mV
 TOLERANCES = "rshunt=1e12"
-MAX_STEP = 1e-9
+# the held ring still settles after each stop, and longer steps there leave unshaped error in every reading
+MAX_STEP = 100e-12
 PACE = 10e9
 # the pacer runs from before en rises at ff to after it falls at ss, timed from the reference source
 PACE_FROM = 0.6e-9
@@ -66,7 +67,7 @@ def pwl_edges(times, rise, high):
     return " ".join(points)
 
 
-def pacer_lines(frequency, refs, intervals):
+def pacer_lines(frequency, refs, intervals, until=None):
     """A node swinging at frequency from each reference edge until the ring has stopped, off the circuit.
 
     It holds the time step near a tenth of its period around the switch edges and while the ring runs,
@@ -74,7 +75,8 @@ def pacer_lines(frequency, refs, intervals):
     """
     if not frequency:
         return []
-    spans = [(t + PACE_FROM, max(d, 0) + PACE_UNTIL - PACE_FROM) for t, d in zip(refs, intervals)]
+    until = PACE_UNTIL if until is None else until
+    spans = [(t + PACE_FROM, max(d, 0) + until - PACE_FROM) for t, d in zip(refs, intervals)]
     gate = " ".join(p.replace("{vdd}", "1") for p in pwl_edges(spans, 50e-12, None).split(" "))
     return ["* time-step pacer",
             f"vpace_gate pace_gate 0 pwl({gate})",
@@ -83,7 +85,7 @@ def pacer_lines(frequency, refs, intervals):
 
 
 def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, max_step=MAX_STEP,
-               options=f"{SOLVER} {TOLERANCES}", raw=False, pace=PACE):
+               options=f"{SOLVER} {TOLERANCES}", raw=False, pace=PACE, pace_until=None):
     refs = [FIRST + k * PERIOD for k in range(len(intervals))]
     stop = refs[-1] + PERIOD + 25e-9
     # 0.5 ns 10-90% is 0.625 ns end to end
@@ -117,7 +119,7 @@ def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, m
         "",
         "xtdc ref_clk div " + " ".join(OUTPUTS) + " vdd_tdc 0 tdc",
         "",
-        *pacer_lines(pace, refs, intervals),
+        *pacer_lines(pace, refs, intervals, pace_until),
         "* switch threshold probes, biased at mid-rail gate and drain",
         "vprobe probe_mid 0 {vdd/2}",
         "xprobe_n probe_mid probe_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
@@ -273,14 +275,16 @@ def main():
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient maximum step in seconds")
     parser.add_argument("--options", default=f"{SOLVER} {TOLERANCES}", help="the deck's .options line")
     parser.add_argument("--pace", type=float, default=PACE, help="pacer frequency in Hz, 0 for none")
+    parser.add_argument("--cycles", type=int, default=256, help="ramp readings")
+    parser.add_argument("--pace-until", type=float, default=PACE_UNTIL, help="pacer end after the divider edge")
     args = parser.parse_args()
 
     intervals = {"sweep": sweep_intervals, "short": short_intervals, "tiny": tiny_intervals,
-                 "ramp": ramp_intervals}[args.stimulus]()
+                 "ramp": lambda: ramp_intervals(args.cycles)}[args.stimulus]()
     vdd = header_vdd(args.header)
     refs, (phases, signs, overs, drift, marginal), power = run_bench(args.run, args.header, args.netlist, intervals, vdd=vdd,
                                                                      max_step=args.max_step, options=args.options,
-                                                                     pace=args.pace)
+                                                                     pace=args.pace, pace_until=args.pace_until)
     start_skew, stop_skew = skew_figures(args.run, vdd, power)
     skew = max(np.abs(start_skew).max(), np.abs(stop_skew).max())
 

@@ -47,11 +47,15 @@ tdc-nodes: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice benches/gro_nod
 	set -o pipefail; $(PYTHON) benches/gro_nodes.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/nodes | tee $(BUILD)/tdc/nodes.txt
 
-# the ramp at tt as the bench runs it, with the default sparse solver, and with the pacer's step halved
+# 64 ramp readings at tt as the bench takes them, with the default sparse solver, and with the pacer's step halved
 tdc-solver: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
 	for case in "bench||" "sparse|--options|method=trap rshunt=1e12" "step|--pace|20e9"; do \
 	  IFS='|' read name flag value <<< "$$case"; \
 	  $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
-	    --run $(BUILD)/tdc/solver-$$name --stimulus ramp $${flag:+"$$flag" "$$value"} > $(BUILD)/tdc/solver-$$name.txt & \
+	    --run $(BUILD)/tdc/solver-$$name --stimulus ramp --cycles 64 $${flag:+"$$flag" "$$value"} > $(BUILD)/tdc/solver-$$name.txt & \
 	done; wait
-	grep -H "step_ps\|shaping_db_dec\|enable_skew_ps" $(BUILD)/tdc/solver-*.txt
+	grep -H "step_ps\|residual_rms\|enable_skew_ps" $(BUILD)/tdc/solver-*.txt
+	for name in sparse step; do \
+	  paste $(BUILD)/tdc/solver-bench/codes.txt $(BUILD)/tdc/solver-$$name/codes.txt | \
+	    awk -v name=$$name '$$2 != $$5 {n++} END {print name ": " n + 0 " of " NR " codes differ from the bench"}'; \
+	done
