@@ -76,7 +76,7 @@ module devspread_ctrl (
   logic signed [10:0] code;
   logic        code_valid, sign_seen, over_seen;
 
-  logic signed [27:0] error;
+  logic signed [27:0] error, error_next;
   logic signed [31:0] error_used;
   logic signed [23:0] phi;
   logic signed [5:0]  count_step, fine_step;
@@ -278,7 +278,7 @@ module devspread_ctrl (
 
   mash2 modulator (
     .clk(ref_clk), .rst_n(reset_n),
-    .n_value, .excite, .modulus, .error
+    .n_value, .excite, .modulus, .error, .error_next
   );
 
   tdc_decode decoder (
@@ -291,7 +291,7 @@ module devspread_ctrl (
     .clk(ref_clk), .rst_n(reset_n),
     .load(state == START), .run(running),
     .gain_preset(cal_gain), .c0(held_c0),
-    .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error,
+    .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error, .error_next,
     .phi, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled
   );
 

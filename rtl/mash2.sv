@@ -4,7 +4,8 @@ module mash2 (
   input  logic [28:0]        n_value,
   input  logic               excite,
   output logic [4:0]         modulus,
-  output logic signed [27:0] error
+  output logic signed [27:0] error,
+  output logic signed [27:0] error_next
 );
 
   logic [23:0]       acc1, acc2;
@@ -64,5 +65,11 @@ module mash2 (
   // the running sum of modulus - N telescopes to carry2 - acc1, with N dithered
   assign error = $signed({3'b000, carry2, 24'd0}) - $signed({4'b0000, acc1})
                + $signed({{2{excite_sum[1]}}, excite_sum, 24'd0});
+
+  // the same after the coming edge, so that a product of it can be registered a cycle early
+  logic signed [1:0] excite_sum_next;
+  assign excite_sum_next = excite_sum + extra;
+  assign error_next = $signed({3'b000, sum2[24], 24'd0}) - $signed({4'b0000, sum1[23:0]})
+                    + $signed({{2{excite_sum_next[1]}}, excite_sum_next, 24'd0});
 
 endmodule

@@ -16,6 +16,7 @@ module qnc_lms #(
   input  logic               over_seen,
   input  logic               settled,
   input  logic signed [27:0] error,
+  input  logic signed [27:0] error_next,
   output logic signed [23:0] phi,
   output logic [1:0]         target_kind,
   output logic signed [31:0] target_ahead,
@@ -63,7 +64,12 @@ module qnc_lms #(
   // a discarded reading counts as zero and an over-range one as 4 periods
   logic signed [31:0] target, target_used;
   assign target       = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
-  assign target_ahead = 32'(error) + $signed({4'd0, c0, 12'd0});
+  // registered from the modulator's next error, so it holds the current error's target and
+  // the filter's product of it starts at a register
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) target_ahead <= '0;
+    else        target_ahead <= 32'(error_next) + $signed({4'd0, c0, 12'd0});
+  end
 
   always_comb begin
     if (code_valid) begin

@@ -196,6 +196,13 @@ def mash_rows(n, cycles, excite=0):
     return [(int(round(n * FRACTION)), excite)] * cycles
 
 
+@pytest.mark.parametrize("n, excite", [(22.3141, 0), (24.0, 1)])
+def test_mash_next_error_is_the_error_a_cycle_later(n, excite):
+    response = run_bench("mash", mash_rows(n, 300, excite=excite), f"next_{excite}")
+    assert [r[2] for r in response[:-1]] == [r[1] for r in response[1:]]
+    assert len({r[1] for r in response}) > 3
+
+
 @pytest.mark.parametrize("n", [24.37, 15.92, 20.001, 23.999])
 def test_mash_mean_and_range(n):
     response = run_bench("mash", mash_rows(n, 6000), f"mean_{n}")

@@ -6,9 +6,9 @@ module rtl_tb_mash;
   logic [28:0] n_value = '0;
   logic        excite = 1'b0;
   logic [4:0]  modulus;
-  logic signed [27:0] error;
+  logic signed [27:0] error, error_next;
 
-  mash2 dut (.clk, .rst_n, .n_value, .excite, .modulus, .error);
+  mash2 dut (.clk, .rst_n, .n_value, .excite, .modulus, .error, .error_next);
 
   integer stimulus, response, fields, n_in, excite_in;
   initial begin
@@ -23,7 +23,7 @@ module rtl_tb_mash;
       n_value = 29'(n_in);
       excite  = 1'(excite_in);
       #5 clk = 1'b0;
-      #1 $fwrite(response, "%0d %0d\n", modulus, error);
+      #1 $fwrite(response, "%0d %0d %0d\n", modulus, error, error_next);
       #4 clk = 1'b1;
     end
     $fclose(response);
