@@ -31,7 +31,7 @@ module logic_reset_target #(parameter string scenario = "") (
     .tdc_state(15'b010110101010101), .tdc_count(5'd2), .tdc_sign(1'b1), .tdc_over(1'b0),
     .mon_gray(6'b000001), .lor_async(1'b0),
     .n_target(29'd24 << 24), .spread_enable(1'b1), .cal_stored(1'b1),
-    .cal_band(4'd5), .cal_code(10'd526), .cal_gain(24'd1820445), .cal_kdco(24'd418892),
+    .cal_band(4'd5), .cal_code(10'd526), .cal_gain(24'd1820445), .cal_gain_settled(1'b0), .cal_kdco(24'd418892),
     .cal_c0(16'd9830), .lock_cycles(10'd64), .bias_wait_cycles(16'd100),
     .band, .dac_code, .modulus, .byp, .lock, .lol,
     .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,

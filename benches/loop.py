@@ -228,6 +228,12 @@ def start_lines(dco, analysis):
             ".control", "set num_threads=1"] + analysis + ["rusage tranpoints", ".endc"]
 
 
+def counter_start(tdc):
+    """The TDC counter's bits start at zero. Its keepers make every bit bistable, and at ss the
+    whole deck's operating point failed every stepping method until they were set."""
+    return ".ic " + " ".join(f"v({tdc}.xcounter.t{bit})=0" for bit in range(5))
+
+
 def segment_figures(t, osc, div, vdd, settings, measure=CURVE_MEASURE):
     """Frequency and divider delay (last oscillator edge to divider edge) in each segment. The delay
     is a property of the retiming flop, so every divider edge after the ring's start counts."""
@@ -341,6 +347,7 @@ def tdc_deck(corner, windows, stop):
         "rdiv div_src div_drive 1k",
         logic_buffer("div_drive", "div"),
         f"xtdc ref_clk div {outputs} sign over vdd vss tdc",
+        counter_start("xtdc"),
         ".control",
         "set num_threads=1",
         f"tran 20p {stop:.3e} 0 50p",
@@ -459,6 +466,8 @@ def write_config(folder, calibration, tdc):
         "c0_periods": WINDOW_TARGET / t_out,
         "lock_cycles": LOCK_CYCLES,
         "bias_wait_cycles": 0,
+        # the fitted gain is the one a settled lock would have stored
+        "g_settled": 1,
     }
     (folder / "cosim_config.txt").write_text("".join(f"{k} {v}\n" for k, v in entries.items()))
     return entries
@@ -475,6 +484,7 @@ def settling_deck(corner, stand_in_vvp):
     lines += [
         "xrx ref_in ref_clk vdd vss ref_receiver",
         f"xtdc ref_clk div {outputs} sign over vdd vss tdc",
+        counter_start("xtdc"),
         f"vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd:g})",
     ]
     lines += cosim_lines(vdd)
@@ -666,6 +676,7 @@ def transistor_deck(corner, lock_lead):
         + " ".join(f"s{k}" for k in range(15)) + " " + " ".join(f"q{k}" for k in range(5))
         + " sign over div clk_out mon_clk vdd vss devspread_analog",
         "ctree clk_out 0 0.5p",
+        counter_start("xtop.xtdc"),
     ]
     word = " + ".join(f"{1 << k} * (v(p_in{k})[last] gt {half:g})" for k in range(5))
     # delete all also drops the saves, which the running analysis keeps

@@ -8,6 +8,7 @@ module devspread_cosim (
   logic [3:0]  cal_band;
   logic [9:0]  cal_code;
   logic [23:0] cal_gain, cal_kdco;
+  logic        cal_gain_settled;
   logic [15:0] cal_c0;
   logic [9:0]  lock_cycles;
   logic [15:0] bias_wait_cycles;
@@ -27,11 +28,12 @@ module devspread_cosim (
   // configuration
   initial begin
     integer config_file, fields, seen;
-    string  names [9];
+    string  names [10];
     string  line, key, extra;
     real    value;
 
-    names = '{"n", "spread", "band", "code", "g", "kdco_hz", "c0_periods", "lock_cycles", "bias_wait_cycles"};
+    names = '{"n", "spread", "band", "code", "g", "kdco_hz", "c0_periods", "lock_cycles", "bias_wait_cycles",
+             "g_settled"};
     config_file = $fopen("cosim_config.txt", "r");
     if (config_file == 0) $fatal(1, "cosim_config.txt: cannot open in the working directory");
     seen = 0;
@@ -86,6 +88,10 @@ module devspread_cosim (
           bias_wait_cycles = 16'(whole(key, value, 0.0, 65535.0));
           seen |= 256;
         end
+        "g_settled": begin
+          cal_gain_settled = whole(key, value, 0.0, 1.0) != 0;
+          seen |= 512;
+        end
         default: $fatal(1, "cosim_config.txt: unknown key '%s'", key);
       endcase
     end
@@ -122,7 +128,7 @@ module devspread_cosim (
     .ref_clk(din[0]), .rst_n(din[1]), .restart(1'b0),
     .tdc_state(din[16:2]), .tdc_count(din[21:17]), .tdc_sign(din[22]), .tdc_over(din[23]),
     .mon_gray(6'd0), .lor_async(1'b0),
-    .n_target, .spread_enable, .cal_stored(1'b1), .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
+    .n_target, .spread_enable, .cal_stored(1'b1), .cal_band, .cal_code, .cal_gain, .cal_gain_settled, .cal_kdco, .cal_c0,
     .lock_cycles, .bias_wait_cycles,
     .band, .dac_code, .modulus, .byp, .lock, .lol,
     .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,

@@ -55,7 +55,7 @@ module pll_model (
     .tdc_state, .tdc_count, .tdc_sign, .tdc_over,
     .mon_gray, .lor_async(lor),
     .n_target, .spread_enable, .cal_stored,
-    .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
+    .cal_band, .cal_code, .cal_gain, .cal_gain_settled(1'b0), .cal_kdco, .cal_c0,
     .lock_cycles, .bias_wait_cycles,
     .band, .dac_code, .modulus, .byp, .lock(loop_lock), .lol(loop_lol),
     .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,

@@ -20,6 +20,7 @@ module devspread_ctrl (
   input  logic [3:0]         cal_band,
   input  logic [9:0]         cal_code,
   input  logic [23:0]        cal_gain,
+  input  logic               cal_gain_settled,
   input  logic [23:0]        cal_kdco,
   input  logic [15:0]        cal_c0,
   input  logic [9:0]         lock_cycles,
@@ -289,7 +290,7 @@ module devspread_ctrl (
 
   qnc_lms canceller (
     .clk(ref_clk), .rst_n(reset_n),
-    .load(state == START), .run(running),
+    .load(state == START), .preset_settled(cal_stored && cal_gain_settled), .run(running),
     .gain_preset(cal_gain), .c0(held_c0),
     .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error, .error_next,
     .phi, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled

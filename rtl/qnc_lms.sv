@@ -5,6 +5,7 @@ module qnc_lms #(
   input  logic               clk,
   input  logic               rst_n,
   input  logic               load,
+  input  logic               preset_settled,
   input  logic               run,
   input  logic [23:0]        gain_preset,
   input  logic [15:0]        c0,
@@ -117,7 +118,8 @@ module qnc_lms #(
       if (gain[p]) octave = 3'(p - 19);
     end
   end
-  // the first updates take a four times larger step
+  // the first updates take a four times larger step; a stored gain already settled in an earlier
+  // lock, so it starts settled and at the normal step
   localparam int FAST_UPDATES = 256;
   localparam int WINDOW       = 64;
   logic [8:0] fast_left;
@@ -165,10 +167,10 @@ module qnc_lms #(
       reciprocal     <= seed((gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset);
       newton_phase   <= 1'b0;
       row_used       <= 1'b0;
-      fast_left      <= 9'(FAST_UPDATES);
+      fast_left      <= preset_settled ? 9'd0 : 9'(FAST_UPDATES);
       window_count   <= '0;
       window_start   <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
-      gain_settled   <= 1'b0;
+      gain_settled   <= preset_settled;
     end else begin
       newton_phase <= ~newton_phase;
       if (!newton_phase) trial      <= (gain_times_reciprocal[47:41] != 0) ? (26'd2 << 24) - 26'd1

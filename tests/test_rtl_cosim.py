@@ -24,6 +24,7 @@ CONFIG = {
     "c0_periods": "2.0",
     "lock_cycles": "64",
     "bias_wait_cycles": "10",
+    "g_settled": "0",
 }
 HEADER = "cycle,phase,code,sign,over,e_q,phi,dac_code,band,modulus,g,lock,lol"
 VECTORS = ["ref", "byp", "lock", "lol", "m4", "m3", "m2", "m1", "m0", "b3", "b2", "b1", "b0",

@@ -15,7 +15,7 @@ FRACTION = 1 << 24
 STAGES = 15
 
 
-def run_bench(name, rows, tag):
+def run_bench(name, rows, tag, plusargs=()):
     """Run tests/cases/rtl_tb_<name>.sv in Icarus on the rows and return its rows."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -30,7 +30,7 @@ def run_bench(name, rows, tag):
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     (folder / "stimulus.txt").write_text("".join(" ".join(str(v) for v in row) + "\n" for row in rows))
-    result = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run(["vvp", "-n", "bench.vvp", *plusargs], cwd=folder, capture_output=True, text=True,
                             timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = (folder / "response.txt").read_text().split("\n")
@@ -465,6 +465,16 @@ def test_qnc_good_preset_settles_in_one_window():
     response = run_bench("qnc", qnc_rows(30.0, 30.0, errors), "good")
     flag = [r[3] for r in response]
     assert flag[64] == 0 and flag[68] == 1
+
+
+def test_qnc_stored_settled_gain_starts_settled_at_the_normal_step():
+    errors = mash_errors(23.37, 200)
+    response = run_bench("qnc", qnc_rows(30.0, 24.0, errors), "stored", ["+preset_settled=1"])
+    gain = np.array([r[2] for r in response]) / PERIOD
+    flag = [r[3] for r in response]
+    assert flag[1] == 1
+    # at the normal step 40 updates close far less of the gap than the larger step's 40%
+    assert 24.0 < gain[40] < 25.5
 
 
 def test_qnc_first_updates_take_the_larger_step():

@@ -15,6 +15,7 @@ module devspread_ctrl (
   input  logic [3:0]         cal_band,
   input  logic [9:0]         cal_code,
   input  logic [23:0]        cal_gain,
+  input  logic               cal_gain_settled,
   input  logic [23:0]        cal_kdco,
   input  logic [15:0]        cal_c0,
   input  logic [9:0]         lock_cycles,

@@ -53,7 +53,7 @@ module rtl_tb_loop;
     .mon_gray(6'd0), .lor_async(lor),
     .n_target, .spread_enable(spread != 0), .cal_stored(1'b1),
     .cal_band(4'd9), .cal_code(10'(CODE_LOCK - code_offset)),
-    .cal_gain, .cal_kdco, .cal_c0, .lock_cycles(10'(lock_cycles)), .bias_wait_cycles(16'(bias_wait)),
+    .cal_gain, .cal_gain_settled(1'b0), .cal_kdco, .cal_c0, .lock_cycles(10'(lock_cycles)), .bias_wait_cycles(16'(bias_wait)),
     .band, .dac_code, .modulus, .byp, .lock, .lol,
     .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,
     .result_band, .result_code, .result_gain, .result_kdco,

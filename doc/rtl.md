@@ -25,6 +25,7 @@ The configuration and stored calibration are taken only in START, from the regis
 | cal_band | in | 4 | | Stored oscillator band |
 | cal_code | in | 10 | | Stored DAC code |
 | cal_gain | in | 24 | unsigned, 8 integer and 16 fraction bits | Stored cancellation gain g, raw TDC steps per output period, 8 or more |
+| cal_gain_settled | in | 1 | | The stored gain comes from a settled lock, so a stored-calibration start counts it as settled |
 | cal_kdco | in | 24 | unsigned integer | Stored oscillator gain in Hz per DAC LSB |
 | cal_c0 | in | 16 | unsigned, 4 integer and 12 fraction bits | TDC target c0 in output periods |
 | lock_cycles | in | 10 | unsigned integer | Cycles within the window before lock (64 by default) |
@@ -72,7 +73,7 @@ phi = code/g - e_q - c0
 
 in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. code/g is formed from the code's parts with 30/g and 960/g registered a cycle after 1/g. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window.
 
-The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The first 256 updates after START take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value.
+The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The first 256 updates after START take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value. A stored-calibration start with `cal_gain_settled` set counts the stored gain as settled from the start and updates it at the normal step, because it was read from a settled lock; with the bit clear the stored gain is treated as a preset.
 
 ## Loop filter
 
@@ -163,6 +164,7 @@ At its first evaluation the wrapper reads `cosim_config.txt` from the working di
 | c0_periods | TDC target, output periods | 0 to 15.9 | cal_c0, rounded to 2^-12 |
 | lock_cycles | Lock count | 0 to 1023 | lock_cycles |
 | bias_wait_cycles | Bias wait | 0 to 65535 | bias_wait_cycles |
+| g_settled | Stored gain from a settled lock | 0 or 1 | cal_gain_settled |
 
 At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` and flushes it. Row k describes the TDC reading sampled at falling edge k of the run (counted from 0, reset included), that is the window opened by the reference edge just before it. The reading is decoded before edge k+1, where its row is registered, and the row is written at edge k+2, so the log ends two readings before the run.
 
