@@ -404,9 +404,10 @@ def tdc_codes(t, traces, vdd, windows, sources, warmup):
 
 def fit_tdc(corner):
     # the ring leaves its power-up state in the first windows, which only set the held state; every
-    # window stays above the dead zone and the bend of the code above it (0.5 ns at the TDC)
+    # window stays above the dead zone and the bend of the code above it (0.5 ns at the TDC), and
+    # below the over-range timer, which ends windows at 4.65 ns at ff
     warmup = 4
-    windows = [2.0e-9] * warmup + [1.5e-9 + 0.25e-9 * k for k in range(13)]
+    windows = [2.0e-9] * warmup + [1.5e-9 + 0.2e-9 * k for k in range(13)]
     sources = 5e-9 + np.arange(len(windows)) * T_REF
     stop = 5e-9 + (len(windows) - 1 + 0.8) * T_REF
     folder, _, _ = run_spice(corner, "tdc_fit", tdc_deck(corner, windows, stop))
@@ -842,7 +843,7 @@ def main():
     print(f"fit_kdco_khz = {calibration['kdco'] / 1e3:.4g}")
     print(f"fit_divider_delay_ps = {calibration['divider_delay'] * 1e12:.4g}")
 
-    print("run tdc fit: transistors, windows 1.5 to 4.5 ns")
+    print("run tdc fit: transistors, windows 1.5 to 3.9 ns")
     print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
     print(f"fit_lock_lead_ps = {tdc['lock_lead'] * 1e12:.4g}")
 

@@ -278,7 +278,7 @@ def tdc_traces(windows, step, offset, sign=1, skip_div=None):
 
 @pytest.mark.parametrize("step", [20e-12, 40e-12])
 def test_tdc_codes_read_the_known_step_through_the_line(step):
-    windows = [1.0e-9] * 4 + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    windows = [2.0e-9] * 4 + [1.5e-9 + 0.2e-9 * k for k in range(13)]
     offset = 0.2e-9
     t, traces, sources = tdc_traces(windows, step, offset)
     leads, codes = loop.tdc_codes(t, traces, VDD, windows, sources, 4)
@@ -289,7 +289,7 @@ def test_tdc_codes_read_the_known_step_through_the_line(step):
 
 
 def test_tdc_codes_fail_on_a_wrong_sign_or_a_missing_edge():
-    windows = [1.0e-9] * 4 + [1.0e-9 + 0.25e-9 * k for k in range(13)]
+    windows = [2.0e-9] * 4 + [1.5e-9 + 0.2e-9 * k for k in range(13)]
     t, traces, sources = tdc_traces(windows, 25e-12, 0.2e-9, sign=0)
     with pytest.raises(loop.BenchError):
         loop.tdc_codes(t, traces, VDD, windows, sources, 4)
