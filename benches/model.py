@@ -8,12 +8,10 @@ names the run that made it.
 """
 
 import math
-import os
 import re
 import resource
 import subprocess
 import sys
-import time
 from collections import namedtuple
 from pathlib import Path
 
@@ -29,8 +27,8 @@ from measure import waveform  # noqa: E402
 T_REF_PS = 1e12 / loop.F_REF
 BANDS = 16
 MID_CODE = 512
-# The sequencer's gain count uses codes 128 and 896, but at ss the operating point at code 128
-# fails every stepping method, so the curve is measured one code further out on each side.
+# the sequencer's gain count uses codes 128 and 896, but at ss the operating point at code 128
+# fails every stepping method, so the curve is measured one code further out on each side
 CURVE_CODES = (127, MID_CODE, 897)
 SPREAD = 0.005
 
@@ -46,12 +44,13 @@ SUPPLY_DROP = 0.05
 TDC_WARMUP = 2
 TDC_WINDOWS = tuple(1.5e-9 + 0.75e-9 * k for k in range(5))
 
-# model runs
+# model runs: the cancellation gain starts from the design's 30 ps step, and each tone's
+# amplitude gives the same peak output frequency deviation, a share of the output frequency
 NOMINAL_STEP = 30e-12
 DEVIATION = 0.002
-TONES_HZ = tuple(1e3 * f for f in (250, 375, 500, 625, 750, 875, 1000, 1125, 1250, 1500, 1750))
-SETTLE_CYCLES = 250
-MEASURE_CYCLES = 800
+TONES_HZ = tuple(1e3 * f for f in (125, 187.5, 250, 375, 500, 625, 750, 875, 1000, 1250, 1500))
+SETTLE_CYCLES = 200
+MEASURE_CYCLES = 400
 LOCK_LIMIT_US = 60.0
 NOMINAL_BANDWIDTH_HZ = 1e6
 TRACE_COLUMNS = ("cycle", "ref_offset_ps", "error_ps", "e_q", "gain", "lock")
@@ -364,7 +363,15 @@ def bandwidth(tones_hz, gains):
     i = below[0]
     share = (gains_db[i - 1] + 3.0) / (gains_db[i - 1] - gains_db[i])
     corner = math.exp(math.log(tones_hz[i - 1]) + share * math.log(tones_hz[i] / tones_hz[i - 1]))
-    return corner, max(0.0, float(np.max(gains_db)))
+
+    # a peak between tones is read from the parabola through the highest tone and its neighbours
+    top = int(np.argmax(gains_db))
+    peak = float(gains_db[top])
+    if 0 < top < len(tones_hz) - 1:
+        curve = np.polyfit(np.log(tones_hz[top - 1:top + 2]), gains_db[top - 1:top + 2], 2)
+        if curve[0] < 0:
+            peak = max(peak, float(curve[2] - curve[1] ** 2 / (4 * curve[0])))
+    return corner, max(0.0, peak)
 
 
 def worst_case(results):
@@ -425,8 +432,8 @@ def run_case(vvp, folder, case, calibration, plusargs, step):
     folder.mkdir(parents=True, exist_ok=True)
     target = case.n * loop.F_REF
     tones = folder / "tones.txt"
-    # The highest tones go first. Their phase error clears the lock flag, which holds the
-    # cancellation gain at its calibrated value through the tones that set the -3 dB point.
+    # the highest tones go first: their phase error clears the lock flag, which holds the
+    # cancellation gain near its calibrated value through the tones that set the -3 dB point
     tones.write_text("".join(f"{tone:.6f} {DEVIATION / (2 * math.pi * tone) * 1e12:.4f}\n"
                              for tone in sorted(TONES_HZ, reverse=True)))
     trace = folder / "model.trace"

@@ -107,8 +107,8 @@ module model_bench;
     end
     $display("model_bench: lock at cycle %0d", pll.cycles);
 
-    // A tone starts at a reference edge with zero phase, and the next one waits for a
-    // zero crossing of the last, so the reference never takes a phase step.
+    // a tone starts at a reference edge with zero phase, and the next one waits for a
+    // zero crossing of the last, so the reference never takes a phase step
     foreach (tone_hz[k]) begin
       pll.reference.modulation_at_ps = ($floor($realtime / period_ps) + 1.5) * period_ps;
       pll.reference.modulation_hz = tone_hz[k];

@@ -460,3 +460,4 @@ def test_gain_error_over_the_tone_windows():
         model.window_gain_error(trace, [(1e6, 140, 160)], 33.0)
     with pytest.raises(BenchError):
         model.window_gain_error(trace, [], 33.0)
+
