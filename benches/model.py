@@ -40,9 +40,10 @@ BAND_SETTLE = 2.5e-9
 MEASURE = 4.0e-9
 SUPPLY_DROP = 0.05
 
-# tdc fit: two warm-up windows set the ring's held state
+# tdc fit: two warm-up windows set the ring's held state, and the longest window stays below the
+# over-range timer at ff
 TDC_WARMUP = 2
-TDC_WINDOWS = tuple(1.5e-9 + 0.75e-9 * k for k in range(5))
+TDC_WINDOWS = tuple(1.5e-9 + 0.6e-9 * k for k in range(5))
 
 # model runs: the cancellation gain starts from the design's 30 ps step, and each tone's
 # amplitude gives the same peak output frequency deviation, a share of the output frequency
@@ -482,7 +483,7 @@ def main():
 
     tdc = fit_tdc(corner)
     clock.mark("tdc")
-    print("run tdc fit: transistors, windows 1.5 to 4.5 ns")
+    print("run tdc fit: transistors, windows 1.5 to 3.9 ns")
     print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
 
     # mid-code frequency of every band in one run
