@@ -39,8 +39,9 @@ PRECLOCK_PERIOD = 0.5e-9
 BYPASS_OFF = 3e-9
 
 # oscillator fit: the first segment of a run also starts the ring; the band choice needs less
-# precision than the curve
+# precision than the curve, whose runs wait out the ring's start-up tail (1.2% over 35 ns at ss)
 FIRST_SETTLE = 15e-9
+CURVE_SETTLE = 40e-9
 BAND_SETTLE = 5e-9
 BAND_MEASURE = 10e-9
 CURVE_MEASURE = 12e-9
@@ -56,10 +57,11 @@ AFTER_LOCK_CYCLES = 36
 STEP_CYCLE = 3
 LOCK_CYCLES = 16
 
-# transistor run: the divider edge it aligns to comes after the digital start edges, and the first
-# reference edge, the start sequence's last, follows that divider edge by CLOSE_AFTER
+# transistor run: the divider edge it aligns to comes after the digital start edges and the
+# oscillator's start-up tail, and the first reference edge, the start sequence's last, follows that
+# divider edge by CLOSE_AFTER
 TRANSISTOR_CYCLES = 10
-ALIGN_AFTER = 24e-9
+ALIGN_AFTER = 44e-9
 CLOSE_AFTER = 0.5e-9
 
 
@@ -155,12 +157,12 @@ def reference_lines(vdd, cycles, first_edge, step_cycle=None, step=0.0):
 
 
 # oscillator fit
-def segment_bounds(count, measure=CURVE_MEASURE):
+def segment_bounds(count, measure=CURVE_MEASURE, first=FIRST_SETTLE):
     """Start, start of measurement and end of each segment of an oscillator run. The first segment
     also lets the ring start and the bias settle."""
     bounds, start = [], 0.0
     for k in range(count):
-        measure_from = start + (FIRST_SETTLE if k == 0 else BAND_SETTLE)
+        measure_from = start + (first if k == 0 else BAND_SETTLE)
         bounds.append((start, measure_from, measure_from + measure))
         start = measure_from + measure
     return bounds
@@ -177,7 +179,7 @@ def oscillator_deck(corner, settings, measure, separate=False):
     """Oscillator with its loads, started from ring initial conditions. It steps through the
     (band, code) settings, one segment each, or with separate, runs each setting from its own
     operating point."""
-    bounds = segment_bounds(1 if separate else len(settings), measure)
+    bounds = segment_bounds(1 if separate else len(settings), measure, CURVE_SETTLE if separate else FIRST_SETTLE)
     vdd = corner.vdd
     lines = prelude(corner, "oscillator at " + ", ".join(f"band {b} code {c}" for b, c in settings),
                     ["dco", "divider"])
@@ -234,19 +236,19 @@ def counter_start(tdc):
     return ".ic " + " ".join(f"v({tdc}.xcounter.t{bit})=0" for bit in range(5))
 
 
-def segment_figures(t, osc, div, vdd, settings, measure=CURVE_MEASURE):
+def segment_figures(t, osc, div, vdd, settings, measure=CURVE_MEASURE, first=FIRST_SETTLE):
     """Frequency and divider delay (last oscillator edge to divider edge) in each segment. The delay
     is a property of the retiming flop, so every divider edge after the ring's start counts."""
     half = vdd / 2
     osc_rises = waveform.crossings(t, osc, half, "rise")
     div_rises = waveform.crossings(t, div, half, "rise")
     figures = []
-    for (band, code), (start, begin, end) in zip(settings, segment_bounds(len(settings), measure)):
+    for (band, code), (start, begin, end) in zip(settings, segment_bounds(len(settings), measure, first)):
         rises = osc_rises[(osc_rises > begin) & (osc_rises <= end)]
         if len(rises) < 4:
             raise BenchError(f"oscillator at band {band} code {code} gave {len(rises)} edges")
         delays = []
-        for edge in div_rises[(div_rises > max(start, FIRST_SETTLE)) & (div_rises <= end)]:
+        for edge in div_rises[(div_rises > max(start, first)) & (div_rises <= end)]:
             before = osc_rises[osc_rises < edge]
             if len(before):
                 delays.append(edge - before[-1])
@@ -258,11 +260,11 @@ def measure_oscillator(corner, settings, name, measure=CURVE_MEASURE, separate=F
     folder, _, _ = run_spice(corner, name, oscillator_deck(corner, settings, measure, separate))
     if not separate:
         t, traces = waveform.load_wrdata(folder / "osc0.txt", ["osc", "div"])
-        return segment_figures(t, traces["osc"], traces["div"], corner.vdd, settings, measure)
+        return segment_figures(t, traces["osc"], traces["div"], corner.vdd, settings, measure, FIRST_SETTLE)
     figures = []
     for k, setting in enumerate(settings):
         t, traces = waveform.load_wrdata(folder / f"osc{k}.txt", ["osc", "div"])
-        figures += segment_figures(t, traces["osc"], traces["div"], corner.vdd, [setting], measure)
+        figures += segment_figures(t, traces["osc"], traces["div"], corner.vdd, [setting], measure, CURVE_SETTLE)
     return figures
 
 

@@ -153,3 +153,111 @@ paper and not simulated. Each held for the plan as written.
        raises lock again.
      - ``tests/test_rtl_units.py`` (asynchronous ``lor``); logic bench case with the reference stopped;
        own row ``lock_on_reference_return`` with the watchdog (*to come*).
+
+The first landing was read again as a design review of the netlists, the logic, the model, the benches,
+the pending list and one clean-clone CI run. Its twelve findings, each checked before it was recorded,
+are below. Where a fix is not complete, its row stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RV-1
+     - CI took 107 of its 120 minutes with the closed loop at tt only. The transistor deck's operating
+       point failed every stepping method and fell back to the transient operating point, and the loop
+       bench ran an alignment rerun and four ngspice processes in one job.
+     - high
+     - KLU in every transient deck and trtol kept at 7 with XSPICE devices. The loop bench runs one
+       ngspice process at a time, continues one transistor run instead of rerunning the alignment, stops
+       the settling run 36 cycles after the lock flag, fits the oscillator in three runs (bands stepped in
+       one run, codes altered between operating points in another) and clocks the start sequence at
+       2 GHz. Initial conditions on the ring's level restorer and the TDC counter's bits let the whole
+       deck's operating point converge at ss. The oscillator bench seeds its runs from held-ring
+       operating points, the divider bench starts from power-up, and the tdc bench paces its step while
+       the ring runs.
+     - Every bench prints ``cpu_minutes``; the README's table carries them from the signoff run of
+       ``.ci/run``. The loop runs at tt, ss and ff. The block benches' minutes still stand above their
+       share (own row ``bench_cpu``).
+   * - RV-2
+     - The spectrum code read an ideal first-order shaper at 18.0 +/- 2.3 dB/decade from 256 readings.
+     - high
+     - First-order shaped plus white error fitted to the whole spectrum; the figure is the fitted
+       spectrum's slope from fs/32 to fs/4 per decade of abs(1 - 1/z).
+     - ``tests/test_measure_spectrum.py`` over 20 seeds: held ring 19.80 +/- 0.33, first difference of
+       white error 19.82 +/- 0.30, white error 0.33 +/- 0.41, shaper plus 0.1 step of white error at most
+       15.65. The ring still reads below 17 (``tdc_shaping`` on the pending list).
+   * - RV-3
+     - Inner-node charge dumped at each restart gives unshaped error that varies with the stop phase.
+     - high
+     - A deck that stops and restarts the ring at several stop phases against a free-running copy.
+       Split switch stacks met the capacitance ratio but slowed the step by 8 to 10% with no gain and were
+       not kept.
+     - ``make tdc-restart``: 0.011 to 0.013 steps rms at tt, ss and ff (schematic) against 0.05;
+       ``make tdc-nodes``: ratios 0.43 and 0.26 against a tenth (own row ``gro_inner_nodes``).
+   * - RV-4
+     - The schematic step at ss leaves too little margin for extraction.
+     - high
+     - The ring is sized on its extracted netlist when it is drawn.
+     - TDC bench at ss on the extracted ring (*to come*, ``gro_layout``).
+   * - RV-5
+     - en_b and en have different edge rates, so start and stop skews differ by about 6 ps at ss.
+     - medium
+     - The en and en_b drivers and the stages that feed them matched at the switch thresholds.
+     - The tdc bench's ``enable_skew_ps``: 1.33 ps at tt, 6.08 at ss, 2.93 at ff (signoff sim,
+       schematic), unmet at ss and ff (own row ``tdc_enable_skew``).
+   * - RV-6
+     - The logic and the counter decide at different thresholds whether s0 rose.
+     - medium
+     - The logic reads s0 from the counter's restored clock; r0 keeps the load of every other node.
+     - One ring period at tt re-simulated (``make tdc-sequence``) gives the committed state order; loop
+       bench counts and readings.
+   * - RV-7
+     - A reset release split across a falling edge loses the division start pulse and the loop waits in
+       BIAS for ever.
+     - high
+     - Two-flop reset synchronisers in every clock domain; divisions held in load through START.
+     - Icarus reset test sweeping the release across a falling edge from -1 to +1 ns in 50 ps steps
+       (``benches/logic_reset.sv``), with ``ref_clk`` held still too.
+   * - RV-8
+     - With the latency as built the -3 dB point leaves 1.25 MHz at +16% of loop gain, and the
+       reading-to-DAC path does not fit 20 ns at ss.
+     - high
+     - Filter pole at 16.5 MHz (a = 8/64), Kf 48, K2 numerator 83000; the count's product formed during
+       the decode.
+     - ``make model-response``: 0.750, 0.952 and 1.243 MHz and at most 1.71 dB at loop-gain errors of
+       -20%, 0 and +25% (model, default table). ``make logic-timing``: -15.0 ns after repair at ss,
+       still open (``setup_slack`` on the pending list).
+   * - RV-9
+     - Lock is asserted before the cancellation gain settles, and at a DAC rail.
+     - medium
+     - Lock needs the gain settled and the code off its rails; the first 256 updates take a four times
+       larger step. A stored gain read from a settled lock starts settled.
+     - ``tests/test_rtl_units.py``; logic bench case ``integer_24_low`` passes; loop bench settling runs.
+   * - RV-10
+     - Host writes can tear n_target and cal_code, spread can be cleared at the triangle's bottom, and
+       the logic has no ports for the monitor, the watchdog or a restart.
+     - medium
+     - Configuration taken only in START, restart at the triangle's top, lor through two flops,
+       ``cal_fail`` and the missing ports; a register block with shadow registers and a four-phase
+       handshake.
+     - ``tests/test_rtl_ports.py``; ``tests/test_rtl_periph.py`` (register bench at pclk 33.3 MHz,
+       7 ns and 140 ns). The top module that joins them is to come (``regs``).
+   * - RV-11
+     - The 511/512 carry moves 31 to 61 fC, about one TDC step of phase.
+     - medium
+     - Equal driver load and delay in every bit (one gate driver per 32 units, dummies), input stage and
+       output-path inverter skewed to match the two directions, 12 pF on the dump node.
+     - The dac bench's ``carry_fc``: 3.75, 4.11 and 5.87 fC at tt, ss and ff without mismatch, 3.5 to
+       12.8 fC over 8 samples at tt (signoff sim, schematic); ``tests/test_dac_carry.py``.
+   * - RV-12
+     - README figures credited to the wrong runs, false pending reasons, loop measurements without
+       tests.
+     - medium
+     - Figures from the signoff run of the committed tree, reasons rewritten, tests with known answers.
+     - ``tests/test_loopbench_measure.py``: the TDC fit's readings on known ring traces (factor of 2,
+       wrong sign and missing edge caught), the oscillator fit, segment frequencies, the loop log.

@@ -100,9 +100,11 @@ therefore uses the two-run form, and prints its own steps per second and the est
 1. The settling run holds the reference receiver and the TDC as transistors and the logic in
    `d_cosim` (Verilator), with the oscillator and divider as a behavioural stand-in
    (`benches/loop/dco_divider_stand_in.v`, Icarus in `d_cosim`) fitted by the same bench at its corner.
-   It starts from stored calibration at 1.2 GHz with spread on and a 400 ps reference phase step, runs
-   110 reference cycles, and `settling_locked` is judged on the cancelled error (the
-   reference-to-divider time error less e_q times the output period).
+   It starts from stored calibration at 1.2 GHz with spread on and a 400 ps reference phase step. The
+   stored gain is the one fitted on the TDC, marked as coming from a settled lock. The run stops 36
+   reference cycles after the lock flag rises (at most 110 cycles), and `settling_locked` is judged on
+   the cancelled error (the reference-to-divider time error less e_q times the output period) over the
+   last 32 cycles.
 2. The transistor run holds every analog block as transistors, starts at the settled code, and runs
    one closing cycle and ten cycles in lock. The divider runs from power-up, and each of its edges
    opens a TDC window that only a reference edge closes, so the run pauses at the first divider edge
@@ -110,21 +112,28 @@ therefore uses the two-run form, and prints its own steps per second and the est
    later, the start sequence's last, closes that window while the logic still ignores the TDC. The
    train from the second edge on leads the predicted next divider edge by a lead that reads the
    loop's target (fitted on the TDC at the corner), and its first reading is the logic's base. The
-   first reference period is therefore about 17 ns. The readings before the step must lie within a
-   quarter of an output period (`transistor_start_phi`), every division must count the modulus the
-   logic sent (`transistor_count_errors`), and after the 400 ps step at cycle 3 the DAC code must move
-   the way the first reading in range asks (`transistor_sign_ok`). It also gives `power_mw`.
+   readings before the step must lie within a quarter of an output period (`transistor_start_phi`),
+   every division must count the modulus the logic sent (`transistor_count_errors`), and after the
+   400 ps step at cycle 3 the DAC code must move the way the first reading in range asks
+   (`transistor_sign_ok`). It also gives `power_mw`.
 
-`locked` is 1 only when both runs pass. The bench runs at tt only for now; at ss and ff it stops
-with that reason, and the rows stand on the pending list. The logic's start sequence (two serial
-divisions, 41 edges) depends on nothing analog, so those edges are clocked through at 1 GHz from a
-digital source before the reference arrives (40 of them in the transistor run); only the logic sees
-them.
+`locked` is 1 only when both runs pass. The bench runs at tt, ss and ff. The logic's start sequence
+(two serial divisions, 41 edges) depends on nothing analog, so those edges are clocked through at 2 GHz
+from a digital source before the reference arrives (40 of them in the transistor run); only the logic
+sees them.
+
+The fits come first. The TDC fit reads 13 windows from 1.5 to 3.9 ns at the sources, clear of the
+dead zone and of the over-range timer at ff. The oscillator fit picks the band nearest the spread's
+centre from runs that step the band inside one transient, then measures codes 128, 512 and 896 of
+that band, each from its own operating point, in one deck. A large code step inside a run would kick
+vbp through the DAC's source gates and leave the frequency off for the rest of the run.
 
 Every deck of the bench runs on one ngspice thread, one at a time, and the bench prints its
-`cpu_minutes`. The transistor and fit decks use KLU, which finds the whole deck's operating point where
-the default solver's stepping fails; the settling deck keeps the default solver, which needed a third
-of KLU's Newton iterations there (its first 245 ns at tt, schematic, run outside signoff). Decks with XSPICE devices keep trtol at 7 (`set xtrtol=7`).
+`cpu_minutes`. The transistor and fit decks use KLU; the settling deck keeps the default solver, which
+needed a third of KLU's Newton iterations there. Decks with XSPICE devices keep trtol at 7
+(`set xtrtol=7`). At the operating point the ring's level restorer and the TDC counter's bits are set
+by initial conditions; without them the whole deck's operating point failed every stepping method at
+ss.
 
 ## Layout of the tree
 
