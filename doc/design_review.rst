@@ -31,8 +31,10 @@ on the pending list (``signoff/pending``).
        has its -3 dB point at 1.31 to 1.43 MHz.
      - high
      - Loop designed in discrete time: fn 0.30 MHz, zeta 1.1, Kf 58, pole at 8.1 MHz (a = 23/64).
-     - Model bench bw_mhz and peaking_db at every corner (*to come*); ``make model-response`` on the
-       model (default oscillator table, 30 ps TDC step) gives 1.08 MHz and 1.32 dB at 1.2 GHz.
+     - Model bench (``benches/model.py``) bw_mhz and peaking_db, worst of 0.8 and 1.2 GHz with spread and
+       N = 24 without: 0.931 MHz and 1.52 dB at tt, model fitted on schematic block runs, outside signoff
+       (ss and ff to come). ``make model-response`` on the default table: 0.750, 0.952 and 1.243 MHz at
+       loop-gain errors of -20%, 0 and +25% (see RV-8).
    * - DR-3
      - Oscillator gain from 64-cycle counts of the divide-by-16 clock at codes 256 and 768 is off by up to
        31%, which moves the bandwidth from 0.74 to 1.5 MHz.
@@ -52,21 +54,25 @@ on the pending list (``signoff/pending``).
      - high
      - Lock and agreement judged on the cancelled error, the time error less e_q times the output period.
      - ``tests/test_measure_lock.py`` (1 with the subtraction, 0 without, factor 2 and swapped sign
-       caught); loop bench settling run at tt (locked, cancelled error within -47.8 and +39.1 ps of its
-       mean over the last 32 cycles); ss and ff to come.
+       caught); loop bench settling runs at tt, ss and ff in the signoff run of ``.ci/run`` (locked,
+       cancelled error within -24.3 and +22.9 ps of its mean over the last 32 cycles at the worst corner).
    * - DR-6
      - At 0.8 GHz the prescaled clock is coherent with the reference, so a watchdog sampling ref_clk raises
        loss of reference while the reference is present.
      - high
      - The watchdog watches a reference-domain toggle flop.
-     - Watchdog (*to come*).
+     - Watchdog unit bench (``tests/test_rtl_periph.py``): lor low for 1 ms at exactly 50 MHz at four
+       phases against the reference and at 45, 50.5 and 140 MHz, set 19 mon_clk edges after the
+       reference stops, and a watchdog fed with ref_clk itself fails. Its place in a top module is to
+       come (``lor_watchdog``).
    * - DR-7
      - When the reference stops, lock stays asserted and the registers cannot be read.
      - medium
      - Lock cleared and loss of lock set from the monitor domain; registers on the APB clock; relock from
        stored calibration after 16 clean cycles.
-     - ``lock_detect`` clears lock without a clock (``tests/test_rtl_units.py``); logic bench case with
-       the reference stopped for 5 us; watchdog and registers (*to come*).
+     - Logic bench cases with the reference stopped for 5 us at 0.8 and 1.2 GHz; register block read with
+       ``ref_clk`` held still (``tests/test_rtl_periph.py``). ``lor_async`` now passes two flops, so the
+       top module that forces lock low at the pins is to come (``lor_watchdog``, ``regs``).
    * - DR-8
      - A 15 ns window is read 5 ns before the ring stops, mid-carry, and becomes the base of the next
        difference.
@@ -96,11 +102,11 @@ on the pending list (``signoff/pending``).
      - The whole loop on transistors is hundreds of thousands of steps, 20 to 55 minutes a corner.
      - medium
      - Speed measured first; the two-run form where the full run does not fit 30 minutes a corner.
-     - Measured by the loop bench at tt in the signoff run of ``.ci/run``, schematic, one core: the
-       transistor run took 17.1 minutes at 26.6 steps a second (KLU, trtol 7), so the full 3 us run would
-       take about 196 minutes. The bench uses the two-run form, prints its steps per second, the estimate
-       of the full run and its CPU minutes (33.9 at tt for fits, settling and transistor runs), and locks
-       at tt. The ss and ff runs are to come.
+     - Measured by the loop bench in the signoff run of ``.ci/run``, schematic, one core a corner: the
+       transistor run took 16.9, 17.7 and 18.3 minutes at tt, ss and ff at about 26 steps a second (KLU,
+       trtol 7), so the full 3 us run would take about 195 minutes. The bench uses the two-run form,
+       prints its steps per second, the estimate of the full run and its CPU minutes (32.4, 31.1 and 38.9),
+       and locks at every corner.
 
 A second reading of the plan and the specification found five more faults, each worked through on
 paper and not simulated. Each held for the plan as written.
@@ -129,8 +135,9 @@ paper and not simulated. Each held for the plan as written.
      - high
      - While the fraction cannot excite the LMS, the zero-mean modulus sequence +1, -1, -1, +1 is added
        and included in e_q.
-     - Logic bench case ``integer_24`` (gain preset 30% high and low); own row ``integer_n_bandwidth``
-       in the model bench (*to come*).
+     - Logic bench cases ``integer_24`` and ``integer_24_low`` (gain preset 30% high and low); model
+       bench case at N = 24 without spread, 1.004 MHz at tt outside signoff (own row
+       ``integer_n_bandwidth``).
    * - SR-3
      - At 1.2 GHz one triangle holds exactly 2394 prescaled periods, so the prescaler phase at each
        quarter boundary repeats and the depth reads 0.67% or 0.33% instead of 0.50%, however many
@@ -138,7 +145,8 @@ paper and not simulated. Each held for the plan as written.
      - medium
      - While spread is on, mean N is lowered by 17/25600 so the prescaler phase walks through 17 whole
        counts in 256 triangles; depth rows judged at 1.2 GHz too.
-     - Own row ``depth_at_1200`` with the monitor (*to come*).
+     - Monitor unit bench: 0.49936% at 1.2 GHz with the offset and 0.33361% without it, from a synthetic
+       triangle; own row ``depth_at_1200`` in the model bench (*to come*).
    * - SR-4
      - agree_pct divides the rms difference by the 400 ps step, but the response itself has an rms of only
        about 25% of the step over 2 us, so a model with twice the loop gain passes the 20% row.

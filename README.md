@@ -32,44 +32,61 @@ layout. The closed loop on transistors uses the specification's two-run form (se
 |---|---|---|---|---|---|
 | Lowest covered frequency | at most 0.796 GHz | 0.506 | 0.459 | 0.574 | osc bench, schematic |
 | Highest covered frequency | at least 1.2 GHz | 1.712 | 1.581 | 1.868 | osc bench, schematic |
-| Band overlap | at least 25% | 65.7 | 62.8 | 69.0 | osc bench, schematic |
+| Band overlap | at least 25% | 65.7 | 62.9 | 69.0 | osc bench, schematic |
 | Prescaler miscounts at each band top | 0 | 0 | 0 | 0 | osc bench, schematic |
-| DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.66 | | | dac bench, schematic |
-| TDC raw step | at most 45 ps | 24.80 | 32.55 | 19.19 | tdc bench, schematic (not yet extracted) |
-| TDC error spectrum slope | 17 to 23 dB/decade | 10.14 | 13.82 | 10.39 | tdc bench, schematic; unmet |
-| Divider miscounts, moduli 14 to 26 at 1.35 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
-| Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.71 | bias bench, schematic |
-| Settling run locks, cancelled error judged | 1 | 1 (b) | not run | not run | loop bench settling run: schematic receiver and TDC, behavioural oscillator and divider |
-| Transistor run starts in lock, counts and corrects | 1 | 1 (c) | not run | not run | loop bench transistor run, schematic |
-| Closed loop locks (both runs) | 1 | 1 | not run | not run | loop bench, two-run form |
-| Analog power in lock at 1.2 GHz | at most 35 mW | 9.19 | | | loop bench transistor run, schematic |
-| Logic bench failures | 0 | 1 of 26 | | | logic bench around the model; unmet |
+| DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.50 | | | dac bench, schematic |
+| DAC carry charge, largest over 255/256, 511/512 and 767/768 | printed, no limit | 3.5 to 12.8 fC over the 8 samples | | | dac bench, schematic |
+| TDC raw step | at most 45 ps | 24.29 | 32.16 | 18.78 | tdc bench, schematic (not yet extracted) |
+| TDC error spectrum slope | 17 to 23 dB/decade | 13.40 | 9.87 | 14.41 | tdc bench, schematic; unmet |
+| TDC enable skew at the switch thresholds | at most 2 ps (own budget) | 1.33 | 6.08 | 2.93 | tdc bench, schematic; unmet at ss and ff |
+| Divider miscounts, moduli 14 to 26 at 1.32 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
+| Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.72 | bias bench, schematic |
+| Settling run locks, cancelled error judged | 1 | 1 (b) | 1 (b) | 1 (b) | loop bench settling run: schematic receiver and TDC, behavioural oscillator and divider |
+| Transistor run starts in lock, counts and corrects | 1 | 1 (c) | 1 (c) | 1 (c) | loop bench transistor run, schematic |
+| Closed loop locks (both runs) | 1 | 1 | 1 | 1 | loop bench, two-run form |
+| Analog power in lock at 1.2 GHz | at most 35 mW | 9.19 | | | loop bench transistor run, schematic (8.66 at ss, 9.81 at ff, printed) |
+| Logic bench failures | 0 | 0 of 26 | | | logic bench around the model |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
-| Loop bandwidth and peaking at 1.2 GHz | 0.75 to 1.25 MHz, under 2 dB | 1.08 MHz, 1.32 dB | | | `make model-response`: model with its default oscillator table and a 30 ps TDC, not yet fitted at a corner |
 
-(b) Lock flag set 0.86 us after the first reference edge, cancelled error within -47.8 and +39.1 ps of
-its mean over the last 32 cycles, DAC code settled at 559 in band 3 (fitted oscillator gain 350.1 kHz
-per LSB, TDC step 24.73 ps). The lock transient of this run is `doc/plots/lock_transient.png`.
-(c) Readings before the step within 0.092 output periods of the target, the predicted divider edge
-2.3 ps from the simulated one, every one of the 7 divisions counted the modulus the logic sent, and
-after the 400 ps step (reading -0.38 periods) the DAC code fell from 559 to 554.
+(b) The lock flag rose 0.86 us after the first reference edge at tt and at ss and 0.84 us at ff, and the
+cancelled error stayed within -15.8 and +21.4 ps (tt), -24.3 and +20.5 ps (ss) and -17.5 and +22.9 ps
+(ff) of its mean over the last 32 cycles.
+The DAC code settled at 562 in band 3 at tt (fitted gain 348.8 kHz per LSB, TDC step 24.85 ps) and at
+525 in band 2 at ss (327.1 kHz per LSB, 33.26 ps). At ff it settled at 707 in band 5 (338.5 kHz per LSB, 19.81 ps). The lock transient of the tt run is
+`doc/plots/lock_transient.png`.
+(c) Readings before the step within 0.016 (tt), 0.125 (ss) and 0.094 (ff) output periods of the
+target, the predicted divider edge 2.2, 0.4 and 5.3 ps from the simulated one, every one of the 7
+divisions counted the modulus the logic sent, and after the 400 ps step (reading -0.49, -0.64 and -0.71
+periods) the DAC code moved down.
+
+The loop bandwidth and peaking come from the model bench, which is built (`benches/model.py`) but not
+yet a bench of this configuration. Run outside signoff at tt on the model fitted to schematic block
+runs, it read 0.931 MHz and 1.52 dB, the worst of 0.8 GHz and 1.2 GHz with spread and N = 24 without
+(`make modelbench-tt`). `make model-response` on the model with its default table gives 0.750, 0.952
+and 1.243 MHz at loop-gain errors of -20%, 0 and +25%. The DAC carry charge at ss and ff, from
+`signoff sim` without mismatch, is 4.11 and 5.87 fC (3.75 fC at tt).
 
 Jitter, supply-induced jitter and duty, lock time with band search, spread depth, the spur, the model's
-agreement with the transistors and the logic's flow figures have no bench yet.
+agreement with the transistors and the logic's flow figures have no bench in the configuration yet.
 
-The same run took 50.9 minutes of wall time on 8 cores, with `make deps` and the 314 measurement and
-unit tests before it. Each bench prints the CPU minutes of its corner:
+The same run took 56.6 minutes of wall time on 8 cores, with `make deps` and the 460 measurement and
+unit tests before it, against the project's own bound of 45 minutes (the own row `bench_cpu` on the
+pending list). Each bench prints the CPU minutes of its corner:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 13.5 | 10.7 | 14.0 |
-| tdc | 28.2 | 24.2 | 43.1 |
-| div | 15.4 | 13.6 | 14.0 |
-| bias | 0.55 | 0.53 | 0.43 |
-| dac, each of 8 samples | 0.08 to 0.10 | | |
-| loop | 33.9 | stops at once | stops at once |
+| osc | 13.2 | 13.3 | 18.2 |
+| tdc | 30.8 | 29.5 | 32.8 |
+| div | 9.62 | 9.31 | 11.0 |
+| bias | 0.70 | 0.75 | 0.68 |
+| dac, each of 8 samples | 0.22 to 0.28 | | |
+| loop | 32.4 | 31.1 | 38.9 |
+| logic | 2.43 | | |
 
-The logic bench does not print its CPU minutes yet.
+The loop's minutes are the fits (about 6), the settling run (7.8, 6.6 and 11.2 minutes of wall time)
+and the transistor run (16.9, 17.7 and 18.3 minutes, about 26 steps a second, so the full 3 us run would
+take about 195 minutes a corner). The machine ran eight bench jobs at once, so these minutes are higher
+than a bench alone takes.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
