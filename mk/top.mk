@@ -17,8 +17,14 @@ loop: deps
 	$(PYTHON) scripts/plot_lock.py build/signoff/devspread.sim.loop/spec/loop/tt/settling/loop_log.csv \
 	  doc/plots/lock_transient.png --title "loop bench settling run at tt: schematic tdc, behavioural oscillator"
 
+# a pytest for each test file, eight at once; each file keeps its own work folder under build/
+TEST_FILES := $(sort $(wildcard tests/test_*.py))
+
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	@$(MAKE) --no-print-directory -j8 --output-sync=target $(patsubst tests/%.py,pytest/%,$(TEST_FILES))
+
+pytest/%: deps
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/$*.py
 
 signoff: deps
 	@set -e; for config in signoff/*.toml; do \
