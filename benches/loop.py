@@ -45,7 +45,7 @@ CURVE_SETTLE = 40e-9
 BAND_SETTLE = 5e-9
 BAND_MEASURE = 10e-9
 CURVE_MEASURE = 12e-9
-# about 50 trapezoidal steps a cycle at 1.2 GHz
+# about 50 trapezoidal steps a cycle at 1.2 GHz; the transistor run read the same phases at 10 ps
 MAX_STEP = 16e-12
 FIRST_EDGE = 45e-9
 
@@ -687,7 +687,7 @@ def transistor_deck(corner, lock_lead):
         "set xtrtol=7",
         "save v(ref_clk) v(div) v(xtop.osc) i(vdd) " + " ".join(f"v(p_in{k})" for k in range(5)),
         f"stop when time = {ALIGN_AFTER:.4e}",
-        f"tran 10p {latest:.4e} 0 10p",
+        f"tran {MAX_STEP:.3e} {latest:.4e} 0 {MAX_STEP:.3e}",
         "delete all",
         "let last = length(time) - 1",
         f"if v(div)[last] gt {half:g}",
