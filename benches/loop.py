@@ -57,6 +57,13 @@ AFTER_LOCK_CYCLES = 36
 STEP_CYCLE = 3
 LOCK_CYCLES = 16
 
+# model on the same step: the agreement spans 2 us after the step, and the model's start is moved
+# until its first cycle sits as far from its lock point as the settling run's did
+AGREE_SPAN = 2e-6
+AGREE_CYCLES = int(round(AGREE_SPAN / T_REF))
+MODEL_RUNS = 3
+SETTLING_MODEL = ROOT / "benches" / "loop" / "settling_model.sv"
+
 # transistor run: the divider edge it aligns to comes after the digital start edges and the
 # oscillator's start-up tail, and the first reference edge, the start sequence's last, follows that
 # divider edge by CLOSE_AFTER
@@ -479,6 +486,8 @@ def write_config(folder, calibration, tdc):
 def settling_deck(corner, stand_in_vvp):
     vdd = corner.vdd
     stop = FIRST_EDGE + (SETTLE_CYCLES + 0.8) * T_REF
+    # the log's rows trail the edges by two cycles
+    agree_end = FIRST_EDGE + (STEP_CYCLE + AGREE_CYCLES + 3.8) * T_REF
     # with klu this deck took three times the Newton iterations and twice the time of the default solver
     lines = prelude(corner, "settling run: transistor receiver and tdc, behavioural oscillator and divider",
                     ["tdc"], klu=False)
@@ -512,6 +521,9 @@ def settling_deck(corner, stand_in_vvp):
         f"if lock_seen lt {stop - T_REF:.4e}",
         "  delete all",
         f"  let settle_end = lock_seen + {AFTER_LOCK_CYCLES * T_REF:.4e}",
+        f"  if settle_end lt {agree_end:.4e}",
+        f"    let settle_end = {agree_end:.4e}",
+        "  end",
         "  stop when time = $&settle_end",
         "  resume",
         "end",
@@ -548,9 +560,12 @@ def read_cosim_log(path):
 def edge_pairs(t, ref_clk, div, vdd):
     """Reference and divider edge times for each analog falling edge of ref_clk."""
     half = vdd / 2
-    ref_rises = waveform.crossings(t, ref_clk, half, "rise")
-    ref_falls = waveform.crossings(t, ref_clk, half, "fall")
-    div_rises = waveform.crossings(t, div, half, "rise")
+    return pairs_of_edges(waveform.crossings(t, ref_clk, half, "rise"), waveform.crossings(t, ref_clk, half, "fall"),
+                          waveform.crossings(t, div, half, "rise"))
+
+
+def pairs_of_edges(ref_rises, ref_falls, div_rises):
+    ref_rises, div_rises = np.asarray(ref_rises, dtype=float), np.asarray(div_rises, dtype=float)
     pairs = []
     for fall in ref_falls:
         earlier = ref_rises[ref_rises < fall]
@@ -630,6 +645,7 @@ def run_settling(corner, calibration, tdc):
     return {
         "locked": lock.locked(log, t_out_mean),
         "log": log_path,
+        "folder": folder,
         "rows": written,
         "elapsed": elapsed,
         "points": points,
@@ -638,6 +654,93 @@ def run_settling(corner, calibration, tdc):
         "reversals": reversals,
         "closest_modulus": min(gaps),
     }
+
+
+# model on the same step
+def build_settling_model(folder):
+    vvp = folder / "settling_model.vvp"
+    sources = [SETTLING_MODEL, STAND_IN, ROOT / "model" / "tdc_model.sv"]
+    sources += sorted((ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-s", "settling_model", "-o", str(vvp)] + [str(s) for s in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on the settling model: {result.stderr.strip()[-2000:]}")
+    return vvp
+
+
+def read_model_edges(path):
+    """Reference rises, reference falls and divider rises, in seconds, from the model's edge file."""
+    if not path.is_file():
+        raise BenchError(f"the model wrote no edges at {path}")
+    edges = {"ref_rise": [], "ref_fall": [], "div_rise": []}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in edges:
+            raise BenchError(f"{path}:{number}: cannot read '{line}'")
+        try:
+            edges[fields[0]].append(float(fields[1]) * 1e-12)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read '{line}'") from None
+    if not all(edges.values()):
+        raise BenchError(f"{path}: no {' or '.join(k for k, v in edges.items() if not v)} edges")
+    return edges["ref_rise"], edges["ref_fall"], edges["div_rise"]
+
+
+def cancelled_errors(log_path):
+    log = lock.read_loop_log(log_path)
+    t_out = 1.0 / (F_TARGET * (1 - 0.0025))
+    return log["cycle"], lock.cancelled_error(log["t_ref"], log["t_div"], log["e_q"], t_out), log["t_ref"]
+
+
+def start_offset(error, tail=32):
+    """First cycle's cancelled error from the run's settled level."""
+    return float(error[0] - np.mean(error[-tail:]))
+
+
+def run_model(corner, settling, tdc):
+    """The settling run again with the model's tdc, ideal with the fitted step, in place of the
+    receiver and transistor tdc. The model's lock point differs from the transistors' by the tdc's
+    offset, so its reference is moved (count-limited) until its first cycle starts as far from its
+    settled level as the settling run's did; the trajectories are then compared from that start."""
+    folder = corner.folder / "settling_model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stand_in.txt").write_text((settling["folder"] / "stand_in.txt").read_text())
+    config = settling["config"]
+    # the register values that the co-simulation wrapper makes of its configuration file
+    registers = {"n_target": round(config["n"] * 2 ** 24), "spread": config["spread"], "band": config["band"],
+                 "code": config["code"], "gain": round(config["g"] * 2 ** 16), "gain_settled": config["g_settled"],
+                 "kdco": round(config["kdco_hz"]), "c0": round(config["c0_periods"] * 4096),
+                 "lock_cycles": config["lock_cycles"], "bias_wait_cycles": config["bias_wait_cycles"]}
+    vvp = build_settling_model(folder)
+    cycles, error, t_ref = cancelled_errors(settling["log"])
+    if cycles[0] != 0:
+        raise BenchError(f"the settling log starts at cycle {cycles[0]:.0f}")
+    target = start_offset(error)
+    delay = t_ref[0] - FIRST_EDGE
+    for attempt in range(1, MODEL_RUNS + 1):
+        command = ["vvp", "-n", str(vvp), f"+first_edge_ps={FIRST_EDGE * 1e12:.3f}",
+                   f"+reference_delay_ps={delay * 1e12:.3f}", f"+step_ps={PHASE_STEP * 1e12:.3f}",
+                   f"+preclock_ps={PRECLOCK_PERIOD * 1e12:.3f}", f"+step_cycle={STEP_CYCLE}",
+                   f"+cycles={int(cycles[-1]) + 4}", f"+start_edges={START_EDGES}", "+edges=edges.txt",
+                   f"+tdc_step_ps={tdc['step'] * 1e12:.4f}"] + [f"+{k}={int(v)}" for k, v in registers.items()]
+        result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+        (folder / "model.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "settling_model: done" not in result.stdout:
+            raise BenchError(f"the settling model did not finish (exit {result.returncode}); see {folder / 'model.log'}")
+        rows = read_cosim_log(folder / "cosim_log.csv")
+        rows = [row for row in rows if analog_index(row) <= cycles[-1]]
+        write_loop_log(folder / "loop_log.csv", rows, pairs_of_edges(*read_model_edges(folder / "edges.txt")))
+        model_cycles, model_error, _ = cancelled_errors(folder / "loop_log.csv")
+        if not np.array_equal(model_cycles, cycles):
+            raise BenchError("the model's log does not cover the settling run's cycles")
+        miss = target - start_offset(model_error)
+        if abs(miss) < 1e-12 or attempt == MODEL_RUNS:
+            break
+        delay -= miss
+    t = FIRST_EDGE + cycles * T_REF
+    agree = lock.agreement_pct(t, error, t, model_error, FIRST_EDGE + STEP_CYCLE * T_REF, span=AGREE_SPAN)
+    return {"agree_pct": agree, "start_miss": miss, "runs": attempt, "reference_delay": delay,
+            "settled_difference": float(np.mean(model_error[-32:]) - np.mean(error[-32:]))}
 
 
 # transistor run
@@ -859,6 +962,15 @@ def main():
     print(f"settling_latest_input_ps = {max(late) * 1e12 if late else 0.0:.3g}")
     print(f"settling_closest_modulus_ps = {settling['closest_modulus'] * 1e12:.4g}")
     print(f"settling_minutes = {settling['elapsed'] / 60:.3g}")
+
+    model = run_model(corner, settling, tdc)
+    print("run model: the settling run's logic, behavioural oscillator and divider with the model's tdc (ideal, "
+          "step from the tdc fit) in place of the receiver and transistor tdc, started as far from its lock point, "
+          "same 400 ps step; agreement over the 2 us after the step, each run from its settled level")
+    print(f"model_runs = {model['runs']}")
+    print(f"model_start_miss_ps = {model['start_miss'] * 1e12:.3g}")
+    print(f"model_settled_difference_ps = {model['settled_difference'] * 1e12:.4g}")
+    print(f"agree_pct = {model['agree_pct']:.3g}")
 
     transistor = run_transistor(corner, calibration, tdc, settling["final_code"])
     print("run transistor: every analog block on transistors, logic in d_cosim, the settled code, a first "

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -359,3 +360,70 @@ def test_segment_figures_fail_without_edges():
     flat = np.where(t > loop.segment_bounds(2)[1][0], 0.0, osc)
     with pytest.raises(loop.BenchError):
         loop.segment_figures(t, flat, div, VDD, settings)
+
+
+@pytest.mark.parametrize("offset", [1.7e-9, -0.9e-9])
+def test_pairs_of_edges_from_event_lists(offset):
+    ref_rises = [45e-9 + k * loop.T_REF for k in range(5)]
+    ref_falls = [edge + loop.T_REF / 2 for edge in ref_rises]
+    div_rises = [edge + offset for edge in ref_rises]
+    pairs = loop.pairs_of_edges(ref_rises, ref_falls, div_rises)
+    assert len(pairs) == 5
+    assert all(abs((t_div - t_ref) - offset) < 1e-15 for t_ref, t_div in pairs)
+
+
+def test_model_edges_read_and_fail(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("ref_rise 45000.000\ndiv_rise 46500.500\nref_fall 55000.000\n")
+    ref_rises, ref_falls, div_rises = loop.read_model_edges(path)
+    assert ref_rises == pytest.approx([45e-9], abs=1e-18) and ref_falls == pytest.approx([55e-9], abs=1e-18)
+    assert div_rises == pytest.approx([46.5005e-9], abs=1e-18)
+    with pytest.raises(loop.BenchError):
+        loop.read_model_edges(tmp_path / "absent.txt")
+    path.write_text("ref_rise 45000.000\ndiv_rise 46500.500\nref_fall 55000.000\ndiv_rise four\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_model_edges(path)
+    path.write_text("ref_rise 45000.000\nref_fall 55000.000\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_model_edges(path)
+
+
+def test_start_offset_from_the_settled_level():
+    error = np.concatenate([[-900e-12], np.full(40, 10e-12)])
+    assert abs(loop.start_offset(error) + 910e-12) < 1e-18
+
+
+MODEL_CONFIG = {"n": 24.0, "spread": 1, "band": 3, "code": 564, "g": 33.5306, "kdco_hz": 348766.0,
+                "c0_periods": 2.4, "lock_cycles": 16, "bias_wait_cycles": 0, "g_settled": 1}
+
+
+def model_settling(tmp_path, step_ps, name):
+    """The model run itself as the settling run it is compared with, to give known agreements."""
+    class Corner:
+        folder = tmp_path / name
+    folder = Corner.folder / "settling"
+    folder.mkdir(parents=True)
+    (folder / "stand_in.txt").write_text((ROOT / "tests" / "cases" / "loop_stand_in.txt").read_text())
+    vvp = loop.build_settling_model(folder)
+    cycles = loop.STEP_CYCLE + loop.AGREE_CYCLES + 8
+    registers = {"n_target": 24 << 24, "spread": 1, "band": 3, "code": 564, "gain": round(33.5306 * 65536),
+                 "gain_settled": 1, "kdco": 348766, "c0": round(2.4 * 4096), "lock_cycles": 16, "bias_wait_cycles": 0}
+    command = ["vvp", "-n", str(vvp), f"+first_edge_ps={loop.FIRST_EDGE * 1e12}", "+reference_delay_ps=400",
+               f"+step_ps={loop.PHASE_STEP * 1e12}", f"+preclock_ps={loop.PRECLOCK_PERIOD * 1e12}",
+               f"+step_cycle={loop.STEP_CYCLE}", f"+cycles={cycles}", f"+start_edges={loop.START_EDGES}",
+               "+edges=edges.txt", f"+tdc_step_ps={step_ps}"] + [f"+{k}={v}" for k, v in registers.items()]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    assert "settling_model: done" in result.stdout
+    rows = [row for row in loop.read_cosim_log(folder / "cosim_log.csv") if loop.analog_index(row) <= cycles - 4]
+    log = folder / "loop_log.csv"
+    loop.write_loop_log(log, rows, loop.pairs_of_edges(*loop.read_model_edges(folder / "edges.txt")))
+    return Corner, {"folder": folder, "log": log, "config": MODEL_CONFIG}
+
+
+def test_model_run_agrees_with_itself_and_not_with_a_doubled_step(tmp_path):
+    corner, settling = model_settling(tmp_path, 25.0, "same")
+    same = loop.run_model(corner, settling, {"step": 25e-12})
+    assert same["agree_pct"] < 1 and abs(same["start_miss"]) < 2e-12
+    corner, settling = model_settling(tmp_path, 50.0, "doubled")
+    doubled = loop.run_model(corner, settling, {"step": 25e-12})
+    assert doubled["agree_pct"] > 20

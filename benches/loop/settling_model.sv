@@ -1,0 +1,148 @@
+`timescale 1ps/1fs
+// the settling run with the model's tdc in place of the receiver and the transistor tdc
+module settling_model;
+
+  real first_edge_ps, reference_delay_ps, step_ps, preclock_ps;
+  int  step_cycle, cycles, start_edges;
+  int  edges_file, log_file;
+  string edges_name;
+
+  logic reference = 1'b0;
+  logic preclock = 1'b0;
+  logic rst_n = 1'b0;
+  wire  logic_clock = reference | preclock;
+
+  wire [14:0] state;
+  wire [4:0]  count;
+  wire        sign, over, div;
+
+  // the co-simulation's configuration, as whole register values
+  logic [28:0] n_target;
+  logic        spread_enable, cal_gain_settled;
+  logic [3:0]  cal_band;
+  logic [9:0]  cal_code, lock_cycles;
+  logic [23:0] cal_gain, cal_kdco;
+  logic [15:0] cal_c0, bias_wait_cycles;
+
+  logic [3:0]  band;
+  logic [9:0]  dac_code;
+  logic [4:0]  modulus;
+  logic        byp, lock, lol, cal_fail, running, spread_active, ref_toggle;
+  logic [1:0]  triangle_quarter;
+  logic [2:0]  mon_increment;
+  logic [3:0]  result_band;
+  logic [9:0]  result_code;
+  logic [23:0] result_gain, result_kdco, debug_gain;
+  logic signed [10:0] debug_code;
+  logic        debug_code_valid;
+  logic signed [31:0] debug_e_q;
+  logic signed [23:0] debug_phi;
+  logic [9:0]  debug_phase;
+
+  devspread_ctrl control (
+    .ref_clk(logic_clock), .rst_n, .restart(1'b0),
+    .tdc_state(state), .tdc_count(count), .tdc_sign(sign), .tdc_over(over),
+    .mon_gray(6'd0), .lor_async(1'b0),
+    .n_target, .spread_enable, .cal_stored(1'b1), .cal_band, .cal_code, .cal_gain, .cal_gain_settled,
+    .cal_kdco, .cal_c0, .lock_cycles, .bias_wait_cycles,
+    .band, .dac_code, .modulus, .byp, .lock, .lol,
+    .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,
+    .result_band, .result_code, .result_gain, .result_kdco,
+    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
+  );
+
+  dco_divider_stand_in dco (.band, .code(dac_code), .modulus, .div);
+
+  tdc_model tdc (.reference, .divided(div), .state, .count, .sign, .over);
+
+  function automatic real number(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "settling_model: no +%s given", name);
+    return value;
+  endfunction
+
+  function automatic int whole(input string name);
+    int value;
+    if (!$value$plusargs({name, "=%d"}, value)) $fatal(1, "settling_model: no +%s given", name);
+    return value;
+  endfunction
+
+  initial begin
+    n_target = whole("n_target");
+    spread_enable = whole("spread");
+    cal_band = whole("band");
+    cal_code = whole("code");
+    cal_gain = whole("gain");
+    cal_gain_settled = whole("gain_settled");
+    cal_kdco = whole("kdco");
+    cal_c0 = whole("c0");
+    lock_cycles = whole("lock_cycles");
+    bias_wait_cycles = whole("bias_wait_cycles");
+    first_edge_ps = number("first_edge_ps");
+    reference_delay_ps = number("reference_delay_ps");
+    step_ps = number("step_ps");
+    preclock_ps = number("preclock_ps");
+    step_cycle = whole("step_cycle");
+    cycles = whole("cycles");
+    start_edges = whole("start_edges");
+    if (!$value$plusargs("edges=%s", edges_name)) $fatal(1, "settling_model: no +edges given");
+    edges_file = $fopen(edges_name, "w");
+    if (edges_file == 0) $fatal(1, "settling_model: cannot write %s", edges_name);
+  end
+
+  // reset and the start sequence's edges, as in the deck
+  initial begin
+    #550 rst_n = 1'b1;
+    #450;
+    repeat (start_edges) begin
+      preclock = 1'b1;
+      #(preclock_ps / 2) preclock = 1'b0;
+      #(preclock_ps / 2);
+    end
+  end
+
+  // reference rising edges at the receiver's output, stepped from step_cycle on
+  initial begin
+    real rise_ps;
+    #1;
+    for (int k = 0; k < cycles; k++) begin
+      rise_ps = first_edge_ps + reference_delay_ps + k * 20000.0 + (k >= step_cycle ? step_ps : 0.0);
+      #(rise_ps - $realtime) reference = 1'b1;
+      #10000 reference = 1'b0;
+    end
+    #20000;
+    $fclose(edges_file);
+    $fclose(log_file);
+    $display("settling_model: done");
+    $finish;
+  end
+
+  // the co-simulation's log: the reading sampled at falling edge k is written at edge k + 2 as cycle k
+  int edges = 0;
+  logic sign_d1 = 1'b0, sign_d2 = 1'b0, over_d1 = 1'b0, over_d2 = 1'b0;
+
+  initial begin
+    log_file = $fopen("cosim_log.csv", "w");
+    if (log_file == 0) $fatal(1, "settling_model: cannot write cosim_log.csv");
+    $fwrite(log_file, "cycle,phase,code,sign,over,e_q,phi,dac_code,band,modulus,g,lock,lol\n");
+  end
+
+  // the clock's first value at time 0 is no edge to the co-simulation
+  always @(negedge logic_clock) if ($realtime > 0) begin
+    if (edges >= 2)
+      $fwrite(log_file, "%0d,%0d,%0d,%0d,%0d,%.8f,%.6f,%0d,%0d,%0d,%.5f,%0d,%0d\n",
+              edges - 2, debug_phase, debug_code, sign_d2, over_d2,
+              $itor(debug_e_q) / 16777216.0, $itor(debug_phi) / 65536.0,
+              dac_code, band, modulus, $itor(debug_gain) / 65536.0, lock, lol);
+    edges <= edges + 1;
+    sign_d1 <= sign;
+    sign_d2 <= sign_d1;
+    over_d1 <= over;
+    over_d2 <= over_d1;
+  end
+
+  always @(posedge reference) $fwrite(edges_file, "ref_rise %.3f\n", $realtime);
+  always @(negedge reference) $fwrite(edges_file, "ref_fall %.3f\n", $realtime);
+  always @(posedge div) $fwrite(edges_file, "div_rise %.3f\n", $realtime);
+
+endmodule
