@@ -534,13 +534,16 @@ def settling_deck(corner, stand_in_vvp):
     return lines
 
 
-def build_stand_in(folder):
-    vvp = folder / "stand_in.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(STAND_IN)],
-                            capture_output=True, text=True)
+def icarus(vvp, sources, what, top=None):
+    command = ["iverilog", "-g2012", "-o", str(vvp)] + (["-s", top] if top else []) + [str(s) for s in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"iverilog failed on the stand-in: {result.stderr.strip()}")
+        raise BenchError(f"iverilog failed on the {what}: {result.stderr.strip()[-2000:]}")
     return vvp
+
+
+def build_stand_in(folder):
+    return icarus(folder / "stand_in.vvp", [STAND_IN], "stand-in")
 
 
 def read_cosim_log(path):
@@ -658,14 +661,8 @@ def run_settling(corner, calibration, tdc):
 
 # model on the same step
 def build_settling_model(folder):
-    vvp = folder / "settling_model.vvp"
-    sources = [SETTLING_MODEL, STAND_IN, ROOT / "model" / "tdc_model.sv"]
-    sources += sorted((ROOT / "rtl").glob("*.sv"))
-    result = subprocess.run(["iverilog", "-g2012", "-s", "settling_model", "-o", str(vvp)] + [str(s) for s in sources],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed on the settling model: {result.stderr.strip()[-2000:]}")
-    return vvp
+    sources = [SETTLING_MODEL, STAND_IN, ROOT / "model" / "tdc_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    return icarus(folder / "settling_model.vvp", sources, "settling model", "settling_model")
 
 
 def read_model_edges(path):
