@@ -57,12 +57,6 @@ module devspread_ctrl (
 
   // K2 Kdco Kf = 2 pi 0.63 MHz, which puts the closed-loop -3 dB point near 0.95 MHz
   localparam logic [37:0] K2_NUMERATOR = 38'd83000 << 20;
-  localparam int          REF_CLEAN    = 16;
-
-  typedef enum logic [2:0] {START, BIAS, RUN, REF_WAIT, FAIL} state_t;
-  state_t     state;
-  logic [15:0] wait_count;
-  logic        bias_done, restart_pending;
 
   logic [23:0] k2;
   logic [31:0] feed_step;
@@ -87,8 +81,6 @@ module devspread_ctrl (
   logic [23:0] gain, reciprocal;
   logic        at_rail, settled, gain_settled;
 
-  assign running = state == RUN;
-
   // reset released on the second falling edge
   logic reset_n;
   reset_sync #(.FALLING(1'b1)) reset_release (.clk(ref_clk), .rst_n, .sync_rst_n(reset_n));
@@ -104,94 +96,45 @@ module devspread_ctrl (
 
   // configuration held from START. N and spread are taken straight from the inputs in START,
   // so that the first modulus after reset already follows N.
+  logic        taking_config, divide_load, gain_load, calibration_done;
+  logic        run_decode, run_cancel, run_filter, run_lock;
   logic [28:0] held_n;
   logic        held_spread;
-  logic [3:0]  held_band;
-  logic [9:0]  held_code, held_lock_cycles;
-  logic [15:0] held_c0, held_bias_wait;
+  logic [9:0]  held_lock_cycles;
+  logic [15:0] held_c0;
   logic [28:0] n_used;
   logic        spread_used;
-  assign n_used      = (state == START) ? n_target : held_n;
-  assign spread_used = (state == START) ? spread_enable : held_spread;
+  assign n_used      = taking_config ? n_target : held_n;
+  assign spread_used = taking_config ? spread_enable : held_spread;
 
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       held_n           <= '0;
       held_spread      <= 1'b0;
-      held_band        <= '0;
-      held_code        <= 10'd512;
       held_c0          <= '0;
       held_lock_cycles <= '0;
-      held_bias_wait   <= '0;
-    end else if (state == START) begin
+    end else if (taking_config) begin
       held_n           <= n_target;
       held_spread      <= spread_enable;
-      held_band        <= cal_band;
-      held_code        <= cal_code;
       held_c0          <= cal_c0;
       held_lock_cycles <= lock_cycles;
-      held_bias_wait   <= bias_wait_cycles;
     end
   end
 
   // a restart waits for the triangle's top, so spread is never switched off below N
-  logic restart_now;
-  assign restart_now = (restart || restart_pending) && (!spread_active || at_top);
+  logic [9:0]  preset_code;
+  logic [23:0] kdco_measured, gain_calibrated;
+  logic        divide_ready;
+  assign divide_ready = k2_ready && feed_ready;
 
-  // sequencer
-  always_ff @(negedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      state           <= START;
-      wait_count      <= '0;
-      band            <= '0;
-      byp             <= 1'b1;
-      bias_done       <= 1'b0;
-      restart_pending <= 1'b0;
-      cal_fail        <= 1'b0;
-    end else if (restart_now && state != START) begin
-      state           <= START;
-      restart_pending <= 1'b0;
-      cal_fail        <= 1'b0;
-    end else begin
-      if (restart && state != START) restart_pending <= 1'b1;
-      case (state)
-        START: begin
-          band       <= cal_band;
-          wait_count <= '0;
-          byp        <= !bias_done && bias_wait_cycles != 0;
-          if (cal_stored) state <= BIAS;
-          else begin
-            // band search and gain counting are not built, so only stored calibration runs
-            cal_fail <= 1'b1;
-            state    <= FAIL;
-          end
-        end
-        BIAS: begin
-          if (wait_count < held_bias_wait && !bias_done) wait_count <= wait_count + 16'd1;
-          byp <= !bias_done && wait_count + 16'd1 < held_bias_wait;
-          // the loop starts on the edge that completes both quotients
-          if ((wait_count >= held_bias_wait || bias_done) && k2_ready && feed_ready) begin
-            state     <= RUN;
-            bias_done <= 1'b1;
-          end
-        end
-        RUN: begin
-          if (lor) begin
-            state      <= REF_WAIT;
-            wait_count <= '0;
-          end
-        end
-        REF_WAIT: begin
-          if (lor) wait_count <= '0;
-          else if (wait_count == 16'(REF_CLEAN - 1)) begin
-            band  <= held_band;
-            state <= RUN;
-          end else wait_count <= wait_count + 16'd1;
-        end
-        default: ;
-      endcase
-    end
-  end
+  sequencer start_sequence (
+    .clk(ref_clk), .rst_n(reset_n), .restart, .restart_allowed(!spread_active || at_top), .lor,
+    .cal_stored, .n_target(n_used), .cal_band, .cal_code, .bias_wait_cycles,
+    .mon_increment, .divide_ready,
+    .band, .code(preset_code), .kdco(kdco_measured), .gain_preset(gain_calibrated), .byp, .cal_fail,
+    .taking_config, .divide_load, .gain_load, .calibration_done,
+    .running, .run_decode, .run_cancel, .run_filter, .run_lock
+  );
 
   // reference divided by two for the watchdog
   always_ff @(negedge ref_clk or negedge reset_n) begin
@@ -226,11 +169,16 @@ module devspread_ctrl (
       result_code <= '0;
       result_gain <= '0;
       result_kdco <= '0;
-    end else if (state == START) begin
+    end else if (taking_config) begin
       result_band <= cal_band;
       result_code <= cal_code;
       result_gain <= cal_gain;
       result_kdco <= cal_kdco;
+    end else if (calibration_done) begin
+      result_band <= band;
+      result_code <= preset_code;
+      result_gain <= gain_calibrated;
+      result_kdco <= kdco_measured;
     end else if (lock) begin
       result_band <= band;
       result_code <= dac_code;
@@ -238,20 +186,21 @@ module devspread_ctrl (
     end
   end
 
-  // loop gain and slope feed, both divisions held in load through START
-  logic divide_load;
-  assign divide_load = state == START;
+  // loop gain and slope feed, both divisions held in load through START, and loaded again with
+  // the measured gain after calibration
+  logic [23:0] kdco_used;
+  assign kdco_used = taking_config ? cal_kdco : kdco_measured;
 
   serial_divider #(.NUMERATOR(38), .DENOMINATOR(24), .QUOTIENT(24)) k2_divider (
     .clk(ref_clk), .rst_n(reset_n), .load(divide_load),
-    .numerator(K2_NUMERATOR), .denominator(cal_kdco),
+    .numerator(K2_NUMERATOR), .denominator(kdco_used),
     .quotient(k2), .ready(k2_ready)
   );
 
   // f_ref step / Kdco with step = N/160000, as N * 625 / (2 Kdco)
   serial_divider #(.NUMERATOR(39), .DENOMINATOR(25), .QUOTIENT(32)) feed_divider (
     .clk(ref_clk), .rst_n(reset_n), .load(divide_load),
-    .numerator({10'd0, n_target} * 39'd625), .denominator({cal_kdco, 1'b0}),
+    .numerator({10'd0, n_used} * 39'd625), .denominator({kdco_used, 1'b0}),
     .quotient(feed_step), .ready(feed_ready)
   );
 
@@ -283,29 +232,29 @@ module devspread_ctrl (
   );
 
   tdc_decode decoder (
-    .clk(ref_clk), .rst_n(reset_n), .enable(running),
+    .clk(ref_clk), .rst_n(reset_n), .enable(run_decode),
     .state(tdc_state), .count(tdc_count), .sign(tdc_sign), .over(tdc_over),
     .phase, .code, .valid(code_valid), .sign_seen, .over_seen, .count_step, .fine_step, .wrapped
   );
 
   qnc_lms canceller (
     .clk(ref_clk), .rst_n(reset_n),
-    .load(state == START), .preset_settled(cal_stored && cal_gain_settled), .run(running),
-    .gain_preset(cal_gain), .c0(held_c0),
+    .load(gain_load), .preset_settled(cal_stored && cal_gain_settled), .run(run_cancel),
+    .gain_preset(taking_config ? cal_gain : gain_calibrated), .c0(held_c0),
     .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error, .error_next,
     .phi, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled
   );
 
   loop_filter filter (
-    .clk(ref_clk), .rst_n(reset_n), .run(running),
-    .preset_code(held_code), .count_step, .fine_step, .wrapped, .sign(sign_seen), .target_kind, .target_ahead, .reciprocal,
+    .clk(ref_clk), .rst_n(reset_n), .run(run_filter),
+    .preset_code, .count_step, .fine_step, .wrapped, .sign(sign_seen), .target_kind, .target_ahead, .reciprocal,
     .k2, .feed,
     .dac_code, .at_rail
   );
 
   // lock is judged on the registered row, a cycle after the DAC code
   lock_detect detector (
-    .clk(ref_clk), .rst_n(reset_n), .lor, .run(running),
+    .clk(ref_clk), .rst_n(reset_n), .lor, .run(run_lock),
     .phi(debug_phi), .phi_valid(debug_code_valid), .at_rail, .gain_settled, .lock_cycles(held_lock_cycles),
     .lock, .lol, .settled
   );

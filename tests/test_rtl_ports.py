@@ -24,8 +24,10 @@ def checks(tmp_path_factory):
     return {name: int(value) for name, value in re.findall(r"^CHECK (\w+) (-?\d+)$", result.stdout, re.M)}
 
 
-def test_missing_search_raises_cal_fail(checks):
-    assert checks["fail_without_search"] == 1
+def test_flat_oscillator_raises_cal_fail(checks):
+    # the search and the gain counts take about 950 cycles before the slope is judged
+    assert checks["fail_during_search"] == 0 and checks["search_running"] == 0
+    assert checks["fail_without_slope"] == 1
     assert checks["fail_running"] == 0 and checks["fail_lol"] == 1
 
 

@@ -67,10 +67,13 @@ module rtl_tb_ports;
   logic   previous_toggle;
 
   initial begin
-    // without stored calibration the search is missing
+    // every band and code gives the same count, so the gain count finds no slope
     #25 rst_n = 1'b1;
     repeat (100) @(negedge ref_clk);
-    #1 report("fail_without_search", cal_fail);
+    #1 report("fail_during_search", cal_fail);
+    report("search_running", running);
+    repeat (1000) @(negedge ref_clk);
+    #1 report("fail_without_slope", cal_fail);
     report("fail_running", running);
     report("fail_lol", lol);
 
