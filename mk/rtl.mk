@@ -33,12 +33,14 @@ $(COSIM_LIBRARY): cosim/devspread_cosim.sv $(RTL_SOURCES) mk/rtl.mk
 
 rtl-lint:
 	$(VERILATOR_LINT) --top-module devspread_ctrl $(RTL_SOURCES)
+	$(VERILATOR_LINT) --top-module devspread_top $(RTL_SOURCES)
 	$(VERILATOR_LINT) --top-module devspread_cosim cosim/devspread_cosim.sv $(RTL_SOURCES)
-	TMPDIR=/tmp yosys -q -p 'read_slang $(RTL_SOURCES); hierarchy -check -top devspread_ctrl; proc; check -assert'
+	TMPDIR=/tmp yosys -q -p 'read_slang --top devspread_ctrl $(RTL_SOURCES); hierarchy -check -top devspread_ctrl; proc; check -assert'
+	TMPDIR=/tmp yosys -q -p 'read_slang $(RTL_SOURCES); hierarchy -check -top devspread_top; proc; check -assert'
 
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_rtl_*.py
 
 # setup slack of devspread_ctrl at ss, 100 C, 1.60 V with a 5% late derate
 logic-timing:
-	bash benches/logic_timing.sh $(BUILD)/logic-timing devspread_ctrl $(RTL_SOURCES)
+	bash benches/logic_timing.sh $(BUILD)/logic-timing devspread_ctrl $(filter-out rtl/devspread_top.sv,$(RTL_SOURCES))

@@ -5,7 +5,9 @@ module lor_watchdog (
   output logic lor
 );
 
-  localparam int QUIET = 16;
+  // 13 quiet cycles after the two synchroniser flops and the change detector set lor on the
+  // 16th mon_clk edge after the last toggle
+  localparam int QUIET = 13;
   localparam int CLEAN = 16;
   localparam int GAP   = 8;
 

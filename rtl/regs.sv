@@ -21,6 +21,7 @@ module regs (
   output logic [3:0]        cal_band,
   output logic [9:0]        cal_code,
   output logic [23:0]       cal_gain,
+  output logic              cal_gain_settled,
   output logic [23:0]       cal_kdco,
   output logic [15:0]       cal_c0,
   output logic [9:0]        lock_cycles,
@@ -68,11 +69,11 @@ module regs (
   localparam logic [7:0] PHI_MEAN         = 8'h44;
   localparam logic [7:0] PHI_PEAK         = 8'h48;
 
-  // configuration word: cal_stored, spread_enable, n_target, band, code, gain, kdco, c0,
-  // lock_cycles, bias_wait_cycles
-  localparam int CONFIG_BITS = 1 + 1 + 29 + 4 + 10 + 24 + 24 + 16 + 10 + 16;
+  // configuration word: cal_stored, spread_enable, n_target, band, code, gain, gain settled, kdco,
+  // c0, lock_cycles, bias_wait_cycles
+  localparam int CONFIG_BITS = 1 + 1 + 29 + 4 + 10 + 24 + 1 + 24 + 16 + 10 + 16;
   localparam logic [CONFIG_BITS-1:0] CONFIG_RESET = {
-    1'b0, 1'b0, 29'h1800_0000, 4'd8, 10'd512, 24'h1c_0000, 24'd250000, 16'h2000, 10'd64, 16'd100
+    1'b0, 1'b0, 29'h1800_0000, 4'd8, 10'd512, 24'h1c_0000, 1'b0, 24'd250000, 16'h2000, 10'd64, 16'd100
   };
 
   // reading word: calibration results, then the monitor
@@ -107,11 +108,12 @@ module regs (
   logic [3:0]  staged_band;
   logic [9:0]  staged_code;
   logic [23:0] staged_gain, staged_kdco;
+  logic        staged_gain_settled;
   logic [15:0] staged_c0;
   logic [9:0]  staged_lock_cycles;
   logic [15:0] staged_bias_wait_cycles;
   assign staging = {staged_cal_stored, staged_spread_enable, staged_n_target, staged_band, staged_code,
-                    staged_gain, staged_kdco, staged_c0, staged_lock_cycles, staged_bias_wait_cycles};
+                    staged_gain, staged_gain_settled, staged_kdco, staged_c0, staged_lock_cycles, staged_bias_wait_cycles};
 
   // fields of the last reading
   logic [3:0]       read_band;
@@ -153,7 +155,7 @@ module regs (
         CONTROL:          prdata = control_word;
         N_TARGET:         prdata = {3'd0, staged_n_target};
         CAL_BAND_CODE:    prdata = {12'd0, staged_band, 6'd0, staged_code};
-        CAL_GAIN:         prdata = {8'd0, staged_gain};
+        CAL_GAIN:         prdata = {7'd0, staged_gain_settled, staged_gain};
         CAL_KDCO:         prdata = {8'd0, staged_kdco};
         CAL_C0:           prdata = {16'd0, staged_c0};
         LOCK_CYCLES:      prdata = {22'd0, staged_lock_cycles};
@@ -178,7 +180,7 @@ module regs (
   always_ff @(posedge pclk or negedge pclk_rst_n) begin
     if (!pclk_rst_n) begin
       {staged_cal_stored, staged_spread_enable, staged_n_target, staged_band, staged_code, staged_gain,
-       staged_kdco, staged_c0, staged_lock_cycles, staged_bias_wait_cycles} <= CONFIG_RESET;
+       staged_gain_settled, staged_kdco, staged_c0, staged_lock_cycles, staged_bias_wait_cycles} <= CONFIG_RESET;
       held       <= CONFIG_RESET;
       pending    <= 1'b0;
       config_req <= 1'b0;
@@ -188,7 +190,7 @@ module regs (
           CONTROL:          {staged_cal_stored, staged_spread_enable} <= pwdata[2:1];
           N_TARGET:         staged_n_target <= pwdata[28:0];
           CAL_BAND_CODE:    {staged_band, staged_code} <= {pwdata[19:16], pwdata[9:0]};
-          CAL_GAIN:         staged_gain <= pwdata[23:0];
+          CAL_GAIN:         {staged_gain_settled, staged_gain} <= pwdata[24:0];
           CAL_KDCO:         staged_kdco <= pwdata[23:0];
           CAL_C0:           staged_c0 <= pwdata[15:0];
           LOCK_CYCLES:      staged_lock_cycles <= pwdata[9:0];
@@ -251,7 +253,7 @@ module regs (
     end
   end
 
-  assign {cal_stored, spread_enable, n_target, cal_band, cal_code, cal_gain, cal_kdco, cal_c0,
+  assign {cal_stored, spread_enable, n_target, cal_band, cal_code, cal_gain, cal_gain_settled, cal_kdco, cal_c0,
           lock_cycles, bias_wait_cycles} = shadow;
 
   // held is stable from config_req until the acknowledge returns, so it is copied without a

@@ -119,7 +119,7 @@ module rtl_tb_lor_watchdog;
     ref_run = 1'b0;
     wait_for_lor(1'b1, 100);
     edges_to_lor = mon_edges - edges_at_toggle;
-    report({name, "_lor_edges"}, lor === 1'b1 && edges_to_lor >= 16 && edges_to_lor <= 19,
+    report({name, "_lor_edges"}, lor === 1'b1 && edges_to_lor >= 13 && edges_to_lor <= 16,
            $sformatf("%0d", edges_to_lor));
     #5000;
     report({name, "_lor_held"}, lor === 1'b1, $sformatf("%b", lor));

@@ -17,6 +17,7 @@ module rtl_tb_regs;
   logic [3:0]  cal_band;
   logic [9:0]  cal_code;
   logic [23:0] cal_gain, cal_kdco;
+  logic        cal_gain_settled;
   logic [15:0] cal_c0;
   logic [9:0]  lock_cycles;
   logic [15:0] bias_wait_cycles;
@@ -34,7 +35,7 @@ module rtl_tb_regs;
 
   regs dut (.pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
             .ref_clk, .rst_n, .restart, .cal_stored, .spread_enable, .n_target, .cal_band, .cal_code,
-            .cal_gain, .cal_kdco, .cal_c0, .lock_cycles, .bias_wait_cycles,
+            .cal_gain, .cal_gain_settled, .cal_kdco, .cal_c0, .lock_cycles, .bias_wait_cycles,
             .lock, .lol, .lor, .cal_fail, .running,
             .result_band, .result_code, .result_gain, .result_kdco, .frequency_count, .frequency_valid,
             .quarter_count, .quarter_valid, .phi_mean, .phi_peak, .phi_stats_valid);
@@ -77,13 +78,13 @@ module rtl_tb_regs;
   endtask
 
   // configuration as the reference domain sees it
-  logic [134:0] config_out;
-  assign config_out = {cal_stored, spread_enable, n_target, cal_band, cal_code, cal_gain, cal_kdco,
+  logic [135:0] config_out;
+  assign config_out = {cal_stored, spread_enable, n_target, cal_band, cal_code, cal_gain, cal_gain_settled, cal_kdco,
                        cal_c0, lock_cycles, bias_wait_cycles};
 
   // restarts, and any change of the configuration outside a restart
   integer       restarts = 0, stray_changes = 0;
-  logic [134:0] last_config, config_at_restart [8];
+  logic [135:0] last_config, config_at_restart [8];
 
   always @(negedge ref_clk) begin
     #0.5;
@@ -178,7 +179,7 @@ module rtl_tb_regs;
   endtask
 
   // reset values and known outputs with the clocks held still
-  localparam logic [134:0] CONFIG_RESET = {1'b0, 1'b0, 29'h1800_0000, 4'd8, 10'd512, 24'h1c_0000,
+  localparam logic [135:0] CONFIG_RESET = {1'b0, 1'b0, 29'h1800_0000, 4'd8, 10'd512, 24'h1c_0000, 1'b0,
                                            24'd250000, 16'h2000, 10'd64, 16'd100};
 
   task automatic reset_case;
@@ -251,7 +252,7 @@ module rtl_tb_regs;
     addresses = '{CONTROL, N_TARGET, CAL_BAND_CODE, CAL_GAIN, CAL_KDCO, CAL_C0, LOCK_CYCLES,
                   BIAS_WAIT_CYCLES};
     resets = '{32'h0, 32'h1800_0000, 32'h0008_0200, 32'h001c_0000, 32'd250000, 32'h2000, 32'd64, 32'd100};
-    masks = '{32'h6, 32'h1fff_ffff, 32'h000f_03ff, 32'h00ff_ffff, 32'h00ff_ffff, 32'h0000_ffff,
+    masks = '{32'h6, 32'h1fff_ffff, 32'h000f_03ff, 32'h01ff_ffff, 32'h00ff_ffff, 32'h0000_ffff,
               32'h0000_03ff, 32'h0000_ffff};
     good_reset = 1'b1;
     good_ones = 1'b1;
@@ -290,18 +291,18 @@ module rtl_tb_regs;
 
   // apply, then a second apply while the first is busy
   task automatic apply_case;
-    logic [134:0] first, second;
+    logic [135:0] first, second;
     logic [31:0]  control_busy, status_busy, control_done;
     integer       busy_cycles;
     start();
     write_ok(N_TARGET, 32'h17ff_d5ab);
     write_ok(CAL_BAND_CODE, 32'h000b_02c7);
-    write_ok(CAL_GAIN, 32'h001d_8a31);
+    write_ok(CAL_GAIN, 32'h011d_8a31);
     write_ok(CAL_KDCO, 32'h0004_1eb7);
     write_ok(CAL_C0, 32'h0000_1f3d);
     write_ok(LOCK_CYCLES, 32'd77);
     write_ok(BIAS_WAIT_CYCLES, 32'd123);
-    first = {1'b1, 1'b1, 29'h17ff_d5ab, 4'hb, 10'h2c7, 24'h1d_8a31, 24'h04_1eb7, 16'h1f3d, 10'd77, 16'd123};
+    first = {1'b1, 1'b1, 29'h17ff_d5ab, 4'hb, 10'h2c7, 24'h1d_8a31, 1'b1, 24'h04_1eb7, 16'h1f3d, 10'd77, 16'd123};
     report("apply_not_yet", restarts == 0 && config_out == CONFIG_RESET, $sformatf("%0d", restarts));
 
     write_ok(CONTROL, 32'h7);
@@ -325,13 +326,13 @@ module rtl_tb_regs;
     write_ok(N_TARGET, 32'h1f00_0001);
     write_ok(CONTROL, 32'h3);
     second = first;
-    second[134] = 1'b0;
-    second[132:104] = 29'h1f00_0001;
+    second[135] = 1'b0;
+    second[133:105] = 29'h1f00_0001;
     #3000;
     read_ok(STATUS, value);
-    report("apply_second_held", restarts == 3 && config_at_restart[1][132:104] == 29'h1000_0000
+    report("apply_second_held", restarts == 3 && config_at_restart[1][133:105] == 29'h1000_0000
                                 && config_at_restart[2] === second && config_out === second,
-           $sformatf("%0d %h %h", restarts, config_at_restart[1][132:104], config_at_restart[2][132:104]));
+           $sformatf("%0d %h %h", restarts, config_at_restart[1][133:105], config_at_restart[2][133:105]));
     report("apply_second_done", !value[8], $sformatf("%h", value));
     report("apply_no_stray_change", stray_changes == 0, $sformatf("%0d", stray_changes));
     report("apply_restart_one_cycle", restart_width_good, $sformatf("%0d", restart_width_good));

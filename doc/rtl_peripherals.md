@@ -23,9 +23,9 @@ Every register has a reset value. `reset_sync` clears its two flops asynchronous
 | ref_toggle | in | 1 | Reference-domain toggle flop, unsynchronised |
 | lor | out | 1 | Loss of reference, a level in the `mon_clk` domain |
 
-`lor` is set after 16 consecutive `mon_clk` cycles in which the synchronised toggle does not change. It is cleared by a run of 16 changes that each follow the previous one within 8 `mon_clk` cycles. The first change after a stop only starts the run, so `lor` falls on the third `mon_clk` edge after the 17th falling edge of the returned `ref_clk` (380 to 400 ns after the reference restarts, with `mon_clk` at 50 MHz). A reference that returns slowly, with changes 9 to 15 cycles apart, neither clears `lor` nor, once it is clear, sets it. Both rules hold for `mon_clk` from about 27 MHz, where the sampled toggle still changes in most cycles, up to 400 MHz, where a change takes 8 cycles. `lor` resets to 0 because the watchdog cannot judge the reference until `mon_clk` runs, and a low `lor` lets the reference domain start.
+`lor` is set after 13 consecutive `mon_clk` cycles in which the synchronised toggle does not change, which with the synchroniser and the change detector is the 16th `mon_clk` edge after the last toggle. It is cleared by a run of 16 changes that each follow the previous one within 8 `mon_clk` cycles. The first change after a stop only starts the run, so `lor` falls on the third `mon_clk` edge after the 17th falling edge of the returned `ref_clk` (380 to 400 ns after the reference restarts, with `mon_clk` at 50 MHz). A reference that returns slowly, with changes 9 to 12 cycles apart, neither clears `lor` nor, once it is clear, sets it. Both rules hold for `mon_clk` from about 27 MHz, where the sampled toggle still changes in most cycles, up to 400 MHz, where a change takes 8 cycles. `lor` resets to 0 because the watchdog cannot judge the reference until `mon_clk` runs, and a low `lor` lets the reference domain start.
 
-The reference domain synchronises `lor` with two flops. The top module forces lock low and loss of lock high at the pins while `lor` is set, and the relock after the return, with lock low until it completes, belongs to the sequencer.
+The reference domain synchronises `lor` with two flops. The top module (`devspread_top`, described with the loop logic) forces lock low and loss of lock high at the pins while `lor` is set, and the sequencer relocks after the return, with lock low until the relock completes.
 
 ## Monitor
 
@@ -54,7 +54,7 @@ A quarter window starts at the top of the triangle, at the first cycle of quarte
 
 depth = 4 D / (S + 2 D), with D = Q0 + Q3 - Q1 - Q2 and S = Q0 + Q1 + Q2 + Q3.
 
-The count resolves depth only if the prescaler phase at the quarter boundaries moves from one triangle to the next. At 0.8, 1.0 and 1.2 GHz a triangle holds a whole number of prescaled periods, and the depth reads 0.33% or 0.67% for a true 0.50% however long it is averaged (the design review, SR-3). The mean N is therefore lowered by 17/25600 while spread is on, so the phase walks through 17 whole counts in a window. That offset belongs to the sequencer.
+The count resolves depth only if the prescaler phase at the quarter boundaries moves from one triangle to the next. At 0.8, 1.0 and 1.2 GHz a triangle holds a whole number of prescaled periods, and the depth reads 0.33% or 0.67% for a true 0.50% however long it is averaged (the design review, SR-3). The mean N is therefore lowered by 17/25600 while spread is on, so the phase walks through 17 whole counts in a window. `devspread_top` subtracts that offset (11141 in the 24 fraction bits of N) from the N that it passes to `devspread_ctrl`.
 
 The phase window counts only cycles with `running` and `phi_valid` high, so over-range and discarded readings are left out of both the mean and the peak. When `running` falls the partial window is dropped.
 
@@ -84,6 +84,7 @@ Addresses are byte addresses on `paddr`. Bits not listed read as 0 and ignore wr
 | 0x08 | CAL_BAND_CODE | code | 9:0 | 512 | RW | Stored DAC code |
 | | | band | 19:16 | 8 | RW | Stored band |
 | 0x0C | CAL_GAIN | gain | 23:0 | 0x1C0000 | RW | Stored cancellation gain g, 8 integer and 16 fraction bits (28.0) |
+| | | settled | 24 | 0 | RW | The stored gain comes from a settled lock (`cal_gain_settled`) |
 | 0x10 | CAL_KDCO | kdco | 23:0 | 250000 | RW | Stored oscillator gain, Hz per DAC LSB |
 | 0x14 | CAL_C0 | c0 | 15:0 | 0x2000 | RW | TDC target in output periods, 4 integer and 12 fraction bits (2.0) |
 | 0x18 | LOCK_CYCLES | lock_cycles | 9:0 | 64 | RW | Cycles within the window before lock |
@@ -137,7 +138,7 @@ The held set and the 208-bit word are sampled by the other clock without synchro
 |---|---|
 | reset_sync | Assertion with the clock held still, release on the second rising and the second falling edge |
 | mon_counter | Reset with `mon_clk` held low and high, first count on the third edge, one bit changing an edge, wrap |
-| lor_watchdog | `lor` low for 1 ms with `mon_clk` at exactly 50 MHz on, 1 ps before and 1 ps after the falling reference edge and on the rising edge, and at 45, 50.5 and 140 MHz. Reference stopped high and low at 50 and 140 MHz, `lor` 16 to 19 `mon_clk` edges after the last toggle (19 measured). A slow return keeps `lor` set, a 50 MHz return clears it within 340 ns plus four `mon_clk` periods. Reset with `mon_clk` held. The same coherent case with `ref_clk` watched in place of the toggle must fail |
+| lor_watchdog | `lor` low for 1 ms with `mon_clk` at exactly 50 MHz on, 1 ps before and 1 ps after the falling reference edge and on the rising edge, and at 45, 50.5 and 140 MHz. Reference stopped high and low at 50 and 140 MHz, `lor` 13 to 16 `mon_clk` edges after the last toggle (16 measured). A slow return keeps `lor` set, a 50 MHz return clears it within 340 ns plus four `mon_clk` periods. Reset with `mon_clk` held. The same coherent case with `ref_clk` watched in place of the toggle must fail |
 | monitor | Frequency with sources at 1.2025 and 1.1975 GHz against a 1.2 GHz target (4810 and 4790 exactly), a mixed window, readings held between windows. Quarter counts of four unequal quarter frequencies exactly, held when spread stops, replaced by the next window. Depth as tabled above, within 0.01% of 0.50%. Mean and peak \|phi\| with the larger magnitude positive and then negative, invalid samples skipped, the most negative phi |
 | regs | Reset values and no unknown output with both clocks held, then each clock held alone. Write and read back of every host register (all ones and a pattern). Apply with the shadow copy exact, one `restart` pulse of one cycle, no other change of the configuration, busy readable, a second and third apply while busy. `pslverr` for unmapped, misaligned and read-only writes, `pready` always high. Status read with `ref_clk` stopped high and low, an apply waiting for the reference. Readings exact, group captures, no register mixing two reference cycles while every input moves each cycle. `pclk` at 33.3 MHz, and at 7 and 140 ns for the apply, status and reading cases |
 
