@@ -17,6 +17,8 @@ module logic_bench;
   logic        ref_clk;
   logic        lock;
   logic        lol;
+  logic        lor;
+  logic        cal_fail;
 
   pll_model pll (.*);
 
@@ -39,6 +41,12 @@ module logic_bench;
   bit  expect_failure = 1'b0;
   bit  stop_case = 1'b0;
   bit  relocked = 1'b0;
+  bit  search_case = 1'b0;
+  int  count_shift = 0;
+  int  lor_edges = 0;
+  real read_started_ps;
+  logic [31:0] status_word;
+  real kdco_error;
   int  divider_phase;
 
   // each reason is counted and printed once
@@ -137,6 +145,29 @@ module logic_bench;
       n_value = 24.0; spread = 1'b0; run_us = 100.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz), (case_name == "integer_24") ? 1.3 : 0.7);
+    end else if (case_name == "search_1200" || case_name == "search_800") begin
+      n_value = (case_name == "search_800") ? 16.0 : 24.0; spread = 1'b1; run_us = 50.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz), 1.0);
+      cal_stored = 1'b0;
+      search_case = 1'b1;
+    end else if (case_name == "kdco_counts_low" || case_name == "kdco_counts_high") begin
+      // the two gain counts moved one count each towards or away from each other at 0.8 GHz,
+      // where their difference is smallest
+      n_value = 16.0; spread = 1'b1; run_us = 50.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz), 1.0);
+      cal_stored = 1'b0;
+      search_case = 1'b1;
+      count_shift = (case_name == "kdco_counts_low") ? -1 : 1;
+    end else if (case_name == "calibration_outside_bands") begin
+      // every band slowed to 0.55 of the table, so the fastest tops out at 1.13 GHz
+      n_value = 24.0; spread = 1'b0; run_us = 40.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      for (int b = 0; b < 16; b++) pll.dco.band_mid_hz[b] *= 0.55;
+      store_calibration(nearest_band(target_hz), 1.0);
+      cal_stored = 1'b0;
+      expect_failure = 1'b1;
     end else if (case_name == "calibration_fails") begin
       n_value = 24.0; spread = 1'b0; run_us = 40.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
@@ -188,6 +219,22 @@ module logic_bench;
       gain_error = pll.debug_gain / 65536.0 / gain_true - 1.0;
       $display("  gain %.3f, true %.3f (%.1f%%)", pll.debug_gain / 65536.0, gain_true, 100.0 * gain_error);
       if (gain_error > 0.1 || gain_error < -0.1) fail("gain not within 10% of the true steps per period");
+    end else if (search_case) begin
+      if (!pll.lock_seen) fail("lock never asserted");
+      else if (lock_lost || !lock) fail("lock not held");
+      else if (pll.lock_ps - release_ps > 30.0e6) fail("lock later than 30 us after reset release");
+      kdco_error = pll.result_kdco / chord_kdco(pll.result_band) - 1.0;
+      $display("  band %0d (nearest at mid-code %0d), code %0d (table %0d), kdco %0d Hz (chord %.0f, %.2f%%)",
+               pll.result_band, nearest_band(target_hz), pll.result_code, code_for(pll.result_band, target_hz),
+               pll.result_kdco, chord_kdco(pll.result_band), 100.0 * kdco_error);
+      if (pll.result_band != nearest_band(target_hz)) fail("band other than the nearest at mid-code");
+      if (kdco_error > 0.1 || kdco_error < -0.1) fail("measured gain not within 10% of the chord");
+    end else if (case_name == "calibration_outside_bands") begin
+      if (pll.lock_seen) fail("lock asserted with the target outside every band");
+      if (!cal_fail) fail("cal_fail not raised");
+      pll.apb_read(8'h20, status_word);
+      $display("  status %h over APB", status_word);
+      if (status_word[3:0] !== 4'b1010) fail("status does not read cal_fail and loss of lock without lock");
     end else if (case_name == "calibration_fails") begin
       if (pll.lock_seen) fail("lock asserted although the DAC rails");
     end else if (stop_case) begin
@@ -219,12 +266,57 @@ module logic_bench;
     if (!lock) fail("no lock before the reference stopped");
     #(0.5e6);
     if (lock || !lol) fail("lock not cleared within 0.5 us of the reference stopping");
-    #(4.5e6);
+    $display("  lor %0d mon_clk edges after the last reference toggle", lor_edges);
+    if (lor_edges > 16) fail("lor later than 16 mon_clk edges after the last reference toggle");
+
+    // the status read completes without ref_clk
+    read_started_ps = $realtime;
+    pll.apb_read(8'h20, status_word);
+    $display("  status %h read over APB in %.0f ns with the reference stopped", status_word,
+             ($realtime - read_started_ps) / 1000.0);
+    if (status_word[2:0] !== 3'b110) fail("status read during the stop does not show lor and loss of lock");
+    if ($realtime - read_started_ps > 200000.0) fail("status read took longer than 200 ns");
+
+    #(25.0e6 - $realtime);
     while ($realtime < 55.0e6 && !relocked) begin
       @(negedge ref_clk);
       relocked = lock;
     end
     if (relocked) $display("  lock back %.3f us after the reference returned", ($realtime - 25.0e6) / 1.0e6);
+  end
+
+  // mon_clk edges from the last change of the reference toggle to lor
+  always @(posedge pll.prescaled) if (stop_case && !lor) lor_edges++;
+  always @(pll.top.control.ref_toggle) lor_edges = 0;
+
+  // lock stays low from the stop until the loop has run lock_cycles cycles after the return
+  int cycles_running = 0;
+  always @(negedge ref_clk) if (stop_case && $realtime > 20.5e6) begin
+    #2;
+    cycles_running = pll.running ? cycles_running + 1 : 0;
+    if (lock && (lor || cycles_running < lock_cycles)) fail("lock raised before a complete relock");
+  end
+
+  // one mon_clk edge added to or taken from the middle of each gain count. An edge is added
+  // as a 1 ns pulse and taken by holding the prescaler back one period.
+  task automatic move_count(input int direction);
+    if (direction > 0) begin
+      pll.divider.prescaled = ~pll.divider.prescaled;
+      #(1000.0) pll.divider.prescaled = ~pll.divider.prescaled;
+    end else begin
+      pll.divider.prescale_edges -= 16;
+    end
+  endtask
+
+  initial begin
+    #(1.0);
+    wait (count_shift != 0);
+    wait (pll.dac_code == 10'd128 && !pll.running);
+    repeat (130) @(negedge ref_clk);
+    move_count(-count_shift);
+    wait (pll.dac_code == 10'd896 && !pll.running);
+    repeat (130) @(negedge ref_clk);
+    move_count(count_shift);
   end
 
   // lol must stay high through a calibration that cannot succeed

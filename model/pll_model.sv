@@ -15,7 +15,9 @@ module pll_model (
   input  logic [15:0] bias_wait_cycles,
   output logic        ref_clk,
   output logic        lock,
-  output logic        lol
+  output logic        lol,
+  output logic        lor,
+  output logic        cal_fail
 );
 
   logic [14:0] tdc_state;
@@ -37,39 +39,112 @@ module pll_model (
   logic        prescaled;
   real         frequency_hz;
   real         reference_offset_ps;
-  logic        lor;
-  logic        loop_lock, loop_lol;
-  logic        cal_fail, running, spread_active, ref_toggle;
-  logic [1:0]  triangle_quarter;
-  logic [2:0]  mon_increment;
+  logic        running, spread_active;
   logic [3:0]  result_band;
   logic [9:0]  result_code;
   logic [23:0] result_gain, result_kdco;
-  logic [5:0]  mon_count = '0;
-  logic [5:0]  mon_gray;
+
+  // host side of the register block
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  real         pclk_half_ps;
 
   reference_source reference (.clock(ref_clk), .offset_ps(reference_offset_ps));
 
-  devspread_ctrl control (
-    .ref_clk, .rst_n, .restart,
+  devspread_top top (
+    .ref_clk, .mon_clk(prescaled), .rst_n,
+    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .tdc_state, .tdc_count, .tdc_sign, .tdc_over,
-    .mon_gray, .lor_async(lor),
-    .n_target, .spread_enable, .cal_stored,
-    .cal_band, .cal_code, .cal_gain, .cal_gain_settled(1'b0), .cal_kdco, .cal_c0,
-    .lock_cycles, .bias_wait_cycles,
-    .band, .dac_code, .modulus, .byp, .lock(loop_lock), .lol(loop_lol),
-    .cal_fail, .running, .triangle_quarter, .spread_active, .ref_toggle, .mon_increment,
-    .result_band, .result_code, .result_gain, .result_kdco,
-    .debug_code, .debug_code_valid, .debug_e_q, .debug_phi, .debug_gain, .debug_phase
+    .band, .dac_code, .modulus, .byp, .lock, .lol, .lor
   );
 
-  // the pins as the top module gates them: no lock while the watchdog flags the reference
-  assign lock = loop_lock && !lor;
-  assign lol  = loop_lol || lor;
+  // the loop's internal rows, for the checks and the trace
+  assign debug_code       = top.control.debug_code;
+  assign debug_code_valid = top.control.debug_code_valid;
+  assign debug_e_q        = top.control.debug_e_q;
+  assign debug_phi        = top.control.debug_phi;
+  assign debug_gain       = top.control.debug_gain;
+  assign debug_phase      = top.control.debug_phase;
+  assign cal_fail         = top.control.cal_fail;
+  assign running          = top.control.running;
+  assign spread_active    = top.control.spread_active;
+  assign result_band      = top.control.result_band;
+  assign result_code      = top.control.result_code;
+  assign result_gain      = top.control.result_gain;
+  assign result_kdco      = top.control.result_kdco;
 
-  // Gray count of the prescaled output, as the monitor domain gives it
-  always @(posedge prescaled) mon_count <= mon_count + 6'd1;
-  assign mon_gray = mon_count ^ (mon_count >> 1);
+  // apb host
+  localparam logic [7:0] CONTROL = 8'h00, N_TARGET = 8'h04, CAL_BAND_CODE = 8'h08, CAL_GAIN = 8'h0c,
+                         CAL_KDCO = 8'h10, CAL_C0 = 8'h14, LOCK_CYCLES = 8'h18, BIAS_WAIT_CYCLES = 8'h1c;
+  localparam logic [7:0] STATUS = 8'h20;
+
+  bit   cal_gain_settled = 1'b0;
+  int   apb_errors = 0;
+  bit   bus_taken = 1'b0;
+
+  initial begin
+    if (!$value$plusargs("pclk_half_ps=%f", pclk_half_ps)) pclk_half_ps = 5000.0;
+    forever #(pclk_half_ps) pclk = ~pclk;
+  end
+
+  initial #(2.0 * pclk_half_ps) presetn = 1'b1;
+
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    wait (!bus_taken);
+    bus_taken = 1'b1;
+    @(posedge pclk);
+    #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
+    @(posedge pclk);
+    #1 penable = 1'b1;
+    @(posedge pclk);
+    while (!pready) @(posedge pclk);
+    if (pslverr) apb_errors++;
+    #1 psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    bus_taken = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    wait (!bus_taken);
+    bus_taken = 1'b1;
+    @(posedge pclk);
+    #1 psel = 1'b1; pwrite = 1'b0; paddr = address;
+    @(posedge pclk);
+    #1 penable = 1'b1;
+    @(posedge pclk);
+    while (!pready) @(posedge pclk);
+    data = prdata;
+    if (pslverr) apb_errors++;
+    #1 psel = 1'b0; penable = 1'b0;
+    bus_taken = 1'b0;
+  endtask
+
+  // the configuration ports are written to the registers and applied
+  task automatic configure;
+    apb_write(N_TARGET, {3'd0, n_target});
+    apb_write(CAL_BAND_CODE, {12'd0, cal_band, 6'd0, cal_code});
+    apb_write(CAL_GAIN, {7'd0, cal_gain_settled, cal_gain});
+    apb_write(CAL_KDCO, {8'd0, cal_kdco});
+    apb_write(CAL_C0, {16'd0, cal_c0});
+    apb_write(LOCK_CYCLES, {22'd0, lock_cycles});
+    apb_write(BIAS_WAIT_CYCLES, {16'd0, bias_wait_cycles});
+    apb_write(CONTROL, {29'd0, cal_stored, spread_enable, 1'b1});
+  endtask
+
+  // written while reset is held, so the apply lands a few cycles after the release; a restart
+  // applies the ports again
+  initial begin
+    #(5000.0);
+    configure();
+  end
+  always @(posedge restart) configure();
 
   tdc_model tdc (
     .reference(ref_clk), .divided,
@@ -79,9 +154,6 @@ module pll_model (
   oscillator_model dco (.band, .code(dac_code), .out(oscillator), .frequency_hz);
 
   divider_model divider (.oscillator, .modulus, .divided, .prescaled);
-
-  // the watchdog of the monitor domain is not part of devspread_ctrl
-  lor_watchdog_model watchdog (.ref_clk, .mon_clk(prescaled), .lor);
 
   // edge times and the time error of each reference cycle
   real reference_edge_ps = 0.0;
