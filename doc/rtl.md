@@ -4,7 +4,34 @@ The loop logic (`devspread_ctrl`) runs in the reference domain. Every register i
 
 With `cal_stored` set, the logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. Both divisions are held in load for as long as the sequencer is in START, so they start from a level and cannot miss a one-cycle pulse. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. Counting the first falling edge after `rst_n` rises as edge 1, the loop starts at falling edge max(`bias_wait_cycles` + 4, 42), and the reading at that edge is only a base. Without a bias wait this is the same edge as before the synchroniser, because the loop now starts on the edge that completes both quotients.
 
-The configuration and stored calibration are taken only in START, from the register block's shadow registers, and held until the next START. A `restart` pulse returns the sequencer to START from any state, so a new configuration takes effect through a relock from stored calibration without a reset. The bias wait runs only once after reset, so `byp` stays low through a restart. While spread is on, the restart waits for the top of the triangle, where N is back at its target and the DAC code is near the one it will be preset to. With `cal_stored` clear the sequencer would search the band and count the oscillator gain. That search is not built yet, so the sequencer raises `cal_fail`, keeps `lol` set and waits for a restart.
+The configuration and stored calibration are taken only in START, from the register block's shadow registers, and held until the next START. A `restart` pulse returns the sequencer to START from any state, so a new configuration takes effect through a relock from stored calibration without a reset. The bias wait runs only once after reset, so `byp` stays low through a restart. While spread is on, the restart waits for the top of the triangle, where N is back at its target and the DAC code is near the one it will be preset to. With `cal_stored` clear the sequencer searches the band and counts the oscillator gain after the bias wait, as described under Calibration, and then starts the loop in the same way from the values it found.
+
+## Calibration
+
+The sequencer (`sequencer`, instantiated in `devspread_ctrl`) measures the oscillator by counting `mon_clk` edges, which `mon_increment` delivers each reference cycle. The target count follows from N alone, because `mon_clk` is the output divided by 16 and a reference cycle is 20 ns. Over 32, 64 and 256 cycles the target is 2N, 4N and 16N counts. Each measurement first lets 4 cycles pass after the band or code has changed, because `mon_increment` reaches the sequencer three cycles after the edges it counts.
+
+| State | Action | Cycles |
+|---|---|---|
+| START | Configuration taken, band and code preset (stored values, or band 8 and code 512), divisions loaded | 1 |
+| BIAS | `byp` high for `bias_wait_cycles`, once after reset | bias wait + 1 |
+| MEASURE | Band bits b3 to b0 by binary search, one 32-cycle count each at code 512. The band is kept set while its count lies above 2N, because the frequency falls as the band number rises | 4 x 36 |
+| MEASURE | The chosen band and the next slower one counted over 64 cycles at code 512, and the one nearer 4N kept (the design review, DR-9). The slowest band has no neighbour and skips this step | 2 x 68 |
+| MEASURE | Counts of 256 cycles at codes 128 and 896 (DR-3) | 2 x 260 |
+| SLOPE | Kdco = (count at 896 - count at 128) x 3.125 MHz / 768 LSB, formed as the difference times 1041667 / 256. A difference of zero or less fails | 1 |
+| DIVIDE | Preset code = 128 + 768 (16N - count at 128) / difference by a serial division, rounded | 30 |
+| PRESET | A code outside 0 to 1023 fails. Otherwise the code is preset and K2, the slope feed and the LMS gain are loaded | 1 |
+| ACQUIRE | Waits for both quotients with the measured Kdco | 39 |
+| RUN | The phase loop runs | |
+| REF_WAIT | After a loss of reference, 16 clean cycles, then RUN again (or a new search if calibration had not finished) | 16 |
+| FAIL | `cal_fail` set, `lol` held, lock never asserted, left only by a restart | |
+
+The LMS gain starts from 667/N raw TDC steps per output period, which is the steps in one reference period at a 30 ps step, scaled by the target period. That division is loaded in START and is complete long before it is used. When calibration completes, the result outputs take the band, the preset code, the gain preset and the measured Kdco, and then follow the band, code and gain while locked as with stored calibration.
+
+The target is outside every band when the chosen band's linear estimate leaves the DAC range, or when the two gain counts show no slope. In both cases the sequencer raises `cal_fail` and never runs the loop, so `lol` stays set. A relock after a loss of reference uses the band and code that calibration found, and the gain and K2 already in use.
+
+From the release of `rst_n`, the search starts after the bias wait and the loop runs about 870 cycles later (17.5 us). Through the model at 1.2 GHz with the registers' default bias wait of 100 cycles, the loop started 19.6 us after release and lock followed at 24.5 us (logic bench case `search_1200`, below).
+
+The sequencer's mode flags leave from flops that are set from the next state. `running` has four copies, one each for the decoder, the canceller, the filter and the lock detector, and `taking_config`, which selects N and spread in START, has its own flop, so no state decode fans out into the datapath.
 
 ## Ports of devspread_ctrl
 
@@ -132,6 +159,32 @@ Before the code was split into parts, the path after the reading took about 30 n
 
 In the unsized run the worst path starts at the sequencer state, whose START decode selects N for the modulator and fans out to several hundred gates through one cell (26 ns), and ends at the modulus after two 24-bit ripple chains in the modulator. With ripple adders and buffering, the worst path runs from the sequencer state through the loop filter's sums to the DAC code, about 34 ns against 20 ns. With Sklansky adders and buffering, the path after the reading is no longer the worst. The worst path (about 33 ns) then runs from the modulator's accumulator through its running error and the target (e_q + c0) into the 24 by 24 bit product with K2 that forms the target term two rows ahead, a path that does not involve the reading. Setup closure at ss is therefore still open. At commit 6e9a2f4 that target is registered from the modulator's next error, which gives the same values a cycle earlier, so the product starts at a register. The worst unsized path is then 31.6 ns from the sequencer state to the modulus, and after repair the worst path (about 35 ns) runs from the sequencer state through the loop filter's sums to the DAC code. The repaired figure moves by a nanosecond or two with small changes of structure, because `repair_timing` works without placement. Taking (Kf + 1) times the settled term apart into registered terms was tried and left the repaired slack at -16.0 ns with the reading-to-DAC path worst, so it was not kept. Closing setup at ss still needs a run through the placed flow and, most likely, one carry-save sum for each register after the reading with the late rows entering last.
 
+## Top module
+
+`devspread_top` joins `devspread_ctrl` with the register block (`regs`), the monitor-domain counter (`mon_counter`) and watchdog (`lor_watchdog`), and the monitor (`monitor`). Their own behaviour is described in the peripheral logic document. The configuration reaches `devspread_ctrl` from the shadow registers, so it changes only with a restart. While spread is on, N is lowered by 17/25600 (11141 in its 24 fraction bits) before it reaches `devspread_ctrl`, so that the prescaler phase walks through the quarter windows and the monitor resolves the depth (the design review, SR-3). `lock` and `lol` at the pins are forced low and high from the watchdog's `lor` without a clock, because the reference-domain flags are frozen while the reference is missing (DR-7, SR-5).
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | Reference clock from the receiver, logic on its falling edge |
+| mon_clk | in | 1 | Prescaled oscillator, output divided by 16 |
+| rst_n | in | 1 | Asynchronous reset of the reference and monitor domains, active low |
+| pclk, presetn | in | 1 | APB clock and reset of the host side |
+| psel, penable, pwrite | in | 1 | APB control |
+| paddr | in | 8 | APB byte address |
+| pwdata | in | 32 | APB write data |
+| prdata | out | 32 | APB read data |
+| pready, pslverr | out | 1 | APB response, `pready` always high |
+| tdc_state, tdc_count, tdc_sign, tdc_over | in | 15, 5, 1, 1 | TDC readout, as on `devspread_ctrl` |
+| band | out | 4 | Oscillator band |
+| dac_code | out | 10 | Oscillator DAC code |
+| modulus | out | 5 | Divider modulus |
+| byp | out | 1 | Bias filter bypass |
+| lock | out | 1 | Lock, low while `lor` is set |
+| lol | out | 1 | Loss of lock, high while `lor` is set |
+| lor | out | 1 | Loss of reference, a level in the `mon_clk` domain |
+
+`make rtl-lint` lints `devspread_ctrl`, `devspread_top` and the co-simulation wrapper with `verilator --lint-only -Wall -Wno-UNUSEDSIGNAL`, and runs Yosys `hierarchy -check`, `proc` and `check -assert` through `read_slang` on `devspread_ctrl` and on `devspread_top`. The timing run maps `devspread_ctrl` alone, and its source list leaves `devspread_top` out, because `read_slang` elaborates only the modules that nothing instantiates.
+
 ## Co-simulation wrapper
 
 `cosim/devspread_cosim.sv` wraps `devspread_ctrl` for d_cosim with one input and one output vector. It always starts from stored calibration (`cal_stored` tied high), and `restart`, `mon_gray` and `lor_async` are tied low. The d_cosim port lists the most significant bit first, so the first node of the input vector is `din[23]` and the first node of the output vector is `dout[21]`.
@@ -191,7 +244,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 |---|---|
 | test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
 | test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, an oscillator of the wrong sign fails, and the planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) fails the cancelled-error and gain checks |
-| test_rtl_ports.py | `cal_fail` without stored calibration, a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
+| test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
 | test_rtl_timing.py | `benches/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
 | test_rtl_cosim.py | `make cosim` (into the folder named by `BUILD`), the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
@@ -212,3 +265,30 @@ The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bia
 | Reference stopped for 5 us at cycle 700 | 522, then 292 after the return | +0.10% | 14.8 ps | |
 
 The lock cycle counts from the start of the run and includes five cycles of reset and the 42 cycles of the start sequence. Lock now waits for the settled gain, so at integer N, where the gain is measured only through the excitation sequence, it comes later than with spread or a fractional N. In the case with the reference stopped, `lor_async` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls within the first cycles after the return, once the synchronised flag has stopped the loop, and the relock count includes the 16-cycle wait.
+
+## Model and logic bench
+
+`pll_model` wraps `devspread_top` with the real-number oscillator, divider and TDC. It keeps its configuration ports (N, spread, stored calibration, lock count and bias wait) and writes them into the registers over APB, with `pclk` at 100 MHz (`+pclk_half_ps` changes it). The writes start 5 ns into the run, while `rst_n` is still held, and end with an apply, which lands a few reference cycles after the release. A rising `restart` writes and applies the ports again. A bench can also call the model's tasks `apb_write(address, data)` and `apb_read(address, data)`, which share the bus with the configuration writes. The stored gain's settled bit is the model variable `cal_gain_settled` (0 unless a bench sets it).
+
+| Port | Direction | Meaning |
+|---|---|---|
+| lor | out | Loss of reference at the top's pin |
+| cal_fail | out | Calibration failed |
+
+The other ports are unchanged. The model's internal rows (`debug_*`, `result_*`, `running`, `spread_active`) are taken from `devspread_ctrl` inside the top, so the checks and the trace keep their meaning.
+
+The self-checking logic bench (`benches/logic.sh`, `benches/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in a run of `bash benches/logic.sh` on the sources committed with this table, which passed every case (`failures = 0`, `reset_unknowns = 0`, 3.29 CPU minutes).
+
+| Case | Set-up | Checks | Result |
+|---|---|---|---|
+| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 24.46 us |
+| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 23.90 us |
+| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 24.00 us |
+| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 23.92 us |
+| calibration_outside_bands | Calibration with every band slowed to 0.55 of the table (fastest 1.13 GHz), N 24 | `cal_fail` set, `lol` high on every cycle, lock never, STATUS read over APB shows `cal_fail` and `lol` without lock | Pass, STATUS 0x0000000a |
+| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.10 us after the return |
+| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 6.56 us after the return |
+| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 7.66 us |
+| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.64 to 7.68 us |
+
+The Icarus reset test (`benches/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and `byp` must fall at falling edge 103 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The run above counted no unknown output and no late start.
