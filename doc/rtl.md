@@ -14,7 +14,7 @@ The sequencer (`sequencer`, instantiated in `devspread_ctrl`) measures the oscil
 |---|---|---|
 | START | Configuration taken, band and code preset (stored values, or band 8 and code 512), divisions loaded | 1 |
 | BIAS | `byp` high for `bias_wait_cycles`, once after reset | bias wait + 1 |
-| MEASURE | Band bits b3 to b0 by binary search, one 32-cycle count each at code 512. The band is kept set while its count lies above 2N, because the frequency falls as the band number rises | 4 x 36 |
+| MEASURE | Band bits b3 to b0 by binary search, one 32-cycle count each at code 512. A trial bit stays set when its count lies above 2N, because the frequency falls as the band number rises | 4 x 36 |
 | MEASURE | The chosen band and the next slower one counted over 64 cycles at code 512, and the one nearer 4N kept (the design review, DR-9). The slowest band has no neighbour and skips this step | 2 x 68 |
 | MEASURE | Counts of 256 cycles at codes 128 and 896 (DR-3) | 2 x 260 |
 | SLOPE | Kdco = (count at 896 - count at 128) x 3.125 MHz / 768 LSB, formed as the difference times 1041667 / 256. A difference of zero or less fails | 1 |
