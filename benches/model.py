@@ -56,6 +56,13 @@ LOCK_LIMIT_US = 60.0
 NOMINAL_BANDWIDTH_HZ = 1e6
 TRACE_COLUMNS = ("cycle", "ref_offset_ps", "error_ps", "e_q", "gain", "lock")
 
+# supply drift: the fitted shift over a ramp far slower than the loop, with a whole triangle before
+# and after it for the code's mean
+TRIANGLE_CYCLES = 1600
+DRIFT_US = 100.0
+DRIFT_HOLD_US = TRIANGLE_CYCLES * T_REF_PS * 1e-6
+DRIFT_COLUMNS = ("cycle", "dac", "lock", "lol")
+
 Case = namedtuple("Case", "name n spread")
 CASES = (
     Case("spread_800", 16.0, True),
@@ -140,7 +147,27 @@ def oscillator_deck(corner, bands, runs):
         if supply != previous_supply:
             analysis += [f"alter vdd = {supply:g}", f"alter vlogic = {supply:g}"]
         analysis += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata osc{k}.txt v(osc) v(div)"]
-    return lines + loop.start_lines("xdco", analysis)
+    return lines + [load_start("xdiv", "xpre", int(loop.N_MEAN))] + loop.start_lines("xdco", analysis)
+
+
+def load_start(divider, prescaler, word):
+    """Initial conditions for the stored states of the ring's loads.
+
+    With the ring's output held low, each keeper latch of the 2/3 cells, the holding register's
+    slaves and the floating third stage of every TSPC flop can sit at either level or between, and
+    at ss the search failed every stepping method on some codes until they were set. Every flop
+    output starts low and the holding register starts at the modulus on its inputs."""
+    nodes = [f"{divider}.xcell{cell}.{node}" for cell in range(1, 5) for node in ("out_b", "state_b", "modout_b")]
+    levels = ["{vdd}"] * len(nodes)
+    nodes.append(f"{divider}.xretime.q_b")
+    levels.append("{vdd}")
+    for bit in range(5):
+        nodes.append(f"{divider}.xretime.slave{bit}")
+        levels.append("0" if (word >> bit) & 1 else "{vdd}")
+    for stage in range(1, 5):
+        nodes.append(f"{prescaler}.toggle{stage}_b")
+        levels.append("{vdd}")
+    return ".ic " + " ".join(f"v({node})={level}" for node, level in zip(nodes, levels))
 
 
 def band_frequencies(t, osc, div, half, count):
@@ -288,14 +315,14 @@ def stored_calibration(table, case, step=NOMINAL_STEP):
 
 
 # model response
-def read_trace(path):
+def read_trace(path, columns=TRACE_COLUMNS):
     """Columns of a model trace by name, as float arrays."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no model trace at {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        missing = [name for name in TRACE_COLUMNS if name not in header]
+        missing = [name for name in columns if name not in header]
         if missing:
             raise BenchError(f"{path}: trace lacks columns {missing}")
         rows = []
@@ -304,7 +331,7 @@ def read_trace(path):
             if len(fields) != len(header):
                 raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
             try:
-                rows.append([float(fields[header.index(name)]) for name in TRACE_COLUMNS])
+                rows.append([float(fields[header.index(name)]) for name in columns])
             except ValueError as error:
                 raise BenchError(f"{path}:{number}: {error}") from None
     if len(rows) < 2:
@@ -314,7 +341,7 @@ def read_trace(path):
         raise BenchError(f"{path}: non-finite value")
     if np.any(np.diff(table[:, 0]) != 1):
         raise BenchError(f"{path}: cycles are not consecutive")
-    return {name: table[:, k] for k, name in enumerate(TRACE_COLUMNS)}
+    return {name: table[:, k] for k, name in enumerate(columns)}
 
 
 def output_phase(trace, n, c0):
@@ -429,20 +456,13 @@ def build_model(folder):
     return vvp
 
 
-def run_case(vvp, folder, case, calibration, plusargs, step):
+def run_model(vvp, folder, case, calibration, plusargs):
+    """One model run of a case; its log as text."""
     folder.mkdir(parents=True, exist_ok=True)
-    target = case.n * loop.F_REF
-    tones = folder / "tones.txt"
-    # the highest tones go first: their phase error clears the lock flag, which holds the
-    # cancellation gain near its calibrated value through the tones that set the -3 dB point
-    tones.write_text("".join(f"{tone:.6f} {DEVIATION / (2 * math.pi * tone) * 1e12:.4f}\n"
-                             for tone in sorted(TONES_HZ, reverse=True)))
-    trace = folder / "model.trace"
     command = ["vvp", "-n", str(vvp), f"+n={case.n}", f"+spread={int(case.spread)}",
                f"+band={calibration.band}", f"+code={calibration.code}", f"+kdco_hz={calibration.kdco:.3f}",
                f"+gain={calibration.gain:.6f}", f"+c0_periods={calibration.c0:.6f}",
-               f"+lock_limit_us={LOCK_LIMIT_US}", f"+settle_cycles={SETTLE_CYCLES}",
-               f"+measure_cycles={MEASURE_CYCLES}", f"+tones={tones}", f"+trace={trace}"] + plusargs
+               f"+lock_limit_us={LOCK_LIMIT_US}", f"+trace={folder / 'model.trace'}"] + plusargs
     (folder / "command.txt").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)
@@ -452,15 +472,83 @@ def run_case(vvp, folder, case, calibration, plusargs, step):
             raise NoFigure(f"case {case.name}: {reason.group(1)}")
         raise BenchError(f"case {case.name}: the model did not finish (exit {result.returncode}); "
                          f"see {folder / 'model.log'}")
-    windows = sorted(tone_windows(result.stdout))
+    return result.stdout
+
+
+def run_case(vvp, folder, case, calibration, plusargs, step):
+    folder.mkdir(parents=True, exist_ok=True)
+    target = case.n * loop.F_REF
+    tones = folder / "tones.txt"
+    # the highest tones go first: their phase error clears the lock flag, which holds the
+    # cancellation gain near its calibrated value through the tones that set the -3 dB point
+    tones.write_text("".join(f"{tone:.6f} {DEVIATION / (2 * math.pi * tone) * 1e12:.4f}\n"
+                             for tone in sorted(TONES_HZ, reverse=True)))
+    trace = folder / "model.trace"
+    text = run_model(vvp, folder, case, calibration, plusargs + [
+        f"+settle_cycles={SETTLE_CYCLES}", f"+measure_cycles={MEASURE_CYCLES}", f"+tones={tones}"])
+    windows = sorted(tone_windows(text))
     if [round(tone) for tone, _, _ in windows] != [round(tone) for tone in TONES_HZ]:
         raise BenchError(f"case {case.name}: the testbench reported tones {[tone for tone, _, _ in windows]}")
     samples = read_trace(trace)
     return {
         "gains": case_response(samples, windows, case.n, calibration.c0),
         "gain_error": window_gain_error(samples, windows, 1 / target / step),
-        "lock_low": len(re.findall(r"^tone .* lock 0$", result.stdout, re.M)),
+        "lock_low": len(re.findall(r"^tone .* lock 0$", text, re.M)),
     }
+
+
+# supply drift
+def drift_cycles(text):
+    """Cycles at which the drift starts, reaches its end and stops holding, and the model's
+    assertion count, from the testbench log."""
+    start = re.search(r"^drift: \S+% over \S+ us from cycle (\d+)$", text, re.M)
+    reached = re.search(r"^drift: reached at cycle (\d+)$", text, re.M)
+    held = re.search(r"^drift: held to cycle (\d+)$", text, re.M)
+    assertions = re.search(r"^model_bench: assertions (\d+)", text, re.M)
+    if not (start and reached and held and assertions):
+        raise BenchError("the drift run's log lacks its start, end, hold or assertion lines")
+    cycles = tuple(int(found.group(1)) for found in (start, reached, held))
+    if not cycles[0] < cycles[1] <= cycles[2]:
+        raise BenchError(f"drift cycles out of order: {cycles}")
+    return cycles + (int(assertions.group(1)),)
+
+
+def drift_figures(trace, start, end, span=TRIANGLE_CYCLES):
+    """Lock, loss of lock and the DAC code from the drift's start to the end of its hold. The code
+    travel is the difference of its means over the span before the start and the span that ends
+    the hold, whole triangles, so the spread's swing cancels. The margin is the code's least
+    distance from a rail."""
+    cycles = trace["cycle"]
+    first = int(cycles[0])
+    if start - span < first or end > cycles[-1] or end - start < span:
+        raise BenchError(f"the trace (cycles {first} to {int(cycles[-1])}) does not hold a whole span "
+                         f"before the drift and cycles {start} to {end}")
+    begin, stop = start - first, end - first + 1
+    code = trace["dac"][begin:stop]
+    if np.any((code < 0) | (code > 1023) | (code != np.round(code))):
+        raise BenchError("the trace holds a DAC code that is not a 10-bit integer")
+    lock_low = int(np.count_nonzero(trace["lock"][begin:stop] == 0))
+    lol_high = int(np.count_nonzero(trace["lol"][begin:stop] != 0))
+    margin = int(min(code.min(), 1023 - code.max()))
+    travel = float(np.mean(trace["dac"][stop - span:stop]) - np.mean(trace["dac"][begin - span:begin]))
+    return {
+        "travel": travel,
+        "margin": margin,
+        "low": int(code.min()),
+        "high": int(code.max()),
+        "lock_low": lock_low,
+        "lol_high": lol_high,
+        "held": int(lock_low == 0 and lol_high == 0 and margin > 0),
+    }
+
+
+def run_drift(vvp, folder, case, calibration, plusargs, shift_pct):
+    text = run_model(vvp, folder, case, calibration, plusargs + [
+        f"+settle_cycles={TRIANGLE_CYCLES}", "+measure_cycles=0", f"+drift_pct={shift_pct:.4f}",
+        f"+drift_us={DRIFT_US:g}", f"+drift_hold_us={DRIFT_HOLD_US:g}"])
+    start, _, end, assertions = drift_cycles(text)
+    figures = drift_figures(read_trace(folder / "model.trace", DRIFT_COLUMNS), start, end)
+    return dict(figures, assertions=assertions)
 
 
 # tdc
@@ -516,17 +604,22 @@ def main():
 
     calibrations = {case.name: stored_calibration(table, case) for case in CASES}
 
-    # supply sensitivity at the 1.2 GHz band and code
+    # supply sensitivity at the 1.2 GHz band and code, both supplies in the same deck with the
+    # same timing, because the ring's start-up tail (2.4% at ss from 15 to 35 ns) would otherwise
+    # enter the shift
     supply_case = calibrations["spread_1200"]
     low_supply = corner.vdd * (1 - SUPPLY_DROP)
-    (dropped,), _ = measure_oscillator(corner, "osc_supply", [supply_case.band], [(supply_case.code, low_supply)])
+    (at_nominal,), (at_low,) = measure_oscillator(
+        corner, "osc_supply", [supply_case.band], [(supply_case.code, corner.vdd), (supply_case.code, low_supply)])[0]
     clock.mark("oscillator supply")
     nominal = table_frequency(table[supply_case.band], supply_case.code)
-    print(f"run oscillator supply: transistors, band {supply_case.band} code {supply_case.code} at "
-          f"{low_supply:.4g} V from its own operating point, against the fitted table at {corner.vdd:.4g} V")
-    print(f"osc_supply_nominal_ghz = {nominal / 1e9:.5g}")
-    print(f"osc_supply_low_ghz = {dropped[0] / 1e9:.5g}")
-    print(f"osc_supply_shift_pct = {100 * (dropped[0] / nominal - 1):.4g}")
+    shift_pct = 100 * (at_low / at_nominal - 1)
+    print(f"run oscillator supply: transistors, band {supply_case.band} code {supply_case.code} at {corner.vdd:.4g} V "
+          f"and at {low_supply:.4g} V, each from its own operating point, measured over the same window")
+    print(f"osc_supply_table_ghz = {nominal / 1e9:.5g}")
+    print(f"osc_supply_nominal_ghz = {at_nominal / 1e9:.5g}")
+    print(f"osc_supply_low_ghz = {at_low / 1e9:.5g}")
+    print(f"osc_supply_shift_pct = {shift_pct:.4g}")
 
     # the model's parameter files
     table_path = model_folder / "oscillator_table.txt"
@@ -570,6 +663,33 @@ def main():
         print(f"peaking_db = {results[peaking_case][1]:.3g}")
     else:
         print(f"bw_mhz and peaking_db: not printed, {len(CASES) - len(results)} of {len(CASES)} cases gave no figure")
+
+    # supply drift after the band choice, at the case whose band and code the shift was measured at
+    case = next(case for case in CASES if case.name == "spread_1200")
+    print(f"run model drift_1200: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, spread on, "
+          f"band {supply_case.band} code {supply_case.code}, every band's frequency moved by the fitted supply "
+          f"shift of {shift_pct:.4g}% in a ramp of {DRIFT_US:g} us after {TRIANGLE_CYCLES} cycles in lock, then "
+          f"held {DRIFT_HOLD_US:g} us; lock, loss of lock, model assertions and the DAC code judged from the "
+          "ramp's start to the hold's end")
+    try:
+        drift = run_drift(vvp, model_folder / "drift_1200", case, supply_case, plusargs, shift_pct)
+    except NoFigure as error:
+        print(f"model drift_1200: no figure, {error}")
+    else:
+        row = table[supply_case.band]
+        expected = code_for(row, nominal / (1 + shift_pct / 100)) - code_for(row, nominal)
+        print(f"drift_code_travel_lsb = {drift['travel']:.4g}")
+        print(f"drift_table_travel_lsb = {expected}")
+        print(f"drift_code_low = {drift['low']}")
+        print(f"drift_code_high = {drift['high']}")
+        print(f"drift_code_margin_lsb = {drift['margin']}")
+        print(f"drift_lock_low_cycles = {drift['lock_low']}")
+        print(f"drift_lol_cycles = {drift['lol_high']}")
+        print(f"drift_assertions = {drift['assertions']}")
+        print("drift_hold: 1 when lock stays high, loss of lock low, no model assertion fails and the code "
+              "stays off its rails")
+        print(f"drift_hold = {int(drift['held'] and drift['assertions'] == 0)}")
+    clock.mark("model drift_1200")
 
     clock.mark("figures")
     for step, seconds in clock.steps.items():

@@ -46,6 +46,12 @@ module model_bench;
   longint first;
   longint last;
   real    previous_offset;
+  real    drift_pct;
+  real    drift_us;
+  real    drift_hold_us;
+  real    drift_start_ps;
+  real    drift_share;
+  real    band_mid_hz [16];
 
   task automatic need_real(input string name, output real value);
     if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "model_bench: no +%s given", name);
@@ -70,22 +76,32 @@ module model_bench;
     need_real("lock_limit_us", lock_limit_us);
     need_int("settle_cycles", settle_cycles);
     need_int("measure_cycles", measure_cycles);
-    if (!$value$plusargs("tones=%s", tone_file)) $fatal(1, "model_bench: no +tones given");
+    if (!$value$plusargs("drift_pct=%f", drift_pct)) begin
+      drift_pct = 0.0;
+      if (!$value$plusargs("tones=%s", tone_file)) $fatal(1, "model_bench: no +tones given");
+    end else begin
+      need_real("drift_us", drift_us);
+      need_real("drift_hold_us", drift_hold_us);
+      if (drift_us <= 0.0 || drift_hold_us < 0.0) $fatal(1, "model_bench: drift times out of range");
+      tone_file = "";
+    end
     if (band < 0 || band > 15 || code < 0 || code > 1023 || kdco_hz < 1.0 || gain <= 0.0)
       $fatal(1, "model_bench: stored calibration out of range");
 
     // one tone a line: frequency in Hz, reference phase amplitude in ps
-    fd = $fopen(tone_file, "r");
-    if (fd == 0) $fatal(1, "model_bench: cannot open %s", tone_file);
-    forever begin
-      fields = $fscanf(fd, "%f %f\n", hz, amplitude);
-      if (fields < 0) break;
-      if (fields != 2 || hz <= 0.0 || amplitude <= 0.0) $fatal(1, "model_bench: unreadable line in %s", tone_file);
-      tone_hz.push_back(hz);
-      tone_ps.push_back(amplitude);
+    if (tone_file != "") begin
+      fd = $fopen(tone_file, "r");
+      if (fd == 0) $fatal(1, "model_bench: cannot open %s", tone_file);
+      forever begin
+        fields = $fscanf(fd, "%f %f\n", hz, amplitude);
+        if (fields < 0) break;
+        if (fields != 2 || hz <= 0.0 || amplitude <= 0.0) $fatal(1, "model_bench: unreadable line in %s", tone_file);
+        tone_hz.push_back(hz);
+        tone_ps.push_back(amplitude);
+      end
+      $fclose(fd);
+      if (tone_hz.size() == 0) $fatal(1, "model_bench: %s holds no tone", tone_file);
     end
-    $fclose(fd);
-    if (tone_hz.size() == 0) $fatal(1, "model_bench: %s holds no tone", tone_file);
 
     n_target = $rtoi(n_value * 16777216.0);
     spread_enable = spread != 0;
@@ -96,7 +112,7 @@ module model_bench;
     cal_c0 = $rtoi(c0_periods * 4096.0 + 0.5);
     period_ps = pll.reference.period_ps;
     // the tones move the mean frequency beyond the spread bounds on purpose
-    pll.check_spread_bounds = 1'b0;
+    pll.check_spread_bounds = tone_file == "";
 
     #200000.0;
     rst_n = 1'b1;
@@ -106,6 +122,27 @@ module model_bench;
       $finish;
     end
     $display("model_bench: lock at cycle %0d", pll.cycles);
+
+    // supply drift: every band's curve moves by the same share of its frequency, in a straight
+    // line over drift_us, and then holds
+    if (tone_file == "") begin
+      cycles(settle_cycles);
+      foreach (band_mid_hz[b]) band_mid_hz[b] = pll.dco.band_mid_hz[b];
+      drift_start_ps = $realtime;
+      $display("drift: %.4f%% over %.3f us from cycle %0d", drift_pct, drift_us, pll.cycles);
+      do begin
+        @(posedge ref_clk);
+        drift_share = ($realtime - drift_start_ps) / (drift_us * 1.0e6);
+        if (drift_share > 1.0) drift_share = 1.0;
+        foreach (band_mid_hz[b]) pll.dco.band_mid_hz[b] = band_mid_hz[b] * (1.0 + drift_pct / 100.0 * drift_share);
+      end while (drift_share < 1.0);
+      $display("drift: reached at cycle %0d", pll.cycles);
+      while ($realtime - drift_start_ps < (drift_us + drift_hold_us) * 1.0e6) @(posedge ref_clk);
+      // the trace row of this cycle is written after the falling edge
+      @(negedge ref_clk);
+      #10;
+      $display("drift: held to cycle %0d", pll.cycles);
+    end
 
     // a tone starts at a reference edge with zero phase, and the next one waits for a
     // zero crossing of the last, so the reference never takes a phase step

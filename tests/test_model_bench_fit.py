@@ -461,3 +461,153 @@ def test_gain_error_over_the_tone_windows():
     with pytest.raises(BenchError):
         model.window_gain_error(trace, [], 33.0)
 
+
+
+def test_load_start_sets_every_latch_of_the_loads():
+    line = model.load_start("xdiv", "xpre", 24)
+    levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line))
+    assert line.startswith(".ic ")
+    for cell in range(1, 5):
+        for node in ("out_b", "state_b", "modout_b"):
+            assert levels[f"xdiv.xcell{cell}.{node}"] == "{vdd}"
+    assert levels["xdiv.xretime.q_b"] == "{vdd}"
+    # slaves hold the inverted bit of the word on the register's inputs, 24 = 11000
+    assert [levels[f"xdiv.xretime.slave{bit}"] for bit in range(5)] == ["{vdd}", "{vdd}", "{vdd}", "0", "0"]
+    slaves = dict(re.findall(r"v\(xdiv\.xretime\.slave(\d)\)=(\S+)", model.load_start("xdiv", "xpre", 17)))
+    assert [slaves[str(bit)] for bit in range(5)] == ["0", "{vdd}", "{vdd}", "{vdd}", "0"]
+    assert all(levels[f"xpre.toggle{stage}_b"] == "{vdd}" for stage in range(1, 5))
+
+
+def test_oscillator_deck_starts_its_loads():
+    deck = model.oscillator_deck(FakeCorner(Path(".")), [2], [(127, VDD)])
+    starts = [line for line in deck if line.startswith(".ic")]
+    assert any("xdco.xring.sense" in line for line in starts)
+    assert any("xdiv.xcell1.out_b" in line and "xpre.toggle1_b" in line for line in starts)
+    assert deck.index(starts[-1]) < deck.index(".control")
+
+
+# supply drift
+DRIFT_LOG = ("model_bench: lock at cycle 490\n"
+             "drift: 2.5000% over 100.000 us from cycle 2090\n"
+             "drift: reached at cycle 7090\n"
+             "drift: held to cycle 8690\n"
+             "model_bench: assertions 0 \n"
+             "model_bench: done\n")
+
+
+def test_drift_cycles_from_the_testbench_log():
+    assert model.drift_cycles(DRIFT_LOG) == (2090, 7090, 8690, 0)
+    assert model.drift_cycles(DRIFT_LOG.replace("assertions 0 ", "assertions 2 band changed"))[3] == 2
+
+
+@pytest.mark.parametrize("text", [
+    DRIFT_LOG.replace("drift: reached at cycle 7090\n", ""),
+    DRIFT_LOG.replace("held to cycle 8690", "held to cycle x"),
+    DRIFT_LOG.replace("model_bench: assertions 0 \n", ""),
+    DRIFT_LOG.replace("from cycle 2090", "from cycle 7500"),
+    "",
+])
+def test_garbled_drift_log_fails(text):
+    with pytest.raises(BenchError):
+        model.drift_cycles(text)
+
+
+def drift_trace(travel, start=2000, ramp=5000, hold=1600, first=300, base=520, swing=9.0):
+    """Code that follows the spread's triangle and moves by travel over the ramp, lock high throughout."""
+    cycle = np.arange(first, start + ramp + hold + 1, dtype=float)
+    phase = (cycle % model.TRIANGLE_CYCLES) / model.TRIANGLE_CYCLES
+    triangle = swing * (1 - 4 * np.abs(phase - 0.5))
+    share = np.clip((cycle - start) / ramp, 0, 1)
+    return {
+        "cycle": cycle,
+        "dac": np.round(base + triangle + travel * share),
+        "lock": np.ones_like(cycle),
+        "lol": np.zeros_like(cycle),
+    }
+
+
+@pytest.mark.parametrize("travel", [-183.0, 95.0])
+def test_drift_figures_of_a_known_travel(travel):
+    trace = drift_trace(travel)
+    figures = model.drift_figures(trace, 2000, 8600)
+    assert figures["travel"] == pytest.approx(travel, abs=0.6)
+    assert figures["held"] == 1
+    assert figures["lock_low"] == 0 and figures["lol_high"] == 0
+    doubled = model.drift_figures(drift_trace(2 * travel), 2000, 8600)
+    assert doubled["travel"] == pytest.approx(2 * travel, abs=0.6)
+    steady = model.drift_figures(drift_trace(travel, swing=0.0), 2000, 8600)
+    assert (steady["low"], steady["high"]) == (min(520, 520 + travel), max(520, 520 + travel))
+    assert steady["margin"] == min(steady["low"], 1023 - steady["high"])
+
+
+def test_drift_at_a_rail_or_without_lock_is_not_held():
+    trace = drift_trace(-600.0)
+    trace["dac"] = np.maximum(trace["dac"], 0)
+    figures = model.drift_figures(trace, 2000, 8600)
+    assert figures["low"] == 0 and figures["margin"] == 0 and figures["held"] == 0
+
+    trace = drift_trace(-100.0)
+    trace["lock"][4000 - 300:4010 - 300] = 0
+    figures = model.drift_figures(trace, 2000, 8600)
+    assert figures["lock_low"] == 10 and figures["held"] == 0
+
+    trace = drift_trace(-100.0)
+    trace["lol"][8000 - 300] = 1
+    assert model.drift_figures(trace, 2000, 8600)["held"] == 0
+
+    # a lock drop before the ramp starts is not the drift's
+    trace = drift_trace(-100.0)
+    trace["lock"][1000 - 300] = 0
+    assert model.drift_figures(trace, 2000, 8600)["held"] == 1
+
+
+def test_drift_figures_need_whole_spans_and_codes():
+    trace = drift_trace(-100.0)
+    with pytest.raises(BenchError):
+        model.drift_figures(trace, 1000, 8600)
+    with pytest.raises(BenchError):
+        model.drift_figures(trace, 2000, 9000)
+    with pytest.raises(BenchError):
+        model.drift_figures(trace, 8000, 8600)
+    trace["dac"][5000 - 300] = 1024
+    with pytest.raises(BenchError):
+        model.drift_figures(trace, 2000, 8600)
+    trace["dac"][5000 - 300] = 500.5
+    with pytest.raises(BenchError):
+        model.drift_figures(trace, 2000, 8600)
+
+
+def test_drift_trace_needs_its_columns(tmp_path):
+    path = tmp_path / "model.trace"
+    path.write_text(TRACE_HEADER.replace(" lol", "") + "\n" + trace_line(1) + "\n" + trace_line(2) + "\n")
+    with pytest.raises(BenchError):
+        model.read_trace(path, model.DRIFT_COLUMNS)
+
+
+def test_drift_run_moves_the_code_by_the_table_travel(tmp_path):
+    table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
+    table_path = tmp_path / "table.txt"
+    model.write_table(table_path, table)
+    case = model.CASES[1]
+    calibration = model.stored_calibration(table, case)
+    row = table[calibration.band]
+    start = model.table_frequency(row, calibration.code)
+    vvp = model.build_model(tmp_path)
+    span = 400
+    travels = {}
+    for shift in (1.5, -0.75):
+        folder = tmp_path / f"drift_{shift}"
+        text = model.run_model(vvp, folder, case, calibration, [
+            f"+osc_table={table_path}", f"+settle_cycles={span}", "+measure_cycles=0",
+            f"+drift_pct={shift}", "+drift_us=12", f"+drift_hold_us={span * 0.02}"])
+        first, reached, end, assertions = model.drift_cycles(text)
+        assert reached - first == pytest.approx(600, abs=2)
+        trace = model.read_trace(folder / "model.trace", model.DRIFT_COLUMNS)
+        figures = model.drift_figures(trace, first, end, span)
+        expected = model.code_for(row, start / (1 + shift / 100)) - model.code_for(row, start)
+        travels[shift] = figures["travel"]
+        # the spread's triangle is 1600 cycles, so a 400-cycle mean keeps part of its swing
+        assert figures["travel"] == pytest.approx(expected, abs=6)
+        assert figures["held"] == 1 and assertions == 0
+    assert travels[1.5] < -20 and travels[-0.75] > 10
+    assert travels[1.5] / travels[-0.75] == pytest.approx(-2, rel=0.3)
