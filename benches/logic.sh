@@ -6,7 +6,8 @@ cd "$(dirname "$0")/.."
 work=${SIGNOFF_DIR:-build/model/logic}
 mkdir -p "$work"
 cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 integer_24_low calibration_fails
-  calibration_outside_bands search_1200 search_800 kdco_counts_low kdco_counts_high duty_45_tdc_45ps duty_55_tdc_45ps reference_stop_1200 reference_stop_800 $(printf 'acquisition_%d ' $(seq 0 15))"}
+  calibration_outside_bands search_1200 search_800 search_1200_tdc_45ps search_1200_tdc_20ps
+  kdco_counts_low kdco_counts_high duty_45_tdc_45ps duty_55_tdc_45ps reference_stop_1200 reference_stop_800 $(printf 'acquisition_%d ' $(seq 0 15))"}
 
 die() {
   echo "logic.sh: $*" >&2

@@ -145,8 +145,12 @@ module logic_bench;
       n_value = 24.0; spread = 1'b0; run_us = 100.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz), (case_name == "integer_24") ? 1.3 : 0.7);
-    end else if (case_name == "search_1200" || case_name == "search_800") begin
+    end else if (case_name == "search_1200" || case_name == "search_800" || case_name == "search_1200_tdc_45ps"
+                 || case_name == "search_1200_tdc_20ps") begin
       n_value = (case_name == "search_800") ? 16.0 : 24.0; spread = 1'b1; run_us = 50.0;
+      // the gain preset assumes a 30 ps step, so these two start it 50% high and 33% low
+      if (case_name == "search_1200_tdc_45ps") step_ps = 45.0;
+      if (case_name == "search_1200_tdc_20ps") step_ps = 20.0;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz), 1.0);
       cal_stored = 1'b0;

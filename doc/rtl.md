@@ -108,13 +108,13 @@ The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g ro
 
 The earlier a = 23/64 and Kf = 58 put the model's -3 dB point at 0.723, 0.911 and 1.230 MHz for loop-gain errors of -20%, 0 and +25% (`make model-response` with K2 numerator 66200, from the model). The ratio of the outer two, 1.70, is wider than the 1.67 of the limits, so no K2 fits both. The model behaves like a discrete loop with about two reference periods of delay, in which a lower Kf narrows that ratio and a higher pole keeps the peaking at -20% under 2 dB. With the present values that calculation gives 0.757 to 1.239 MHz and at most 1.86 dB. The higher pole passes more of the shaped TDC error above the loop bandwidth, which the jitter budget has to carry.
 
-The figures below come from `make model-response`, run on the model (default oscillator table, 30 ps TDC, 1.2 GHz, spread off) with K2 numerator 83000. A loop-gain error is made by storing Kdco that much too low. The -3 dB point is interpolated between tones 0.1 MHz apart, so it is good to about 1%, and the -20% point lies on the lower limit.
+The figures below come from `make model-response`, run on the model around `devspread_top` with its configuration written over APB (default oscillator table, 30 ps TDC, 1.2 GHz, spread off) with K2 numerator 83000. A loop-gain error is made by storing Kdco that much too low. The -3 dB point is interpolated between tones 0.1 MHz apart, so it is good to about 1%, and the -20% point lies within that of the lower limit. Before the model wrapped the top, the same run gave 0.750, 0.952 and 1.243 MHz, because the loop then started a few cycles earlier against the tones.
 
 | Loop-gain error | -3 dB point | Peaking |
 |---|---|---|
-| -20% | 0.750 MHz | 1.71 dB |
-| 0 | 0.952 MHz | 1.47 dB |
-| +25% | 1.243 MHz | 1.34 dB |
+| -20% | 0.756 MHz | 1.70 dB |
+| 0 | 0.948 MHz | 1.47 dB |
+| +25% | 1.238 MHz | 1.33 dB |
 
 The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are formed ahead in two register stages each. The target term comes from the modulator's current error, which is the e_q of the row two cycles later, and the reading's flags choose between it, zero and the over-range value of 4 periods. After the reading, only the fine step and the wrap flag are still to come: the coefficient and its multiples by 30 and 960 are registered, the count step's product is formed during the decode, and the output uses the same three multiples of (Kf + 1) times the coefficient, so each sum is one carry-save tree ending in one carry-propagate adder. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
 
@@ -277,12 +277,14 @@ The lock cycle counts from the start of the run and includes five cycles of rese
 
 The other ports are unchanged. The model's internal rows (`debug_*`, `result_*`, `running`, `spread_active`) are taken from `devspread_ctrl` inside the top, so the checks and the trace keep their meaning.
 
-The self-checking logic bench (`benches/logic.sh`, `benches/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in a run of `bash benches/logic.sh` on the sources committed with this table, which passed every case (`failures = 0`, `reset_unknowns = 0`, 3.29 CPU minutes).
+The self-checking logic bench (`benches/logic.sh`, `benches/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in a run of `bash benches/logic.sh` on the sources committed with this table, which passed every case (`failures = 0`, `reset_unknowns = 0`, 3.72 CPU minutes).
 
 | Case | Set-up | Checks | Result |
 |---|---|---|---|
 | search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 24.46 us |
 | search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 23.90 us |
+| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 28.50 us |
+| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 28.18 us |
 | kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 24.00 us |
 | kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 23.92 us |
 | calibration_outside_bands | Calibration with every band slowed to 0.55 of the table (fastest 1.13 GHz), N 24 | `cal_fail` set, `lol` high on every cycle, lock never, STATUS read over APB shows `cal_fail` and `lol` without lock | Pass, STATUS 0x0000000a |
