@@ -63,6 +63,11 @@ DRIFT_US = 100.0
 DRIFT_HOLD_US = TRIANGLE_CYCLES * T_REF_PS * 1e-6
 DRIFT_COLUMNS = ("cycle", "dac", "lock", "lol")
 
+# lock time: reset to the lock flag with the band search and the gain count, the oscillator started
+# at quarter periods against the reference (the model's start phase is in half periods)
+LOCK_PHASES = (0.0, 0.5, 1.0, 1.5)
+LOCK_COLUMNS = ("cycle", "time_ns", "lock", "band")
+
 Case = namedtuple("Case", "name n spread")
 CASES = (
     Case("spread_800", 16.0, True),
@@ -542,6 +547,44 @@ def drift_figures(trace, start, end, span=TRIANGLE_CYCLES):
     }
 
 
+# lock time
+def release_time_ps(text):
+    found = re.search(r"^model_bench: reset released at (\S+) ps, stored calibration (\d)$", text, re.M)
+    if not found:
+        raise BenchError("the lock run's log does not give the reset release")
+    if found.group(2) != "0":
+        raise BenchError("the lock run started from stored calibration, not from the band search")
+    return float(found.group(1))
+
+
+def lock_time_us(trace, release_ps):
+    """Time from the reset release to the first trace row with the lock flag set, and the band
+    there. A flag already set at the release, or never set, gives no figure."""
+    time_ps = trace["time_ns"] * 1e3
+    after = time_ps > release_ps
+    if not np.any(after):
+        raise BenchError("the trace ends before the reset release")
+    if trace["lock"][np.argmax(after)] != 0:
+        raise BenchError("the lock flag is set at the reset release")
+    flagged = np.nonzero(after & (trace["lock"] == 1))[0]
+    if len(flagged) == 0:
+        raise NoFigure("the lock flag never rose")
+    first = flagged[0]
+    return (time_ps[first] - release_ps) * 1e-6, int(trace["band"][first])
+
+
+def slowest_lock(results):
+    if not results:
+        raise BenchError("no lock run to take the slowest of")
+    return max(results, key=results.get)
+
+
+def run_lock(vvp, folder, case, calibration, plusargs, phase):
+    text = run_model(vvp, folder, case, calibration, plusargs + [
+        "+cal_stored=0", "+lock_only=1", "+settle_cycles=0", "+measure_cycles=0", f"+osc_start_phase={phase}"])
+    return lock_time_us(read_trace(folder / "model.trace", LOCK_COLUMNS), release_time_ps(text))
+
+
 def run_drift(vvp, folder, case, calibration, plusargs, shift_pct):
     text = run_model(vvp, folder, case, calibration, plusargs + [
         f"+settle_cycles={TRIANGLE_CYCLES}", "+measure_cycles=0", f"+drift_pct={shift_pct:.4f}",
@@ -663,6 +706,33 @@ def main():
         print(f"peaking_db = {results[peaking_case][1]:.3g}")
     else:
         print(f"bw_mhz and peaking_db: not printed, {len(CASES) - len(results)} of {len(CASES)} cases gave no figure")
+
+    # reset to lock with the band search at each start phase of the oscillator
+    lock_results = {}
+    for case in CASES:
+        if not case.spread:
+            continue
+        print(f"run model lock_{case.name}: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, "
+              "spread on, from reset with the band search, gain count and cancellation gain preset, oscillator "
+              f"started at {', '.join(f'{phase / 2:g}' for phase in LOCK_PHASES)} of a period")
+        for k, phase in enumerate(LOCK_PHASES):
+            name = f"{case.name}_phase{k}"
+            try:
+                lock_results[name], found_band = run_lock(vvp, model_folder / f"lock_{name}", case,
+                                                          calibrations[case.name], plusargs, phase)
+            except NoFigure as error:
+                print(f"model lock_{name}: no figure, {error}")
+                continue
+            print(f"lock_us_{name} = {lock_results[name]:.4g}")
+            print(f"lock_band_{name} = {found_band}")
+        clock.mark(f"model lock {case.name}")
+    expected = len(LOCK_PHASES) * sum(1 for case in CASES if case.spread)
+    if len(lock_results) == expected:
+        slowest = slowest_lock(lock_results)
+        print(f"lock_us: slowest, {slowest}")
+        print(f"lock_us = {lock_results[slowest]:.4g}")
+    else:
+        print(f"lock_us: not printed, {expected - len(lock_results)} of {expected} lock runs gave no figure")
 
     # supply drift after the band choice, at the case whose band and code the shift was measured at
     case = next(case for case in CASES if case.name == "spread_1200")

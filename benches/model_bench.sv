@@ -52,6 +52,12 @@ module model_bench;
   real    drift_start_ps;
   real    drift_share;
   real    band_mid_hz [16];
+  int     stored_flag;
+  int     lock_only;
+  real    release_ps = -1.0;
+  real    lock_flag_ps = -1.0;
+
+  always @(posedge lock) if (lock_flag_ps < 0.0 && release_ps >= 0.0) lock_flag_ps = $realtime;
 
   task automatic need_real(input string name, output real value);
     if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "model_bench: no +%s given", name);
@@ -76,9 +82,12 @@ module model_bench;
     need_real("lock_limit_us", lock_limit_us);
     need_int("settle_cycles", settle_cycles);
     need_int("measure_cycles", measure_cycles);
+    if ($value$plusargs("cal_stored=%d", stored_flag)) cal_stored = stored_flag != 0;
+    if (!$value$plusargs("lock_only=%d", lock_only)) lock_only = 0;
     if (!$value$plusargs("drift_pct=%f", drift_pct)) begin
       drift_pct = 0.0;
-      if (!$value$plusargs("tones=%s", tone_file)) $fatal(1, "model_bench: no +tones given");
+      tone_file = "";
+      if (lock_only == 0 && !$value$plusargs("tones=%s", tone_file)) $fatal(1, "model_bench: no +tones given");
     end else begin
       need_real("drift_us", drift_us);
       need_real("drift_hold_us", drift_hold_us);
@@ -116,16 +125,19 @@ module model_bench;
 
     #200000.0;
     rst_n = 1'b1;
+    release_ps = $realtime;
+    $display("model_bench: reset released at %.1f ps, stored calibration %0d", release_ps, cal_stored);
     while (!lock && $realtime < lock_limit_us * 1.0e6) @(posedge ref_clk);
     if (!lock) begin
       $display("model_bench: no lock within %.1f us", lock_limit_us);
       $finish;
     end
     $display("model_bench: lock at cycle %0d", pll.cycles);
+    $display("model_bench: lock flag at %.1f ps, band %0d, cal_fail %b", lock_flag_ps, pll.band, pll.cal_fail);
 
     // supply drift: every band's curve moves by the same share of its frequency, in a straight
     // line over drift_us, and then holds
-    if (tone_file == "") begin
+    if (tone_file == "" && lock_only == 0) begin
       cycles(settle_cycles);
       foreach (band_mid_hz[b]) band_mid_hz[b] = pll.dco.band_mid_hz[b];
       drift_start_ps = $realtime;

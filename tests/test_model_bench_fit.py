@@ -611,3 +611,69 @@ def test_drift_run_moves_the_code_by_the_table_travel(tmp_path):
         assert figures["held"] == 1 and assertions == 0
     assert travels[1.5] < -20 and travels[-0.75] > 10
     assert travels[1.5] / travels[-0.75] == pytest.approx(-2, rel=0.3)
+
+
+# lock time
+def flag_trace(rise_cycle, cycles=1600, release_cycle=10, band=3):
+    cycle = np.arange(1, cycles + 1, dtype=float)
+    return {
+        "cycle": cycle,
+        "time_ns": cycle * 20.0 - 9.999,
+        "lock": (cycle >= rise_cycle).astype(float),
+        "band": np.where(cycle > release_cycle + 100, band, 15).astype(float),
+    }
+
+
+@pytest.mark.parametrize("rise", [400, 1350])
+def test_lock_time_of_a_known_flag(rise):
+    release_ps = 200000.0
+    lock_us, band = model.lock_time_us(flag_trace(rise), release_ps)
+    assert lock_us == pytest.approx(((rise * 20.0 - 9.999) * 1e3 - release_ps) * 1e-6, abs=1e-9)
+    assert band == 3
+    later, _ = model.lock_time_us(flag_trace(rise), 2 * release_ps)
+    assert lock_us - later == pytest.approx(0.2)
+
+
+def test_lock_time_takes_the_first_rise():
+    trace = flag_trace(900)
+    trace["lock"][499:520] = 1
+    assert model.lock_time_us(trace, 200000.0)[0] == pytest.approx((500 * 20.0 - 9.999) * 1e-3 - 0.2)
+
+
+def test_lock_time_without_a_rise_or_with_the_flag_at_release():
+    with pytest.raises(model.NoFigure):
+        model.lock_time_us(flag_trace(5000), 200000.0)
+    with pytest.raises(BenchError):
+        model.lock_time_us(flag_trace(1), 200000.0)
+    with pytest.raises(BenchError):
+        model.lock_time_us(flag_trace(400, cycles=5), 200000.0)
+
+
+def test_release_time_from_the_log():
+    text = "model_bench: reset released at 200000.0 ps, stored calibration 0\nmodel_bench: done\n"
+    assert model.release_time_ps(text) == 200000.0
+    with pytest.raises(BenchError):
+        model.release_time_ps(text.replace("calibration 0", "calibration 1"))
+    with pytest.raises(BenchError):
+        model.release_time_ps("model_bench: done\n")
+
+
+def test_slowest_lock_in_both_orders():
+    for order in ([("a", 24.4), ("b", 27.3)], [("b", 27.3), ("a", 24.4)]):
+        assert model.slowest_lock(dict(order)) == "b"
+    with pytest.raises(BenchError):
+        model.slowest_lock({})
+
+
+def test_lock_run_searches_the_band_from_reset(tmp_path):
+    table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
+    table_path = tmp_path / "table.txt"
+    model.write_table(table_path, table)
+    vvp = model.build_model(tmp_path)
+    for case in model.CASES[:2]:
+        calibration = model.stored_calibration(table, case)
+        lock_us, band = model.run_lock(vvp, tmp_path / case.name, case, calibration,
+                                       [f"+osc_table={table_path}"], 0.5)
+        assert band == calibration.band
+        # bias wait, search, gain counts and acquisition
+        assert 10 < lock_us < 40
