@@ -154,10 +154,12 @@ The logic has not been through the project's OpenROAD flow. The earlier results 
 | commit 53ddd08 | same | unplaced, buffered and sized by OpenROAD | -13.8 ns | modulator accumulator (`modulator.acc1[2]`) to the target product (`filter.ahead_product[44]`) |
 | commit 6e9a2f4 | `make logic-timing`, Booth multipliers, Sklansky adders | none, unsized, unbuffered | -31.6 ns | sequencer state (`state[2]`) to `modulus[4]` |
 | commit 6e9a2f4 | same | unplaced, buffered and sized by OpenROAD | -15.0 ns | sequencer state (`state[1]`) to `dac_code[0]` |
+| commit c9dac57 | `make logic-timing`, Booth multipliers, Sklansky adders | none, unsized, unbuffered | -28.7 ns | ring state (`decoder.state_q[14]`) to the accumulator (`filter.integral[0]`) |
+| commit c9dac57 | same | unplaced, buffered and sized by OpenROAD | -17.3 ns | ring state (`decoder.state_q[14]`) to the accumulator (`filter.integral[0]`) |
 
 Before the code was split into parts, the path after the reading took about 30 ns at the slow corner, against 20 ns. Mapped to generic gates with Han-Carlson adders, it was 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). The count step's product is now formed beside the ring decode, and the priority in the decode is a prefix OR, so after the decode only a 6-bit fine step is multiplied and summed in one carry-save tree per result. Adding latency instead is not open: half a period more widens the spread of the -3 dB point over the gain tolerance beyond the limits (see Loop filter).
 
-In the unsized run the worst path starts at the sequencer state, whose START decode selects N for the modulator and fans out to several hundred gates through one cell (26 ns), and ends at the modulus after two 24-bit ripple chains in the modulator. With ripple adders and buffering, the worst path runs from the sequencer state through the loop filter's sums to the DAC code, about 34 ns against 20 ns. With Sklansky adders and buffering, the path after the reading is no longer the worst. The worst path (about 33 ns) then runs from the modulator's accumulator through its running error and the target (e_q + c0) into the 24 by 24 bit product with K2 that forms the target term two rows ahead, a path that does not involve the reading. Setup closure at ss is therefore still open. At commit 6e9a2f4 that target is registered from the modulator's next error, which gives the same values a cycle earlier, so the product starts at a register. The worst unsized path is then 31.6 ns from the sequencer state to the modulus, and after repair the worst path (about 35 ns) runs from the sequencer state through the loop filter's sums to the DAC code. The repaired figure moves by a nanosecond or two with small changes of structure, because `repair_timing` works without placement. Taking (Kf + 1) times the settled term apart into registered terms was tried and left the repaired slack at -16.0 ns with the reading-to-DAC path worst, so it was not kept. Closing setup at ss still needs a run through the placed flow and, most likely, one carry-save sum for each register after the reading with the late rows entering last.
+In the unsized run the worst path starts at the sequencer state, whose START decode selects N for the modulator and fans out to several hundred gates through one cell (26 ns), and ends at the modulus after two 24-bit ripple chains in the modulator. With ripple adders and buffering, the worst path runs from the sequencer state through the loop filter's sums to the DAC code, about 34 ns against 20 ns. With Sklansky adders and buffering, the path after the reading is no longer the worst. The worst path (about 33 ns) then runs from the modulator's accumulator through its running error and the target (e_q + c0) into the 24 by 24 bit product with K2 that forms the target term two rows ahead, a path that does not involve the reading. Setup closure at ss is therefore still open. At commit 6e9a2f4 that target is registered from the modulator's next error, which gives the same values a cycle earlier, so the product starts at a register. The worst unsized path is then 31.6 ns from the sequencer state to the modulus, and after repair the worst path (about 35 ns) runs from the sequencer state through the loop filter's sums to the DAC code. The repaired figure moves by a nanosecond or two with small changes of structure, because `repair_timing` works without placement. Taking (Kf + 1) times the settled term apart into registered terms was tried and left the repaired slack at -16.0 ns with the reading-to-DAC path worst, so it was not kept. Closing setup at ss still needs a run through the placed flow and, most likely, one carry-save sum for each register after the reading with the late rows entering last. With the sequencer's flags registered and the run flag in four copies (commit c9dac57), no worst path starts at the sequencer any more, and both the unsized and the repaired runs end on the path from the reading through the decode into the accumulator.
 
 ## Top module
 
