@@ -12,6 +12,7 @@ from measure.waveform import crossings, load_wrdata  # noqa: E402
 CYCLES = 16
 DIVIDE = 16
 BANDS = 16
+BAND_NODES = re.compile(r"band\d_source|b\d")
 
 
 class MeasureError(Exception):
@@ -27,14 +28,17 @@ def ring_frequency(t, v, level, start, cycles=CYCLES):
     return cycles / (edges[-1] - edges[-cycles - 1])
 
 
-def prescaler_miscounts(t, ring, prescaled, level, start, periods=3):
+def prescaler_miscounts(t, ring, prescaled, level, start, periods=1):
+    """Ring periods off 16 in every whole prescaler period after start, rise to rise and fall to fall."""
     ring_edges = crossings(t, ring, level, "rise")
-    prescaler_edges = crossings(t, prescaled, level, "rise")
-    prescaler_edges = prescaler_edges[prescaler_edges >= start]
-    if len(prescaler_edges) < periods + 1:
-        raise MeasureError(f"{len(prescaler_edges)} prescaler edges after settling, {periods + 1} needed")
-    counts = np.diff(np.searchsorted(ring_edges, prescaler_edges))
-    return int(np.sum(np.abs(counts - DIVIDE)))
+    counts = []
+    for edge in ("rise", "fall"):
+        prescaler_edges = crossings(t, prescaled, level, edge)
+        prescaler_edges = prescaler_edges[prescaler_edges >= start]
+        counts.extend(np.diff(np.searchsorted(ring_edges, prescaler_edges)))
+    if len(counts) < periods:
+        raise MeasureError(f"{len(counts)} whole prescaler periods after settling, {periods} needed")
+    return int(np.sum(np.abs(np.asarray(counts) - DIVIDE)))
 
 
 def coverage(bands):
@@ -83,8 +87,13 @@ def measure_slope(folder, vdd, settle):
     return frequencies, currents
 
 
-def measure(folder, vdd, settle):
+def measure(folder, vdd, settle, top_settle=None):
+    """Band frequencies at codes 0 and 1023 and the prescaler's miscounts at 1023.
+
+    Code 1023 settles more slowly, so its frequency may be taken after its own settling time.
+    """
     level = vdd / 2
+    top_settle = settle if top_settle is None else top_settle
     bands = {}
     miscounts = 0
     for band in range(BANDS):
@@ -93,11 +102,13 @@ def measure(folder, vdd, settle):
             path = Path(folder) / f"osc_band{band}_code{code}.txt"
             if not path.exists():
                 raise MeasureError(f"{path} is missing")
-            t, traces = load_wrdata(path, ["ring", "prescaled"])
-            ring, prescaled = traces["ring"], traces["prescaled"]
-            pair.append(ring_frequency(t, ring, level, settle))
-            if code == 1023:
-                miscounts += prescaler_miscounts(t, ring, prescaled, level, settle)
+            if code == 0:
+                t, traces = load_wrdata(path, ["ring"])
+                pair.append(ring_frequency(t, traces["ring"], level, settle))
+            else:
+                t, traces = load_wrdata(path, ["ring", "prescaled"])
+                pair.append(ring_frequency(t, traces["ring"], level, top_settle))
+                miscounts += prescaler_miscounts(t, traces["ring"], traces["prescaled"], level, settle)
         bands[band] = tuple(pair)
     return bands, miscounts
 
@@ -129,12 +140,16 @@ def initial_solutions(text):
 
 
 def write_nodesets(log, folder, codes=(0, 1023)):
-    """One .nodeset file for each code from the solutions of the operating-point log, in code order."""
+    """One .nodeset file for each code from the solutions of the operating-point log, in code order.
+
+    The band lines are left unseeded. Every run sets them afresh, and band 0's levels as seeds made the
+    search fail at every other band at ff.
+    """
     solutions = initial_solutions(Path(log).read_text(errors="replace"))
     if len(solutions) != len(codes) or not all(solutions):
         raise MeasureError(f"{len(solutions)} initial solutions in {log}, expected {len(codes)}")
     for code, solution in zip(codes, solutions):
-        lines = [f".nodeset v({node})={value:.6g}" for node, value in solution.items()]
+        lines = [f".nodeset v({node})={value:.6g}" for node, value in solution.items() if not BAND_NODES.fullmatch(node)]
         (Path(folder) / f"osc_held_code{code}.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -143,12 +158,14 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--settle", type=float)
+    parser.add_argument("--top-settle", type=float, help="settling time before the frequency at code 1023")
     parser.add_argument("--slope", action="store_true")
     parser.add_argument("--nodesets", metavar="LOG", help="write the held operating points of LOG into folder")
+    parser.add_argument("--codes", type=int, nargs="+", default=[0, 1023], help="codes of the solutions in LOG")
     args = parser.parse_args(argv)
     if args.nodesets:
         try:
-            write_nodesets(args.nodesets, args.folder)
+            write_nodesets(args.nodesets, args.folder, args.codes)
         except (MeasureError, OSError, ValueError) as error:
             print(f"osc: {error}", file=sys.stderr)
             return 1
@@ -168,7 +185,7 @@ def main(argv=None):
         print(f"slope_khz_per_lsb = {slope / 1e3:.1f}")
         return 0
     try:
-        bands, miscounts = measure(args.folder, args.vdd, args.settle)
+        bands, miscounts = measure(args.folder, args.vdd, args.settle, args.top_settle)
         low, high, overlap = coverage(bands)
     except (MeasureError, OSError, ValueError) as error:
         print(f"osc: {error}", file=sys.stderr)

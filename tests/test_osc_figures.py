@@ -76,9 +76,58 @@ def test_prescaler_wrong_ratio_is_counted(ratio):
     t = np.arange(0, 120e-9, 5e-12)
     ring = square(t, 1.6e9)
     prescaled = divided(t, 1.6e9, ratio)
-    edges = crossings(t, prescaled, VDD / 2, "rise")
-    intervals = len(edges[edges >= 10e-9]) - 1
+    intervals = 0
+    for edge in ("rise", "fall"):
+        edges = crossings(t, prescaled, VDD / 2, edge)
+        intervals += len(edges[edges >= 10e-9]) - 1
     assert prescaler_miscounts(t, ring, prescaled, VDD / 2, 10e-9) == 2 * intervals
+
+
+def test_prescaler_period_from_fall_to_fall():
+    # one whole period after the start, between falling edges only
+    t = np.arange(0, 40e-9, 5e-12)
+    ring = square(t, 1.6e9)
+    prescaled = divided(t, 1.6e9, 16)
+    rises = crossings(t, prescaled, VDD / 2, "rise")
+    falls = crossings(t, prescaled, VDD / 2, "fall")
+    start = rises[0] + 1e-12
+    end = falls[falls > start][1] + 0.3e-9
+    keep = t < end
+    assert len(rises[(rises >= start) & (rises < end)]) == 1
+    assert prescaler_miscounts(t[keep], ring[keep], prescaled[keep], VDD / 2, start) == 0
+
+
+def test_prescaler_short_period_in_either_edge_is_counted():
+    t = np.arange(0, 80e-9, 5e-12)
+    ring = square(t, 1.6e9)
+    ring_edges = crossings(t, ring, VDD / 2, "rise")
+    # high for 8 ring periods, then low for 7: every period counts 15, rise to rise and fall to fall
+    levels = np.zeros_like(t)
+    edge, high = 0, True
+    while edge < len(ring_edges):
+        span = 8 if high else 7
+        stop = ring_edges[edge + span] if edge + span < len(ring_edges) else t[-1] + 1
+        levels[(t >= ring_edges[edge] + 0.1e-9) & (t < stop + 0.1e-9)] = VDD if high else 0
+        edge += span
+        high = not high
+    counts = 0
+    for kind in ("rise", "fall"):
+        edges = crossings(t, levels, VDD / 2, kind)
+        counts += len(edges[edges >= 5e-9]) - 1
+    assert prescaler_miscounts(t, ring, levels, VDD / 2, 5e-9) == counts
+
+
+def test_prescaler_without_a_whole_period_fails():
+    t = np.arange(0, 40e-9, 5e-12)
+    ring = square(t, 1.6e9)
+    prescaled = divided(t, 1.6e9, 16)
+    rises = crossings(t, prescaled, VDD / 2, "rise")
+    falls = crossings(t, prescaled, VDD / 2, "fall")
+    start = rises[0] + 1e-12
+    end = falls[falls > start][0] + 0.3e-9
+    keep = t < end
+    with pytest.raises(MeasureError):
+        prescaler_miscounts(t[keep], ring[keep], prescaled[keep], VDD / 2, start)
 
 
 def test_prescaler_that_stops_fails():
@@ -119,15 +168,14 @@ def test_coverage_needs_numbered_bands():
         coverage({0: (1.5e9, 2.0e9), 2: (1.0e9, 1.6e9)})
 
 
-def write_run(folder, frequency_for):
-    t = np.arange(0, 140e-9, 10e-12)
+def write_run(folder, frequency_for, stop=140e-9):
+    t = np.arange(0, stop, 10e-12)
     for band in range(osc_figures.BANDS):
-        for code in (0, 1023):
-            frequency = frequency_for(band, code)
-            ring = square(t, frequency)
-            prescaled = divided(t, frequency, 16)
-            table = np.column_stack([t, ring, t, prescaled])
-            np.savetxt(folder / f"osc_band{band}_code{code}.txt", table)
+        frequency = frequency_for(band, 0)
+        np.savetxt(folder / f"osc_band{band}_code0.txt", np.column_stack([t, square(t, frequency)]))
+        frequency = frequency_for(band, 1023)
+        table = np.column_stack([t, square(t, frequency), t, divided(t, frequency, 16)])
+        np.savetxt(folder / f"osc_band{band}_code1023.txt", table)
 
 
 def plan(band, code):
@@ -144,6 +192,24 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert float(lines["f_high_ghz"]) == pytest.approx(1.75, abs=2e-3)
     assert int(lines["prescaler_miscounts"]) == 0
     assert len(lines) == 2 * osc_figures.BANDS + 4
+
+
+def test_top_code_frequency_after_its_own_settling(tmp_path, capsys):
+    # code 1023 runs 10% slow until 30 ns
+    write_run(tmp_path, plan, stop=80e-9)
+    t = np.arange(0, 80e-9, 10e-12)
+    for band in range(osc_figures.BANDS):
+        frequency = plan(band, 1023)
+        ring = np.where(t < 30e-9, square(t, 0.9 * frequency), square(t, frequency))
+        table = np.column_stack([t, ring, t, divided(t, frequency, 16)])
+        np.savetxt(tmp_path / f"osc_band{band}_code1023.txt", table)
+    bands, _ = osc_figures.measure(tmp_path, 1.8, 5e-9, 31e-9)
+    assert bands[15][1] == pytest.approx(plan(15, 1023), rel=1e-3)
+    assert bands[15][0] == pytest.approx(plan(15, 0), rel=1e-3)
+
+    # too few cycles after the top code's settling fail, although code 0 has enough after its own
+    assert osc_figures.main([str(tmp_path), "--vdd", "1.8", "--settle", "5e-9", "--top-settle", "60e-9"]) == 1
+    assert "f_high_ghz" not in capsys.readouterr().out
 
 
 def test_missing_run_fails(tmp_path, capsys):
@@ -235,3 +301,19 @@ def test_garbled_solution_fails(tmp_path):
 
 def test_absent_log_fails(tmp_path):
     assert osc_figures.main([str(tmp_path), "--nodesets", str(tmp_path / "absent.log")]) == 1
+
+
+def test_band_lines_are_not_seeded(tmp_path):
+    log = tmp_path / "op.log"
+    solution = {"vdd": "1.8", "band2_source": "0", "b2": "5e-09", "xdco.xbank.switch2_1": "0", "byp": "1.8"}
+    log.write_text(solution_log(solution))
+    assert osc_figures.main([str(tmp_path), "--nodesets", str(log), "--codes", "1023"]) == 0
+    seeded = [line.split("(")[1].split(")")[0] for line in (tmp_path / "osc_held_code1023.spice").read_text().splitlines()]
+    assert seeded == ["vdd", "xdco.xbank.switch2_1", "byp"]
+    assert not (tmp_path / "osc_held_code0.spice").exists()
+
+
+def test_one_code_needs_exactly_one_solution(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text(solution_log({"vdd": "1.8"}, {"vdd": "1.8"}))
+    assert osc_figures.main([str(tmp_path), "--nodesets", str(log), "--codes", "0"]) == 1
