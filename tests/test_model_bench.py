@@ -60,12 +60,9 @@ def test_tdc_garbled_window_fails(tmp_path):
 
 def copy_tree(tmp_path, rtl_from=None):
     copy = tmp_path / "tree"
-    for folder in ("model", "benches"):
+    for folder in ("model", "benches", "rtl"):
         shutil.copytree(os.path.join(ROOT, folder), copy / folder)
-    if rtl_from is None:
-        shutil.copytree(os.path.join(ROOT, "rtl"), copy / "rtl")
-    else:
-        (copy / "rtl").mkdir()
+    if rtl_from is not None:
         shutil.copy(rtl_from, copy / "rtl" / "devspread_ctrl.sv")
     return copy
 
@@ -111,7 +108,7 @@ def test_planted_model_bug_is_counted(tmp_path, patch, case):
 
 
 @pytest.mark.parametrize("stand_in, unknowns", [("model_reset_clean.sv", 0),
-                                                 ("model_reset_sync_lock.sv", 3)])
+                                                 ("model_reset_sync_lock.sv", 7)])
 def test_reset_unknowns_counted(tmp_path, stand_in, unknowns):
     tree = copy_tree(tmp_path, os.path.join(CASES, stand_in))
     result = run_bench(tree, "calibration_fails", tmp_path)
