@@ -29,8 +29,8 @@ rm -f div_wave.txt div.log div.spice div_times.txt
 sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd" --sequence "$sequence")
 stop=$(python3 "$root/benches/div_bench.py" stop --sequence "$sequence")
 delay=$(python3 "$root/benches/div_bench.py" delay --input-hz "$input_hz")
-# 30 steps an input period, because the bench counts edges and does not time them
-step=$(python3 -c "print(f'{1 / (30 * $input_hz):.3e}')")
+# 20 steps an input period, because the bench counts edges and does not time them
+step=$(python3 -c "print(f'{1 / (20 * $input_hz):.3e}')")
 
 cat > div.spice <<END
 * divider bench

@@ -37,11 +37,22 @@ def word_sequence(name="full"):
         return list(POWER_WORDS)
     if name != "full":
         raise ValueError(f"unknown word sequence {name!r}")
+
+    # each pair once up and once down, then the moduli that no pair holds
     words = list(WARMUP_WORDS)
     for first, second in PAIRS:
-        words += [first, second, first, second]
-    words += list(SWEEP)
+        words += [first, second, first]
+    words += [modulus for modulus in SWEEP if modulus not in words]
     return words
+
+
+def record_stop(words):
+    """End of the run, after the last word's whole division.
+
+    The last word reaches p_in 10.7 ns into its reference period, and its division can start up to 26
+    input periods later and last as long again, about 29 ns past the period's end at 1.35 GHz.
+    """
+    return (len(words) + 1) * REFERENCE_PERIOD + 12e-9
 
 
 def word_pwl(words, bit, vdd, edge=100e-12):
@@ -154,7 +165,7 @@ def delay_command(args):
 
 
 def stop_command(args):
-    print(f"{len(word_sequence(args.sequence)) * REFERENCE_PERIOD + 12e-9:.4e}")
+    print(f"{record_stop(word_sequence(args.sequence)):.4e}")
 
 
 def count_command(args):

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import div_bench
-from div_bench import BITS, COLUMNS, REFERENCE_PERIOD, count_cycles, coverage_gaps, main, word_sequence
+from div_bench import BITS, COLUMNS, REFERENCE_PERIOD, count_cycles, coverage_gaps, main, record_stop, word_sequence
 
 VDD = 1.8
 CLOCK = 1 / 1.35e9
@@ -37,7 +37,7 @@ def ideal_run(words, delay=250e-12, slip=None, change_offset=10.51e-9, div_width
 
     slip maps a cycle number to a count error, to plant a miscount.
     """
-    stop = len(words) * REFERENCE_PERIOD + 12e-9
+    stop = record_stop(words)
     t = np.arange(0, stop, STEP)
     clock_edges = np.arange(1e-9, stop, CLOCK)
     changes = [k * REFERENCE_PERIOD + change_offset for k in range(len(words))]
@@ -78,10 +78,18 @@ def clean_run():
 def test_exact_divider_has_no_miscount(clean_run):
     t, data, edges = clean_run
     cycles = count_cycles(t, data, VDD, 45e-9)
-    assert len(cycles) > 40
+    assert len(cycles) > 25
+    assert cycles[-1][2] == word_sequence()[-1]
     assert all(count == word for _, count, word in cycles)
     assert coverage_gaps(cycles) == []
     assert set(word for _, _, word in cycles) >= set(range(14, 27))
+
+
+def test_last_word_is_counted_for_the_longest_modulus():
+    words = list(div_bench.WARMUP_WORDS) + [14, 26]
+    t, data, _ = ideal_run(words)
+    cycles = count_cycles(t, data, VDD, 45e-9)
+    assert [word for _, _, word in cycles][-2:] == [14, 26]
 
 
 def test_counts_match_known_words():
