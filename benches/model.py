@@ -68,6 +68,11 @@ DRIFT_COLUMNS = ("cycle", "dac", "lock", "lol")
 LOCK_PHASES = (0.0, 0.5, 1.0, 1.5)
 LOCK_COLUMNS = ("cycle", "time_ns", "lock", "band")
 
+# depth: the monitor's window of 256 triangles (8.192 ms), with one triangle and the lock to spare
+DEPTH_TRIANGLES = 256
+DEPTH_LIMIT_US = (DEPTH_TRIANGLES + 2) * TRIANGLE_CYCLES * T_REF_PS * 1e-6 + LOCK_LIMIT_US
+DEPTH_COLUMNS = ("cycle", "quarter", "spread_active", "edges", "quarter_valid")
+
 Case = namedtuple("Case", "name n spread")
 CASES = (
     Case("spread_800", 16.0, True),
@@ -461,18 +466,18 @@ def build_model(folder):
     return vvp
 
 
-def run_model(vvp, folder, case, calibration, plusargs):
+def run_model(vvp, folder, case, calibration, plusargs, trace=True):
     """One model run of a case; its log as text."""
     folder.mkdir(parents=True, exist_ok=True)
     command = ["vvp", "-n", str(vvp), f"+n={case.n}", f"+spread={int(case.spread)}",
                f"+band={calibration.band}", f"+code={calibration.code}", f"+kdco_hz={calibration.kdco:.3f}",
                f"+gain={calibration.gain:.6f}", f"+c0_periods={calibration.c0:.6f}",
-               f"+lock_limit_us={LOCK_LIMIT_US}", f"+trace={folder / 'model.trace'}"] + plusargs
+               f"+lock_limit_us={LOCK_LIMIT_US}"] + ([f"+trace={folder / 'model.trace'}"] if trace else []) + plusargs
     (folder / "command.txt").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "model_bench: done" not in result.stdout:
-        reason = re.search(r"^model_bench: (no lock.*)$", result.stdout, re.M)
+        reason = re.search(r"^model_bench: (no lock.*|no quarter reading.*)$", result.stdout, re.M)
         if reason:
             raise NoFigure(f"case {case.name}: {reason.group(1)}")
         raise BenchError(f"case {case.name}: the model did not finish (exit {result.returncode}); "
@@ -547,6 +552,76 @@ def drift_figures(trace, start, end, span=TRIANGLE_CYCLES):
     }
 
 
+# spread depth
+def quarter_depth_pct(quarters):
+    """Depth below the triangle's top from the four quarter sums, quarters 0 and 3 next to the top:
+    4 D / (S + 2 D) with D = Q0 + Q3 - Q1 - Q2 and S the sum, exact for a straight triangle."""
+    quarters = np.asarray(quarters, dtype=float)
+    if quarters.shape != (4,) or not np.all(np.isfinite(quarters)) or np.any(quarters <= 0):
+        raise BenchError(f"quarter sums {list(quarters)} are not four positive counts")
+    difference = quarters[0] + quarters[3] - quarters[1] - quarters[2]
+    return 100 * 4 * difference / (quarters.sum() + 2 * difference)
+
+
+def monitor_quarters(text):
+    """The four quarter counts read through the registers, each with its valid bit set."""
+    found = re.search(r"^depth: quarters (\d+) (\d+) (\d+) (\d+) valid ([01]{4}) at cycle (\d+)$", text, re.M)
+    if not found:
+        raise BenchError("the depth run's log does not give the quarter counts")
+    if found.group(5) != "1111":
+        raise BenchError(f"a quarter count was read without its valid bit ({found.group(5)})")
+    return [int(found.group(k)) for k in range(1, 5)]
+
+
+def trace_quarters(log, triangles=DEPTH_TRIANGLES):
+    """Oscillator edges in each quarter over the last whole triangles that end before the monitor's
+    reading turned valid, with each cycle's edges (from its reference edge to the next) given to
+    that cycle's quarter. Returns the sums and the first and last cycle of the window."""
+    cycles, quarter, edges = log["cycle"], log["quarter"], log["edges"]
+    if np.any(np.diff(cycles) != 1):
+        raise BenchError("the depth log's cycles are not consecutive")
+    if not np.all(np.isin(quarter, (0, 1, 2, 3))):
+        raise BenchError("the depth log holds a quarter outside 0 to 3")
+    valid = np.nonzero(log["quarter_valid"] != 0)[0]
+    if len(valid) == 0:
+        raise BenchError("the monitor's reading never turned valid in the depth log")
+    # a window opens at the triangle's top or where spread turns on, as the monitor's does
+    active = log["spread_active"]
+    opened = (quarter[:valid[0]] == 3) | ((active[:valid[0]] == 0) & (active[1:valid[0] + 1] != 0))
+    tops = np.nonzero((quarter[1:valid[0] + 1] == 0) & opened)[0] + 1
+    if len(tops) < triangles + 1:
+        raise BenchError(f"the depth log holds {max(0, len(tops) - 1)} whole triangles before the reading, "
+                         f"not {triangles}")
+    begin, end = tops[-1 - triangles], tops[-1]
+    if np.any(log["spread_active"][begin:end] == 0):
+        raise BenchError("spread was off inside the depth window")
+    per_cycle = edges[begin + 1:end + 1] - edges[begin:end]
+    sums = [float(np.sum(per_cycle[quarter[begin:end] == k])) for k in range(4)]
+    return sums, int(cycles[begin]), int(cycles[end - 1])
+
+
+def worst_depth(results):
+    """Case whose monitor reading lies farthest from the nominal depth, and the case with the
+    largest disagreement with the model."""
+    if not results:
+        raise BenchError("no depth run to take the worst of")
+    farthest = max(results, key=lambda name: abs(results[name]["monitor"] - 100 * SPREAD))
+    worst = max(results, key=lambda name: results[name]["error"])
+    return farthest, worst
+
+
+def run_depth(vvp, folder, case, calibration, plusargs):
+    log_path = folder / "depth.log"
+    text = run_model(vvp, folder, case, calibration, plusargs + [
+        "+settle_cycles=0", "+measure_cycles=0", "+depth=1", f"+depth_limit_us={DEPTH_LIMIT_US:g}",
+        f"+depth_log={log_path}"], trace=False)
+    monitor = quarter_depth_pct(monitor_quarters(text))
+    sums, first, last = trace_quarters(read_trace(log_path, DEPTH_COLUMNS))
+    model_depth = quarter_depth_pct(sums)
+    return {"monitor": monitor, "model": model_depth, "error": abs(monitor - model_depth),
+            "first": first, "last": last}
+
+
 # lock time
 def release_time_ps(text):
     found = re.search(r"^model_bench: reset released at (\S+) ps, stored calibration (\d)$", text, re.M)
@@ -606,7 +681,7 @@ def fit_tdc(corner):
     return dict(loop.tdc_line(leads, codes), codes=codes)
 
 
-def main():
+def main(depth=False):
     clock = CpuClock()
     corner = loop.Corner()
     model_folder = corner.folder / "model"
@@ -734,6 +809,42 @@ def main():
     else:
         print(f"lock_us: not printed, {expected - len(lock_results)} of {expected} lock runs gave no figure")
 
+    # spread depth as the monitor reads it, against the model's own edges over the same quarters
+    if depth:
+        depth_results = {}
+        for case in CASES:
+            if not case.spread:
+                continue
+            calibration = calibrations[case.name]
+            print(f"run model depth_{case.name}: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, "
+                  f"spread on, band {calibration.band} code {calibration.code}, the monitor's first window of "
+                  f"{DEPTH_TRIANGLES} triangles read through the registers, against the oscillator edges that the "
+                  "model counted in the same quarters")
+            try:
+                found = run_depth(vvp, model_folder / f"depth_{case.name}", case, calibration, plusargs)
+            except NoFigure as error:
+                print(f"model depth_{case.name}: no figure, {error}")
+                continue
+            finally:
+                clock.mark(f"model depth {case.name}")
+            depth_results[case.name] = found
+            suffix = case.name.split("_")[-1]
+            print(f"model depth_{case.name}: window from cycle {found['first']} to {found['last']}")
+            print(f"depth_pct_{suffix} = {found['monitor']:.4f}")
+            print(f"depth_model_pct_{suffix} = {found['model']:.4f}")
+            print(f"depth_error_pct_{suffix} = {found['error']:.4f}")
+        if len(depth_results) == 2:
+            farthest, worst = worst_depth(depth_results)
+            print(f"depth_pct: farthest from {100 * SPREAD:g}%, {farthest}")
+            print(f"depth_pct = {depth_results[farthest]['monitor']:.4f}")
+            print(f"depth_error_pct: largest, {worst}")
+            print(f"depth_error_pct = {depth_results[worst]['error']:.4f}")
+        else:
+            print("depth_pct and depth_error_pct: not printed, a depth run gave no figure")
+    else:
+        print(f"depth_pct, depth_pct_1200 and depth_error_pct: not run, since the monitor's window of {DEPTH_TRIANGLES} "
+              "triangles is 8.2 ms of model time, about 14 CPU minutes a case; run with --depth")
+
     # supply drift after the band choice, at the case whose band and code the shift was measured at
     case = next(case for case in CASES if case.name == "spread_1200")
     print(f"run model drift_1200: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, spread on, "
@@ -769,7 +880,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(depth="--depth" in sys.argv[1:])
     except (BenchError, ValueError, FileNotFoundError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -59,6 +59,20 @@ module model_bench;
 
   always @(posedge lock) if (lock_flag_ps < 0.0 && release_ps >= 0.0) lock_flag_ps = $realtime;
 
+  // depth: the monitor's quarter window through the registers, and for each cycle the triangle's
+  // quarter and the oscillator edges counted at the reference edge
+  int          depth_mode;
+  real         depth_limit_us;
+  string       depth_file;
+  int          depth_log = 0;
+  logic [31:0] quarter_word [4];
+
+  always @(negedge ref_clk) if (depth_log != 0) begin
+    #3;
+    $fwrite(depth_log, "%0d %0d %b %0d %b\n", pll.cycles, pll.top.triangle_quarter, pll.top.spread_active,
+            pll.edges_at_reference, pll.top.quarter_valid);
+  end
+
   task automatic need_real(input string name, output real value);
     if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "model_bench: no +%s given", name);
   endtask
@@ -84,6 +98,15 @@ module model_bench;
     need_int("measure_cycles", measure_cycles);
     if ($value$plusargs("cal_stored=%d", stored_flag)) cal_stored = stored_flag != 0;
     if (!$value$plusargs("lock_only=%d", lock_only)) lock_only = 0;
+    if (!$value$plusargs("depth=%d", depth_mode)) depth_mode = 0;
+    if (depth_mode != 0) begin
+      need_real("depth_limit_us", depth_limit_us);
+      if (!$value$plusargs("depth_log=%s", depth_file)) $fatal(1, "model_bench: no +depth_log given");
+      depth_log = $fopen(depth_file, "w");
+      if (depth_log == 0) $fatal(1, "model_bench: cannot write %s", depth_file);
+      $fwrite(depth_log, "cycle quarter spread_active edges quarter_valid\n");
+      lock_only = 1;
+    end
     if (!$value$plusargs("drift_pct=%f", drift_pct)) begin
       drift_pct = 0.0;
       tone_file = "";
@@ -137,6 +160,25 @@ module model_bench;
 
     // supply drift: every band's curve moves by the same share of its frequency, in a straight
     // line over drift_us, and then holds
+    // the first quarter window that the monitor completes, read as the host reads it
+    if (depth_mode != 0) begin
+      while (!pll.top.quarter_valid && $realtime < depth_limit_us * 1.0e6) @(posedge ref_clk);
+      if (!pll.top.quarter_valid) begin
+        $display("model_bench: no quarter reading within %.1f us", depth_limit_us);
+        $finish;
+      end
+      cycles(16);
+      pll.apb_read(8'h34, quarter_word[0]);
+      pll.apb_read(8'h38, quarter_word[1]);
+      pll.apb_read(8'h3c, quarter_word[2]);
+      pll.apb_read(8'h40, quarter_word[3]);
+      $display("depth: quarters %0d %0d %0d %0d valid %b%b%b%b at cycle %0d",
+               quarter_word[0][19:0], quarter_word[1][19:0], quarter_word[2][19:0], quarter_word[3][19:0],
+               quarter_word[0][31], quarter_word[1][31], quarter_word[2][31], quarter_word[3][31], pll.cycles);
+      $fclose(depth_log);
+      depth_log = 0;
+    end
+
     if (tone_file == "" && lock_only == 0) begin
       cycles(settle_cycles);
       foreach (band_mid_hz[b]) band_mid_hz[b] = pll.dco.band_mid_hz[b];

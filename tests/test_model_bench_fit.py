@@ -677,3 +677,98 @@ def test_lock_run_searches_the_band_from_reset(tmp_path):
         assert band == calibration.band
         # bias wait, search, gain counts and acquisition
         assert 10 < lock_us < 40
+
+
+# spread depth
+def triangle_quarters(depth, top=1.2e9, cycles=400 * 256):
+    """Edges in each quarter of a straight triangle falling from top by depth and back."""
+    per_cycle = top / 50e6
+    return [cycles * per_cycle * (1 - depth / 4), cycles * per_cycle * (1 - 3 * depth / 4),
+            cycles * per_cycle * (1 - 3 * depth / 4), cycles * per_cycle * (1 - depth / 4)]
+
+
+@pytest.mark.parametrize("depth", [0.005, 0.01, 0.0033])
+def test_quarter_depth_of_a_straight_triangle(depth):
+    assert model.quarter_depth_pct(triangle_quarters(depth)) == pytest.approx(100 * depth, rel=1e-9)
+
+
+def test_quarter_depth_catches_swapped_quarters_and_garbled_counts():
+    quarters = triangle_quarters(0.005)
+    swapped = [quarters[1], quarters[0], quarters[3], quarters[2]]
+    assert model.quarter_depth_pct(swapped) == pytest.approx(-0.5, rel=0.01)
+    for bad in ([1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 1.0], [1.0, float("nan"), 1.0, 1.0]):
+        with pytest.raises(BenchError):
+            model.quarter_depth_pct(bad)
+
+
+def depth_log(depth, triangles=5, lead=700, lag=30, top=1.2e9, phase=0.3):
+    """Per-cycle depth log of an oscillator following a triangle in 1600-cycle periods, with the
+    reading turning valid lag cycles after the last whole triangle."""
+    count = lead + triangles * 1600 + lag
+    cycle = np.arange(1, count + 1)
+    position = (cycle - lead) % 1600
+    quarter = np.where(cycle < lead, 3, position // 400)
+    fall = np.minimum(position, 1600 - position) / 800
+    frequency = top * (1 - depth * np.where(cycle < lead, 0, fall))
+    edges = np.floor(np.cumsum(frequency / 50e6) + phase)
+    return {
+        "cycle": cycle.astype(float),
+        "quarter": quarter.astype(float),
+        "spread_active": np.ones(count),
+        "edges": edges,
+        "quarter_valid": (cycle >= lead + triangles * 1600 + lag - 5).astype(float),
+    }
+
+
+def test_trace_quarters_of_a_synthetic_triangle():
+    sums, first, last = model.trace_quarters(depth_log(0.005), triangles=5)
+    assert last - first + 1 == 5 * 1600
+    assert model.quarter_depth_pct(sums) == pytest.approx(0.5, abs=0.002)
+    sums, _, _ = model.trace_quarters(depth_log(0.01), triangles=5)
+    assert model.quarter_depth_pct(sums) == pytest.approx(1.0, abs=0.002)
+
+
+def test_trace_quarters_window_opens_where_spread_turns_on():
+    log = depth_log(0.005, triangles=4, lead=200)
+    log["spread_active"] = (log["cycle"] > 118).astype(float)
+    # spread turns on at the top, with quarter 0 already showing
+    log["quarter"] = np.where(log["cycle"] <= 118, 0.0, ((log["cycle"] - 119) % 1600) // 400)
+    log["quarter_valid"] = (log["cycle"] >= 119 + 4 * 1600).astype(float)
+    sums, first, last = model.trace_quarters(log, triangles=4)
+    assert (first, last) == (119, 118 + 4 * 1600)
+
+
+def test_trace_quarters_need_a_valid_window():
+    log = depth_log(0.005)
+    with pytest.raises(BenchError):
+        model.trace_quarters(log, triangles=6)
+    broken = dict(log, quarter_valid=np.zeros_like(log["cycle"]))
+    with pytest.raises(BenchError):
+        model.trace_quarters(broken, triangles=5)
+    gap = {name: np.delete(values, 3000) for name, values in log.items()}
+    with pytest.raises(BenchError):
+        model.trace_quarters(gap, triangles=5)
+    off = dict(log, spread_active=np.where(log["cycle"] == 4000, 0.0, 1.0))
+    with pytest.raises(BenchError):
+        model.trace_quarters(off, triangles=5)
+    odd = dict(log, quarter=np.where(log["cycle"] == 4000, 4.0, log["quarter"]))
+    with pytest.raises(BenchError):
+        model.trace_quarters(odd, triangles=5)
+
+
+def test_monitor_quarters_from_the_log():
+    text = "depth: quarters 153600 152640 152640 153600 valid 1111 at cycle 411210\n"
+    assert model.monitor_quarters(text) == [153600, 152640, 152640, 153600]
+    with pytest.raises(BenchError):
+        model.monitor_quarters(text.replace("valid 1111", "valid 1101"))
+    with pytest.raises(BenchError):
+        model.monitor_quarters("model_bench: done\n")
+
+
+def test_worst_depth_in_both_orders():
+    low = ("spread_800", {"monitor": 0.462, "error": 0.010})
+    high = ("spread_1200", {"monitor": 0.515, "error": 0.031})
+    for order in ([low, high], [high, low]):
+        assert model.worst_depth(dict(order)) == ("spread_800", "spread_1200")
+    with pytest.raises(BenchError):
+        model.worst_depth({})
