@@ -22,12 +22,16 @@ PROBES = ("xprobe_n.msky130_fd_pr__nfet_01v8", "xprobe_p.msky130_fd_pr__pfet_01v
 SOLVER = "method=trap klu"
 # 1 Tohm from every node lets the operating point converge by gmin stepping and costs a held node under 1 mV
 TOLERANCES = "rshunt=1e12"
-# the held ring still settles after each stop, and longer steps there leave unshaped error in every reading
-MAX_STEP = 100e-12
+# the pacers set the step from the reference edge to after the stop, so the rest of the hold takes long steps;
+# 16 readings gave 0.03 steps rms of unshaped error with a 1 ns or a 100 ps maximum step, 0.02 with 9.7 ps
+MAX_STEP = 1e-9
 PACE = 10e9
 # the pacer runs from before en rises at ff to after it falls at ss, timed from the reference source
 PACE_FROM = 0.6e-9
 PACE_UNTIL = 1.3e-9
+# a slower lead-in across the receiver's edge, which long steps misplaced by about 20 ps and by up to 9 ps rms at ss
+LEAD = 4e9
+LEAD_FROM = -0.15e-9
 
 
 def sweep_intervals():
@@ -77,10 +81,16 @@ def pacer_lines(frequency, refs, intervals, until=None):
         return []
     until = PACE_UNTIL if until is None else until
     spans = [(t + PACE_FROM, max(d, 0) + until - PACE_FROM) for t, d in zip(refs, intervals)]
-    gate = " ".join(p.replace("{vdd}", "1") for p in pwl_edges(spans, 50e-12, None).split(" "))
+    leads = [(t + LEAD_FROM, PACE_FROM - LEAD_FROM + 50e-12) for t in refs]
+
+    def gate(windows):
+        return " ".join(p.replace("{vdd}", "1") for p in pwl_edges(windows, 50e-12, None).split(" "))
+
     return ["* time-step pacer",
-            f"vpace_gate pace_gate 0 pwl({gate})",
-            f"bpace pace 0 v = sin({2 * np.pi * frequency:.6e} * time) * v(pace_gate)",
+            f"vpace_gate pace_gate 0 pwl({gate(spans)})",
+            f"vpace_lead pace_lead 0 pwl({gate(leads)})",
+            f"bpace pace 0 v = sin({2 * np.pi * frequency:.6e} * time) * v(pace_gate)"
+            f" + sin({2 * np.pi * LEAD:.6e} * time) * v(pace_lead)",
             "cpace pace 0 1p", ""]
 
 

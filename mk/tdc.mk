@@ -1,4 +1,4 @@
-.PHONY: tdc-test tdc-bench tdc-sweep tdc-sequence tdc-restart tdc-nodes tdc-solver
+.PHONY: tdc-test tdc-bench tdc-sweep tdc-sequence tdc-restart tdc-nodes tdc-solver tdc-crossings
 
 TDC_CORNERS := tt ss ff
 TDC_LEAVES := circuits/ref_receiver.spice circuits/tdc_window.spice circuits/gro.spice circuits/tdc_counter.spice
@@ -16,6 +16,15 @@ $(BUILD)/tdc/cells.spice: $(TDC_LEAVES)
 	mkdir -p $(dir $@)
 	cat $(TDC_LEAVES) > $@
 
+# crossings: a process corner at the other end of the temperature range, at the low supply
+$(BUILD)/tdc/ss-cold/header.spice: benches/corner_header.sh
+	mkdir -p $(dir $@)
+	benches/corner_header.sh ss | sed 's/^\.temp .*/.temp -40/; s/^\.param vdd=.*/.param vdd=1.71/' > $@
+
+$(BUILD)/tdc/ff-hot/header.spice: benches/corner_header.sh
+	mkdir -p $(dir $@)
+	benches/corner_header.sh ff | sed 's/^\.temp .*/.temp 125/; s/^\.param vdd=.*/.param vdd=1.71/' > $@
+
 # the command bench as signoff runs it, one folder a corner
 tdc-bench: $(addprefix tdc-bench-,$(TDC_CORNERS))
 
@@ -29,6 +38,13 @@ tdc-sweep: $(addprefix tdc-sweep-,$(TDC_CORNERS))
 tdc-sweep-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
 	set -o pipefail; $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/sweep-$* --stimulus sweep | tee $(BUILD)/tdc/sweep-$*.txt
+
+# short stimulus at the two crossings, one folder each
+tdc-crossings: tdc-crossing-ss-cold tdc-crossing-ff-hot
+
+tdc-crossing-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
+	set -o pipefail; $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	  --run $(BUILD)/tdc/crossing-$* --stimulus short | tee $(BUILD)/tdc/crossing-$*.txt
 
 # state order over one ring period, read by the decoder's test
 tdc-sequence: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc_sequence.py
@@ -47,13 +63,17 @@ tdc-nodes: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice benches/gro_nod
 	set -o pipefail; $(PYTHON) benches/gro_nodes.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/nodes | tee $(BUILD)/tdc/nodes.txt
 
-# 64 ramp readings at tt as the bench takes them, with the default sparse solver, and with the pacer's step halved
+# 24 ramp readings at tt as the bench takes them, with the default sparse solver, and with the pacer's step halved
+# two runs at a time
 tdc-solver: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
-	for case in "bench||" "sparse|--options|method=trap rshunt=1e12" "step|--pace|20e9"; do \
-	  IFS='|' read name flag value <<< "$$case"; \
-	  $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
-	    --run $(BUILD)/tdc/solver-$$name --stimulus ramp --cycles 64 $${flag:+"$$flag" "$$value"} > $(BUILD)/tdc/solver-$$name.txt & \
-	done; wait
+	set -e; for pair in "bench||;sparse|--options|method=trap rshunt=1e12" "step|--pace|20e9"; do \
+	  IFS=';' read -ra cases <<< "$$pair"; \
+	  for case in "$${cases[@]}"; do \
+	    IFS='|' read name flag value <<< "$$case"; \
+	    $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	      --run $(BUILD)/tdc/solver-$$name --stimulus ramp --cycles 24 $${flag:+"$$flag" "$$value"} > $(BUILD)/tdc/solver-$$name.txt & \
+	  done; wait; \
+	done
 	grep -H "step_ps\|residual_rms\|enable_skew_ps" $(BUILD)/tdc/solver-*.txt
 	for name in sparse step; do \
 	  paste $(BUILD)/tdc/solver-bench/codes.txt $(BUILD)/tdc/solver-$$name/codes.txt | \

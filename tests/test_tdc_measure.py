@@ -232,3 +232,24 @@ def test_enable_skew_fails_on_missing_edges_or_thresholds():
     late = enable_traces(0.5e-9, 0)
     with pytest.raises(tm.DecodeError):
         tm.enable_skew(*late, 1.8, 0.45, -0.45)
+
+
+def pwl_level(lines, name, when):
+    """Value at a time of a named pwl gate from the pacer lines."""
+    line = [l for l in lines if l.startswith(name)][0]
+    values = [float(v) for v in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.interp(when, values[0::2], values[1::2])
+
+
+def test_pacer_covers_the_reference_edge_and_the_whole_window():
+    refs, intervals = [6e-9, 26e-9], [2e-9, 3e-9]
+    lines = tdc_bench.pacer_lines(10e9, refs, intervals)
+    for ref, window in zip(refs, intervals):
+        assert pwl_level(lines, "vpace_lead", ref - 0.1e-9) == 1
+        assert pwl_level(lines, "vpace_lead", ref + 0.55e-9) == 1
+        assert pwl_level(lines, "vpace_gate", ref + 0.3e-9) == 0
+        assert pwl_level(lines, "vpace_gate", ref + 0.7e-9) == 1
+        assert pwl_level(lines, "vpace_gate", ref + window + 1.2e-9) == 1
+        assert pwl_level(lines, "vpace_gate", ref + window + 1.5e-9) == 0
+        assert pwl_level(lines, "vpace_lead", ref + 5e-9) == 0
+    assert tdc_bench.pacer_lines(0, refs, intervals) == []
