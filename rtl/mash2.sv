@@ -15,16 +15,21 @@ module mash2 (
   logic              exciting;
   logic signed [1:0] excite_sum;
 
-  // two stages
-  logic [24:0] sum1, sum2;
-  logic        dither;
+  // two stages. the second stage's sum and the carries of both come from one three-input
+  // sum, so only one carry chain follows N.
+  logic [24:0] sum1;
+  logic [25:0] both;
+  logic        dither, carry1;
   assign dither = lfsr[0];
   assign sum1   = {1'b0, acc1} + {1'b0, n_value[23:0]} + {24'd0, dither};
-  assign sum2   = {1'b0, acc2} + {1'b0, sum1[23:0]};
+  assign both   = {2'b00, acc1} + {2'b00, acc2} + {2'b00, n_value[23:0]} + {25'd0, dither};
+  assign carry1 = sum1[24];
 
+  // the top of both is carry1 plus the second stage's carry
+  logic        carry2_next;
   logic signed [2:0] shaped;
-  assign shaped = $signed({2'b00, sum1[24]}) + $signed({2'b00, sum2[24]})
-                - $signed({2'b00, carry2});
+  assign carry2_next = carry1 ? both[25] : both[24];
+  assign shaped      = $signed({1'b0, both[25:24]}) - $signed({2'b00, carry2});
 
   // the sequence +1 -1 -1 +1 keeps g measurable at integer N. it starts and stops
   // only at step 0, where its running sum is zero.
@@ -52,8 +57,8 @@ module mash2 (
       modulus    <= 5'd16;
     end else begin
       acc1       <= sum1[23:0];
-      acc2       <= sum2[23:0];
-      carry2     <= sum2[24];
+      acc2       <= both[23:0];
+      carry2     <= carry2_next;
       lfsr       <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
       step       <= step + 2'd1;
       exciting   <= exciting_next;
@@ -69,7 +74,13 @@ module mash2 (
   // the same after the coming edge, so that a product of it can be registered a cycle early
   logic signed [1:0] excite_sum_next;
   assign excite_sum_next = excite_sum + extra;
-  assign error_next = $signed({3'b000, sum2[24], 24'd0}) - $signed({4'b0000, sum1[23:0]})
-                    + $signed({{2{excite_sum_next[1]}}, excite_sum_next, 24'd0});
+  // the negated fraction comes from the same three inputs as the first stage, so that it
+  // does not wait for that stage's carry chain
+  logic [23:0]       fraction_negated;
+  logic signed [3:0] whole_next;
+  assign fraction_negated = ~acc1 + ~n_value[23:0] + (dither ? 24'd1 : 24'd2);
+  assign whole_next       = $signed({3'b000, carry2_next}) + 4'(excite_sum_next)
+                          - $signed({3'b000, |fraction_negated});
+  assign error_next       = {whole_next, fraction_negated};
 
 endmodule

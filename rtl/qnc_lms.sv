@@ -44,9 +44,14 @@ module qnc_lms #(
   end
   assign error_used = 32'(error_d2);
 
-  // 1/g by Newton steps
+  // 1/g by Newton steps, one every four cycles, as r (2 - g r) = 2 r - r (g r). each product
+  // is registered in two halves of its second factor, so that no full product is formed
+  // within a cycle.
   logic [25:0] trial;
-  logic        newton_phase;
+  logic [1:0]  newton_phase;
+  logic [36:0] product_low, product_high;
+  logic [23:0] reciprocal_next, reciprocal_phase, reciprocal_newton;
+  logic        reciprocal_write;
 
   function automatic logic [23:0] seed(input logic [23:0] value);
     seed = 24'd1 << 20;
@@ -57,10 +62,22 @@ module qnc_lms #(
 
   logic [47:0] gain_times_reciprocal;
   logic [49:0] refined;
-  logic [25:0] correction;
-  assign gain_times_reciprocal = gain * reciprocal;
-  assign correction = (26'd2 << 24) - trial;
-  assign refined    = {26'd0, reciprocal} * {24'd0, correction};
+  assign gain_times_reciprocal = 48'(product_low) + (48'(product_high) << 12);
+  assign refined               = {1'b0, reciprocal_newton, 25'd0} - (50'(product_low) + (50'(product_high) << 13));
+
+  // 1/g is kept in three registers, for the filter, for the phase and for the Newton steps,
+  // because one copy loaded every multiplier and its buffer chains set the critical paths
+  always_comb begin
+    reciprocal_write = load || newton_phase == 2'd3;
+    reciprocal_next  = load ? seed((gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset) : refined[47:24];
+  end
+
+  (* keep *) always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) reciprocal <= 24'd1 << 20; else if (reciprocal_write) reciprocal <= reciprocal_next;
+  (* keep *) always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) reciprocal_phase <= 24'd1 << 20; else if (reciprocal_write) reciprocal_phase <= reciprocal_next;
+  (* keep *) always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) reciprocal_newton <= 24'd1 << 20; else if (reciprocal_write) reciprocal_newton <= reciprocal_next;
 
   // a discarded reading counts as zero and an over-range one as 4 periods
   logic signed [31:0] target, target_used;
@@ -87,21 +104,57 @@ module qnc_lms #(
 
   // code/g from the code's parts and multiples of 1/g taken a cycle earlier. the steps are
   // zero for an invalid code.
-  logic signed [31:0] reciprocal_30, reciprocal_960, wrap_term;
+  logic signed [31:0] reciprocal_30, reciprocal_960;
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reciprocal_30  <= '0;
       reciprocal_960 <= '0;
     end else begin
-      reciprocal_30  <= $signed({8'd0, reciprocal}) * 32'sd30;
-      reciprocal_960 <= $signed({8'd0, reciprocal}) * 32'sd960;
+      reciprocal_30  <= $signed({8'd0, reciprocal_phase}) * 32'sd30;
+      reciprocal_960 <= $signed({8'd0, reciprocal_phase}) * 32'sd960;
     end
   end
-  assign wrap_term = !wrapped ? 32'sd0 : sign_seen ? reciprocal_960 : -reciprocal_960;
+
+  // the code's parts times 1/g in one carry-save sum, with the fine step and the wrap as the
+  // last rows. each inverted row takes its +1 in a free low bit of another row.
+  typedef logic [31:0] row_t;
+
+  function automatic logic [63:0] compress(input row_t a, input row_t b, input row_t c);
+    return {((a & b) | (a & c) | (b & c)) << 1, a ^ b ^ c};
+  endfunction
+
+  function automatic logic [191:0] product_rows(input logic signed [5:0] multiplier, input row_t multiple);
+    row_t rows [6];
+    for (int b = 0; b < 5; b++) rows[b] = multiplier[b] ? multiple << b : '0;
+    rows[5] = multiplier[5] ? ~(multiple << 5) : '0;
+    rows[1][0] = multiplier[5];
+    return {rows[5], rows[4], rows[3], rows[2], rows[1], rows[0]};
+  endfunction
+
+  logic [191:0] count_rows, fine_rows;
+  row_t         wrap_row;
+  assign count_rows = product_rows(count_step, reciprocal_30) | (192'd1 << 64);
+  assign fine_rows  = product_rows(fine_step, {8'd0, reciprocal_phase}) | (192'(wrapped && !sign_seen) << 64);
+  assign wrap_row = !wrapped ? '0 : sign_seen ? reciprocal_960 : ~reciprocal_960;
+
+  logic [63:0] a, b, c, d, e, f, g, h, i, j, k, m;
+  always_comb begin
+    a = compress(count_rows[31:0], count_rows[63:32], count_rows[95:64]);
+    b = compress(count_rows[127:96], count_rows[159:128], count_rows[191:160]);
+    c = compress(a[31:0], a[63:32], b[31:0]);
+    d = compress(b[63:32], ~target_used, c[31:0]);
+    e = compress(fine_rows[31:0], fine_rows[63:32], fine_rows[95:64]);
+    f = compress(fine_rows[127:96], fine_rows[159:128], fine_rows[191:160]);
+    g = compress(c[63:32], d[31:0], d[63:32]);
+    h = compress(e[31:0], e[63:32], f[31:0]);
+    i = compress(f[63:32], wrap_row, g[31:0]);
+    j = compress(h[31:0], h[63:32], i[31:0]);
+    k = compress(i[63:32], g[63:32], j[31:0]);
+    m = compress(j[63:32], k[31:0], k[63:32]);
+  end
 
   logic signed [31:0] phi_full;
-  assign phi_full = 32'(count_step) * reciprocal_30 + 32'(fine_step) * $signed({8'd0, reciprocal})
-                  + wrap_term - target_used;
+  assign phi_full = m[31:0] + m[63:32];
   assign phi      = 24'(phi_full >>> 8);
 
   // sign-data LMS, held until the mean phase settles because a pull-in ramp
@@ -138,12 +191,15 @@ module qnc_lms #(
   end
 
   // settled when a window of 64 updates moves g by less than g/256 at the normal step, or
-  // g/64 at the larger one
+  // g/64 at the larger one. the window is judged a cycle after its last update, from the
+  // registered gain, as two sums that must both stay positive.
   logic [5:0]  window_count;
-  logic [23:0] window_start;
-  logic [24:0] window_change;
-  assign window_change = (gain_next > window_start) ? {1'b0, gain_next - window_start}
-                                                    : {1'b0, window_start - gain_next};
+  logic [23:0] window_start, window_limit;
+  logic        window_end, window_fast;
+  logic signed [26:0] window_above, window_below;
+  assign window_limit = window_fast ? {6'd0, gain[23:6]} : {8'd0, gain[23:8]};
+  assign window_above = $signed({3'd0, gain}) - $signed({3'd0, window_start}) + $signed({3'd0, window_limit}) - 27'sd1;
+  assign window_below = $signed({3'd0, window_start}) - $signed({3'd0, gain}) + $signed({3'd0, window_limit}) - 27'sd1;
 
   logic small_phi;
   assign small_phi = (phi_full < (32'sd1 <<< 24)) && (phi_full > -(32'sd1 <<< 24));
@@ -151,9 +207,10 @@ module qnc_lms #(
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gain           <= GAIN_MIN;
-      reciprocal     <= 24'd1 << 20;
       trial          <= 26'd1 << 24;
-      newton_phase   <= 1'b0;
+      newton_phase   <= '0;
+      product_low    <= '0;
+      product_high   <= '0;
       phi_row        <= '0;
       error_negative <= 1'b0;
       error_zero     <= 1'b1;
@@ -161,36 +218,49 @@ module qnc_lms #(
       fast_left      <= 9'(FAST_UPDATES);
       window_count   <= '0;
       window_start   <= GAIN_MIN;
+      window_end     <= 1'b0;
+      window_fast    <= 1'b0;
       gain_settled   <= 1'b0;
     end else if (load) begin
       gain           <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
-      reciprocal     <= seed((gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset);
-      newton_phase   <= 1'b0;
+      newton_phase   <= '0;
       row_used       <= 1'b0;
       fast_left      <= preset_settled ? 9'd0 : 9'(FAST_UPDATES);
       window_count   <= '0;
       window_start   <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
+      window_end     <= 1'b0;
       gain_settled   <= preset_settled;
     end else begin
-      newton_phase <= ~newton_phase;
-      if (!newton_phase) trial      <= (gain_times_reciprocal[47:41] != 0) ? (26'd2 << 24) - 26'd1
-                                                                         : gain_times_reciprocal[41:16];
-      else               reciprocal <= refined[47:24];
+      newton_phase <= newton_phase + 2'd1;
+      case (newton_phase)
+        2'd0: begin
+          product_low  <= 37'(gain * reciprocal_newton[11:0]);
+          product_high <= 37'(gain * reciprocal_newton[23:12]);
+        end
+        2'd1: trial <= (gain_times_reciprocal[47:41] != 0) ? (26'd2 << 24) - 26'd1 : gain_times_reciprocal[41:16];
+        2'd2: begin
+          product_low  <= 37'(reciprocal_newton * trial[12:0]);
+          product_high <= 37'(reciprocal_newton * trial[25:13]);
+        end
+        default: ;
+      endcase
 
       phi_row        <= 12'(phi >>> 8);
       error_negative <= error_d2 < 0;
       error_zero     <= error_d2 == 0;
       row_used       <= run && code_valid && !over_seen && small_phi && settled;
 
+      window_end  <= row_used && !error_zero && window_count == 6'(WINDOW - 1);
+      window_fast <= fast;
+      if (window_end) begin
+        gain_settled <= !window_above[26] && !window_below[26];
+        window_start <= gain;
+      end
+
       if (row_used && !error_zero) begin
         gain         <= gain_next;
         window_count <= window_count + 6'd1;
         if (fast) fast_left <= fast_left - 9'd1;
-        if (window_count == 6'(WINDOW - 1)) begin
-          gain_settled <= fast ? window_change < {7'd0, gain_next[23:6]}
-                               : window_change < {9'd0, gain_next[23:8]};
-          window_start <= gain_next;
-        end
       end
     end
   end

@@ -86,16 +86,17 @@ module tdc_decode (
 
   // s0 of the clean state is inferred from three stages opposite the edge, so that
   // one misread stage moves the phase by one step at most.
+  logic [14:0] first_half;
   logic [14:0] phase_bits [5];
   always_comb begin
-    logic level, first_half;
+    logic level;
     logic [4:0] value;
     for (int i = 0; i < STAGES; i++) begin
       level = (state_q[wrap(i + 6)] & ~state_q[wrap(i + 7)])
             | (state_q[wrap(i + 6)] & state_q[wrap(i + 8)])
             | (~state_q[wrap(i + 7)] & state_q[wrap(i + 8)]);
-      first_half = level ^ ((i != 0) && (i % 2 == 0));
-      value = 5'(wrap(i - 1) + (first_half ? 0 : STAGES));
+      first_half[i] = level ^ ((i != 0) && (i % 2 == 0));
+      value = 5'(wrap(i - 1) + (first_half[i] ? 0 : STAGES));
       for (int b = 0; b < 5; b++) phase_bits[b][i] = chosen[i] & value[b];
     end
     for (int b = 0; b < 5; b++) ring_phase[b] = |phase_bits[b];
@@ -120,14 +121,39 @@ module tdc_decode (
   // the increase again in parts, 30 (count - count before) + (fine - fine before) + 960 when
   // negative, signed by the window, so that the count's share can be multiplied while the
   // ring is still being decoded
-  logic signed [5:0] count_up, count_down, fine_up, fine_down;
+  logic signed [5:0] count_up, count_down;
   assign count_up   = $signed({1'b0, count_q}) - $signed({1'b0, count_before});
   assign count_down = $signed({1'b0, count_before}) - $signed({1'b0, count_q});
-  assign fine_up    = $signed({1'b0, ring_phase}) - $signed({1'b0, fine_before});
-  assign fine_down  = $signed({1'b0, fine_before}) - $signed({1'b0, ring_phase});
   assign count_step = !valid ? 6'sd0 : sign_q ? count_up : count_down;
-  assign fine_step  = !valid ? 6'sd0 : sign_q ? fine_up : fine_down;
-  assign wrapped    = valid && (count_q < count_before || (count_q == count_before && ring_phase < fine_before));
+
+  // the fine step and the wrap are formed for every candidate stage and both halves from
+  // registers, so that the decode only selects them. exactly one stage is chosen, because an
+  // odd ring always holds at least one candidate.
+  logic signed [5:0] fine_choice [STAGES][2];
+  logic              below_choice [STAGES][2];
+  always_comb begin
+    logic signed [5:0] difference;
+    for (int i = 0; i < STAGES; i++) begin
+      for (int h = 0; h < 2; h++) begin
+        difference         = 6'(wrap(i - 1) + h * STAGES) - $signed({1'b0, fine_before});
+        fine_choice[i][h]  = !valid ? 6'sd0 : sign_q ? difference : -difference;
+        below_choice[i][h] = 5'(wrap(i - 1) + h * STAGES) < fine_before;
+      end
+    end
+  end
+
+  logic signed [5:0] fine_selected;
+  logic              fine_below;
+  always_comb begin
+    fine_selected = '0;
+    fine_below    = 1'b0;
+    for (int i = 0; i < STAGES; i++) begin
+      fine_selected = fine_selected | ({6{chosen[i]}} & (first_half[i] ? fine_choice[i][0] : fine_choice[i][1]));
+      fine_below    = fine_below | (chosen[i] & (first_half[i] ? below_choice[i][0] : below_choice[i][1]));
+    end
+  end
+  assign fine_step = fine_selected;
+  assign wrapped   = valid && (count_q < count_before || (count_q == count_before && fine_below));
 
   // an over-range reading is only a base
   assign valid     = have_base & ~over_q;

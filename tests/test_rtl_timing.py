@@ -36,6 +36,18 @@ def run(tmp_path, sources, period=None, environment=None):
     return result, figures
 
 
+# a registered 24 by 24 product, which ripple-carry sums put beyond 20 ns at ss
+PRODUCT = """module tiny (input logic ref_clk, input logic rst_n, input logic [23:0] a, input logic signed [23:0] b,
+             output logic signed [48:0] p);
+  logic [23:0] aq;
+  logic signed [23:0] bq;
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin aq <= '0; bq <= '0; p <= '0; end
+    else begin aq <= a; bq <= b; p <= $signed({1'b0, aq}) * bq; end
+endmodule
+"""
+
+
 @pytest.fixture
 def design(tmp_path):
     path = tmp_path / "tiny.sv"
@@ -55,6 +67,19 @@ def test_half_period_path_is_the_worst(tmp_path, design):
     assert figures["repaired_critical_end"].startswith("z[")
 
 
+def test_product_is_mapped_for_speed(tmp_path):
+    path = tmp_path / "tiny.sv"
+    path.write_text(PRODUCT)
+    result, figures = run(tmp_path, [path])
+    assert result.returncode == 0, result.stderr
+    # about 13 ns with the flow's speed script, 23.6 ns with ABC's default script
+    assert float(figures["setup_slack_ns"]) > 4.0
+    assert figures["critical_start"][:2] in ("aq", "bq") and figures["critical_end"].startswith("p[")
+    netlist = (tmp_path / "run" / "netlist.v").read_text()
+    assert "sky130_fd_sc_hd__dfrtn_1" in netlist
+    assert "lpflow" not in netlist and "probe" not in netlist
+
+
 def test_period_moves_the_slack_by_half_its_change(tmp_path, design):
     _, at_20 = run(tmp_path, [design])
     _, at_10 = run(tmp_path, [design], period=10)
@@ -66,5 +91,6 @@ def test_missing_source_or_library_fails(tmp_path, design):
     assert result.returncode != 0 and "setup_slack_ns" not in figures
     result, figures = run(tmp_path, [design], environment={"PDK_ROOT": str(tmp_path / "nokit")})
     assert result.returncode != 0 and "setup_slack_ns" not in figures
+    # the flow holds the ABC script, so without it there is no figure at all
     result, figures = run(tmp_path, [design], environment={"FLOW_HOME": str(tmp_path / "noflow")})
-    assert result.returncode != 0 and "repaired_setup_slack_ns" not in figures
+    assert result.returncode != 0 and "setup_slack_ns" not in figures and "repaired_setup_slack_ns" not in figures
