@@ -8,4 +8,4 @@ Earlier attempts are kept for the record. With the circuits of commit bf7cc56, r
 
 **Fix.** The oscillator decks of the model bench set initial conditions on the stored nodes of the loads, as the loop bench does for the TDC counter: each 2/3 cell's `out_b`, `state_b` and `modout_b` and the retiming flop's `q_b` at vdd, the holding register's slaves at the inverse of the modulus on their inputs, and each prescaler stage's `toggle_b` at vdd. Every flop output then starts low and the divider starts from a defined word.
 
-**Run.** The curve deck reduced to a 20 ps transient, schematic, under signoff's start-up file. With the initial conditions, band 2 at codes 127, 128, 512 and 897, band 8 at codes 127 and 897 and band 0 at code 512 converged at ss after dynamic gmin stepping, in 4 to 10 s each. The two-run curve decks (bands 2 and 8, codes 127 then 897; bands 3, 8 and 5, codes 128 then 896) converged at ss, tt and ff, at ff after true gmin stepping in one operating point. The whole bench then ran at ss outside signoff (`make modelbench-ss`), model fitted on schematic block runs, and read bw_mhz 0.927 and peaking_db 1.53.
+**Run.** The curve deck reduced to a 20 ps transient, schematic, under signoff's start-up file. With the initial conditions, band 2 at codes 127, 128, 512 and 897, band 8 at codes 127 and 897 and band 0 at code 512 converged at ss after dynamic gmin stepping, in 4 to 10 s each. The two-run curve decks (bands 2 and 8, codes 127 then 897; bands 3, 8 and 5, codes 128 then 896) converged at ss, tt and ff, at ff after true gmin stepping in one operating point. The whole bench at commit c58f7d9 then ran at ss outside signoff (as `make modelbench-ss` runs it, under signoff's start-up file), with the model fitted on schematic block runs, and read bw_mhz 0.918 and peaking_db 1.53.
