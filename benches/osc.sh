@@ -20,7 +20,7 @@ run=$(realpath "$run")
 header=$(realpath "$header")
 netlist=$(realpath "$netlist")
 cd "$run"
-rm -f osc_band*.txt osc*.log osc_op*.spice osc_held_code*.spice osc_code*.spice osc_loads.spice osc_times.txt
+rm -f osc_band*.txt osc*.log osc_op*.spice osc_held_code*.spice osc_code*.spice osc_loads.spice osc_running.spice osc_times.txt
 
 # run lengths and steps from the typical band plan, scaled for the process corner
 # The factors bound the measured frequencies, so each run gets its cycles and 50 steps a cycle or a few more.
@@ -35,8 +35,9 @@ esac
 # taken after top_settle_ns. One whole prescaler period, rise to rise or fall to fall, follows settle_ns.
 settle_ns=6
 top_settle_ns=14
+running_ns=25
 level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
-declare -A control
+declare -A control band0_step
 for code in 0 1023; do
   control[$code]=""
   for band in $(seq 0 15); do
@@ -47,6 +48,7 @@ if $code == 0:
 else:
     stop = max($top_settle_ns + 18 / ($slow * f), $settle_ns + 26 / ($slow * f))
 print(f'{1000 / (50 * $fast * f):.2f}p {stop:.2f}n')")
+    (( band == 0 )) && band0_step[$code]=$tstep
     if (( code == 0 )); then traces="v(ring_out)"; else traces="v(ring_out) v(prescaled)"; fi
     control[$code]+="alter vband0 dc = $(level $((band & 1)))
 alter vband1 dc = $(level $(((band >> 1) & 1)))
@@ -130,11 +132,40 @@ END
   fi
   python3 "$root/benches/osc_figures.py" "$run" --nodesets osc_op_code$code.log --codes $code
 
+  # The held ring leaves iring about 0.15 V low at code 1023. Charging it at the start kicks vbc through the
+  # DAC's cascodes, and the frequency then creeps up for over 100 ns, so each run starts from iring's
+  # running level, taken from band 0.
+  running=""
+  if (( code == 1023 )); then
+    cat > osc_running.spice <<END
+oscillator bench, running level of iring
+.include osc_circuit.spice
+${loads[$code]}
+.include osc_held_code$code.spice
+.options method=trap klu
+.control
+set num_threads=1
+save v(xdco.iring)
+alter vcode dc = $vdd
+tran ${band0_step[$code]} ${running_ns}n 0 ${band0_step[$code]}
+meas tran iring_running avg v(xdco.iring) from=$((running_ns - 10))n to=${running_ns}n
+quit 0
+.endc
+.end
+END
+    ngspice -b osc_running.spice > osc_running.log 2>&1 \
+      || { echo "osc: running level failed, see $run/osc_running.log" >&2; exit 1; }
+    level_running=$(sed -n 's/^iring_running *= *\([-+0-9.eE]*\) .*/\1/p' osc_running.log)
+    [[ -n $level_running ]] || { echo "osc: no running level of iring in $run/osc_running.log" >&2; exit 1; }
+    running=".ic v(xdco.iring)=$level_running"
+  fi
+
   cat > osc_code$code.spice <<END
 oscillator bench, code $code
 .include osc_circuit.spice
 ${loads[$code]}
 .include osc_held_code$code.spice
+$running
 .options method=trap klu
 .control
 set num_threads=1
