@@ -40,7 +40,8 @@ on the pending list (``signoff/pending``).
        31%, which moves the bandwidth from 0.74 to 1.5 MHz.
      - high
      - Two counts of 256 cycles at codes 128 and 896.
-     - Band search and gain count (*to come*).
+     - Logic bench cases ``kdco_counts_low`` and ``kdco_counts_high`` through the model: each 256-cycle
+       count one off gives Kdco -2.95% and +2.76% of the chord at 0.8 GHz; ``tests/test_rtl_sequencer.py``.
    * - DR-4
      - The loop follows the triangle with a 90 ps error, and with a 45 ps TDC step samples leave a
        +/-0.1 period window in 7% of cycles, so 128 clean cycles take milliseconds.
@@ -63,16 +64,17 @@ on the pending list (``signoff/pending``).
      - The watchdog watches a reference-domain toggle flop.
      - Watchdog unit bench (``tests/test_rtl_periph.py``): lor low for 1 ms at exactly 50 MHz at four
        phases against the reference and at 45, 50.5 and 140 MHz, set 19 mon_clk edges after the
-       reference stops, and a watchdog fed with ref_clk itself fails. Its place in a top module is to
-       come (``lor_watchdog``).
+       reference stops, and a watchdog fed with ref_clk itself fails. In ``devspread_top`` the logic
+       bench's ``reference_stop`` cases see lor 16 mon_clk edges after the last toggle (quiet count 13).
    * - DR-7
      - When the reference stops, lock stays asserted and the registers cannot be read.
      - medium
      - Lock cleared and loss of lock set from the monitor domain; registers on the APB clock; relock from
        stored calibration after 16 clean cycles.
-     - Logic bench cases with the reference stopped for 5 us at 0.8 and 1.2 GHz; register block read with
-       ``ref_clk`` held still (``tests/test_rtl_periph.py``). ``lor_async`` now passes two flops, so the
-       top module that forces lock low at the pins is to come (``lor_watchdog``, ``regs``).
+     - ``devspread_top`` forces lock and lol at the pins from lor. Logic bench cases
+       ``reference_stop_800`` and ``reference_stop_1200`` (reference stopped 5 us) read the status over
+       APB during the stop and relock 6.56 and 5.10 us after the return (model); register block read with
+       ``ref_clk`` held still (``tests/test_rtl_periph.py``); Icarus reset test with ``ref_clk`` held.
    * - DR-8
      - A 15 ns window is read 5 ns before the ring stops, mid-carry, and becomes the base of the next
        difference.
@@ -84,7 +86,9 @@ on the pending list (``signoff/pending``).
        DAC to code 0.
      - medium
      - A last step compares the chosen band and its neighbour over 64 cycles.
-     - Band search (*to come*).
+     - Sequencer's 64-cycle band-and-neighbour step; logic bench cases ``search_800`` and
+       ``search_1200`` choose the nearest band (model, default table). A sweep of the target across band
+       boundaries has not been run (``band_search``).
    * - DR-10
      - At ss the kit's cells are 1.45 to 1.5 times slower than tt, so a ring meeting 35 ps at tt steps
        51 to 54 ps at ss.
@@ -146,13 +150,16 @@ paper and not simulated. Each held for the plan as written.
      - While spread is on, mean N is lowered by 17/25600 so the prescaler phase walks through 17 whole
        counts in 256 triangles; depth rows judged at 1.2 GHz too.
      - Monitor unit bench: 0.49936% at 1.2 GHz with the offset and 0.33361% without it, from a synthetic
-       triangle; own row ``depth_at_1200`` in the model bench (*to come*).
+       triangle; the N offset is applied in ``devspread_top``; own row ``depth_at_1200`` in the model
+       bench (*to come*).
    * - SR-4
      - agree_pct divides the rms difference by the 400 ps step, but the response itself has an rms of only
        about 25% of the step over 2 us, so a model with twice the loop gain passes the 20% row.
      - high
      - The rms difference is divided by the rms of the transistor response over the same 2 us.
      - ``tests/test_measure_lock.py``: a doubled loop gain reads 42% and 57% in the two argument orders.
+       The loop bench's ``agree_pct`` at tt, ss and ff; ``tests/test_loopbench_measure.py`` (the model
+       run against itself under 1%, against a doubled TDC step over 20%).
    * - SR-5
      - When a lost reference returns, the frozen lock register shows 1 until lock_detect or a synchronised
        flag clears it, up to 40 ns, while the loop is unlocked.
@@ -160,7 +167,8 @@ paper and not simulated. Each held for the plan as written.
      - Loss of reference clears lock and sets loss of lock without a clock, so only a completed relock
        raises lock again.
      - ``tests/test_rtl_units.py`` (asynchronous ``lor``); logic bench case with the reference stopped;
-       own row ``lock_on_reference_return`` with the watchdog (*to come*).
+       logic bench cases ``reference_stop_800`` and ``reference_stop_1200``: lock is raised again only
+       after a complete relock (model).
 
 The first landing was read again as a design review of the netlists, the logic, the model, the benches,
 the pending list and one clean-clone CI run. Its twelve findings, each checked before it was recorded,
@@ -230,7 +238,8 @@ are below. Where a fix is not complete, its row stands on the pending list.
      - high
      - Two-flop reset synchronisers in every clock domain; divisions held in load through START.
      - Icarus reset test sweeping the release across a falling edge from -1 to +1 ns in 50 ps steps
-       (``benches/logic_reset.sv``), with ``ref_clk`` held still too.
+       (``benches/logic_reset.sv``), with ``ref_clk`` held still too, and the top's release (bypass
+       released at the same edge every time).
    * - RV-8
      - With the latency as built the -3 dB point leaves 1.25 MHz at +16% of loop gain, and the
        reading-to-DAC path does not fit 20 ns at ss.
@@ -254,7 +263,7 @@ are below. Where a fix is not complete, its row stands on the pending list.
        ``cal_fail`` and the missing ports; a register block with shadow registers and a four-phase
        handshake.
      - ``tests/test_rtl_ports.py``; ``tests/test_rtl_periph.py`` (register bench at pclk 33.3 MHz,
-       7 ns and 140 ns). The top module that joins them is to come (``regs``).
+       7 ns and 140 ns), joined in ``rtl/devspread_top.sv``.
    * - RV-11
      - The 511/512 carry moves 31 to 61 fC, about one TDC step of phase.
      - medium
