@@ -1,0 +1,71 @@
+# Loop logic timing
+
+Every register of `devspread_ctrl` is clocked on the falling edge of `ref_clk`, so every register-to-register path has one reference period (20 ns). The TDC reading is registered at one falling edge and the DAC code computed from it leaves at the next, so the ring decode, the product of the code and the filter's sums must settle within that period. Paths between registers that change rarely (1/g, K2, the target) have the same period, because the timing check knows no multicycle paths and none are declared.
+
+## Reading to DAC code
+
+The decoder forms the fine step and the wrap flag for every candidate stage and both halves of the ring period from registers (the previous fine phase, the window's sign and the valid flag). After the reading it only finds the unstable stage and selects them, so the fine step is ready as early as the ring phase. The count step comes from the counter registers alone.
+
+The loop filter keeps K2 y, the integral and the output each as one carry-save tree with a single carry-propagate adder. The decayed state, the target term and the count step's product are compressed while the ring is decoded. The fine step's six rows, the wrap and the feed enter last. Negative rows enter inverted, and their +1 goes into a free low bit of another row. The phase error in `qnc_lms`, which also feeds the gain update and the debug row, is built the same way from 1/g and its multiples by 30 and 960.
+
+Each adder ends at the width its value needs, with the bounds below. Beyond them the trees' upper bits are unused and drop out of the netlist.
+
+| Value | Bound | Width |
+|---|---|---|
+| 1/g | 1/8 (g is held at 8 or more, and a Newton step from below never overshoots) | 24 bits, 24 fraction bits |
+| code/g | 960/8 = 120 output periods | |
+| target (e_q + c0), as used | 128 output periods (24-bit signed, 16 fraction bits) | |
+| K2 (1 - a) | 16 x 56/64 = 14 (K2 has 20 fraction bits in 24) | |
+| target term | 14 x 128 = 1792 DAC codes | |
+| code term | 14 x 120 = 1680 DAC codes | |
+| K2 y | (1792 + 1680)/(1 - 1/8) = 3968 DAC codes, under 2^12 | 38 bits, 24 fraction bits |
+| integral + feed + K2 y | 1024 + 2^7 + 3968 DAC codes, under 2^13 | 38 bits |
+| output, (Kf + 1) K2 y + integral + feed | 49 x 3968 + 1024 + 2^7 codes, under 2^18 | 44 bits |
+
+## Registered products
+
+Products of registered values are formed over two register stages, each stage multiplying by one half of the second factor. K2/g is registered in the halves of 1/g and summed with the multiplication by 56/64 into the step, from which the step's multiples by 30, 960 and Kf + 1 are registered. The step reaches the filter two cycles after 1/g, as before. K2 times the target is registered in the target's halves a row ahead and summed, times 56/64 and again times Kf + 1, into the target terms. 1/g takes one Newton step every four cycles as r (2 - g r) = 2r - r (g r), with g r and r (g r) each registered in halves, so that no full product is formed within a cycle. A power-of-two seed is within a factor of two, so 1/g is within 2^-16 after four steps and at its 24-bit precision after five (20 cycles), well inside the start sequence. 1/g is kept in three registers (filter, phase error, Newton steps), because a single copy loaded every multiplier.
+
+The gain's settled window is judged a cycle after its last update from the registered gain, as two sums that must both stay positive, so the flag is set one cycle later than before.
+
+## Modulator
+
+The modulator's second stage and the carries of both stages come from one three-input sum (acc1 + acc2 + N + dither), whose top two bits are the sum of the two carries. The negated fraction of the next error comes from the same inputs (~acc1 + ~N + 2 - dither), so only one carry chain follows N on its way to the modulus and to the registered target.
+
+## The check
+
+`make logic-timing` (`benches/logic_timing.sh`) maps `devspread_ctrl` with Yosys (Booth multipliers, Sklansky adders) and the flow's own ABC speed script, with the platform's ABC driver (`sky130_fd_sc_hd__buf_1`), load (5 fF) and dont-use cells, to the ss 100C 1.60 V library. OpenSTA reports the worst setup slack with a 20 ns clock on the falling edge of `ref_clk` and a 5% late derate, on the clock's own path group. OpenROAD then buffers and sizes the netlist without placement (`repair_design` with a fanout limit of 16 and the platform's wire RC, `repair_timing`) and reports the slack again.
+
+ABC's speed script downsizes every gate off its own critical path, so most paths end within a nanosecond or two of the worst one and the unsized figure follows the worst path in ABC's delay model. ABC also buffers a high fanout as a chain of small buffers (one 1/g bit went through 20 of them, 11.6 ns), which the placed flow removes before it builds its own trees. Without placement `repair_design` cannot build those trees: with the buffers removed first, the repaired slack of the same netlist fell from -2.10 to -7.55 ns (run r2), so the check keeps ABC's buffers. Neither figure replaces the placed flow.
+
+## Runs
+
+All figures come from `benches/logic_timing.sh` (synthesised netlist, no placement), at ss 100C 1.60 V with a 20 ns clock on the falling edge and a 5% late derate. The logic of each run is the named commit with the loop files (`loop_filter`, `qnc_lms`, `mash2`, `tdc_decode`) as described. A path is named by the nets that its start and end registers drive.
+
+| Run | Logic | Mapping | Unsized slack | Repaired slack | Worst path, unsized / repaired |
+|---|---|---|---|---|---|
+| r0 | commit 87dbfb2 | ABC default script, no constraints | -34.97 ns | -14.52 ns | `state[2]` / `state[1]` to `canceller.target_ahead[28]` |
+| r0s | commit 87dbfb2 | flow's ABC speed script, platform driver and load | -7.05 ns | -6.44 ns | `decoder.count_q[0]` to `dac_code[7]` |
+| r1 | commit 87dbfb2, START and RUN decodes replaced by registered flags (controller not committed), carry-save filter and phase error, decoder selection, modulator negation beside the carry | same | -3.07 ns | -2.40 ns | `canceller.load` (START flag) to `modulus[2]` / `modulus[3]` |
+| r2 | commit 357f8dc (sequencer with registered flags), r1's loop files with the step's multiples and the target terms in carry-save form, the feed as a late row, 1/g Newton steps in halves | same | -2.90 ns | -2.10 ns | `start_sequence.gain_divider.load` to `band[3]` / `canceller.target_ahead[27]` |
+| r3 | commit 357f8dc, r2's loop files with 1/g in three copies, r (g r) for the Newton step, the settled window as two sums, the adders narrowed to the bounds above, the modulator's carries from one sum | same | -2.01 ns | -1.88 ns | `start_sequence.gain_divider.load` to `canceller.target_ahead[27]` |
+| r4 | commit 8f84bf7 (r3's loop files as committed) | same | -2.01 ns | -1.88 ns | `start_sequence.gain_divider.load` to `canceller.target_ahead[27]` |
+| r5 | commit 8f84bf7 with N less the triangle's offset registered in `spread_triangle` (not committed, see below) | same | -1.05 ns | -0.67 ns | `start_sequence.gain_divider.load` to `canceller.target_ahead[27]` |
+
+In r4 (the same netlist as r3) the worst path (21.6 ns) starts at the sequencer's configuration flag, selects N, runs through the triangle's 29-bit subtraction (mapped as a ripple chain of 13 `maj3` cells, 9.3 ns), the modulator's sum and the addition of c0 into the registered target. The next groups, unsized and repaired, are the reading to `dac_code` (-1.58 and -1.35 ns), K2/g to the step's multiples (-1.54 and -1.19 ns), the gain update (-1.40 and -1.09 ns) and the reading to the integral (-1.35 and -0.90 ns). Setup at ss is therefore still open in this check by about 2 ns.
+
+ABC reports 27.2 ns for its own critical path in r4, against 21.6 ns for the worst path in OpenSTA, so no single path sets the figure. The adders that ABC takes as off its critical path are mapped as ripple chains (13 `maj3` cells, 11.6 ns, in the gain update of r4), and those ripple chains limit most of the groups above.
+
+## Loop behaviour
+
+No latency was added between the reading and the DAC code, and the step, the target terms and the over-range terms arrive at the same edges as before with the same values. The filter's sums are exact in their widths, so its output is unchanged. 1/g takes a Newton step every four cycles instead of two, and the gain's settled flag is set a cycle later. `make model-response` at commit 8f84bf7 (model, default oscillator table, 30 ps TDC, 1.2 GHz, spread off, K2 numerator 83000) gives the figures below, against 0.750, 0.952 and 1.243 MHz before.
+
+| Loop-gain error | -3 dB point | Peaking |
+|---|---|---|
+| -20% | 0.751 MHz | 1.71 dB |
+| 0 | 0.948 MHz | 1.47 dB |
+| +25% | 1.236 MHz | 1.34 dB |
+
+## Paths outside the loop files
+
+The worst path of r4 needs a change in `spread_triangle`, where N less the triangle's offset is formed after the register, and the next one in the sequencer's configuration flag, which drives the N selection, the band and the divisions. Registering N less the offset after the coming edge while the triangle runs, and passing N straight through while it is held, keeps every modulus as it is, because N is held while the triangle runs. With that change (run r5) the same path is worst at 20.7 ns. It now runs from the flag through the N selection and the modulator's sum to the addition of c0 in `qnc_lms`, which ABC maps as a ripple chain of 13 `maj3` cells (9.3 ns). The next groups of r5, unsized, are the reading to the integral (-0.87 ns), K2/g to the step's multiples (-0.82 ns) and the reading to `dac_code` (-0.61 ns).
