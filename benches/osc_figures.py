@@ -29,13 +29,23 @@ def ring_frequency(t, v, level, start, cycles=CYCLES):
 
 
 def prescaler_miscounts(t, ring, prescaled, level, start, periods=1):
-    """Ring periods off 16 in every whole prescaler period after start, rise to rise and fall to fall."""
+    """Ring periods off 16 in every whole prescaler period after start, rise to rise and fall to fall.
+
+    The prescaler's delay can sit within picoseconds of a whole ring period, and then a count of ring
+    edges between its edges slips by one as the ring settles. Each period is measured in the mean ring
+    period inside it instead, and rounded.
+    """
     ring_edges = crossings(t, ring, level, "rise")
     counts = []
     for edge in ("rise", "fall"):
         prescaler_edges = crossings(t, prescaled, level, edge)
         prescaler_edges = prescaler_edges[prescaler_edges >= start]
-        counts.extend(np.diff(np.searchsorted(ring_edges, prescaler_edges)))
+        for first, second in zip(prescaler_edges[:-1], prescaler_edges[1:]):
+            inside = ring_edges[(ring_edges > first) & (ring_edges <= second)]
+            if len(inside) < 2:
+                raise MeasureError(f"{len(inside)} ring edges in the prescaler period at {first:.4e} s")
+            ring_period = (inside[-1] - inside[0]) / (len(inside) - 1)
+            counts.append(round((second - first) / ring_period))
     if len(counts) < periods:
         raise MeasureError(f"{len(counts)} whole prescaler periods after settling, {periods} needed")
     return int(np.sum(np.abs(np.asarray(counts) - DIVIDE)))

@@ -317,3 +317,39 @@ def test_one_code_needs_exactly_one_solution(tmp_path):
     log = tmp_path / "op.log"
     log.write_text(solution_log({"vdd": "1.8"}, {"vdd": "1.8"}))
     assert osc_figures.main([str(tmp_path), "--nodesets", str(log), "--codes", "0"]) == 1
+
+
+def toggled(t, ring_edges, span, delay):
+    """Output that toggles `delay(k)` after every `span`-th ring edge, k counting the toggles."""
+    output = np.zeros_like(t)
+    state = 0.0
+    for k, edge in enumerate(ring_edges[::span]):
+        state = VDD - state
+        output[t >= edge + delay(k)] = state
+    return output
+
+
+def test_prescaler_delay_near_a_ring_period_is_no_miscount():
+    # each output edge lands 3 ps either side of a ring edge, which counting ring edges reads as 15 and 17
+    t = np.arange(0, 120e-9, 1e-12)
+    ring = square(t, 1.6e9)
+    ring_edges = crossings(t, ring, VDD / 2, "rise")
+    prescaled = toggled(t, ring_edges, 8, lambda k: 1 / 1.6e9 + (3e-12 if k % 4 < 2 else -3e-12))
+    rises = crossings(t, prescaled, VDD / 2, "rise")
+    counted = np.diff(np.searchsorted(ring_edges, rises[rises >= 10e-9]))
+    assert set(counted) == {15, 17}
+    assert prescaler_miscounts(t, ring, prescaled, VDD / 2, 10e-9) == 0
+
+
+def test_prescaler_missed_edge_near_a_ring_period_is_counted():
+    t = np.arange(0, 120e-9, 1e-12)
+    ring = square(t, 1.6e9)
+    ring_edges = crossings(t, ring, VDD / 2, "rise")
+    edges = np.concatenate([ring_edges[:40:8], ring_edges[41::8]])
+    output = np.zeros_like(t)
+    state = 0.0
+    for edge in edges:
+        state = VDD - state
+        output[t >= edge + 1 / 1.6e9 - 3e-12] = state
+    # one half period of 9 ring periods: the two periods across it count 17
+    assert prescaler_miscounts(t, ring, output, VDD / 2, 10e-9) == 2
