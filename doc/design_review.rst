@@ -246,9 +246,9 @@ are below. Where a fix is not complete, its row stands on the pending list.
      - high
      - Filter pole at 16.5 MHz (a = 8/64), Kf 48, K2 numerator 83000; the count's product formed during
        the decode.
-     - ``make model-response``: 0.750, 0.952 and 1.243 MHz and at most 1.71 dB at loop-gain errors of
-       -20%, 0 and +25% (model, default table). ``make logic-timing``: -15.0 ns after repair at ss,
-       still open (``setup_slack`` on the pending list).
+     - ``make model-response``: 0.751, 0.948 and 1.236 MHz and at most 1.71 dB at loop-gain errors of
+       -20%, 0 and +25% (model, default table, commit 8f84bf7). ``make logic-timing`` at 8f84bf7:
+       -2.01 ns unsized and -1.88 ns after repair at ss, still open (``setup_slack`` on the pending list).
    * - RV-9
      - Lock is asserted before the cancellation gain settles, and at a DAC rail.
      - medium

@@ -106,7 +106,7 @@ means that everything that failed stands on the pending list.
 | `make test` | Installs, builds, runs the measurement and unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make modelbench-tt` (`-ss`, `-ff`) | Runs the model bench at a corner outside signoff: block fits, then bandwidth and peaking from the fitted model |
 | `make model-response` | Closed-loop response of the model with its default table at loop-gain errors of -20%, 0 and +25% |
-| `make logic-timing` | Short synthesis and timing run of the reference-domain logic with the slow library and a 5% derate |
+| `make logic-timing` | Short synthesis (the flow's ABC speed script) and timing run of the reference-domain logic with the slow library and a 5% derate |
 | `make tdc-restart`, `make tdc-nodes` | Unshaped error of the stopped and restarted ring, and its inner-node capacitances |
 | `make dac-carry` | Carry charge of the DAC at tt, ss and ff outside signoff |
 

@@ -138,7 +138,7 @@ Loss of reference reaches the logic as `lor_async` through two flops, so it acts
 
 Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`. `mon_gray` and `lor_async` enter through two-flop synchronisers and are false paths up to their first flop.
 
-`make logic-timing` (`benches/logic_timing.sh`) is the short check: Yosys maps `devspread_ctrl` with Booth multipliers, Sklansky adders and ABC's delay-driven mapping (`abc -D 20000`) to the ss 100C 1.60 V library, and OpenSTA reports the worst setup slack with a 20 ns clock on the falling edge of `ref_clk` and a 5% late derate. Only the clock's own path group is judged, because the reset net gets its buffer tree in the placed flow and its recovery checks belong there. That netlist is unsized and unbuffered, so its figure is a pessimistic bound. The same run then lets OpenROAD buffer and size the netlist without placement (`repair_design` with a fanout limit of 16 and the platform's wire RC, then `repair_timing`) and reports the slack again. Kogge-Stone and Han-Carlson adders kept ABC busy for more than ten minutes, and Yosys's own carry-lookahead maps to ripple chains, so Sklansky adders are used.
+`make logic-timing` (`benches/logic_timing.sh`) is the short check. Its mapping, the structure that meets the period and the record of runs are given in the loop logic timing document. The table below holds the runs made before that record, with their own mapping.
 
 The logic has not been through the project's OpenROAD flow. The earlier results below come from Yosys and OpenROAD runs outside it, with the same library and derate. Both placed runs used global placement, `repair_design` and `repair_timing`, without clock tree or routing.
 
@@ -156,10 +156,9 @@ The logic has not been through the project's OpenROAD flow. The earlier results 
 | commit 6e9a2f4 | same | unplaced, buffered and sized by OpenROAD | -15.0 ns | sequencer state (`state[1]`) to `dac_code[0]` |
 | commit c9dac57 | `make logic-timing`, Booth multipliers, Sklansky adders | none, unsized, unbuffered | -28.7 ns | ring state (`decoder.state_q[14]`) to the accumulator (`filter.integral[0]`) |
 | commit c9dac57 | same | unplaced, buffered and sized by OpenROAD | -17.3 ns | ring state (`decoder.state_q[14]`) to the accumulator (`filter.integral[0]`) |
+| commit 8f84bf7 | `make logic-timing`, the flow's ABC speed script | none, unsized / unplaced repair | -2.01 / -1.88 ns | configuration flag to `canceller.target_ahead[27]` |
 
 Before the code was split into parts, the path after the reading took about 30 ns at the slow corner, against 20 ns. Mapped to generic gates with Han-Carlson adders, it was 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). The count step's product is now formed beside the ring decode, and the priority in the decode is a prefix OR, so after the decode only a 6-bit fine step is multiplied and summed in one carry-save tree per result. Adding latency instead is not open: half a period more widens the spread of the -3 dB point over the gain tolerance beyond the limits (see Loop filter).
-
-In the unsized run the worst path starts at the sequencer state, whose START decode selects N for the modulator and fans out to several hundred gates through one cell (26 ns), and ends at the modulus after two 24-bit ripple chains in the modulator. With ripple adders and buffering, the worst path runs from the sequencer state through the loop filter's sums to the DAC code, about 34 ns against 20 ns. With Sklansky adders and buffering, the path after the reading is no longer the worst. The worst path (about 33 ns) then runs from the modulator's accumulator through its running error and the target (e_q + c0) into the 24 by 24 bit product with K2 that forms the target term two rows ahead, a path that does not involve the reading. Setup closure at ss is therefore still open. At commit 6e9a2f4 that target is registered from the modulator's next error, which gives the same values a cycle earlier, so the product starts at a register. The worst unsized path is then 31.6 ns from the sequencer state to the modulus, and after repair the worst path (about 35 ns) runs from the sequencer state through the loop filter's sums to the DAC code. The repaired figure moves by a nanosecond or two with small changes of structure, because `repair_timing` works without placement. Taking (Kf + 1) times the settled term apart into registered terms was tried and left the repaired slack at -16.0 ns with the reading-to-DAC path worst, so it was not kept. Closing setup at ss still needs a run through the placed flow and, most likely, one carry-save sum for each register after the reading with the late rows entering last. With the sequencer's flags registered and the run flag in four copies (commit c9dac57), no worst path starts at the sequencer any more, and both the unsized and the repaired runs end on the path from the reading through the decode into the accumulator.
 
 ## Top module
 
