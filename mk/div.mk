@@ -42,7 +42,9 @@ div-speed:
 	-$(MAKE) div-run-ff-speed-3.2e9 div-run-ff-speed-3.6e9
 
 div-crossings: div-run-ss_cold-speed-1.35e9 div-run-ff_hot_low-speed-1.35e9 \
-	div-prescaler-ss_cold-1.75e9 div-prescaler-ff_hot_low-2.2e9
+	div-run-ss_low_rc-speed-1.35e9 div-run-ff_high_rc-speed-1.35e9 \
+	div-prescaler-ss_cold-1.75e9 div-prescaler-ff_hot_low-2.2e9 \
+	div-prescaler-ss_low_rc-1.75e9 div-prescaler-ff_high_rc-2.2e9
 
 # divider supply at the loop's operating point, 1.2 GHz divided by 24
 div-power: div-run-tt-power-1.2e9 div-prescaler-tt-1.2e9

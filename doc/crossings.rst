@@ -1,0 +1,213 @@
+Crossings
+=========
+
+CI judges every block at three corners, each of which moves transistors, resistors, capacitors,
+supply and temperature together. The specification's ranges also allow their crossings, so each
+block's shortest bench is run once outside CI at the four below. The runs are plain decks or the
+blocks' own bench scripts, built by the make targets named in the results. The headers come from
+``benches/corner_header.sh`` with the temperature, the supply or the resistor and capacitor corner
+edited by ``sed`` (``mk/crossings.mk``, and ``benches/div_header.sh`` for the divider).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 44
+
+   * - Crossing
+     - Transistors
+     - Temperature
+     - Supply
+     - Resistors and capacitors
+   * - ss-cold
+     - ss
+     - -40 C
+     - 1.71 V
+     - high, as at ss
+   * - ff-hot
+     - ff
+     - 125 C
+     - 1.71 V
+     - low, as at ff
+   * - ss-low-rc
+     - ss
+     - 125 C
+     - 1.71 V
+     - low, opposite the transistors
+   * - ff-high-rc
+     - ff
+     - -40 C
+     - 1.89 V
+     - high, opposite the transistors
+
+Results
+-------
+
+Every figure below comes from the schematic, in one run of the make target in its row, without
+mismatch. The benches are those of commit 32a17ff and the circuits those of commit 87dbfb2. A limit
+in parentheses belongs to a row that CI judges on another bench or over mismatch samples, and it is
+given for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 16 8 16
+
+   * - Block
+     - Crossing
+     - Figures
+     - Limit
+     - Result
+     - Make target
+   * - DAC, dac bench
+     - ss-cold
+     - dnl_lsb 0.00009 LSB, carry_fc 3.1 fC, output 1.31 and 1.96 mA at codes 0 and 1023
+     - (at most 1 LSB over 8 mismatch samples)
+     - pass
+     - ``make dac-cross-ss-cold``
+   * - DAC, dac bench
+     - ff-hot
+     - dnl_lsb 0.0005 LSB, carry_fc 12.0 fC, output 1.94 and 2.91 mA at codes 0 and 1023
+     - (at most 1 LSB over 8 mismatch samples)
+     - pass
+     - ``make dac-cross-ff-hot``
+   * - DAC, dac bench
+     - ss-low-rc
+     - dnl_lsb 0.0077 LSB, carry_fc 28.7 fC, output 2.23 and 3.34 mA at codes 0 and 1023
+     - (at most 1 LSB over 8 mismatch samples)
+     - pass
+     - ``make dac-cross-ss-low-rc``
+   * - DAC, dac bench
+     - ff-high-rc
+     - dnl_lsb 0.00006 LSB, carry_fc 6.5 fC, output 1.21 and 1.81 mA at codes 0 and 1023
+     - (at most 1 LSB over 8 mismatch samples)
+     - pass
+     - ``make dac-cross-ff-high-rc``
+   * - DAC, carry step bench
+     - ss-cold
+     - carry_error_fc 4.3 fC (2.0 up, -4.3 down), step of 0.63 uA
+     - printed, no limit
+     - recorded
+     - ``make dac-glitch-cross-ss-cold``
+   * - DAC, carry step bench
+     - ff-hot
+     - carry_error_fc no valid reading: 124.2 fC down and 39.7 fC up, with a step of 0.12 uA against the 0.95 uA LSB of the dac bench
+     - printed, no limit
+     - fail
+     - ``make dac-glitch-cross-ff-hot``
+   * - DAC, carry step bench
+     - ss-low-rc
+     - carry_error_fc 26.7 fC (-20.5 up, -26.7 down), step of 1.01 uA
+     - printed, no limit
+     - recorded
+     - ``make dac-glitch-cross-ss-low-rc``
+   * - DAC, carry step bench
+     - ff-high-rc
+     - carry_error_fc 5.8 fC (-3.8 up, -5.8 down), step of 0.58 uA
+     - printed, no limit
+     - recorded
+     - ``make dac-glitch-cross-ff-high-rc``
+   * - Clock buffer
+     - ss-cold
+     - duty_pct 55.1, 56.4 and 57.7 at 0.8, 1.0 and 1.2 GHz, from an input of 55.0, 56.3 and 57.6; delay 303 ps
+     - (40 to 60%)
+     - pass
+     - ``make buffer-cross-ss-cold``
+   * - Clock buffer
+     - ff-hot
+     - duty_pct 52.9, 53.6 and 54.4 at 0.8, 1.0 and 1.2 GHz, from an input of 53.2, 54.0 and 54.8; delay 249 ps
+     - (40 to 60%)
+     - pass
+     - ``make buffer-cross-ff-hot``
+   * - Clock buffer
+     - ss-low-rc
+     - duty_pct 52.5, 53.1 and 53.8 at 0.8, 1.0 and 1.2 GHz, from an input of 52.8, 53.5 and 54.3; delay 311 ps
+     - (40 to 60%)
+     - pass
+     - ``make buffer-cross-ss-low-rc``
+   * - Clock buffer
+     - ff-high-rc
+     - duty_pct 53.3, 54.2 and 55.0 at 0.8, 1.0 and 1.2 GHz, from an input of 53.1, 53.8 and 54.6; delay 193 ps
+     - (40 to 60%)
+     - pass
+     - ``make buffer-cross-ff-high-rc``
+   * - Oscillator
+     - ss-low-rc
+     - f_low_ghz 0.7044, f_high_ghz 1.9933, overlap_pct 67.1, prescaler_miscounts 0 (1 as first
+       printed, see below)
+     - at most 0.796 GHz, at least 1.2 GHz, at least 25%, 0
+     - pass
+     - ``make osc-ss-low-rc``
+   * - Oscillator
+     - ff-high-rc
+     - f_low_ghz 0.3597, f_high_ghz 1.3820, overlap_pct 62.0, prescaler_miscounts 0
+     - at most 0.796 GHz, at least 1.2 GHz, at least 25%, 0
+     - pass
+     - ``make osc-ff-high-rc``
+   * - Divider
+     - ss-cold
+     - miscounts 0 over 13 cycles of the short word sequence at 1.35 GHz, input to div delay 207 ps
+     - 0
+     - pass
+     - ``make div-run-ss_cold-speed-1.35e9``
+   * - Divider
+     - ff-hot
+     - miscounts 0 over 13 cycles of the short word sequence at 1.35 GHz, input to div delay 155 ps
+     - 0
+     - pass
+     - ``make div-run-ff_hot_low-speed-1.35e9``
+   * - Prescaler
+     - ss-cold
+     - prescaler_miscounts 0 over 21 periods at 1.75 GHz, alone with its load
+     - 0
+     - pass
+     - ``make div-prescaler-ss_cold-1.75e9``
+   * - Prescaler
+     - ff-hot
+     - prescaler_miscounts 0 over 21 periods at 2.2 GHz, alone with its load
+     - 0
+     - pass
+     - ``make div-prescaler-ff_hot_low-2.2e9``
+   * - Divider
+     - ss-low-rc
+     - miscounts 0 over 13 cycles of the short word sequence at 1.35 GHz, input to div delay 213 ps
+     - 0
+     - pass
+     - ``make div-run-ss_low_rc-speed-1.35e9``
+   * - Divider
+     - ff-high-rc
+     - miscounts 0 over 13 cycles of the short word sequence at 1.35 GHz, input to div delay 125 ps
+     - 0
+     - pass
+     - ``make div-run-ff_high_rc-speed-1.35e9``
+   * - Prescaler
+     - ss-low-rc
+     - prescaler_miscounts 0 over 21 periods at 1.75 GHz, alone with its load
+     - 0
+     - pass
+     - ``make div-prescaler-ss_low_rc-1.75e9``
+   * - Prescaler
+     - ff-high-rc
+     - prescaler_miscounts 0 over 21 periods at 2.2 GHz, alone with its load
+     - 0
+     - pass
+     - ``make div-prescaler-ff_high_rc-2.2e9``
+
+Runs not repeated
+-----------------
+
+The bias was run at ss-cold and ff-hot before and was not run again here. It has no make target at
+the crossings, and its record is the pending list's crossings row, which found it working and kept
+no figures. The TDC fails at both ss-cold and ff-hot and stands on the pending list in its own rows,
+and the closed loop has not been run at any crossing.
+
+Notes on the results
+--------------------
+
+The oscillator bench first printed one prescaler miscount at ss-low-rc. The prescaler had divided
+correctly, and the count had slipped where its delay matched a ring period. The failure note on the
+prescaler count's alignment gives the run, and the figure above is the corrected count from the same
+waveforms.
+
+The duty figures of the buffer include the duty of its input, which comes from kit inverters. The
+buffer itself moves the duty by at most 0.47 points at any crossing.
+
+The failure of the carry step bench at ff-hot has its own failure note (carry step bench at ff, 125 C,
+1.71 V). The dac bench at the same crossing finds an LSB of 0.95 uA and a carry charge of 12.0 fC.
