@@ -17,6 +17,7 @@ WARMUP = 4
 OUTPUTS = [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
 RING = [f"xtdc.r{k}" for k in range(15)]
 HOLD_LIMIT = 0.05
+SHAPING_READINGS = 128
 # threshold probes: one switch device of each type with its source on the rail, as a switch sees at restart
 PROBES = ("xprobe_n.msky130_fd_pr__nfet_01v8", "xprobe_p.msky130_fd_pr__pfet_01v8")
 SOLVER = "method=trap klu"
@@ -321,7 +322,8 @@ def main():
     if args.stimulus == "ramp":
         if overs[WARMUP:].any():
             failures.append("over-range raised on the ramp")
-        shaping = tm.shaping_slope(residual)
+        # a short comparison record is too short for the band's lower edge, so it reads no shaping figure
+        shaping = tm.shaping_slope(residual) if args.figures or residual.size >= SHAPING_READINGS else None
     if args.figures:
         for failure in failures:
             print(f"tdc: {failure}", file=sys.stderr)
@@ -333,7 +335,7 @@ def main():
         return
 
     print(f"step_ps = {step * 1e12:.2f}")
-    if args.stimulus == "ramp":
+    if args.stimulus == "ramp" and shaping is not None:
         print(f"shaping_db_dec = {shaping:.2f}")
     print(f"offset_codes = {offset:.2f}")
     print(f"residual_rms_codes = {residual.std():.3f}")

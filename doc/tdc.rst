@@ -1,0 +1,232 @@
+TDC
+===
+
+The TDC measures the time from the reference edge to the retimed divider edge with a gated ring that
+keeps its phase between windows, so the quantization error of each reading is the difference of two
+held phase errors and is shaped to first order. ``tdc_window`` holds the window open from the first of the
+``ref`` and ``div`` rising edges to the second and drives the ring's switches through ``en`` and
+``en_b``. The ring ``gro`` has 15 stages with skip inputs from three and five stages back
+and holds its nodes while the switches are off. ``tdc_counter`` counts the rises of stage 0 in five
+bits. Kit buffers pass the frozen state, the count and the flags to the logic, which reads them on the
+falling edge of ``ref_clk``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - ref, div
+     - input
+     - Reference clock from the receiver and the retimed divider output
+   * - s0 to s14
+     - output
+     - Frozen ring state. s0 is the counter's restored clock, so one decision serves the state and the count
+   * - q0 to q4
+     - output
+     - Rises of stage 0, modulo 32
+   * - sign
+     - output
+     - High when the reference edge came first
+   * - over
+     - output
+     - Window longer than the over-range timer, which stops the ring at once
+   * - vdd, vss
+     - supply
+     - 1.8 V nominal
+
+The window gate is a three-input NAND of the open window, the delayed reset and the timer's ``alive``.
+The open window is the XOR of the two phase flops, buffered by a kit ``buf_4`` so that the XOR drives
+a single small input. Without the buffer the XOR's slow rise set the stop of short windows (the
+failure note on the window gate's tail).
+
+Testbench
+---------
+
+The tdc bench (``benches/tdc.sh``) runs the whole TDC with the reference through 50 ohm and the
+divider edge through a kit buffer, and takes 256 readings of a window that ramps by 3 ps a cycle from
+1.5 ns with a fixed-seed dither of up to 40 ps. It prints ``step_ps`` (the inverse slope of a line
+through code against window), ``shaping_db_dec`` (the slope of the first-order shaper plus white
+error fitted to the code residual, over fs/32 to fs/4) and ``enable_skew_ps`` (the largest time by
+which ``en_b`` trails ``en`` at the switch thresholds, at a start or a stop).
+
+The transient uses KLU and the trapezoidal method. Long time steps across the switch edges and the
+running ring misplace the ring's phase differently in every window, and ngspice has a single maximum
+step, so two pacers set the step. Each is a 1 pF capacitor on a sine that a bench-side gate switches
+on, outside the circuit. A 4 GHz pacer runs from 0.15 ns before each reference source edge to 0.65 ns
+after it, across the receiver's edge. A 10 GHz pacer runs from 0.6 ns after the reference source edge
+to 1.3 ns after the divider source edge, which covers the start at ff and the stop at ss. The rest of
+the hold takes steps of up to 1 ns.
+
+Bench time
+----------
+
+The shaping figure's estimator needs 256 readings. Over 20 seeds of an ideal held ring it scatters by
+0.35 dB/decade at 256 readings, 0.69 at 192 and 0.94 at 128, so the record was kept and the time step
+was changed instead. Each setting below ran 16 ramp readings after the warm-up at tt (schematic,
+outside signoff). The unshaped error per reading was taken from the ring's own edge times, not from
+the codes. In every window a line of common slope was fitted to the mid-rail crossings of all 15
+nodes, and the change of its intercept from window to window, less the nominal hold, is the error that
+the window adds. That error is compared with a run at a 9.7 ps maximum step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 20 20
+
+   * - Setting
+     - Newton iterations
+     - Unshaped error, steps rms
+     - Difference from the 9.7 ps run, steps rms
+   * - 9.7 ps maximum step, no pacer
+     - 137,752
+     - 0.019
+     - (reference)
+   * - 100 ps maximum step, 10 GHz pacer from 0.6 ns (the bench before)
+     - 37,292
+     - 0.030
+     - 0.024
+   * - 1 ns maximum step, 10 GHz pacer from 0.6 ns
+     - 29,356
+     - 0.031
+     - 0.024, and every window starts 0.9 steps early
+   * - 1 ns maximum step, 10 GHz pacer from 0.15 ns before the edge
+     - 33,036
+     - 0.030
+     - 0.024
+   * - 1 ns maximum step, 4 GHz lead-in and 10 GHz pacer (adopted)
+     - 30,647
+     - 0.030
+     - 0.031
+   * - 1 ns maximum step, 7 GHz pacer from 0.6 ns
+     - 24,017
+     - 0.042
+     - 0.038
+   * - 1 ns maximum step, trtol 1, no pacer
+     - 28,086
+     - 0.192
+     - 0.190
+   * - 1 ns maximum step, 10 GHz pacer gated by the window gate node
+     - 23,018
+     - 0.39
+     - 0.39
+
+At ss, with the buffered window gate, the 1 ns maximum step read 0.27 steps rms of unshaped error with
+the pacer from 0.6 ns, because the receiver's edge moved by 9 ps rms from window to window. A 1.25 GHz
+lead-in cut this to 0.044, the adopted 4 GHz lead-in to 0.025, and a 10 GHz pacer from 0.15 ns before
+the edge to 0.018. The bench's loads replaced by capacitors and ``bypass=1`` gave no fewer iterations.
+
+The adopted setting takes 18% fewer Newton iterations than the bench before. The CPU minutes of the
+whole bench depend on the machine's load. The signoff run of ``.ci/run`` at 556acf7 gave 30.8, 29.5
+and 32.8 minutes at tt, ss and ff, and ``signoff sim`` on a lightly loaded machine 23.6, 23.0 and 25.4.
+With the adopted setting the bench took 31.8 minutes at tt and 31.3 at ss with a load average of 8 to
+9 on the 8 cores. The 5-minute allocation and the aim of about 10 are not met.
+
+Shaping
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run (tdc bench, schematic)
+     - Corner
+     - step_ps
+     - shaping_db_dec
+     - enable_skew_ps
+   * - Signoff run of ``.ci/run`` at 556acf7
+     - tt / ss / ff
+     - 24.29 / 32.16 / 18.78
+     - 13.40 / 9.87 / 14.41
+     - 1.33 / 6.08 / 2.93
+   * - Adopted time step, window gate as before
+     - tt
+     - 24.29
+     - 14.21
+     - 1.31
+   * - Adopted time step, buffered window gate
+     - tt / ss / ff
+     - 24.40 / 32.95 / 18.77
+     - 16.24 / 18.49 / 13.15
+     - 1.42 / 4.16 / 3.14
+
+The fit found 0.09 to 0.17 steps rms of white error in each reading of the signoff run, while the
+ring's edge times gave 0.03 steps rms at tt. The stop delay (divider edge to the fall of ``en``) rose
+by 26 ps per ns of window at ss and bowed by up to 5 ps about that line. A bow across the ramp is
+error at the lowest frequencies, which the fit takes for white error. With the window gate buffered,
+the stop delay at ss lies on a line within 0.16 ps rms, against 2.4 ps before, and the fit finds
+0.037 steps rms of white error. At tt and ff the line is flat as well, but the stop and start delays
+still scatter by 0.5 to 0.8 ps rms from window to window and the fit finds 0.061 and 0.110 steps rms,
+so the figure misses 17 there. At ff the step (18.8 ps) is only about 1.5 pacer steps, so the time
+step's share of that scatter is largest there, and a finer pacer at ff is the next run to make. The
+16-reading comparison at tt puts the ring's own stop and restart error at 0.019 steps rms.
+
+Solver comparison
+-----------------
+
+``make tdc-solver`` runs 24 ramp readings at tt as the bench takes them, once with KLU (the bench),
+once with ngspice's default sparse solver and once with the 10 GHz pacer at 20 GHz. With the buffered
+window gate and the adopted time step (schematic, outside signoff) the default solver read the same
+27 codes as KLU, the same step (23.77 ps), offset and residual (0.380 steps rms), and skews within
+0.02 ps. The hold drift read 2.3 mV against 1.8 mV. KLU took 178 s and the default solver 219 s of
+wall time, side by side on the same machine. With the pacer at 20 GHz, 7 of the 27 codes moved by one
+step either way, the stop skew read -1.59 ps against -0.84 ps and the start skew 1.30 ps against
+1.22 ps, so the time step, not the solver, limits the bench's resolution, most at the stop edge. The
+step fit of 24 readings is too short to compare (23.77 against 25.92 ps).
+
+Enable skew
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run (tdc bench, schematic, buffered window gate)
+     - Start skew, ps (mean)
+     - Stop skew, ps (mean)
+     - enable_skew_ps
+   * - tt
+     - 1.2
+     - -0.9
+     - 1.42
+   * - ss
+     - -3.9
+     - 0.5
+     - 4.16
+   * - ff
+     - 0.8
+     - 2.2
+     - 3.14
+
+The start skew is worst at ss and the stop skew at ff. At a start ``en`` rises through the pmos of its
+driver to the nmos switch threshold, while ``en_b`` falls through the nmos of its driver to vdd less
+the pmos threshold, and at a stop the device types swap. The two thresholds sit at different
+fractions of the supply at each corner (0.69 V and 1.14 V of 1.71 V at ss, 0.74 V and 1.10 V of
+1.8 V at tt, 0.77 V and 1.15 V of 1.89 V at ff), so the start skew spans 5 ps over the corners and the
+stop skew 3 ps. Resizing one driver moves one edge at every corner alike and cannot close both spans
+within 2 ps either side. The spans scale with the edge times of the two lines (about 40 to 60 ps at
+tt). Steeper edges on both lines, with the split, both drivers and the window gate doubled in width,
+are the next attempt and have not been run.
+
+Crossings
+---------
+
+The short stimulus of the tdc bench (a coarse sweep and the over-range cases, 19 readings) was run at
+the two crossings with the buffered window gate (``make tdc-crossings``, schematic, outside signoff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Crossing
+     - Result
+   * - ss, -40 C, 1.71 V
+     - Fails. Every reading after the first decoded (before the buffered gate, 3 of 20 states had three
+       unstable stages). The first reading, 2 ns after the operating point, still held 9 travelling
+       edges. The step read 30.45 ps and the hold drift 2.9 mV. The longest over-range window was
+       8.52 ns, beyond the 8 ns readable window, and ``en_b`` rose up to 32.8 ps before ``en`` fell at
+       a stop.
+   * - ff, 125 C, 1.71 V
+     - Fails. A ring node drifted 152 mV during the hold and the codes scattered by 284 steps rms
+       (the counter changed its count during the hold). The stop skew was 15 ps and the timer ended
+       windows at 5.13 ns.
