@@ -129,6 +129,18 @@ given for comparison.
      - pass
      - ``make buffer-cross-ff-high-rc``
    * - Oscillator
+     - ss-cold
+     - f_low_ghz 0.3529, f_high_ghz 1.3374, overlap_pct 63.4, prescaler_miscounts 0
+     - at most 0.796 GHz, at least 1.2 GHz, at least 25%, 0
+     - pass
+     - ``make osc-ss-cold``
+   * - Oscillator
+     - ff-hot
+     - f_low_ghz 0.6999, f_high_ghz 2.0771, overlap_pct 69.0, prescaler_miscounts 0
+     - at most 0.796 GHz, at least 1.2 GHz, at least 25%, 0
+     - pass
+     - ``make osc-ff-hot``
+   * - Oscillator
      - ss-low-rc
      - f_low_ghz 0.7044, f_high_ghz 1.9933, overlap_pct 67.1, prescaler_miscounts 0 (1 as first
        printed, see below)
