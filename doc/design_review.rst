@@ -32,9 +32,9 @@ on the pending list (``signoff/pending``).
      - high
      - Loop designed in discrete time: fn 0.30 MHz, zeta 1.1, Kf 58, pole at 8.1 MHz (a = 23/64).
      - Model bench (``benches/model.py``) bw_mhz and peaking_db, worst of 0.8 and 1.2 GHz with spread and
-       N = 24 without: 0.931 MHz and 1.52 dB at tt, model fitted on schematic block runs, outside signoff
-       (ss and ff to come). ``make model-response`` on the default table: 0.750, 0.952 and 1.243 MHz at
-       loop-gain errors of -20%, 0 and +25% (see RV-8).
+       N = 24 without, in the signoff run of ``.ci/run`` (model fitted on schematic block runs): 0.954,
+       0.916 and 0.888 MHz and 1.48, 1.56 and 1.54 dB at tt, ss and ff. ``make model-response`` on the
+       default table: 0.751, 0.948 and 1.236 MHz at loop-gain errors of -20%, 0 and +25% (see RV-8).
    * - DR-3
      - Oscillator gain from 64-cycle counts of the divide-by-16 clock at codes 256 and 768 is off by up to
        31%, which moves the bandwidth from 0.74 to 1.5 MHz.
@@ -48,7 +48,9 @@ on the pending list (``signoff/pending``).
      - high
      - Triangle slope fed forward into the integrator through the measured gain; lock judged on the
        16-cycle mean of phi within +/-0.25 period.
-     - Logic bench case with a 45 ps step and spread on; loop settling run with spread on.
+     - Logic bench case with a 45 ps step and spread on; loop settling run with spread on; model bench
+       lock_us with spread on, from reset with the band search, 28.3, 27.2 and 28.14 us at tt, ss and ff
+       (signoff run of ``.ci/run``, model fitted on schematic block runs).
    * - DR-5
      - With spread on the MASH moves the divider edge by up to one output period, so a correct loop fails a
        +/-100 ps test of the raw time error.
@@ -132,7 +134,9 @@ paper and not simulated. Each held for the plan as written.
      - high
      - The DAC spans +/-20% of the mid-code current (1.6 to 2.4 mA at tt), enough for half a band step, the
        spread and fixed-band supply and temperature drift.
-     - Own row ``drift_hold`` at every process corner (*to come*).
+     - Own row ``drift_hold``: 1 at tt, ss and ff in the signoff run of ``.ci/run`` (model bench, fitted
+       supply shift over a 100 us ramp, model fitted on schematic block runs). At ss and ff the case falls
+       5% from the corner's own supply (own row ``drift_hold_supply``).
    * - SR-2
      - At integer N with spread off the MASH fraction is zero, e_q stays near zero and the LMS gain never
        leaves its preset, so at ss the loop gain is 0.67 of nominal and the bandwidth falls below 0.75 MHz.
@@ -140,8 +144,8 @@ paper and not simulated. Each held for the plan as written.
      - While the fraction cannot excite the LMS, the zero-mean modulus sequence +1, -1, -1, +1 is added
        and included in e_q.
      - Logic bench cases ``integer_24`` and ``integer_24_low`` (gain preset 30% high and low); model
-       bench case at N = 24 without spread, 1.004 MHz at tt outside signoff (own row
-       ``integer_n_bandwidth``).
+       bench case at N = 24 without spread (own row ``integer_n_bandwidth``): 0.955, 0.944 and 0.959 MHz
+       at tt, ss and ff in the signoff run of ``.ci/run``, model fitted on schematic block runs.
    * - SR-3
      - At 1.2 GHz one triangle holds exactly 2394 prescaled periods, so the prescaler phase at each
        quarter boundary repeats and the depth reads 0.67% or 0.33% instead of 0.50%, however many
@@ -150,8 +154,9 @@ paper and not simulated. Each held for the plan as written.
      - While spread is on, mean N is lowered by 17/25600 so the prescaler phase walks through 17 whole
        counts in 256 triangles; depth rows judged at 1.2 GHz too.
      - Monitor unit bench: 0.49936% at 1.2 GHz with the offset and 0.33361% without it, from a synthetic
-       triangle; the N offset is applied in ``devspread_top``; own row ``depth_at_1200`` in the model
-       bench (*to come*).
+       triangle; the N offset is applied in ``devspread_top``. Own row ``depth_at_1200``: the model bench
+       prints it only with ``--depth`` (8.2 ms of model time a case); outside signoff the monitor read
+       0.5013, 0.5026 and 0.4987% at 1.2 GHz at tt, ss and ff, model fitted on schematic block runs.
    * - SR-4
      - agree_pct divides the rms difference by the 400 ps step, but the response itself has an rms of only
        about 25% of the step over 2 us, so a model with twice the loop gain passes the 20% row.
@@ -193,9 +198,12 @@ are below. Where a fix is not complete, its row stands on the pending list.
        the settling run 36 cycles after the lock flag, fits the oscillator in three runs (bands stepped in
        one run, codes altered between operating points in another) and clocks the start sequence at
        2 GHz. Initial conditions on the ring's level restorer and the TDC counter's bits let the whole
-       deck's operating point converge at ss. The oscillator bench seeds its runs from held-ring
-       operating points, the divider bench starts from power-up, and the tdc bench paces its step while
-       the ring runs.
+       deck's operating point converge at ss. The transistor run takes the fits' 16 ps maximum step. The
+       oscillator bench seeds its runs from held-ring operating points without the band lines, starts
+       each code 1023 run from iring's running level, counts one whole prescaler period at each band top
+       and carries the loads only at code 1023; the divider bench starts from power-up and writes each
+       DR-1 pair once up and once down in 21 words; the tdc bench paces its step while the ring runs and
+       takes 1 ns steps in the rest of the hold. The tests run a file a process, eight at once.
      - Every bench prints ``cpu_minutes``; the README's table carries them from the signoff run of
        ``.ci/run``. The loop runs at tt, ss and ff. The block benches' minutes still stand above their
        share (own row ``bench_cpu``).
@@ -206,7 +214,10 @@ are below. Where a fix is not complete, its row stands on the pending list.
        spectrum's slope from fs/32 to fs/4 per decade of abs(1 - 1/z).
      - ``tests/test_measure_spectrum.py`` over 20 seeds: held ring 19.80 +/- 0.33, first difference of
        white error 19.82 +/- 0.30, white error 0.33 +/- 0.41, shaper plus 0.1 step of white error at most
-       15.65. The ring still reads below 17 (``tdc_shaping`` on the pending list).
+       15.65. The window's stop delay depended on the window length through the phase XOR's slow
+       tail, and a buf_4 after the XOR removed it: the tdc bench reads 16.24, 18.49 and 13.15 at tt, ss
+       and ff in the signoff run of ``.ci/run`` (schematic), so tt and ff still read below 17
+       (``tdc_shaping`` on the pending list).
    * - RV-3
      - Inner-node charge dumped at each restart gives unshaped error that varies with the stop phase.
      - high
@@ -224,8 +235,8 @@ are below. Where a fix is not complete, its row stands on the pending list.
      - en_b and en have different edge rates, so start and stop skews differ by about 6 ps at ss.
      - medium
      - The en and en_b drivers and the stages that feed them matched at the switch thresholds.
-     - The tdc bench's ``enable_skew_ps``: 1.33 ps at tt, 6.08 at ss, 2.93 at ff (signoff sim,
-       schematic), unmet at ss and ff (own row ``tdc_enable_skew``).
+     - The tdc bench's ``enable_skew_ps``: 1.42 ps at tt, 4.16 at ss, 3.14 at ff in the signoff run of
+       ``.ci/run`` (schematic), unmet at ss and ff (own row ``tdc_enable_skew``).
    * - RV-6
      - The logic and the counter decide at different thresholds whether s0 rose.
      - medium

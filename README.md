@@ -23,7 +23,8 @@ ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──►
 ## Results
 
 Every figure names the bench that made it. Unless marked, the figures come from one `signoff run
-signoff/devspread.toml` in a clean clone of this tree, the run that `.ci/run` makes. All figures come
+signoff/devspread.toml` in a clean clone of commit 2159afb, the run that `.ci/run` makes; the commits
+after it change only documents. All figures come
 from schematics (no block is drawn yet) or from the real-number model; none comes from an extracted
 layout. The closed loop on transistors uses the specification's two-run form (see
 [Closed loop](#closed-loop)).
@@ -31,62 +32,76 @@ layout. The closed loop on transistors uses the specification's two-run form (se
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest covered frequency | at most 0.796 GHz | 0.506 | 0.459 | 0.574 | osc bench, schematic |
-| Highest covered frequency | at least 1.2 GHz | 1.712 | 1.581 | 1.868 | osc bench, schematic |
-| Band overlap | at least 25% | 65.7 | 62.9 | 69.0 | osc bench, schematic |
+| Highest covered frequency | at least 1.2 GHz | 1.713 | 1.589 | 1.868 | osc bench, schematic |
+| Band overlap | at least 25% | 65.8 | 63.5 | 69.0 | osc bench, schematic |
 | Prescaler miscounts at each band top | 0 | 0 | 0 | 0 | osc bench, schematic |
 | DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.50 | | | dac bench, schematic |
 | DAC carry charge, largest over 255/256, 511/512 and 767/768 | printed, no limit | 3.5 to 12.8 fC over the 8 samples | | | dac bench, schematic |
-| TDC raw step | at most 45 ps | 24.29 | 32.16 | 18.78 | tdc bench, schematic (not yet extracted) |
-| TDC error spectrum slope | 17 to 23 dB/decade | 13.40 | 9.87 | 14.41 | tdc bench, schematic; unmet |
-| TDC enable skew at the switch thresholds | at most 2 ps (own budget) | 1.33 | 6.08 | 2.93 | tdc bench, schematic; unmet at ss and ff |
+| TDC raw step | at most 45 ps | 24.40 | 32.95 | 18.77 | tdc bench, schematic (not yet extracted) |
+| TDC error spectrum slope | 17 to 23 dB/decade | 16.24 | 18.49 | 13.15 | tdc bench, schematic; unmet at tt and ff |
+| TDC enable skew at the switch thresholds | at most 2 ps (own budget) | 1.42 | 4.16 | 3.14 | tdc bench, schematic; unmet at ss and ff |
 | Divider miscounts, moduli 14 to 26 at 1.32 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
 | Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.72 | bias bench, schematic |
+| Loop bandwidth after gain calibration, worst case | 0.75 to 1.25 MHz | 0.954 | 0.916 | 0.888 | model bench, model fitted on schematic block runs |
+| Closed-loop peaking, largest | at most 2 dB | 1.48 | 1.56 | 1.54 | model bench, model fitted on schematic block runs |
+| Bandwidth at N = 24, spread off (own row) | 0.75 to 1.25 MHz | 0.955 | 0.944 | 0.959 | model bench, model fitted on schematic block runs |
+| Reset to lock flag, band search included | at most 30 us | 28.3 | 27.2 | 28.14 | model bench, model fitted on schematic block runs |
+| Lock held through a 5% supply fall (own row) | 1 | 1 | 1 | 1 | model bench, model fitted on schematic block runs |
 | Settling run locks, cancelled error judged | 1 | 1 (b) | 1 (b) | 1 (b) | loop bench settling run: schematic receiver and TDC, behavioural oscillator and divider |
 | Transistor run starts in lock, counts and corrects | 1 | 1 (c) | 1 (c) | 1 (c) | loop bench transistor run, schematic |
 | Closed loop locks (both runs) | 1 | 1 | 1 | 1 | loop bench, two-run form |
-| Analog power in lock at 1.2 GHz | at most 35 mW | 9.19 | | | loop bench transistor run, schematic (8.66 at ss, 9.81 at ff, printed) |
-| Logic bench failures | 0 | 0 of 26 | | | logic bench around the model |
+| Model against transistors on the step response | at most 20% | 5.32 | 5.5 | 5.89 | loop bench: settling run against the model on the same step |
+| Analog power in lock at 1.2 GHz | at most 35 mW | 9.19 | | | loop bench transistor run, schematic (8.67 at ss, 9.81 at ff, printed) |
+| Logic bench failures | 0 | 0 of 33 | | | logic bench around the model |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 
-(b) The lock flag rose 0.86 us after the first reference edge at tt and at ss and 0.84 us at ff, and the
-cancelled error stayed within -15.8 and +21.4 ps (tt), -24.3 and +20.5 ps (ss) and -17.5 and +22.9 ps
-(ff) of its mean over the last 32 cycles.
-The DAC code settled at 562 in band 3 at tt (fitted gain 348.8 kHz per LSB, TDC step 24.85 ps) and at
-525 in band 2 at ss (327.1 kHz per LSB, 33.26 ps). At ff it settled at 707 in band 5 (338.5 kHz per LSB, 19.81 ps). The lock transient of the tt run is
-`doc/plots/lock_transient.png`.
-(c) Readings before the step within 0.016 (tt), 0.125 (ss) and 0.094 (ff) output periods of the
-target, the predicted divider edge 2.2, 0.4 and 5.3 ps from the simulated one, every one of the 7
-divisions counted the modulus the logic sent, and after the 400 ps step (reading -0.49, -0.64 and -0.71
-periods) the DAC code moved down.
+(b) The lock flag rose 0.87, 0.89 and 0.85 us after the first reference edge at tt, ss and ff, and over the last 32 of 105
+logged cycles the cancelled error stayed within -46.8 and +46.1 ps (tt), -24.3 and +15.7 ps (ss) and
+-17.9 and +19.7 ps (ff) of its mean. The DAC code settled at 562 in band 3 at tt (fitted gain
+348.8 kHz per LSB, TDC step 25.0 ps), at 525 in band 2 at ss (327.1 kHz per LSB, 33.6 ps) and at
+707 in band 5 at ff (338.5 kHz per LSB, 19.8 ps). The lock transient of the tt
+settling run at commit 556acf7 is `doc/plots/lock_transient.png`.
+(c) Readings before the step within 0.030 (tt), 0.101 (ss) and 0.092 (ff) output periods of the
+target, the predicted divider edge 2.9, 0.1 and 7.1 ps from the simulated one, every one of the 7
+divisions counted the modulus the logic sent, and after the 400 ps step (reading -0.45, -0.67 and
+-0.69 periods) the DAC code moved down.
 
-The loop bandwidth and peaking come from the model bench, which is built (`benches/model.py`) but not
-yet a bench of this configuration. Run outside signoff at tt on the model fitted to schematic block
-runs, it read 0.931 MHz and 1.52 dB, the worst of 0.8 GHz and 1.2 GHz with spread and N = 24 without
-(`make modelbench-tt`). `make model-response` on the model with its default table gives 0.750, 0.952
-and 1.243 MHz at loop-gain errors of -20%, 0 and +25%. The DAC carry charge at ss and ff, from
-`signoff sim` without mismatch, is 4.11 and 5.87 fC (3.75 fC at tt).
+The model bench fits the blocks at its own corner and runs the real-number model around the RTL. Its
+bandwidth is the worst of 0.8 and 1.2 GHz with spread and N = 24 without, and its lock time is the
+slowest of eight runs from reset (band search, gain count and gain preset, the oscillator started at
+four phases, 0.8 and 1.2 GHz with spread). Spread depth as read by the monitor needs 8.2 ms of model
+time a case, so the bench prints it only with `--depth` (`make modelbench-depth-tt`); outside signoff
+it read 0.4932 to 0.5049% at 0.8 and 1.2 GHz at tt, ss and ff, within 0.0068% of the model's own
+frequency trace. `make model-response` on the model with its default table gives 0.751, 0.948 and
+1.236 MHz at loop-gain errors of -20%, 0 and +25%. The DAC carry charge at ss and ff, from `signoff
+sim` without mismatch, is 4.11 and 5.87 fC (3.75 fC at tt). The shortest benches at the crossings of
+the ranges are recorded in `doc/crossings.rst` and the TDC's in `doc/tdc.rst`.
 
-Jitter, supply-induced jitter and duty, lock time with band search, spread depth, the spur, the model's
-agreement with the transistors and the logic's flow figures have no bench in the configuration yet.
+Jitter, supply-induced jitter and duty, the spur and the logic's flow figures have no bench in the
+configuration yet.
 
-The same run took 56.6 minutes of wall time on 8 cores, with `make deps` and the 460 measurement and
-unit tests before it, against the project's own bound of 45 minutes (the own row `bench_cpu` on the
-pending list). Each bench prints the CPU minutes of its corner:
+The same run took 55.4 minutes of wall time on 8 cores, with `make deps` and the 512 measurement and
+unit tests before it (eight test files at once, 2.6 minutes), against the project's own bound of
+45 minutes (the own row `bench_cpu` on the pending list). Each bench prints the CPU minutes of its
+corner:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 13.2 | 13.3 | 18.2 |
-| tdc | 30.8 | 29.5 | 32.8 |
-| div | 9.62 | 9.31 | 11.0 |
-| bias | 0.70 | 0.75 | 0.68 |
-| dac, each of 8 samples | 0.22 to 0.28 | | |
-| loop | 32.4 | 31.1 | 38.9 |
-| logic | 2.43 | | |
+| osc | 7.96 | 8.53 | 9.24 |
+| tdc | 28.5 | 26.4 | 30.1 |
+| div | 5.99 | 5.71 | 6.90 |
+| bias | 0.80 | 0.72 | 0.70 |
+| dac, each of 8 samples | 0.30 to 0.40 | | |
+| model | 8.66 | 8.46 | 10.5 |
+| loop | 29.3 | 27.6 | 35.0 |
+| logic | 5.34 | | |
 
-The loop's minutes are the fits (about 6), the settling run (7.8, 6.6 and 11.2 minutes of wall time)
-and the transistor run (16.9, 17.7 and 18.3 minutes, about 26 steps a second, so the full 3 us run would
-take about 195 minutes a corner). The machine ran eight bench jobs at once, so these minutes are higher
-than a bench alone takes.
+The loop's minutes are the fits (about 7), the settling run (9.4, 8.6 and 11.2 minutes of wall time,
+105 cycles so that the 2 us after the step are logged) and the transistor run (12.0, 12.0 and 14.4
+minutes, about 25 steps a second, so the full 3 us run would take 130 to 158 minutes a corner). The
+machine ran eight bench jobs at once, so these minutes are higher than a bench alone takes. The loop
+benches start about 9 to 17 minutes into the signoff run, when the jobs ahead of them in the row order
+free their places, and the loop at ff ends the run.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -109,14 +124,17 @@ means that everything that failed stands on the pending list.
 | `make logic-timing` | Short synthesis (the flow's ABC speed script) and timing run of the reference-domain logic with the slow library and a 5% derate |
 | `make tdc-restart`, `make tdc-nodes` | Unshaped error of the stopped and restarted ring, and its inner-node capacitances |
 | `make dac-carry` | Carry charge of the DAC at tt, ss and ff outside signoff |
+| `make modelbench-depth-tt` (`-ss`, `-ff`) | The model bench with the monitor's spread depth, 8.2 ms of model time a case |
+| `make crossings`, `make osc-ss-cold` (`-ff-hot`, `-ss-low-rc`, `-ff-high-rc`), `make div-crossings`, `make tdc-crossings` | The shortest benches at the crossings of the ranges, outside signoff; results in `doc/crossings.rst` and `doc/tdc.rst` |
+| `make tdc-solver` | The tdc bench's readings with KLU against the default solver, recorded in `doc/tdc.rst` |
 
 `bash .ci/run` is what CI runs: it checks the machine's tools and calls `make test`.
 
 ## Closed loop
 
-In the signoff run above, the whole loop on transistors at tt advanced about 15 ns of simulated time a
-minute on one core (26.6 steps a second, 17.1 minutes for the transistor run), so the 3 us run would
-take about 196 minutes a corner, far above the 30 minutes the specification allows. The loop bench
+In the signoff run above, the whole loop on transistors at tt took 12.0 minutes for its ten cycles on
+one core (25.9 steps a second), so the 3 us run would take about 130 minutes a corner, far above the 30
+minutes the specification allows. The loop bench
 therefore uses the two-run form, and prints its own steps per second and the estimate of the full run:
 
 1. The settling run holds the reference receiver and the TDC as transistors and the logic in
@@ -124,9 +142,9 @@ therefore uses the two-run form, and prints its own steps per second and the est
    (`benches/loop/dco_divider_stand_in.v`, Icarus in `d_cosim`) fitted by the same bench at its corner.
    It starts from stored calibration at 1.2 GHz with spread on and a 400 ps reference phase step. The
    stored gain is the one fitted on the TDC, marked as coming from a settled lock. The run stops 36
-   reference cycles after the lock flag rises (at most 110 cycles), and `settling_locked` is judged on
-   the cancelled error (the reference-to-divider time error less e_q times the output period) over the
-   last 32 cycles.
+   reference cycles after the lock flag rises, or once the 2 us after the step are logged if that is
+   later (at most 110 cycles), and `settling_locked` is judged on the cancelled error (the
+   reference-to-divider time error less e_q times the output period) over the last 32 cycles.
 2. The transistor run holds every analog block as transistors, starts at the settled code, and runs
    one closing cycle and ten cycles in lock. The divider runs from power-up, and each of its edges
    opens a TDC window that only a reference edge closes, so the run pauses at the first divider edge
@@ -138,6 +156,13 @@ therefore uses the two-run form, and prints its own steps per second and the est
    every division must count the modulus the logic sent (`transistor_count_errors`), and after the
    400 ps step at cycle 3 the DAC code must move the way the first reading in range asks
    (`transistor_sign_ok`). It also gives `power_mw`.
+3. The model run repeats the settling run in Icarus (`benches/loop/settling_model.sv`) with the same
+   logic, stand-in and configuration, and the model's TDC (ideal, with the fitted step) in place of the
+   receiver and the transistor TDC. Its reference is moved, at most three times, until its first cycle
+   starts as far from its settled level as the settling run's did, because the two TDCs lock at
+   different offsets. `agree_pct` is the rms difference of the two cancelled-error trajectories over
+   the 2 us after the step, each taken from its own settled level, in percent of the rms of the
+   settling run's response.
 
 `locked` is 1 only when both runs pass. The bench runs at tt, ss and ff. The logic's start sequence
 (two serial divisions, 41 edges) depends on nothing analog, so those edges are clocked through at 2 GHz
