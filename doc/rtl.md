@@ -108,7 +108,7 @@ The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g ro
 
 The earlier a = 23/64 and Kf = 58 put the model's -3 dB point at 0.723, 0.911 and 1.230 MHz for loop-gain errors of -20%, 0 and +25% (`make model-response` with K2 numerator 66200, from the model). The ratio of the outer two, 1.70, is wider than the 1.67 of the limits, so no K2 fits both. The model behaves like a discrete loop with about two reference periods of delay, in which a lower Kf narrows that ratio and a higher pole keeps the peaking at -20% under 2 dB. With the present values that calculation gives 0.757 to 1.239 MHz and at most 1.86 dB. The higher pole passes more of the shaped TDC error above the loop bandwidth, which the jitter budget has to carry.
 
-The figures below come from `make model-response`, run on the model around `devspread_top` with its configuration written over APB (default oscillator table, 30 ps TDC, 1.2 GHz, spread off) with K2 numerator 83000. A loop-gain error is made by storing Kdco that much too low. The -3 dB point is interpolated between tones 0.1 MHz apart, so it is good to about 1%, and the -20% point lies within that of the lower limit. Before the model wrapped the top, the same run gave 0.750, 0.952 and 1.243 MHz, because the loop then started a few cycles earlier against the tones.
+The figures below come from `make model-response`, run on the model around `devspread_top` with its configuration written over APB (default oscillator table, 30 ps TDC, 1.2 GHz, spread off) with K2 numerator 83000. A loop-gain error is made by storing Kdco that much too low. The -3 dB point is interpolated between tones 0.1 MHz apart, so it is good to about 1%, and the -20% point lies within that of the lower limit. Before the model wrapped the top, the same run gave 0.750, 0.952 and 1.243 MHz, because the loop then started a few cycles earlier against the tones. The table comes from commit c9dac57. At commit 8f84bf7, after the carry-save rework of the datapath, the same run gives 0.751, 0.948 and 1.236 MHz with 1.71, 1.47 and 1.34 dB.
 
 | Loop-gain error | -3 dB point | Peaking |
 |---|---|---|
