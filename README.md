@@ -60,7 +60,7 @@ logged cycles the cancelled error stayed within -46.8 and +46.1 ps (tt), -24.3 a
 -17.9 and +19.7 ps (ff) of its mean. The DAC code settled at 562 in band 3 at tt (fitted gain
 348.8 kHz per LSB, TDC step 25.0 ps), at 525 in band 2 at ss (327.1 kHz per LSB, 33.6 ps) and at
 707 in band 5 at ff (338.5 kHz per LSB, 19.8 ps). The lock transient of the tt
-settling run at commit 556acf7 is `doc/plots/lock_transient.png`.
+settling run is `doc/plots/lock_transient.png` (drawn by `scripts/plot_lock.py` from its loop log).
 (c) Readings before the step within 0.030 (tt), 0.101 (ss) and 0.092 (ff) output periods of the
 target, the predicted divider edge 2.9, 0.1 and 7.1 ps from the simulated one, every one of the 7
 divisions counted the modulus the logic sent, and after the 400 ps step (reading -0.45, -0.67 and
