@@ -10,8 +10,8 @@ xresetdelay2 reset_mid vss vss vdd vdd reset_b sky130_fd_sc_hd__buf_1
 * open window
 * the xor's stacked hvt pull-up leaves a slow tail on a heavy load, which moved the stop edge of short windows,
 * so a buffer drives the window gate and the timer instead
-xdiffer ref_set div_set vss vss vdd vdd differ sky130_fd_sc_hd__xor2_1
-xopen differ vss vss vdd vdd open sky130_fd_sc_hd__buf_4
+xdiffer ref_set div_set vss vss vdd vdd differ sky130_fd_sc_hd__xor2_1 $ smallest xor, its only load is the buffer
+xopen differ vss vss vdd vdd open sky130_fd_sc_hd__buf_4 $ x4 for the gate's 15 um of inputs and the timer in one fast edge
 xlive_b open reset_b vss vss vdd vdd live_b sky130_fd_sc_hd__nand2_1
 xlive live_b vss vss vdd vdd live sky130_fd_sc_hd__inv_1
 

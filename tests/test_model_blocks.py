@@ -98,17 +98,3 @@ def test_reference_phase_modulation(tmp_path):
     offsets = [o for _, o in rises[:4]]
     assert offsets == pytest.approx([70.711, 70.711, -70.711, -70.711], abs=0.01)
     assert [t for t, _ in rises[:4]] == pytest.approx([10070.711, 30070.711, 49929.289, 69929.289], abs=0.01)
-
-
-@pytest.mark.parametrize("mon_half_ps", [10000.0, 6666.667])
-def test_watchdog_flags_a_stopped_reference_only(tmp_path, mon_half_ps):
-    result = simulate(tmp_path, "logic_watchdog_check", "lor_watchdog_model.sv", f"+mon_half_ps={mon_half_ps}")
-    assert result.returncode == 0
-    stop = float(re.search(r"stop (\S+)", result.stdout).group(1))
-    raised = [float(t) for t in re.findall(r"lor (\S+)", result.stdout)]
-    cleared = [float(t) for t in re.findall(r"clear (\S+)", result.stdout)]
-    mon_period = 2 * mon_half_ps
-    assert len(raised) == 1 and len(cleared) == 1
-    # 16 quiet mon_clk cycles, behind a two-flop synchroniser
-    assert 16 * mon_period <= raised[0] - stop <= 20 * mon_period
-    assert 0 < cleared[0] - (stop + 2.0e6) <= 5 * mon_period

@@ -1,5 +1,7 @@
 `timescale 1ps/1fs
 // the settling run with the model's tdc in place of the receiver and the transistor tdc
+// the controller is instantiated here, because Icarus misreads the co-simulation wrapper's nested
+// automatic functions in its configuration reader; its log rows follow the wrapper's exactly
 module settling_model;
 
   real first_edge_ps, reference_delay_ps, step_ps, preclock_ps;
