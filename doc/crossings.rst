@@ -6,7 +6,7 @@ supply and temperature together. The specification's ranges also allow their cro
 block's shortest bench is run once outside CI at the four below. The runs are plain decks or the
 blocks' own bench scripts, built by the make targets named in the results. The headers come from
 ``benches/corner_header.sh`` with the temperature, the supply or the resistor and capacitor corner
-edited by ``sed`` (``mk/crossings.mk``, and ``benches/div_header.sh`` for the divider).
+edited by ``sed`` (``mk/crossings.mk``, and ``benches/div/div_header.sh`` for the divider).
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ on the pending list (``signoff/pending``).
        has its -3 dB point at 1.31 to 1.43 MHz.
      - high
      - Loop designed in discrete time: fn 0.30 MHz, zeta 1.1, Kf 58, pole at 8.1 MHz (a = 23/64).
-     - Model bench (``benches/model.py``) bw_mhz and peaking_db, worst of 0.8 and 1.2 GHz with spread and
+     - Model bench (``benches/model/model.py``) bw_mhz and peaking_db, worst of 0.8 and 1.2 GHz with spread and
        N = 24 without, in the signoff run of ``.ci/run`` (model fitted on schematic block runs): 0.954,
        0.916 and 0.888 MHz and 1.48, 1.56 and 1.54 dB at tt, ss and ff. ``make model-response`` on the
        default table: 0.751, 0.948 and 1.236 MHz at loop-gain errors of -20%, 0 and +25% (see RV-8).
@@ -249,7 +249,7 @@ are below. Where a fix is not complete, its row stands on the pending list.
      - high
      - Two-flop reset synchronisers in every clock domain; divisions held in load through START.
      - Icarus reset test sweeping the release across a falling edge from -1 to +1 ns in 50 ps steps
-       (``benches/logic_reset.sv``), with ``ref_clk`` held still too, and the top's release (bypass
+       (``benches/logic/logic_reset.sv``), with ``ref_clk`` held still too, and the top's release (bypass
        released at the same edge every time).
    * - RV-8
      - With the latency as built the -3 dB point leaves 1.25 MHz at +16% of loop gain, and the

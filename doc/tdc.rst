@@ -44,7 +44,7 @@ failure note on the window gate's tail).
 Testbench
 ---------
 
-The tdc bench (``benches/tdc.sh``) runs the whole TDC with the reference through 50 ohm and the
+The tdc bench (``benches/tdc/tdc.sh``) runs the whole TDC with the reference through 50 ohm and the
 divider edge through a kit buffer, and takes 256 readings of a window that ramps by 3 ps a cycle from
 1.5 ns with a fixed-seed dither of up to 40 ps. It prints ``step_ps`` (the inverse slope of a line
 through code against window), ``shaping_db_dec`` (the slope of the first-order shaper plus white

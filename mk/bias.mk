@@ -19,26 +19,26 @@ define bias_deck
 	grep -E '^[a-z0-9_]+ = ' $(BIAS_BUILD)/$(1)/run.log | tee $(BIAS_BUILD)/$(1)/result.txt
 endef
 
-bias-startup-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/bias.sp
-	$(call bias_deck,startup-$*,benches/bias.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
+bias-startup-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/bias/bias.sp
+	$(call bias_deck,startup-$*,benches/bias/bias.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
 	grep -q '^startup_us' $(BIAS_BUILD)/startup-$*/result.txt
 
-bias-dac-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac.sp
-	$(call bias_deck,dac-$*,benches/dac.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
+bias-dac-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac/dac.sp
+	$(call bias_deck,dac-$*,benches/dac/dac.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
 	grep -q '^dnl_lsb' $(BIAS_BUILD)/dac-$*/result.txt
 
-bias-carry-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac_glitch.sp
-	$(call bias_deck,carry-$*,benches/dac_glitch.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
+bias-carry-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac/dac_glitch.sp
+	$(call bias_deck,carry-$*,benches/dac/dac_glitch.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
 	grep -q '^carry_error_fc' $(BIAS_BUILD)/carry-$*/result.txt
 
-bias-buffer-%: circuits/clk_buffer.spice benches/clk_buffer.sp
-	$(call bias_deck,buffer-$*,benches/clk_buffer.sp,$*,,circuits/clk_buffer.spice)
+bias-buffer-%: circuits/clk_buffer.spice benches/osc/clk_buffer.sp
+	$(call bias_deck,buffer-$*,benches/osc/clk_buffer.sp,$*,,circuits/clk_buffer.spice)
 	grep -q '^duty_pct' $(BIAS_BUILD)/buffer-$*/result.txt
 
 # dac mismatch at tt, one fixed seed a sample, as the dac row's samples
 bias-mismatch: $(addprefix bias-mismatch-,$(BIAS_SEEDS))
 	grep -H '^dnl_lsb' $(BIAS_BUILD)/mismatch-*/result.txt
 
-bias-mismatch-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac.sp
-	$(call bias_deck,mismatch-$*,benches/dac.sp,tt,| sed 's/MC_MM_SWITCH=0/MC_MM_SWITCH=1/; s/seed=1/seed=$*/',circuits/bias_gen.spice circuits/dco_dac.spice)
+bias-mismatch-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac/dac.sp
+	$(call bias_deck,mismatch-$*,benches/dac/dac.sp,tt,| sed 's/MC_MM_SWITCH=0/MC_MM_SWITCH=1/; s/seed=1/seed=$*/',circuits/bias_gen.spice circuits/dco_dac.spice)
 	grep -q '^dnl_lsb' $(BIAS_BUILD)/mismatch-$*/result.txt

@@ -26,17 +26,17 @@ define cross_deck
 	grep -E '^[a-z0-9_{}]+ = ' $(CROSS_BUILD)/$(1)/run.log | tee $(CROSS_BUILD)/$(1)/result.txt
 endef
 
-$(addprefix dac-cross-,$(CROSSINGS)): dac-cross-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac.sp
-	$(call cross_deck,dac-$*,benches/dac.sp,$*,circuits/bias_gen.spice circuits/dco_dac.spice)
+$(addprefix dac-cross-,$(CROSSINGS)): dac-cross-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac/dac.sp
+	$(call cross_deck,dac-$*,benches/dac/dac.sp,$*,circuits/bias_gen.spice circuits/dco_dac.spice)
 	grep -q '^dnl_lsb = ' $(CROSS_BUILD)/dac-$*/result.txt
 	grep -q '^carry_fc = ' $(CROSS_BUILD)/dac-$*/result.txt
 
 $(addprefix dac-glitch-cross-,$(CROSSINGS)): dac-glitch-cross-%: circuits/bias_gen.spice circuits/dco_dac.spice \
-	  benches/dac_glitch.sp
-	$(call cross_deck,dac-glitch-$*,benches/dac_glitch.sp,$*,circuits/bias_gen.spice circuits/dco_dac.spice)
+	  benches/dac/dac_glitch.sp
+	$(call cross_deck,dac-glitch-$*,benches/dac/dac_glitch.sp,$*,circuits/bias_gen.spice circuits/dco_dac.spice)
 	grep -q '^carry_error_fc = ' $(CROSS_BUILD)/dac-glitch-$*/result.txt
 
 # duty, delay and power at 0.8, 1.0 and 1.2 GHz
-$(addprefix buffer-cross-,$(CROSSINGS)): buffer-cross-%: circuits/clk_buffer.spice benches/clk_buffer.sp
-	$(call cross_deck,buffer-$*,benches/clk_buffer.sp,$*,circuits/clk_buffer.spice)
+$(addprefix buffer-cross-,$(CROSSINGS)): buffer-cross-%: circuits/clk_buffer.spice benches/osc/clk_buffer.sp
+	$(call cross_deck,buffer-$*,benches/osc/clk_buffer.sp,$*,circuits/clk_buffer.spice)
 	test $$(grep -c '^duty_pct = ' $(CROSS_BUILD)/buffer-$*/result.txt) -eq 3

@@ -4,6 +4,7 @@
 MODELBENCH_CORNERS := tt ss ff
 MODELBENCH_LEAVES := $(addprefix circuits/,$(addsuffix .spice,ref_receiver tdc_window gro tdc_counter \
   dco_ring dco_bank dco_dac bias_gen div23 div_retime mon_prescaler clk_buffer))
+MODELBENCH_SOURCES := benches/model/model.py benches/model/model_bench.sv benches/fits.py
 
 modelbench-test:
 	$(PYTHON) -m pytest -q tests/test_model_bench_fit.py
@@ -19,15 +20,15 @@ $(BUILD)/modelbench/cells.spice: $(MODELBENCH_LEAVES)
 # the command bench as signoff runs it, one folder a corner
 modelbench: $(addprefix modelbench-,$(MODELBENCH_CORNERS))
 
-modelbench-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice benches/model.py benches/model_bench.sv
+modelbench-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice $(MODELBENCH_SOURCES)
 	set -o pipefail; SIGNOFF_HEADER=$(abspath $<) SIGNOFF_NETLIST=$(abspath $(BUILD)/modelbench/cells.spice) \
 	  SIGNOFF_DIR=$(abspath $(BUILD)/modelbench/$*/run) SIGNOFF_CORNER=$* \
-	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model.py | tee $(BUILD)/modelbench/$*/result.txt
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model/model.py | tee $(BUILD)/modelbench/$*/result.txt
 
 # the same bench with the monitor's depth window, 8.2 ms of model time a case
 modelbench-depth: $(addprefix modelbench-depth-,$(MODELBENCH_CORNERS))
 
-modelbench-depth-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice benches/model.py benches/model_bench.sv
+modelbench-depth-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice $(MODELBENCH_SOURCES)
 	set -o pipefail; SIGNOFF_HEADER=$(abspath $<) SIGNOFF_NETLIST=$(abspath $(BUILD)/modelbench/cells.spice) \
 	  SIGNOFF_DIR=$(abspath $(BUILD)/modelbench/$*/depth) SIGNOFF_CORNER=$* \
-	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model.py --depth | tee $(BUILD)/modelbench/$*/depth.txt
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model/model.py --depth | tee $(BUILD)/modelbench/$*/depth.txt

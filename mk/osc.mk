@@ -14,7 +14,7 @@ $(addprefix osc-,$(OSC_CORNERS)): osc-%:
 	benches/corner_header.sh $* > $(BUILD)/osc/$*/header.spice
 	cat $(wildcard $(addprefix circuits/,$(addsuffix .spice,$(OSC_CELLS)))) > $(BUILD)/osc/$*/cells.spice
 	set -o pipefail; SIGNOFF_HEADER=$(BUILD)/osc/$*/header.spice SIGNOFF_NETLIST=$(BUILD)/osc/$*/cells.spice \
-	  SIGNOFF_DIR=$(BUILD)/osc/$*/run SIGNOFF_CORNER=$* bash benches/osc.sh | tee $(BUILD)/osc/$*/figures.txt
+	  SIGNOFF_DIR=$(BUILD)/osc/$*/run SIGNOFF_CORNER=$* bash benches/osc/osc.sh | tee $(BUILD)/osc/$*/figures.txt
 
 # frequency against code near 1.2 GHz at tt, with the dco's own power
 osc-slope:
@@ -23,7 +23,7 @@ osc-slope:
 	cat $(wildcard $(addprefix circuits/,$(addsuffix .spice,$(OSC_CELLS)))) > $(BUILD)/osc/slope/cells.spice
 	set -o pipefail; OSC_BAND=3 OSC_CODES="576 608 640 672 704" SIGNOFF_HEADER=$(BUILD)/osc/slope/header.spice \
 	  SIGNOFF_NETLIST=$(BUILD)/osc/slope/cells.spice SIGNOFF_DIR=$(BUILD)/osc/slope/run \
-	  bash benches/osc_slope.sh | tee $(BUILD)/osc/slope/figures.txt
+	  bash benches/osc/osc_slope.sh | tee $(BUILD)/osc/slope/figures.txt
 
 # crossings of the specification's ranges, run once outside signoff, with the headers of mk/crossings.mk
 $(addprefix osc-,$(CROSSINGS)): osc-%:
@@ -31,4 +31,4 @@ $(addprefix osc-,$(CROSSINGS)): osc-%:
 	benches/corner_header.sh $(CROSS_PROCESS_$*) | sed $(CROSS_EDIT_$*) > $(BUILD)/osc/$@/header.spice
 	cat $(wildcard $(addprefix circuits/,$(addsuffix .spice,$(OSC_CELLS)))) > $(BUILD)/osc/$@/cells.spice
 	set -o pipefail; SIGNOFF_HEADER=$(BUILD)/osc/$@/header.spice SIGNOFF_NETLIST=$(BUILD)/osc/$@/cells.spice \
-	  SIGNOFF_DIR=$(BUILD)/osc/$@/run SIGNOFF_CORNER=$@ bash benches/osc.sh | tee $(BUILD)/osc/$@/figures.txt
+	  SIGNOFF_DIR=$(BUILD)/osc/$@/run SIGNOFF_CORNER=$@ bash benches/osc/osc.sh | tee $(BUILD)/osc/$@/figures.txt

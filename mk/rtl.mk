@@ -1,7 +1,8 @@
 RTL_SOURCES    := $(sort $(wildcard rtl/*.sv))
 COSIM_DIR      := $(BUILD)/cosim
 COSIM_LIBRARY  := $(COSIM_DIR)/devspread_cosim.so
-NGSPICE_SHIM   := /usr/local/share/ngspice/scripts/src
+NGSPICE        := $(shell command -v ngspice)
+NGSPICE_SHIM   := $(if $(NGSPICE),$(abspath $(dir $(realpath $(NGSPICE)))../share/ngspice/scripts/src))
 VERILATOR_LINT := verilator --lint-only -Wall -Wno-UNUSEDSIGNAL
 
 .PHONY: cosim rtl-lint rtl-test logic-timing
@@ -14,7 +15,9 @@ cosim: $(COSIM_LIBRARY)
 # in its own folder and renames the library into place, so parallel builds do not
 # collide.
 $(COSIM_LIBRARY): cosim/devspread_cosim.sv $(RTL_SOURCES) mk/rtl.mk
-	@set -e; mkdir -p $(COSIM_DIR); \
+	@set -e; test -d "$(NGSPICE_SHIM)" || { echo "cosim: no ngspice shim sources at '$(NGSPICE_SHIM)'" \
+	    "(ngspice on PATH: '$(NGSPICE)')" >&2; exit 1; }; \
+	mkdir -p $(COSIM_DIR); \
 	work=$$(mktemp -d $(abspath $(COSIM_DIR))/build-XXXXXX); \
 	mkdir -p $$work/src; \
 	cp -r $(NGSPICE_SHIM)/ngspice $(NGSPICE_SHIM)/verilator_main.cpp $$work/src/; \
@@ -43,4 +46,4 @@ rtl-test:
 
 # setup slack of devspread_ctrl at ss, 100 C, 1.60 V with a 5% late derate
 logic-timing:
-	bash benches/logic_timing.sh $(BUILD)/logic-timing devspread_ctrl $(filter-out rtl/devspread_top.sv,$(RTL_SOURCES))
+	bash benches/logic/logic_timing.sh $(BUILD)/logic-timing devspread_ctrl $(filter-out rtl/devspread_top.sv,$(RTL_SOURCES))

@@ -2,7 +2,7 @@
 
 TDC_CORNERS := tt ss ff
 TDC_LEAVES := circuits/ref_receiver.spice circuits/tdc_window.spice circuits/gro.spice circuits/tdc_counter.spice
-TDC_SOURCES := $(TDC_LEAVES) circuits/tdc.spice benches/tdc_bench.py benches/tdc_measure.py measure/spectrum.py
+TDC_SOURCES := $(TDC_LEAVES) circuits/tdc.spice benches/tdc/tdc_bench.py benches/tdc/tdc_measure.py measure/spectrum.py
 
 
 tdc-test:
@@ -28,39 +28,39 @@ $(BUILD)/tdc/ff-hot/header.spice: benches/corner_header.sh
 # the command bench as signoff runs it, one folder a corner
 tdc-bench: $(addprefix tdc-bench-,$(TDC_CORNERS))
 
-tdc-bench-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc.sh
+tdc-bench-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc/tdc.sh
 	set -o pipefail; SIGNOFF_HEADER=$(abspath $(BUILD)/tdc/$*/header.spice) SIGNOFF_NETLIST=$(abspath $(BUILD)/tdc/cells.spice) \
-	  SIGNOFF_DIR=$(abspath $(BUILD)/tdc/$*) bash benches/tdc.sh | tee $(BUILD)/tdc/$*/result.txt
+	  SIGNOFF_DIR=$(abspath $(BUILD)/tdc/$*) bash benches/tdc/tdc.sh | tee $(BUILD)/tdc/$*/result.txt
 
 # 37 ps sweep from 0.5 to 6 ns, div-first windows and the over-range cases
 tdc-sweep: $(addprefix tdc-sweep-,$(TDC_CORNERS))
 
 tdc-sweep-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
-	set -o pipefail; $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	set -o pipefail; $(PYTHON) benches/tdc/tdc_bench.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/sweep-$* --stimulus sweep | tee $(BUILD)/tdc/sweep-$*.txt
 
 # short stimulus at the two crossings, one folder each
 tdc-crossings: tdc-crossing-ss-cold tdc-crossing-ff-hot
 
 tdc-crossing-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
-	set -o pipefail; $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	set -o pipefail; $(PYTHON) benches/tdc/tdc_bench.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/crossing-$* --stimulus short | tee $(BUILD)/tdc/crossing-$*.txt
 
 # state order over one ring period, read by the decoder's test
-tdc-sequence: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc_sequence.py
-	$(PYTHON) benches/tdc_sequence.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
+tdc-sequence: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES) benches/tdc/tdc_sequence.py
+	$(PYTHON) benches/tdc/tdc_sequence.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/sequence --out tests/cases/gro_state_sequence.txt
 
 # unshaped error of the gated ring at restart, against a free-running copy, one folder a corner
 tdc-restart: $(addprefix tdc-restart-,$(TDC_CORNERS))
 
-tdc-restart-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice benches/gro_restart.py
-	set -o pipefail; $(PYTHON) benches/gro_restart.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
+tdc-restart-%: $(BUILD)/tdc/%/header.spice $(BUILD)/tdc/cells.spice benches/tdc/gro_restart.py
+	set -o pipefail; $(PYTHON) benches/tdc/gro_restart.py --header $(BUILD)/tdc/$*/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/restart-$* | tee $(BUILD)/tdc/restart-$*.txt
 
 # output and inner-node capacitance of a held stage at tt
-tdc-nodes: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice benches/gro_nodes.py
-	set -o pipefail; $(PYTHON) benches/gro_nodes.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
+tdc-nodes: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice benches/tdc/gro_nodes.py
+	set -o pipefail; $(PYTHON) benches/tdc/gro_nodes.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	  --run $(BUILD)/tdc/nodes | tee $(BUILD)/tdc/nodes.txt
 
 # 24 ramp readings at tt as the bench takes them, with the default sparse solver, and with the pacer's step halved
@@ -70,7 +70,7 @@ tdc-solver: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
 	  IFS=';' read -ra cases <<< "$$pair"; \
 	  for case in "$${cases[@]}"; do \
 	    IFS='|' read name flag value <<< "$$case"; \
-	    $(PYTHON) benches/tdc_bench.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
+	    $(PYTHON) benches/tdc/tdc_bench.py --header $(BUILD)/tdc/tt/header.spice --netlist $(BUILD)/tdc/cells.spice \
 	      --run $(BUILD)/tdc/solver-$$name --stimulus ramp --cycles 24 $${flag:+"$$flag" "$$value"} > $(BUILD)/tdc/solver-$$name.txt & \
 	  done; wait; \
 	done

@@ -58,7 +58,7 @@ def linear_rise(start, duration, level=BASE):
 
 def test_bias_known_delays(tmp_path):
     # a 1 us linear rise crosses 5% after 50 ns, 10% would give 100 ns
-    output = run(tmp_path, "bias.sp", bias_netlist(linear_rise(FAST_SUPPLY + 0.8e-6, 1e-6),
+    output = run(tmp_path, "bias/bias.sp", bias_netlist(linear_rise(FAST_SUPPLY + 0.8e-6, 1e-6),
                                                    linear_rise(95e-6, 10e-9)))
     fast, slow = figures(output, "startup_us")
     assert fast == pytest.approx(0.85, abs=0.005)
@@ -66,7 +66,7 @@ def test_bias_known_delays(tmp_path):
 
 
 def test_bias_current_before_supply_counts_zero(tmp_path):
-    output = run(tmp_path, "bias.sp", bias_netlist(linear_rise(FAST_SUPPLY + 0.2e-6, 10e-9),
+    output = run(tmp_path, "bias/bias.sp", bias_netlist(linear_rise(FAST_SUPPLY + 0.2e-6, 10e-9),
                                                    linear_rise(60e-6, 10e-9)))
     fast, slow = figures(output, "startup_us")
     assert fast == pytest.approx(0.2005, abs=0.002)
@@ -76,18 +76,18 @@ def test_bias_current_before_supply_counts_zero(tmp_path):
 def test_bias_takes_the_last_rise(tmp_path):
     dip = (f"0 0 {FAST_SUPPLY + 0.2e-6:.9g} 0 {FAST_SUPPLY + 0.21e-6:.9g} {BASE} {FAST_SUPPLY + 0.5e-6:.9g} {BASE} "
            f"{FAST_SUPPLY + 0.51e-6:.9g} 0 {FAST_SUPPLY + 1.2e-6:.9g} 0 {FAST_SUPPLY + 1.21e-6:.9g} {BASE} 112u {BASE}")
-    output = run(tmp_path, "bias.sp", bias_netlist(dip, linear_rise(95e-6, 10e-9)))
+    output = run(tmp_path, "bias/bias.sp", bias_netlist(dip, linear_rise(95e-6, 10e-9)))
     assert figures(output, "startup_us")[0] == pytest.approx(1.2005, abs=0.002)
 
 
 def test_bias_no_start_prints_no_figure(tmp_path):
-    output = run(tmp_path, "bias.sp", bias_netlist("0 0 112u 0", linear_rise(95e-6, 10e-9)))
+    output = run(tmp_path, "bias/bias.sp", bias_netlist("0 0 112u 0", linear_rise(95e-6, 10e-9)))
     assert len(figures(output, "startup_us")) == 1
     assert "no start-up on the fast ramp" in output
 
 
 def test_bias_reversed_current_prints_no_figure(tmp_path):
-    output = run(tmp_path, "bias.sp", bias_netlist(linear_rise(FAST_SUPPLY + 0.5e-6, 10e-9, -BASE),
+    output = run(tmp_path, "bias/bias.sp", bias_netlist(linear_rise(FAST_SUPPLY + 0.5e-6, 10e-9, -BASE),
                                                    linear_rise(95e-6, 10e-9, -BASE)))
     assert figures(output, "startup_us") == []
 
@@ -95,7 +95,7 @@ def test_bias_reversed_current_prints_no_figure(tmp_path):
 def test_bias_missing_probe_prints_no_figure(tmp_path):
     netlist = bias_netlist(linear_rise(FAST_SUPPLY + 0.5e-6, 10e-9), linear_rise(95e-6, 10e-9))
     netlist = netlist.replace("vsense_slow iout_slow 0 0", "rprobe_slow iout_slow 0 1")
-    output = run(tmp_path, "bias.sp", netlist)
+    output = run(tmp_path, "bias/bias.sp", netlist)
     assert len(figures(output, "startup_us")) == 1
 
 
@@ -139,7 +139,7 @@ def with_dnl(targets):
 
 
 def test_dac_ideal_currents(tmp_path):
-    output = run(tmp_path, "dac.sp", dac_netlist(binary({})))
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(binary({})))
     assert figures(output, "dnl_lsb")[0] < 1e-6
     assert figures(output, "iout_code0_ma")[0] == pytest.approx(1.6, rel=1e-6)
     assert figures(output, "iout_code512_ma")[0] == pytest.approx((BASE + 512 * UNIT) * 1e3, rel=1e-6)
@@ -148,7 +148,7 @@ def test_dac_ideal_currents(tmp_path):
 
 def test_dac_known_carry_error(tmp_path):
     weights = binary({9: 0.5})
-    output = run(tmp_path, "dac.sp", dac_netlist(weights))
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(weights))
     assert figures(output, "dnl_carry_512")[0] == pytest.approx(expected_dnl(weights)[512], abs=1e-4)
     assert figures(output, "dnl_lsb")[0] == pytest.approx(0.4993, abs=1e-3)
 
@@ -158,22 +158,22 @@ def test_dac_picks_the_worst_carry_either_way(tmp_path, targets, carry):
     weights = with_dnl(targets)
     expected = expected_dnl(weights)
     assert max(expected, key=lambda c: abs(expected[c])) == carry
-    output = run(tmp_path, "dac.sp", dac_netlist(weights))
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(weights))
     assert figures(output, "dnl_lsb")[0] == pytest.approx(abs(expected[carry]), abs=1e-4)
 
 
 def test_dac_falling_output_prints_no_dnl(tmp_path):
-    output = run(tmp_path, "dac.sp", dac_netlist(binary({}), unit=-UNIT))
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(binary({}), unit=-UNIT))
     assert figures(output, "dnl_lsb") == []
 
 
 def test_dac_missing_bit_driver_fails(tmp_path):
-    output = run(tmp_path, "dac.sp", dac_netlist(binary({}), skip_bit=5))
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(binary({}), skip_bit=5))
     assert all(value > 1 for value in figures(output, "dnl_lsb"))
 
 
 def test_dac_missing_probe_prints_no_dnl(tmp_path):
-    output = run(tmp_path, "dac.sp", dac_netlist(binary({}), probe=False))
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(binary({}), probe=False))
     assert figures(output, "dnl_lsb") == []
 
 
@@ -196,7 +196,7 @@ rload vdd_buffer 0 1.8k
 
 
 def test_buffer_known_duty_delay_power(tmp_path):
-    output = run(tmp_path, "clk_buffer.sp", buffer_netlist())
+    output = run(tmp_path, "osc/clk_buffer.sp", buffer_netlist())
     assert figures(output, "frequency_ghz") == pytest.approx([0.8, 1.0, 1.2], rel=1e-3)
     assert figures(output, "duty_pct") == pytest.approx([45.0] * 3, abs=0.1)
     assert figures(output, "duty_in_pct") == pytest.approx([50.0] * 3, abs=0.1)
@@ -206,12 +206,12 @@ def test_buffer_known_duty_delay_power(tmp_path):
 
 
 def test_buffer_high_duty_is_not_mirrored(tmp_path):
-    output = run(tmp_path, "clk_buffer.sp", buffer_netlist(duty=0.58))
+    output = run(tmp_path, "osc/clk_buffer.sp", buffer_netlist(duty=0.58))
     assert figures(output, "duty_pct") == pytest.approx([58.0] * 3, abs=0.1)
 
 
 def test_buffer_stuck_output_prints_nothing(tmp_path):
-    output = run(tmp_path, "clk_buffer.sp", buffer_netlist(toggling=False))
+    output = run(tmp_path, "osc/clk_buffer.sp", buffer_netlist(toggling=False))
     assert figures(output, "duty_pct") == []
     assert output.count("no clean edges") == 3
 
@@ -235,15 +235,15 @@ vsense iout 0 0
 
 @pytest.mark.parametrize("rise, fall", [(-30, -50), (-50, -30), (40, -10)])
 def test_carry_known_charge_errors(tmp_path, rise, fall):
-    output = run(tmp_path, "dac_glitch.sp", carry_netlist(rise, fall))
+    output = run(tmp_path, "dac/dac_glitch.sp", carry_netlist(rise, fall))
     assert figures(output, "carry_error_rise_fc") == pytest.approx([rise], abs=0.5)
     assert figures(output, "carry_error_fall_fc") == pytest.approx([fall], abs=0.5)
     assert figures(output, "carry_error_fc") == pytest.approx([max(abs(rise), abs(fall))], abs=0.5)
 
 
 def test_carry_without_step_prints_nothing(tmp_path):
-    assert figures(run(tmp_path, "dac_glitch.sp", carry_netlist(-30, -50, step=0)), "carry_error_fc") == []
+    assert figures(run(tmp_path, "dac/dac_glitch.sp", carry_netlist(-30, -50, step=0)), "carry_error_fc") == []
 
 
 def test_carry_reversed_step_prints_nothing(tmp_path):
-    assert figures(run(tmp_path, "dac_glitch.sp", carry_netlist(-30, -50, step=-UNIT)), "carry_error_fc") == []
+    assert figures(run(tmp_path, "dac/dac_glitch.sp", carry_netlist(-30, -50, step=-UNIT)), "carry_error_fc") == []

@@ -17,7 +17,7 @@ bglitch 0 iout i = 1e-6 * ({rise_fc} * v(prise) + {fall_fc} * v(pfall) + {keyed_
 
 
 def test_carry_ideal_steps_read_their_ramp(tmp_path):
-    output = run(tmp_path, "dac.sp", carry_netlist())
+    output = run(tmp_path, "dac/dac.sp", carry_netlist())
     for carry in (256, 512, 768):
         assert figures(output, f"carry_{carry}_rise_fc") == pytest.approx([-RAMP_FC], abs=0.005)
         assert figures(output, f"carry_{carry}_fall_fc") == pytest.approx([RAMP_FC], abs=0.005)
@@ -26,7 +26,7 @@ def test_carry_ideal_steps_read_their_ramp(tmp_path):
 
 @pytest.mark.parametrize("rise, fall", [(-30, 20), (20, -30), (12, 25)])
 def test_carry_known_charges_either_way(tmp_path, rise, fall):
-    output = run(tmp_path, "dac.sp", carry_netlist(rise, fall))
+    output = run(tmp_path, "dac/dac.sp", carry_netlist(rise, fall))
     for carry in (256, 512, 768):
         assert figures(output, f"carry_{carry}_rise_fc") == pytest.approx([rise - RAMP_FC], abs=0.02)
         assert figures(output, f"carry_{carry}_fall_fc") == pytest.approx([fall + RAMP_FC], abs=0.02)
@@ -34,17 +34,17 @@ def test_carry_known_charges_either_way(tmp_path, rise, fall):
 
 
 def test_carry_charge_stays_with_its_carry(tmp_path):
-    output = run(tmp_path, "dac.sp", carry_netlist(rise_fc=-8, keyed_fc=20))
+    output = run(tmp_path, "dac/dac.sp", carry_netlist(rise_fc=-8, keyed_fc=20))
     assert figures(output, "carry_256_rise_fc") == pytest.approx([12 - RAMP_FC], abs=0.02)
     assert figures(output, "carry_512_rise_fc") == pytest.approx([-8 - RAMP_FC], abs=0.02)
     assert figures(output, "carry_768_rise_fc") == pytest.approx([12 - RAMP_FC], abs=0.02)
 
 
 def test_carry_falling_output_prints_nothing(tmp_path):
-    output = run(tmp_path, "dac.sp", carry_netlist(unit=-UNIT))
+    output = run(tmp_path, "dac/dac.sp", carry_netlist(unit=-UNIT))
     assert figures(output, "carry_fc") == []
     assert output.count("no carry step") == 3
 
 
 def test_carry_missing_probe_prints_nothing(tmp_path):
-    assert figures(run(tmp_path, "dac.sp", carry_netlist(probe=False)), "carry_fc") == []
+    assert figures(run(tmp_path, "dac/dac.sp", carry_netlist(probe=False)), "carry_fc") == []

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "div"))
 import div_bench
 from div_bench import BITS, COLUMNS, REFERENCE_PERIOD, count_cycles, coverage_gaps, main, record_stop, word_sequence
 

@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT / "benches" / "loop"), str(ROOT / "benches"), str(ROOT)]
 
+import fits  # noqa: E402
 import loop  # noqa: E402
+from measure import ring  # noqa: E402
 
 VDD = 1.8
 
@@ -31,10 +33,10 @@ def on_grid(t_grid, t, v):
 
 
 def edges_pair(offset):
-    ref_edges = [10e-9 + k * loop.T_REF for k in range(4)]
+    ref_edges = [10e-9 + k * fits.T_REF for k in range(4)]
     div_edges = [edge + offset for edge in ref_edges]
     grid = np.linspace(0, 100e-9, 200001)
-    ref = on_grid(grid, *square(ref_edges, loop.T_REF / 2, 100e-9))
+    ref = on_grid(grid, *square(ref_edges, fits.T_REF / 2, 100e-9))
     div = on_grid(grid, *square(div_edges, 4e-9, 100e-9))
     return loop.edge_pairs(grid, ref, div, VDD), ref_edges
 
@@ -122,18 +124,18 @@ def test_correction_sign_skips_over_range_and_fails_without_a_reading():
     sign, first = loop.correction_sign(rows, 3)
     assert first["phi"] == 0.5
     assert sign == 1
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.correction_sign(rows_for([24] * 6), 3)
 
 
 def test_start_phase_in_and_out_of_lock():
     rows = rows_for([24] * 6, [3.0, 0.1, -0.2, 0.5, 0.3, 0.1])
     assert loop.start_phase(rows) == pytest.approx(-0.2)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.start_phase(rows_for([24] * 6, [0.0, 0.1, 0.3, 0.5, 0.3, 0.1]))
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.start_phase(rows_for([24] * 6, [0.0, -0.3, 0.1, 0.5, 0.3, 0.1]))
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.start_phase(rows_for([24] * 6, over=[0, 1, 0, 0, 0, 0]))
 
 
@@ -141,12 +143,12 @@ def test_start_phase_in_and_out_of_lock():
 def test_tdc_line_known_step_and_lock_lead(step, offset):
     leads = 1.2e-9 + 0.25e-9 * np.arange(13)
     codes = np.floor((leads - offset) / step + np.random.default_rng(3).uniform(0, 1, len(leads)))
-    fit = loop.tdc_line(leads, codes)
+    fit = fits.tdc_line(leads, codes)
     assert fit["step"] == pytest.approx(step, rel=0.02)
     # a lead that reads the target code is the target window plus the path's offset
-    assert fit["lock_lead"] == pytest.approx(loop.WINDOW_TARGET + offset, abs=0.5 * step)
-    with pytest.raises(loop.BenchError):
-        loop.tdc_line(leads, -codes)
+    assert fit["lock_lead"] == pytest.approx(fits.WINDOW_TARGET + offset, abs=0.5 * step)
+    with pytest.raises(fits.BenchError):
+        fits.tdc_line(leads, -codes)
 
 
 def test_mean_power_of_a_known_current():
@@ -155,12 +157,12 @@ def test_mean_power_of_a_known_current():
     assert loop.mean_power(t, current, VDD, 0, 100e-9) == pytest.approx(VDD * 3e-3, rel=1e-2)
     assert loop.mean_power(t, current, VDD, 60e-9, 100e-9) == pytest.approx(VDD * 4e-3, rel=1e-6)
     assert loop.mean_power(t, -current, VDD, 60e-9, 100e-9) < 0
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.mean_power(t, current, VDD, 200e-9, 300e-9)
 
 
 def test_cosim_log_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.read_cosim_log(tmp_path / "absent.csv")
     header = "cycle,phase,code,sign,over,e_q,phi,dac_code,band,modulus,g,lock,lol\n"
     good = "41,100,80,1,0,0.10,0.05,500,3,24,33.7,0,1\n"
@@ -168,10 +170,10 @@ def test_cosim_log_missing_or_garbled_fails(tmp_path):
     path.write_text(header + good)
     assert loop.read_cosim_log(path)[0]["modulus"] == 24
     path.write_text(header + good.replace("0.05", "x"))
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.read_cosim_log(path)
     path.write_text(header.replace("modulus", "word") + good)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.read_cosim_log(path)
 
 
@@ -227,13 +229,13 @@ def test_fit_oscillator_doubled_gain_and_falling_curve():
     double = loop.fit_oscillator(None, oscillator_runs(table, 680e3))
     assert double["kdco"] == pytest.approx(2 * single["kdco"], rel=1e-6)
     assert abs(double["code"] - 512) == pytest.approx(abs(single["code"] - 512) / 2, abs=1)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.fit_oscillator(None, oscillator_runs(table, -340e3))
 
 
 def test_fit_oscillator_without_divider_edges_fails():
     table = band_table(-1)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.fit_oscillator(None, oscillator_runs(table, 340e3, delay=None))
 
 
@@ -243,7 +245,7 @@ def ring_states():
     for word in range(1 << 15):
         stages = [(word >> k) & 1 for k in range(15)]
         try:
-            states.setdefault(loop.ring.ring_phase(stages), stages)
+            states.setdefault(ring.ring_phase(stages), stages)
         except ValueError:
             continue
     return states
@@ -254,9 +256,9 @@ STATES = ring_states()
 
 def tdc_traces(windows, step, offset, sign=1, skip_div=None):
     """Reference, divider and frozen readout traces of a TDC whose code is (window - offset)/step."""
-    sources = 5e-9 + np.arange(len(windows)) * loop.T_REF
-    grid = np.arange(0, sources[-1] + loop.T_REF, 10e-12)
-    ref = on_grid(grid, *square(sources, loop.T_REF / 2, grid[-1]))
+    sources = 5e-9 + np.arange(len(windows)) * fits.T_REF
+    grid = np.arange(0, sources[-1] + fits.T_REF, 10e-12)
+    ref = on_grid(grid, *square(sources, fits.T_REF / 2, grid[-1]))
     div_edges = [s + w for k, (s, w) in enumerate(zip(sources, windows)) if k != skip_div]
     div = on_grid(grid, *square(div_edges, 4e-9, grid[-1]))
     traces = {"ref_clk": ref, "div": div}
@@ -266,9 +268,9 @@ def tdc_traces(windows, step, offset, sign=1, skip_div=None):
     levels["over"] = np.zeros_like(grid)
     total = 0
     for k, (source, window) in enumerate(zip(sources, windows)):
-        total = (total + int(np.floor((window - offset) / step))) % loop.ring.FULL_SCALE
-        count, phase = divmod(total, loop.ring.PHASES)
-        held = grid >= source + loop.T_REF / 2
+        total = (total + int(np.floor((window - offset) / step))) % ring.FULL_SCALE
+        count, phase = divmod(total, ring.PHASES)
+        held = grid >= source + fits.T_REF / 2
         for stage, level in enumerate(STATES[phase]):
             levels[f"s{stage}"][held] = VDD * level
         for bit in range(5):
@@ -282,24 +284,24 @@ def test_tdc_codes_read_the_known_step_through_the_line(step):
     windows = [2.0e-9] * 4 + [1.5e-9 + 0.2e-9 * k for k in range(13)]
     offset = 0.2e-9
     t, traces, sources = tdc_traces(windows, step, offset)
-    leads, codes = loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+    leads, codes = fits.tdc_codes(t, traces, VDD, windows, sources, 4)
     assert leads == pytest.approx(windows[4:], abs=20e-12)
-    fit = loop.tdc_line(leads, codes)
+    fit = fits.tdc_line(leads, codes)
     assert fit["step"] == pytest.approx(step, rel=0.03)
-    assert fit["lock_lead"] == pytest.approx(loop.WINDOW_TARGET + offset, abs=step)
+    assert fit["lock_lead"] == pytest.approx(fits.WINDOW_TARGET + offset, abs=step)
 
 
 def test_tdc_codes_fail_on_a_wrong_sign_or_a_missing_edge():
     windows = [2.0e-9] * 4 + [1.5e-9 + 0.2e-9 * k for k in range(13)]
     t, traces, sources = tdc_traces(windows, 25e-12, 0.2e-9, sign=0)
-    with pytest.raises(loop.BenchError):
-        loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+    with pytest.raises(fits.BenchError):
+        fits.tdc_codes(t, traces, VDD, windows, sources, 4)
     t, traces, sources = tdc_traces(windows, 25e-12, 0.2e-9, skip_div=8)
-    with pytest.raises(loop.BenchError):
-        loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+    with pytest.raises(fits.BenchError):
+        fits.tdc_codes(t, traces, VDD, windows, sources, 4)
     t, traces, sources = tdc_traces(windows[:10], 25e-12, 0.2e-9)
-    with pytest.raises(loop.BenchError):
-        loop.tdc_codes(t, traces, VDD, windows, sources, 4)
+    with pytest.raises(fits.BenchError):
+        fits.tdc_codes(t, traces, VDD, windows, sources, 4)
 
 
 def loop_rows(cycles, start=loop.START_EDGES):
@@ -309,14 +311,14 @@ def loop_rows(cycles, start=loop.START_EDGES):
 
 def test_write_loop_log_indexes_rows_by_analog_cycle(tmp_path):
     cycles = 45
-    pairs = [(10e-9 + k * loop.T_REF, 12e-9 + k * loop.T_REF) for k in range(cycles)]
+    pairs = [(10e-9 + k * fits.T_REF, 12e-9 + k * fits.T_REF) for k in range(cycles)]
     rows = loop_rows(range(-2, cycles + 3))
     path = tmp_path / "loop_log.csv"
     assert loop.write_loop_log(path, rows, pairs) == cycles
     log = loop.lock.read_loop_log(path)
     assert list(log["cycle"]) == list(range(cycles))
     assert log["t_div"][3] - log["t_ref"][3] == pytest.approx(2e-9)
-    assert log["t_ref"][7] == pytest.approx(10e-9 + 7 * loop.T_REF)
+    assert log["t_ref"][7] == pytest.approx(10e-9 + 7 * fits.T_REF)
     assert list(log["dac_code"][:5]) == [500, 501, 502, 503, 504]
     assert log["e_q"][4] == pytest.approx(0.4)
     assert list(log["lock"][:5]) == [0, 0, 0, 1, 1]
@@ -324,7 +326,7 @@ def test_write_loop_log_indexes_rows_by_analog_cycle(tmp_path):
 
 def test_write_loop_log_fails_on_a_missing_edge(tmp_path):
     pairs = [(10e-9, 12e-9), (30e-9, None), (50e-9, 52e-9)]
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.write_loop_log(tmp_path / "loop_log.csv", loop_rows(range(3)), pairs)
 
 
@@ -358,14 +360,14 @@ def test_segment_figures_fail_without_edges():
     settings = [(3, 512), (3, 128)]
     t, osc, div = stepped_oscillator(settings, [1 / 1.2e9, 1 / 1.1e9])
     flat = np.where(t > loop.segment_bounds(2)[1][0], 0.0, osc)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.segment_figures(t, flat, div, VDD, settings)
 
 
 @pytest.mark.parametrize("offset", [1.7e-9, -0.9e-9])
 def test_pairs_of_edges_from_event_lists(offset):
-    ref_rises = [45e-9 + k * loop.T_REF for k in range(5)]
-    ref_falls = [edge + loop.T_REF / 2 for edge in ref_rises]
+    ref_rises = [45e-9 + k * fits.T_REF for k in range(5)]
+    ref_falls = [edge + fits.T_REF / 2 for edge in ref_rises]
     div_rises = [edge + offset for edge in ref_rises]
     pairs = loop.pairs_of_edges(ref_rises, ref_falls, div_rises)
     assert len(pairs) == 5
@@ -378,13 +380,13 @@ def test_model_edges_read_and_fail(tmp_path):
     ref_rises, ref_falls, div_rises = loop.read_model_edges(path)
     assert ref_rises == pytest.approx([45e-9], abs=1e-18) and ref_falls == pytest.approx([55e-9], abs=1e-18)
     assert div_rises == pytest.approx([46.5005e-9], abs=1e-18)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.read_model_edges(tmp_path / "absent.txt")
     path.write_text("ref_rise 45000.000\ndiv_rise 46500.500\nref_fall 55000.000\ndiv_rise four\n")
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.read_model_edges(path)
     path.write_text("ref_rise 45000.000\nref_fall 55000.000\n")
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(fits.BenchError):
         loop.read_model_edges(path)
 
 

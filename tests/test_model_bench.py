@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
 
 from measure.ring import total_phase  # noqa: E402
 import logic_response  # noqa: E402
@@ -22,7 +22,7 @@ def tdc_readings(tmp_path, windows, *plusargs):
     simulation = tmp_path / "tdc.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(simulation), "-s", "logic_tdc_check",
                     os.path.join(ROOT, "model", "tdc_model.sv"),
-                    os.path.join(ROOT, "benches", "logic_tdc_check.sv")], check=True)
+                    os.path.join(ROOT, "benches", "logic", "logic_tdc_check.sv")], check=True)
     listing = tmp_path / "windows.txt"
     listing.write_text("".join(f"{w}\n" for w in windows))
     result = subprocess.run(["vvp", "-n", str(simulation), f"+windows={listing}", *plusargs],
@@ -69,7 +69,7 @@ def copy_tree(tmp_path, rtl_from=None):
 
 def run_bench(tree, cases, tmp_path):
     environment = dict(os.environ, LOGIC_CASES=cases, SIGNOFF_DIR=str(tmp_path / "run"))
-    return subprocess.run(["bash", os.path.join(tree, "benches", "logic.sh")],
+    return subprocess.run(["bash", os.path.join(tree, "benches", "logic", "logic.sh")],
                           capture_output=True, text=True, env=environment)
 
 
@@ -199,8 +199,9 @@ def test_trace_reader_rejects_garbled_traces(tmp_path):
 
 @pytest.mark.parametrize("error", ["2", "-0.6", "fast"])
 def test_response_rejects_a_wrong_gain_error(tmp_path, error):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic_response.py"), "--gain-error", error,
-                             str(tmp_path / "absent.vvp"), str(tmp_path / "run")], capture_output=True, text=True)
+    script = os.path.join(ROOT, "benches", "logic", "logic_response.py")
+    result = subprocess.run([sys.executable, script, "--gain-error", error, str(tmp_path / "absent.vvp"),
+                             str(tmp_path / "run")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "bw_mhz" not in result.stdout
     # refused before any simulation is tried

@@ -9,10 +9,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT / "benches" / "model"), str(ROOT / "benches"), str(ROOT)]
 
 import model  # noqa: E402
-from loop import BenchError  # noqa: E402
+from fits import BenchError  # noqa: E402
 
 VDD = 1.8
 
@@ -444,8 +444,8 @@ def test_oscillator_deck_sets_each_run(tmp_path):
 
 def test_bench_fails_without_its_corner(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], capture_output=True, text=True,
-                            env=environment, cwd=tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "model.py")], capture_output=True,
+                            text=True, env=environment, cwd=tmp_path)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
     assert "bw_mhz =" not in result.stdout

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 def simulate(tmp_path, top, model, *plusargs):
     simulation = tmp_path / f"{top}.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(simulation), "-s", top,
-                    os.path.join(ROOT, "model", model), os.path.join(ROOT, "benches", f"{top}.sv")],
+                    os.path.join(ROOT, "model", model), os.path.join(ROOT, "benches", "logic", f"{top}.sv")],
                    check=True)
     return subprocess.run(["vvp", "-n", str(simulation), *plusargs], capture_output=True, text=True)
 

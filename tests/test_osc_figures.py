@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "osc"))
 sys.path.insert(0, str(ROOT))
 import osc_figures  # noqa: E402
 from measure.waveform import crossings  # noqa: E402

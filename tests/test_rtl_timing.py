@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "logic_timing.sh"
+SCRIPT = ROOT / "benches" / "logic" / "logic_timing.sh"
 
 # a falling-edge register feeds a rising-edge one directly, so its path has half a period
 DESIGN = """module tiny (input logic ref_clk, input logic rst_n, input logic [7:0] a,

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "tdc"))
 import gro_nodes  # noqa: E402
 import gro_restart as gr  # noqa: E402
 import tdc_measure as tm  # noqa: E402

@@ -12,7 +12,7 @@ cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sk
 input_hz=${DIV_INPUT_HZ:-1.35e9}
 sequence=${DIV_SEQUENCE:-full}
 
-for file in "$header" "$netlist" "$cells" "$root/circuits/divider.spice" "$root/benches/div_bench.py"; do
+for file in "$header" "$netlist" "$cells" "$root/circuits/divider.spice" "$root/benches/div/div_bench.py"; do
   [[ -r $file ]] || { echo "div: cannot read $file" >&2; exit 1; }
 done
 for leaf in div23 div_retime; do
@@ -26,9 +26,9 @@ vdd=${SIGNOFF_VDD:-$(sed -n 's/^\.param vdd=//p' "$header" | tail -1)}
 mkdir -p "$run"
 cd "$run"
 rm -f div_wave.txt div.log div.spice div_times.txt
-sources=$(python3 "$root/benches/div_bench.py" deck --vdd "$vdd" --sequence "$sequence")
-stop=$(python3 "$root/benches/div_bench.py" stop --sequence "$sequence")
-delay=$(python3 "$root/benches/div_bench.py" delay --input-hz "$input_hz")
+sources=$(python3 "$root/benches/div/div_bench.py" deck --vdd "$vdd" --sequence "$sequence")
+stop=$(python3 "$root/benches/div/div_bench.py" stop --sequence "$sequence")
+delay=$(python3 "$root/benches/div/div_bench.py" delay --input-hz "$input_hz")
 # 20 steps an input period, because the bench counts edges and does not time them
 step=$(python3 -c "print(f'{1 / (20 * $input_hz):.3e}')")
 
@@ -94,7 +94,7 @@ power=$(sed -n 's/^divider_power_mw *= *//p' div.log | tail -1)
 [[ -n $power ]] || { echo "div: no divider power in $run/div.log" >&2; exit 1; }
 echo "div: divider supply $power mW at $input_hz Hz"
 
-python3 "$root/benches/div_bench.py" count --vdd "$vdd" --sequence "$sequence" div_wave.txt
+python3 "$root/benches/div/div_bench.py" count --vdd "$vdd" --sequence "$sequence" div_wave.txt
 
 times > div_times.txt
 python3 "$root/benches/cpu_minutes.py" shell div_times.txt

@@ -10,7 +10,7 @@ cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sk
 input_hz=${PRESCALER_INPUT_HZ:?PRESCALER_INPUT_HZ is not set}
 cycles=20
 
-for file in "$header" "$netlist" "$cells" "$root/benches/div_bench.py"; do
+for file in "$header" "$netlist" "$cells" "$root/benches/div/div_bench.py"; do
   [[ -r $file ]] || { echo "prescaler: cannot read $file" >&2; exit 1; }
 done
 grep -qi '^\.subckt  *mon_prescaler ' "$netlist" || { echo "prescaler: mon_prescaler is not in $netlist" >&2; exit 1; }
@@ -70,4 +70,4 @@ power=$(sed -n 's/^prescaler_power_mw *= *//p' prescaler.log | tail -1)
 [[ -n $power ]] || { echo "prescaler: no supply power in $run/prescaler.log" >&2; exit 1; }
 echo "prescaler: supply $power mW at $input_hz Hz"
 
-python3 "$root/benches/div_bench.py" prescaler --vdd "$vdd" --cycles "$cycles" prescaler_wave.txt
+python3 "$root/benches/div/div_bench.py" prescaler --vdd "$vdd" --cycles "$cycles" prescaler_wave.txt

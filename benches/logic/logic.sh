@@ -1,7 +1,7 @@
 #!/bin/bash
 # self-checking logic bench around the real-number model, and the Icarus reset test
 set -u -o pipefail
-cd "$(dirname "$0")/.."
+cd "$(dirname "$0")/../.."
 
 work=${SIGNOFF_DIR:-build/model/logic}
 mkdir -p "$work"
@@ -19,9 +19,9 @@ command -v vvp >/dev/null || die "vvp not found"
 
 # Icarus runs the model because it keeps real delays at 1 fs and four-state
 # values, so an unknown from the logic reaches the checks instead of a zero
-iverilog -g2012 -o "$work/logic_bench.vvp" -s logic_bench model/*.sv rtl/*.sv benches/logic_bench.sv \
+iverilog -g2012 -o "$work/logic_bench.vvp" -s logic_bench model/*.sv rtl/*.sv benches/logic/logic_bench.sv \
   > "$work/build_bench.log" 2>&1 || { cat "$work/build_bench.log" >&2; die "bench does not build"; }
-iverilog -g2012 -o "$work/logic_reset.vvp" -s logic_reset rtl/*.sv benches/logic_reset.sv \
+iverilog -g2012 -o "$work/logic_reset.vvp" -s logic_reset rtl/*.sv benches/logic/logic_reset.sv \
   > "$work/build_reset.log" 2>&1 || { cat "$work/build_reset.log" >&2; die "reset test does not build"; }
 
 # one simulation a case, and a case that does not finish is an error

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure.waveform import crossings, load_wrdata  # noqa: E402
 
 # one prescaler period, over which its load on the ring averages out

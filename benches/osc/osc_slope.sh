@@ -70,4 +70,4 @@ quit 0
 END
 
 ngspice -b slope.spice > slope.log 2>&1 || { echo "osc_slope: ngspice failed, see $run/slope.log" >&2; exit 1; }
-python3 "$root/benches/osc_figures.py" --vdd "$vdd" --settle 25e-9 --slope "$run"
+python3 "$root/benches/osc/osc_figures.py" --vdd "$vdd" --settle 25e-9 --slope "$run"

@@ -17,14 +17,14 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 
-import loop  # noqa: E402
-from loop import BenchError  # noqa: E402
+import fits  # noqa: E402
+from fits import BenchError  # noqa: E402
 from measure import waveform  # noqa: E402
 
-T_REF_PS = 1e12 / loop.F_REF
+T_REF_PS = 1e12 / fits.F_REF
 BANDS = 16
 MID_CODE = 512
 # the sequencer's gain count uses codes 128 and 896, but at ss the operating point at code 128
@@ -34,7 +34,7 @@ SPREAD = 0.005
 
 # oscillator runs: the first segment of a run starts the ring from its operating point and lets
 # the bias settle after the bypass opens; a band step settles within 0.1% in 2.5 ns
-FIRST_SETTLE = loop.FIRST_SETTLE
+FIRST_SETTLE = fits.FIRST_SETTLE
 BAND_SETTLE = 2.5e-9
 # at least two periods of a 0.5 GHz band
 MEASURE = 4.0e-9
@@ -124,24 +124,24 @@ def oscillator_deck(corner, bands, runs):
     bounds = segment_bounds(len(bands))
     stop = bounds[-1][2]
     code, supply = runs[0]
-    lines = loop.prelude(corner, "oscillator at bands " + " ".join(map(str, bands)) + ", codes "
+    lines = fits.prelude(corner, "oscillator at bands " + " ".join(map(str, bands)) + ", codes "
                          + " ".join(str(c) for c, _ in runs), ["dco", "divider"])
     lines[lines.index("vdd vdd 0 {vdd}")] = f"vdd vdd 0 {supply:g}"
     lines[lines.index("vlogic vdd_logic 0 {vdd}")] = f"vlogic vdd_logic 0 {supply:g}"
     for bit in range(10):
         lines += [f"vc{bit} c{bit}_src 0 {corner.vdd if (code >> bit) & 1 else 0.0:g}",
-                  loop.logic_buffer(f"c{bit}_src", f"c{bit}")]
+                  fits.logic_buffer(f"c{bit}_src", f"c{bit}")]
     for bit in range(4):
         levels = [corner.vdd if (band >> bit) & 1 else 0.0 for band in bands]
-        lines += [loop.stepped_source(f"vb{bit}", f"b{bit}_src", corner.vdd, levels, bounds),
-                  loop.logic_buffer(f"b{bit}_src", f"b{bit}")]
+        lines += [fits.stepped_source(f"vb{bit}", f"b{bit}_src", corner.vdd, levels, bounds),
+                  fits.logic_buffer(f"b{bit}_src", f"b{bit}")]
     for bit in range(5):
-        level = corner.vdd if (int(loop.N_MEAN) >> bit) & 1 else 0.0
-        lines += [f"vp{bit} p{bit}_src 0 {level}", loop.logic_buffer(f"p{bit}_src", f"p_in{bit}")]
+        level = corner.vdd if (int(fits.N_MEAN) >> bit) & 1 else 0.0
+        lines += [f"vp{bit} p{bit}_src 0 {level}", fits.logic_buffer(f"p{bit}_src", f"p_in{bit}")]
     vdd = corner.vdd
     lines += [
-        f"vbyp byp_src 0 pwl(0 {vdd:g} {loop.BYPASS_OFF:.3e} {vdd:g} {loop.BYPASS_OFF + 50e-12:.3e} 0)",
-        loop.logic_buffer("byp_src", "byp"),
+        f"vbyp byp_src 0 pwl(0 {vdd:g} {fits.BYPASS_OFF:.3e} {vdd:g} {fits.BYPASS_OFF + 50e-12:.3e} 0)",
+        fits.logic_buffer("byp_src", "byp"),
         "xdco " + " ".join(f"c{b}" for b in range(10)) + " " + " ".join(f"b{b}" for b in range(4))
         + " byp osc vdd vss dco",
         "xdiv osc " + " ".join(f"p_in{b}" for b in range(5)) + " div vdd vss divider",
@@ -149,7 +149,7 @@ def oscillator_deck(corner, bands, runs):
         "ctree clk_out 0 0.5p",
         "xpre osc mon_clk vdd vss mon_prescaler",
     ]
-    step = loop.MAX_STEP
+    step = fits.MAX_STEP
     analysis = []
     for k, ((code, supply), (previous, previous_supply)) in enumerate(zip(runs, [runs[0]] + runs[:-1])):
         analysis += [f"alter vc{bit} = {vdd if (code >> bit) & 1 else 0.0:g}"
@@ -157,7 +157,7 @@ def oscillator_deck(corner, bands, runs):
         if supply != previous_supply:
             analysis += [f"alter vdd = {supply:g}", f"alter vlogic = {supply:g}"]
         analysis += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata osc{k}.txt v(osc) v(div)"]
-    return lines + [load_start("xdiv", "xpre", int(loop.N_MEAN))] + loop.start_lines("xdco", analysis)
+    return lines + [load_start("xdiv", "xpre", int(fits.N_MEAN))] + fits.start_lines("xdco", analysis)
 
 
 def load_start(divider, prescaler, word):
@@ -200,7 +200,7 @@ def band_frequencies(t, osc, div, half, count):
 
 def measure_oscillator(corner, name, bands, runs):
     """Frequencies (one list a run, one entry a band) and divider delays of one deck."""
-    folder, _, _ = loop.run_spice(corner, name, oscillator_deck(corner, bands, runs))
+    folder, _, _ = fits.run_spice(corner, name, oscillator_deck(corner, bands, runs))
     frequencies, delays = [], []
     for k, (_, supply) in enumerate(runs):
         t, traces = waveform.load_wrdata(folder / f"osc{k}.txt", ["osc", "div"])
@@ -298,7 +298,7 @@ def read_table(path):
 
 
 def centre_frequency(case):
-    top = case.n * loop.F_REF
+    top = case.n * fits.F_REF
     return top * (1 - SPREAD / 2) if case.spread else top
 
 
@@ -318,10 +318,10 @@ def stored_calibration(table, case, step=NOMINAL_STEP):
     from a nominal TDC step, and the window target."""
     band = nearest_band([row.mid for row in table], centre_frequency(case))
     row = table[band]
-    target = case.n * loop.F_REF
+    target = case.n * fits.F_REF
     kdco = (table_frequency(row, 896) - table_frequency(row, 128)) / 768
     period = 1 / target
-    return Calibration(band, code_for(row, target), kdco, period / step, loop.WINDOW_TARGET / period)
+    return Calibration(band, code_for(row, target), kdco, period / step, fits.WINDOW_TARGET / period)
 
 
 # model response
@@ -369,10 +369,10 @@ def tone_gain(reference, output, tone_hz):
     output = np.asarray(output, dtype=float)
     if reference.ndim != 1 or reference.shape != output.shape:
         raise BenchError("reference and output must be one-dimensional and of equal length")
-    if len(reference) * tone_hz / loop.F_REF < 1 or len(reference) < 16:
+    if len(reference) * tone_hz / fits.F_REF < 1 or len(reference) < 16:
         raise BenchError(f"fewer than one period of {tone_hz:g} Hz in {len(reference)} cycles")
     k = np.arange(len(reference))
-    angle = 2 * np.pi * tone_hz / loop.F_REF * k
+    angle = 2 * np.pi * tone_hz / fits.F_REF * k
     design = np.column_stack([np.ones(len(k)), k, np.cos(angle), np.sin(angle)])
 
     def phasor(values):
@@ -459,7 +459,7 @@ def build_model(folder):
     vvp = folder / "model_bench.vvp"
     sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "model_bench"] + [str(s) for s in sources] \
-        + [str(ROOT / "benches" / "model_bench.sv")]
+        + [str(ROOT / "benches" / "model" / "model_bench.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on the model: {result.stderr.strip()[-2000:]}")
@@ -487,7 +487,7 @@ def run_model(vvp, folder, case, calibration, plusargs, trace=True):
 
 def run_case(vvp, folder, case, calibration, plusargs, step):
     folder.mkdir(parents=True, exist_ok=True)
-    target = case.n * loop.F_REF
+    target = case.n * fits.F_REF
     tones = folder / "tones.txt"
     # the highest tones go first: their phase error clears the lock flag, which holds the
     # cancellation gain near its calibrated value through the tones that set the -3 dB point
@@ -672,18 +672,18 @@ def run_drift(vvp, folder, case, calibration, plusargs, shift_pct):
 # tdc
 def fit_tdc(corner):
     windows = [2.0e-9] * TDC_WARMUP + list(TDC_WINDOWS)
-    sources = 5e-9 + np.arange(len(windows)) * loop.T_REF
-    stop = 5e-9 + (len(windows) - 1 + 0.8) * loop.T_REF
-    folder, _, _ = loop.run_spice(corner, "tdc_fit", loop.tdc_deck(corner, windows, stop))
+    sources = 5e-9 + np.arange(len(windows)) * fits.T_REF
+    stop = 5e-9 + (len(windows) - 1 + 0.8) * fits.T_REF
+    folder, _, _ = fits.run_spice(corner, "tdc_fit", fits.tdc_deck(corner, windows, stop))
     names = ["ref_clk", "div"] + [f"s{k}" for k in range(15)] + [f"q{k}" for k in range(5)] + ["sign", "over"]
     t, traces = waveform.load_wrdata(folder / "tdc.txt", names)
-    leads, codes = loop.tdc_codes(t, traces, corner.vdd, windows, sources, TDC_WARMUP)
-    return dict(loop.tdc_line(leads, codes), codes=codes)
+    leads, codes = fits.tdc_codes(t, traces, corner.vdd, windows, sources, TDC_WARMUP)
+    return dict(fits.tdc_line(leads, codes), codes=codes)
 
 
 def main(depth=False):
     clock = CpuClock()
-    corner = loop.Corner()
+    corner = fits.Corner()
     model_folder = corner.folder / "model"
     model_folder.mkdir(parents=True, exist_ok=True)
 

@@ -130,7 +130,7 @@ END
     echo "osc: no operating point, see $run/osc_op_code$code.log" >&2
     exit 1
   fi
-  python3 "$root/benches/osc_figures.py" "$run" --nodesets osc_op_code$code.log --codes $code
+  python3 "$root/benches/osc/osc_figures.py" "$run" --nodesets osc_op_code$code.log --codes $code
 
   # The held ring leaves iring about 0.15 V low at code 1023. Charging it at the start kicks vbc through the
   # DAC's cascodes, and the frequency then creeps up for over 100 ns, so each run starts from iring's
@@ -183,7 +183,7 @@ END
   fi
 done
 
-python3 "$root/benches/osc_figures.py" --vdd "$vdd" --settle "${settle_ns}e-9" --top-settle "${top_settle_ns}e-9" "$run"
+python3 "$root/benches/osc/osc_figures.py" --vdd "$vdd" --settle "${settle_ns}e-9" --top-settle "${top_settle_ns}e-9" "$run"
 
 times > osc_times.txt
 python3 "$root/benches/cpu_minutes.py" shell osc_times.txt

@@ -138,7 +138,7 @@ Loss of reference reaches the logic as `lor_async` through two flops, so it acts
 
 Every path that starts at the TDC reading and ends at the DAC code or the accumulator must settle within one reference period (20 ns), because the DAC code leaves at the next falling edge. After the reading the code is decoded, multiplied once and summed. The coefficient, the target term, 1/g, the gain update and the lock detector take their inputs from registers. The design has one clock, 50 MHz on the falling edge of `ref_clk`. `mon_gray` and `lor_async` enter through two-flop synchronisers and are false paths up to their first flop.
 
-`make logic-timing` (`benches/logic_timing.sh`) is the short check. Its mapping, the structure that meets the period and the record of runs are given in the loop logic timing document. The table below holds the runs made before that record, with their own mapping.
+`make logic-timing` (`benches/logic/logic_timing.sh`) is the short check. Its mapping, the structure that meets the period and the record of runs are given in the loop logic timing document. The table below holds the runs made before that record, with their own mapping.
 
 The logic has not been through the project's OpenROAD flow. The earlier results below come from Yosys and OpenROAD runs outside it, with the same library and derate. Both placed runs used global placement, `repair_design` and `repair_timing`, without clock tree or routing.
 
@@ -247,7 +247,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 | test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, an oscillator of the wrong sign fails, and the planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) fails the cancelled-error and gain checks |
 | test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
 | test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB): at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, the loop running at falling edge 875 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped |
-| test_rtl_timing.py | `benches/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
+| test_rtl_timing.py | `benches/logic/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
 | test_rtl_cosim.py | `make cosim` (into the folder named by `BUILD`), the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
 The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
@@ -279,7 +279,7 @@ The lock cycle counts from the start of the run and includes five cycles of rese
 
 The other ports are unchanged. The model's internal rows (`debug_*`, `result_*`, `running`, `spread_active`) are taken from `devspread_ctrl` inside the top, so the checks and the trace keep their meaning.
 
-The self-checking logic bench (`benches/logic.sh`, `benches/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in a run of `bash benches/logic.sh` on the sources committed with this table, which passed every case (`failures = 0`, `reset_unknowns = 0`, 3.72 CPU minutes).
+The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in a run of `bash benches/logic/logic.sh` on the sources committed with this table, which passed every case (`failures = 0`, `reset_unknowns = 0`, 3.72 CPU minutes).
 
 | Case | Set-up | Checks | Result |
 |---|---|---|---|
@@ -295,4 +295,4 @@ The self-checking logic bench (`benches/logic.sh`, `benches/logic_bench.sv`) run
 | spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 7.66 us |
 | acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.64 to 7.68 us |
 
-The Icarus reset test (`benches/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and `byp` must fall at falling edge 103 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The run above counted no unknown output and no late start.
+The Icarus reset test (`benches/logic/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and `byp` must fall at falling edge 103 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The run above counted no unknown output and no late start.

@@ -34,13 +34,13 @@ The modulator's second stage and the carries of both stages come from one three-
 
 ## The check
 
-`make logic-timing` (`benches/logic_timing.sh`) maps `devspread_ctrl` with Yosys (Booth multipliers, Sklansky adders) and the flow's own ABC speed script, with the platform's ABC driver (`sky130_fd_sc_hd__buf_1`), load (5 fF) and dont-use cells, to the ss 100C 1.60 V library. OpenSTA reports the worst setup slack with a 20 ns clock on the falling edge of `ref_clk` and a 5% late derate, on the clock's own path group. OpenROAD then buffers and sizes the netlist without placement (`repair_design` with a fanout limit of 16 and the platform's wire RC, `repair_timing`) and reports the slack again.
+`make logic-timing` (`benches/logic/logic_timing.sh`) maps `devspread_ctrl` with Yosys (Booth multipliers, Sklansky adders) and the flow's own ABC speed script, with the platform's ABC driver (`sky130_fd_sc_hd__buf_1`), load (5 fF) and dont-use cells, to the ss 100C 1.60 V library. OpenSTA reports the worst setup slack with a 20 ns clock on the falling edge of `ref_clk` and a 5% late derate, on the clock's own path group. OpenROAD then buffers and sizes the netlist without placement (`repair_design` with a fanout limit of 16 and the platform's wire RC, `repair_timing`) and reports the slack again.
 
 ABC's speed script downsizes every gate off its own critical path, so most paths end within a nanosecond or two of the worst one and the unsized figure follows the worst path in ABC's delay model. ABC also buffers a high fanout as a chain of small buffers (one 1/g bit went through 20 of them, 11.6 ns), which the placed flow removes before it builds its own trees. Without placement `repair_design` cannot build those trees: with the buffers removed first, the repaired slack of the same netlist fell from -2.10 to -7.55 ns (run r2), so the check keeps ABC's buffers. Neither figure replaces the placed flow.
 
 ## Runs
 
-All figures come from `benches/logic_timing.sh` (synthesised netlist, no placement), at ss 100C 1.60 V with a 20 ns clock on the falling edge and a 5% late derate. The logic of each run is the named commit with the loop files (`loop_filter`, `qnc_lms`, `mash2`, `tdc_decode`) as described. A path is named by the nets that its start and end registers drive.
+All figures come from `benches/logic/logic_timing.sh` (synthesised netlist, no placement), at ss 100C 1.60 V with a 20 ns clock on the falling edge and a 5% late derate. The logic of each run is the named commit with the loop files (`loop_filter`, `qnc_lms`, `mash2`, `tdc_decode`) as described. A path is named by the nets that its start and end registers drive.
 
 | Run | Logic | Mapping | Unsized slack | Repaired slack | Worst path, unsized / repaired |
 |---|---|---|---|---|---|

@@ -6,4 +6,4 @@
 
 **Fix.** The bench limits the step to 20 ns. The averages taken for the final current were already immune, but the crossing times were not.
 
-**Run.** benches/bias.sp at tt, schematic, with the currents of the base source, cascode and switch saved at every point.
+**Run.** benches/bias/bias.sp at tt, schematic, with the currents of the base source, cascode and switch saved at every point.

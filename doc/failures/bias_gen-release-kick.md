@@ -6,4 +6,4 @@
 
 **Fix.** The boost copies now have their own gate nodes (vbn_boost, raw_boost, vbc_boost), joined to vbn, vbp_raw and vbc through switches and pulled off when released, so only small switch charges reach the shared nodes. The release is delayed by a few ns (a long-channel inverter) so that the bypass opens first. At ss the DAC current now moves by less than 0.1% at the release.
 
-**Run.** benches/bias.sp at ss, tt and ff (schematic, block runs outside signoff), DAC current, vbp, vbp_raw, vbc and vbn traced from 1.5 to 20 us.
+**Run.** benches/bias/bias.sp at ss, tt and ff (schematic, block runs outside signoff), DAC current, vbp, vbp_raw, vbc and vbn traced from 1.5 to 20 us.

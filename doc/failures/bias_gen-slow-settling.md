@@ -6,4 +6,4 @@
 
 **Fix.** A copy of the reference seven times larger (sink, unit sources and cascodes, and the same for the vbc stack) is joined to vbp_raw and vbc while byp is high, and the bypass switch is widened. Because the copy has the same ratios, vbp does not move when it is cut off. With the final 5.4/7.2 um unit source the DAC current reaches 5% of its final value 0.71 to 0.73 us after the supply. At the end of a 2 us bias wait it is still 1.1% below its DC value at ss, and the filter then removes that error with its 1 ms time constant. A larger boost does not help much, because the boost copy loads vbp with its own gates.
 
-**Run.** benches/bias.sp at tt, ss and ff (schematic, block runs outside signoff), with the DAC current traced through the release of byp and compared with the DC operating point. A boost of eleven was tried with a 6/8 um source and left 2.3% at the release.
+**Run.** benches/bias/bias.sp at tt, ss and ff (schematic, block runs outside signoff), with the DAC current traced through the release of byp and compared with the DC operating point. A boost of eleven was tried with a 6/8 um source and left 2.3% at the release.

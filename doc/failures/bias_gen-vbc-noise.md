@@ -6,4 +6,4 @@
 
 **Fix.** A 200 kohm kit resistor now sits between the vbc stack and the vbc output, which with the cascode gates and the 1.8 pF capacitor makes a filter near 25 kHz. The boost still drives the vbc output directly during start-up. The noise at 1 MHz fell to 17 pA/rtHz, the thermal floor of the unit sources, and the 100 kHz to 25 MHz total to 77 nA rms (38 ppm). These figures are small-signal estimates from .noise at the operating point, not a jitter figure.
 
-**Run.** .noise of bias_gen and dco_dac at tt and ss (schematic, block runs outside signoff), then benches/bias.sp and benches/dac_glitch.sp again at tt, ss and ff.
+**Run.** .noise of bias_gen and dco_dac at tt and ss (schematic, block runs outside signoff), then benches/bias/bias.sp and benches/dac/dac_glitch.sp again at tt, ss and ff.

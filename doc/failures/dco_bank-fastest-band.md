@@ -6,4 +6,4 @@
 
 **Fix.** The bank holds a fixed 100 fF MIM capacitor on each ring node. Band 0 now spans 1.28 to 1.71 GHz at tt.
 
-**Run.** Ring and bank at tt with a bench current source of 1.6 and 2.4 mA into iring and stand-in loads (schematic, outside signoff), then benches/osc.sh at tt.
+**Run.** Ring and bank at tt with a bench current source of 1.6 and 2.4 mA into iring and stand-in loads (schematic, outside signoff), then benches/osc/osc.sh at tt.

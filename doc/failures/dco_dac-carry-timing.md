@@ -19,4 +19,4 @@
 
 Mismatch brings part of the error back. Over the 8 samples at tt the figure reads 3.5 to 12.8 fC. In one sample every carry read negative in both directions (down to -12.8 fC), as an offset between the dump and the output would give, and in another only the 511/512 rise read high (10.8 fC), as a late bit 9 would give. The balance rests on equal loads, so the layout must keep every 32-unit gate line and every input stage alike, and the skew that matches the two directions is set for sky130_fd_sc_hd__buf_2 driving each code line. A cross-coupled pair between the two gate lines of each driver was tried first to align them. It settled at the wrong state in some operating points and gave up to 92 fC, so it was dropped.
 
-**Run.** benches/dac.sp on the schematic: three transients of 210 ns from the operating points at 255, 511 and 767, gear with a 1 ns maximum step, trtol 1 and reltol 1e-4. With trap the probe current rang by up to 0.1 mA between steps and the integral followed the ringing. With the default reltol the figures were up to 3 fC off at tt, and with reltol 1e-4 they agree within 0.1 fC with a 10 ps maximum step. This DAC with the 6 pF stand-in comes from `signoff sim` at tt, ss and ff without mismatch and at tt over 8 mismatch samples. The previous DAC and the runs without the capacitor are the same deck outside signoff with signoff's start-up file, without mismatch. The oscillator bench at tt (outside signoff) gave the same range as before the change: 0.5059 to 1.7119 GHz, 65.7% band overlap.
+**Run.** benches/dac/dac.sp on the schematic: three transients of 210 ns from the operating points at 255, 511 and 767, gear with a 1 ns maximum step, trtol 1 and reltol 1e-4. With trap the probe current rang by up to 0.1 mA between steps and the integral followed the ringing. With the default reltol the figures were up to 3 fC off at tt, and with reltol 1e-4 they agree within 0.1 fC with a 10 ps maximum step. This DAC with the 6 pF stand-in comes from `signoff sim` at tt, ss and ff without mismatch and at tt over 8 mismatch samples. The previous DAC and the runs without the capacitor are the same deck outside signoff with signoff's start-up file, without mismatch. The oscillator bench at tt (outside signoff) gave the same range as before the change: 0.5059 to 1.7119 GHz, 65.7% band overlap.

@@ -6,4 +6,4 @@
 
 **Fix.** None yet. The crossings table records the run as failed, with no valid figure. Tracing the output through both steps would tell an unsettled step from a drift.
 
-**Run.** `make dac-glitch-cross-ff-hot` (benches/dac_glitch.sp, schematic), with `make dac-cross-ff-hot` for the LSB and the carry charge of the dac bench.
+**Run.** `make dac-glitch-cross-ff-hot` (benches/dac/dac_glitch.sp, schematic), with `make dac-cross-ff-hot` for the LSB and the carry charge of the dac bench.

@@ -4,4 +4,4 @@ The first full run of the div bench at tt finished its transient and then stoppe
 
 A count of input edges between two div edges is complete once the second div edge is in the record, so the test was wrong and was removed. The same tt record then gave 46 cycles and no miscount.
 
-Run: `benches/div.sh` at tt, full word sequence, 1.32 GHz, schematic.
+Run: `benches/div/div.sh` at tt, full word sequence, 1.32 GHz, schematic.

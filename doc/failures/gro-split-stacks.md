@@ -6,4 +6,4 @@
 
 **Fix.** None adopted. The ring keeps its shared switches, and the restart deck (`make tdc-restart`) stays as the cover. Its figure for the shared-switch ring at tt is 0.005 steps rms at a 2 ps maximum step and 0.013 at 10 ps, with 3 to 4 ns holds, and 0.014 with 18 ns holds; at 10 ps it is 0.011 at ss and at ff. The budget is 0.05.
 
-**Run.** Node capacitance deck (`benches/gro_nodes.py`) at tt, and restart deck (`benches/gro_restart.py`, 16 windows, 5 ns period, 12 windows at 20 ns) at tt and ss (schematic, outside signoff).
+**Run.** Node capacitance deck (`benches/tdc/gro_nodes.py`) at tt, and restart deck (`benches/tdc/gro_restart.py`, 16 windows, 5 ns period, 12 windows at 20 ns) at tt and ss (schematic, outside signoff).

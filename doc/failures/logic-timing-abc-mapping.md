@@ -6,4 +6,4 @@
 
 **Fix.** The run maps with the flow's own ABC speed script (`abc_speed.script`), the platform's ABC driver (`sky130_fd_sc_hd__buf_1`) and load (5 fF), and the platform's dont-use cells, in both the mapping and the repair. The same product then reads +6.81 ns, and the logic of 87dbfb2 -7.05 ns unsized and -6.44 ns after repair, with the reading-to-DAC path worst.
 
-**Run.** `benches/logic_timing.sh` on the registered product and on `devspread_ctrl` at 87dbfb2, ss 100C 1.60 V, 20 ns on the falling edge, 5% late derate, before and after the change.
+**Run.** `benches/logic/logic_timing.sh` on the registered product and on `devspread_ctrl` at 87dbfb2, ss 100C 1.60 V, 20 ns on the falling edge, 5% late derate, before and after the change.

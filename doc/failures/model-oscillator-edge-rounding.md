@@ -6,4 +6,4 @@ Each half period was passed to a delay as a real number and rounded to the 1 fs 
 
 The model now keeps the ideal time of the next edge in a real and waits for the difference from the present time, so the rounding no longer builds up. The same check then gives 1196881050.1 Hz.
 
-Run: `benches/logic_oscillator_check.sv` at band 5 and code 526, before and after the fix.
+Run: `benches/logic/logic_oscillator_check.sv` at band 5 and code 526, before and after the fix.

@@ -6,4 +6,4 @@ The running ring in `tdc_model` waits for the smaller of its display tick and th
 
 The limit is now taken as reached 10 fs early, which is far below one TDC step, so every wait is at least 10 fs long.
 
-Run: `benches/logic.sh`, case `stored_1200`, on the model of commit e17d5b3 before the fix. After the fix the same case finishes in about 1.5 s.
+Run: `benches/logic/logic.sh`, case `stored_1200`, on the model of commit e17d5b3 before the fix. After the fix the same case finishes in about 1.5 s.

@@ -6,4 +6,4 @@
 
 **Fix.** The ring starts again with n3 at 0 V, which puts iring within 80 mV of its running value at code 1023 and 25 mV at code 0, and each frequency is taken over the last 20 cycles of its run, at least 25 ns after start-up for code 1023. The frequency settles within 0.1% in 8 ns at code 0 and 12 ns at code 1023.
 
-**Run.** benches/osc.sh at tt (schematic), and single runs of band 0 and band 15 at codes 0 and 1023 with iring traced over 30 to 40 ns.
+**Run.** benches/osc/osc.sh at tt (schematic), and single runs of band 0 and band 15 at codes 0 and 1023 with iring traced over 30 to 40 ns.

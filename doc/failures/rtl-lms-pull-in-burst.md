@@ -6,4 +6,4 @@
 
 **Fix.** The gain adapts only after the mean has been inside the window for 16 consecutive cycles.
 
-**Run.** `benches/logic.sh` with `LOGIC_CASES="stored_1200 spread_800 tdc_45ps integer_24_low integer_24"`: spread_800 locks 6.3 us after release and the gain stays within 1% of its preset through the pull-in.
+**Run.** `benches/logic/logic.sh` with `LOGIC_CASES="stored_1200 spread_800 tdc_45ps integer_24_low integer_24"`: spread_800 locks 6.3 us after release and the gain stays within 1% of its preset through the pull-in.

@@ -6,4 +6,4 @@
 
 **Fix.** Lock is set only when the gain is settled (a window of 64 updates moves it by less than g/256, or g/64 during the larger first steps) and the DAC code is off both rails. The first 256 updates take a four times larger step so that the lock time holds.
 
-**Run.** `benches/logic.sh`, case integer_24_low: lock at 8.4 us after release with g within 0.2% of its true value, and the case passes. `tests/test_rtl_units.py` checks the settled flag, the larger first step and both lock conditions.
+**Run.** `benches/logic/logic.sh`, case integer_24_low: lock at 8.4 us after release with g within 0.2% of its true value, and the case passes. `tests/test_rtl_units.py` checks the settled flag, the larger first step and both lock conditions.

@@ -6,4 +6,4 @@
 
 **Fix.** The triangle keeps only its offset in a register and gives N less the offset combinationally, so the first modulus already follows N. The reset value of the modulus itself is 16.
 
-**Run.** The logic bench (`benches/logic.sh`, case calibration_fails) reported "divider given a modulus outside its range". `tests/cases/rtl_tb_loop.sv` now checks the lowest and highest modulus after the first edge in every case.
+**Run.** The logic bench (`benches/logic/logic.sh`, case calibration_fails) reported "divider given a modulus outside its range". `tests/cases/rtl_tb_loop.sv` now checks the lowest and highest modulus after the first edge in every case.

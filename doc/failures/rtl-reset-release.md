@@ -6,4 +6,4 @@
 
 **Fix.** `rst_n` is released through a two-flop synchroniser on the falling edge, so every register leaves reset on the same edge. The dividers are held in load for as long as the sequencer is in START and run once it leaves, so they start from a level. The loop starts on the edge that completes both quotients, which keeps the start at falling edge 42 after release without a bias wait.
 
-**Run.** The Icarus reset test (`benches/logic_reset.sv`, run by `benches/logic.sh`) sweeps the release across a falling edge in 50 ps steps over plus and minus 1 ns and checks that the loop starts at the expected edge every time.
+**Run.** The Icarus reset test (`benches/logic/logic_reset.sv`, run by `benches/logic/logic.sh`) sweeps the release across a falling edge in 50 ps steps over plus and minus 1 ns and checks that the loop starts at the expected edge every time.

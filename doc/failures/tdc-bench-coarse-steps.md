@@ -6,4 +6,4 @@
 
 **Fix.** The bench uses a 100 ps maximum step with the pacer. The 64 readings with these settings fitted 0.309 steps rms of shaped error (0.289 for ideal uniform quantization) and no white error, in 6.7 CPU minutes, so the bench costs more CPU time than it did with a 50 ps step and no pacer.
 
-**Run.** tdc bench (`benches/tdc_bench.py --stimulus ramp`) at tt with a 1 ns maximum step and no pacer; `signoff sim signoff/devspread.toml tdc --corner tt,ss,ff` with the pacer and a 1 ns maximum step; 64 ramp readings at tt with each setting above (schematic).
+**Run.** tdc bench (`benches/tdc/tdc_bench.py --stimulus ramp`) at tt with a 1 ns maximum step and no pacer; `signoff sim signoff/devspread.toml tdc --corner tt,ss,ff` with the pacer and a 1 ns maximum step; 64 ramp readings at tt with each setting above (schematic).

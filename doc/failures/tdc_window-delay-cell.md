@@ -6,4 +6,4 @@
 
 **Fix.** The delay is two sky130_fd_sc_hd__buf_1 in series, which still gives a reset pulse wide enough for both flops. The short bench at ss then ran to the end.
 
-**Run.** Short tdc bench (`benches/tdc_bench.py --stimulus short`) at ss (schematic).
+**Run.** Short tdc bench (`benches/tdc/tdc_bench.py --stimulus short`) at ss (schematic).

@@ -6,4 +6,4 @@
 
 **Fix.** Not yet found. Making each branch a mirror of the other (the same device types in the same order on both edges, for example an inverter in place of the pass gate with a matching inverter pair on en_b) is the next step, judged by the tdc bench's enable_skew_ps at all three corners.
 
-**Run.** Tiny stimulus (`benches/tdc_bench.py --stimulus tiny --pace 20e9`) at tt for each sizing, and `signoff sim signoff/devspread.toml tdc --corner tt,ss,ff` with a 1 ns maximum step (schematic).
+**Run.** Tiny stimulus (`benches/tdc/tdc_bench.py --stimulus tiny --pace 20e9`) at tt for each sizing, and `signoff sim signoff/devspread.toml tdc --corner tt,ss,ff` with a 1 ns maximum step (schematic).

@@ -6,4 +6,4 @@
 
 **Fix.** A kit buf_4 sits between the xor and the window gate and timer, so the xor drives one small input. Stepped windows from 1.25 to 3.5 ns then gave the same stop delay within 0.5 ps at ss and 1.8 ps at ff (div_set itself moved by that much), and 16 ramp readings at ss gave 0.018 to 0.025 steps rms of unshaped error per reading from the ring's edge times, against 0.079 before. On the bench's ramp the stop delay then lay on a flat line within 0.16 ps rms at ss and 0.5 to 0.7 ps at tt and ff, and the shaping figure read 18.49 at ss, 16.24 at tt and 13.15 at ff, so tt and ff still miss 17 for a further reason. The buffered gate switches faster, so the ring starts 183 to 274 ps earlier after the reference edge and stops 5 to 41 ps earlier after the divider edge, depending on the corner.
 
-**Run.** Stepped-window deck (14 windows from 1.0 to 3.5 ns, the tdc bench with window nodes saved) at tt, ss and ff; 16 ramp readings at tt and ss with ring edge times; the tdc bench (`benches/tdc.sh` with the kit headers of the signoff run and its start-up file) at tt, ss and ff with the 1 ns maximum step and the 4 GHz lead-in (schematic, outside signoff).
+**Run.** Stepped-window deck (14 windows from 1.0 to 3.5 ns, the tdc bench with window nodes saved) at tt, ss and ff; 16 ramp readings at tt and ss with ring edge times; the tdc bench (`benches/tdc/tdc.sh` with the kit headers of the signoff run and its start-up file) at tt, ss and ff with the 1 ns maximum step and the 4 GHz lead-in (schematic, outside signoff).

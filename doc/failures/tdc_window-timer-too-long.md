@@ -6,4 +6,4 @@
 
 **Fix.** The cap is now the gate of a 10 by 10 um nfet, whose oxide moves far less over corners, and the resistor is 11.5 um long, which ends the longest window at 7.2 ns at ss. The p+ diffusion resistor stays because its positive temperature coefficient offsets the faster devices at 125 C. The slow corner at -40 C still gives a longer window (7.7 ns), which remains under the 8 ns limit.
 
-**Run.** Short tdc bench (`benches/tdc_bench.py --stimulus short`) at tt and ss (schematic).
+**Run.** Short tdc bench (`benches/tdc/tdc_bench.py --stimulus short`) at tt and ss (schematic).
