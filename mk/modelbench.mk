@@ -1,4 +1,4 @@
-.PHONY: modelbench modelbench-test modelbench-depth
+.PHONY: modelbench modelbench-test
 .PRECIOUS: $(BUILD)/modelbench/%/header.spice
 
 MODELBENCH_CORNERS := tt ss ff
@@ -24,11 +24,3 @@ modelbench-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice
 	set -o pipefail; SIGNOFF_HEADER=$(abspath $<) SIGNOFF_NETLIST=$(abspath $(BUILD)/modelbench/cells.spice) \
 	  SIGNOFF_DIR=$(abspath $(BUILD)/modelbench/$*/run) SIGNOFF_CORNER=$* \
 	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model/model.py | tee $(BUILD)/modelbench/$*/result.txt
-
-# the same bench with the monitor's depth window, 8.2 ms of model time a case
-modelbench-depth: $(addprefix modelbench-depth-,$(MODELBENCH_CORNERS))
-
-modelbench-depth-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice $(MODELBENCH_SOURCES)
-	set -o pipefail; SIGNOFF_HEADER=$(abspath $<) SIGNOFF_NETLIST=$(abspath $(BUILD)/modelbench/cells.spice) \
-	  SIGNOFF_DIR=$(abspath $(BUILD)/modelbench/$*/depth) SIGNOFF_CORNER=$* \
-	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model/model.py --depth | tee $(BUILD)/modelbench/$*/depth.txt

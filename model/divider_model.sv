@@ -1,7 +1,9 @@
 `timescale 1ps/1fs
 
 module divider_model (
-  input  logic       oscillator,
+  input  real        frequency_hz,
+  input  real        anchor_phase,
+  input  real        anchor_ps,
   input  logic [4:0] modulus,
   output logic       divided,
   output logic       prescaled
@@ -10,39 +12,78 @@ module divider_model (
   real retime_ps;
   logic [4:0] held = 5'd24;
   int periods = 0;
-  int prescale_edges = 0;
   int out_of_range = 0;
   int unknown_moduli = 0;
+
+  // rising edges of the oscillator are counted from its start: edge k lies at phase k
+  longint division_end;
+  longint fall_edge;
+  longint prescale_edge = 8;
+  longint next_edge;
+  bit     fired;
+  event   rescheduled;
+
+  function automatic real edge_ps(input longint index);
+    return anchor_ps + (index - anchor_phase) * 1.0e12 / frequency_hz;
+  endfunction
+
+  // the holding register takes the logic's word at the start of each division
+  // cycle, so a word written at ref cycle k is counted from div edge k+1 to k+2
+  task automatic end_division;
+    divided <= #(retime_ps) 1'b1;
+    if ($isunknown(modulus)) unknown_moduli++;
+    else begin
+      if (modulus < 8) out_of_range++;
+      held = (modulus < 8) ? 5'd8 : modulus;
+    end
+    fall_edge = division_end + held / 2;
+    division_end += held;
+  endtask
+
+  // monitor prescaler, divide by 16
+  task automatic toggle_prescaler;
+    prescaled <= #(retime_ps) ~prescaled;
+    prescale_edge += 8;
+  endtask
+
+  // a bench may hold the prescaler back by whole oscillator periods
+  task automatic hold_prescaler(input int periods_held);
+    prescale_edge += periods_held;
+    -> rescheduled;
+  endtask
 
   initial begin
     if (!$value$plusargs("divider_retime_ps=%f", retime_ps)) retime_ps = 150.0;
     divided = 1'b0;
     prescaled = 1'b0;
-  end
 
-  // the holding register takes the logic's word at the start of each division
-  // cycle, so a word written at ref cycle k is counted from div edge k+1 to k+2
-  always @(posedge oscillator) begin
-    periods++;
-    if (periods >= held) begin
-      periods = 0;
-      divided <= #(retime_ps) 1'b1;
-      if ($isunknown(modulus)) unknown_moduli++;
-      else begin
-        if (modulus < 8) out_of_range++;
-        held = (modulus < 8) ? 5'd8 : modulus;
+    // periods already counted may be set by a bench at time zero
+    #1;
+    if (periods < 0 || periods >= held) $fatal(1, "divider_model: %0d periods counted of %0d", periods, held);
+    division_end = held - periods;
+    fall_edge = (periods < held / 2) ? held / 2 - periods : -1;
+
+    // wait for the next edge that acts, or for the oscillator to change its rate
+    forever begin
+      next_edge = (division_end < prescale_edge) ? division_end : prescale_edge;
+      if (fall_edge > 0 && fall_edge < next_edge) next_edge = fall_edge;
+      fired = 1'b0;
+      fork
+        begin
+          #((edge_ps(next_edge) > $realtime) ? edge_ps(next_edge) - $realtime : 0.0);
+          fired = 1'b1;
+        end
+        @(frequency_hz or anchor_ps or anchor_phase or rescheduled);
+      join_any
+      disable fork;
+      if (fired) begin
+        if (next_edge == division_end) end_division();
+        else if (next_edge == fall_edge) begin
+          divided <= #(retime_ps) 1'b0;
+          fall_edge = -1;
+        end
+        if (next_edge == prescale_edge) toggle_prescaler();
       end
-    end else if (periods == held / 2) begin
-      divided <= #(retime_ps) 1'b0;
-    end
-  end
-
-  // monitor prescaler, divide by 16
-  always @(posedge oscillator) begin
-    prescale_edges++;
-    if (prescale_edges == 8) begin
-      prescale_edges = 0;
-      prescaled <= #(retime_ps) ~prescaled;
     end
   end
 

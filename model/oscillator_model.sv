@@ -3,8 +3,10 @@
 module oscillator_model (
   input  logic [3:0] band,
   input  logic [9:0] code,
-  output logic       out,
-  output real        frequency_hz
+  input  real        supply_shift,
+  output real        frequency_hz,
+  output real        anchor_phase,
+  output real        anchor_ps
 );
 
   localparam int BANDS = 16;
@@ -14,7 +16,7 @@ module oscillator_model (
   real band_span [BANDS];
   real band_exponent [BANDS];
   real start_phase;
-  real half_period_ps;
+  real edge_before_anchor_ps = 0.0;
   string table_file;
 
   function automatic real frequency(input int b, input int c);
@@ -52,13 +54,7 @@ module oscillator_model (
     if (!(&loaded)) $fatal(1, "oscillator_model: %s lacks a band", path);
   endtask
 
-  initial begin
-    load_default();
-    if ($value$plusargs("osc_table=%s", table_file)) load_table(table_file);
-    if (!$value$plusargs("osc_start_phase=%f", start_phase)) start_phase = 0.0;
-  end
-
-  // unknown controls run the ring at 1 GHz and are counted at each edge
+  // unknown controls run the ring at 1 GHz and are counted at each change
   int unknown_controls = 0;
 
   function automatic real present_frequency;
@@ -66,24 +62,49 @@ module oscillator_model (
       unknown_controls++;
       return 1.0e9;
     end
-    return frequency(band, code);
+    return frequency(band, code) * (1.0 + supply_shift);
   endfunction
 
-  // each half period takes the frequency at its first edge, and edge times are
-  // kept in a real so that rounding to the time precision does not build up
-  real edge_ps;
+  // phase in cycles, rising edges at whole cycles:
+  //   phase(t) = anchor_phase + frequency_hz (t - anchor_ps)
+  function automatic real phase_at(input real t_ps);
+    return anchor_phase + (t_ps - anchor_ps) * 1.0e-12 * frequency_hz;
+  endfunction
 
-  initial begin
-    out = 1'b0;
-    #0;
+  function automatic real time_at(input real phase);
+    return anchor_ps + (phase - anchor_phase) * 1.0e12 / frequency_hz;
+  endfunction
+
+  function automatic longint edges_at(input real t_ps);
+    return longint'($floor(phase_at(t_ps)));
+  endfunction
+
+  function automatic real last_edge_ps(input real t_ps);
+    real whole;
+    whole = $floor(phase_at(t_ps));
+    return (whole >= anchor_phase) ? time_at(whole) : edge_before_anchor_ps;
+  endfunction
+
+  // a control change closes the phase at the present time and starts a new segment
+  task automatic retune;
+    edge_before_anchor_ps = last_edge_ps($realtime);
+    anchor_phase = phase_at($realtime);
+    anchor_ps = $realtime;
     frequency_hz = present_frequency();
-    edge_ps = start_phase * 0.5e12 / frequency_hz;
-    forever begin
-      #(edge_ps - $realtime) out = ~out;
-      frequency_hz = present_frequency();
-      half_period_ps = 0.5e12 / frequency_hz;
-      edge_ps += half_period_ps;
-    end
+  endtask
+
+  // the start phase is in half periods, so 0 puts a rising edge at time zero
+  initial begin
+    load_default();
+    if ($value$plusargs("osc_table=%s", table_file)) load_table(table_file);
+    if (!$value$plusargs("osc_start_phase=%f", start_phase)) start_phase = 0.0;
+    if (start_phase < 0.0 || start_phase >= 2.0) $fatal(1, "oscillator_model: start phase outside 0 to 2 half periods");
+    anchor_ps = 0.0;
+    anchor_phase = 1.0 - start_phase / 2.0;
+    frequency_hz = present_frequency();
+    edge_before_anchor_ps = 0.0;
   end
+
+  always @(band or code or supply_shift) retune();
 
 endmodule

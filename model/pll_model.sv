@@ -34,10 +34,12 @@ module pll_model (
   logic signed [23:0] debug_phi;
   logic [23:0] debug_gain;
   logic [9:0]  debug_phase;
-  logic        oscillator;
   logic        divided;
   logic        prescaled;
   real         frequency_hz;
+  real         anchor_phase;
+  real         anchor_ps;
+  real         supply_shift = 0.0;
   real         reference_offset_ps;
   logic        running, spread_active;
   logic [3:0]  result_band;
@@ -151,39 +153,32 @@ module pll_model (
     .state(tdc_state), .count(tdc_count), .sign(tdc_sign), .over(tdc_over)
   );
 
-  oscillator_model dco (.band, .code(dac_code), .out(oscillator), .frequency_hz);
+  oscillator_model dco (.band, .code(dac_code), .supply_shift, .frequency_hz, .anchor_phase, .anchor_ps);
 
-  divider_model divider (.oscillator, .modulus, .divided, .prescaled);
+  divider_model divider (.frequency_hz, .anchor_phase, .anchor_ps, .modulus, .divided, .prescaled);
 
   // edge times and the time error of each reference cycle
   real reference_edge_ps = 0.0;
   real divided_edge_ps = -1.0e9;
   real time_error_ps = 0.0;
   longint cycles = 0;
-  longint oscillator_edges = 0;
   longint edges_at_divided = 0;
   longint periods_in_cycle = 0;
-
-  real oscillator_edge_ps = 0.0;
   real edge_before_reference_ps = 0.0;
   longint edges_at_reference = 0;
 
-  always @(posedge oscillator) begin
-    oscillator_edges++;
-    oscillator_edge_ps = $realtime;
-  end
-
+  // oscillator edges are counted from its phase
   always @(posedge ref_clk) begin
     reference_edge_ps = $realtime;
-    edges_at_reference = oscillator_edges;
-    edge_before_reference_ps = oscillator_edge_ps;
+    edges_at_reference = dco.edges_at($realtime);
+    edge_before_reference_ps = dco.last_edge_ps($realtime);
     cycles++;
   end
 
   always @(posedge divided) begin
     divided_edge_ps = $realtime;
-    periods_in_cycle = oscillator_edges - edges_at_divided;
-    edges_at_divided = oscillator_edges;
+    periods_in_cycle = dco.edges_at($realtime) - edges_at_divided;
+    edges_at_divided += periods_in_cycle;
   end
 
   always @(negedge ref_clk)

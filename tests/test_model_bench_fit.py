@@ -128,9 +128,9 @@ def test_oscillator_model_reads_the_written_table(tmp_path):
 module top;
   logic [3:0] band = 4'd0;
   logic [9:0] code = 10'd0;
-  logic out;
-  real frequency_hz;
-  oscillator_model dco (.band, .code, .out, .frequency_hz);
+  real supply_shift = 0.0;
+  real frequency_hz, anchor_phase, anchor_ps;
+  oscillator_model dco (.band, .code, .supply_shift, .frequency_hz, .anchor_phase, .anchor_ps);
   initial begin
     #1;
     for (int b = 0; b < 16; b += 5)
@@ -584,7 +584,12 @@ def test_drift_trace_needs_its_columns(tmp_path):
         model.read_trace(path, model.DRIFT_COLUMNS)
 
 
-def test_drift_run_moves_the_code_by_the_table_travel(tmp_path):
+@pytest.fixture(scope="module")
+def model_binary(tmp_path_factory):
+    return model.build_model(tmp_path_factory.mktemp("model"))
+
+
+def test_drift_run_moves_the_code_by_the_table_travel(tmp_path, model_binary):
     table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
     table_path = tmp_path / "table.txt"
     model.write_table(table_path, table)
@@ -592,7 +597,7 @@ def test_drift_run_moves_the_code_by_the_table_travel(tmp_path):
     calibration = model.stored_calibration(table, case)
     row = table[calibration.band]
     start = model.table_frequency(row, calibration.code)
-    vvp = model.build_model(tmp_path)
+    vvp = model_binary
     span = 400
     travels = {}
     for shift in (1.5, -0.75):
@@ -665,11 +670,11 @@ def test_slowest_lock_in_both_orders():
         model.slowest_lock({})
 
 
-def test_lock_run_searches_the_band_from_reset(tmp_path):
+def test_lock_run_searches_the_band_from_reset(tmp_path, model_binary):
     table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
     table_path = tmp_path / "table.txt"
     model.write_table(table_path, table)
-    vvp = model.build_model(tmp_path)
+    vvp = model_binary
     for case in model.CASES[:2]:
         calibration = model.stored_calibration(table, case)
         lock_us, band = model.run_lock(vvp, tmp_path / case.name, case, calibration,
@@ -772,3 +777,82 @@ def test_worst_depth_in_both_orders():
         assert model.worst_depth(dict(order)) == ("spread_800", "spread_1200")
     with pytest.raises(BenchError):
         model.worst_depth({})
+
+
+# fractional spur
+def phase_log(n, cycles=4096, tone_rad=0.0, tone_bin=None, slope=0.0):
+    """Oscillator phase in cycles at each reference edge: n cycles a period, a residual frequency
+    error and a phase tone."""
+    cycle = np.arange(1000, 1000 + cycles, dtype=float)
+    k = cycle - cycle[0]
+    phase = 7.25 + (n + slope) * k
+    if tone_bin is not None:
+        phase += tone_rad / (2 * np.pi) * np.sin(2 * np.pi * tone_bin * k / cycles + 0.4)
+    return {"cycle": cycle, "reference_ps": 20000.0 * cycle, "phase": phase}
+
+
+@pytest.mark.parametrize("amplitude", [1e-3, 2e-3, 3e-5])
+def test_spur_of_a_known_phase_tone(amplitude):
+    n = 23 + 1 / 128
+    error = model.phase_error(phase_log(n, tone_rad=amplitude, tone_bin=32, slope=2e-7), n)
+    spurs = model.fractional_spurs(error, 1 / 128, harmonics=4)
+    assert [offset for offset, _ in spurs] == pytest.approx([50e6 * 32 * h / 4096 for h in range(1, 5)])
+    assert spurs[0][1] == pytest.approx(20 * math.log10(amplitude / 2), abs=0.05)
+    assert max(level for _, level in spurs[1:]) < spurs[0][1] - 60
+
+
+def test_spur_folds_a_fraction_near_a_half():
+    n = 23.5 + 1 / 128
+    # the first harmonic lies at 0.5078 of the reference and folds to 0.4922
+    error = model.phase_error(phase_log(n, tone_rad=1e-3, tone_bin=4096 - 2080), n)
+    spurs = model.fractional_spurs(error, n % 1, harmonics=2)
+    assert spurs[0][0] == pytest.approx(50e6 * 2016 / 4096)
+    assert spurs[0][1] == pytest.approx(20 * math.log10(1e-3 / 2), abs=0.05)
+    assert spurs[1][0] == pytest.approx(50e6 * 64 / 4096)
+
+
+def test_tone_away_from_the_fraction_is_not_a_spur():
+    n = 23 + 1 / 128
+    error = model.phase_error(phase_log(n, tone_rad=1e-2, tone_bin=45), n)
+    assert max(level for _, level in model.fractional_spurs(error, 1 / 128)) < -100
+
+
+def test_spur_needs_a_whole_record():
+    n = 23 + 1 / 128
+    error = model.phase_error(phase_log(n), n)
+    for bad in (error[:1000], error[:4000], np.where(np.arange(4096) == 7, np.nan, error)):
+        with pytest.raises(BenchError):
+            model.fractional_spurs(bad, 1 / 128)
+    with pytest.raises(BenchError):
+        model.fractional_spurs(error, 1 / 3)
+    with pytest.raises(BenchError):
+        model.phase_error(phase_log(n), -1.0)
+
+
+def test_worst_spur_in_both_orders():
+    low = ("spur_near_integer", [(390625.0, -61.2), (781250.0, -70.4)])
+    high = ("spur_near_half", [(24609375.0, -75.0), (781250.0, -52.3)])
+    for order in ([low, high], [high, low]):
+        assert model.worst_spur(dict(order)) == ("spur_near_half", 781250.0, -52.3)
+    with pytest.raises(BenchError):
+        model.worst_spur({})
+
+
+def test_model_assertions_from_the_log():
+    assert model.model_assertions("model_bench: assertions 0 \nmodel_bench: done\n") == 0
+    assert model.model_assertions("model_bench: assertions 12 lock asserted\n") == 12
+    with pytest.raises(BenchError):
+        model.model_assertions("model_bench: done\n")
+
+
+def test_spur_run_records_the_whole_phase(tmp_path, model_binary):
+    table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
+    table_path = tmp_path / "table.txt"
+    model.write_table(table_path, table)
+    case = model.SPUR_CASES[0]
+    calibration = model.stored_calibration(table, case)
+    spurs = model.run_spur(model_binary, tmp_path / case.name, case, calibration, [f"+osc_table={table_path}"])
+    assert len(spurs) == model.SPUR_HARMONICS
+    assert spurs[0][0] == pytest.approx(50e6 / 128)
+    # quantization alone: far below the carrier, yet above the record's numerical floor
+    assert all(-150 < level < -20 for _, level in spurs)

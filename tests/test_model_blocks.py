@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def simulate(tmp_path, top, model, *plusargs):
@@ -15,15 +16,118 @@ def simulate(tmp_path, top, model, *plusargs):
     return subprocess.run(["vvp", "-n", str(simulation), *plusargs], capture_output=True, text=True)
 
 
-def test_oscillator_default_table(tmp_path):
-    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv")
-    assert result.returncode == 0
-    first = re.search(r"band 5 code 526 table (\S+) edges (\S+)", result.stdout)
-    second = re.search(r"band 12 code 0 table (\S+)", result.stdout)
-    expected = 1.75e9 / 1.08 ** 5 * (0.8 + 0.4 * 526 / 1024) ** 0.9
-    assert float(first.group(1)) == pytest.approx(expected, rel=1e-9)
-    assert float(first.group(2)) == pytest.approx(expected, rel=1e-6)
-    assert float(second.group(1)) == pytest.approx(1.75e9 / 1.08 ** 12 * 0.8 ** 0.9, rel=1e-9)
+PHASE_SOURCES = [os.path.join(ROOT, "model", "oscillator_model.sv"), os.path.join(ROOT, "model", "divider_model.sv"),
+                 os.path.join(CASES, "edge_oscillator_model.sv"), os.path.join(CASES, "edge_divider_model.sv"),
+                 os.path.join(CASES, "model_phase_check.sv")]
+RETIME_PS = 150.0
+# the check bench's moduli, written 3 ns after each division starts
+MODULI = [24, 20, 26, 14, 17, 25, 22, 15]
+
+
+def phase_check(tmp_path, *plusargs):
+    simulation = tmp_path / "phase.vvp"
+    if not simulation.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(simulation), "-s", "model_phase_check", *PHASE_SOURCES],
+                       check=True)
+    return subprocess.run(["vvp", "-n", str(simulation), *plusargs], capture_output=True, text=True)
+
+
+def times(text, name):
+    return [float(value) for value in re.findall(rf"^{name} (\S+)$", text, re.M)]
+
+
+def default_frequency(band, code):
+    return 1.75e9 / 1.08 ** band * (0.8 + 0.4 * code / 1024) ** 0.9
+
+
+def division_ends(count):
+    """Oscillator edges that end each division: 24 for the first, then the word held at each end."""
+    ends, held = [24], 20
+    for k in range(count - 1):
+        ends.append(ends[-1] + held)
+        held = MODULI[k % len(MODULI)]
+    return ends
+
+
+def edge_times(edges, frequency, step_at_ps=None, new_frequency=None):
+    """Time of each rising edge, edge k at phase k from phase 1 at time zero, with the rate changed at
+    step_at_ps."""
+    result = []
+    for edge in edges:
+        period_ps = 1e12 / frequency
+        if step_at_ps is None or (edge - 1) * period_ps <= step_at_ps:
+            result.append((edge - 1) * period_ps)
+        else:
+            phase = 1 + step_at_ps / period_ps
+            result.append(step_at_ps + (edge - phase) * 1e12 / new_frequency)
+    return result
+
+
+def test_oscillator_constant_code_gives_whole_divisions(tmp_path):
+    result = phase_check(tmp_path, "+scenario=constant", "+band=5", "+code=526", "+run_ns=300")
+    assert result.returncode == 0, result.stderr
+    frequency = default_frequency(5, 526)
+    assert float(re.search(r"^frequency (\S+)$", result.stdout, re.M).group(1)) == pytest.approx(frequency, rel=1e-12)
+    divided = times(result.stdout, "divided")
+    assert len(divided) >= 10
+    expected = [t + RETIME_PS for t in edge_times(division_ends(len(divided)), frequency)]
+    assert divided == pytest.approx(expected, abs=1e-3)
+    prescaled = times(result.stdout, "prescaled")
+    expected = [t + RETIME_PS for t in edge_times([8 * (k + 1) for k in range(len(prescaled))], frequency)]
+    assert prescaled == pytest.approx(expected, abs=1e-3)
+    count, at = re.search(r"^edges (\d+) at (\S+)$", result.stdout, re.M).groups()
+    assert int(count) == int(1 + float(at) * 1e-12 * frequency)
+    last = float(re.search(r"^last edge (\S+)$", result.stdout, re.M).group(1))
+    assert last == pytest.approx((int(count) - 1) * 1e12 / frequency, abs=1e-3)
+
+
+@pytest.mark.parametrize("step_at_ps, new_code", [(10500.0, 900), (23300.0, 40)])
+def test_code_step_mid_division_lands_where_the_phase_says(tmp_path, step_at_ps, new_code):
+    result = phase_check(tmp_path, "+scenario=code_step", f"+step_at_ps={step_at_ps}", f"+new_code={new_code}")
+    assert result.returncode == 0, result.stderr
+    divided = times(result.stdout, "divided")
+    ends = division_ends(len(divided))
+    expected = edge_times(ends, default_frequency(3, 500), step_at_ps, default_frequency(3, new_code))
+    assert divided == pytest.approx([t + RETIME_PS for t in expected], abs=1e-3)
+    # the step is felt: the same ends at the old rate lie elsewhere
+    unchanged = edge_times(ends, default_frequency(3, 500))
+    assert abs(divided[-1] - RETIME_PS - unchanged[-1]) > 100
+
+
+def test_supply_shift_is_integrated_like_a_control_change(tmp_path):
+    result = phase_check(tmp_path, "+scenario=supply_step", "+step_at_ps=31000", "+new_shift=-0.0125")
+    assert result.returncode == 0, result.stderr
+    divided = times(result.stdout, "divided")
+    frequency = default_frequency(3, 500)
+    expected = edge_times(division_ends(len(divided)), frequency, 31000.0, frequency * (1 - 0.0125))
+    assert divided == pytest.approx([t + RETIME_PS for t in expected], abs=1e-3)
+
+
+def test_prescaler_held_back_by_whole_periods(tmp_path):
+    result = phase_check(tmp_path, "+scenario=hold", "+step_at_ps=20000", "+held_edges=16")
+    assert result.returncode == 0, result.stderr
+    prescaled = times(result.stdout, "prescaled")
+    frequency = default_frequency(3, 500)
+    edges = [8 * (k + 1) for k in range(len(prescaled))]
+    before = sum(1 for t in edge_times(edges, frequency) if t + RETIME_PS < 20000)
+    edges = edges[:before] + [edge + 16 for edge in edges[before:]]
+    assert prescaled == pytest.approx([t + RETIME_PS for t in edge_times(edges, frequency)], abs=1e-3)
+
+
+def test_phase_model_matches_the_edge_model(tmp_path):
+    result = phase_check(tmp_path, "+scenario=compare", "+run_ns=400")
+    assert result.returncode == 0, result.stderr
+    assert len(re.findall(r"^code \d+ at ", result.stdout, re.M)) == 10
+    for name in ("divided", "prescaled"):
+        phase, edge = times(result.stdout, name), times(result.stdout, f"edge_{name}")
+        assert len(phase) == len(edge) >= 20
+        assert max(abs(a - b) for a, b in zip(phase, edge)) < 0.1
+
+
+def test_phase_check_needs_its_scenario(tmp_path):
+    assert phase_check(tmp_path, "+run_ns=10").returncode != 0
+    assert phase_check(tmp_path, "+scenario=sideways").returncode != 0
+    assert phase_check(tmp_path, "+scenario=code_step", "+step_at_ps=100").returncode != 0
 
 
 def table_lines(bands):
@@ -33,12 +137,12 @@ def table_lines(bands):
 def test_oscillator_fitted_table(tmp_path):
     table = tmp_path / "fit.tab"
     table.write_text(table_lines(range(16)))
-    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv", f"+osc_table={table}")
-    assert result.returncode == 0
-    first = re.search(r"band 5 code 526 table (\S+)", result.stdout)
-    second = re.search(r"band 12 code 0 table (\S+)", result.stdout)
-    assert float(first.group(1)) == pytest.approx(1.05e9 * (1.0 + 0.5 * 526 / 1024), rel=1e-9)
-    assert float(second.group(1)) == pytest.approx(1.12e9, rel=1e-9)
+    first = phase_check(tmp_path, "+scenario=constant", "+band=5", "+code=526", f"+osc_table={table}", "+run_ns=10")
+    second = phase_check(tmp_path, "+scenario=constant", "+band=12", "+code=0", f"+osc_table={table}", "+run_ns=10")
+    assert first.returncode == 0 and second.returncode == 0
+    assert float(re.search(r"^frequency (\S+)$", first.stdout, re.M).group(1)) == pytest.approx(
+        1.05e9 * (1.0 + 0.5 * 526 / 1024), rel=1e-9)
+    assert float(re.search(r"^frequency (\S+)$", second.stdout, re.M).group(1)) == pytest.approx(1.12e9, rel=1e-9)
 
 
 @pytest.mark.parametrize("text", [table_lines(range(15)), table_lines([0] + list(range(15))), table_lines(range(16)) + "16 1e9 1 0.5 x\n",
@@ -46,25 +150,13 @@ def test_oscillator_fitted_table(tmp_path):
 def test_oscillator_table_short_or_garbled_fails(tmp_path, text):
     table = tmp_path / "bad.tab"
     table.write_text(text)
-    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv", f"+osc_table={table}")
+    result = phase_check(tmp_path, "+scenario=constant", f"+osc_table={table}", "+run_ns=10")
     assert result.returncode != 0
 
 
 def test_oscillator_table_missing_fails(tmp_path):
-    result = simulate(tmp_path, "logic_oscillator_check", "oscillator_model.sv",
-                      f"+osc_table={tmp_path / 'absent.tab'}")
+    result = phase_check(tmp_path, "+scenario=constant", f"+osc_table={tmp_path / 'absent.tab'}", "+run_ns=10")
     assert result.returncode != 0
-
-
-def test_divider_counts_the_held_word(tmp_path):
-    result = simulate(tmp_path, "logic_divider_check", "divider_model.sv")
-    assert result.returncode == 0
-    divided = [float(t) for t in re.findall(r"divided (\S+)", result.stdout)]
-    prescaled = [float(t) for t in re.findall(r"prescaled (\S+)", result.stdout)]
-    # 1 ns oscillator with rising edges at 0.5 ns + k ns, and a 150 ps retiming delay
-    assert divided[0] == pytest.approx(23500.0 + 150.0)
-    assert [round((b - a) / 1000.0) for a, b in zip(divided, divided[1:])] == [20, 17, 17]
-    assert {round((b - a) / 1000.0) for a, b in zip(prescaled, prescaled[1:])} == {16}
 
 
 def reference_edges(tmp_path, *plusargs):

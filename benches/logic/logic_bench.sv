@@ -308,7 +308,7 @@ module logic_bench;
       pll.divider.prescaled = ~pll.divider.prescaled;
       #(1000.0) pll.divider.prescaled = ~pll.divider.prescaled;
     end else begin
-      pll.divider.prescale_edges -= 16;
+      pll.divider.hold_prescaler(16);
     end
   endtask
 

@@ -3,7 +3,7 @@
 
 Run by signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_VDD come from the environment. The blocks are measured on transistors at the corner, the
-real-number model is fitted to them, and the model runs around the RTL in Icarus. Every figure line
+real-number model is fitted to them, and the model runs around the RTL in Verilator. Every figure line
 names the run that made it.
 """
 
@@ -73,11 +73,23 @@ DEPTH_TRIANGLES = 256
 DEPTH_LIMIT_US = (DEPTH_TRIANGLES + 2) * TRIANGLE_CYCLES * T_REF_PS * 1e-6 + LOCK_LIMIT_US
 DEPTH_COLUMNS = ("cycle", "quarter", "spread_active", "edges", "quarter_valid")
 
+# spur: spread off at a fractional word near an integer and near a half, the oscillator's phase at
+# each reference edge over a record that holds a whole number of periods of the fraction
+SPUR_FRACTION = 1 / 128
+SPUR_SETTLE_CYCLES = 2000
+SPUR_CYCLES = 16384
+SPUR_HARMONICS = 16
+PHASE_COLUMNS = ("cycle", "reference_ps", "phase")
+
 Case = namedtuple("Case", "name n spread")
 CASES = (
     Case("spread_800", 16.0, True),
     Case("spread_1200", 24.0, True),
     Case("integer_1200", 24.0, False),
+)
+SPUR_CASES = (
+    Case("spur_near_integer", 23 + SPUR_FRACTION, False),
+    Case("spur_near_half", 23.5 + SPUR_FRACTION, False),
 )
 
 TableRow = namedtuple("TableRow", "mid low span exponent")
@@ -455,21 +467,27 @@ def window_gain_error(trace, windows, true_gain):
 
 
 def build_model(folder):
-    """The testbench with the committed model and logic, compiled once."""
-    vvp = folder / "model_bench.vvp"
-    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "model_bench"] + [str(s) for s in sources] \
-        + [str(ROOT / "benches" / "model" / "model_bench.sv")]
+    """The testbench with the committed model and logic, compiled once by Verilator. Verilator is
+    two-state, so the model's checks for unknown outputs act only in the logic bench, which runs the
+    same model in Icarus."""
+    work = folder / "verilator"
+    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv")) \
+        + [ROOT / "benches" / "model" / "model_bench.sv"]
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "model_bench", "-Mdir", str(work), "-o", "model_bench"] \
+        + [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed on the model: {result.stderr.strip()[-2000:]}")
-    return vvp
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    binary = work / "model_bench"
+    if result.returncode != 0 or not binary.is_file():
+        raise BenchError(f"verilator failed on the model: {result.stderr.strip()[-2000:]}")
+    return binary
 
 
-def run_model(vvp, folder, case, calibration, plusargs, trace=True):
+def run_model(binary, folder, case, calibration, plusargs, trace=True):
     """One model run of a case; its log as text."""
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["vvp", "-n", str(vvp), f"+n={case.n}", f"+spread={int(case.spread)}",
+    command = [str(binary), f"+n={case.n}", f"+spread={int(case.spread)}",
                f"+band={calibration.band}", f"+code={calibration.code}", f"+kdco_hz={calibration.kdco:.3f}",
                f"+gain={calibration.gain:.6f}", f"+c0_periods={calibration.c0:.6f}",
                f"+lock_limit_us={LOCK_LIMIT_US}"] + ([f"+trace={folder / 'model.trace'}"] if trace else []) + plusargs
@@ -483,6 +501,14 @@ def run_model(vvp, folder, case, calibration, plusargs, trace=True):
         raise BenchError(f"case {case.name}: the model did not finish (exit {result.returncode}); "
                          f"see {folder / 'model.log'}")
     return result.stdout
+
+
+def model_assertions(text):
+    """The count of the model's failed assertions that the testbench reports at its end."""
+    found = re.search(r"^model_bench: assertions (\d+)", text, re.M)
+    if not found:
+        raise BenchError("the model's log does not give its assertion count")
+    return int(found.group(1))
 
 
 def run_case(vvp, folder, case, calibration, plusargs, step):
@@ -615,11 +641,77 @@ def run_depth(vvp, folder, case, calibration, plusargs):
     text = run_model(vvp, folder, case, calibration, plusargs + [
         "+settle_cycles=0", "+measure_cycles=0", "+depth=1", f"+depth_limit_us={DEPTH_LIMIT_US:g}",
         f"+depth_log={log_path}"], trace=False)
+    assertions = model_assertions(text)
+    if assertions:
+        raise NoFigure(f"case {case.name}: {assertions} model assertions failed")
     monitor = quarter_depth_pct(monitor_quarters(text))
     sums, first, last = trace_quarters(read_trace(log_path, DEPTH_COLUMNS))
     model_depth = quarter_depth_pct(sums)
     return {"monitor": monitor, "model": model_depth, "error": abs(monitor - model_depth),
             "first": first, "last": last}
+
+
+# fractional spur
+def phase_error(log, n):
+    """Output phase error in radians at each reference edge: the oscillator's phase less n cycles a
+    reference period, with its mean and slope removed."""
+    cycles, phase = log["cycle"], log["phase"]
+    if n <= 0:
+        raise BenchError(f"division ratio {n} is not positive")
+    error = phase - phase[0] - n * (cycles - cycles[0])
+    error -= np.polyval(np.polyfit(cycles - cycles[0], error, 1), cycles - cycles[0])
+    return 2 * np.pi * error
+
+
+def fractional_spurs(error, fraction, harmonics=SPUR_HARMONICS):
+    """Level in dBc of the spurs at offsets of h times the fraction of the reference, h = 1 to
+    harmonics, folded into the band up to half the reference, from a Hann-windowed spectrum of the
+    phase error in radians. The record must hold a whole number of periods of the fraction. A
+    phase tone of peak b radians has sidebands at 20 log10(b/2) dBc. Returns (offset_hz, dbc) pairs,
+    one a harmonic that does not fold onto the carrier."""
+    error = np.asarray(error, dtype=float)
+    length = len(error)
+    if error.ndim != 1 or length < 1024 or not np.all(np.isfinite(error)):
+        raise BenchError(f"the phase record of {length} samples is too short or not finite")
+    periods = fraction * length
+    if not 0 < fraction < 1 or abs(periods - round(periods)) > 1e-6:
+        raise BenchError(f"the record of {length} cycles does not hold whole periods of the fraction {fraction:g}")
+    window = np.hanning(length)
+    amplitude = 2 * np.abs(np.fft.rfft(error * window)) / window.sum()
+    spurs = []
+    for harmonic in range(1, harmonics + 1):
+        bin_ = round(harmonic * periods) % length
+        bin_ = min(bin_, length - bin_)
+        if bin_ == 0:
+            continue
+        peak = amplitude[max(bin_ - 1, 1):bin_ + 2].max()
+        spurs.append((bin_ * fits.F_REF / length, 20 * math.log10(max(peak, 1e-300) / 2)))
+    if not spurs:
+        raise BenchError(f"every harmonic of the fraction {fraction:g} folds onto the carrier")
+    return spurs
+
+
+def worst_spur(results):
+    """Case and offset of the highest fractional spur over the cases."""
+    if not results:
+        raise BenchError("no spur run to take the worst of")
+    name = max(results, key=lambda case: max(level for _, level in results[case]))
+    offset, level = max(results[name], key=lambda spur: spur[1])
+    return name, offset, level
+
+
+def run_spur(binary, folder, case, calibration, plusargs):
+    log_path = folder / "phase.log"
+    text = run_model(binary, folder, case, calibration, plusargs + [
+        "+settle_cycles=0", "+measure_cycles=0", "+spur=1", f"+spur_settle_cycles={SPUR_SETTLE_CYCLES}",
+        f"+spur_cycles={SPUR_CYCLES}", f"+phase_log={log_path}"], trace=False)
+    assertions = model_assertions(text)
+    if assertions:
+        raise NoFigure(f"case {case.name}: {assertions} model assertions failed")
+    log = read_trace(log_path, PHASE_COLUMNS)
+    if len(log["cycle"]) != SPUR_CYCLES:
+        raise BenchError(f"case {case.name}: the phase record holds {len(log['cycle'])} cycles, not {SPUR_CYCLES}")
+    return fractional_spurs(phase_error(log, case.n), case.n % 1)
 
 
 # lock time
@@ -681,7 +773,7 @@ def fit_tdc(corner):
     return dict(fits.tdc_line(leads, codes), codes=codes)
 
 
-def main(depth=False):
+def main():
     clock = CpuClock()
     corner = fits.Corner()
     model_folder = corner.folder / "model"
@@ -751,7 +843,7 @@ def main(depth=False):
     results = {}
     for case in CASES:
         calibration = calibrations[case.name]
-        print(f"run model {case.name}: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, "
+        print(f"run model {case.name}: model fitted above on transistor block runs, RTL in Verilator, N {case.n:g}, "
               f"spread {'on' if case.spread else 'off'}, band {calibration.band} code {calibration.code}, "
               f"gain chord {calibration.kdco / 1e3:.4g} kHz, cancellation gain preset for a "
               f"{NOMINAL_STEP * 1e12:.0f} ps step, tones of {DEVIATION * 100:.3g}% peak deviation")
@@ -787,7 +879,7 @@ def main(depth=False):
     for case in CASES:
         if not case.spread:
             continue
-        print(f"run model lock_{case.name}: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, "
+        print(f"run model lock_{case.name}: model fitted above on transistor block runs, RTL in Verilator, N {case.n:g}, "
               "spread on, from reset with the band search, gain count and cancellation gain preset, oscillator "
               f"started at {', '.join(f'{phase / 2:g}' for phase in LOCK_PHASES)} of a period")
         for k, phase in enumerate(LOCK_PHASES):
@@ -810,44 +902,66 @@ def main(depth=False):
         print(f"lock_us: not printed, {expected - len(lock_results)} of {expected} lock runs gave no figure")
 
     # spread depth as the monitor reads it, against the model's own edges over the same quarters
-    if depth:
-        depth_results = {}
-        for case in CASES:
-            if not case.spread:
-                continue
-            calibration = calibrations[case.name]
-            print(f"run model depth_{case.name}: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, "
-                  f"spread on, band {calibration.band} code {calibration.code}, the monitor's first window of "
-                  f"{DEPTH_TRIANGLES} triangles read through the registers, against the oscillator edges that the "
-                  "model counted in the same quarters")
-            try:
-                found = run_depth(vvp, model_folder / f"depth_{case.name}", case, calibration, plusargs)
-            except NoFigure as error:
-                print(f"model depth_{case.name}: no figure, {error}")
-                continue
-            finally:
-                clock.mark(f"model depth {case.name}")
-            depth_results[case.name] = found
-            suffix = case.name.split("_")[-1]
-            print(f"model depth_{case.name}: window from cycle {found['first']} to {found['last']}")
-            print(f"depth_pct_{suffix} = {found['monitor']:.4f}")
-            print(f"depth_model_pct_{suffix} = {found['model']:.4f}")
-            print(f"depth_error_pct_{suffix} = {found['error']:.4f}")
-        if len(depth_results) == 2:
-            farthest, worst = worst_depth(depth_results)
-            print(f"depth_pct: farthest from {100 * SPREAD:g}%, {farthest}")
-            print(f"depth_pct = {depth_results[farthest]['monitor']:.4f}")
-            print(f"depth_error_pct: largest, {worst}")
-            print(f"depth_error_pct = {depth_results[worst]['error']:.4f}")
-        else:
-            print("depth_pct and depth_error_pct: not printed, a depth run gave no figure")
+    depth_results = {}
+    for case in CASES:
+        if not case.spread:
+            continue
+        calibration = calibrations[case.name]
+        print(f"run model depth_{case.name}: model fitted above on transistor block runs, RTL in Verilator, N {case.n:g}, "
+              f"spread on, band {calibration.band} code {calibration.code}, the monitor's first window of "
+              f"{DEPTH_TRIANGLES} triangles read through the registers, against the oscillator edges that the "
+              "model counted in the same quarters")
+        try:
+            found = run_depth(vvp, model_folder / f"depth_{case.name}", case, calibration, plusargs)
+        except NoFigure as error:
+            print(f"model depth_{case.name}: no figure, {error}")
+            continue
+        finally:
+            clock.mark(f"model depth {case.name}")
+        depth_results[case.name] = found
+        suffix = case.name.split("_")[-1]
+        print(f"model depth_{case.name}: window from cycle {found['first']} to {found['last']}")
+        print(f"depth_pct_{suffix} = {found['monitor']:.4f}")
+        print(f"depth_model_pct_{suffix} = {found['model']:.4f}")
+        print(f"depth_error_pct_{suffix} = {found['error']:.4f}")
+    if len(depth_results) == 2:
+        farthest, worst = worst_depth(depth_results)
+        print(f"depth_pct: farthest from {100 * SPREAD:g}%, {farthest}")
+        print(f"depth_pct = {depth_results[farthest]['monitor']:.4f}")
+        print(f"depth_error_pct: largest, {worst}")
+        print(f"depth_error_pct = {depth_results[worst]['error']:.4f}")
     else:
-        print(f"depth_pct, depth_pct_1200 and depth_error_pct: not run, since the monitor's window of {DEPTH_TRIANGLES} "
-              "triangles is 8.2 ms of model time, about 14 CPU minutes a case; run with --depth")
+        print("depth_pct and depth_error_pct: not printed, a depth run gave no figure")
+
+    # fractional spurs with spread off, from stored calibration
+    spur_results = {}
+    for case in SPUR_CASES:
+        calibration = stored_calibration(table, case)
+        print(f"run model {case.name}: model fitted above on transistor block runs, RTL in Verilator, N {case.n:.7g}, "
+              f"spread off, band {calibration.band} code {calibration.code}, the oscillator's phase at each reference "
+              f"edge over {SPUR_CYCLES} cycles from {SPUR_SETTLE_CYCLES} cycles after the lock flag, spurs at the "
+              f"first {SPUR_HARMONICS} multiples of the fraction folded below {fits.F_REF / 2e6:g} MHz, "
+              f"{fits.F_REF / SPUR_CYCLES / 1e3:.3g} kHz bins; noiseless, so quantization alone sets the spectrum")
+        try:
+            spur_results[case.name] = run_spur(vvp, model_folder / case.name, case, calibration, plusargs)
+        except NoFigure as error:
+            print(f"model {case.name}: no figure, {error}")
+            continue
+        finally:
+            clock.mark(f"model {case.name}")
+        offset, level = max(spur_results[case.name], key=lambda spur: spur[1])
+        print(f"spur_dbc_{case.name} = {level:.4g}")
+        print(f"spur_offset_khz_{case.name} = {offset / 1e3:.6g}")
+    if len(spur_results) == len(SPUR_CASES):
+        name, offset, level = worst_spur(spur_results)
+        print(f"spur_dbc: highest, {name} at {offset / 1e3:.6g} kHz")
+        print(f"spur_dbc = {level:.4g}")
+    else:
+        print(f"spur_dbc: not printed, {len(SPUR_CASES) - len(spur_results)} of {len(SPUR_CASES)} spur runs gave no figure")
 
     # supply drift after the band choice, at the case whose band and code the shift was measured at
     case = next(case for case in CASES if case.name == "spread_1200")
-    print(f"run model drift_1200: model fitted above on transistor block runs, RTL in Icarus, N {case.n:g}, spread on, "
+    print(f"run model drift_1200: model fitted above on transistor block runs, RTL in Verilator, N {case.n:g}, spread on, "
           f"band {supply_case.band} code {supply_case.code}, every band's frequency moved by the fitted supply "
           f"shift of {shift_pct:.4g}% in a ramp of {DRIFT_US:g} us after {TRIANGLE_CYCLES} cycles in lock, then "
           f"held {DRIFT_HOLD_US:g} us; lock, loss of lock, model assertions and the DAC code judged from the "
@@ -880,7 +994,7 @@ def main(depth=False):
 
 if __name__ == "__main__":
     try:
-        main(depth="--depth" in sys.argv[1:])
+        main()
     except (BenchError, ValueError, FileNotFoundError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

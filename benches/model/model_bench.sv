@@ -51,7 +51,6 @@ module model_bench;
   real    drift_hold_us;
   real    drift_start_ps;
   real    drift_share;
-  real    band_mid_hz [16];
   int     stored_flag;
   int     lock_only;
   real    release_ps = -1.0;
@@ -66,6 +65,18 @@ module model_bench;
   string       depth_file;
   int          depth_log = 0;
   logic [31:0] quarter_word [4];
+
+  // spur: the oscillator's phase at each reference edge over a record after lock
+  int          spur_mode;
+  int          spur_settle_cycles;
+  int          spur_cycles;
+  string       phase_file;
+  int          phase_log = 0;
+
+  always @(posedge ref_clk) if (phase_log != 0) begin
+    #1;
+    $fwrite(phase_log, "%0d %.6f %.9f\n", pll.cycles, pll.reference_edge_ps, pll.dco.phase_at(pll.reference_edge_ps));
+  end
 
   always @(negedge ref_clk) if (depth_log != 0) begin
     #3;
@@ -107,6 +118,14 @@ module model_bench;
       $fwrite(depth_log, "cycle quarter spread_active edges quarter_valid\n");
       lock_only = 1;
     end
+    if (!$value$plusargs("spur=%d", spur_mode)) spur_mode = 0;
+    if (spur_mode != 0) begin
+      need_int("spur_settle_cycles", spur_settle_cycles);
+      need_int("spur_cycles", spur_cycles);
+      if (spur_settle_cycles < 0 || spur_cycles < 16) $fatal(1, "model_bench: spur record out of range");
+      if (!$value$plusargs("phase_log=%s", phase_file)) $fatal(1, "model_bench: no +phase_log given");
+      lock_only = 1;
+    end
     if (!$value$plusargs("drift_pct=%f", drift_pct)) begin
       drift_pct = 0.0;
       tone_file = "";
@@ -142,11 +161,11 @@ module model_bench;
     cal_kdco = $rtoi(kdco_hz);
     cal_gain = $rtoi(gain * 65536.0 + 0.5);
     cal_c0 = $rtoi(c0_periods * 4096.0 + 0.5);
-    period_ps = pll.reference.period_ps;
     // the tones move the mean frequency beyond the spread bounds on purpose
     pll.check_spread_bounds = tone_file == "";
 
     #200000.0;
+    period_ps = pll.reference.period_ps;
     rst_n = 1'b1;
     release_ps = $realtime;
     $display("model_bench: reset released at %.1f ps, stored calibration %0d", release_ps, cal_stored);
@@ -158,8 +177,6 @@ module model_bench;
     $display("model_bench: lock at cycle %0d", pll.cycles);
     $display("model_bench: lock flag at %.1f ps, band %0d, cal_fail %b", lock_flag_ps, pll.band, pll.cal_fail);
 
-    // supply drift: every band's curve moves by the same share of its frequency, in a straight
-    // line over drift_us, and then holds
     // the first quarter window that the monitor completes, read as the host reads it
     if (depth_mode != 0) begin
       while (!pll.top.quarter_valid && $realtime < depth_limit_us * 1.0e6) @(posedge ref_clk);
@@ -179,16 +196,31 @@ module model_bench;
       depth_log = 0;
     end
 
+    // phase record for the spur, from the reference edge after the settling cycles
+    if (spur_mode != 0) begin
+      cycles(spur_settle_cycles);
+      #5;
+      phase_log = $fopen(phase_file, "w");
+      if (phase_log == 0) $fatal(1, "model_bench: cannot write %s", phase_file);
+      $fwrite(phase_log, "cycle reference_ps phase\n");
+      $display("spur: record from cycle %0d", pll.cycles + 1);
+      cycles(spur_cycles);
+      #2;
+      $fclose(phase_log);
+      phase_log = 0;
+      $display("spur: record to cycle %0d", pll.cycles);
+    end
+
+    // supply drift: the fitted shift in a straight ramp over drift_us, then held
     if (tone_file == "" && lock_only == 0) begin
       cycles(settle_cycles);
-      foreach (band_mid_hz[b]) band_mid_hz[b] = pll.dco.band_mid_hz[b];
       drift_start_ps = $realtime;
       $display("drift: %.4f%% over %.3f us from cycle %0d", drift_pct, drift_us, pll.cycles);
       do begin
         @(posedge ref_clk);
         drift_share = ($realtime - drift_start_ps) / (drift_us * 1.0e6);
         if (drift_share > 1.0) drift_share = 1.0;
-        foreach (band_mid_hz[b]) pll.dco.band_mid_hz[b] = band_mid_hz[b] * (1.0 + drift_pct / 100.0 * drift_share);
+        pll.supply_shift = drift_pct / 100.0 * drift_share;
       end while (drift_share < 1.0);
       $display("drift: reached at cycle %0d", pll.cycles);
       while ($realtime - drift_start_ps < (drift_us + drift_hold_us) * 1.0e6) @(posedge ref_clk);
