@@ -11,13 +11,12 @@ module divider_model (
 
   real retime_ps;
   logic [4:0] held = 5'd24;
-  int periods = 0;
   int out_of_range = 0;
   int unknown_moduli = 0;
 
   // rising edges of the oscillator are counted from its start: edge k lies at phase k
-  longint division_end;
-  longint fall_edge;
+  longint division_end = 24;
+  longint fall_edge = 12;
   longint prescale_edge = 8;
   longint next_edge;
   bit     fired;
@@ -52,16 +51,23 @@ module divider_model (
     -> rescheduled;
   endtask
 
+  // a bench may set how many periods the division under way has counted at the last edge
+  task automatic count_periods(input int counted);
+    longint last_edge;
+    if (counted < 0 || counted >= held) $fatal(1, "divider_model: %0d periods counted of %0d", counted, held);
+    last_edge = longint'($floor(anchor_phase + ($realtime - anchor_ps) * 1.0e-12 * frequency_hz));
+    division_end = last_edge + held - counted;
+    fall_edge = (counted < held / 2) ? last_edge + held / 2 - counted : -1;
+    -> rescheduled;
+  endtask
+
   initial begin
     if (!$value$plusargs("divider_retime_ps=%f", retime_ps)) retime_ps = 150.0;
     divided = 1'b0;
     prescaled = 1'b0;
 
-    // periods already counted may be set by a bench at time zero
+    // the oscillator sets its phase at time zero
     #1;
-    if (periods < 0 || periods >= held) $fatal(1, "divider_model: %0d periods counted of %0d", periods, held);
-    division_end = held - periods;
-    fall_edge = (periods < held / 2) ? held / 2 - periods : -1;
 
     // wait for the next edge that acts, or for the oscillator to change its rate
     forever begin

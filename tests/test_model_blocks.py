@@ -40,9 +40,9 @@ def default_frequency(band, code):
     return 1.75e9 / 1.08 ** band * (0.8 + 0.4 * code / 1024) ** 0.9
 
 
-def division_ends(count):
+def division_ends(count, first=24):
     """Oscillator edges that end each division: 24 for the first, then the word held at each end."""
-    ends, held = [24], 20
+    ends, held = [first], 20
     for k in range(count - 1):
         ends.append(ends[-1] + held)
         held = MODULI[k % len(MODULI)]
@@ -112,6 +112,18 @@ def test_prescaler_held_back_by_whole_periods(tmp_path):
     before = sum(1 for t in edge_times(edges, frequency) if t + RETIME_PS < 20000)
     edges = edges[:before] + [edge + 16 for edge in edges[before:]]
     assert prescaled == pytest.approx([t + RETIME_PS for t in edge_times(edges, frequency)], abs=1e-3)
+
+
+@pytest.mark.parametrize("counted", [0, 7, 21])
+def test_division_started_at_a_count(tmp_path, counted):
+    result = phase_check(tmp_path, "+scenario=counted", f"+counted={counted}")
+    assert result.returncode == 0, result.stderr
+    divided = times(result.stdout, "divided")
+    # the edge at time zero is the first, and the count is set just after it
+    ends = division_ends(len(divided), first=25 - counted)
+    expected = edge_times(ends, default_frequency(3, 500))
+    assert divided == pytest.approx([t + RETIME_PS for t in expected], abs=1e-3)
+    assert phase_check(tmp_path, "+scenario=counted", "+counted=24").returncode != 0
 
 
 def test_phase_model_matches_the_edge_model(tmp_path):

@@ -187,7 +187,7 @@ module logic_bench;
     end else if ($sscanf(case_name, "acquisition_%d", divider_phase) == 1 && divider_phase >= 0 && divider_phase < 16) begin
       n_value = 24.0; spread = 1'b1; run_us = 40.0;
       // 16 start phases across a division by 24
-      pll.divider.periods = divider_phase * 3 / 2;
+      pll.divider.count_periods(divider_phase * 3 / 2);
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz * 0.9975), 1.0);
     end else if (case_name == "response") begin

@@ -16,6 +16,7 @@ module model_phase_check;
   real        new_shift;
   real        run_ps;
   int         held_edges;
+  int         counted;
   int         start_band;
   int         start_code;
 
@@ -68,6 +69,9 @@ module model_phase_check;
       if (!$value$plusargs("step_at_ps=%f", step_at_ps) || !$value$plusargs("held_edges=%d", held_edges))
         $fatal(1, "model_phase_check: a prescaler hold needs +step_at_ps and +held_edges");
       #(step_at_ps) divider.hold_prescaler(held_edges);
+    end else if (scenario == "counted") begin
+      if (!$value$plusargs("counted=%d", counted)) $fatal(1, "model_phase_check: a counted start needs +counted");
+      #1 divider.count_periods(counted);
     end else if (scenario == "compare") begin
       foreach (steps[k]) begin
         #(7300.0 + 1100.0 * k);
