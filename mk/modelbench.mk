@@ -1,4 +1,4 @@
-.PHONY: modelbench modelbench-test
+.PHONY: modelbench modelbench-test model-binary
 .PRECIOUS: $(BUILD)/modelbench/%/header.spice
 
 MODELBENCH_CORNERS := tt ss ff
@@ -24,3 +24,12 @@ modelbench-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice
 	set -o pipefail; SIGNOFF_HEADER=$(abspath $<) SIGNOFF_NETLIST=$(abspath $(BUILD)/modelbench/cells.spice) \
 	  SIGNOFF_DIR=$(abspath $(BUILD)/modelbench/$*/run) SIGNOFF_CORNER=$* \
 	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model/model.py | tee $(BUILD)/modelbench/$*/result.txt
+
+# the model bench's Verilator build, made once with the project
+MODEL_BINARY := $(BUILD)/model/verilator/model_bench
+
+model-binary: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(wildcard model/*.sv rtl/*.sv) benches/model/model_bench.sv benches/model/model.py
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches/model'); import model; from pathlib import Path; model.build_model(Path('$(BUILD)/model'))"
+	touch $@

@@ -4,7 +4,7 @@ PIP_PACKAGES := numpy scipy matplotlib pytest
 
 .PHONY: deps loop test pytest signoff pending
 
-deps: build/.deps cosim
+deps: build/.deps cosim model-binary
 
 build/.deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_PACKAGES)

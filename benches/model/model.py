@@ -25,6 +25,7 @@ from fits import BenchError  # noqa: E402
 from measure import waveform  # noqa: E402
 
 T_REF_PS = 1e12 / fits.F_REF
+BUILT_MODEL = ROOT / "build" / "model" / "verilator" / "model_bench"
 BANDS = 16
 MID_CODE = 512
 # the sequencer's gain count uses codes 128 and 896, but at ss the operating point at code 128
@@ -466,22 +467,34 @@ def window_gain_error(trace, windows, true_gain):
     return float(np.mean(np.concatenate(values))) / true_gain - 1
 
 
+def model_sources():
+    return sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv")) \
+        + [ROOT / "benches" / "model" / "model_bench.sv"]
+
+
 def build_model(folder):
-    """The testbench with the committed model and logic, compiled once by Verilator. Verilator is
+    """The testbench with the committed model and logic, compiled by Verilator. Verilator is
     two-state, so the model's checks for unknown outputs act only in the logic bench, which runs the
     same model in Icarus."""
+    folder.mkdir(parents=True, exist_ok=True)
     work = folder / "verilator"
-    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv")) \
-        + [ROOT / "benches" / "model" / "model_bench.sv"]
     command = ["verilator", "--binary", "--timing", "-j", "1", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "--top-module", "model_bench", "-Mdir", str(work), "-o", "model_bench"] \
-        + [str(source) for source in sources]
+        + [str(source) for source in model_sources()]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "verilator.log").write_text(result.stdout + result.stderr)
     binary = work / "model_bench"
     if result.returncode != 0 or not binary.is_file():
         raise BenchError(f"verilator failed on the model: {result.stderr.strip()[-2000:]}")
     return binary
+
+
+def model_binary(folder, built=BUILT_MODEL):
+    """The model built with the project (make deps) while it is newer than every source, otherwise a
+    build of its own in the bench's folder."""
+    if built.is_file() and all(built.stat().st_mtime > source.stat().st_mtime for source in model_sources()):
+        return built, "built with the project"
+    return build_model(folder), "built in the bench's folder"
 
 
 def run_model(binary, folder, case, calibration, plusargs, trace=True):
@@ -838,7 +851,8 @@ def main():
                 f"+divider_retime_ps={divider_delay * 1e12:.3f}"]
     (model_folder / "plusargs.txt").write_text("".join(arg + "\n" for arg in plusargs))
 
-    vvp = build_model(model_folder)
+    vvp, origin = model_binary(model_folder)
+    print(f"model: Verilator build of the model and RTL, {origin}")
     clock.mark("model build")
     results = {}
     for case in CASES:
