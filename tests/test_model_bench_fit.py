@@ -856,3 +856,15 @@ def test_spur_run_records_the_whole_phase(tmp_path, model_binary):
     assert spurs[0][0] == pytest.approx(50e6 / 128)
     # quantization alone: far below the carrier, yet above the record's numerical floor
     assert all(-150 < level < -20 for _, level in spurs)
+
+
+def test_model_binary_takes_the_project_build_only_while_current(tmp_path, monkeypatch):
+    built = tmp_path / "model_bench"
+    built.write_text("")
+    monkeypatch.setattr(model, "build_model", lambda folder: folder / "own")
+    newest = max(source.stat().st_mtime for source in model.model_sources())
+    os.utime(built, (newest + 10, newest + 10))
+    assert model.model_binary(tmp_path / "run", built) == (built, "built with the project")
+    os.utime(built, (newest - 10, newest - 10))
+    assert model.model_binary(tmp_path / "run", built) == (tmp_path / "run" / "own", "built in the bench's folder")
+    assert model.model_binary(tmp_path / "run", tmp_path / "absent")[1] == "built in the bench's folder"
