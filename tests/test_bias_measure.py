@@ -116,13 +116,6 @@ bdac 0 iout i = {BASE} + {unit}*({terms})
 """
 
 
-def expected_dnl(weights):
-    def current(code):
-        return sum(w for k, w in enumerate(weights) if code >> k & 1)
-    lsb = current(1023) / 1023
-    return {2**k: (current(2**k) - current(2**k - 1)) / lsb - 1 for k in range(1, 10)}
-
-
 def binary(changes):
     weights = [2.0**k for k in range(10)]
     for bit, error in changes.items():
@@ -147,19 +140,24 @@ def test_dac_ideal_currents(tmp_path):
 
 
 def test_dac_known_carry_error(tmp_path):
-    weights = binary({9: 0.5})
-    output = run(tmp_path, "dac/dac.sp", dac_netlist(weights))
-    assert figures(output, "dnl_carry_512")[0] == pytest.approx(expected_dnl(weights)[512], abs=1e-4)
+    # full scale 1023.5 units: the 512 carry steps 1.5 units, every other carry 1 unit
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(binary({9: 0.5})))
+    assert figures(output, "dnl_carry_512") == pytest.approx([0.4993], abs=1e-4)
+    assert figures(output, "dnl_carry_256") == pytest.approx([-0.0005], abs=1e-4)
     assert figures(output, "dnl_lsb")[0] == pytest.approx(0.4993, abs=1e-3)
 
 
-@pytest.mark.parametrize("targets, carry", [({4: -0.6, 512: 0.3}, 4), ({4: 0.3, 512: -0.6}, 512)])
-def test_dac_picks_the_worst_carry_either_way(tmp_path, targets, carry):
-    weights = with_dnl(targets)
-    expected = expected_dnl(weights)
-    assert max(expected, key=lambda c: abs(expected[c])) == carry
-    output = run(tmp_path, "dac/dac.sp", dac_netlist(weights))
-    assert figures(output, "dnl_lsb")[0] == pytest.approx(abs(expected[carry]), abs=1e-4)
+# full scale 946.5 units in the first case, 1060.8 in the second, so the other carries read 0.0808
+# and -0.0356
+@pytest.mark.parametrize("targets, dnl_4, dnl_512, worst", [
+    ({4: -0.6, 512: 0.3}, -0.5677, 0.4051, 0.5677),
+    ({4: 0.3, 512: -0.6}, 0.2537, -0.6143, 0.6143),
+])
+def test_dac_picks_the_worst_carry_either_way(tmp_path, targets, dnl_4, dnl_512, worst):
+    output = run(tmp_path, "dac/dac.sp", dac_netlist(with_dnl(targets)))
+    assert figures(output, "dnl_carry_4") == pytest.approx([dnl_4], abs=1e-4)
+    assert figures(output, "dnl_carry_512") == pytest.approx([dnl_512], abs=1e-4)
+    assert figures(output, "dnl_lsb") == pytest.approx([worst], abs=1e-4)
 
 
 def test_dac_falling_output_prints_no_dnl(tmp_path):
@@ -233,12 +231,12 @@ vsense iout 0 0
 """
 
 
-@pytest.mark.parametrize("rise, fall", [(-30, -50), (-50, -30), (40, -10)])
-def test_carry_known_charge_errors(tmp_path, rise, fall):
+@pytest.mark.parametrize("rise, fall, worst", [(-30, -50, 50), (-50, -30, 50), (40, -10, 40)])
+def test_carry_known_charge_errors(tmp_path, rise, fall, worst):
     output = run(tmp_path, "dac/dac_glitch.sp", carry_netlist(rise, fall))
     assert figures(output, "carry_error_rise_fc") == pytest.approx([rise], abs=0.5)
     assert figures(output, "carry_error_fall_fc") == pytest.approx([fall], abs=0.5)
-    assert figures(output, "carry_error_fc") == pytest.approx([max(abs(rise), abs(fall))], abs=0.5)
+    assert figures(output, "carry_error_fc") == pytest.approx([worst], abs=0.5)
 
 
 def test_carry_without_step_prints_nothing(tmp_path):

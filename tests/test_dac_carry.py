@@ -24,13 +24,14 @@ def test_carry_ideal_steps_read_their_ramp(tmp_path):
     assert figures(output, "carry_fc") == pytest.approx([RAMP_FC], abs=0.005)
 
 
-@pytest.mark.parametrize("rise, fall", [(-30, 20), (20, -30), (12, 25)])
-def test_carry_known_charges_either_way(tmp_path, rise, fall):
+# the ramp takes 0.078 fC off each rise and adds it to each fall
+@pytest.mark.parametrize("rise, fall, worst", [(-30, 20, 30.078), (20, -30, 29.922), (12, 25, 25.078)])
+def test_carry_known_charges_either_way(tmp_path, rise, fall, worst):
     output = run(tmp_path, "dac/dac.sp", carry_netlist(rise, fall))
     for carry in (256, 512, 768):
         assert figures(output, f"carry_{carry}_rise_fc") == pytest.approx([rise - RAMP_FC], abs=0.02)
         assert figures(output, f"carry_{carry}_fall_fc") == pytest.approx([fall + RAMP_FC], abs=0.02)
-    assert figures(output, "carry_fc") == pytest.approx([max(abs(rise - RAMP_FC), abs(fall + RAMP_FC))], abs=0.02)
+    assert figures(output, "carry_fc") == pytest.approx([worst], abs=0.02)
 
 
 def test_carry_charge_stays_with_its_carry(tmp_path):

@@ -142,13 +142,11 @@ def test_word_change_at_a_div_edge_fails():
         count_cycles(t, data, VDD, 45e-9)
 
 
-def test_clock_delay_puts_word_changes_between_loads():
-    for input_hz in (1.35e9, 2.0e9, 3.2e9):
-        period = 1 / input_hz
-        delay = div_bench.clock_delay(input_hz)
-        assert 0 <= delay < period
-        phase = (div_bench.WORD_CHANGE - delay - div_bench.LOAD_AFTER_INPUT) % period
-        assert phase == pytest.approx(period / 2, abs=1e-15)
+# the word changes at 10.71 ns and the register loads 0.22 ns after an input edge: at 1.35 GHz a
+# delay of 0.49 ns puts the loads at 0.71 ns and every 0.741 ns on, 13.5 periods before the change
+@pytest.mark.parametrize("input_hz, delay", [(1.35e9, 0.49e-9), (2.0e9, 0.24e-9), (3.2e9, 21.25e-12)])
+def test_clock_delay_puts_word_changes_between_loads(input_hz, delay):
+    assert div_bench.clock_delay(input_hz) == pytest.approx(delay, abs=1e-15)
 
 
 def test_clock_delay_needs_a_whole_multiple():

@@ -131,6 +131,8 @@ def test_correction_sign_skips_over_range_and_fails_without_a_reading():
 def test_start_phase_in_and_out_of_lock():
     rows = rows_for([24] * 6, [3.0, 0.1, -0.2, 0.5, 0.3, 0.1])
     assert loop.start_phase(rows) == pytest.approx(-0.2)
+    rows = rows_for([24] * 6, [3.0, -0.2, 0.1, 0.5, 0.3, 0.1])
+    assert loop.start_phase(rows) == pytest.approx(-0.2)
     with pytest.raises(fits.BenchError):
         loop.start_phase(rows_for([24] * 6, [0.0, 0.1, 0.3, 0.5, 0.3, 0.1]))
     with pytest.raises(fits.BenchError):
@@ -182,9 +184,13 @@ def band_table(slope):
     return {band: 1.75e9 * 1.09 ** (slope * band - (15 if slope > 0 else 0)) for band in range(16)}
 
 
-@pytest.mark.parametrize("slope", [-1, 1])
-@pytest.mark.parametrize("target", [1.197e9, 0.80e9, 1.0e9])
-def test_choose_band_finds_the_nearest_band(slope, target):
+# 1 GHz lies 42.7 MHz above the band at 0.957 GHz and 43.5 MHz below the one at 1.043 GHz, which
+# is the nearer in ratio
+@pytest.mark.parametrize("slope, target, nearest", [
+    (-1, 1.197e9, 4), (-1, 0.80e9, 9), (-1, 1.0e9, 7),
+    (1, 1.197e9, 11), (1, 0.80e9, 6), (1, 1.0e9, 8),
+])
+def test_choose_band_finds_the_nearest_band(slope, target, nearest):
     table = band_table(slope)
     asked, calls = [], []
 
@@ -194,7 +200,7 @@ def test_choose_band_finds_the_nearest_band(slope, target):
         return [table[band] for band in bands]
 
     band, measured = loop.choose_band(frequencies_of, target)
-    assert band == min(table, key=lambda b: abs(table[b] - target))
+    assert band == nearest
     assert len(asked) == len(set(asked)) <= 5
     assert len(calls) <= 2
     assert all(measured[b] == table[b] for b in measured)
@@ -211,16 +217,13 @@ def test_fit_oscillator_known_band_gain_and_code():
     table = band_table(-1)
     kdco = 340e3
     fit = loop.fit_oscillator(None, oscillator_runs(table, kdco, curvature=-20.0))
-    band = min(table, key=lambda b: abs(table[b] - loop.F_TARGET * (1 - 0.0025)))
-    assert fit["band"] == band
+    # 1.197 GHz lies between band 4 at 1.240 GHz and band 5 at 1.137 GHz
+    assert fit["band"] == 4
     # codes 128 and 896 sit symmetrically about 512, so the chord ignores the curvature
     assert fit["kdco"] == pytest.approx(kdco, rel=1e-6)
-    expected = 512 + (loop.F_TARGET - table[band]) / kdco
-    assert fit["code"] == pytest.approx(expected, abs=25)
+    # 1.2 GHz on band 4's curve is code 395.9
+    assert fit["code"] == 396
     assert fit["divider_delay"] == pytest.approx(150e-12)
-    code = fit["code"]
-    f = table[band] + kdco * (code - 512) - 20.0 * (code - 512) ** 2
-    assert abs(f - loop.F_TARGET) < kdco
 
 
 def test_fit_oscillator_doubled_gain_and_falling_curve():

@@ -116,11 +116,29 @@ def test_single_excursion_either_way(sign):
     assert locked(log, T_OUT) == 1
 
 
+def stepped_log(first_error, cycles=48):
+    """Log whose cancelled error is TARGET on every cycle but the first, which is first_error further."""
+    cycle = np.arange(cycles)
+    t_ref = 5e-9 + cycle * T_REF
+    e_q = np.resize([0.25, -0.5, 0.75, 0.0], cycles)
+    t_div = t_ref + TARGET + e_q * T_OUT
+    t_div[0] += first_error
+    return {"cycle": cycle.astype(float), "t_ref": t_ref, "t_div": t_div, "e_q": e_q,
+            "lock": np.ones(cycles)}
+
+
+def test_window_of_the_whole_log():
+    # 150 ps on the first of 48 cycles lies 146.9 ps from the window's mean, 100 ps lies 97.9 ps
+    assert locked(stepped_log(150e-12), T_OUT, window=48) == 0
+    assert locked(stepped_log(100e-12), T_OUT, window=48) == 1
+    assert locked(stepped_log(150e-12), T_OUT, window=47) == 1
+
+
 def test_window_longer_than_log_raises():
-    log = locked_loop(cycles=48)
-    assert locked(log, T_OUT, window=48) in (0, 1)
-    with pytest.raises(ValueError, match="window"):
-        locked(log, T_OUT, window=64)
+    log = stepped_log(0.0)
+    for window in (49, 64):
+        with pytest.raises(ValueError, match="window needs"):
+            locked(log, T_OUT, window=window)
 
 
 def test_cancelled_error_sign():

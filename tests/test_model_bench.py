@@ -165,8 +165,8 @@ def test_bandwidth_of_a_known_loop():
     true_corner = fine[np.nonzero(fine_db < -3)[0][0]]
     corner, peaking = logic_response.bandwidth(tones, response)
     assert abs(corner / true_corner - 1) < 0.02
-    assert abs(peaking - np.max(20 * np.log10(np.abs(response)))) < 1e-9
-    assert peaking > 1.0
+    # the largest gain on these tones is at 0.3 MHz, where |H|^2 = 2.1025 / 1.2939
+    assert peaking == pytest.approx(2.1083, abs=1e-4)
 
 
 def test_bandwidth_takes_the_largest_peak_wherever_it_lies():

@@ -71,16 +71,13 @@ def test_prescaler_exact_division_counts_zero():
     assert prescaler_miscounts(t, ring, divided(t, 1.6e9, 16), VDD / 2, 10e-9) == 0
 
 
-@pytest.mark.parametrize("ratio", [14, 18])
-def test_prescaler_wrong_ratio_is_counted(ratio):
+# after 10 ns, dividing by 14 leaves 11 whole periods rise to rise and 12 fall to fall, and dividing
+# by 18 leaves 9 of each; every period is 2 ring periods off
+@pytest.mark.parametrize("ratio, miscounts", [(14, 46), (18, 36)])
+def test_prescaler_wrong_ratio_is_counted(ratio, miscounts):
     t = np.arange(0, 120e-9, 5e-12)
     ring = square(t, 1.6e9)
-    prescaled = divided(t, 1.6e9, ratio)
-    intervals = 0
-    for edge in ("rise", "fall"):
-        edges = crossings(t, prescaled, VDD / 2, edge)
-        intervals += len(edges[edges >= 10e-9]) - 1
-    assert prescaler_miscounts(t, ring, prescaled, VDD / 2, 10e-9) == 2 * intervals
+    assert prescaler_miscounts(t, ring, divided(t, 1.6e9, ratio), VDD / 2, 10e-9) == miscounts
 
 
 def test_prescaler_period_from_fall_to_fall():
@@ -110,11 +107,8 @@ def test_prescaler_short_period_in_either_edge_is_counted():
         levels[(t >= ring_edges[edge] + 0.1e-9) & (t < stop + 0.1e-9)] = VDD if high else 0
         edge += span
         high = not high
-    counts = 0
-    for kind in ("rise", "fall"):
-        edges = crossings(t, levels, VDD / 2, kind)
-        counts += len(edges[edges >= 5e-9]) - 1
-    assert prescaler_miscounts(t, ring, levels, VDD / 2, 5e-9) == counts
+    # 8 rises from 9.5 ns and 8 falls from 5.1 ns, 7 periods of each
+    assert prescaler_miscounts(t, ring, levels, VDD / 2, 5e-9) == 14
 
 
 def test_prescaler_without_a_whole_period_fails():

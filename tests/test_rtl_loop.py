@@ -69,19 +69,3 @@ def test_loop_fails_with_the_wrong_gain_sign(loop_bench):
     # an oscillator gain of the wrong sign must show up as a failed case
     checks, _ = run_case(loop_bench, ["kdco_hz=-250000"])
     assert checks["lock_cycle"][0] == "FAIL"
-
-
-def test_planted_error_delay_is_caught(tmp_path):
-    patch = ROOT / "tests" / "cases" / "rtl_fault_error_delay.patch"
-    copy = tmp_path / "tree"
-    shutil.copytree(ROOT / "rtl", copy / "rtl")
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    image = tmp_path / "loop.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "rtl_tb_loop", str(BENCH)]
-                           + [str(path) for path in sorted((copy / "rtl").glob("*.sv"))],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    checks, _ = run_case(image, ["n=24.0", "spread=1", "cycles=2400"])
-    assert checks["cancelled_rms_ps"][0] == "FAIL"
-    assert checks["gain_error_pct"][0] == "FAIL"

@@ -194,15 +194,6 @@ def test_monitor(images, case):
     assert_passed(checks, log, MONITOR[case])
 
 
-def test_monitor_depth_reading():
-    # the bench's depth: 4 (Q0 + Q3 - Q1 - Q2) / (sum + 2 (Q0 + Q3 - Q1 - Q2)), here on exact means
-    top, depth = 1.5, 0.005
-    quarters = [top * (1 - depth / 4), top * (1 - 3 * depth / 4), top * (1 - 3 * depth / 4),
-                top * (1 - depth / 4)]
-    delta = quarters[0] + quarters[3] - quarters[1] - quarters[2]
-    assert 4 * delta / (sum(quarters) + 2 * delta) == pytest.approx(depth, rel=1e-12)
-
-
 @pytest.mark.parametrize("patch, case, check", [
     ("rtl_fault_quarter_swap.patch", "quarters", "quarters_exact"),
     ("rtl_fault_frequency_double.patch", "frequency", "frequency_above"),

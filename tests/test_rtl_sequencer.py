@@ -40,19 +40,20 @@ def test_calibration_at_1200(image):
     # one count of 256 cycles is 3.125 MHz, about 16 LSB
     assert abs(checks["code"] - 612) <= 16
     assert abs(checks["kdco"] / 200e3 - 1) < 0.03
-    assert abs(checks["gain_milli"] - 667000 / 24) < 2
+    # 667 TDC steps of 30 ps in a reference period, over N
+    assert abs(checks["gain_milli"] - 27791.7) < 2
     # bias wait 0: START, BIAS, 800 counting cycles, slope, 30 dividing, preset, 39 for the quotients
     assert checks["running_edge"] == 875
     assert checks["running_later"] == 1 and checks["cal_fail_later"] == 0
 
 
-@pytest.mark.parametrize("n, band, code", [(16.0, 13, 412), (31.9, 0, 487)])
-def test_calibration_at_other_targets(image, n, band, code):
+@pytest.mark.parametrize("n, band, code, gain_milli", [(16.0, 13, 412, 41687.5), (31.9, 0, 487, 20909.1)])
+def test_calibration_at_other_targets(image, n, band, code, gain_milli):
     checks = calibrate(image, f"+n={n}")
     assert checks["band"] == band
     assert abs(checks["code"] - code) <= 16
     assert abs(checks["kdco"] / 200e3 - 1) < 0.03
-    assert abs(checks["gain_milli"] - 667000 / n) < 2
+    assert abs(checks["gain_milli"] - gain_milli) < 2
 
 
 @pytest.mark.parametrize("plusargs", [("+n=10",), ("+n=30", "+scale=0.8"), ("+n=24", "+slope_hz=-200e3")],
