@@ -244,7 +244,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 | Test | Checks |
 |---|---|
 | test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
-| test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, an oscillator of the wrong sign fails, and the planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) fails the cancelled-error and gain checks |
+| test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself |
 | test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
 | test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB): at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, the loop running at falling edge 875 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped |
 | test_rtl_timing.py | `benches/logic/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
@@ -278,6 +278,14 @@ The lock cycle counts from the start of the run and includes five cycles of rese
 | cal_fail | out | Calibration failed |
 
 The other ports are unchanged. The model's internal rows (`debug_*`, `result_*`, `running`, `spread_active`) are taken from `devspread_ctrl` inside the top, so the checks and the trace keep their meaning.
+
+The oscillator and divider models work in the phase domain. The oscillator's phase in cycles is
+
+    phase(t) = anchor_phase + f(band, code) (1 + supply_shift) (t - anchor_ps)
+
+with a rising edge at every whole cycle. A change of band, code or `supply_shift` closes the present segment and starts a new one at the same phase, so a supply drift is integrated like a control change. The divider schedules only the edges that act: the end of each division at edge k + held, the fall of its output half a division later, and each toggle of the ÷16 prescaler at every eighth edge, each delayed by the fitted retiming delay. An edge's time comes from the phase, so no half period is summed and the clock of the ring is never simulated. `pll_model` counts oscillator edges at the reference and divider edges from the phase (`edges_at`, `last_edge_ps`). A bench sets the count of the division under way with `count_periods` and holds the prescaler back with `hold_prescaler`. On a 400 ns run with ten code steps and eight moduli, the divider and prescaler edges equal those of the former edge model, which toggled its output every half period, to 0.1 fs (`tests/test_model_blocks.py`, which keeps that model in `tests/cases/` for the comparison).
+
+The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.5 to 14.9 CPU seconds a case in Verilator (`make modelbench-tt`, `-ss`, `-ff` at commit eb3d5d5). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200`, 45 us in 4.9 s), which would put a depth case near 15 minutes.
 
 The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in a run of `bash benches/logic/logic.sh` on the sources committed with this table, which passed every case (`failures = 0`, `reset_unknowns = 0`, 3.72 CPU minutes).
 
