@@ -289,3 +289,116 @@ are below. Where a fix is not complete, its row stands on the pending list.
      - Figures from the signoff run of the committed tree, reasons rewritten, tests with known answers.
      - ``tests/test_loopbench_measure.py``: the TDC fit's readings on known ring traces (factor of 2,
        wrong sign and missing edge caught), the oscillator fit, segment frequencies, the loop log.
+
+The fourth landing was read as a design review of the TDC, counter and window netlists, the logic, the
+model and its bench, the loop bench's transistor run, the pending list and the records, with one
+clean-clone CI run. The plan's changes for its findings were read again, which added CR-1 to CR-5. A
+cover marked *to come* names the pending row that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RV-13
+     - At ff, 125 C and 1.71 V a held ring node leaks 0.27 to 0.30 uA through its off switch and moves
+       about 0.3 V between stop and restart, so the next window can start from another state than the
+       one read.
+     - high
+     - A hold chosen by the drift at ff-hot against the extracted step at ss (CR-1).
+     - *To come*: own row ``tdc_crossing_ff_hot``.
+   * - RV-14
+     - A TSPC counter bit whose clock stays high through one to three holds leaves a dynamic node
+       floating, and at ff-hot the count changes during a hold.
+     - high
+     - Keepers on both dynamic nodes of every bit (CR-2).
+     - *To come*: own row ``tdc_crossing_ff_hot``.
+   * - RV-15
+     - At ss and -40 C the longest over-range window ends at 8.52 ns, after the earliest read at 45%
+       duty, and en_b rises 32.8 ps before en falls.
+     - medium
+     - A timer that ends every window before the read, a 45% duty case, mirror-image enable drivers,
+       the TDC target set as a time (CR-3).
+     - *To come*: own rows ``tdc_crossing_ss_cold``, ``tdc_timer_ff`` and ``tdc_enable_skew``.
+   * - RV-16
+     - The transistor run's sign check follows the logic's own reading, and at ss and ff the readings
+       after the step hold 0.19 to 0.21 period of drift.
+     - high
+     - Drift before the step under one TDC step a cycle, the step read at its size, the oscillator's own
+       period moving the right way.
+     - *To come*: own row ``transistor_run_evidence``.
+   * - RV-17
+     - The phase at loop start can lie anywhere within the reference period, and pull-in from the worst
+       phase takes up to 2.8 us against 1.7 us of margin.
+     - high
+     - Division, modulator, e_q delay line and holding register restarted on one reference edge; the
+       lock-time cases swept over the reference period (CR-4).
+     - *To come*: own row ``lock_time_start_phase``.
+   * - RV-18
+     - With errors of +0.6, +0.6, -0.6, -0.6 periods the lock detector raises lock, or keeps it, while
+       every sample lies beyond half a period.
+     - medium
+     - Lock falls on the fourth sample beyond half a period and rises only with none pending.
+     - *To come*: own row ``lock_detect_drop``.
+   * - RV-19
+     - Bandwidth figures come from tone runs whose model assertion fires, from the table's chord instead
+       of the sequencer's count, and with an 8 ns over-range time.
+     - medium
+     - Tones scaled under 0.3 period, any assertion fails its case, calibration by the sequencer, the
+       over-range time from the tdc bench.
+     - *To come*: own rows ``model_tone_assertion`` and ``bandwidth_after_count``.
+   * - RV-20
+     - agree_pct compares the settling run with itself on another TDC, so the oscillator and divider
+       models are never compared with transistors.
+     - high
+     - The transistor run's step response against the model started from its logged state (CR-5).
+     - *To come*: own row ``model_against_transistors``.
+   * - RV-21
+     - A row left the pending list before its wording was met, records named the wrong runs, and tests
+       checked formulas against themselves.
+     - medium
+     - Own key ``tdc_step_extracted``; pending rows for the datasheet; figures from one named run;
+       tests with known answers.
+     - ``signoff/pending``; README and this table from the signoff run of ``.ci/run`` named in the
+       README; ``tests/test_measure_lock.py`` (a whole-log window with a known verdict) and the
+       known-answer tests of the bias, DAC, divider, loop and oscillator benches.
+   * - RV-22
+     - The model stepped every oscillator edge, so the monitor's 8.2 ms depth window took 14 to 19 CPU
+       minutes a case and ran outside CI.
+     - high
+     - Phase-domain oscillator and divider, the supply shift an input of the oscillator, and the model
+       bench in Verilator.
+     - ``tests/test_model_blocks.py`` (whole divisions, a code and a supply step mid-division, the edge
+       model matched to 0.1 fs); spread_depth, spread_agreement, depth_at_1200 and the spur in the
+       model bench of every signoff run (RUN_DEPTH).
+   * - CR-1
+     - A third series device in each switch path costs about 40% of a stage's speed at ss.
+     - high
+     - Hold chosen by the drift at ff-hot against the extracted step at ss.
+     - *To come*: own rows ``tdc_crossing_ff_hot`` and ``gro_inner_nodes``.
+   * - CR-2
+     - Keepers on the middle nodes miss the first node, and kit flops ripple too slowly.
+     - high
+     - Both dynamic nodes of every bit kept.
+     - *To come*: own row ``tdc_crossing_ff_hot``.
+   * - CR-3
+     - Lock windows at 0.8 GHz with spread reach the ff timer's end and enter as +4 periods.
+     - high
+     - TDC target as a time near 1.9 ns, and an over-range reading in lock holds the filter.
+     - *To come*: own row ``tdc_timer_ff``.
+   * - CR-4
+     - A shorter bias wait calibrates on an unsettled bias, and the gain divisions need the second count.
+     - high
+     - Bypass held through the search and counts; bias settling to 0.1% reported; the lock budget held
+       with the extracted step.
+     - *To come*: own row ``lock_time_start_phase``.
+   * - CR-5
+     - Over 5 to 7 cycles after the step an open loop reads 14% and passes.
+     - high
+     - The model started at the transistor run's period, with known-answer tests in which open, doubled
+       and halved loops fail.
+     - *To come*: own row ``model_against_transistors``.
