@@ -30,6 +30,17 @@ class BenchError(RuntimeError):
     pass
 
 
+def segments(count, first, settle, measure):
+    """Start, start of measurement and end of each segment of an oscillator run that steps through
+    count settings. The first segment also lets the ring start and the bias settle."""
+    bounds, start = [], 0.0
+    for k in range(count):
+        measure_from = start + (first if k == 0 else settle)
+        bounds.append((start, measure_from, measure_from + measure))
+        start = measure_from + measure
+    return bounds
+
+
 def setting(name):
     value = os.environ.get(name)
     if not value:

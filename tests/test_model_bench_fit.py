@@ -584,15 +584,21 @@ def test_drift_trace_needs_its_columns(tmp_path):
         model.read_trace(path, model.DRIFT_COLUMNS)
 
 
+def default_table(tmp_path):
+    """The model's default table, written as the bench writes a fitted one."""
+    table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
+    table_path = tmp_path / "table.txt"
+    model.write_table(table_path, table)
+    return table, table_path
+
+
 @pytest.fixture(scope="module")
 def model_binary(tmp_path_factory):
     return model.build_model(tmp_path_factory.mktemp("model"))
 
 
 def test_drift_run_moves_the_code_by_the_table_travel(tmp_path, model_binary):
-    table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
-    table_path = tmp_path / "table.txt"
-    model.write_table(table_path, table)
+    table, table_path = default_table(tmp_path)
     case = model.CASES[1]
     calibration = model.stored_calibration(table, case)
     row = table[calibration.band]
@@ -671,9 +677,7 @@ def test_slowest_lock_in_both_orders():
 
 
 def test_lock_run_searches_the_band_from_reset(tmp_path, model_binary):
-    table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
-    table_path = tmp_path / "table.txt"
-    model.write_table(table_path, table)
+    table, table_path = default_table(tmp_path)
     vvp = model_binary
     for case in model.CASES[:2]:
         calibration = model.stored_calibration(table, case)
@@ -846,9 +850,7 @@ def test_model_assertions_from_the_log():
 
 
 def test_spur_run_records_the_whole_phase(tmp_path, model_binary):
-    table = [model.TableRow(1.75e9 / 1.08 ** band, 0.8, 0.4, 0.9) for band in range(model.BANDS)]
-    table_path = tmp_path / "table.txt"
-    model.write_table(table_path, table)
+    table, table_path = default_table(tmp_path)
     case = model.SPUR_CASES[0]
     calibration = model.stored_calibration(table, case)
     spurs = model.run_spur(model_binary, tmp_path / case.name, case, calibration, [f"+osc_table={table_path}"])

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 
 from fits import (BYPASS_OFF, FIRST_SETTLE, MAX_STEP, N_MEAN, T_REF, WINDOW_TARGET, BenchError,  # noqa: E402
-                  Corner, counter_start, logic_buffer, prelude, reference_lines, reference_pwl, run_spice,
+                  Corner, counter_start, logic_buffer, prelude, reference_lines, reference_pwl, run_spice, segments,
                   start_lines, stepped_source, tdc_codes, tdc_deck, tdc_line)
 from measure import lock, waveform  # noqa: E402
 
@@ -65,14 +65,7 @@ CLOSE_AFTER = 0.5e-9
 
 # oscillator fit
 def segment_bounds(count, measure=CURVE_MEASURE, first=FIRST_SETTLE):
-    """Start, start of measurement and end of each segment of an oscillator run. The first segment
-    also lets the ring start and the bias settle."""
-    bounds, start = [], 0.0
-    for k in range(count):
-        measure_from = start + (first if k == 0 else BAND_SETTLE)
-        bounds.append((start, measure_from, measure_from + measure))
-        start = measure_from + measure
-    return bounds
+    return segments(count, first, BAND_SETTLE, measure)
 
 
 def oscillator_deck(corner, settings, measure, separate=False):

@@ -122,13 +122,7 @@ class CpuClock:
 
 # oscillator
 def segment_bounds(count):
-    """Start, start of measurement and end of each band segment of a run."""
-    bounds, start = [], 0.0
-    for k in range(count):
-        begin = start + (FIRST_SETTLE if k == 0 else BAND_SETTLE)
-        bounds.append((start, begin, begin + MEASURE))
-        start = begin + MEASURE
-    return bounds
+    return fits.segments(count, FIRST_SETTLE, BAND_SETTLE, MEASURE)
 
 
 def oscillator_deck(corner, bands, runs):
