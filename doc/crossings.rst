@@ -42,9 +42,10 @@ Results
 -------
 
 Every figure below comes from the schematic, in one run of the make target in its row, without
-mismatch. The benches are those of commit 32a17ff and the circuits those of commit 87dbfb2. A limit
-in parentheses belongs to a row that CI judges on another bench or over mismatch samples, and it is
-given for comparison.
+mismatch. The benches are those of commit 32a17ff and the circuits those of commit 87dbfb2. The carry
+step rows were run again on the same circuits with the bench as it now stands, which steps 19.5 us
+after the bypass release (see the notes below). A limit in parentheses belongs to a row that CI judges
+on another bench or over mismatch samples, and it is given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -82,25 +83,25 @@ given for comparison.
      - ``make dac-cross-ff-high-rc``
    * - DAC, carry step bench
      - ss-cold
-     - carry_error_fc 4.3 fC (2.0 up, -4.3 down), step of 0.63 uA
+     - carry_error_fc 3.0 fC (1.9 up, -3.0 down), step of 0.64 uA
      - printed, no limit
      - recorded
      - ``make dac-glitch-cross-ss-cold``
    * - DAC, carry step bench
      - ff-hot
-     - carry_error_fc no valid reading: 124.2 fC down and 39.7 fC up, with a step of 0.12 uA against the 0.95 uA LSB of the dac bench
+     - carry_error_fc 12.0 fC (-9.1 up, -12.0 down), step of 0.94 uA
      - printed, no limit
-     - fail
+     - recorded
      - ``make dac-glitch-cross-ff-hot``
    * - DAC, carry step bench
      - ss-low-rc
-     - carry_error_fc 26.7 fC (-20.5 up, -26.7 down), step of 1.01 uA
+     - carry_error_fc 21.6 fC (-20.8 up, -21.6 down), step of 1.04 uA
      - printed, no limit
      - recorded
      - ``make dac-glitch-cross-ss-low-rc``
    * - DAC, carry step bench
      - ff-high-rc
-     - carry_error_fc 5.8 fC (-3.8 up, -5.8 down), step of 0.58 uA
+     - carry_error_fc 6.4 fC (-3.7 up, -6.4 down), step of 0.59 uA
      - printed, no limit
      - recorded
      - ``make dac-glitch-cross-ff-high-rc``
@@ -221,5 +222,16 @@ waveforms.
 The duty figures of the buffer include the duty of its input, which comes from kit inverters. The
 buffer itself moves the duty by at most 0.47 points at any crossing.
 
-The failure of the carry step bench at ff-hot has its own failure note (carry step bench at ff, 125 C,
-1.71 V). The dac bench at the same crossing finds an LSB of 0.95 uA and a carry charge of 12.0 fC.
+The carry step bench first stepped 1 us after bias_gen released its bypass. At ff-hot it then read
+124.2 fC down and 39.7 fC up with a step of only 0.12 uA, and it was recorded as failed. At that
+crossing the vbc join leaks 0.13 uA once it is off, and the current lifts vbc by 21.7 mV through the
+200 kohm vbc filter. vbc settles with a time constant of 1.68 us there and 1.7 to 2.5 us at the other
+corners and crossings, and the output was still falling by 3.9 uA/us when the old bench stepped. The
+bench now steps 19.5 us after the release, eight time constants of the slowest corner, walks the hold
+with steps of up to 1 ns and integrates with gear, because trap's charges moved with the maximum step.
+The failure note on the carry step at ff, 125 C, 1.71 V gives the traces. At ff-hot the bench now
+agrees with the dac bench, which finds an LSB of 0.95 uA and a carry charge of 12.0 fC there. The
+other three crossings moved by 0.6 to 5.1 fC from the first runs (4.3, 26.7 and 5.8 fC). Each run took
+0.47 to 0.53 CPU minutes, against 4.74 for the old bench at ff-hot. The same bench at tt, ss and ff
+(``make bias-carry-tt``, ``-ss`` and ``-ff``, schematic) reads 3.8, 2.1 and 7.4 fC with steps of 0.79,
+0.81 and 0.78 uA.

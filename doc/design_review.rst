@@ -362,10 +362,15 @@ cover marked *to come* names the pending row that stands for it.
        checked formulas against themselves.
      - medium
      - Own key ``tdc_step_extracted``; pending rows for the datasheet; figures from one named run;
-       tests with known answers.
+       tests with known answers. The carry step bench steps 19.5 us after the bypass release, since at
+       ff and 125 C the off vbc join still leaks and vbc rises 23.4 mV with a time constant of 1.7 us
+       after the release (1.7 to 2.5 us over the crossings, not 6.4 us). The osc bench holds the bypass
+       closed, so that filter does not explain its slow top code (own row ``vbc_settling``).
      - ``signoff/pending``; README and this table from the signoff run of ``.ci/run`` named in the
        README; ``tests/test_measure_lock.py`` (a whole-log window with a known verdict) and the
-       known-answer tests of the bias, DAC, divider, loop and oscillator benches.
+       known-answer tests of the bias, DAC, divider, loop and oscillator benches; the carry step bench
+       at the four crossings and at tt, ss and ff (``doc/crossings.rst``, schematic), 12.0 fC with a
+       0.94 uA step at ff, 125 C, 1.71 V.
    * - RV-22
      - The model stepped every oscillator edge, so the monitor's 8.2 ms depth window took 14 to 19 CPU
        minutes a case and ran outside CI.

@@ -15,7 +15,7 @@ define bias_deck
 	mkdir -p $(BIAS_BUILD)/$(1)
 	{ head -n 1 $(2); benches/corner_header.sh $(3) $(4); echo ".include $(BIAS_CELLS)"; \
 	  cat $(5); tail -n +2 $(2); } > $(BIAS_BUILD)/$(1)/deck.sp
-	cd $(BIAS_BUILD)/$(1) && ngspice -b deck.sp > run.log 2>&1
+	cd $(BIAS_BUILD)/$(1) && ngspice -b $(abspath $(BIAS_BUILD)/$(1))/deck.sp > run.log 2>&1
 	grep -E '^[a-z0-9_]+ = ' $(BIAS_BUILD)/$(1)/run.log | tee $(BIAS_BUILD)/$(1)/result.txt
 endef
 
@@ -29,6 +29,7 @@ bias-dac-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac/dac.sp
 
 bias-carry-%: circuits/bias_gen.spice circuits/dco_dac.spice benches/dac/dac_glitch.sp
 	$(call bias_deck,carry-$*,benches/dac/dac_glitch.sp,$*,,circuits/bias_gen.spice circuits/dco_dac.spice)
+	$(PYTHON) benches/cpu_minutes.py deck $(BIAS_BUILD)/carry-$*/run.log | tee -a $(BIAS_BUILD)/carry-$*/result.txt
 	grep -q '^carry_error_fc' $(BIAS_BUILD)/carry-$*/result.txt
 
 bias-buffer-%: circuits/clk_buffer.spice benches/osc/clk_buffer.sp

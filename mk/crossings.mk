@@ -22,7 +22,7 @@ define cross_deck
 	mkdir -p $(CROSS_BUILD)/$(1)
 	{ head -n 1 $(2); benches/corner_header.sh $(CROSS_PROCESS_$(3)) | sed $(CROSS_EDIT_$(3)); \
 	  echo ".include $(CROSS_KIT)"; cat $(4); tail -n +2 $(2); } > $(CROSS_BUILD)/$(1)/deck.sp
-	cd $(CROSS_BUILD)/$(1) && ngspice -b deck.sp > run.log 2>&1
+	cd $(CROSS_BUILD)/$(1) && ngspice -b $(abspath $(CROSS_BUILD)/$(1))/deck.sp > run.log 2>&1
 	grep -E '^[a-z0-9_{}]+ = ' $(CROSS_BUILD)/$(1)/run.log | tee $(CROSS_BUILD)/$(1)/result.txt
 endef
 
@@ -34,6 +34,7 @@ $(addprefix dac-cross-,$(CROSSINGS)): dac-cross-%: circuits/bias_gen.spice circu
 $(addprefix dac-glitch-cross-,$(CROSSINGS)): dac-glitch-cross-%: circuits/bias_gen.spice circuits/dco_dac.spice \
 	  benches/dac/dac_glitch.sp
 	$(call cross_deck,dac-glitch-$*,benches/dac/dac_glitch.sp,$*,circuits/bias_gen.spice circuits/dco_dac.spice)
+	$(PYTHON) benches/cpu_minutes.py deck $(CROSS_BUILD)/dac-glitch-$*/run.log | tee -a $(CROSS_BUILD)/dac-glitch-$*/result.txt
 	grep -q '^carry_error_fc = ' $(CROSS_BUILD)/dac-glitch-$*/result.txt
 
 # duty, delay and power at 0.8, 1.0 and 1.2 GHz

@@ -221,12 +221,12 @@ def carry_netlist(rise_fc, fall_fc, step=UNIT):
     def pulse(start, charge_fc):
         level = charge_fc * 1e-15 / 1e-9
         return f"{start + 10e-9:.9g} 0 {start + 10.01e-9:.9g} {level:.9g} {start + 11e-9:.9g} {level:.9g} {start + 11.01e-9:.9g} 0"
-    steps = f"0 0 1.5u 0 1.5001u {step:.9g} 1.7u {step:.9g} 1.7001u 0 1.9u 0"
+    steps = f"0 0 20u 0 20.0001u {step:.9g} 20.2u {step:.9g} 20.2001u 0 20.4u 0"
     return f"""
 ibase 0 iout {BASE}
 istep 0 iout pwl({steps})
-irise 0 iout pwl(0 0 {pulse(1.5e-6, rise_fc)})
-ifall 0 iout pwl(0 0 {pulse(1.7e-6, fall_fc)})
+irise 0 iout pwl(0 0 {pulse(20e-6, rise_fc)})
+ifall 0 iout pwl(0 0 {pulse(20.2e-6, fall_fc)})
 vsense iout 0 0
 """
 

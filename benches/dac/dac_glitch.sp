@@ -1,13 +1,17 @@
 * dco_dac charge error of a step across the major carry, 511 to 512 and back
 
-.option method=trap
+* gear, because trap rings on the probe current and its charges move by several fC with the maximum step
+.option method=gear trtol=1 reltol=1e-4
 
 * supply, bias released after 0.5 us, codes through one kit buffer a bit as the logic drives them
 vsupply vdd 0 {vdd}
 vbyp byp_in 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
 xbyp byp_in 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2
-vlow low_in 0 pwl(0 {vdd} 1.5u {vdd} 1.5002u 0 1.7u 0 1.7002u {vdd})
-vhigh high_in 0 pwl(0 0 1.5u 0 1.5002u {vdd} 1.7u {vdd} 1.7002u 0)
+
+* step 19.5 us after the release, eight time constants of the vbc filter at its slowest corner
+* at ff and 125 C the vbc join still leaks once it is off, and the output drifts while vbc rises by 22 mV
+vlow low_in 0 pwl(0 {vdd} 20u {vdd} 20.0002u 0 20.2u 0 20.2002u {vdd})
+vhigh high_in 0 pwl(0 0 20u 0 20.0002u {vdd} 20.2u {vdd} 20.2002u 0)
 xbuf0 low_in 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
 xbuf1 low_in 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
 xbuf2 low_in 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
@@ -28,19 +32,19 @@ xdecouple top 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 .control
 set num_threads=1
-tran 10p 1.9u 1.4u 10p
+tran 10p 20.4u 19.9u 1n
 
 * output charge over 100 ns after each step, less that of an ideal one-code step
 let before = 0
 let after = 0
 let rise = 0
 let fall = 0
-meas tran before avg i(vsense) from=1.45u to=1.5u
-meas tran after avg i(vsense) from=1.65u to=1.7u
+meas tran before avg i(vsense) from=19.95u to=20u
+meas tran after avg i(vsense) from=20.15u to=20.2u
 let excess_rise = i(vsense) - before
 let excess_fall = i(vsense) - after
-meas tran rise integ excess_rise from=1.5u to=1.6u
-meas tran fall integ excess_fall from=1.7u to=1.8u
+meas tran rise integ excess_rise from=20u to=20.1u
+meas tran fall integ excess_fall from=20.2u to=20.3u
 let ideal = (after - before) * 100n
 let error_rise = 1e15 * (rise - ideal)
 let error_fall = 1e15 * (fall + ideal)
@@ -52,6 +56,9 @@ if after > before and before > 0
 else
   echo "no carry step, $&before A before and $&after A after"
 end
+
+* cpu time of this run, in two -o options since the control parser splits at commas
+shell ps -ww -o times -o args -C ngspice
 .endc
 
 .end
