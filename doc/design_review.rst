@@ -32,9 +32,10 @@ on the pending list (``signoff/pending``).
      - high
      - Loop designed in discrete time: fn 0.30 MHz, zeta 1.1, Kf 58, pole at 8.1 MHz (a = 23/64).
      - Model bench (``benches/model/model.py``) bw_mhz and peaking_db, worst of 0.8 and 1.2 GHz with spread and
-       N = 24 without, in the signoff run of ``.ci/run`` (model fitted on schematic block runs): 0.954,
-       0.916 and 0.888 MHz and 1.48, 1.56 and 1.54 dB at tt, ss and ff. ``make model-response`` on the
-       default table: 0.751, 0.948 and 1.236 MHz at loop-gain errors of -20%, 0 and +25% (see RV-8).
+       N = 24 without, in the signoff run of ``.ci/run`` at commit f86c854 (model fitted on schematic block runs): 0.930,
+       0.881 and 0.936 MHz and 1.55, 1.56 and 1.50 dB at tt, ss and ff. ``make model-response`` on the
+       default table at commit 8f84bf7: 0.751, 0.948 and 1.236 MHz at loop-gain errors of -20%, 0 and
+       +25% (see RV-8).
    * - DR-3
      - Oscillator gain from 64-cycle counts of the divide-by-16 clock at codes 256 and 768 is off by up to
        31%, which moves the bandwidth from 0.74 to 1.5 MHz.
@@ -49,16 +50,17 @@ on the pending list (``signoff/pending``).
      - Triangle slope fed forward into the integrator through the measured gain; lock judged on the
        16-cycle mean of phi within +/-0.25 period.
      - Logic bench case with a 45 ps step and spread on; loop settling run with spread on; model bench
-       lock_us with spread on, from reset with the band search, 28.3, 27.2 and 28.14 us at tt, ss and ff
-       (signoff run of ``.ci/run``, model fitted on schematic block runs).
+       lock_us with spread on, from reset with the band search, 27.98, 27.06 and 28.86 us at tt, ss and ff
+       (signoff run of ``.ci/run`` at commit f86c854, model fitted on schematic block runs).
    * - DR-5
      - With spread on the MASH moves the divider edge by up to one output period, so a correct loop fails a
        +/-100 ps test of the raw time error.
      - high
      - Lock and agreement judged on the cancelled error, the time error less e_q times the output period.
      - ``tests/test_measure_lock.py`` (1 with the subtraction, 0 without, factor 2 and swapped sign
-       caught); loop bench settling runs at tt, ss and ff in the signoff run of ``.ci/run`` (locked,
-       cancelled error within -24.3 and +22.9 ps of its mean over the last 32 cycles at the worst corner).
+       caught); loop bench settling runs at tt, ss and ff in the signoff run of ``.ci/run`` at commit f86c854 (locked,
+       cancelled error within -46.8 and +46.1 ps of its mean over the last 32 cycles at tt, the widest of
+       the three corners).
    * - DR-6
      - At 0.8 GHz the prescaled clock is coherent with the reference, so a watchdog sampling ref_clk raises
        loss of reference while the reference is present.
@@ -108,11 +110,11 @@ on the pending list (``signoff/pending``).
      - The whole loop on transistors is hundreds of thousands of steps, 20 to 55 minutes a corner.
      - medium
      - Speed measured first; the two-run form where the full run does not fit 30 minutes a corner.
-     - Measured by the loop bench in the signoff run of ``.ci/run``, schematic, one core a corner: the
-       transistor run took 16.9, 17.7 and 18.3 minutes at tt, ss and ff at about 26 steps a second (KLU,
-       trtol 7), so the full 3 us run would take about 195 minutes. The bench uses the two-run form,
-       prints its steps per second, the estimate of the full run and its CPU minutes (32.4, 31.1 and 38.9),
-       and locks at every corner.
+     - Measured by the loop bench in the signoff run of ``.ci/run`` at commit f86c854, schematic, one core a corner: the
+       transistor run took 7.34, 6.90 and 7.79 minutes at tt, ss and ff at about 42 steps a second (KLU,
+       trtol 7), so the full 3 us run would take 76 to 85 minutes. The bench uses the two-run form,
+       prints its steps per second, the estimate of the full run and its CPU minutes (16.1, 14.9 and
+       19.1), and locks at every corner.
 
 A second reading of the plan and the specification found five more faults, each worked through on
 paper and not simulated. Each held for the plan as written.
@@ -134,7 +136,7 @@ paper and not simulated. Each held for the plan as written.
      - high
      - The DAC spans +/-20% of the mid-code current (1.6 to 2.4 mA at tt), enough for half a band step, the
        spread and fixed-band supply and temperature drift.
-     - Own row ``drift_hold``: 1 at tt, ss and ff in the signoff run of ``.ci/run`` (model bench, fitted
+     - Own row ``drift_hold``: 1 at tt, ss and ff in the signoff run of ``.ci/run`` at commit f86c854 (model bench, fitted
        supply shift over a 100 us ramp, model fitted on schematic block runs). At ss and ff the case falls
        5% from the corner's own supply (own row ``drift_hold_supply``).
    * - SR-2
@@ -144,8 +146,8 @@ paper and not simulated. Each held for the plan as written.
      - While the fraction cannot excite the LMS, the zero-mean modulus sequence +1, -1, -1, +1 is added
        and included in e_q.
      - Logic bench cases ``integer_24`` and ``integer_24_low`` (gain preset 30% high and low); model
-       bench case at N = 24 without spread (own row ``integer_n_bandwidth``): 0.955, 0.944 and 0.959 MHz
-       at tt, ss and ff in the signoff run of ``.ci/run``, model fitted on schematic block runs.
+       bench case at N = 24 without spread (own row ``integer_n_bandwidth``): 0.969, 0.956 and 0.967 MHz
+       at tt, ss and ff in the signoff run of ``.ci/run`` at commit f86c854, model fitted on schematic block runs.
    * - SR-3
      - At 1.2 GHz one triangle holds exactly 2394 prescaled periods, so the prescaler phase at each
        quarter boundary repeats and the depth reads 0.67% or 0.33% instead of 0.50%, however many
@@ -154,9 +156,9 @@ paper and not simulated. Each held for the plan as written.
      - While spread is on, mean N is lowered by 17/25600 so the prescaler phase walks through 17 whole
        counts in 256 triangles; depth rows judged at 1.2 GHz too.
      - Monitor unit bench: 0.49936% at 1.2 GHz with the offset and 0.33361% without it, from a synthetic
-       triangle; the N offset is applied in ``devspread_top``. Own row ``depth_at_1200``: the model bench
-       prints it only with ``--depth`` (8.2 ms of model time a case); outside signoff the monitor read
-       0.5013, 0.5026 and 0.4987% at 1.2 GHz at tt, ss and ff, model fitted on schematic block runs.
+       triangle; the N offset is applied in ``devspread_top``. Own row ``depth_at_1200``: the model bench reads the
+       monitor's first window of 256 triangles through the registers, 0.4994, 0.4994 and 0.5026% at
+       1.2 GHz at tt, ss and ff in the signoff run of ``.ci/run`` at commit f86c854 (model fitted on schematic block runs).
    * - SR-4
      - agree_pct divides the rms difference by the 400 ps step, but the response itself has an rms of only
        about 25% of the step over 2 us, so a model with twice the loop gain passes the 20% row.
@@ -205,8 +207,8 @@ are below. Where a fix is not complete, its row stands on the pending list.
        DR-1 pair once up and once down in 21 words; the tdc bench paces its step while the ring runs and
        takes 1 ns steps in the rest of the hold. The tests run a file a process, eight at once.
      - Every bench prints ``cpu_minutes``; the README's table carries them from the signoff run of
-       ``.ci/run``. The loop runs at tt, ss and ff. The block benches' minutes still stand above their
-       share (own row ``bench_cpu``).
+       ``.ci/run`` at commit f86c854. The loop runs at tt, ss and ff. That run took 21.1 minutes of wall time on 8 cores and
+       122 CPU minutes of benches.
    * - RV-2
      - The spectrum code read an ideal first-order shaper at 18.0 +/- 2.3 dB/decade from 256 readings.
      - high
@@ -216,7 +218,7 @@ are below. Where a fix is not complete, its row stands on the pending list.
        white error 19.82 +/- 0.30, white error 0.33 +/- 0.41, shaper plus 0.1 step of white error at most
        15.65. The window's stop delay depended on the window length through the phase XOR's slow
        tail, and a buf_4 after the XOR removed it: the tdc bench reads 16.24, 18.49 and 13.15 at tt, ss
-       and ff in the signoff run of ``.ci/run`` (schematic), so tt and ff still read below 17
+       and ff in the signoff run of ``.ci/run`` at commit f86c854 (schematic), so tt and ff still read below 17
        (``tdc_shaping`` on the pending list).
    * - RV-3
      - Inner-node charge dumped at each restart gives unshaped error that varies with the stop phase.
@@ -236,7 +238,7 @@ are below. Where a fix is not complete, its row stands on the pending list.
      - medium
      - The en and en_b drivers and the stages that feed them matched at the switch thresholds.
      - The tdc bench's ``enable_skew_ps``: 1.42 ps at tt, 4.16 at ss, 3.14 at ff in the signoff run of
-       ``.ci/run`` (schematic), unmet at ss and ff (own row ``tdc_enable_skew``).
+       ``.ci/run`` at commit f86c854 (schematic), unmet at ss and ff (own row ``tdc_enable_skew``).
    * - RV-6
      - The logic and the counter decide at different thresholds whether s0 rose.
      - medium
@@ -366,7 +368,7 @@ cover marked *to come* names the pending row that stands for it.
        ff and 125 C the off vbc join still leaks and vbc rises 23.4 mV with a time constant of 1.7 us
        after the release (1.7 to 2.5 us over the crossings, not 6.4 us). The osc bench holds the bypass
        closed, so that filter does not explain its slow top code (own row ``vbc_settling``).
-     - ``signoff/pending``; README and this table from the signoff run of ``.ci/run`` named in the
+     - ``signoff/pending``; README and this table from the signoff run of ``.ci/run`` at commit f86c854 named in the
        README; ``tests/test_measure_lock.py`` (a whole-log window with a known verdict) and the
        known-answer tests of the bias, DAC, divider, loop and oscillator benches; the carry step bench
        at the four crossings and at tt, ss and ff (``doc/crossings.rst``, schematic), 12.0 fC with a
@@ -379,7 +381,9 @@ cover marked *to come* names the pending row that stands for it.
        bench in Verilator.
      - ``tests/test_model_blocks.py`` (whole divisions, a code and a supply step mid-division, the edge
        model matched to 0.1 fs); spread_depth, spread_agreement, depth_at_1200 and the spur in the
-       model bench of every signoff run (RUN_DEPTH).
+       model bench of every signoff run: 0.4971 to 0.5026% and at most 0.0029% against the model's own
+       edges at tt, ss and ff, spur -60.2 to -53.1 dBc, 4.04 to 4.25 CPU minutes a corner, in the
+       signoff run of ``.ci/run`` at commit f86c854.
    * - CR-1
      - A third series device in each switch path costs about 40% of a stage's speed at ss.
      - high

@@ -23,8 +23,8 @@ ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──►
 ## Results
 
 Every figure names the bench that made it. Unless marked, the figures come from one `signoff run
-signoff/devspread.toml` in a clean clone of commit 2159afb, the run that `.ci/run` makes; the commits
-after it change only documents. All figures come
+signoff/devspread.toml` in a clean clone of commit f86c854, the run that `.ci/run` makes; the commits
+after it change only documents and the reasons of the project's own pending rows. All figures come
 from schematics (no block is drawn yet) or from the real-number model; none comes from an extracted
 layout. The closed loop on transistors uses the specification's two-run form (see
 [Closed loop](#closed-loop)).
@@ -42,11 +42,15 @@ layout. The closed loop on transistors uses the specification's two-run form (se
 | TDC enable skew at the switch thresholds | at most 2 ps (own budget) | 1.42 | 4.16 | 3.14 | tdc bench, schematic; unmet at ss and ff |
 | Divider miscounts, moduli 14 to 26 at 1.32 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
 | Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.72 | bias bench, schematic |
-| Loop bandwidth after gain calibration, worst case | 0.75 to 1.25 MHz | 0.954 | 0.916 | 0.888 | model bench, model fitted on schematic block runs |
-| Closed-loop peaking, largest | at most 2 dB | 1.48 | 1.56 | 1.54 | model bench, model fitted on schematic block runs |
-| Bandwidth at N = 24, spread off (own row) | 0.75 to 1.25 MHz | 0.955 | 0.944 | 0.959 | model bench, model fitted on schematic block runs |
-| Reset to lock flag, band search included | at most 30 us | 28.3 | 27.2 | 28.14 | model bench, model fitted on schematic block runs |
+| Loop bandwidth after gain calibration, worst case | 0.75 to 1.25 MHz | 0.930 | 0.881 | 0.936 | model bench, model fitted on schematic block runs |
+| Closed-loop peaking, largest | at most 2 dB | 1.55 | 1.56 | 1.50 | model bench, model fitted on schematic block runs |
+| Bandwidth at N = 24, spread off (own row) | 0.75 to 1.25 MHz | 0.969 | 0.956 | 0.967 | model bench, model fitted on schematic block runs |
+| Reset to lock flag, band search included | at most 30 us | 27.98 | 27.06 | 28.86 | model bench, model fitted on schematic block runs |
 | Lock held through a 5% supply fall (own row) | 1 | 1 | 1 | 1 | model bench, model fitted on schematic block runs |
+| Spread depth as read by the monitor, farthest from 0.5% | 0.45 to 0.55% | 0.4990 | 0.4990 | 0.4971 | model bench, model fitted on schematic block runs |
+| Monitor depth against the model's own edges, largest | at most 0.04% | 0.0020 | 0.0019 | 0.0029 | model bench, model fitted on schematic block runs |
+| Spread depth at 1.2 GHz (own row) | 0.45 to 0.55% | 0.4994 | 0.4994 | 0.5026 | model bench, model fitted on schematic block runs |
+| Worst fractional spur, spread off (stretch) | at most -35 dBc | -53.3 | -60.2 | -53.1 | model bench, model fitted on schematic block runs; noiseless |
 | Settling run locks, cancelled error judged | 1 | 1 (b) | 1 (b) | 1 (b) | loop bench settling run: schematic receiver and TDC, behavioural oscillator and divider |
 | Transistor run starts in lock, counts and corrects | 1 | 1 (c) | 1 (c) | 1 (c) | loop bench transistor run, schematic |
 | Closed loop locks (both runs) | 1 | 1 | 1 | 1 | loop bench, two-run form |
@@ -66,42 +70,52 @@ target, the predicted divider edge 2.9, 0.1 and 7.1 ps from the simulated one, e
 divisions counted the modulus the logic sent, and after the 400 ps step (reading -0.45, -0.67 and
 -0.69 periods) the DAC code moved down.
 
-The model bench fits the blocks at its own corner and runs the real-number model around the RTL. Its
-bandwidth is the worst of 0.8 and 1.2 GHz with spread and N = 24 without, and its lock time is the
-slowest of eight runs from reset (band search, gain count and gain preset, the oscillator started at
-four phases, 0.8 and 1.2 GHz with spread). Spread depth as read by the monitor needs 8.2 ms of model
-time a case, so the bench prints it only with `--depth` (`make modelbench-depth-tt`); outside signoff
-it read 0.4932 to 0.5049% at 0.8 and 1.2 GHz at tt, ss and ff, within 0.0068% of the model's own
-frequency trace. `make model-response` on the model with its default table gives 0.751, 0.948 and
-1.236 MHz at loop-gain errors of -20%, 0 and +25%. The DAC carry charge at ss and ff, from `signoff
-sim` without mismatch, is 4.11 and 5.87 fC (3.75 fC at tt). The shortest benches at the crossings of
-the ranges are recorded in `doc/crossings.rst` and the TDC's in `doc/tdc.rst`.
+The model bench fits the blocks at its own corner and runs the real-number model around the RTL in
+Verilator. Its oscillator and divider work in the phase domain, so only the edges that act are
+simulated (see `doc/rtl.md`). Its bandwidth is the worst of 0.8 and 1.2 GHz with spread and N = 24
+without, and its lock time is the slowest of eight runs from reset (band search, gain count and gain
+preset, the oscillator started at four phases, 0.8 and 1.2 GHz with spread). The depth cases lock from
+stored calibration at 0.8 and 1.2 GHz with spread, read the monitor's first window of 256 triangles
+(8.2 ms) through the registers, and count the model's own oscillator edges in the same quarters. The
+spur cases lock at N = 23 + 1/128 and 23.5 + 1/128 with spread off and take the oscillator's phase at
+each reference edge over 16384 cycles (3.05 kHz bins), from which the spurs at the first 16 multiples
+of the fraction are read in a Hann-windowed spectrum. The model has no noise source, so these spurs
+come from quantization alone, and they move by a few dB with small changes of the fitted table
+(-49.1 dBc at tt in `make modelbench-tt`, whose table differed from this run's in the fourth digit).
+`make model-response` on the model with its default table gives 0.751, 0.948 and 1.236 MHz at
+loop-gain errors of -20%, 0 and +25% (at commit 8f84bf7, edge-stepped model in Icarus). The DAC carry
+charge at ss and ff, from `signoff sim` without mismatch, is 4.11 and 5.87 fC (3.75 fC at tt). The
+shortest benches at the crossings of the ranges are recorded in `doc/crossings.rst` and the TDC's in
+`doc/tdc.rst`.
 
-Jitter, supply-induced jitter and duty, the spur and the logic's flow figures have no bench in the
-configuration yet.
+Jitter, supply-induced jitter and duty and the logic's flow figures have no bench in the configuration
+yet.
 
-The same run took 55.4 minutes of wall time on 8 cores, with `make deps` and the 512 measurement and
-unit tests before it (eight test files at once, 2.6 minutes), against the project's own bound of
-45 minutes (the own row `bench_cpu` on the pending list). Each bench prints the CPU minutes of its
-corner:
+The same run took 21.1 minutes of wall time on 8 cores, `make deps` and the 529 measurement and unit
+tests (eight test files at once) included, against the project's own bound of 45 minutes. Its benches took
+122 CPU minutes in all. Each bench prints the CPU minutes of its corner:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 7.96 | 8.53 | 9.24 |
-| tdc | 28.5 | 26.4 | 30.1 |
-| div | 5.99 | 5.71 | 6.90 |
-| bias | 0.80 | 0.72 | 0.70 |
-| dac, each of 8 samples | 0.30 to 0.40 | | |
-| model | 8.66 | 8.46 | 10.5 |
-| loop | 29.3 | 27.6 | 35.0 |
-| logic | 5.34 | | |
+| loop | 16.1 | 14.9 | 19.1 |
+| tdc | 11.8 | 12.3 | 13.0 |
+| model | 4.13 | 4.04 | 4.25 |
+| osc | 3.18 | 3.22 | 3.87 |
+| div | 2.46 | 2.13 | 2.78 |
+| bias | 0.28 | 0.28 | 0.30 |
+| dac, each of 8 samples | 0.10 to 0.15 | | |
+| logic | 2.74 | | |
 
-The loop's minutes are the fits (about 7), the settling run (9.4, 8.6 and 11.2 minutes of wall time,
-105 cycles so that the 2 us after the step are logged) and the transistor run (12.0, 12.0 and 14.4
-minutes, about 25 steps a second, so the full 3 us run would take 130 to 158 minutes a corner). The
-machine ran eight bench jobs at once, so these minutes are higher than a bench alone takes. The loop
-benches start about 9 to 17 minutes into the signoff run, when the jobs ahead of them in the row order
-free their places, and the loop at ff ends the run.
+The loop's minutes are the fits, the settling run (4.22, 3.63 and 5.60 minutes of wall time, 105
+cycles so that the 2 us after the step are logged) and the transistor run (7.34, 6.90 and 7.79
+minutes, about 42 steps a second, so the full 3 us run would take 76 to 85 minutes a corner). The
+model bench's minutes are 3.4 to 3.9 of block fits on transistors, 21 to 24 seconds for the two depth
+cases and under 5 seconds for the other model runs. It used the Verilator build made by `make deps`;
+a bench whose sources are newer builds its own in about a third of a minute.
+The signoff run starts the loop, tdc and model benches first, in the row order of the limits file,
+and the loop at ff ends the run. This machine ran the transistor benches faster than the one that made
+the run at commit 2159afb (55.4 minutes of wall time), where the same benches printed the same figures
+and the tdc bench took 28.5 CPU minutes at tt against 11.8 here.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -119,12 +133,13 @@ means that everything that failed stands on the pending list.
 |---|---|
 | `make loop` | Installs the Python packages, builds the logic for `d_cosim`, runs the loop bench at tt and writes `doc/plots/lock_transient.png` |
 | `make test` | Installs, builds, runs the measurement and unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make modelbench-tt` (`-ss`, `-ff`) | Runs the model bench at a corner outside signoff: block fits, then bandwidth and peaking from the fitted model |
+| `make modelbench-tt` (`-ss`, `-ff`) | Runs the model bench at a corner outside signoff: block fits, then every model figure from the fitted model |
+| `make model-binary` | The model bench's Verilator build of the model and RTL, made by `make deps` |
 | `make model-response` | Closed-loop response of the model with its default table at loop-gain errors of -20%, 0 and +25% |
 | `make logic-timing` | Short synthesis (the flow's ABC speed script) and timing run of the reference-domain logic with the slow library and a 5% derate |
 | `make tdc-restart`, `make tdc-nodes` | Unshaped error of the stopped and restarted ring, and its inner-node capacitances |
 | `make dac-carry` | Carry charge of the DAC at tt, ss and ff outside signoff |
-| `make modelbench-depth-tt` (`-ss`, `-ff`) | The model bench with the monitor's spread depth, 8.2 ms of model time a case |
+| `make bias-carry-tt` (`-ss`, `-ff`) | The carry step bench, a step across 511/512 and back 19.5 us after the bias bypass opens |
 | `make crossings`, `make osc-ss-cold` (`-ff-hot`, `-ss-low-rc`, `-ff-high-rc`), `make div-crossings`, `make tdc-crossings` | The shortest benches at the crossings of the ranges, outside signoff; results in `doc/crossings.rst` and `doc/tdc.rst` |
 | `make tdc-solver` | The tdc bench's readings with KLU against the default solver, recorded in `doc/tdc.rst` |
 
@@ -132,8 +147,8 @@ means that everything that failed stands on the pending list.
 
 ## Closed loop
 
-In the signoff run above, the whole loop on transistors at tt took 12.0 minutes for its ten cycles on
-one core (25.9 steps a second), so the 3 us run would take about 130 minutes a corner, far above the 30
+In the signoff run above, the whole loop on transistors at tt took 7.34 minutes for its ten cycles on
+one core (42.3 steps a second), so the 3 us run would take about 80 minutes a corner, far above the 30
 minutes the specification allows. The loop bench
 therefore uses the two-run form, and prints its own steps per second and the estimate of the full run:
 
@@ -188,8 +203,8 @@ ss.
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, on kit devices; parents only instantiate leaves and kit cells |
 | `rtl/`, `cosim/` | Loop logic in SystemVerilog and its `d_cosim` wrapper |
-| `model/` | Real-number model of the oscillator, TDC and divider around the logic |
-| `benches/` | ngspice decks and command benches run by `signoff` |
+| `model/` | Real-number model of the oscillator, TDC and divider around the logic, the oscillator and divider in the phase domain |
+| `benches/` | ngspice decks and command benches run by `signoff`, a folder a block (`tdc`, `osc`, `div`, `dac`, `bias`, `logic`, `model`, `loop`), with the block fits that the model and loop benches share in `benches/fits.py` |
 | `measure/` | Measurements the benches use, with tests in `tests/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design-failure notes, logic reference, plots |

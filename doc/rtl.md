@@ -29,7 +29,7 @@ The LMS gain starts from 667/N raw TDC steps per output period, which is the ste
 
 The target is outside every band when the chosen band's linear estimate leaves the DAC range, or when the two gain counts show no slope. In both cases the sequencer raises `cal_fail` and never runs the loop, so `lol` stays set. A relock after a loss of reference uses the band and code that calibration found, and the gain and K2 already in use.
 
-From the release of `rst_n`, the search starts after the bias wait and the loop runs about 870 cycles later (17.5 us). Through the model at 1.2 GHz with the registers' default bias wait of 100 cycles, the loop started 19.6 us after release and lock followed at 24.5 us (logic bench case `search_1200`, below).
+From the release of `rst_n`, the search starts after the bias wait and the loop runs about 870 cycles later (17.5 us). Through the model at 1.2 GHz with the registers' default bias wait of 100 cycles, the loop started 19.6 us after release and lock followed at 24.3 us (logic bench case `search_1200`, below; 24.5 us before the oscillator and divider models moved to the phase domain).
 
 The sequencer's mode flags leave from flops that are set from the next state. `running` has four copies, one each for the decoder, the canceller, the filter and the lock detector, and `taking_config`, which selects N and spread in START, has its own flop, so no state decode fans out into the datapath.
 
@@ -285,22 +285,22 @@ The oscillator and divider models work in the phase domain. The oscillator's pha
 
 with a rising edge at every whole cycle. A change of band, code or `supply_shift` closes the present segment and starts a new one at the same phase, so a supply drift is integrated like a control change. The divider schedules only the edges that act: the end of each division at edge k + held, the fall of its output half a division later, and each toggle of the ÷16 prescaler at every eighth edge, each delayed by the fitted retiming delay. An edge's time comes from the phase, so no half period is summed and the clock of the ring is never simulated. `pll_model` counts oscillator edges at the reference and divider edges from the phase (`edges_at`, `last_edge_ps`). A bench sets the count of the division under way with `count_periods` and holds the prescaler back with `hold_prescaler`. On a 400 ns run with ten code steps and eight moduli, the divider and prescaler edges equal those of the former edge model, which toggled its output every half period, to 0.1 fs (`tests/test_model_blocks.py`, which keeps that model in `tests/cases/` for the comparison).
 
-The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.5 to 14.9 CPU seconds a case in Verilator (`make modelbench-tt`, `-ss`, `-ff` at commit eb3d5d5). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200`, 45 us in 4.9 s), which would put a depth case near 15 minutes.
+The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.2 to 11.9 CPU seconds a case in Verilator (model bench of the signoff run of `.ci/run` at commit f86c854). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200`, 45 us in 4.9 s), which would put a depth case near 15 minutes.
 
-The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in a run of `bash benches/logic/logic.sh` on the sources committed with this table, which passed every case (`failures = 0`, `reset_unknowns = 0`, 3.72 CPU minutes).
+The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in the logic bench of the signoff run of `.ci/run` at commit f86c854, which passed every case (`failures = 0`, `reset_unknowns = 0`, 2.74 CPU minutes).
 
 | Case | Set-up | Checks | Result |
 |---|---|---|---|
-| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 24.46 us |
-| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 23.90 us |
-| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 28.50 us |
-| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 28.18 us |
-| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 24.00 us |
-| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 23.92 us |
+| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 24.32 us |
+| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 24.82 us |
+| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 29.54 us |
+| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 27.94 us |
+| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 24.78 us |
+| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 24.86 us |
 | calibration_outside_bands | Calibration with every band slowed to 0.55 of the table (fastest 1.13 GHz), N 24 | `cal_fail` set, `lol` high on every cycle, lock never, STATUS read over APB shows `cal_fail` and `lol` without lock | Pass, STATUS 0x0000000a |
-| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.10 us after the return |
-| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 6.56 us after the return |
-| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 7.66 us |
-| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.64 to 7.68 us |
+| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.02 us after the return |
+| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.38 us after the return |
+| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 7.76 us |
+| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.62 to 7.20 us |
 
 The Icarus reset test (`benches/logic/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and `byp` must fall at falling edge 103 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The run above counted no unknown output and no late start.
