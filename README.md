@@ -24,7 +24,7 @@ ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──►
 
 Every figure names the bench that made it. Unless marked, the figures come from one `signoff run
 signoff/devspread.toml` in a clean clone of commit f86c854, the run that `.ci/run` makes; the commits
-after it change only documents and the reasons of the project's own pending rows. All figures come
+after it change only documents and the project's own pending rows. All figures come
 from schematics (no block is drawn yet) or from the real-number model; none comes from an extracted
 layout. The closed loop on transistors uses the specification's two-run form (see
 [Closed loop](#closed-loop)).
