@@ -43,7 +43,7 @@ Results
 
 Every figure below comes from the schematic, in one run of the make target in its row, without
 mismatch. The benches are those of commit 32a17ff and the circuits those of commit 87dbfb2. The carry
-step rows were run again on the same circuits with the bench as it now stands, which steps 19.5 us
+step rows were run again on the same circuits with the bench of commit f86c854, which steps 19.5 us
 after the bypass release (see the notes below). A limit in parentheses belongs to a row that CI judges
 on another bench or over mismatch samples, and it is given for comparison.
 

@@ -25,11 +25,11 @@ modelbench-%: $(BUILD)/modelbench/%/header.spice $(BUILD)/modelbench/cells.spice
 	  SIGNOFF_DIR=$(abspath $(BUILD)/modelbench/$*/run) SIGNOFF_CORNER=$* \
 	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $<) $(PYTHON) benches/model/model.py | tee $(BUILD)/modelbench/$*/result.txt
 
-# the model bench's Verilator build, made once with the project
-MODEL_BINARY := $(BUILD)/model/verilator/model_bench
+# the model bench's Verilator build, made once with the project at the path the bench looks for
+MODEL_BINARY := build/model/verilator/model_bench
 
 model-binary: $(MODEL_BINARY)
 
 $(MODEL_BINARY): $(wildcard model/*.sv rtl/*.sv) benches/model/model_bench.sv benches/model/model.py
-	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches/model'); import model; from pathlib import Path; model.build_model(Path('$(BUILD)/model'))"
+	$(PYTHON) benches/model/model.py --build
 	touch $@

@@ -1002,7 +1002,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["--build"]:
+            build_model(BUILT_MODEL.parents[1])
+        else:
+            main()
     except (BenchError, ValueError, FileNotFoundError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

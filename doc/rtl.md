@@ -285,7 +285,7 @@ The oscillator and divider models work in the phase domain. The oscillator's pha
 
 with a rising edge at every whole cycle. A change of band, code or `supply_shift` closes the present segment and starts a new one at the same phase, so a supply drift is integrated like a control change. The divider schedules only the edges that act: the end of each division at edge k + held, the fall of its output half a division later, and each toggle of the ÷16 prescaler at every eighth edge, each delayed by the fitted retiming delay. An edge's time comes from the phase, so no half period is summed and the clock of the ring is never simulated. `pll_model` counts oscillator edges at the reference and divider edges from the phase (`edges_at`, `last_edge_ps`). A bench sets the count of the division under way with `count_periods` and holds the prescaler back with `hold_prescaler`. On a 400 ns run with ten code steps and eight moduli, the divider and prescaler edges equal those of the former edge model, which toggled its output every half period, to 0.1 fs (`tests/test_model_blocks.py`, which keeps that model in `tests/cases/` for the comparison).
 
-The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.2 to 11.9 CPU seconds a case in Verilator (model bench of the signoff run of `.ci/run` at commit f86c854). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200`, 45 us in 4.9 s), which would put a depth case near 15 minutes.
+The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.2 to 11.9 CPU seconds a case in Verilator (model bench of the signoff run of `.ci/run` at commit f86c854). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200` on the phase-domain model of commit 14ecc03, 45 us in 4.9 s), which would put a depth case near 15 minutes.
 
 The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in the logic bench of the signoff run of `.ci/run` at commit f86c854, which passed every case (`failures = 0`, `reset_unknowns = 0`, 2.74 CPU minutes).
 

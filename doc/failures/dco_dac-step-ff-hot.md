@@ -12,4 +12,4 @@ The 21.7 mV lift is a standing shift of the cascode bias at ff and 125 C, and it
 
 At ff-hot the bench now reads 12.0 fC (-9.1 up, -12.0 down) with a step of 0.94 uA, in line with the dac bench. It takes about half a CPU minute there (0.50 and 0.47 in two runs), against 4.74 for the old bench.
 
-**Run.** A copy of the bench with the codes held at 511, run from 0 to 60 us with v(vbc), vbc_source, v(vbp), vbp_raw and i(vsense) written by wrdata, at tt, ss, ff and the four crossings, and an operating point with byp low at ff-hot for the device currents (schematic, outside signoff). The fixed bench ran as `make dac-glitch-cross-ff-hot` and the other crossings, and as `make bias-carry-tt`, `-ss` and `-ff` (schematic). doc/crossings.rst gives all the figures.
+**Run.** A copy of the bench with the codes held at 511, run from 0 to 60 us with v(vbc), vbc_source, v(vbp), vbp_raw and i(vsense) written by wrdata, at tt, ss, ff and the four crossings, and an operating point with byp low at ff-hot for the device currents (schematic, outside signoff). The fixed bench (commit f86c854) ran as `make dac-glitch-cross-ff-hot` and the other crossings, and as `make bias-carry-tt`, `-ss` and `-ff` (schematic). doc/crossings.rst gives all the figures.
