@@ -15,7 +15,7 @@ from measure import ring, waveform  # noqa: E402
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 N_MEAN = 24.0
-WINDOW_TARGET = 2.0e-9
+WINDOW_TARGET = 1.9e-9
 EDGE_0_100 = 0.625e-9
 CELLS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BYPASS_OFF = 3e-9

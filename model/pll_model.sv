@@ -10,7 +10,7 @@ module pll_model (
   input  logic [9:0]  cal_code,
   input  logic [23:0] cal_gain,
   input  logic [23:0] cal_kdco,
-  input  logic [15:0] cal_c0,
+  input  logic [15:0] tdc_target_ps,
   input  logic [9:0]  lock_cycles,
   input  logic [15:0] bias_wait_cycles,
   output logic        ref_clk,
@@ -85,7 +85,7 @@ module pll_model (
 
   // apb host
   localparam logic [7:0] CONTROL = 8'h00, N_TARGET = 8'h04, CAL_BAND_CODE = 8'h08, CAL_GAIN = 8'h0c,
-                         CAL_KDCO = 8'h10, CAL_C0 = 8'h14, LOCK_CYCLES = 8'h18, BIAS_WAIT_CYCLES = 8'h1c;
+                         CAL_KDCO = 8'h10, TDC_TARGET = 8'h14, LOCK_CYCLES = 8'h18, BIAS_WAIT_CYCLES = 8'h1c;
   localparam logic [7:0] STATUS = 8'h20;
 
   bit   cal_gain_settled = 1'b0;
@@ -134,7 +134,7 @@ module pll_model (
     apb_write(CAL_BAND_CODE, {12'd0, cal_band, 6'd0, cal_code});
     apb_write(CAL_GAIN, {7'd0, cal_gain_settled, cal_gain});
     apb_write(CAL_KDCO, {8'd0, cal_kdco});
-    apb_write(CAL_C0, {16'd0, cal_c0});
+    apb_write(TDC_TARGET, {16'd0, tdc_target_ps});
     apb_write(LOCK_CYCLES, {22'd0, lock_cycles});
     apb_write(BIAS_WAIT_CYCLES, {16'd0, bias_wait_cycles});
     apb_write(CONTROL, {29'd0, cal_stored, spread_enable, 1'b1});
@@ -254,7 +254,7 @@ module pll_model (
       flag("divider given a modulus outside its range");
 
     // the logic reports a window one cycle after the window closed
-    cancelled_ps = previous_error_ps - (debug_e_q / 16777216.0 + cal_c0 / 4096.0) * output_period_ps;
+    cancelled_ps = previous_error_ps - debug_e_q / 16777216.0 * output_period_ps - tdc_target_ps;
     previous_error_ps = time_error_ps;
     if (lock) begin
       if (!lock_seen) lock_ps = $realtime;

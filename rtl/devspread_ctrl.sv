@@ -80,6 +80,7 @@ module devspread_ctrl (
   logic signed [31:0] target_ahead;
   logic [23:0] gain, reciprocal;
   logic        at_rail, settled, gain_settled;
+  logic        over_hold, over_hold_row;
 
   // reset released on the second falling edge
   logic reset_n;
@@ -245,8 +246,12 @@ module devspread_ctrl (
     .phi, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled
   );
 
+  // an over-range reading in lock holds the filter, and the lock detector skips its row. In
+  // pull-in it still enters as 4 periods, which pull-in needs.
+  assign over_hold = over_seen && lock;
+
   loop_filter filter (
-    .clk(ref_clk), .rst_n(reset_n), .run(run_filter),
+    .clk(ref_clk), .rst_n(reset_n), .run(run_filter), .hold(over_hold),
     .preset_code, .count_step, .fine_step, .wrapped, .sign(sign_seen), .target_kind, .target_ahead, .reciprocal,
     .k2, .feed,
     .dac_code, .at_rail
@@ -255,7 +260,7 @@ module devspread_ctrl (
   // lock is judged on the registered row, a cycle after the DAC code
   lock_detect detector (
     .clk(ref_clk), .rst_n(reset_n), .lor, .run(run_lock),
-    .phi(debug_phi), .phi_valid(debug_code_valid), .at_rail, .gain_settled, .lock_cycles(held_lock_cycles),
+    .phi(debug_phi), .phi_valid(debug_code_valid), .skip(over_hold_row), .at_rail, .gain_settled, .lock_cycles(held_lock_cycles),
     .lock, .lol, .settled
   );
 
@@ -268,6 +273,7 @@ module devspread_ctrl (
       debug_phi        <= '0;
       debug_gain       <= '0;
       debug_phase      <= '0;
+      over_hold_row    <= 1'b0;
     end else begin
       debug_code       <= code;
       debug_code_valid <= running && code_valid;
@@ -275,6 +281,7 @@ module devspread_ctrl (
       debug_phi        <= phi;
       debug_gain       <= gain;
       debug_phase      <= phase;
+      over_hold_row    <= over_hold;
     end
   end
 

@@ -5,6 +5,7 @@ module lock_detect (
   input  logic               run,
   input  logic signed [23:0] phi,
   input  logic               phi_valid,
+  input  logic               skip,
   input  logic               at_rail,
   input  logic               gain_settled,
   input  logic [9:0]         lock_cycles,
@@ -36,7 +37,7 @@ module lock_detect (
       for (int i = 0; i < DEPTH; i++) history[i] <= '0;
       sum    <= '0;
       filled <= '0;
-    end else begin
+    end else if (!skip) begin
       history[0] <= sample;
       for (int i = 1; i < DEPTH; i++) history[i] <= history[i-1];
       sum    <= sum + 16'(sample) - 16'(history[DEPTH-1]);
@@ -44,7 +45,8 @@ module lock_detect (
     end
   end
 
-  // window tests
+  // window tests. A skipped row leaves the mean as it is but still counts as outside, so that
+  // four in a row drop lock and a loop whose readings stay over range pulls in again.
   logic mean_good, outside;
   logic [9:0] good;
   assign mean_good = (filled == 5'(DEPTH)) && (sum <= 16'sd1024) && (sum >= -16'sd1024);

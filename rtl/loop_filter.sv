@@ -2,6 +2,7 @@ module loop_filter (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               run,
+  input  logic               hold,
   input  logic [9:0]         preset_code,
   input  logic signed [5:0]  count_step,
   input  logic signed [5:0]  fine_step,
@@ -185,6 +186,11 @@ module loop_filter (
   logic signed [47:0] over_next;
   assign over_next = $signed({24'd0, k2}) * 48'(64 - POLE);
 
+  // a held reading leaves the state and the code as they are. The select is formed from registers,
+  // so the late sums still pass a single select on their way to the flops.
+  logic take_next;
+  assign take_next = run && !hold;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gained        <= '0;
@@ -223,14 +229,14 @@ module loop_filter (
       over_output   <= times_output(over_next);
       under_gain    <= -over_next;
       under_output  <= -times_output(over_next);
-      if (!run) begin
-        gained   <= '0;
-        integral <= $signed({2'b00, preset_code, 24'd0});
-        dac_code <= preset_code;
-      end else begin
+      if (take_next) begin
         gained   <= gained_next;
         integral <= integral_next;
         dac_code <= code_next;
+      end else if (!run) begin
+        gained   <= '0;
+        integral <= $signed({2'b00, preset_code, 24'd0});
+        dac_code <= preset_code;
       end
     end
   end

@@ -54,7 +54,7 @@ module regs (
   localparam logic [7:0] CAL_BAND_CODE    = 8'h08;
   localparam logic [7:0] CAL_GAIN         = 8'h0c;
   localparam logic [7:0] CAL_KDCO         = 8'h10;
-  localparam logic [7:0] CAL_C0           = 8'h14;
+  localparam logic [7:0] TDC_TARGET       = 8'h14;
   localparam logic [7:0] LOCK_CYCLES      = 8'h18;
   localparam logic [7:0] BIAS_WAIT_CYCLES = 8'h1c;
   localparam logic [7:0] STATUS           = 8'h20;
@@ -70,10 +70,18 @@ module regs (
   localparam logic [7:0] PHI_PEAK         = 8'h48;
 
   // configuration word: cal_stored, spread_enable, n_target, band, code, gain, gain settled, kdco,
-  // c0, lock_cycles, bias_wait_cycles
+  // tdc target, lock_cycles, bias_wait_cycles. The host side holds the target in ps and the shadow
+  // in output periods of its N (4 integer and 12 fraction bits).
   localparam int CONFIG_BITS = 1 + 1 + 29 + 4 + 10 + 24 + 1 + 24 + 16 + 10 + 16;
-  localparam logic [CONFIG_BITS-1:0] CONFIG_RESET = {
-    1'b0, 1'b0, 29'h1800_0000, 4'd8, 10'd512, 24'h1c_0000, 1'b0, 24'd250000, 16'h2000, 10'd64, 16'd100
+  localparam int TARGET_LSB  = 10 + 16;
+  localparam logic [28:0] N_RESET         = 29'h1800_0000;
+  localparam logic [15:0] TARGET_RESET_PS = 16'd1900;
+  localparam logic [15:0] C0_RESET        = 16'((((64'(TARGET_RESET_PS) * 64'(N_RESET >> 8) * 64'd429497) >> 36) + 64'd1) >> 1);
+  localparam logic [CONFIG_BITS-1:0] HOST_RESET = {
+    1'b0, 1'b0, N_RESET, 4'd8, 10'd512, 24'h1c_0000, 1'b0, 24'd250000, TARGET_RESET_PS, 10'd64, 16'd100
+  };
+  localparam logic [CONFIG_BITS-1:0] SHADOW_RESET = {
+    HOST_RESET[CONFIG_BITS-1:TARGET_LSB+16], C0_RESET, HOST_RESET[TARGET_LSB-1:0]
   };
 
   // reading word: calibration results, then the monitor
@@ -109,11 +117,11 @@ module regs (
   logic [9:0]  staged_code;
   logic [23:0] staged_gain, staged_kdco;
   logic        staged_gain_settled;
-  logic [15:0] staged_c0;
+  logic [15:0] staged_target_ps;
   logic [9:0]  staged_lock_cycles;
   logic [15:0] staged_bias_wait_cycles;
   assign staging = {staged_cal_stored, staged_spread_enable, staged_n_target, staged_band, staged_code,
-                    staged_gain, staged_gain_settled, staged_kdco, staged_c0, staged_lock_cycles, staged_bias_wait_cycles};
+                    staged_gain, staged_gain_settled, staged_kdco, staged_target_ps, staged_lock_cycles, staged_bias_wait_cycles};
 
   // fields of the last reading
   logic [3:0]       read_band;
@@ -157,7 +165,7 @@ module regs (
         CAL_BAND_CODE:    prdata = {12'd0, staged_band, 6'd0, staged_code};
         CAL_GAIN:         prdata = {7'd0, staged_gain_settled, staged_gain};
         CAL_KDCO:         prdata = {8'd0, staged_kdco};
-        CAL_C0:           prdata = {16'd0, staged_c0};
+        TDC_TARGET:       prdata = {16'd0, staged_target_ps};
         LOCK_CYCLES:      prdata = {22'd0, staged_lock_cycles};
         BIAS_WAIT_CYCLES: prdata = {16'd0, staged_bias_wait_cycles};
         STATUS:           prdata = status_word;
@@ -176,15 +184,30 @@ module regs (
     end
   end
 
+  // tdc target in output periods of the staged N. It follows the host registers one edge later,
+  // so an apply waits a cycle after a write to either.
+  logic [15:0] target_periods;
+  logic        target_stale, apply_start;
+
+  target_conversion conversion (
+    .clk(pclk), .rst_n(pclk_rst_n), .target_ps(staged_target_ps), .n_target(staged_n_target),
+    .c0(target_periods)
+  );
+
+  assign apply_start = pending && idle && !target_stale;
+
   // host registers and the apply request
   always_ff @(posedge pclk or negedge pclk_rst_n) begin
     if (!pclk_rst_n) begin
       {staged_cal_stored, staged_spread_enable, staged_n_target, staged_band, staged_code, staged_gain,
-       staged_gain_settled, staged_kdco, staged_c0, staged_lock_cycles, staged_bias_wait_cycles} <= CONFIG_RESET;
-      held       <= CONFIG_RESET;
-      pending    <= 1'b0;
-      config_req <= 1'b0;
+       staged_gain_settled, staged_kdco, staged_target_ps, staged_lock_cycles, staged_bias_wait_cycles} <= HOST_RESET;
+      held         <= SHADOW_RESET;
+      pending      <= 1'b0;
+      config_req   <= 1'b0;
+      target_stale <= 1'b0;
     end else begin
+      target_stale <= write_access && (paddr == N_TARGET || paddr == TDC_TARGET);
+
       if (write_access) begin
         case (paddr)
           CONTROL:          {staged_cal_stored, staged_spread_enable} <= pwdata[2:1];
@@ -192,23 +215,24 @@ module regs (
           CAL_BAND_CODE:    {staged_band, staged_code} <= {pwdata[19:16], pwdata[9:0]};
           CAL_GAIN:         {staged_gain_settled, staged_gain} <= pwdata[24:0];
           CAL_KDCO:         staged_kdco <= pwdata[23:0];
-          CAL_C0:           staged_c0 <= pwdata[15:0];
+          TDC_TARGET:       staged_target_ps <= pwdata[15:0];
           LOCK_CYCLES:      staged_lock_cycles <= pwdata[9:0];
           BIAS_WAIT_CYCLES: staged_bias_wait_cycles <= pwdata[15:0];
           default: ;
         endcase
       end
 
-      // an apply while busy waits and takes the registers as they stand when it starts
-      if (pending && idle) begin
-        held       <= staging;
+      // an apply while busy waits and takes the registers as they stand when it starts, with the
+      // target converted to periods
+      if (apply_start) begin
+        held       <= {staging[CONFIG_BITS-1:TARGET_LSB+16], target_periods, staging[TARGET_LSB-1:0]};
         config_req <= 1'b1;
       end else if (config_req && config_ack_sync[1]) begin
         config_req <= 1'b0;
       end
 
       if (write_access && paddr == CONTROL && pwdata[0]) pending <= 1'b1;
-      else if (idle)                                      pending <= 1'b0;
+      else if (apply_start)                               pending <= 1'b0;
     end
   end
 
@@ -262,7 +286,7 @@ module regs (
     if (!ref_rst_n) begin
       config_req_sync <= '0;
       config_ack      <= 1'b0;
-      shadow          <= CONFIG_RESET;
+      shadow          <= SHADOW_RESET;
       restart         <= 1'b0;
     end else begin
       config_req_sync <= {config_req_sync[0], config_req};

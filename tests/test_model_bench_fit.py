@@ -174,7 +174,7 @@ def test_calibration_gain_code_and_targets():
     assert calibration.kdco == pytest.approx(chord, rel=1e-9)
     assert calibration.kdco == pytest.approx(mids[4] * 0.47 / (high - low), rel=0.01)
     assert calibration.gain == pytest.approx(833.333 / 25, rel=1e-5)
-    assert calibration.c0 == pytest.approx(2.0 / 0.833333, rel=1e-5)
+    assert calibration.c0 == pytest.approx(1.9 / 0.833333, rel=1e-5)
     assert abs(model.table_frequency(row, calibration.code) - 1.2e9) <= calibration.kdco
 
 

@@ -47,6 +47,7 @@ CASES = {
     "kdco_low": ["kdco_error=0.8"],
     "kdco_high": ["kdco_error=1.25"],
     "over_range_start": ["phase_ps=9500", "code_offset=30"],
+    "over_range_held_800": ["n=16.0", "spread=1", "cycles=2400", "over_before=80", "over_after=300"],
     "loss_of_reference": ["stop_ref=700", "cycles=2400"],
 }
 
@@ -63,6 +64,13 @@ def test_loop_lock_figures_are_tight(loop_bench):
     assert checks["depth_pct"][1] == pytest.approx(0.5, abs=0.02)
     assert abs(checks["gain_error_pct"][1]) < 2.0
     assert checks["cancelled_rms_ps"][1] < 20.0
+
+
+def test_over_range_held_in_lock_and_entered_in_pull_in(loop_bench):
+    checks, log = run_case(loop_bench, ["n=16.0", "spread=1", "cycles=2400", "over_before=80", "over_after=300"])
+    assert checks["lock_over_step"] == ("PASS", 0.0), log
+    assert 40 < abs(checks["pull_in_over_step"][1]) < 75, log
+    assert checks["lol_after_lock"] == ("PASS", 0.0), log
 
 
 def test_loop_fails_with_the_wrong_gain_sign(loop_bench):

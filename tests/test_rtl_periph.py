@@ -16,7 +16,8 @@ SOURCES = {
     "mon_counter": ["mon_counter", "reset_sync"],
     "lor_watchdog": ["lor_watchdog", "reset_sync"],
     "monitor": ["monitor", "reset_sync"],
-    "regs": ["regs", "reset_sync"],
+    "regs": ["regs", "reset_sync", "target_conversion"],
+    "target_conversion": ["target_conversion"],
 }
 
 

@@ -286,14 +286,31 @@ def filter_reference(phi, k2, feed, preset):
     return np.array(codes)
 
 
-def filter_rows(phi, k2, feed=0.0, preset=500, idle=3, g=32):
-    # phi enters as code/g less a target of 2 periods, with 1/g exact
+def filter_rows(phi, k2, feed=0.0, preset=500, idle=3, g=32, over=None, hold=None):
+    # phi enters as code/g less a target of 2 periods, with 1/g exact. An over-range row has no
+    # code and the kind of its sign, +4 periods (2) or -4 (3), and may be held.
     reciprocal = (1 << 24) // g
-    rows = [(0, preset, 0, 2 << 24, reciprocal, int(k2 * 2**20), 0)] * idle
-    for value in phi:
-        code = int(round((value + 2.0) * g))
-        rows.append((1, preset, code, 2 << 24, reciprocal, int(k2 * 2**20), int(feed * FRACTION)))
+    over = over or {}
+    hold = hold or set()
+    rows = [(0, preset, 0, 2 << 24, reciprocal, int(k2 * 2**20), 0, 1, 0)] * idle
+    for k, value in enumerate(phi):
+        code = 0 if k in over else int(round((value + 2.0) * g))
+        kind = {4.0: 2, -4.0: 3}[over[k]] if k in over else 0
+        rows.append((1, preset, code, 2 << 24, reciprocal, int(k2 * 2**20), int(feed * FRACTION), kind,
+                     int(k in hold)))
     return rows
+
+
+def filter_reference_held(phi, held, k2, feed, preset):
+    # the reference above one sample at a time, with a held sample leaving the state and the code
+    y, integral, code, codes = 0.0, float(preset), preset, []
+    for value, skip in zip(phi, held):
+        if not skip:
+            y = A * y + (1 - A) * value
+            integral = min(max(integral + k2 * y + feed, 0.0), 1024 - 2**-24)
+            code = min(max(np.floor(k2 * KF * y + integral + 0.5), 0), 1023)
+        codes.append(code)
+    return np.array(codes)
 
 
 @pytest.mark.parametrize("k2,step", [(0.2948, 0.5), (0.2948, -0.5), (1.1, 0.125)])
@@ -335,17 +352,74 @@ def test_filter_rails_without_windup():
     assert codes[105] < 1020
 
 
+def test_filter_reference_holds_its_state():
+    # the held reference against the plain one: a held sample drops out of the sequence
+    phi = np.linspace(-0.5, 0.5, 50)
+    held = np.zeros(50, bool)
+    held[20] = True
+    codes = filter_reference_held(phi, held, 0.3, 0.01, 500)
+    plain = filter_reference(np.delete(phi, 20), 0.3, 0.01, 500)
+    assert codes[20] == codes[19]
+    assert np.array_equal(np.delete(codes, 20), plain)
+    assert not np.array_equal(codes, filter_reference_held(phi, np.zeros(50, bool), 0.3, 0.01, 500))
+
+
+def over_range_phase(cycles=160):
+    phi = 0.4 * np.sin(np.arange(cycles) * 2 * np.pi / 41) + 0.1
+    return np.round(phi * 32) / 32
+
+
+@pytest.mark.parametrize("sign", [4.0, -4.0])
+def test_filter_over_range_in_pull_in_enters_as_four_periods(sign):
+    k2, feed = 0.35, 0.02
+    phi = over_range_phase()
+    rows = filter_rows(phi, k2, feed=feed, over={60: sign})
+    response = run_bench("filter", rows, f"over_{sign}")
+    codes = np.array([r[0] for r in response[3:]])
+    entered = phi.copy()
+    entered[60] = sign
+    expected = filter_reference_held(entered, np.zeros(len(phi), bool), int(k2 * 2**20) / 2**20, feed, 500)
+    assert np.max(np.abs(codes - expected)) <= 1
+    # 4 periods move the code by about K2 (1 - a) (Kf + 1) 4 = 60 codes, in the reading's direction
+    assert np.sign(codes[60] - codes[59]) == np.sign(sign)
+    assert abs(codes[60] - codes[59]) > 40
+
+
+def test_filter_holds_an_over_range_reading_in_lock():
+    k2, feed = 0.35, 0.02
+    phi = over_range_phase()
+    over = {60: 4.0, 61: -4.0, 110: 4.0}
+    rows = filter_rows(phi, k2, feed=feed, over=over, hold=set(over))
+    response = run_bench("filter", rows, "held")
+    codes = np.array([r[0] for r in response[3:]])
+    held = np.isin(np.arange(len(phi)), list(over))
+    expected = filter_reference_held(phi, held, int(k2 * 2**20) / 2**20, feed, 500)
+    assert codes[60] == codes[59] and codes[61] == codes[59] and codes[110] == codes[109]
+    assert np.max(np.abs(codes - expected)) <= 1
+    # the held rows leave no trace: the rest follows the reference without them
+    assert np.max(np.abs(np.delete(codes, list(over)) - filter_reference(
+        np.delete(phi, list(over)), int(k2 * 2**20) / 2**20, feed, 500))) <= 1
+
+
+def test_filter_hold_needs_run():
+    # a hold outside run keeps the preset
+    rows = filter_rows(np.zeros(4), 0.3, preset=321, idle=3)
+    rows = [row[:8] + (1,) for row in rows[:3]] + rows[3:]
+    response = run_bench("filter", rows, "hold_idle")
+    assert [r[0] for r in response[:3]] == [321] * 3
+
+
 # lock detector
 
 PERIOD = 1 << 16
 
 
-def lock_rows(values, valid=1, rail=0, lor=0, cycles=64, gain=1):
-    return [(1, int(round(v * PERIOD)), valid, rail, lor, cycles, gain) for v in values]
+def lock_rows(values, valid=1, rail=0, lor=0, cycles=64, gain=1, skip=0):
+    return [(1, int(round(v * PERIOD)), valid, rail, lor, cycles, gain, skip) for v in values]
 
 
 def test_lock_after_the_configured_cycles():
-    rows = [(0, 0, 0, 0, 0, 64, 1)] * 2 + lock_rows([0.2] * 120)
+    rows = [(0, 0, 0, 0, 0, 64, 1, 0)] * 2 + lock_rows([0.2] * 120)
     response = run_bench("lock", rows, "lock")
     first = next(i for i, r in enumerate(response) if r[0] == 1)
     # 16 cycles fill the mean, then 64 good cycles
@@ -383,6 +457,29 @@ def test_loss_after_four_cycles_beyond_half_period():
     three = run_bench("lock", base + lock_rows([0.6, -0.6, 0.6] + [0.0] * 5, cycles=16), "three")
     four = run_bench("lock", base + lock_rows([0.6, -0.6, 0.6, -0.6] + [0.0] * 5, cycles=16), "four")
     assert all(r[0] == 1 for r in three[60:])
+    assert four[62][0] == 1 and four[63][0] == 0 and four[63][1] == 1
+
+
+def test_lock_kept_through_a_skipped_over_range_row():
+    base = lock_rows([0.1] * 60, cycles=16)
+    skipped = run_bench("lock", base + lock_rows([4.0], valid=0, cycles=16, skip=1)
+                        + lock_rows([0.1] * 30, cycles=16), "skipped")
+    counted = run_bench("lock", base + lock_rows([4.0], valid=0, cycles=16)
+                        + lock_rows([0.1] * 30, cycles=16), "counted")
+    assert all(r[0] == 1 and r[1] == 0 for r in skipped[40:])
+    # the mean is kept, so the gain may go on adapting; an invalid row that is not skipped
+    # clears the mean for 16 cycles
+    assert all(r[2] == 1 for r in skipped[40:])
+    assert all(r[2] == 0 for r in counted[60:77])
+
+
+def test_loss_after_four_skipped_rows():
+    base = lock_rows([0.0] * 60, cycles=16)
+    three = run_bench("lock", base + lock_rows([4.0] * 3, valid=0, cycles=16, skip=1)
+                      + lock_rows([0.0] * 5, cycles=16), "skip_three")
+    four = run_bench("lock", base + lock_rows([-4.0] * 4, valid=0, cycles=16, skip=1)
+                     + lock_rows([0.0] * 5, cycles=16), "skip_four")
+    assert all(r[0] == 1 for r in three[40:])
     assert four[62][0] == 1 and four[63][0] == 0 and four[63][1] == 1
 
 
@@ -504,3 +601,42 @@ def test_qnc_over_range_uses_the_sign():
     rows[10] = rows[10][:5] + (0, 0, 1) + rows[10][8:]
     response = run_bench("qnc", rows, "over")
     assert response[8][0] == 4 * PERIOD and response[10][0] == -4 * PERIOD
+
+
+# tdc target from ps to output periods
+
+def target_periods(target_ps, n_raw):
+    """c0 as the logic forms it: t times N cut to 16 fraction bits, times 2^37 / 320000 rounded up,
+    rounded to 12 fraction bits and held at the top of its range."""
+    if not 0 <= target_ps < 1 << 16 or not 0 <= n_raw < 1 << 29:
+        raise ValueError("target or N out of range")
+    scaled = target_ps * (n_raw >> 8) * 429497
+    return min(((scaled >> 36) + 1) >> 1, 0xFFFF)
+
+
+def test_target_reference_rounds_the_exact_value():
+    assert target_periods(1900, 16 << 24) == 6226
+    assert target_periods(1900, 24 << 24) == 9339
+    assert target_periods(2000, 24 << 24) == 9830
+    assert target_periods(0, 24 << 24) == 0
+    for bad in [(1900, 1 << 29), (1 << 16, 24 << 24), (-1, 24 << 24)]:
+        with pytest.raises(ValueError):
+            target_periods(*bad)
+    rng = np.random.default_rng(5)
+    for target, n in zip(rng.integers(0, 12000, 300), rng.integers(8 << 24, 1 << 29, 300)):
+        exact = target * n / 81920000
+        if exact < 0xFFFF:
+            assert abs(target_periods(int(target), int(n)) - exact) <= 0.75
+
+
+def test_target_conversion_known_answers():
+    # 1.9 ns is 1.52 periods at 0.8 GHz and 2.28 at 1.2 GHz, and a swapped or doubled factor misses
+    pairs = [(1900, 16 << 24), (1900, 24 << 24), (2000, 24 << 24), (1900, int(23.99998 * FRACTION)),
+             (0, 24 << 24), (1, 1), (65535, (1 << 29) - 1), (12499, 26 << 24), (12500, 26 << 24)]
+    rng = np.random.default_rng(9)
+    pairs += [(int(t), int(n)) for t, n in zip(rng.integers(500, 8000, 40), rng.integers(14 << 24, 27 << 24, 40))]
+    response = run_bench("target", pairs, "known")
+    assert [r[0] for r in response] == [target_periods(t, n) for t, n in pairs]
+    assert response[0][0] == 6226 and response[1][0] == 9339 and response[6][0] == 0xFFFF
+    # registered: taken at the edge and kept while the inputs move before the next one
+    assert all(r[0] == r[1] for r in response)

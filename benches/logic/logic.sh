@@ -7,7 +7,8 @@ work=${SIGNOFF_DIR:-build/model/logic}
 mkdir -p "$work"
 cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 integer_24_low calibration_fails
   calibration_outside_bands search_1200 search_800 search_1200_tdc_45ps search_1200_tdc_20ps
-  kdco_counts_low kdco_counts_high duty_45_tdc_45ps duty_55_tdc_45ps reference_stop_1200 reference_stop_800 $(printf 'acquisition_%d ' $(seq 0 15))"}
+  kdco_counts_low kdco_counts_high duty_45_tdc_45ps duty_55_tdc_45ps reference_stop_1200 reference_stop_800
+  spread_800_ff spread_800_ff_late_target $(printf 'acquisition_%d ' $(seq 0 15))"}
 
 die() {
   echo "logic.sh: $*" >&2
@@ -28,7 +29,12 @@ iverilog -g2012 -o "$work/logic_reset.vvp" -s logic_reset rtl/*.sv benches/logic
 failures=0
 for name in $cases; do
   log="$work/$name.log"
-  vvp -n "$work/logic_bench.vvp" +case="$name" +trace="$work/$name.trace" > "$log" 2>&1 \
+  # the over-range timer as it ends windows at ff
+  case $name in
+    *_ff | *_ff_*) model_args="+tdc_over_ns=4.0" ;;
+    *) model_args="" ;;
+  esac
+  vvp -n "$work/logic_bench.vvp" +case="$name" +trace="$work/$name.trace" $model_args > "$log" 2>&1 \
     || { cat "$log" >&2; die "case $name did not run"; }
   result=$(grep -E "^case $name: (pass|FAIL)" "$log") || { cat "$log" >&2; die "case $name gave no result"; }
   grep -E "^  " "$log" | sed "s/^  /$name: /"

@@ -11,7 +11,7 @@ module logic_bench;
   logic [9:0]  cal_code;
   logic [23:0] cal_gain;
   logic [23:0] cal_kdco;
-  logic [15:0] cal_c0;
+  logic [15:0] tdc_target_ps;
   logic [9:0]  lock_cycles = 10'd64;
   logic [15:0] bias_wait_cycles = 16'd100;
   logic        ref_clk;
@@ -32,7 +32,7 @@ module logic_bench;
   real step_ps;
   real gain_error;
   real gain_true;
-  real c0_ps = 2000.0;
+  real target_ps = 1900.0;
   real loop_gain;
   real run_us;
   real release_ps;
@@ -48,6 +48,8 @@ module logic_bench;
   logic [31:0] status_word;
   real kdco_error;
   int  divider_phase;
+  bit  ff_case = 1'b0;
+  bit  late_target = 1'b0;
 
   // each reason is counted and printed once
   string reasons [$];
@@ -98,12 +100,39 @@ module logic_bench;
     cal_kdco = $rtoi(chord_kdco(b));
     gain_true = period_ps / step_ps;
     cal_gain = $rtoi(gain_true * gain_scale * 65536.0 + 0.5);
-    cal_c0 = $rtoi(c0_ps / period_ps * 4096.0 + 0.5);
+    tdc_target_ps = $rtoi(target_ps + 0.5);
   endtask
 
   // case state on every reference cycle after release
   bit  lock_lost = 1'b0;
   int  modulus_seen [32];
+
+  // over-range readings taken while locked. The logic acts on a reading at the edge after the one
+  // that takes it, and with lock still set there the DAC code must not move.
+  int  cycles_in_lock = 0;
+  int  over_in_lock = 0;
+  int  held_rows = 0;
+  real longest_window_ps = 0.0;
+  bit  over_taken = 1'b0;
+  bit  taken_now, acting;
+  logic [9:0] code_before;
+
+  always @(negedge ref_clk) if (checking) begin
+    taken_now = lock && pll.tdc_over === 1'b1;
+    acting = over_taken && lock;
+    code_before = pll.dac_code;
+    #2;
+    if (acting) begin
+      held_rows++;
+      if (pll.dac_code !== code_before) fail("DAC code moved on an over-range reading in lock");
+    end
+    over_taken = taken_now;
+    if (taken_now) over_in_lock++;
+    if (lock) begin
+      cycles_in_lock++;
+      if (pll.time_error_ps > longest_window_ps) longest_window_ps = pll.time_error_ps;
+    end
+  end
 
   always @(negedge ref_clk) if (checking) begin
     #2;
@@ -164,6 +193,19 @@ module logic_bench;
       cal_stored = 1'b0;
       search_case = 1'b1;
       count_shift = (case_name == "kdco_counts_low") ? -1 : 1;
+    end else if (case_name == "spread_800_ff" || case_name == "spread_800_ff_late_target") begin
+      // the tdc bench's ff step and the over-range timer at ff from +tdc_over_ns. The second case
+      // moves the target 1 ns later, so that about 0.6% of the windows in lock pass the timer.
+      n_value = 16.0; spread = 1'b1; run_us = 60.0;
+      step_ps = 18.8;
+      ff_case = 1'b1;
+      if (case_name == "spread_800_ff_late_target") begin
+        target_ps = 2900.0;
+        late_target = 1'b1;
+      end
+      if (pll.tdc.over_ps != 4000.0) $fatal(1, "logic_bench: case %s needs +tdc_over_ns=4.0", case_name);
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz * 0.9975), 1.0);
     end else if (case_name == "calibration_outside_bands") begin
       // every band slowed to 0.55 of the table, so the fastest tops out at 1.13 GHz
       n_value = 24.0; spread = 1'b0; run_us = 40.0;
@@ -206,8 +248,8 @@ module logic_bench;
     pll.tdc.step_ps = step_ps;
     n_target = $rtoi(n_value * 16777216.0);
     spread_enable = spread;
-    $display("case %s: band %0d code %0d gain %.3f kdco %0d Hz c0 %.4f", case_name,
-             cal_band, cal_code, cal_gain / 65536.0, cal_kdco, cal_c0 / 4096.0);
+    $display("case %s: band %0d code %0d gain %.3f kdco %0d Hz target %0d ps (%.4f periods)", case_name,
+             cal_band, cal_code, cal_gain / 65536.0, cal_kdco, tdc_target_ps, tdc_target_ps / period_ps);
 
     #(200000.0);
     rst_n = 1'b1;
@@ -241,6 +283,15 @@ module logic_bench;
       if (status_word[3:0] !== 4'b1010) fail("status does not read cal_fail and loss of lock without lock");
     end else if (case_name == "calibration_fails") begin
       if (pll.lock_seen) fail("lock asserted although the DAC rails");
+    end else if (ff_case) begin
+      if (!pll.lock_seen) fail("lock never asserted");
+      else if (lock_lost || !lock) fail("lock not held");
+      $display("  %0d cycles in lock, %0d over-range readings in lock, %0d acted on in lock, longest window in lock %.3f ns",
+               cycles_in_lock, over_in_lock, held_rows, longest_window_ps / 1000.0);
+      if (cycles_in_lock < 2000) fail("fewer than 2000 cycles in lock");
+      if (held_rows != over_in_lock) fail("over-range readings in lock not all acted on in lock");
+      if (!late_target && over_in_lock != 0) fail("over-range reading in lock");
+      if (late_target && over_in_lock == 0) fail("no over-range reading in lock to hold");
     end else if (stop_case) begin
       if (!relocked) fail("lock not back within 30 us of the reference's return");
       else if (!lock) fail("lock not held after the reference returned");

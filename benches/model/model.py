@@ -496,7 +496,7 @@ def run_model(binary, folder, case, calibration, plusargs, trace=True):
     folder.mkdir(parents=True, exist_ok=True)
     command = [str(binary), f"+n={case.n}", f"+spread={int(case.spread)}",
                f"+band={calibration.band}", f"+code={calibration.code}", f"+kdco_hz={calibration.kdco:.3f}",
-               f"+gain={calibration.gain:.6f}", f"+c0_periods={calibration.c0:.6f}",
+               f"+gain={calibration.gain:.6f}", f"+tdc_target_ps={fits.WINDOW_TARGET * 1e12:.1f}",
                f"+lock_limit_us={LOCK_LIMIT_US}"] + ([f"+trace={folder / 'model.trace'}"] if trace else []) + plusargs
     (folder / "command.txt").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)

@@ -11,7 +11,7 @@ module model_bench;
   logic [9:0]  cal_code;
   logic [23:0] cal_gain;
   logic [23:0] cal_kdco;
-  logic [15:0] cal_c0;
+  logic [15:0] tdc_target_ps;
   logic [9:0]  lock_cycles = 10'd64;
   logic [15:0] bias_wait_cycles = 16'd100;
   logic        ref_clk;
@@ -20,7 +20,7 @@ module model_bench;
 
   pll_model pll (
     .rst_n, .restart, .n_target, .spread_enable, .cal_stored,
-    .cal_band, .cal_code, .cal_gain, .cal_kdco, .cal_c0,
+    .cal_band, .cal_code, .cal_gain, .cal_kdco, .tdc_target_ps,
     .lock_cycles, .bias_wait_cycles,
     .ref_clk, .lock, .lol
   );
@@ -31,7 +31,7 @@ module model_bench;
   int     code;
   real    kdco_hz;
   real    gain;
-  real    c0_periods;
+  real    target_ps;
   real    lock_limit_us;
   int     settle_cycles;
   int     measure_cycles;
@@ -103,7 +103,7 @@ module model_bench;
     need_int("code", code);
     need_real("kdco_hz", kdco_hz);
     need_real("gain", gain);
-    need_real("c0_periods", c0_periods);
+    need_real("tdc_target_ps", target_ps);
     need_real("lock_limit_us", lock_limit_us);
     need_int("settle_cycles", settle_cycles);
     need_int("measure_cycles", measure_cycles);
@@ -138,6 +138,7 @@ module model_bench;
     end
     if (band < 0 || band > 15 || code < 0 || code > 1023 || kdco_hz < 1.0 || gain <= 0.0)
       $fatal(1, "model_bench: stored calibration out of range");
+    if (target_ps < 1.0 || target_ps > 65535.0) $fatal(1, "model_bench: tdc target out of range");
 
     // one tone a line: frequency in Hz, reference phase amplitude in ps
     if (tone_file != "") begin
@@ -160,7 +161,7 @@ module model_bench;
     cal_code = code[9:0];
     cal_kdco = $rtoi(kdco_hz);
     cal_gain = $rtoi(gain * 65536.0 + 0.5);
-    cal_c0 = $rtoi(c0_periods * 4096.0 + 0.5);
+    tdc_target_ps = 16'($rtoi(target_ps + 0.5));
     // the tones move the mean frequency beyond the spread bounds on purpose
     pll.check_spread_bounds = tone_file == "";
 

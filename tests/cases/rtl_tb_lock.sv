@@ -3,17 +3,17 @@
 module rtl_tb_lock;
 
   logic        clk = 1'b1, rst_n = 1'b1;
-  logic        lor = 1'b0, run = 1'b0, phi_valid = 1'b0, at_rail = 1'b0, gain_settled = 1'b0;
+  logic        lor = 1'b0, run = 1'b0, phi_valid = 1'b0, skip = 1'b0, at_rail = 1'b0, gain_settled = 1'b0;
   logic signed [23:0] phi = '0;
   logic [9:0]  lock_cycles = 10'd64;
   logic        lock, lol, settled;
   logic        lock_during_lor, lol_during_lor;
 
-  lock_detect dut (.clk, .rst_n, .lor, .run, .phi, .phi_valid, .at_rail, .gain_settled, .lock_cycles,
+  lock_detect dut (.clk, .rst_n, .lor, .run, .phi, .phi_valid, .skip, .at_rail, .gain_settled, .lock_cycles,
                    .lock, .lol, .settled);
 
   // a lor pulse lies between two falling edges, so only the asynchronous path can act
-  integer stimulus, response, fields, run_in, phi_in, valid_in, rail_in, lor_in, cycles_in, gain_in;
+  integer stimulus, response, fields, run_in, phi_in, valid_in, rail_in, lor_in, cycles_in, gain_in, skip_in;
   initial begin
     stimulus = $fopen("stimulus.txt", "r");
     response = $fopen("response.txt", "w");
@@ -21,15 +21,16 @@ module rtl_tb_lock;
     #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;
     forever begin
-      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d\n", run_in, phi_in, valid_in, rail_in, lor_in, cycles_in,
-                       gain_in);
-      if (fields != 7) break;
+      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d\n", run_in, phi_in, valid_in, rail_in, lor_in, cycles_in,
+                       gain_in, skip_in);
+      if (fields != 8) break;
       run         = 1'(run_in);
       phi         = 24'(phi_in);
       phi_valid   = 1'(valid_in);
       at_rail     = 1'(rail_in);
       lock_cycles = 10'(cycles_in);
       gain_settled = 1'(gain_in);
+      skip        = 1'(skip_in);
       #5 clk = 1'b0;
       #1 lock_during_lor = lock;
       lol_during_lor = lol;

@@ -17,6 +17,8 @@ module rtl_tb_loop;
   integer stop_ref    = 0;
   integer lock_cycles = 64;
   integer bias_wait   = 20;
+  integer over_before = 0;
+  integer over_after  = 0;
 
   localparam real T_REF = 20000.0;
   localparam real WINDOW_MAX = 8000.0;
@@ -110,16 +112,44 @@ module rtl_tb_loop;
     for (int i = 0; i < 15; i++) tdc_state[(unstable + i) % 15] = 1'(base ^ (i & 1));
   endtask
 
+  // an over-range reading forced at one reference edge in pull-in and at one a set number of
+  // edges after lock, as the timer would stop a window
+  integer lock_edge = -1;
+  bit     forcing, capture_pending = 1'b0;
+
   // pair each reference edge with the divider edge nearest to it
   always @(posedge ref_clk) begin
     #(T_REF / 4.0);
     if (t_div > t_ref - T_REF / 2.0) time_error = t_div - t_ref;
     else time_error = 1.0e9;
     if (time_error > T_REF / 4.0) time_error = (t_div + T_REF) - t_ref;
+    if (lock && lock_edge < 0) lock_edge = ref_edges;
+    forcing = (over_before > 0 && ref_edges == over_before)
+              || (over_after > 0 && lock_edge > 0 && ref_edges == lock_edge + over_after);
+    if (forcing) capture_pending = 1'b1;
     tdc_sign = time_error >= 0.0;
-    tdc_over = (time_error > WINDOW_MAX) || (time_error < -WINDOW_MAX);
+    tdc_over = forcing || (time_error > WINDOW_MAX) || (time_error < -WINDOW_MAX);
     ring_time = ring_time + ((tdc_over) ? WINDOW_MAX : (time_error >= 0.0 ? time_error : -time_error));
     present($rtoi($floor(ring_time / step_ps)) % 960);
+  end
+
+  // the DAC code's move at the edge that acts on a forced reading, with lock as it was then
+  integer negedges = 0, capture_edge = -1, pull_in_step = 9999, held_step = 9999;
+  logic [9:0] code_at_capture;
+  logic       lock_at_capture;
+  always @(negedge ref_clk) begin
+    #1;
+    negedges = negedges + 1;
+    if (capture_pending) begin
+      capture_pending = 1'b0;
+      capture_edge = negedges;
+      code_at_capture = dac_code;
+      lock_at_capture = lock;
+    end else if (capture_edge > 0 && negedges == capture_edge + 1) begin
+      if (lock_at_capture) held_step = $signed({1'b0, dac_code}) - $signed({1'b0, code_at_capture});
+      else pull_in_step = $signed({1'b0, dac_code}) - $signed({1'b0, code_at_capture});
+      capture_edge = -1;
+    end
   end
 
   // checks
@@ -195,6 +225,8 @@ module rtl_tb_loop;
     void'($value$plusargs("trace=%d", trace));
     void'($value$plusargs("lock_cycles=%d", lock_cycles));
     void'($value$plusargs("bias_wait=%d", bias_wait));
+    void'($value$plusargs("over_before=%d", over_before));
+    void'($value$plusargs("over_after=%d", over_after));
 
     f_lock   = n_mean * 1.0e12 / T_REF;
     period   = 1.0e12 / (f_lock - kdco_hz * code_offset);
@@ -226,6 +258,10 @@ module rtl_tb_loop;
     check("gain_error_pct", $abs($itor(debug_gain) / 65536.0 / g_true - 1.0) < 0.05,
           ($itor(debug_gain) / 65536.0 / g_true - 1.0) * 100.0);
     if (spread != 0) check("depth_pct", depth > 0.45 && depth < 0.55, depth);
+    // four periods enter as about K2 (1 - a) (Kf + 1) 4 = 57 codes, a held reading as none
+    if (over_before > 0) check("pull_in_over_step", pull_in_step != 9999 && (pull_in_step > 30 || pull_in_step < -30),
+                               pull_in_step);
+    if (over_after > 0) check("lock_over_step", held_step == 0, held_step);
     if (stop_ref > 0) begin
       check("lock_dropped_after_return", dropped == 1, dropped);
       check("relock_cycles", relock_row > returned_row && relock_row - returned_row < lock_limit,

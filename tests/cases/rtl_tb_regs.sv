@@ -42,7 +42,7 @@ module rtl_tb_regs;
 
   // register addresses
   localparam logic [7:0] CONTROL = 8'h00, N_TARGET = 8'h04, CAL_BAND_CODE = 8'h08, CAL_GAIN = 8'h0c,
-                         CAL_KDCO = 8'h10, CAL_C0 = 8'h14, LOCK_CYCLES = 8'h18, BIAS_WAIT_CYCLES = 8'h1c,
+                         CAL_KDCO = 8'h10, TDC_TARGET = 8'h14, LOCK_CYCLES = 8'h18, BIAS_WAIT_CYCLES = 8'h1c,
                          STATUS = 8'h20, RESULT_BAND_CODE = 8'h24, RESULT_GAIN = 8'h28,
                          RESULT_KDCO = 8'h2c, FREQUENCY = 8'h30, QUARTER_0 = 8'h34, QUARTER_1 = 8'h38,
                          QUARTER_2 = 8'h3c, QUARTER_3 = 8'h40, PHI_MEAN = 8'h44, PHI_PEAK = 8'h48;
@@ -178,9 +178,21 @@ module rtl_tb_regs;
     #1000;
   endtask
 
-  // reset values and known outputs with the clocks held still
+  // reset values and known outputs with the clocks held still. The reference side holds the
+  // target of 1900 ps in periods of N = 24, 2.28 periods.
   localparam logic [135:0] CONFIG_RESET = {1'b0, 1'b0, 29'h1800_0000, 4'd8, 10'd512, 24'h1c_0000, 1'b0,
-                                           24'd250000, 16'h2000, 10'd64, 16'd100};
+                                           24'd250000, 16'd9339, 10'd64, 16'd100};
+
+  // an apply completes within tries reads of STATUS
+  task automatic wait_applied(input integer tries);
+    logic [31:0] data;
+    integer      reads;
+    reads = 0;
+    do begin
+      read_ok(STATUS, data);
+      reads++;
+    end while (data[8] && reads < tries);
+  endtask
 
   task automatic reset_case;
     bit known;
@@ -249,9 +261,9 @@ module rtl_tb_regs;
     logic [31:0] resets [8], masks [8], read_value;
     bit          good_reset, good_ones, good_pattern;
     start();
-    addresses = '{CONTROL, N_TARGET, CAL_BAND_CODE, CAL_GAIN, CAL_KDCO, CAL_C0, LOCK_CYCLES,
+    addresses = '{CONTROL, N_TARGET, CAL_BAND_CODE, CAL_GAIN, CAL_KDCO, TDC_TARGET, LOCK_CYCLES,
                   BIAS_WAIT_CYCLES};
-    resets = '{32'h0, 32'h1800_0000, 32'h0008_0200, 32'h001c_0000, 32'd250000, 32'h2000, 32'd64, 32'd100};
+    resets = '{32'h0, 32'h1800_0000, 32'h0008_0200, 32'h001c_0000, 32'd250000, 32'd1900, 32'd64, 32'd100};
     masks = '{32'h6, 32'h1fff_ffff, 32'h000f_03ff, 32'h01ff_ffff, 32'h00ff_ffff, 32'h0000_ffff,
               32'h0000_03ff, 32'h0000_ffff};
     good_reset = 1'b1;
@@ -299,10 +311,11 @@ module rtl_tb_regs;
     write_ok(CAL_BAND_CODE, 32'h000b_02c7);
     write_ok(CAL_GAIN, 32'h011d_8a31);
     write_ok(CAL_KDCO, 32'h0004_1eb7);
-    write_ok(CAL_C0, 32'h0000_1f3d);
+    write_ok(TDC_TARGET, 32'h0000_1f3d);
     write_ok(LOCK_CYCLES, 32'd77);
     write_ok(BIAS_WAIT_CYCLES, 32'd123);
-    first = {1'b1, 1'b1, 29'h17ff_d5ab, 4'hb, 10'h2c7, 24'h1d_8a31, 1'b1, 24'h04_1eb7, 16'h1f3d, 10'd77, 16'd123};
+    // 7997 ps at N = 23.99998 is 9.5962 periods
+    first = {1'b1, 1'b1, 29'h17ff_d5ab, 4'hb, 10'h2c7, 24'h1d_8a31, 1'b1, 24'h04_1eb7, 16'd39306, 10'd77, 16'd123};
     report("apply_not_yet", restarts == 0 && config_out == CONFIG_RESET, $sformatf("%0d", restarts));
 
     write_ok(CONTROL, 32'h7);
@@ -320,7 +333,8 @@ module rtl_tb_regs;
            $sformatf("%h", config_at_restart[0]));
     report("apply_control_bits", control_done == 32'h6, $sformatf("%h", control_done));
 
-    // the second apply is held until the first completes and takes the N written in between
+    // the second apply is held until the first completes and takes the N written in between, and
+    // each converts the target with its own N: 6.3977 periods at N = 16 and 12.3953 at N = 31
     write_ok(N_TARGET, 32'h1000_0000);
     write_ok(CONTROL, 32'h3);
     write_ok(N_TARGET, 32'h1f00_0001);
@@ -328,9 +342,11 @@ module rtl_tb_regs;
     second = first;
     second[135] = 1'b0;
     second[133:105] = 29'h1f00_0001;
-    #3000;
+    second[41:26] = 16'd50771;
+    wait_applied(400);
     read_ok(STATUS, value);
     report("apply_second_held", restarts == 3 && config_at_restart[1][133:105] == 29'h1000_0000
+                                && config_at_restart[1][41:26] == 16'd26205
                                 && config_at_restart[2] === second && config_out === second,
            $sformatf("%0d %h %h", restarts, config_at_restart[1][133:105], config_at_restart[2][133:105]));
     report("apply_second_done", !value[8], $sformatf("%h", value));
@@ -387,7 +403,8 @@ module rtl_tb_regs;
 
     // the reference returns low after a stop low
     ref_run = 1'b1;
-    #2000 read_ok(STATUS, data[3]);
+    wait_applied(400);
+    read_ok(STATUS, data[3]);
     report("status_apply_after_return", restarts == 1 && !data[3][8], $sformatf("%h %0d", data[3], restarts));
     @(negedge ref_clk);
     ref_run = 1'b0;

@@ -54,7 +54,7 @@ The sequencer's mode flags leave from flops that are set from the next state. `r
 | cal_gain | in | 24 | unsigned, 8 integer and 16 fraction bits | Stored cancellation gain g, raw TDC steps per output period, 8 or more |
 | cal_gain_settled | in | 1 | | The stored gain comes from a settled lock, so a stored-calibration start counts it as settled |
 | cal_kdco | in | 24 | unsigned integer | Stored oscillator gain in Hz per DAC LSB |
-| cal_c0 | in | 16 | unsigned, 4 integer and 12 fraction bits | TDC target c0 in output periods |
+| cal_c0 | in | 16 | unsigned, 4 integer and 12 fraction bits | TDC target c0 in output periods, which the register block converts from the host's time |
 | lock_cycles | in | 10 | unsigned integer | Cycles within the window before lock (64 by default) |
 | bias_wait_cycles | in | 16 | unsigned integer | Reference cycles with `byp` high after reset (0 allowed) |
 | band | out | 4 | | Oscillator band b3..b0 |
@@ -98,7 +98,7 @@ The modulus that leaves at falling edge k is loaded by the divider output at its
 
 phi = code/g - e_q - c0
 
-in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. code/g is formed from the code's parts with 30/g and 960/g registered a cycle after 1/g. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window.
+in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. code/g is formed from the code's parts with 30/g and 960/g registered a cycle after 1/g. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window, which the filter takes only before lock (see Over-range readings).
 
 The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The first 256 updates after START take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value. A stored-calibration start with `cal_gain_settled` set counts the stored gain as settled from the start and updates it at the normal step, because it was read from a settled lock; with the bit clear the stored gain is treated as a preset.
 
@@ -120,6 +120,14 @@ The filter receives phi in its parts, the code and the target (phi = code/g - ta
 
 The triangle's slope is fed into the accumulator. Each cycle of the ramp adds f_ref dN / Kdco DAC codes with the sign of the ramp. With dN = N/160000 this is N * 312.5 / Kdco, computed once as N * 625 / (2 Kdco) by a second serial divider in parallel with the first.
 
+## Over-range readings
+
+A window is (c0 + e_q) T in lock, with e_q up to about +1 output period, while the TDC's over-range timer is set so that every window ends before the earliest read at ss and -40 C and, with its spread of about 1.83 over corners, ends windows near 4 ns at ff (the design review, CR-3). The target is therefore a time, TDC_TARGET in ps (1900 by default), which the register block converts to periods of the applied N, as described under the register block in the peripheral logic document. At 0.8 GHz with spread on, lock windows then reach 3.11 ns in the model against the 4.0 ns timer (logic bench case `spread_800_ff`).
+
+An over-range reading carries no code. Before lock it enters the filter as 4 periods with the sign of the window, which pull-in needs to come back into range. While `lock` is set when the filter acts on it, the reading holds the filter instead. K2 y, the integral and the DAC code keep their values for that cycle, and the cycle's slope feed of N 312.5 / Kdco codes is dropped (0.018 codes at 0.8 GHz with the logic bench's table). The hold is `over_seen && lock`, two registers, and the filter's late sums still pass a single select on their way to the flops.
+
+The lock detector leaves the row of a held reading out of its 16-cycle mean and out of the mean's fill count, so the mean is not cleared and the gain goes on adapting after it. The row still counts as beyond the window, so a single held reading leaves lock set, while four in a row drop it and further over-range readings enter as in pull-in. The gain is never updated on an over-range row. The debug row shows the reading as invalid with phi = ±4, so the monitor's mean and peak skip it, and the logic bench counts over-range readings in lock from the model's TDC.
+
 ## Modulator and spread
 
 `mash2` is a MASH 1-1 on the 24-bit fraction. A 23-bit LFSR (x^23 + x^18 + 1, fixed seed) adds one LSB of dither. The output adds -1 to +2 to the integer part of N. Its running error is read from the modulator state as carry2 - acc1, taken against the dithered N, so it stays bounded without a separate accumulator.
@@ -130,7 +138,7 @@ When spread is off and the fraction of N lies within 1/256 of an integer, the se
 
 ## Lock detection
 
-Lock is set after `lock_cycles` consecutive cycles in which the 16-cycle mean of phi is within +/-0.25 output period, the gain is settled and the DAC code is off both rails. The integrator centres the mean phase for any gain, and a loop at a rail slips slowly enough to look settled, so the mean alone is not enough (the design review, RV-9). Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023.
+Lock is set after `lock_cycles` consecutive cycles in which the 16-cycle mean of phi is within +/-0.25 output period, the gain is settled and the DAC code is off both rails. The integrator centres the mean phase for any gain, and a loop at a rail slips slowly enough to look settled, so the mean alone is not enough (the design review, RV-9). Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023. The row of an over-range reading held in lock counts as beyond but is left out of the mean, as described under Over-range readings.
 
 Loss of reference reaches the logic as `lor_async` through two flops, so it acts only on reference edges. When the reference stops, the top module forces the `lock` pin low and the `lol` pin high from the monitor domain. Once the reference returns, the synchronised flag clears lock, sets `lol` and stops the loop. After 16 clean cycles the sequencer presets band and code again and the loop restarts with a discarded first difference, so lock returns only after a complete relock.
 
@@ -243,8 +251,8 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 
 | Test | Checks |
 |---|---|
-| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
-| test_rtl_loop.py | Eleven loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself |
+| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup, an over-range reading of either sign entering as 4 periods when not held (a code step of about 60 in its direction), three held over-range readings leaving the code and the state unchanged and the rest following H(z) without them. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail, a skipped over-range row keeping lock and the mean (an unskipped one clears the mean for 16 cycles), loss after four skipped rows and not after three. TDC target conversion, as in the peripheral logic document. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
+| test_rtl_loop.py | Twelve loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. In one, an over-range reading forced 300 cycles after lock leaves the DAC code unchanged and lock set, and one forced in pull-in moves the code by 40 to 75 codes (57 with the bench's Kdco), which fails with the hold tied low. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself |
 | test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
 | test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB): at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, the loop running at falling edge 875 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped |
 | test_rtl_timing.py | `benches/logic/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
@@ -265,6 +273,7 @@ The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bia
 | Kdco stored 25% high | 407 | +0.02% | 14.3 ps | |
 | Start 9.5 ns late, code 30 LSB low | 307 | +0.06% | 14.3 ps | |
 | Reference stopped for 5 us at cycle 700 | 522, then 292 after the return | +0.10% | 14.8 ps | |
+| N 16, spread, over-range readings forced at cycle 80 and 300 cycles after lock | 273 | +0.15% | 15.2 ps | 0.500% |
 
 The lock cycle counts from the start of the run and includes five cycles of reset and the 42 cycles of the start sequence. Lock now waits for the settled gain, so at integer N, where the gain is measured only through the excitation sequence, it comes later than with spread or a fractional N. In the case with the reference stopped, `lor_async` is raised 0.5 us into the stop and released one cycle after the reference returns. Lock falls within the first cycles after the return, once the synchronised flag has stopped the loop, and the relock count includes the 16-cycle wait.
 
@@ -274,6 +283,7 @@ The lock cycle counts from the start of the run and includes five cycles of rese
 
 | Port | Direction | Meaning |
 |---|---|---|
+| tdc_target_ps | in | TDC target in ps, written to TDC_TARGET |
 | lor | out | Loss of reference at the top's pin |
 | cal_fail | out | Calibration failed |
 
@@ -287,20 +297,22 @@ with a rising edge at every whole cycle. A change of band, code or `supply_shift
 
 The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.2 to 11.9 CPU seconds a case in Verilator (model bench of the signoff run of `.ci/run` at commit f86c854). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200` on the phase-domain model of commit 14ecc03, 45 us in 4.9 s), which would put a depth case near 15 minutes.
 
-The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table and a 30 ps TDC step unless a case says otherwise, prints pass or FAIL for each, and counts failures. The cases below are new or changed with the sequencer and the top. The figures are from the model, in the logic bench of the signoff run of `.ci/run` at commit f86c854, which passed every case (`failures = 0`, `reset_unknowns = 0`, 2.74 CPU minutes).
+The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table, a 30 ps TDC step and a TDC target of 1900 ps unless a case says otherwise, prints pass or FAIL for each, and counts failures. `logic.sh` gives the cases whose names end in `_ff` the model's `+tdc_over_ns=4.0`, and those cases stop the run without it. The cases below are new or changed with the sequencer, the top and the over-range hold. The figures are from the model, in `benches/logic/logic.sh` on commit 367ab35 with the TDC target as a time and the over-range hold, which passed every case (`failures = 0`, `reset_unknowns = 0`, 6.88 CPU minutes with other runs on the machine). With the former target of 2.0 ns (logic bench of the signoff run of `.ci/run` at commit f86c854) the lock times differed by up to 1.3 us either way, such as 29.54 against 28.26 us for `search_1200_tdc_45ps` and 24.82 against 23.54 us for `search_800`.
 
 | Case | Set-up | Checks | Result |
 |---|---|---|---|
-| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 24.32 us |
-| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 24.82 us |
-| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 29.54 us |
-| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 27.94 us |
-| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 24.78 us |
-| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 24.86 us |
+| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 24.30 us |
+| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 23.54 us |
+| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 28.26 us |
+| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 27.92 us |
+| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 23.50 us |
+| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 23.58 us |
 | calibration_outside_bands | Calibration with every band slowed to 0.55 of the table (fastest 1.13 GHz), N 24 | `cal_fail` set, `lol` high on every cycle, lock never, STATUS read over APB shows `cal_fail` and `lol` without lock | Pass, STATUS 0x0000000a |
-| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.02 us after the return |
-| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.38 us after the return |
-| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 7.76 us |
-| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.62 to 7.20 us |
+| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.16 us after the return |
+| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 6.68 us after the return |
+| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 7.74 us |
+| spread_800_ff | As spread_800 with the ff TDC step of 18.8 ps (tdc bench, schematic) and the over-range timer at 4.0 ns, run to 60 us. The oscillator keeps the default table, since the bench has no ff fits | Lock held, at least 2000 cycles in lock, no over-range reading in lock | Lock at 7.74 us, 2613 cycles in lock, no over-range reading, longest window in lock 3.113 ns |
+| spread_800_ff_late_target | As spread_800_ff with the target at 2900 ps | Lock held, at least 2000 cycles in lock, at least one over-range reading in lock, and the DAC code unchanged at the edge that acts on each | Lock at 10.04 us, 2498 cycles in lock, 15 over-range readings in lock, each held, longest window 4.115 ns |
+| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.68 to 7.18 us |
 
 The Icarus reset test (`benches/logic/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and `byp` must fall at falling edge 103 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The run above counted no unknown output and no late start.

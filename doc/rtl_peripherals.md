@@ -86,7 +86,7 @@ Addresses are byte addresses on `paddr`. Bits not listed read as 0 and ignore wr
 | 0x0C | CAL_GAIN | gain | 23:0 | 0x1C0000 | RW | Stored cancellation gain g, 8 integer and 16 fraction bits (28.0) |
 | | | settled | 24 | 0 | RW | The stored gain comes from a settled lock (`cal_gain_settled`) |
 | 0x10 | CAL_KDCO | kdco | 23:0 | 250000 | RW | Stored oscillator gain, Hz per DAC LSB |
-| 0x14 | CAL_C0 | c0 | 15:0 | 0x2000 | RW | TDC target in output periods, 4 integer and 12 fraction bits (2.0) |
+| 0x14 | TDC_TARGET | target_ps | 15:0 | 1900 | RW | TDC target, the window the loop settles to with zero modulator error, in ps (1.9 ns) |
 | 0x18 | LOCK_CYCLES | lock_cycles | 9:0 | 64 | RW | Cycles within the window before lock |
 | 0x1C | BIAS_WAIT_CYCLES | bias_wait_cycles | 15:0 | 100 | RW | Reference cycles with the bias filter bypassed (2 us) |
 | 0x20 | STATUS | lock | 0 | 0 | RO | Lock |
@@ -114,7 +114,17 @@ STATUS bits 0 to 4 are the inputs after two `pclk` flops each. They are levels f
 
 ### Configuration
 
-The host writes the configuration registers freely, and nothing reaches the reference domain until an apply. A write of 1 to CONTROL bit 0 sets busy. On the next `pclk` edge the registers are copied into a held set and a request is raised. The reference side sees the request after two falling edges of `ref_clk`, copies the held set into its shadow registers, pulses `restart` for one reference cycle and raises an acknowledge. The host side drops the request when the acknowledge has passed its own two flops, and busy clears when the dropped acknowledge has come back. The shadow registers drive the configuration ports of `devspread_ctrl` and change only at the edge that raises `restart`, so the sequencer sees a stable configuration when it returns to START.
+The host writes the configuration registers freely, and nothing reaches the reference domain until an apply. A write of 1 to CONTROL bit 0 sets busy. On the next `pclk` edge the registers are copied into a held set, with the TDC target converted to output periods, and a request is raised. The apply waits one more edge when N_TARGET or TDC_TARGET was written on the edge before. The reference side sees the request after two falling edges of `ref_clk`, copies the held set into its shadow registers, pulses `restart` for one reference cycle and raises an acknowledge. The host side drops the request when the acknowledge has passed its own two flops, and busy clears when the dropped acknowledge has come back. The shadow registers drive the configuration ports of `devspread_ctrl` and change only at the edge that raises `restart`, so the sequencer sees a stable configuration when it returns to START.
+
+### TDC target
+
+The host gives the target as a time, because the window that the TDC can read is bounded in time by its over-range timer, whatever the output frequency. `devspread_ctrl` takes the target c0 in output periods, 4 integer and 12 fraction bits, so the register block converts it with the N of the same apply, c0 = t N / 20 ns. `target_conversion` registers t N, with N cut to 16 fraction bits, on every `pclk` edge and multiplies it by 2^37 / 320000 rounded up, so c0 lies within 0.75 LSB (1/4096 period) of t N / 20 ns. A target beyond 15.9998 periods reads as 15.9998. The held set and the shadow take the converted value, and their reset value is the default of 1900 ps at N = 24, 2.28 periods (9339).
+
+The conversion follows the host registers one edge behind, so an apply copies a finished value and leaves no later than without it, and no reference-domain path carries it. A serial form started by the apply delayed the first configured START, and logic bench case `search_1200_tdc_45ps` then locked 1.7 us later in the model. The `pclk` domain is outside the timing check. Its two products, 16 by 21 bits into the register and 37 bits by the 19-bit constant out of it, must each settle within one `pclk` period.
+
+At the default of 1.9 ns, lock windows with spread on reach 3.11 ns at 0.8 GHz, against 3.72 ns with a target of 2.5 ns, which is what the former default of 2.0 periods gave at that frequency (logic bench case `spread_800_ff`, model, and the same case with the target at 2500 ps).
+
+### Queued applies
 
 An apply written while busy is held and starts when the running one completes, with the registers as they are at that moment. Several applies written during one busy period start one more transfer. While `ref_clk` is stopped an apply waits with busy set, and it completes when the reference returns.
 
@@ -140,7 +150,9 @@ The held set and the 208-bit word are sampled by the other clock without synchro
 | mon_counter | Reset with `mon_clk` held low and high, first count on the third edge, one bit changing an edge, wrap |
 | lor_watchdog | `lor` low for 1 ms with `mon_clk` at exactly 50 MHz on, 1 ps before and 1 ps after the falling reference edge and on the rising edge, and at 45, 50.5 and 140 MHz. Reference stopped high and low at 50 and 140 MHz, `lor` 13 to 16 `mon_clk` edges after the last toggle (16 measured). A slow return keeps `lor` set, a 50 MHz return clears it within 340 ns plus four `mon_clk` periods. Reset with `mon_clk` held. The same coherent case with `ref_clk` watched in place of the toggle must fail |
 | monitor | Frequency with sources at 1.2025 and 1.1975 GHz against a 1.2 GHz target (4810 and 4790 exactly), a mixed window, readings held between windows. Quarter counts of four unequal quarter frequencies exactly, held when spread stops, replaced by the next window. Depth as tabled above, within 0.01% of 0.50%. Mean and peak \|phi\| with the larger magnitude positive and then negative, invalid samples skipped, the most negative phi |
-| regs | Reset values and no unknown output with both clocks held, then each clock held alone. Write and read back of every host register (all ones and a pattern). Apply with the shadow copy exact, one `restart` pulse of one cycle, no other change of the configuration, busy readable, a second and third apply while busy. `pslverr` for unmapped, misaligned and read-only writes, `pready` always high. Status read with `ref_clk` stopped high and low, an apply waiting for the reference. Readings exact, group captures, no register mixing two reference cycles while every input moves each cycle. `pclk` at 33.3 MHz, and at 7 and 140 ns for the apply, status and reading cases |
+| regs | Reset values and no unknown output with both clocks held, then each clock held alone. Write and read back of every host register (all ones and a pattern). Apply with the shadow copy exact and the target converted with the N of its own apply (7997 ps at N = 23.99998, 16 and 31.0), one `restart` pulse of one cycle, no other change of the configuration, busy readable, a second and third apply while busy. `pslverr` for unmapped, misaligned and read-only writes, `pready` always high. Status read with `ref_clk` stopped high and low, an apply waiting for the reference. Readings exact, group captures, no register mixing two reference cycles while every input moves each cycle. `pclk` at 33.3 MHz, and at 7 and 140 ns for the apply, status and reading cases |
+
+`tests/test_rtl_units.py` runs `target_conversion` alone (`tests/cases/rtl_tb_target.sv`) on known answers, 1900 ps to 6226 at N = 16 and to 9339 at N = 24, saturation, and 40 random pairs against the same integer steps in Python, each taken at one edge and held while the inputs move before the next. The Python steps are themselves checked to lie within 0.75 LSB of t N / 20 ns over 300 random pairs.
 
 Two planted faults, each a patch applied to a copy of `rtl/monitor.sv`, must be caught: quarters 1 and 2 swapped (`tests/cases/rtl_fault_quarter_swap.patch`) and a doubled frequency count (`tests/cases/rtl_fault_frequency_double.patch`).
 
