@@ -79,3 +79,19 @@ tdc-solver: $(BUILD)/tdc/tt/header.spice $(BUILD)/tdc/cells.spice $(TDC_SOURCES)
 	  paste $(BUILD)/tdc/solver-bench/codes.txt $(BUILD)/tdc/solver-$$name/codes.txt | \
 	    awk -v name=$$name '$$2 != $$5 {n++} END {print name ": " n + 0 " of " NR " codes differ from the bench"}'; \
 	done
+
+# the counter alone with its clock parked 60 ns high and 60 ns low at five counts, one folder a corner
+# counting period: 30 ring steps at each corner, ff-hot from the stage 0 rises of its crossing run
+.PHONY: tdc-counter-hold
+TDC_COUNTER_CORNERS := tt ss ff ss-cold ff-hot
+TDC_COUNTER_PERIOD_tt := 720e-12
+TDC_COUNTER_PERIOD_ss := 966e-12
+TDC_COUNTER_PERIOD_ff := 570e-12
+TDC_COUNTER_PERIOD_ss-cold := 914e-12
+TDC_COUNTER_PERIOD_ff-hot := 720e-12
+
+tdc-counter-hold: $(addprefix tdc-counter-hold-,$(TDC_COUNTER_CORNERS))
+
+tdc-counter-hold-%: $(BUILD)/tdc/%/header.spice circuits/tdc_counter.spice benches/tdc/counter_hold.py benches/tdc/tdc_bench.py
+	set -o pipefail; $(PYTHON) benches/tdc/counter_hold.py --header $(BUILD)/tdc/$*/header.spice --netlist circuits/tdc_counter.spice \
+	  --run $(BUILD)/tdc/counter-hold-$* --period $(TDC_COUNTER_PERIOD_$*) | tee $(BUILD)/tdc/counter-hold-$*.txt
