@@ -253,3 +253,152 @@ def test_pacer_covers_the_reference_edge_and_the_whole_window():
         assert pwl_level(lines, "vpace_gate", ref + window + 1.5e-9) == 0
         assert pwl_level(lines, "vpace_lead", ref + 5e-9) == 0
     assert tdc_bench.pacer_lines(0, refs, intervals) == []
+
+
+def test_on_time_difference_is_start_less_stop_in_both_orders():
+    for start_skew, stop_skew in ((3e-12, -1e-12), (-1e-12, 3e-12), (5e-12, 5e-12)):
+        t, en, en_b = enable_traces(start_skew, stop_skew)
+        difference = tm.on_time_difference(t, en, en_b, 1.8, 0.9, -0.9)
+        assert difference.size == 2
+        assert np.allclose(difference, start_skew - stop_skew, atol=0.1e-12)
+
+
+def test_on_time_difference_reads_the_thresholds():
+    # the case of the skew test above: the pmos switches turn on 10 ps early and off 10 ps late
+    t, en, en_b = enable_traces(-20e-12, -20e-12, en_edge=40e-12, en_b_edge=80e-12)
+    assert np.allclose(tm.on_time_difference(t, en, en_b, 1.8, 0.45, -0.45), -20e-12, atol=0.1e-12)
+    # thresholds swapped between the switch types turn the sign
+    t, en, en_b = enable_traces(0, 0, en_edge=40e-12, en_b_edge=80e-12)
+    near = tm.on_time_difference(t, en, en_b, 1.8, 0.45, -1.35)
+    far = tm.on_time_difference(t, en, en_b, 1.8, 1.35, -0.45)
+    assert np.allclose(near, 60e-12, atol=0.1e-12)
+    assert np.allclose(far, -60e-12, atol=0.1e-12)
+
+
+def test_on_time_difference_fails_on_garbled_edges():
+    t, en, en_b = enable_traces(0, 0)
+    with pytest.raises(tm.DecodeError):
+        tm.on_time_difference(t, en, np.full_like(t, 1.8), 1.8, 0.9, -0.9)
+    with pytest.raises(tm.DecodeError):
+        tm.on_time_difference(t, en, en_b[:-3], 1.8, 0.9, -0.9)
+    with pytest.raises(tm.DecodeError):
+        tm.on_time_difference(t, en, en_b, 1.8, 0.0, -0.9)
+    cut = t < 6e-9
+    with pytest.raises(tm.DecodeError):
+        tm.on_time_difference(t[cut], en[cut], en_b[cut], 1.8, 0.9, -0.9)
+    with pytest.raises(tm.DecodeError):
+        tm.on_time_difference(*enable_traces(0.4e-9, 0), 1.8, 0.9, -0.9)
+
+
+def square(t, edges, vdd=1.8, edge=20e-12):
+    """Level that rises at the even and falls at the odd entries of edges."""
+    v = np.zeros_like(t)
+    for k, when in enumerate(edges):
+        v += (1 if k % 2 == 0 else -1) * vdd * np.clip((t - when) / edge, 0, 1)
+    return v
+
+
+def read_record(ends, settles, late=None):
+    """Two reference cycles of 20 ns, read 9.2 ns after each rise of ref_clk.
+
+    One output moves at each settle time after its reference edge, and a second one at late.
+    """
+    t = np.arange(0, 40e-9, 5e-12)
+    ref_clk = square(t, [1e-9, 10e-9, 21e-9, 30e-9])
+    read_clk = square(t, [10.2e-9, 20e-9, 30.2e-9, 40e-9])
+    en = square(t, [1.5e-9, 1e-9 + ends[0], 21.5e-9, 21e-9 + ends[1]])
+    count = square(t, [1e-9 + settles[0], 21e-9 + settles[1]])
+    return t, en, ref_clk, read_clk, [count, square(t, [late] if late else [])]
+
+
+def test_read_timing_known_answers_in_both_orders():
+    for ends, settles in (((6.0e-9, 7.5e-9), (6.4e-9, 7.9e-9)), ((7.5e-9, 6.0e-9), (7.9e-9, 6.4e-9))):
+        end, margin, settling = tm.read_timing(*read_record(ends, settles), 1.8)
+        # the edges cross mid-rail 10 ps after they start
+        assert end == pytest.approx(7.5e-9, abs=5e-12)
+        assert margin == pytest.approx(9.2e-9 - 7.9e-9, abs=5e-12)
+        assert settling == pytest.approx(0.4e-9, abs=5e-12)
+
+
+def test_read_timing_takes_the_stop_when_nothing_moves_later_and_goes_negative_after_the_read():
+    end, margin, settling = tm.read_timing(*read_record((6.0e-9, 7.0e-9), (3.0e-9, 4.0e-9)), 1.8)
+    assert margin == pytest.approx(9.2e-9 - 7.0e-9, abs=5e-12)
+    assert settling == 0
+    end, margin, settling = tm.read_timing(*read_record((8.9e-9, 7.0e-9), (9.6e-9, 4.0e-9)), 1.8)
+    assert end == pytest.approx(8.9e-9, abs=5e-12)
+    assert margin == pytest.approx(-0.4e-9, abs=5e-12)
+    assert settling == pytest.approx(0.7e-9, abs=5e-12)
+
+
+def test_read_timing_fails_on_garbled_records():
+    t, en, ref_clk, read_clk, outputs = read_record((6e-9, 7e-9), (6.4e-9, 7.4e-9))
+    with pytest.raises(tm.DecodeError):
+        tm.read_timing(t, en, ref_clk, np.zeros_like(t), outputs, 1.8)
+    with pytest.raises(tm.DecodeError):
+        tm.read_timing(t, np.where(t > 30e-9, 1.8, en), ref_clk, read_clk, outputs, 1.8)
+    with pytest.raises(tm.DecodeError):
+        tm.read_timing(t, en, ref_clk, read_clk, [outputs[0][:-2]], 1.8)
+    with pytest.raises(tm.DecodeError):
+        tm.read_timing(t, en, ref_clk, read_clk, [], 1.8)
+
+
+def test_hold_changes_count_from_the_read_to_the_next_start():
+    # reads at 10.2 ns and 30.2 ns, windows restart at 21.5 ns
+    t, en, _, read_clk, outputs = read_record((6e-9, 7e-9), (6.4e-9, 7.4e-9))
+    assert tm.hold_changes(t, en, read_clk, outputs, 1.8) == 0
+    t, en, _, read_clk, outputs = read_record((6e-9, 7e-9), (6.4e-9, 7.4e-9), late=15e-9)
+    assert tm.hold_changes(t, en, read_clk, outputs, 1.8) == 1
+    t, en, _, read_clk, outputs = read_record((6e-9, 7e-9), (9.0e-9, 7.4e-9))
+    assert tm.hold_changes(t, en, read_clk, outputs, 1.8) == 0
+    t, en, _, read_clk, outputs = read_record((6e-9, 7e-9), (9.0e-9, 7.4e-9), late=35e-9)
+    assert tm.hold_changes(t, en, read_clk, outputs, 1.8) == 1
+    t, en, _, read_clk, outputs = read_record((6e-9, 7e-9), (6.4e-9, 7.4e-9), late=21.2e-9)
+    assert tm.hold_changes(t, en, read_clk, outputs, 1.8) == 1
+    t, en, _, read_clk, outputs = read_record((6e-9, 7e-9), (6.4e-9, 7.4e-9), late=21.7e-9)
+    assert tm.hold_changes(t, en, read_clk, outputs, 1.8) == 0
+
+
+def test_hold_changes_fail_on_garbled_records():
+    t, en, _, read_clk, outputs = read_record((6e-9, 7e-9), (6.4e-9, 7.4e-9))
+    with pytest.raises(tm.DecodeError):
+        tm.hold_changes(t, np.zeros_like(t), read_clk, outputs, 1.8)
+    with pytest.raises(tm.DecodeError):
+        tm.hold_changes(t, en, read_clk, [outputs[0][::2]], 1.8)
+    with pytest.raises(tm.DecodeError):
+        tm.hold_changes(t, en, np.zeros_like(t), outputs, 1.8)
+
+
+def test_deck_starts_the_ring_with_one_edge_and_probes_the_switch_devices(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.71\n")
+    deck = tmp_path / "deck.spice"
+    tdc_bench.write_deck(str(deck), str(header), str(header), [2e-9, 3e-9], 50e-12, 1.71)
+    text = deck.read_text()
+    ic = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(ic) == 1
+    levels = [round(float(item.split("=")[1]) / 1.71) for item in ic[0].split()[1:]]
+    assert [item.split("=")[0] for item in ic[0].split()[1:]] == [f"v(xtdc.r{k})" for k in range(15)]
+    assert levels[0] == levels[1] == 1
+    assert sum(a == b for a, b in zip(levels, levels[1:] + levels[:1])) == 1
+    assert "xprobe_p probe_mid probe_mid vdd_bench vdd_bench sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2" in text
+    assert "xprobe_n probe_mid probe_mid 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2" in text
+    assert "@m.xprobe_p.msky130_fd_pr__pfet_01v8_hvt[vth]" in text
+
+
+def reference_high_time(text):
+    line = [line for line in text.splitlines() if line.startswith("vrefsource")][0]
+    values = [float(v) for v in line[line.index("pwl(") + 4:line.rindex(")")].replace("{vdd}", "1").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    return tdc_bench.crossings(times, levels, 0.5, rising=False)[0] - tdc_bench.crossings(times, levels, 0.5)[0]
+
+
+def test_deck_sets_the_reference_duty(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = tmp_path / "deck.spice"
+    tdc_bench.write_deck(str(deck), str(header), str(header), [2e-9, 3e-9], 50e-12, 1.8)
+    assert reference_high_time(deck.read_text()) == pytest.approx(10e-9, abs=1e-12)
+    tdc_bench.write_deck(str(deck), str(header), str(header), [2e-9, 3e-9], 50e-12, 1.8, duty=0.45)
+    assert reference_high_time(deck.read_text()) == pytest.approx(9e-9, abs=1e-12)
+    with pytest.raises(ValueError):
+        tdc_bench.write_deck(str(deck), str(header), str(header), [2e-9], 50e-12, 1.8, duty=0.05)

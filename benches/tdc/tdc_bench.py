@@ -19,14 +19,15 @@ RING = [f"xtdc.r{k}" for k in range(15)]
 HOLD_LIMIT = 0.05
 SHAPING_READINGS = 128
 # threshold probes: one switch device of each type with its source on the rail, as a switch sees at restart
-PROBES = ("xprobe_n.msky130_fd_pr__nfet_01v8", "xprobe_p.msky130_fd_pr__pfet_01v8")
+PROBES = ("xprobe_n.msky130_fd_pr__nfet_01v8", "xprobe_p.msky130_fd_pr__pfet_01v8_hvt")
+PROBE_DEVICES = ("sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2", "sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2")
 SOLVER = "method=trap klu"
 # 1 Tohm from every node lets the operating point converge by gmin stepping and costs a held node under 1 mV
 TOLERANCES = "rshunt=1e12"
 # the pacers set the step from the reference edge to after the stop, so the rest of the hold takes long steps;
 # 16 readings gave 0.03 steps rms of unshaped error with a 1 ns or a 100 ps maximum step, 0.02 with 9.7 ps
 MAX_STEP = 1e-9
-PACE = 10e9
+PACE = 18e9
 # the pacer runs from before en rises at ff to after it falls at ss, timed from the reference source
 PACE_FROM = 0.6e-9
 PACE_UNTIL = 1.3e-9
@@ -95,12 +96,19 @@ def pacer_lines(frequency, refs, intervals, until=None):
             "cpace pace 0 1p", ""]
 
 
+def start_levels():
+    """Ring state just after r0 rises, with stage 1 next to flip: one travelling edge."""
+    return [1] + [k % 2 for k in range(1, len(RING))]
+
+
 def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, max_step=MAX_STEP,
-               options=f"{SOLVER} {TOLERANCES}", raw=False, pace=PACE, pace_until=None):
+               options=f"{SOLVER} {TOLERANCES}", raw=False, pace=PACE, pace_until=None, duty=0.5):
+    if not 0.2 <= duty <= 0.8:
+        raise ValueError(f"reference duty {duty} outside 0.2 to 0.8")
     refs = [FIRST + k * PERIOD for k in range(len(intervals))]
     stop = refs[-1] + PERIOD + 25e-9
     # 0.5 ns 10-90% is 0.625 ns end to end
-    ref_pwl = pwl_edges([(t, PERIOD / 2) for t in refs], 0.625e-9, None)
+    ref_pwl = pwl_edges([(t, PERIOD * duty) for t in refs], 0.625e-9, None)
     div_pwl = pwl_edges([(t + d, 4e-9) for t, d in zip(refs, intervals)], 0.1e-9, None)
     lines = [
         "* gated-ring tdc bench",
@@ -133,8 +141,11 @@ def write_deck(path, header, netlist, intervals, step_out, vdd, capture=False, m
         *pacer_lines(pace, refs, intervals, pace_until),
         "* switch threshold probes, biased at mid-rail gate and drain",
         "vprobe probe_mid 0 {vdd/2}",
-        "xprobe_n probe_mid probe_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15",
-        "xprobe_p probe_mid probe_mid vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=5 l=0.15",
+        f"xprobe_n probe_mid probe_mid 0 0 {PROBE_DEVICES[0]}",
+        f"xprobe_p probe_mid probe_mid vdd_bench vdd_bench {PROBE_DEVICES[1]}",
+        "",
+        "* the operating point of a held ring is no ring state, so the ring starts from one with a single edge",
+        ".ic " + " ".join(f"v({node})={vdd * level:g}" for node, level in zip(RING, start_levels())),
         "",
         "* logic inputs, captured on the falling edge of ref_clk",
     ]
@@ -247,11 +258,28 @@ def header_vdd(header):
 
 
 def skew_figures(run, vdd, power):
-    """Start and stop skews of en_b after en at the switch thresholds, in seconds."""
+    """Start and stop skews of en_b after en at the switch thresholds, and the on-time difference, in seconds."""
     if "vth_n" not in power or "vth_p" not in power:
         raise tm.DecodeError("the deck printed no switch thresholds")
     data = np.loadtxt(os.path.join(run, "fine.txt"))
-    return tm.enable_skew(data[:, 0], data[:, 2], data[:, 5], vdd, power["vth_n"], power["vth_p"])
+    t, en, en_b = data[:, 0], data[:, 2], data[:, 5]
+    start, stop = tm.enable_skew(t, en, en_b, vdd, power["vth_n"], power["vth_p"])
+    return start, stop, tm.on_time_difference(t, en, en_b, vdd, power["vth_n"], power["vth_p"])
+
+
+def read_figures(run, vdd):
+    """Latest window end after its reference edge, least read margin, longest settling, count changes in the holds."""
+    data = np.loadtxt(os.path.join(run, "samples.txt"))
+    names = ["ref_clk", "read_clk", "div", "en"] + OUTPUTS
+    if data.ndim != 2 or data.shape[1] < len(names) + 1:
+        raise tm.DecodeError("samples.txt does not hold the outputs")
+    t = data[:, 0]
+    col = {n: data[:, 1 + i] for i, n in enumerate(names)}
+    # sign follows the later input edge, which in an over-range cycle comes after the read, and over tells the logic so
+    read = [col[n] for n in OUTPUTS if n != "sign"]
+    end, margin, settling = tm.read_timing(t, col["en"], col["ref_clk"], col["read_clk"], read, vdd)
+    changes = tm.hold_changes(t, col["en"], col["read_clk"], [col[f"q{k}"] for k in range(5)], vdd)
+    return end, margin, settling, changes
 
 
 def latency(run, refs, intervals, vdd):
@@ -288,6 +316,7 @@ def main():
     parser.add_argument("--pace", type=float, default=PACE, help="pacer frequency in Hz, 0 for none")
     parser.add_argument("--cycles", type=int, default=256, help="ramp readings")
     parser.add_argument("--pace-until", type=float, default=PACE_UNTIL, help="pacer end after the divider edge")
+    parser.add_argument("--duty", type=float, default=0.5, help="high time of the reference over its period")
     args = parser.parse_args()
 
     intervals = {"sweep": sweep_intervals, "short": short_intervals, "tiny": tiny_intervals,
@@ -295,8 +324,9 @@ def main():
     vdd = header_vdd(args.header)
     refs, (phases, signs, overs, drift, marginal), power = run_bench(args.run, args.header, args.netlist, intervals, vdd=vdd,
                                                                      max_step=args.max_step, options=args.options,
-                                                                     pace=args.pace, pace_until=args.pace_until)
-    start_skew, stop_skew = skew_figures(args.run, vdd, power)
+                                                                     pace=args.pace, pace_until=args.pace_until,
+                                                                     duty=args.duty)
+    start_skew, stop_skew, on_difference = skew_figures(args.run, vdd, power)
     skew = max(np.abs(start_skew).max(), np.abs(stop_skew).max())
 
     # windows that count: after warm-up, read cleanly, with no over-range on either side
@@ -344,6 +374,15 @@ def main():
         parts = [tm.step_fit(window[q], code[q])[0] * 1e12 for q in quarters]
         print(f"step_by_quarter_ps = {' '.join(f'{p:.2f}' for p in parts)}")
     print(f"hold_drift_mv = {hold_drift * 1e3:.1f}")
+    end, margin, settling, changes = read_figures(args.run, vdd)
+    print(f"count_changes_in_holds = {changes}")
+    print(f"latest_window_end_ns = {end * 1e9:.2f}")
+    print(f"read_margin_ns = {margin * 1e9:.2f}")
+    print(f"settling_after_stop_ns = {settling * 1e9:.2f}")
+    if changes:
+        failures.append(f"the count changed {changes} times during holds")
+    if margin < 0:
+        failures.append("a reading still moved at its read edge")
     print(f"marginal_readings = {marginal}")
     print(f"sign_errors = {sign_errors}")
     print(f"decode_errors = {int(bad.sum())}")
@@ -353,6 +392,8 @@ def main():
     print(f"enable_skew_ps = {skew * 1e12:.2f}")
     print(f"skew_start_ps = {start_skew.mean() * 1e12:.2f} (min {start_skew.min() * 1e12:.2f}, max {start_skew.max() * 1e12:.2f})")
     print(f"skew_stop_ps = {stop_skew.mean() * 1e12:.2f} (min {stop_skew.min() * 1e12:.2f}, max {stop_skew.max() * 1e12:.2f})")
+    worst = on_difference[np.argmax(np.abs(on_difference))]
+    print(f"on_time_difference_ps = {on_difference.mean() * 1e12:.2f} (worst {worst * 1e12:.2f})")
     print(f"switch_thresholds_v = {power['vth_n']:.3f}, {power['vth_p']:.3f}")
     stops, over_stops = latency(args.run, refs, intervals, vdd)
     if stops.size:

@@ -13,6 +13,9 @@ SHAPING_BAND = (REFERENCE_HZ / 32, REFERENCE_HZ / 4)
 
 # an en edge and its en_b partner lie closer than this
 PAIRING = 0.3e-9
+# a change of the count later than this after a stop counts as a change in the hold
+# output edges up to this long after a stop still belong to that window's reading
+SETTLE_SPAN = 2e-9
 
 
 class DecodeError(ValueError):
@@ -49,6 +52,106 @@ def enable_skew(t, en, en_b, vdd, vth_n, vth_p):
             raise DecodeError("an en edge has no en_b edge beside it")
         skews.append(skew)
     return skews[0], skews[1]
+
+
+def window_edges(t, en, vdd):
+    """Mid-rail rise and fall of en for every window, in order; each rise must have its fall before the next rise."""
+    t, en = (np.asarray(x, dtype=float) for x in (t, en))
+    if t.ndim != 1 or t.shape != en.shape or t.size < 3 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(en)):
+        raise DecodeError("en does not match its time axis")
+    rises = crossings(t, en, vdd / 2)
+    falls = crossings(t, en, vdd / 2, rising=False)
+    if rises.size == 0 or rises.size != falls.size or np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
+        raise DecodeError(f"{rises.size} rises and {falls.size} falls of en do not pair into windows")
+    return rises, falls
+
+
+def on_time_difference(t, en, en_b, vdd, vth_n, vth_p):
+    """On-time of the nmos switches less that of the pmos switches, for every window, in seconds.
+
+    The nmos switches conduct while en is above vth_n and the pmos switches while en_b is below
+    vdd - |vth_p|. The difference equals the start skew less the stop skew of enable_skew. A shift
+    common to both on-times moves every reading alike and is a code offset. The difference is not:
+    for its length only one kind of edge moves in the ring, so the phase that a window adds depends
+    on which edge was in flight at the stop, and the error enters each reading once, unshaped.
+    """
+    t, en, en_b = (np.asarray(x, dtype=float) for x in (t, en, en_b))
+    if t.ndim != 1 or t.shape != en.shape or t.shape != en_b.shape or t.size < 3:
+        raise DecodeError("en and en_b traces do not match their time axis")
+    if not 0 < vth_n < vdd or not 0 < abs(vth_p) < vdd:
+        raise DecodeError(f"switch thresholds {vth_n}, {vth_p} do not fit within {vdd} V")
+    level_p = vdd - abs(vth_p)
+    n_on = crossings(t, en, vth_n)
+    n_off = crossings(t, en, vth_n, rising=False)
+    p_on = crossings(t, en_b, level_p, rising=False)
+    p_off = crossings(t, en_b, level_p)
+    if n_on.size == 0 or not n_on.size == n_off.size == p_on.size == p_off.size:
+        raise DecodeError(f"{n_on.size} and {n_off.size} en edges against {p_on.size} and {p_off.size} en_b edges")
+    if np.any(n_off <= n_on) or np.any(p_off <= p_on):
+        raise DecodeError("a switch turns off before it turns on")
+    if np.any(np.abs(p_on - n_on) > PAIRING) or np.any(np.abs(p_off - n_off) > PAIRING):
+        raise DecodeError("an en edge has no en_b edge beside it")
+    return (n_off - n_on) - (p_off - p_on)
+
+
+def read_timing(t, en, ref_clk, read_clk, outputs, vdd, span=SETTLE_SPAN):
+    """Latest end of a window after its reference edge, least time from a settled reading to its read, longest settling.
+
+    A window ends where en falls through mid-rail, and its reference edge is the last mid-rail rise of
+    ref_clk before that. Its reading has settled at the last mid-rail crossing of any output from the
+    window's start to span after its end, or at its end if no output moves later, and it is read at
+    the first rise of read_clk after the reference edge. Returns the latest end, the least margin and
+    the longest time from a window's end to its settled reading, in seconds; a margin is negative when
+    the reading still moves after its read.
+    """
+    rises, falls = window_edges(t, en, vdd)
+    t = np.asarray(t, dtype=float)
+    refs = crossings(t, np.asarray(ref_clk, dtype=float), vdd / 2)
+    reads = crossings(t, np.asarray(read_clk, dtype=float), vdd / 2)
+    if not outputs or any(np.shape(v) != t.shape for v in outputs):
+        raise DecodeError("the outputs do not match the time axis")
+    edges = np.sort(np.concatenate([crossings(t, np.asarray(v, dtype=float), vdd / 2, r) for v in outputs for r in (True, False)]))
+    ends, margins, settling = [], [], []
+    for k, (rise, fall) in enumerate(zip(rises, falls)):
+        before = refs[refs < fall]
+        if before.size == 0:
+            raise DecodeError(f"window {k} ends before the first reference edge")
+        after = reads[reads > before[-1]]
+        if after.size == 0:
+            raise DecodeError(f"window {k} has no read edge")
+        limit = fall + span if k + 1 == rises.size else min(fall + span, rises[k + 1])
+        moving = edges[(edges >= rise) & (edges <= limit)]
+        settled = max(fall, moving[-1]) if moving.size else fall
+        ends.append(fall - before[-1])
+        margins.append(after[0] - settled)
+        settling.append(settled - fall)
+    return max(ends), min(margins), max(settling)
+
+
+def hold_changes(t, en, read_clk, outputs, vdd):
+    """Mid-rail crossings of the outputs from the read after each window to the start of the next.
+
+    The count ripples on for up to 1.6 ns after a stop at ss, and the read margin covers that, so the
+    hold starts at the read, where the logic has taken the state that the next window must start from.
+    """
+    rises, falls = window_edges(t, en, vdd)
+    t = np.asarray(t, dtype=float)
+    if not outputs or any(np.shape(v) != t.shape for v in outputs) or np.shape(read_clk) != t.shape:
+        raise DecodeError("the outputs do not match the time axis")
+    reads = crossings(t, np.asarray(read_clk, dtype=float), vdd / 2)
+    starts = np.append(rises[1:], t[-1])
+    holds = []
+    for fall, start in zip(falls, starts):
+        taken = reads[(reads > fall) & (reads < start)]
+        if taken.size == 0:
+            raise DecodeError(f"no read between the stop at {fall * 1e9:.2f} ns and the next start")
+        holds.append((taken[0], start))
+    count = 0
+    for v in outputs:
+        for rising in (True, False):
+            edges = crossings(t, np.asarray(v, dtype=float), vdd / 2, rising)
+            count += sum(int(((edges > read) & (edges < start)).sum()) for read, start in holds)
+    return count
 
 
 def phase(state, count):

@@ -4,6 +4,6 @@
 
 **Cause.** The start edge of en comes through the pass gate's nmos into a wide pmos, and the start edge of en_b through the inverter's pmos into a wide nmos. The nmos and pmos move apart over the corners, and at ss the switch thresholds (0.69 V and 1.14 V at 1.71 V) also sit further apart than at tt (0.77 V and 1.13 V at 1.8 V), so one sizing cannot hold both starts together at every corner. Edge times at tt are 62 ps rising and 55 ps falling on en, 51 and 40 ps on en_b.
 
-**Fix.** Not yet found. Making each branch a mirror of the other (the same device types in the same order on both edges, for example an inverter in place of the pass gate with a matching inverter pair on en_b) is the next step, judged by the tdc bench's enable_skew_ps at all three corners.
+**Fix.** Each branch is now a chain of three inverters from its split node, so each edge of either line passes two pmos and two nmos edges counting the split, and en_b's chain is en's scaled to its load (see "Enable drivers drifted apart on the high-vt switch loads").
 
 **Run.** Tiny stimulus (`benches/tdc/tdc_bench.py --stimulus tiny --pace 20e9`) at tt for each sizing, and `signoff sim signoff/devspread.toml tdc --corner tt,ss,ff` with a 1 ns maximum step (schematic).
