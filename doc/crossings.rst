@@ -208,8 +208,8 @@ Runs not repeated
 
 The bias was run at ss-cold and ff-hot before and was not run again here. It has no make target at
 the crossings, and its record is the pending list's crossings row, which found it working and kept
-no figures. The TDC fails at both ss-cold and ff-hot and stands on the pending list in its own rows,
-and the closed loop has not been run at any crossing.
+no figures. The TDC at ss-cold and ff-hot is judged in every signoff run by the tdc crossing bench and
+its own rows (``doc/tdc.rst``, Crossings), and the closed loop has not been run at any crossing.
 
 Notes on the results
 --------------------

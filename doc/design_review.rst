@@ -311,21 +311,30 @@ cover marked *to come* names the pending row that stands for it.
        about 0.3 V between stop and restart, so the next window can start from another state than the
        one read.
      - high
-     - A hold chosen by the drift at ff-hot against the extracted step at ss (CR-1).
-     - *To come*: own row ``tdc_crossing_ff_hot``.
+     - High-vt supply switches, both switches in two fingers with the drain shared on the output, and
+       the inputs sized again, chosen by the drift at ff-hot against the step at ss (CR-1).
+     - Own rows ``crossing_hold_drift_ff_hot`` and ``crossing_hold_drift_ss_cold`` (tdc crossing bench
+       in the signoff run of ``.ci/run`` at commit CIRUN, schematic). A hold deck of the ring alone
+       at ff, 125 C, 1.71 V moved no node by more than 6.5 mV, against 308 mV before; free-running step
+       32.20 ps at ss (failure note on the held ring's leak, schematic).
    * - RV-14
      - A TSPC counter bit whose clock stays high through one to three holds leaves a dynamic node
        floating, and at ff-hot the count changes during a hold.
      - high
      - Keepers on both dynamic nodes of every bit (CR-2).
-     - *To come*: own row ``tdc_crossing_ff_hot``.
+     - ``make tdc-counter-hold`` (clock parked 60 ns high and low with every bit in both states, five
+       corners, schematic): no count change, against 330 at ff-hot before. Own rows
+       ``crossing_count_ff_hot`` and ``crossing_count_ss_cold`` (tdc crossing bench in the signoff run
+       of ``.ci/run`` at commit CIRUN).
    * - RV-15
      - At ss and -40 C the longest over-range window ends at 8.52 ns, after the earliest read at 45%
        duty, and en_b rises 32.8 ps before en falls.
      - medium
      - A timer that ends every window before the read, a 45% duty case, mirror-image enable drivers,
        the TDC target set as a time (CR-3).
-     - *To come*: own rows ``tdc_crossing_ss_cold``, ``tdc_timer_ff`` and ``tdc_enable_skew``.
+     - Own rows ``crossing_window_end_ss_cold`` and ``crossing_read_margin_ss_cold`` (tdc crossing bench
+       with a 45% duty reference in the signoff run of ``.ci/run`` at commit CIRUN, schematic). The
+       enable skew stays on the pending list (own row ``tdc_enable_skew``).
    * - RV-16
      - The transistor run's sign check follows the logic's own reading, and at ss and ff the readings
        after the step hold 0.19 to 0.21 period of drift.
@@ -388,17 +397,23 @@ cover marked *to come* names the pending row that stands for it.
      - A third series device in each switch path costs about 40% of a stage's speed at ss.
      - high
      - Hold chosen by the drift at ff-hot against the extracted step at ss.
-     - *To come*: own rows ``tdc_crossing_ff_hot`` and ``gro_inner_nodes``.
+     - No series device was added, so the stage has no new inner node. The step at ss on the schematic
+       fell from 32.92 to 32.20 ps; the extracted step is judged with the drawn ring (own row
+       ``tdc_step_extracted``), and the inner-node rule stays open (own row ``gro_inner_nodes``).
    * - CR-2
      - Keepers on the middle nodes miss the first node, and kit flops ripple too slowly.
      - high
      - Both dynamic nodes of every bit kept.
-     - *To come*: own row ``tdc_crossing_ff_hot``.
+     - As RV-14.
    * - CR-3
      - Lock windows at 0.8 GHz with spread reach the ff timer's end and enter as +4 periods.
      - high
      - TDC target as a time near 1.9 ns, and an over-range reading in lock holds the filter.
-     - *To come*: own row ``tdc_timer_ff``.
+     - Logic bench case ``spread_800_ff`` (1.9 ns target, 18.8 ps step, 4.0 ns over-range time, 0.8 GHz
+       with spread): 2613 cycles in lock with no over-range reading, longest window 3.11 ns; case
+       ``spread_800_ff_late_target`` (2.9 ns): 15 over-range readings in lock, each held with the code
+       unchanged; ``tests/test_rtl_loop.py`` forces one reading in pull-in and one in lock. The timer's
+       shortest window is 4.29 ns at ff (short stimulus of the tdc bench, schematic).
    * - CR-4
      - A shorter bias wait calibrates on an unsettled bias, and the gain divisions need the second count.
      - high

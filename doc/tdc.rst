@@ -41,6 +41,49 @@ The open window is the XOR of the two phase flops, buffered by a kit ``buf_4`` s
 a single small input. Without the buffer the XOR's slow rise set the stop of short windows (the
 failure note on the window gate's tail).
 
+Hold
+----
+
+A held ring node is isolated only by its two switches, each off with Vgs = 0. At ff and 125 C a
+regular-vt pfet_01v8 of 0.15 um leaks 0.14 uA per um with the supply across it and an nfet_01v8 under
+0.2 nA, so the supply switches are pfet_01v8_hvt (0.83 nA per um there) and the ground switches stay
+regular. Both have two fingers with the drain shared on the output. The inputs were sized again so that
+a falling node meets the next rising one below, and a rising node meets the next falling one above, the
+readout buffer's threshold by at least 0.15 V at tt, ss and ff, as before the change. The free-running
+step is 32.20 ps at ss against 32.92 before, 24.0 ps at tt and 19.0 ps at ff (free-running ring deck with
+buf_1 loads, schematic, within 0.1% of the tdc bench's fitted step). A hold deck of the ring alone,
+driven through kit buf_8 and clkinv_8 cells, moved no node by more than 6.5 mV over a 17 ns hold at
+ff, 125 C, 1.71 V, against 308 mV before (failure note on the held ring's leak at ff and 125 C). No
+device was added in series, so the stage has no new inner node. The pull-up inner node holds 0.52 of
+the output node's capacitance, against 0.43 before (``make tdc-nodes`` at tt).
+
+Each bit of the TSPC counter keeps both of its dynamic nodes. A minimum inverter senses the first node
+a, and a minimum nmos gated by it holds a low through the clocked foot, so it acts only while the clock
+is high and never meets the pmos stack. A minimum inverter senses the middle node b. Its pull-up is two
+minimum pmos in series, the second gated by a, so it is off whenever b evaluates, and its pull-down is a
+0.42/1 um nmos, a fifth of the precharge device's current at tt. ``make tdc-counter-hold`` parks the
+counter's clock for 60 ns high and 60 ns low at five counts, so that every bit's clock is parked high
+and low in both states of the bit. No count changed at tt, ss, ff, ss at -40 C and ff at 125 C (both
+at 1.71 V), and no node moved by more than 1.5 mV. Before the keepers the count changed 330 times at
+ff, 125 C (failure note on the counter toggling by itself). The carry from 01111 to 10000 takes 0.74
+to 1.21 ns from the clock input's mid-rail crossing over those corners.
+
+Timer and drivers
+-----------------
+
+The over-range timer discharges a 0.75 pF gate capacitor through 105 squares of 2 um poly into a
+low-vt sense inverter that trips near 0.85 V at every corner. The wide resistor makes the kit's poly
+width corner negligible, and the low-vt sense stops the trip point from falling to 0.41 of the supply
+at ss and -40 C. Over the corners and crossings the longest window runs from 4.29 ns (ff) to 6.51 ns
+(ss), a spread of 1.52 against 1.82 before, and the latest stop comes 7.42 ns after the reference edge
+(short stimulus of the tdc bench, schematic; failure note on the timer's spread). The logic's TDC target
+is 1.9 ns, so lock windows at 0.8 GHz with spread stay under 3.2 ns, and an over-range reading in lock
+holds the loop filter for that cycle.
+
+``en`` and ``en_b`` are each driven by three inverters from the split, the ``en_b`` chain scaled to its
+load (120 um of hvt pmos gate against 37.5 um of nmos gate on ``en``), so every edge of either line
+passes the same sequence of device types and the start and stop skews move together over the corners.
+
 Testbench
 ---------
 
@@ -211,22 +254,40 @@ are the next attempt and have not been run.
 Crossings
 ---------
 
-The short stimulus of the tdc bench (a coarse sweep and the over-range cases, 19 readings) was run at
-the two crossings with the buffered window gate (``make tdc-crossings``, schematic, outside signoff).
+The tdc crossing bench (``benches/tdc/tdc_crossings.sh``, in every signoff run) runs the short stimulus
+of the tdc bench, a coarse sweep and the over-range cases, with a reference of 45% duty, so that the
+logic reads 9 ns after the rising edge. It makes its own headers for ss at -40 C and 1.71 V and for ff at
+125 C and 1.71 V, and prints at each the largest move of a held ring node from the read to the next
+window, the count changes in the same span, the latest stop after its reference edge and the read
+margin (the read less the latest settling of any output the logic reads). Own rows hold the drift to
+50 mV, the count changes to none, the latest stop to 9 ns and the read margin to at least zero. The
+ring starts from a state with one travelling edge, since the held ring's operating point made the
+first reading of the ss-cold run hold nine edges.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 75
+   :widths: 30 14 14 14 14 14
 
-   * - Crossing
-     - Result
+   * - Crossing (tdc crossing bench, schematic, signoff run of ``.ci/run`` at commit CIRUN)
+     - Hold drift, mV
+     - Count changes
+     - Latest stop, ns
+     - Read margin, ns
+     - Longest over-range window, ns
    * - ss, -40 C, 1.71 V
-     - Fails. Every reading after the first decoded (before the buffered gate, 3 of 20 states had three
-       unstable stages). The first reading, 2 ns after the operating point, still held 9 travelling
-       edges. The step read 30.45 ps and the hold drift 2.9 mV. The longest over-range window was
-       8.52 ns, beyond the 8 ns readable window, and ``en_b`` rose up to 32.8 ps before ``en`` fell at
-       a stop.
+     - 3.0
+     - 0
+     - 7.41
+     - 0.83
+     - 6.50
    * - ff, 125 C, 1.71 V
-     - Fails. A ring node drifted 152 mV during the hold and the codes scattered by 284 steps rms
-       (the counter changed its count during the hold). The stop skew was 15 ps and the timer ended
-       windows at 5.13 ns.
+     - 18.2
+     - 0
+     - 5.46
+     - 3.01
+     - 4.81
+
+Before the repairs the same stimulus at 50% duty failed at both crossings. At ss and -40 C the longest
+over-range window was 8.52 ns and ``en_b`` rose up to 32.8 ps before ``en`` fell at a stop. At ff and
+125 C a ring node drifted 152 mV in a hold, the counter changed its count during holds, and the codes
+scattered by 284 steps rms (``make tdc-crossings`` with the buffered window gate and the ring, counter and timer before their repairs, schematic).

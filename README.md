@@ -138,6 +138,7 @@ means that everything that failed stands on the pending list.
 | `make model-response` | Closed-loop response of the model with its default table at loop-gain errors of -20%, 0 and +25% |
 | `make logic-timing` | Short synthesis (the flow's ABC speed script) and timing run of the reference-domain logic with the slow library and a 5% derate |
 | `make tdc-restart`, `make tdc-nodes` | Unshaped error of the stopped and restarted ring, and its inner-node capacitances |
+| `make tdc-counter-hold` | The TDC counter alone with its clock parked 60 ns high and low at tt, ss, ff and the two crossings |
 | `make dac-carry` | Carry charge of the DAC at tt, ss and ff outside signoff |
 | `make bias-carry-tt` (`-ss`, `-ff`) | The carry step bench, a step across 511/512 and back 19.5 us after the bias bypass opens |
 | `make crossings`, `make osc-ss-cold` (`-ff-hot`, `-ss-low-rc`, `-ff-high-rc`), `make div-crossings`, `make tdc-crossings` | The shortest benches at the crossings of the ranges, outside signoff; results in `doc/crossings.rst` and `doc/tdc.rst` |
