@@ -98,9 +98,10 @@ The transient uses KLU and the trapezoidal method. Long time steps across the sw
 running ring misplace the ring's phase differently in every window, and ngspice has a single maximum
 step, so two pacers set the step. Each is a 1 pF capacitor on a sine that a bench-side gate switches
 on, outside the circuit. A 4 GHz pacer runs from 0.15 ns before each reference source edge to 0.65 ns
-after it, across the receiver's edge. A 10 GHz pacer runs from 0.6 ns after the reference source edge
+after it, across the receiver's edge. An 18 GHz pacer runs from 0.6 ns after the reference source edge
 to 1.3 ns after the divider source edge, which covers the start at ff and the stop at ss. The rest of
-the hold takes steps of up to 1 ns.
+the hold takes steps of up to 1 ns. The pacer ran at 10 GHz until the shaping runs below showed that
+its time step set most of the white error.
 
 Bench time
 ----------
@@ -192,6 +193,26 @@ Shaping
      - 24.40 / 32.95 / 18.77
      - 16.24 / 18.49 / 13.15
      - 1.42 / 4.16 / 3.14
+   * - High-vt ring switches (commit 367ab35), window before its new drivers, 10 GHz pacer
+     - tt
+     - 23.99
+     - 16.99
+     - 3.44
+   * - As above, 18 GHz pacer
+     - tt / ff
+     - 23.94 / 19.03
+     - 20.00 / 19.07
+     - 2.90 / 6.14
+   * - As above, 25 GHz pacer
+     - tt / ff
+     - 23.94 / 19.02
+     - 20.00 / 15.50
+     - 2.85 / 6.13
+   * - New timer and mirror-image drivers (commit cddbcbe, before the pacer change), 10 GHz pacer
+     - ss
+     - 32.23
+     - 19.11
+     - 2.73
 
 The fit found 0.09 to 0.17 steps rms of white error in each reading of the signoff run, while the
 ring's edge times gave 0.03 steps rms at tt. The stop delay (divider edge to the fall of ``en``) rose
@@ -201,8 +222,16 @@ the stop delay at ss lies on a line within 0.16 ps rms, against 2.4 ps before, a
 0.037 steps rms of white error. At tt and ff the line is flat as well, but the stop and start delays
 still scatter by 0.5 to 0.8 ps rms from window to window and the fit finds 0.061 and 0.110 steps rms,
 so the figure misses 17 there. At ff the step (18.8 ps) is only about 1.5 pacer steps, so the time
-step's share of that scatter is largest there, and a finer pacer at ff is the next run to make. The
-16-reading comparison at tt puts the ring's own stop and restart error at 0.019 steps rms.
+step's share of that scatter is largest there. The 16-reading comparison at tt puts the ring's own stop
+and restart error at 0.019 steps rms.
+
+With the repaired ring the same bench read 16.99 at tt with the 10 GHz pacer and 20.00 with 18 or
+25 GHz, so the time step set the white error there. At ff the 18 GHz pacer read 19.07 and the 25 GHz
+pacer 15.50 with the enable drivers of the old loads (6.1 ps of skew), so at ff the figure also moves
+with small changes of the window's edges and is not settled by the time step alone. Each of these runs
+is a ramp of the tdc bench outside signoff (``benches/tdc/tdc_bench.py --stimulus ramp --pace``,
+schematic). The 18 GHz pacer is adopted and costs about 1.5 times the time points of 10 GHz (120,356
+against 81,349 at tt).
 
 Solver comparison
 -----------------
