@@ -28,6 +28,16 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
+def switch_traces(t, en, en_b, vdd, vth_n, vth_p):
+    """Checked traces of en and en_b, and the level at which en_b turns the pmos switches."""
+    t, en, en_b = (np.asarray(x, dtype=float) for x in (t, en, en_b))
+    if t.ndim != 1 or t.shape != en.shape or t.shape != en_b.shape or t.size < 3:
+        raise DecodeError("en and en_b traces do not match their time axis")
+    if not 0 < vth_n < vdd or not 0 < abs(vth_p) < vdd:
+        raise DecodeError(f"switch thresholds {vth_n}, {vth_p} do not fit within {vdd} V")
+    return t, en, en_b, vdd - abs(vth_p)
+
+
 def enable_skew(t, en, en_b, vdd, vth_n, vth_p):
     """Time by which en_b trails en at the switch thresholds, at every start and at every stop.
 
@@ -35,12 +45,7 @@ def enable_skew(t, en, en_b, vdd, vth_n, vth_p):
     through vdd - |vth_p|; at a stop the same levels are crossed the other way. Returns the start
     and stop skews in seconds; every en edge must have exactly one en_b partner.
     """
-    t, en, en_b = (np.asarray(x, dtype=float) for x in (t, en, en_b))
-    if t.ndim != 1 or t.shape != en.shape or t.shape != en_b.shape or t.size < 3:
-        raise DecodeError("en and en_b traces do not match their time axis")
-    if not 0 < vth_n < vdd or not 0 < abs(vth_p) < vdd:
-        raise DecodeError(f"switch thresholds {vth_n}, {vth_p} do not fit within {vdd} V")
-    level_p = vdd - abs(vth_p)
+    t, en, en_b, level_p = switch_traces(t, en, en_b, vdd, vth_n, vth_p)
     skews = []
     for rising in (True, False):
         edges = crossings(t, en, vth_n, rising)
@@ -75,12 +80,7 @@ def on_time_difference(t, en, en_b, vdd, vth_n, vth_p):
     for its length only one kind of edge moves in the ring, so the phase that a window adds depends
     on which edge was in flight at the stop, and the error enters each reading once, unshaped.
     """
-    t, en, en_b = (np.asarray(x, dtype=float) for x in (t, en, en_b))
-    if t.ndim != 1 or t.shape != en.shape or t.shape != en_b.shape or t.size < 3:
-        raise DecodeError("en and en_b traces do not match their time axis")
-    if not 0 < vth_n < vdd or not 0 < abs(vth_p) < vdd:
-        raise DecodeError(f"switch thresholds {vth_n}, {vth_p} do not fit within {vdd} V")
-    level_p = vdd - abs(vth_p)
+    t, en, en_b, level_p = switch_traces(t, en, en_b, vdd, vth_n, vth_p)
     n_on = crossings(t, en, vth_n)
     n_off = crossings(t, en, vth_n, rising=False)
     p_on = crossings(t, en_b, level_p, rising=False)
