@@ -314,7 +314,7 @@ cover marked *to come* names the pending row that stands for it.
      - High-vt supply switches, both switches in two fingers with the drain shared on the output, and
        the inputs sized again, chosen by the drift at ff-hot against the step at ss (CR-1).
      - Own rows ``crossing_hold_drift_ff_hot`` and ``crossing_hold_drift_ss_cold`` (tdc crossing bench
-       in the signoff run of ``.ci/run`` at commit CIRUN, schematic). A hold deck of the ring alone
+       in the signoff run of ``.ci/run`` at commit 729adb3, schematic). A hold deck of the ring alone
        at ff, 125 C, 1.71 V moved no node by more than 6.5 mV, against 308 mV before; free-running step
        32.20 ps at ss (failure note on the held ring's leak, schematic).
    * - RV-14
@@ -325,7 +325,7 @@ cover marked *to come* names the pending row that stands for it.
      - ``make tdc-counter-hold`` (clock parked 60 ns high and low with every bit in both states, five
        corners, schematic): no count change, against 330 at ff-hot before. Own rows
        ``crossing_count_ff_hot`` and ``crossing_count_ss_cold`` (tdc crossing bench in the signoff run
-       of ``.ci/run`` at commit CIRUN).
+       of ``.ci/run`` at commit 729adb3).
    * - RV-15
      - At ss and -40 C the longest over-range window ends at 8.52 ns, after the earliest read at 45%
        duty, and en_b rises 32.8 ps before en falls.
@@ -333,7 +333,7 @@ cover marked *to come* names the pending row that stands for it.
      - A timer that ends every window before the read, a 45% duty case, mirror-image enable drivers,
        the TDC target set as a time (CR-3).
      - Own rows ``crossing_window_end_ss_cold`` and ``crossing_read_margin_ss_cold`` (tdc crossing bench
-       with a 45% duty reference in the signoff run of ``.ci/run`` at commit CIRUN, schematic). The
+       with a 45% duty reference in the signoff run of ``.ci/run`` at commit 729adb3, schematic). The
        enable skew stays on the pending list (own row ``tdc_enable_skew``).
    * - RV-16
      - The transistor run's sign check follows the logic's own reading, and at ss and ff the readings

@@ -297,7 +297,7 @@ first reading of the ss-cold run hold nine edges.
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
-   * - Crossing (tdc crossing bench, schematic, signoff run of ``.ci/run`` at commit CIRUN)
+   * - Crossing (tdc crossing bench, schematic, signoff run of ``.ci/run`` at commit 729adb3)
      - Hold drift, mV
      - Count changes
      - Latest stop, ns

@@ -23,8 +23,10 @@ ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──►
 ## Results
 
 Every figure names the bench that made it. Unless marked, the figures come from one `signoff run
-signoff/devspread.toml` in a clean clone of commit f86c854, the run that `.ci/run` makes; the commits
-after it change only documents and the project's own pending rows. All figures come
+signoff/devspread.toml` in a clean clone of commit f86c854, the run that `.ci/run` makes. The TDC rows
+come from the signoff run of `.ci/run` at commit 729adb3, after the ring's high-vt supply switches, the
+counter's keepers, the new timer and enable drivers, the 1.9 ns TDC target and the 18 GHz bench pacer;
+the other rows were not copied again from that run. All figures come
 from schematics (no block is drawn yet) or from the real-number model; none comes from an extracted
 layout. The closed loop on transistors uses the specification's two-run form (see
 [Closed loop](#closed-loop)).
@@ -37,9 +39,12 @@ layout. The closed loop on transistors uses the specification's two-run form (se
 | Prescaler miscounts at each band top | 0 | 0 | 0 | 0 | osc bench, schematic |
 | DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.50 | | | dac bench, schematic |
 | DAC carry charge, largest over 255/256, 511/512 and 767/768 | printed, no limit | 3.5 to 12.8 fC over the 8 samples | | | dac bench, schematic |
-| TDC raw step | at most 45 ps | 24.40 | 32.95 | 18.77 | tdc bench, schematic (not yet extracted) |
-| TDC error spectrum slope | 17 to 23 dB/decade | 16.24 | 18.49 | 13.15 | tdc bench, schematic; unmet at tt and ff |
-| TDC enable skew at the switch thresholds | at most 2 ps (own budget) | 1.42 | 4.16 | 3.14 | tdc bench, schematic; unmet at ss and ff |
+| TDC raw step | at most 45 ps | 24.12 | 32.36 | 21.16 | tdc bench, schematic (not yet extracted) |
+| TDC error spectrum slope | 17 to 23 dB/decade | 18.92 | 20.00 | 19.64 | tdc bench, schematic |
+| TDC enable skew at the switch thresholds | at most 2 ps (own budget) | 2.00 | 2.72 | 3.51 | tdc bench, schematic; unmet at ss and ff |
+| TDC hold drift at ss -40 C and ff 125 C, 1.71 V (own rows) | at most 50 mV | 3.0 and 18.2 | | | tdc crossing bench, schematic |
+| TDC count changes in holds at the same crossings (own rows) | 0 | 0 and 0 | | | tdc crossing bench, schematic |
+| Latest window stop and read margin at ss -40 C, 45% duty (own rows) | at most 9 ns, at least 0 | 7.41 and 0.83 ns | | | tdc crossing bench, schematic |
 | Divider miscounts, moduli 14 to 26 at 1.32 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
 | Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.72 | bias bench, schematic |
 | Loop bandwidth after gain calibration, worst case | 0.75 to 1.25 MHz | 0.930 | 0.881 | 0.936 | model bench, model fitted on schematic block runs |
