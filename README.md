@@ -122,6 +122,12 @@ and the loop at ff ends the run. This machine ran the transistor benches faster 
 the run at commit 2159afb (55.4 minutes of wall time), where the same benches printed the same figures
 and the tdc bench took 28.5 CPU minutes at tt against 11.8 here.
 
+The signoff run of `.ci/run` at commit 729adb3 took 51.9 minutes of wall time on 8 cores (572 tests),
+over the project's own bound of 45 minutes. Its tdc bench took 46.0, 44.0 and 46.4 CPU minutes at tt,
+ss and ff with the 18 GHz pacer, and set the run's length. Its other benches took about twice their
+minutes above on the same load (loop 35.6, 32.4 and 42.7; model 7.8, 7.5 and 9.1; osc 7.6, 7.7 and
+9.0; div 5.6, 5.2 and 6.9; logic 6.6), and the tdc crossing bench took 9.2.
+
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
