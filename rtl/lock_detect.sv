@@ -64,27 +64,35 @@ module lock_detect (
   // lor clears lock without a clock, so only a full relock raises it again
   logic       clear_n;
   logic [2:0] bad;
+  logic [9:0] clean;
   assign clear_n = rst_n & ~lor;
 
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      lock <= 1'b0;
-      lol  <= 1'b1;
-      good <= '0;
-      bad  <= '0;
+      lock   <= 1'b0;
+      lol    <= 1'b1;
+      good   <= '0;
+      bad    <= '0;
+      clean  <= '0;
     end else if (!run) begin
-      lock <= 1'b0;
-      lol  <= 1'b1;
-      good <= '0;
-      bad  <= '0;
+      lock   <= 1'b0;
+      lol    <= 1'b1;
+      good   <= '0;
+      bad    <= '0;
+      clean  <= '0;
     end else begin
-      good <= candidate ? ((good == 10'h3ff) ? good : good + 10'd1) : 10'd0;
-      bad  <= outside ? ((bad == 3'd4) ? bad : bad + 3'd1) : 3'd0;
-      if (lock && (at_rail || (outside && bad == 3'd3))) begin
+      good   <= candidate ? ((good == 10'h3ff) ? good : good + 10'd1) : 10'd0;
+      bad    <= outside ? ((bad == 3'd4) ? bad : bad + 3'd1) : 3'd0;
+      clean  <= outside ? 10'd0 : (clean == 10'h3ff) ? clean : clean + 10'd1;
+      // the drop tests three or more, because the count saturates at four. Lock rises only
+      // after as many samples in a row inside half a period as it needs cycles, because the
+      // mean of large alternating errors can stay inside its window.
+      if (lock && (at_rail || (outside && bad >= 3'd3))) begin
         lock <= 1'b0;
         lol  <= 1'b1;
         good <= '0;
-      end else if (!lock && candidate && gain_settled && good + 10'd1 >= lock_cycles) begin
+      end else if (!lock && candidate && gain_settled && good + 10'd1 >= lock_cycles
+                 && !outside && bad == 3'd0 && clean + 10'd1 >= lock_cycles) begin
         lock <= 1'b1;
         lol  <= 1'b0;
       end

@@ -460,6 +460,38 @@ def test_loss_after_four_cycles_beyond_half_period():
     assert four[62][0] == 1 and four[63][0] == 0 and four[63][1] == 1
 
 
+ALTERNATING = [0.6, 0.6, -0.6, -0.6]
+
+
+def test_no_lock_while_every_sample_lies_beyond_half_a_period():
+    # the 16-cycle mean of +0.6, +0.6, -0.6, -0.6 stays inside, and the bad count reaches four
+    # before the good count would raise lock
+    rows = lock_rows([0.0] * (16 + 58)) + lock_rows(ALTERNATING * 50)
+    response = run_bench("lock", rows, "alternating_before")
+    assert all(r[0] == 0 and r[1] == 1 for r in response)
+    # the same rows inside the window raise lock, so the run above would have reached it
+    inside = run_bench("lock", lock_rows([0.0] * (16 + 58)) + lock_rows([0.1, 0.1, -0.1, -0.1] * 50),
+                       "alternating_inside")
+    assert any(r[0] == 1 for r in inside)
+
+
+def test_lock_falls_for_good_when_the_errors_begin_after_it():
+    rows = lock_rows([0.0] * 100) + lock_rows(ALTERNATING * 50)
+    response = run_bench("lock", rows, "alternating_after")
+    assert response[99][0] == 1
+    assert all(r[0] == 1 for r in response[100:103])
+    assert all(r[0] == 0 and r[1] == 1 for r in response[103:])
+
+
+def test_lock_returns_once_the_errors_end():
+    rows = lock_rows([0.0] * 100) + lock_rows(ALTERNATING * 10) + lock_rows([0.0] * 100)
+    response = run_bench("lock", rows, "alternating_cleared")
+    assert all(r[0] == 0 for r in response[103:140])
+    back = next(i for i in range(140, 240) if response[i][0] == 1)
+    # 64 samples in a row inside half a period from the first clean one
+    assert back - 140 == 64 - 1
+
+
 def test_lock_kept_through_a_skipped_over_range_row():
     base = lock_rows([0.1] * 60, cycles=16)
     skipped = run_bench("lock", base + lock_rows([4.0], valid=0, cycles=16, skip=1)
