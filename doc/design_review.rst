@@ -353,8 +353,11 @@ cover marked *to come* names the pending row that stands for it.
      - With errors of +0.6, +0.6, -0.6, -0.6 periods the lock detector raises lock, or keeps it, while
        every sample lies beyond half a period.
      - medium
-     - Lock falls on the fourth sample beyond half a period and rises only with none pending.
-     - *To come*: own row ``lock_detect_drop``.
+     - Lock falls on the fourth sample in a row beyond half a period whatever the count when it rose,
+       and rises only after as many samples in a row inside half a period as it needs cycles.
+     - ``tests/test_rtl_units.py`` (Icarus, the lock detector alone): the RV-18 sequence begun before
+       the rise never raises lock, begun after it drops lock at its fourth sample for good, and lock
+       returns 63 cycles after the errors end.
    * - RV-19
      - Bandwidth figures come from tone runs whose model assertion fires, from the table's chord instead
        of the sequencer's count, and with an 8 ns over-range time.
