@@ -97,7 +97,7 @@ module devspread_ctrl (
 
   // configuration held from START. N and spread are taken straight from the inputs in START,
   // so that the first modulus after reset already follows N.
-  logic        taking_config, divide_load, gain_load, calibration_done;
+  logic        taking_config, divide_load, gain_load, calibration_done, hold_modulus;
   logic        run_decode, run_cancel, run_filter, run_lock;
   logic [28:0] held_n;
   logic        held_spread;
@@ -131,8 +131,8 @@ module devspread_ctrl (
   sequencer start_sequence (
     .clk(ref_clk), .rst_n(reset_n), .restart, .restart_allowed(!spread_active || at_top), .lor,
     .cal_stored, .n_target(n_used), .cal_band, .cal_code, .bias_wait_cycles,
-    .mon_increment, .divide_ready,
-    .band, .code(preset_code), .kdco(kdco_measured), .gain_preset(gain_calibrated), .byp, .cal_fail,
+    .mon_increment, .divide_ready, .reading_sign(sign_seen), .reading_over(over_seen),
+    .band, .code(preset_code), .kdco(kdco_measured), .gain_preset(gain_calibrated), .byp, .cal_fail, .hold_modulus,
     .taking_config, .divide_load, .gain_load, .calibration_done,
     .running, .run_decode, .run_cancel, .run_filter, .run_lock
   );
@@ -229,7 +229,7 @@ module devspread_ctrl (
 
   mash2 modulator (
     .clk(ref_clk), .rst_n(reset_n),
-    .n_value, .excite, .modulus, .error, .error_next
+    .n_value, .excite, .hold(hold_modulus), .modulus, .error, .error_next
   );
 
   tdc_decode decoder (

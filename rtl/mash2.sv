@@ -3,6 +3,7 @@ module mash2 (
   input  logic               rst_n,
   input  logic [28:0]        n_value,
   input  logic               excite,
+  input  logic               hold,
   output logic [4:0]         modulus,
   output logic signed [27:0] error,
   output logic signed [27:0] error_next
@@ -45,6 +46,14 @@ module mash2 (
   logic [4:0] modulus_next;
   assign modulus_next = n_value[28:24] + 5'(shaped) + 5'(extra);
 
+  // the word held while the sequencer sweeps the divider edge, 0.25 to 1.25 periods above N and
+  // kept below 32. The accumulators run on, so the error below still describes the modulator's
+  // own words.
+  logic [5:0] above;
+  logic [4:0] held_word;
+  assign above     = {1'b0, n_value[28:24]} + ((n_value[23] && n_value[22]) ? 6'd2 : 6'd1);
+  assign held_word = above[5] ? 5'd31 : above[4:0];
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       acc1       <= '0;
@@ -63,7 +72,7 @@ module mash2 (
       step       <= step + 2'd1;
       exciting   <= exciting_next;
       excite_sum <= excite_sum + extra;
-      modulus    <= modulus_next;
+      modulus    <= hold ? held_word : modulus_next;
     end
   end
 

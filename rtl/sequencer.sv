@@ -17,12 +17,17 @@ module sequencer #(
   input  logic [2:0]  mon_increment,
   input  logic        divide_ready,
 
+  // flags of the TDC reading captured at the last edge
+  input  logic        reading_sign,
+  input  logic        reading_over,
+
   output logic [3:0]  band,
   output logic [9:0]  code,
   output logic [23:0] kdco,
   output logic [23:0] gain_preset,
   output logic        byp,
   output logic        cal_fail,
+  output logic        hold_modulus,
 
   // registered mode flags
   output logic        taking_config,
@@ -42,8 +47,11 @@ module sequencer #(
   // 2^8 Hz per LSB for each count of difference between the two 256-cycle counts
   localparam logic [19:0] KDCO_SCALE = 20'd1041667;
   localparam int          REF_CLEAN = 16;
+  // one sweep of the divider edge round the reference period takes N / (held word - N) cycles,
+  // at most 4N
+  localparam int          ALIGN_LIMIT = 128;
 
-  typedef enum logic [3:0] {START, BIAS, MEASURE, SLOPE, DIVIDE, PRESET, ACQUIRE, RUN, REF_WAIT, FAIL} state_t;
+  typedef enum logic [3:0] {START, BIAS, MEASURE, SLOPE, DIVIDE, PRESET, ACQUIRE, ALIGN, RUN, REF_WAIT, FAIL} state_t;
   state_t state, state_next;
 
   logic [15:0] wait_count, held_bias_wait;
@@ -119,6 +127,16 @@ module sequencer #(
   assign restart_now = (restart || restart_pending) && restart_allowed;
   assign wait_over   = wait_count >= held_bias_wait || bias_done;
 
+  // loop start after a search. From ACQUIRE the divider counts a fixed word 0.25 to 1.25 periods
+  // above N, so its edge sweeps later and no word changes while it passes a falling edge. The
+  // TDC then reads the reference first throughout, and the first reading back in range has the
+  // divider edge one to two sweep steps behind the reference edge. The loop and the modulator's
+  // word start on the next edge, from flags already in flops.
+  logic       sign_before, over_before, entering, sweeping, align_timeout, release_word;
+  logic [1:0] held_edges;
+  assign entering      = !reading_over && reading_sign && (over_before || !sign_before);
+  assign align_timeout = wait_count == 16'(ALIGN_LIMIT - 1);
+
   always_comb begin
     state_next = state;
     if (restart_now && state != START) state_next = START;
@@ -142,11 +160,14 @@ module sequencer #(
                   else if (!code_reachable) state_next = FAIL;
                   else state_next = ACQUIRE;
         ACQUIRE:  if (lor) state_next = REF_WAIT;
-                  else if (divide_ready) state_next = RUN;
+                  else if (divide_ready) state_next = ALIGN;
+        ALIGN:    if (lor) state_next = REF_WAIT;
+                  else if (release_word) state_next = RUN;
         RUN:      if (lor) state_next = REF_WAIT;
         REF_WAIT: if (!lor && wait_count == 16'(REF_CLEAN - 1)) begin
-                    if (calibrated) state_next = RUN;
-                    else            state_next = MEASURE;
+                    if (!calibrated)    state_next = MEASURE;
+                    else if (use_stored) state_next = RUN;
+                    else                state_next = ALIGN;
                   end
         default: ;
       endcase
@@ -183,6 +204,27 @@ module sequencer #(
     if (!rst_n) run_copy_filter <= 1'b0; else run_copy_filter <= state_next == RUN;
   (* keep *) always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) run_copy_lock <= 1'b0; else run_copy_lock <= state_next == RUN;
+
+  // loop start flags
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sign_before <= 1'b0;
+      over_before <= 1'b0;
+      sweeping    <= 1'b0;
+      held_edges  <= '0;
+    end else begin
+      sign_before <= reading_sign;
+      over_before <= reading_over;
+      sweeping    <= state_next == ACQUIRE || state_next == ALIGN;
+      held_edges  <= !hold_modulus ? 2'd0 : (held_edges == 2'd3) ? held_edges : held_edges + 2'd1;
+    end
+  end
+
+  // A reading counts only once the held word has been counted, three edges after the first,
+  // because the modulator's own words move the edge by up to two periods. The TDC pins feed no
+  // logic before their flops, since they settle less than a nanosecond before the edge at ss.
+  assign release_word = state == ALIGN && (align_timeout || (entering && held_edges == 2'd3));
+  assign hold_modulus = sweeping && !release_word;
 
   assign run_decode = run_copy_decode;
   assign run_cancel = run_copy_cancel;
@@ -230,7 +272,6 @@ module sequencer #(
         end
         BIAS: begin
           if (wait_count < held_bias_wait && !bias_done) wait_count <= wait_count + 16'd1;
-          byp <= !bias_done && wait_count + 16'd1 < held_bias_wait;
           if (state_next != BIAS) bias_done <= 1'b1;
         end
         MEASURE: begin
@@ -271,6 +312,7 @@ module sequencer #(
           kdco         <= 24'(kdco_product >> 8);
         end
         PRESET: if (code_reachable) code <= 10'(code_estimate);
+        ALIGN: wait_count <= wait_count + 16'd1;
         REF_WAIT: begin
           if (lor) wait_count <= '0;
           else if (wait_count == 16'(REF_CLEAN - 1)) begin
@@ -287,9 +329,12 @@ module sequencer #(
         default: ;
       endcase
 
-      if (state_next == REF_WAIT && state != REF_WAIT) wait_count <= '0;
+      if ((state_next == REF_WAIT || state_next == ALIGN) && state_next != state) wait_count <= '0;
       if (state_next == FAIL) cal_fail <= 1'b1;
-      if (state_next == RUN) calibrated <= 1'b1;
+      if (state_next == RUN) begin
+        calibrated <= 1'b1;
+        byp        <= 1'b0;
+      end
     end
   end
 

@@ -44,6 +44,8 @@ ifast 0 iout_fast pwl({fast_current})
 islow 0 iout_slow pwl({slow_current})
 vsense_fast iout_fast 0 0
 vsense_slow iout_slow 0 0
+.csparam ramp_end_fast=1.01e-6
+.csparam ramp_end_slow=101e-6
 """
 
 
@@ -97,6 +99,42 @@ def test_bias_missing_probe_prints_no_figure(tmp_path):
     netlist = netlist.replace("vsense_slow iout_slow 0 0", "rprobe_slow iout_slow 0 1")
     output = run(tmp_path, "bias/bias.sp", netlist)
     assert len(figures(output, "startup_us")) == 1
+    assert len(figures(output, "settle_us")) == 1
+
+
+# settling within 0.1% of the final current, from the end of each supply ramp (1.01 and 101 us)
+
+
+def approach(start_level, start=2e-6, end=4e-6):
+    """Up to start_level times the final current at once, then linear to it from start to end."""
+    return (f"0 0 {FAST_SUPPLY + 0.1e-6:.9g} 0 {FAST_SUPPLY + 0.11e-6:.9g} {start_level * BASE:.9g} "
+            f"{start:.9g} {start_level * BASE:.9g} {end:.9g} {BASE:.9g} 112u {BASE:.9g}")
+
+
+# a 2% error falling linearly over 2 us passes 0.1% at 3.9 us (0.2% at 3.8 us, 0.05% at 3.95 us). The
+# figure is the last time point outside the band, so it may come one 20 ns step early.
+@pytest.mark.parametrize("start_level", [0.98, 1.02], ids=["from_below", "from_above"])
+def test_bias_settling_known_answer(tmp_path, start_level):
+    output = run(tmp_path, "bias/bias.sp", bias_netlist(approach(start_level), linear_rise(95e-6, 10e-9)))
+    fast, slow = figures(output, "settle_us")
+    assert fast == pytest.approx(3.9 - 1.01, abs=0.025)
+    # the slow ramp's current settled before its supply ended
+    assert slow == 0
+
+
+def test_bias_settling_reported_for_each_ramp(tmp_path):
+    slow = (f"0 0 95u 0 95.01u {0.98 * BASE:.9g} 102u {0.98 * BASE:.9g} 104u {BASE:.9g} 112u {BASE:.9g}")
+    output = run(tmp_path, "bias/bias.sp", bias_netlist(approach(0.98, 2e-6, 3e-6), slow))
+    assert figures(output, "settle_us") == pytest.approx([2.95 - 1.01, 103.9 - 101], abs=0.025)
+
+
+def test_bias_unsettled_current_prints_no_settling(tmp_path):
+    # 0.33% over the last 4 us
+    drifting = (f"0 0 {FAST_SUPPLY + 0.1e-6:.9g} 0 {FAST_SUPPLY + 0.11e-6:.9g} {BASE:.9g} 100u {BASE:.9g} "
+                f"112u {1.01 * BASE:.9g}")
+    output = run(tmp_path, "bias/bias.sp", bias_netlist(drifting, linear_rise(95e-6, 10e-9)))
+    assert len(figures(output, "settle_us")) == 1
+    assert "not within 0.1% of its final value" in output
 
 
 # dac dnl

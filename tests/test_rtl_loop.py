@@ -77,3 +77,52 @@ def test_loop_fails_with_the_wrong_gain_sign(loop_bench):
     # an oscillator gain of the wrong sign must show up as a failed case
     checks, _ = run_case(loop_bench, ["kdco_hz=-250000"])
     assert checks["lock_cycle"][0] == "FAIL"
+
+
+# the logic bench's check of word changes against the divider's load edge (1 ns either side)
+
+LOAD_CHECK = ROOT / "benches" / "logic" / "logic_load_check.sv"
+LOAD_BENCH = ROOT / "tests" / "cases" / "rtl_tb_load_check.sv"
+
+
+@pytest.fixture(scope="module")
+def load_check(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    image = tmp_path_factory.mktemp("load_check") / "load_check.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "rtl_tb_load_check", str(LOAD_BENCH),
+                            str(LOAD_CHECK)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return image
+
+
+def load_violations(image, *arguments):
+    result = subprocess.run(["vvp", "-n", str(image)] + list(arguments), capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = [line.split() for line in result.stdout.splitlines() if line.startswith("violations ")]
+    assert len(found) == 1, result.stdout
+    return int(found[0][1])
+
+
+# 0.7 ns inside and 1.5 ns outside the window, so a window of half or twice the size is caught
+@pytest.mark.parametrize("change_ps, load_ps, violations", [
+    (10000, 10700, 1), (10000, 11500, 0), (10700, 10000, 1), (11500, 10000, 0)],
+    ids=["change_before_load", "change_well_before", "change_after_load", "change_well_after"])
+def test_load_check_window(load_check, change_ps, load_ps, violations):
+    assert load_violations(load_check, f"+change_ps={change_ps}", f"+load_ps={load_ps}") == violations
+
+
+def test_load_check_takes_the_rising_edge(load_check):
+    assert load_violations(load_check, "+change_ps=10700", "+load_ps=10000", "+falling=1") == 0
+    assert load_violations(load_check, "+change_ps=10700", "+load_ps=10000") == 1
+
+
+def test_load_check_unknown_word_fails(load_check):
+    assert load_violations(load_check, "+change_ps=30000", "+load_ps=10000", "+unknown=1") == 1
+
+
+def test_load_check_needs_both_edges(load_check):
+    result = subprocess.run(["vvp", "-n", str(load_check), "+change_ps=10000"], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0 or "violations" not in result.stdout

@@ -1,9 +1,10 @@
-* bias start-up for a 10 ns and a 100 us supply ramp
+* bias start-up and settling for a 10 ns and a 100 us supply ramp
 
 .option method=trap klu
 .param tstart=1u
 .param tstop=112u
-.param hold=2u
+.csparam ramp_end_fast={tstart+10n}
+.csparam ramp_end_slow={tstart+100u}
 
 * supplies, 0.5 ohm of grid resistance each
 vfast supply_fast 0 pwl(0 0 {tstart} 0 {tstart+10n} {vdd})
@@ -11,9 +12,10 @@ vslow supply_slow 0 pwl(0 0 {tstart} 0 {tstart+100u} {vdd})
 rgrid_fast supply_fast vdd_fast 0.5
 rgrid_slow supply_slow vdd_slow 0.5
 
-* bypass request, released 2 us after each ramp
-vhold_fast hold_fast 0 pwl(0 0 {tstart} 0 {tstart+10n} {vdd} {tstart+10n+hold} {vdd} {tstart+10n+hold+0.2n} 0)
-vhold_slow hold_slow 0 pwl(0 0 {tstart} 0 {tstart+100u} {vdd} {tstart+100u+hold} {vdd} {tstart+100u+hold+0.2n} 0)
+* bypass request held to the end of the run, since the sequencer keeps it through the band
+* search and the gain counts
+vhold_fast hold_fast 0 pwl(0 0 {tstart} 0 {tstart+10n} {vdd})
+vhold_slow hold_slow 0 pwl(0 0 {tstart} 0 {tstart+100u} {vdd})
 
 * fast ramp, bias and dac at code 0 with the filter bypassed
 xbyp_fast hold_fast 0 0 vdd_fast vdd_fast byp_fast sky130_fd_sc_hd__buf_2
@@ -56,6 +58,24 @@ foreach ramp fast slow
     end
     let startup = delay * 1e6
     echo "startup_us = $&startup"
+
+    * settling within 0.1% of the final current, from the end of the supply ramp. The last
+    * point outside the band is found without meas, because a band edge that the current
+    * never crosses would fail it.
+    let deviation = abs(i(vsense_$ramp) / ifinal - 1)
+    let outside = deviation gt 1e-3
+    let last_outside = vecmax(outside * time)
+    let ramp_end = ramp_end_$ramp
+    if last_outside lt 108e-6
+      let settle = last_outside - ramp_end
+      if settle < 0
+        let settle = 0
+      end
+      let settle = settle * 1e6
+      echo "settle_us = $&settle"
+    else
+      echo "the current on the $ramp ramp is not within 0.1% of its final value over its last 4 us"
+    end
   else
     echo "no start-up on the $ramp ramp, final current $&ifinal A"
   end

@@ -8,7 +8,8 @@ mkdir -p "$work"
 cases=${LOGIC_CASES:-"stored_1200 spread_800 tdc_45ps integer_24 integer_24_low calibration_fails
   calibration_outside_bands search_1200 search_800 search_1200_tdc_45ps search_1200_tdc_20ps
   kdco_counts_low kdco_counts_high duty_45_tdc_45ps duty_55_tdc_45ps reference_stop_1200 reference_stop_800
-  spread_800_ff spread_800_ff_late_target $(printf 'acquisition_%d ' $(seq 0 15))"}
+  spread_800_ff spread_800_ff_late_target $(printf 'acquisition_%d ' $(seq 0 15))
+  $(printf 'loop_start_1200_%d ' $(seq 0 7)) $(printf 'loop_start_800_%d ' $(seq 0 7))"}
 
 die() {
   echo "logic.sh: $*" >&2
@@ -21,6 +22,7 @@ command -v vvp >/dev/null || die "vvp not found"
 # Icarus runs the model because it keeps real delays at 1 fs and four-state
 # values, so an unknown from the logic reaches the checks instead of a zero
 iverilog -g2012 -o "$work/logic_bench.vvp" -s logic_bench model/*.sv rtl/*.sv benches/logic/logic_bench.sv \
+  benches/logic/logic_load_check.sv \
   > "$work/build_bench.log" 2>&1 || { cat "$work/build_bench.log" >&2; die "bench does not build"; }
 iverilog -g2012 -o "$work/logic_reset.vvp" -s logic_reset rtl/*.sv benches/logic/logic_reset.sv \
   > "$work/build_reset.log" 2>&1 || { cat "$work/build_reset.log" >&2; die "reset test does not build"; }

@@ -50,6 +50,15 @@ module logic_bench;
   int  divider_phase;
   bit  ff_case = 1'b0;
   bit  late_target = 1'b0;
+  bit  loop_start_case = 1'b0;
+  int  start_mhz;
+  int  start_phase;
+  string start_name;
+
+  // word changes near the divider's load edge, watched after a search from the edge after the
+  // first held word of the sweep that aligns the loop start
+  bit  load_armed = 1'b0;
+  logic_load_check load_check (.armed(load_armed), .modulus(pll.modulus), .divided(pll.divided));
 
   // each reason is counted and printed once
   string reasons [$];
@@ -145,6 +154,13 @@ module logic_bench;
 
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_bench: no +case given");
+    // loop_start_<MHz>_<phase>, taken apart with substr, since Icarus reads an underscore as part of a number
+    start_name = case_name.substr(11, 13);
+    start_mhz = (start_name == "800") ? 800 : 1200;
+    start_name = case_name.substr(case_name.len() - 1, case_name.len() - 1);
+    start_phase = start_name.atoi();
+    start_name = $sformatf("%0d_%0d", start_mhz, start_phase);
+    if (start_phase > 7) start_name = "";
     #1;
     rst_n = 1'b0;
     step_ps = 30.0;
@@ -226,6 +242,15 @@ module logic_bench;
       stop_case = 1'b1;
       target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
       store_calibration(nearest_band(target_hz * 0.9975), 1.0);
+    end else if (case_name == {"loop_start_", start_name}) begin
+      // calibration from reset, the divider then moved to one of eight phases across the
+      // reference period
+      n_value = start_mhz / 50.0; spread = 1'b1; run_us = 50.0;
+      target_hz = n_value * 50.0e6; period_ps = 1.0e12 / target_hz;
+      store_calibration(nearest_band(target_hz), 1.0);
+      cal_stored = 1'b0;
+      search_case = 1'b1;
+      loop_start_case = 1'b1;
     end else if ($sscanf(case_name, "acquisition_%d", divider_phase) == 1 && divider_phase >= 0 && divider_phase < 16) begin
       n_value = 24.0; spread = 1'b1; run_us = 40.0;
       // 16 start phases across a division by 24
@@ -275,6 +300,10 @@ module logic_bench;
                pll.result_kdco, chord_kdco(pll.result_band), 100.0 * kdco_error);
       if (pll.result_band != nearest_band(target_hz)) fail("band other than the nearest at mid-code");
       if (kdco_error > 0.1 || kdco_error < -0.1) fail("measured gain not within 10% of the chord");
+      $display("  %0d divider loads watched, %0d word changes, nearest change %.2f ns from a load",
+               load_check.loads, load_check.changes, load_check.closest_ps / 1000.0);
+      if (load_check.loads < 100) fail("fewer than 100 divider loads watched");
+      if (load_check.violations != 0) fail("word changed within 1 ns of a divider load edge");
     end else if (case_name == "calibration_outside_bands") begin
       if (pll.lock_seen) fail("lock asserted with the target outside every band");
       if (!cal_fail) fail("cal_fail not raised");
@@ -311,6 +340,39 @@ module logic_bench;
     else $display("case %s: FAIL %s", case_name, why);
     $display("case failures: %0d", failures);
     $finish;
+  end
+
+  // the sweep that aligns the loop start. The divider's phase is set as the sweep begins, so that
+  // the sweep carries it on to the edge where the divisions are ready and the loop would start.
+  int  align_cycles;
+  real start_error_ps;
+  initial begin
+    #(1.0);
+    wait (search_case);
+    @(posedge pll.top.control.calibration_done);
+    repeat (2) @(negedge ref_clk);
+    load_armed = 1'b1;
+    if (loop_start_case) begin
+      pll.divider.count_periods(start_phase * pll.divider.held / 8);
+      $display("  divider moved to %0d of %0d periods at %.3f us", start_phase * pll.divider.held / 8,
+               pll.divider.held, $realtime / 1.0e6);
+    end
+    wait (pll.top.control.divide_ready);
+    @(negedge ref_clk);
+    #2 $display("  divisions ready at %.3f us, divider edge %.0f ps after the reference edge", $realtime / 1.0e6,
+                pll.time_error_ps);
+    align_cycles = 0;
+    while (!pll.running) begin
+      @(negedge ref_clk);
+      #2;
+      if (pll.top.control.divide_ready) align_cycles++;
+    end
+    start_error_ps = pll.time_error_ps;
+    $display("  loop started %0d cycles after the divisions, divider edge %.0f ps (%.2f periods) after the reference edge, sign %b over %b",
+             align_cycles, start_error_ps, start_error_ps / period_ps, pll.tdc_sign, pll.tdc_over);
+    if (pll.tdc_over !== 1'b0) fail("reading over range when the loop started");
+    if (start_error_ps <= 0.0 || start_error_ps > 3.75 * period_ps)
+      fail("divider edge not within three sweep steps after the reference edge when the loop started");
   end
 
   // reference stopped for 5 us in lock

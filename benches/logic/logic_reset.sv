@@ -152,8 +152,9 @@ module logic_reset;
 
   // the loop's base reading is taken at falling edge max(bias_wait_cycles + 4, 42) after release
   localparam int BASE_EDGE = 104;
-  // the top starts from the registers' reset values, a bias wait of 100 cycles
-  localparam int TOP_BYPASS_EDGE = 103;
+  // the top starts from the registers' reset values, a bias wait of 100 cycles. byp is held
+  // through the search, so the end of the wait is read from the sequencer.
+  localparam int TOP_WAIT_EDGE = 104;
 
   logic running_clock = 1'b0;
   logic low_clock = 1'b0;
@@ -246,7 +247,7 @@ module logic_reset;
   // the top's bias wait ends on a fixed falling edge after the release; a release on the edge
   // itself may take either one
   initial begin
-    int edges, byp_edge, earliest, latest;
+    int edges, wait_edge, earliest, latest;
     wait (sweep_done);
     top_host_sweep_reset = 1'b1;
     for (int offset_ps = -1000; offset_ps <= 1000; offset_ps += 50) begin
@@ -254,20 +255,20 @@ module logic_reset;
       repeat (4) @(negedge sweep_clock);
       #(20000.0 + offset_ps) top_sweep_reset = 1'b1;
       edges = 0;
-      byp_edge = -1;
-      while (edges < TOP_BYPASS_EDGE + 20 && byp_edge < 0) begin
+      wait_edge = -1;
+      while (edges < TOP_WAIT_EDGE + 20 && wait_edge < 0) begin
         @(negedge sweep_clock);
         edges++;
         #(1000.0);
         top_sweep.check();
-        if (!top_sweep.byp) byp_edge = edges;
+        if (top_sweep.top.control.start_sequence.bias_done) wait_edge = edges;
       end
-      earliest = (offset_ps == 0) ? TOP_BYPASS_EDGE - 1 : TOP_BYPASS_EDGE;
-      latest = (offset_ps == 0) ? TOP_BYPASS_EDGE + 1 : TOP_BYPASS_EDGE;
-      if (byp_edge < earliest || byp_edge > latest) begin
+      earliest = (offset_ps == 0) ? TOP_WAIT_EDGE - 1 : TOP_WAIT_EDGE;
+      latest = (offset_ps == 0) ? TOP_WAIT_EDGE + 1 : TOP_WAIT_EDGE;
+      if (wait_edge < earliest || wait_edge > latest) begin
         start_failures++;
-        $display("  top, release swept: release %0d ps from the edge, byp low at edge %0d, expected %0d",
-                 offset_ps, byp_edge, TOP_BYPASS_EDGE);
+        $display("  top, release swept: release %0d ps from the edge, bias wait over at edge %0d, expected %0d",
+                 offset_ps, wait_edge, TOP_WAIT_EDGE);
       end
     end
     top_sweep_done = 1'b1;

@@ -44,6 +44,12 @@ module devspread_ctrl (
   output logic [9:0]         debug_phase
 );
 
+  // the internal flags that the logic bench and the reset test watch by name; the stand-in never
+  // calibrates, so all stay low
+  logic calibration_done = 1'b0;
+  logic divide_ready = 1'b0;
+  stand_in_sequence start_sequence ();
+
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       band <= '0;
@@ -80,4 +86,9 @@ module devspread_ctrl (
     if (!rst_n) lock <= 1'b0;
     else lock <= 1'b0;
 
+endmodule
+
+// holds the bias wait's flag under the name the reset test reads; it never rises
+module stand_in_sequence;
+  logic bias_done = 1'b0;
 endmodule

@@ -8,7 +8,7 @@ module rtl_tb_mash;
   logic [4:0]  modulus;
   logic signed [27:0] error, error_next;
 
-  mash2 dut (.clk, .rst_n, .n_value, .excite, .modulus, .error, .error_next);
+  mash2 dut (.clk, .rst_n, .n_value, .excite, .hold(1'b0), .modulus, .error, .error_next);
 
   integer stimulus, response, fields, n_in, excite_in;
   initial begin

@@ -2,9 +2,9 @@
 
 The loop logic (`devspread_ctrl`) runs in the reference domain. Every register is clocked on the falling edge of `ref_clk`, so the TDC state, frozen since the window closed, is sampled 10 ns after the reference edge. The DAC code computed from that reading leaves at the next falling edge, 1.5 reference periods after the edge it measures, and is then held for a period. Reset is active low. It is asserted asynchronously and released through a two-flop synchroniser (`reset_sync`) on the falling edge, so every register leaves reset on the same edge, two falling edges after `rst_n` rises. Every register has a reset value, so no output is unknown while `rst_n` is low even with `ref_clk` held still.
 
-With `cal_stored` set, the logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high for `bias_wait_cycles` reference cycles and divides for K2 and for the slope feed. Both divisions are held in load for as long as the sequencer is in START, so they start from a level and cannot miss a one-cycle pulse. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. Counting the first falling edge after `rst_n` rises as edge 1, the loop starts at falling edge max(`bias_wait_cycles` + 4, 42), and the reading at that edge is only a base. Without a bias wait this is the same edge as before the synchroniser, because the loop now starts on the edge that completes both quotients.
+With `cal_stored` set, the logic starts from stored calibration. After reset it sets the band, presets the DAC code, holds `byp` high through a bias wait of `bias_wait_cycles` reference cycles until the loop starts, and divides for K2 and for the slope feed. Both divisions are held in load for as long as the sequencer is in START, so they start from a level and cannot miss a one-cycle pulse. The loop then runs, and the first TDC difference (against the state left from before the loop ran) is discarded. Counting the first falling edge after `rst_n` rises as edge 1, the loop starts at falling edge max(`bias_wait_cycles` + 4, 42), and the reading at that edge is only a base. Without a bias wait this is the same edge as before the synchroniser, because the loop now starts on the edge that completes both quotients.
 
-The configuration and stored calibration are taken only in START, from the register block's shadow registers, and held until the next START. A `restart` pulse returns the sequencer to START from any state, so a new configuration takes effect through a relock from stored calibration without a reset. The bias wait runs only once after reset, so `byp` stays low through a restart. While spread is on, the restart waits for the top of the triangle, where N is back at its target and the DAC code is near the one it will be preset to. With `cal_stored` clear the sequencer searches the band and counts the oscillator gain after the bias wait, as described under Calibration, and then starts the loop in the same way from the values it found.
+The configuration and stored calibration are taken only in START, from the register block's shadow registers, and held until the next START. A `restart` pulse returns the sequencer to START from any state, so a new configuration takes effect through a relock from stored calibration without a reset. The bias wait runs only once after reset, so `byp` stays low through a restart. While spread is on, the restart waits for the top of the triangle, where N is back at its target and the DAC code is near the one it will be preset to. With `cal_stored` clear the sequencer searches the band and counts the oscillator gain after the bias wait, as described under Calibration, and then starts the loop from the values it found once the divider edge has been aligned with the reference edge, as described under Loop start.
 
 ## Calibration
 
@@ -13,25 +13,38 @@ The sequencer (`sequencer`, instantiated in `devspread_ctrl`) measures the oscil
 | State | Action | Cycles |
 |---|---|---|
 | START | Configuration taken, band and code preset (stored values, or band 8 and code 512), divisions loaded | 1 |
-| BIAS | `byp` high for `bias_wait_cycles`, once after reset | bias wait + 1 |
+| BIAS | The bias wait of `bias_wait_cycles` cycles, once after reset. `byp` stays high from reset through the search and the counts until the loop starts, because the vbp filter would hold a bias that is still settling for about a millisecond (the design review, CR-4) | bias wait + 1 |
 | MEASURE | Band bits b3 to b0 by binary search, one 32-cycle count each at code 512. A trial bit stays set when its count lies above 2N, because the frequency falls as the band number rises | 4 x 36 |
 | MEASURE | The chosen band and the next slower one counted over 64 cycles at code 512, and the one nearer 4N kept (the design review, DR-9). The slowest band has no neighbour and skips this step | 2 x 68 |
 | MEASURE | Counts of 256 cycles at codes 128 and 896 (DR-3) | 2 x 260 |
 | SLOPE | Kdco = (count at 896 - count at 128) x 3.125 MHz / 768 LSB, formed as the difference times 1041667 / 256. A difference of zero or less fails | 1 |
 | DIVIDE | Preset code = 128 + 768 (16N - count at 128) / difference by a serial division, rounded | 30 |
 | PRESET | A code outside 0 to 1023 fails. Otherwise the code is preset and K2, the slope feed and the LMS gain are loaded | 1 |
-| ACQUIRE | Waits for both quotients with the measured Kdco | 39 |
+| ACQUIRE | Waits for both quotients with the measured Kdco while the divider counts the held word | 39 |
+| ALIGN | Waits for the reading that shows the divider edge just behind the reference edge, as described under Loop start | 1 to 4N, at most 128 |
 | RUN | The phase loop runs | |
 | REF_WAIT | After a loss of reference, 16 clean cycles, then RUN again (or a new search if calibration had not finished) | 16 |
-| FAIL | `cal_fail` set, `lol` held, lock never asserted, left only by a restart | |
+| FAIL | `cal_fail` set, `lol` held, lock never asserted, `byp` left as it was, left only by a restart | |
 
 The LMS gain starts from 667/N raw TDC steps per output period, which is the steps in one reference period at a 30 ps step, scaled by the target period. That division is loaded in START and is complete long before it is used. When calibration completes, the result outputs take the band, the preset code, the gain preset and the measured Kdco, and then follow the band, code and gain while locked as with stored calibration.
 
 The target is outside every band when the chosen band's linear estimate leaves the DAC range, or when the two gain counts show no slope. In both cases the sequencer raises `cal_fail` and never runs the loop, so `lol` stays set. A relock after a loss of reference uses the band and code that calibration found, and the gain and K2 already in use.
 
-From the release of `rst_n`, the search starts after the bias wait and the loop runs about 870 cycles later (17.5 us). Through the model at 1.2 GHz with the registers' default bias wait of 100 cycles, the loop started 19.6 us after release and lock followed at 24.3 us (logic bench case `search_1200`, below; 24.5 us before the oscillator and divider models moved to the phase domain).
+From the release of `rst_n`, the search starts after the bias wait and both quotients are ready about 870 cycles later (17.5 us). Through the model at 1.2 GHz with the registers' default bias wait of 100 cycles, the quotients were ready 19.78 us after release, the sweep started the loop 6 cycles later and lock followed at 22.92 us (logic bench case `search_1200`, below). Without the sweep the same case locked at 24.30 us.
+
+The registers' default bias wait stays at 100 cycles (2 us). With `byp` held, the bias bench's settling figure (`settle_us`, the DAC current at code 0 within 0.1% of its final value after a 10 ns supply ramp) reads 1.98, 2.56 and 1.62 us at tt, ss and ff (`signoff sim signoff/devspread.toml bias --corner` at each corner, working tree, schematic). At ss the current is still 6.7% low 1.5 us after the supply and within 1% only after 1.97 us (the same deck with the current written out, outside signoff), and the first band count starts when the wait ends, so a shorter wait would search the bands on a current several percent low. Because `byp` now stays high through the search, the current is within 0.1% before the neighbour comparison and the gain counts begin, 2.9 and 5.6 us after the wait.
 
 The sequencer's mode flags leave from flops that are set from the next state. `running` has four copies, one each for the decoder, the canceller, the filter and the lock detector, and `taking_config`, which selects N and spread in START, has its own flop, so no state decode fans out into the datapath.
+
+## Loop start
+
+After the search and the gain counts the divider edge can lie anywhere in the reference period, because calibration runs for about 875 cycles at frequencies other than the target. Pulled in from there, the loop needed up to 138 cycles, and with the divider edge near a falling edge of `ref_clk` a word change could meet the divider's load edge and be loaded torn (the design review, RV-17). The divider circuit cannot be restarted, so after a search the sequencer sweeps the divider edge to the reference edge with a fixed word before the loop starts.
+
+From the edge after the one that presets the DAC code, the output register of `mash2` holds a fixed word instead of the modulator's word, the whole part of N plus one, or plus two when the fraction is 0.75 or more. The accumulators, the dither and the excitation sequence run on, so e_q and its delay line still describe the fractional part when the loop starts. The held word moves the divider edge later by 0.25 to 1.25 output periods each cycle (about one period at 0.8 and 1.2 GHz with spread, where N lies just below a whole number), so the edge sweeps the whole reference period in at most 4N cycles, and since the word does not change, a divider edge that passes a falling edge of `ref_clk` loads it whole. The loop filter is held at its preset through the sweep, so the sweep leaves no frequency error in the integrator.
+
+During the sweep each reference edge opens a window that the next divider edge closes, because a reference edge that comes while a window is open is ignored. The reading is therefore over range while the divider edge is more than the over-range time behind the reference edge, and comes back into range, with the reference first, once the edge has passed the reference edge, at most two sweep steps behind it. In ALIGN, once both quotients are ready, the first reading in range with the reference first that follows a reading over range or with the divider first starts the loop at the next edge, and the modulator's word returns on that edge. The decision uses the reading's flags from the decoder's input flops, because the TDC outputs settle less than a nanosecond before the falling edge at ss and can feed no logic before a flop. The reading at that edge lies two to three sweep steps behind the reference edge, and the held word already loaded adds one more, so the pull-in starts at most 5 output periods behind (3.75 ns at 1.2 GHz with a one-period step), whatever phase calibration left. The modulator's excursions of up to two periods then keep every load edge clear of the falling edge. A reading counts only after the held word has been counted for three edges, because before that the modulator's own words move the edge by up to two periods. Through the model, from eight divider phases across the reference period at 1.2 and at 0.8 GHz, the loop started with the divider edge 1.62 to 2.99 ns (1.95 to 2.75 periods) behind the reference edge and no word changed within 4.69 ns of a load edge (logic bench cases `loop_start_1200_0` to `loop_start_800_7`, under Model and logic bench).
+
+If no reading starts the loop within 128 cycles of entering ALIGN (one sweep takes at most 4N cycles), the loop starts with the modulator's word wherever the edge lies. For N of 30.75 and above the held word is limited to 31, where the sweep is too slow or runs the wrong way and ends in that time-out. A relock after a loss of reference that follows a search passes through ALIGN in the same way, with the word held from the end of the 16-cycle wait. A start from stored calibration is not swept, because the transistor loop run and the co-simulation expect the loop to start on the edge that completes both quotients. Such a start, and its relock, still begin at the phase the divider happens to have.
 
 ## Ports of devspread_ctrl
 
@@ -60,7 +73,7 @@ The sequencer's mode flags leave from flops that are set from the next state. `r
 | band | out | 4 | | Oscillator band b3..b0 |
 | dac_code | out | 10 | | Oscillator DAC code c9..c0 |
 | modulus | out | 5 | | Divider modulus, 16 during reset |
-| byp | out | 1 | | Bias filter bypass, high during reset and the bias wait |
+| byp | out | 1 | | Bias filter bypass, high from reset until the loop first starts, low from START when `bias_wait_cycles` is 0 |
 | lock | out | 1 | | Lock flag |
 | lol | out | 1 | | Loss of lock flag, high from reset until the first lock |
 | cal_fail | out | 1 | | Calibration failed, held until a restart |
@@ -131,6 +144,8 @@ The lock detector leaves the row of a held reading out of its 16-cycle mean and 
 ## Modulator and spread
 
 `mash2` is a MASH 1-1 on the 24-bit fraction. A 23-bit LFSR (x^23 + x^18 + 1, fixed seed) adds one LSB of dither. The output adds -1 to +2 to the integer part of N. Its running error is read from the modulator state as carry2 - acc1, taken against the dithered N, so it stays bounded without a separate accumulator.
+
+While the sequencer sweeps the divider edge at loop start, the output register holds a fixed word 0.25 to 1.25 above N and the modulator runs on behind it (see Loop start).
 
 When spread is off and the fraction of N lies within 1/256 of an integer, the sequence +1, -1, -1, +1 is added to the modulus and to e_q so that the gain can still be measured. It starts and stops only where its running sum is zero.
 
@@ -252,9 +267,9 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 | Test | Checks |
 |---|---|
 | test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup, an over-range reading of either sign entering as 4 periods when not held (a code step of about 60 in its direction), three held over-range readings leaving the code and the state unchanged and the rest following H(z) without them. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail, a skipped over-range row keeping lock and the mean (an unskipped one clears the mean for 16 cycles), loss after four skipped rows and not after three. TDC target conversion, as in the peripheral logic document. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
-| test_rtl_loop.py | Twelve loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. In one, an over-range reading forced 300 cycles after lock leaves the DAC code unchanged and lock set, and one forced in pull-in moves the code by 40 to 75 codes (57 with the bench's Kdco), which fails with the hold tied low. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself |
+| test_rtl_loop.py | Twelve loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. In one, an over-range reading forced 300 cycles after lock leaves the DAC code unchanged and lock set, and one forced in pull-in moves the code by 40 to 75 codes (57 with the bench's Kdco), which fails with the hold tied low. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself. The logic bench's load-edge check (`benches/logic/logic_load_check.sv`, driven by `tests/cases/rtl_tb_load_check.sv`) flags a word change 0.7 ns before or after a rising divider edge but not 1.5 ns away, ignores a falling edge and flags an unknown word |
 | test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
-| test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB): at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, the loop running at falling edge 875 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped |
+| test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB), a divider that counts the word present at each rising edge and the project's TDC model: at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, both quotients ready at falling edge 874 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped. The loop start at N 24 from eight divider phases across the reference period, at N 16, 23.5 and 20.37, and with a 45 ps step and a 4 ns over-range time: the held word (whole part of N plus one, or plus two from a fraction of 0.75, limited to 31) through the sweep and for 31.9, the loop started within one sweep on a reading in range with the reference first, a window of at most three sweep steps, no word change within 1 ns of a rising divider edge, and the modulator's error and its later words equal to those of a copy without the hold. A copy whose held word lies one period below N, made in the test, times out in ALIGN and fails those checks |
 | test_rtl_timing.py | `benches/logic/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
 | test_rtl_cosim.py | `make cosim` (into the folder named by `BUILD`), the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
@@ -297,16 +312,16 @@ with a rising edge at every whole cycle. A change of band, code or `supply_shift
 
 The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.2 to 11.9 CPU seconds a case in Verilator (model bench of the signoff run of `.ci/run` at commit f86c854). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200` on the phase-domain model of commit 14ecc03, 45 us in 4.9 s), which would put a depth case near 15 minutes.
 
-The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table, a 30 ps TDC step and a TDC target of 1900 ps unless a case says otherwise, prints pass or FAIL for each, and counts failures. `logic.sh` gives the cases whose names end in `_ff` the model's `+tdc_over_ns=4.0`, and those cases stop the run without it. The cases below are new or changed with the sequencer, the top and the over-range hold. The figures are from the model, in `benches/logic/logic.sh` on commit 367ab35 with the TDC target as a time and the over-range hold, which passed every case (`failures = 0`, `reset_unknowns = 0`, 6.88 CPU minutes with other runs on the machine). With the former target of 2.0 ns (logic bench of the signoff run of `.ci/run` at commit f86c854) the lock times differed by up to 1.3 us either way, such as 29.54 against 28.26 us for `search_1200_tdc_45ps` and 24.82 against 23.54 us for `search_800`.
+The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table, a 30 ps TDC step and a TDC target of 1900 ps unless a case says otherwise, prints pass or FAIL for each, and counts failures. `logic.sh` gives the cases whose names end in `_ff` the model's `+tdc_over_ns=4.0`, and those cases stop the run without it. The cases below are new or changed with the sequencer, the top, the over-range hold and the loop start. The figures are from the model, in `benches/logic/logic.sh` on commit 367ab35 with the TDC target as a time and the over-range hold, which passed every case (`failures = 0`, `reset_unknowns = 0`, 6.88 CPU minutes with other runs on the machine). With the former target of 2.0 ns (logic bench of the signoff run of `.ci/run` at commit f86c854) the lock times differed by up to 1.3 us either way, such as 29.54 against 28.26 us for `search_1200_tdc_45ps` and 24.82 against 23.54 us for `search_800`. The rows of the search and gain-count cases and the loop-start rows come from `benches/logic/logic.sh` on the tree of the commit that added the loop start, which passed all 51 cases (`failures = 0`, `reset_unknowns = 0`, `cpu_minutes = 4.81`). The sixteen loop-start cases take about 3 CPU minutes of the bench, since each runs 50 us of the model from reset in about 11 CPU seconds. At 0.8 GHz the lock time still spreads by 1.7 us over the loop-start cases, because the pull-in's small offset tail drives the cancellation gain away from its preset before it settles.
 
 | Case | Set-up | Checks | Result |
 |---|---|---|---|
-| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 24.30 us |
-| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 23.54 us |
-| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 28.26 us |
-| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 27.92 us |
-| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 23.50 us |
-| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 23.58 us |
+| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 22.92 us (24.30 us without the sweep) |
+| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 23.10 us (23.54 us without the sweep) |
+| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 25.10 us (28.26 us without the sweep) |
+| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 25.56 us (27.92 us without the sweep) |
+| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 23.06 us (23.50 us without the sweep) |
+| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 23.12 us (23.58 us without the sweep) |
 | calibration_outside_bands | Calibration with every band slowed to 0.55 of the table (fastest 1.13 GHz), N 24 | `cal_fail` set, `lol` high on every cycle, lock never, STATUS read over APB shows `cal_fail` and `lol` without lock | Pass, STATUS 0x0000000a |
 | reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.16 us after the return |
 | reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 6.68 us after the return |
@@ -314,5 +329,7 @@ The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_be
 | spread_800_ff | As spread_800 with the ff TDC step of 18.8 ps (tdc bench, schematic) and the over-range timer at 4.0 ns, run to 60 us. The oscillator keeps the default table, since the bench has no ff fits | Lock held, at least 2000 cycles in lock, no over-range reading in lock | Lock at 7.74 us, 2613 cycles in lock, no over-range reading, longest window in lock 3.113 ns |
 | spread_800_ff_late_target | As spread_800_ff with the target at 2900 ps | Lock held, at least 2000 cycles in lock, at least one over-range reading in lock, and the DAC code unchanged at the edge that acts on each | Lock at 10.04 us, 2498 cycles in lock, 15 over-range readings in lock, each held, longest window 4.115 ns |
 | acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.68 to 7.18 us |
+| loop_start_1200_0 to loop_start_1200_7 | As search_1200, the divider moved to 0, 3, 6 ... 21 of its 25 periods when the sweep starts, which puts its edge 2.5 to 10.0 ns before or 0.8 to 8.3 ns after the reference edge when the quotients are ready | As search_1200, the reading in range with the reference first when the loop starts, the divider edge at most 4.5 periods behind the reference edge, and no word change from 1 ns before to 1 ns after a rising divider edge from the first held word to the end of the run | Pass, loop started 1 to 24 cycles after the quotients with the divider edge 1.62 to 2.30 ns (1.95 to 2.75 periods) behind, nearest word change 6.90 ns from a load, lock at 22.48 to 23.02 us |
+| loop_start_800_0 to loop_start_800_7 | As above at N 16, the divider moved by 2 of its 17 periods a case | As above | Pass, loop started 1 to 16 cycles after the quotients with the divider edge 2.54 to 2.99 ns (2.04 to 2.39 periods) behind, nearest word change 4.69 ns from a load, lock at 22.78 to 24.52 us |
 
-The Icarus reset test (`benches/logic/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and `byp` must fall at falling edge 103 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The run above counted no unknown output and no late start.
+The Icarus reset test (`benches/logic/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and the bias wait must end at falling edge 104 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The end of the wait is read from the sequencer, because `byp` now stays high through the search. The run above counted no unknown output and no late start.
