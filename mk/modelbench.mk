@@ -4,7 +4,8 @@
 MODELBENCH_CORNERS := tt ss ff
 MODELBENCH_LEAVES := $(addprefix circuits/,$(addsuffix .spice,ref_receiver tdc_window gro tdc_counter \
   dco_ring dco_bank dco_dac bias_gen div23 div_retime mon_prescaler clk_buffer))
-MODELBENCH_SOURCES := benches/model/model.py benches/model/model_bench.sv benches/fits.py
+MODELBENCH_SOURCES := benches/model/model.py benches/model/model_bench.sv benches/fits.py benches/tdc/tdc_bench.py \
+  benches/tdc/tdc_measure.py
 
 modelbench-test:
 	$(PYTHON) -m pytest -q tests/test_model_bench_fit.py

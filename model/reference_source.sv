@@ -14,6 +14,7 @@ module reference_source (
   real modulation_at_ps;
   real stop_at_ps;
   real stop_for_ps;
+  real delay_ps;
   real edge_ps;
   real next_ps;
   real next_offset_ps = 0.0;
@@ -37,16 +38,18 @@ module reference_source (
     if (!$value$plusargs("ref_modulation_at_ns=%f", modulation_at_ps)) modulation_at_ps = 0.0;
     if (!$value$plusargs("ref_stop_at_ns=%f", stop_at_ps)) stop_at_ps = 1.0e12;
     if (!$value$plusargs("ref_stop_for_ns=%f", stop_for_ps)) stop_for_ps = 0.0;
+    if (!$value$plusargs("ref_delay_ps=%f", delay_ps)) delay_ps = 0.0;
+    if (delay_ps < 0.0 || delay_ps >= period_ps) $fatal(1, "reference_source: delay outside one period");
     step_at_ps *= 1000.0;
     stop_at_ps *= 1000.0;
     modulation_at_ps *= 1000.0;
     stop_for_ps *= 1000.0;
     clock = 1'b0;
     offset_ps = 0.0;
-    next_offset_ps = offset(period_ps / 2.0);
-    edge_ps = period_ps / 2.0 + next_offset_ps;
+    next_offset_ps = offset(period_ps / 2.0 + delay_ps);
+    edge_ps = period_ps / 2.0 + delay_ps + next_offset_ps;
 
-    // rising edges at (k + 1/2) T plus the offset
+    // rising edges at (k + 1/2) T plus the delay and the offset
     forever begin
       #(edge_ps - $realtime);
       offset_ps = next_offset_ps;
@@ -55,7 +58,7 @@ module reference_source (
         #(period_ps * duty) clock = 1'b0;
       end
       cycle++;
-      next_ps = (cycle + 0.5) * period_ps;
+      next_ps = (cycle + 0.5) * period_ps + delay_ps;
       next_offset_ps = offset(next_ps);
       edge_ps = next_ps + next_offset_ps;
     end

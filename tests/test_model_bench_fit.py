@@ -681,11 +681,217 @@ def test_lock_run_searches_the_band_from_reset(tmp_path, model_binary):
     vvp = model_binary
     for case in model.CASES[:2]:
         calibration = model.stored_calibration(table, case)
-        lock_us, band = model.run_lock(vvp, tmp_path / case.name, case, calibration,
-                                       [f"+osc_table={table_path}"], 0.5)
+        lock_us, band, start_ps = model.run_lock(vvp, tmp_path / case.name, case, calibration,
+                                                 [f"+osc_table={table_path}"], model.Start(0.5, 0.0))
         assert band == calibration.band
         # bias wait, search, gain counts and acquisition
         assert 10 < lock_us < 40
+        assert abs(start_ps) < model.T_REF_PS
+
+
+def test_reference_delay_reaches_the_lock_run(tmp_path, model_binary):
+    table, table_path = default_table(tmp_path)
+    case = model.CASES[1]
+    calibration = model.stored_calibration(table, case)
+    first_rows = []
+    for k, delay in enumerate((0.0, 7500.0)):
+        model.run_lock(model_binary, tmp_path / f"delay{k}", case, calibration, [f"+osc_table={table_path}"],
+                       model.Start(0.0, delay))
+        trace = model.read_trace(tmp_path / f"delay{k}" / "model.trace", model.LOCK_COLUMNS)
+        first_rows.append(trace["time_ns"][0])
+    # rows are written just after each falling reference edge
+    assert first_rows[1] - first_rows[0] == pytest.approx(7.5, abs=1e-3)
+
+
+# reference delays over the period at loop start
+def test_reference_delays_cover_the_period():
+    delays = model.reference_delays(model.LOCK_DELAYS)
+    assert model.LOCK_DELAYS >= 8
+    assert delays[0] == 0.0
+    gaps = np.diff(list(delays) + [delays[0] + model.T_REF_PS])
+    assert np.allclose(gaps, model.T_REF_PS / model.LOCK_DELAYS)
+    assert max(delays) < model.T_REF_PS
+    assert model.reference_delays(4) == (0.0, 5000.0, 10000.0, 15000.0)
+    with pytest.raises(BenchError):
+        model.reference_delays(0)
+
+
+def test_lock_starts_pair_every_delay_with_every_oscillator_phase():
+    starts = model.LOCK_STARTS
+    assert len(starts) == len(set(starts)) == model.LOCK_DELAYS * len(model.LOCK_OSC_PHASES)
+    for delay in model.reference_delays(model.LOCK_DELAYS):
+        assert sorted(s.osc_phase for s in starts if s.reference_ps == delay) == sorted(model.LOCK_OSC_PHASES)
+    assert model.sweep_starts((0.0, 1.0), 2) == [model.Start(0.0, 0.0), model.Start(1.0, 0.0),
+                                                  model.Start(0.0, 10000.0), model.Start(1.0, 10000.0)]
+    for phases in ((), (2.0,), (-0.5, 0.0)):
+        with pytest.raises(BenchError):
+            model.sweep_starts(phases, 8)
+
+
+def test_tone_starts_differ_in_both_phases():
+    starts = model.TONE_STARTS
+    assert len(starts) >= 3
+    assert len({s.osc_phase for s in starts}) == len({s.reference_ps for s in starts}) == len(starts)
+    assert all(0 <= s.osc_phase < 2 and 0 <= s.reference_ps < model.T_REF_PS for s in starts)
+
+
+def test_start_arguments():
+    assert model.start_plusargs(model.Start(1.5, 12500.0)) == ["+osc_start_phase=1.5", "+ref_delay_ps=12500.0"]
+
+
+def test_loop_start_phase_from_the_log():
+    text = ("model_bench: loop start at cycle 990, divider edge -8254.1 ps from the reference\n"
+            "model_bench: loop start at cycle 2990, divider edge 12.0 ps from the reference\n")
+    assert model.loop_start_ps(text) == -8254.1
+    with pytest.raises(BenchError):
+        model.loop_start_ps("model_bench: done\n")
+    with pytest.raises(BenchError):
+        model.loop_start_ps(text.replace("-8254.1", "nan"))
+    with pytest.raises(BenchError):
+        model.loop_start_ps(text.replace("-8254.1", "-28254.1"))
+
+
+def test_step_replaced_in_the_arguments():
+    args = ["+osc_table=t.txt", "+tdc_step_ps=24.8961", "+tdc_over_ns=5.3"]
+    assert model.with_step(args, 45e-12) == ["+osc_table=t.txt", "+tdc_over_ns=5.3", "+tdc_step_ps=45.0000"]
+    with pytest.raises(BenchError):
+        model.with_step(["+osc_table=t.txt"], 45e-12)
+    with pytest.raises(BenchError):
+        model.with_step(args + ["+tdc_step_ps=30"], 45e-12)
+
+
+# model assertions
+def test_assertion_report_from_the_log():
+    text = "model_bench: done\n"
+    assert model.assertion_report("model_bench: assertions 0 \n" + text) == (0, "")
+    found = model.assertion_report("model_bench: assertions 2 band changed while locked\n" + text)
+    assert found == (2, "band changed while locked")
+
+
+@pytest.mark.parametrize("text", [
+    "model_bench: done\n",
+    "model_bench: assertions\nmodel_bench: done\n",
+    "model_bench: assertions two band changed while locked\n",
+    "model_bench: assertions -1 band changed while locked\n",
+    "model_bench: assertions 3\n",
+    "model_bench: assertions 0 \nmodel_bench: assertions 1 band changed while locked\n",
+])
+def test_missing_or_garbled_assertion_count_fails(text):
+    with pytest.raises(BenchError):
+        model.assertion_report(text)
+
+
+def test_lock_run_with_a_firing_assertion_fails(tmp_path, model_binary):
+    table, _ = default_table(tmp_path)
+    # the two slowest bands swapped, far from the band the case locks in
+    table[14], table[15] = table[15], table[14]
+    table_path = tmp_path / "swapped.txt"
+    model.write_table(table_path, table)
+    case = model.CASES[1]
+    calibration = model.stored_calibration(table, case)
+    with pytest.raises(model.NoFigure, match="oscillator table out of band order"):
+        model.run_lock(model_binary, tmp_path / "swapped", case, calibration, [f"+osc_table={table_path}"],
+                       model.Start(0.0, 0.0))
+    text = (tmp_path / "swapped" / "model.log").read_text()
+    assert "model_bench: done" in text
+
+
+def test_tone_case_with_a_firing_assertion_fails(tmp_path, model_binary, monkeypatch):
+    table, table_path = default_table(tmp_path)
+    case = model.CASES[2]
+    calibration = model.stored_calibration(table, case)
+    plusargs = [f"+osc_table={table_path}", "+tdc_step_ps=30"]
+    run = model.run_case(model_binary, tmp_path / "small", case, calibration, plusargs, 30e-12, model.TONE_STARTS[0])
+    assert max(run["peaks"]) < model.TONE_ERROR_LIMIT
+    # tones five times larger drive the cancelled error beyond half a period while locked
+    monkeypatch.setattr(model, "TONE_ERROR", 5 * model.TONE_ERROR)
+    with pytest.raises(model.NoFigure, match="assertions failed"):
+        model.run_case(model_binary, tmp_path / "large", case, calibration, plusargs, 30e-12, model.TONE_STARTS[0])
+
+
+# tone amplitude
+def test_tone_amplitude_over_the_error_bound():
+    period = 20000.0 / 24
+    # above the bound's corner the error transfer is taken at its peak
+    assert model.tone_amplitude_ps(24.0, 1.5e6) == pytest.approx(model.TONE_ERROR * period / model.ERROR_PEAK)
+    assert model.tone_amplitude_ps(24.0, 1.0e6) == pytest.approx(model.tone_amplitude_ps(24.0, 1.5e6))
+    # below it the bound falls with the square of the frequency
+    low = model.tone_amplitude_ps(24.0, model.ERROR_CORNER / 2)
+    assert low == pytest.approx(4 * model.TONE_ERROR * period)
+    assert model.tone_amplitude_ps(24.0, model.ERROR_CORNER / 4) == pytest.approx(4 * low)
+    assert model.tone_amplitude_ps(16.0, 1e6) / model.tone_amplitude_ps(24.0, 1e6) == pytest.approx(1.5)
+    for n, tone in ((0.0, 1e6), (24.0, 0.0)):
+        with pytest.raises(BenchError):
+            model.tone_amplitude_ps(n, tone)
+
+
+def test_tone_peak_error_of_a_known_trace():
+    n, c0 = 24.0, 2.28
+    period = 20000.0 / n
+    cycles = np.arange(100, 400)
+    error = 0.2 * np.sin(2 * np.pi * cycles / 40) * period
+    error[50] = -0.27 * period
+    e_q = np.zeros(len(cycles))
+    trace = {"cycle": cycles.astype(float), "ref_offset_ps": np.zeros(len(cycles)),
+             "error_ps": error + c0 * period, "e_q": e_q}
+    peaks = model.tone_peak_errors(trace, [(1e6, 120, 220), (1e6, 300, 399)], n, c0)
+    assert peaks[0] == pytest.approx(0.27)
+    assert peaks[1] == pytest.approx(0.2, abs=0.01)
+    # the modulator's share is taken from the next row
+    trace["e_q"] = np.full(len(cycles), 0.5)
+    assert model.tone_peak_errors(trace, [(1e6, 300, 399)], n, c0)[0] == pytest.approx(0.7, abs=0.01)
+    with pytest.raises(BenchError):
+        model.tone_peak_errors(trace, [(1e6, 50, 150)], n, c0)
+
+
+# worst over the starts of a case
+@pytest.mark.parametrize("values", [
+    {"s0": (0.93e6, 1.1), "s1": (1.16e6, 0.9), "s2": (0.95e6, 1.6)},
+    {"s0": (0.80e6, 2.4), "s1": (1.06e6, 0.5), "s2": (0.99e6, 1.2)},
+])
+def test_worst_start_in_both_orders(values):
+    bandwidth_start = max(values, key=lambda name: abs(values[name][0] - 1e6))
+    peaking_start = max(values, key=lambda name: values[name][1])
+    for order in (list(values.items()), list(reversed(values.items()))):
+        assert model.worst_case(dict(order)) == (bandwidth_start, peaking_start)
+
+
+# tdc timer
+def test_timer_window_of_known_windows():
+    over, windows = model.timer_window([(5.31e-9, 0.38e-9), (5.33e-9, 0.39e-9)])
+    assert over == pytest.approx(5.32e-9)
+    assert windows == [5.31e-9, 5.33e-9]
+
+
+@pytest.mark.parametrize("pairs", [
+    [],
+    [(5.31e-9, 0.38e-9)],
+    [(5.31e-9, 0.38e-9), (5.31e-9, 0.38e-9), (5.31e-9, 0.38e-9)],
+    [(5.31e-9, 0.38e-9), (float("nan"), 0.38e-9)],
+    [(5.31e-9, 0.38e-9), (5.51e-9, 0.38e-9)],
+    [(15.0e-9, 0.38e-9), (15.0e-9, 0.38e-9)],
+    [(-5.3e-9, 0.38e-9), (-5.3e-9, 0.38e-9)],
+])
+def test_missing_or_garbled_timer_windows_fail(pairs):
+    with pytest.raises(BenchError):
+        model.timer_window(pairs)
+
+
+def test_timer_run_without_its_outputs_fails(tmp_path, monkeypatch):
+    class Corner:
+        folder = tmp_path
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        vdd = 1.8
+
+    def no_samples(run, header, netlist, intervals, **options):
+        os.makedirs(run, exist_ok=True)
+        return model.tdc_bench.write_deck(os.path.join(run, "deck.spice"), header, netlist, intervals, 50e-12,
+                                          1.8), None, {}
+
+    monkeypatch.setattr(model.tdc_bench, "run_bench", no_samples)
+    with pytest.raises((BenchError, OSError)):
+        model.measure_timer(Corner())
 
 
 # spread depth
@@ -843,10 +1049,10 @@ def test_worst_spur_in_both_orders():
 
 
 def test_model_assertions_from_the_log():
-    assert model.model_assertions("model_bench: assertions 0 \nmodel_bench: done\n") == 0
-    assert model.model_assertions("model_bench: assertions 12 lock asserted\n") == 12
+    assert model.assertion_report("model_bench: assertions 0 \nmodel_bench: done\n")[0] == 0
+    assert model.assertion_report("model_bench: assertions 12 lock asserted\n")[0] == 12
     with pytest.raises(BenchError):
-        model.model_assertions("model_bench: done\n")
+        model.assertion_report("model_bench: done\n")
 
 
 def test_spur_run_records_the_whole_phase(tmp_path, model_binary):

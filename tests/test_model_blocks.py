@@ -202,3 +202,21 @@ def test_reference_phase_modulation(tmp_path):
     offsets = [o for _, o in rises[:4]]
     assert offsets == pytest.approx([70.711, 70.711, -70.711, -70.711], abs=0.01)
     assert [t for t, _ in rises[:4]] == pytest.approx([10070.711, 30070.711, 49929.289, 69929.289], abs=0.01)
+
+
+def test_reference_delay_moves_every_edge(tmp_path):
+    rises, falls = reference_edges(tmp_path, "+ref_delay_ps=7500")
+    assert [t for t, _ in rises[:4]] == pytest.approx([17500, 37500, 57500, 77500])
+    assert [o for _, o in rises[:4]] == pytest.approx([0, 0, 0, 0])
+    assert falls[0] - rises[0][0] == pytest.approx(10000)
+
+
+def test_reference_delay_keeps_the_step_time(tmp_path):
+    rises, _ = reference_edges(tmp_path, "+ref_delay_ps=7500", "+ref_step_at_ns=100", "+ref_step_ps=400")
+    assert [t for t, _ in rises[:6]] == pytest.approx([17500, 37500, 57500, 77500, 97500, 117900])
+
+
+@pytest.mark.parametrize("delay", ["-1", "20000"])
+def test_reference_delay_outside_a_period_fails(tmp_path, delay):
+    result = simulate(tmp_path, "logic_reference_check", "reference_source.sv", f"+ref_delay_ps={delay}")
+    assert result.returncode != 0

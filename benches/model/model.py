@@ -24,6 +24,9 @@ import fits  # noqa: E402
 from fits import BenchError  # noqa: E402
 from measure import waveform  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches" / "tdc"))
+import tdc_bench  # noqa: E402
+
 T_REF_PS = 1e12 / fits.F_REF
 BUILT_MODEL = ROOT / "build" / "model" / "verilator" / "model_bench"
 BANDS = 16
@@ -46,10 +49,22 @@ SUPPLY_DROP = 0.05
 TDC_WARMUP = 2
 TDC_WINDOWS = tuple(1.5e-9 + 0.6e-9 * k for k in range(5))
 
-# model runs: the cancellation gain starts from the design's 30 ps step, and each tone's
-# amplitude gives the same peak output frequency deviation, a share of the output frequency
+# tdc timer: two over-range windows after the tdc bench's warm-up. The bench's pacer is left out: it moved
+# the timer's window by 12 ps at tt and took 2.5 times the CPU time
+TIMER_WINDOWS = (9e-9, 15e-9)
+TIMER_AGREEMENT = 50e-12
+TIMER_RANGE = (2e-9, 12e-9)
+
+# model runs: the cancellation gain starts from the design's 30 ps step. A tone's reference phase
+# amplitude is TONE_ERROR output periods over a bound of the error transfer |1 - H| at its
+# frequency, (f / ERROR_CORNER)^2 up to ERROR_PEAK, so the tone adds about TONE_ERROR to the phase
+# error and the total with the spread's own error stays under TONE_ERROR_LIMIT. A larger error
+# grazes the lock detector's drop threshold, and a smaller tone is read through the DAC's steps.
 NOMINAL_STEP = 30e-12
-DEVIATION = 0.002
+TONE_ERROR = 0.12
+ERROR_CORNER = 300e3
+ERROR_PEAK = 1.2
+TONE_ERROR_LIMIT = 0.3
 TONES_HZ = tuple(1e3 * f for f in (125, 187.5, 250, 375, 500, 625, 750, 875, 1000, 1250, 1500))
 SETTLE_CYCLES = 200
 MEASURE_CYCLES = 400
@@ -64,10 +79,48 @@ DRIFT_US = 100.0
 DRIFT_HOLD_US = TRIANGLE_CYCLES * T_REF_PS * 1e-6
 DRIFT_COLUMNS = ("cycle", "dac", "lock", "lol")
 
-# lock time: reset to the lock flag with the band search and the gain count, the oscillator started
-# at quarter periods against the reference (the model's start phase is in half periods)
-LOCK_PHASES = (0.0, 0.5, 1.0, 1.5)
+# starts from reset: the oscillator's start phase in half periods and the reference's delay in ps
+Start = namedtuple("Start", "osc_phase reference_ps")
+
+
+def reference_delays(count):
+    """count delays of the reference spread evenly over its period, the first at zero."""
+    if count < 1:
+        raise BenchError(f"{count} reference delays")
+    return tuple(k * T_REF_PS / count for k in range(count))
+
+
+def sweep_starts(osc_phases, count):
+    """Every oscillator start phase at each of count reference delays."""
+    if not osc_phases or any(not 0 <= phase < 2 for phase in osc_phases):
+        raise BenchError(f"oscillator start phases {osc_phases} are not within 0 to 2 half periods")
+    return [Start(phase, delay) for delay in reference_delays(count) for phase in osc_phases]
+
+
+def start_plusargs(start):
+    return [f"+osc_start_phase={start.osc_phase:g}", f"+ref_delay_ps={start.reference_ps:.1f}"]
+
+
+def describe_starts(starts):
+    phases = sorted({start.osc_phase / 2 for start in starts})
+    delays = sorted({start.reference_ps / 1e3 for start in starts})
+    return (f"{len(starts)}: oscillator at {', '.join(f'{phase:g}' for phase in phases)} of a period, "
+            f"reference {', '.join(f'{delay:.4g}' for delay in delays)} ns later")
+
+
+# tone runs start from reset through the sequencer's own band search and gain count
+TONE_STARTS = tuple(Start(0.5 * k, k * T_REF_PS / 4) for k in range(4))
+
+# lock time: reset to the lock flag with the band search and the gain count, at every pair of the
+# oscillator's start phases and the reference's delays over its whole period
+LOCK_OSC_PHASES = (0.0, 0.5, 1.0, 1.5)
+LOCK_DELAYS = 16
+LOCK_STARTS = sweep_starts(LOCK_OSC_PHASES, LOCK_DELAYS)
 LOCK_COLUMNS = ("cycle", "time_ns", "lock", "band")
+# the extracted ring's step at ss may reach 45 ps, which the gain preset's 30 ps does not cover
+SLOW_STEP = 45e-12
+SLOW_STEP_CORNER = "ss"
+LOCK_BUDGET_US = 30.0
 
 # depth: the monitor's window of 256 triangles (8.192 ms), with one triangle and the lock to spare
 DEPTH_TRIANGLES = 256
@@ -491,8 +544,9 @@ def model_binary(folder, built=BUILT_MODEL):
     return build_model(folder), "built in the bench's folder"
 
 
-def run_model(binary, folder, case, calibration, plusargs, trace=True):
-    """One model run of a case; its log as text."""
+def run_model(binary, folder, case, calibration, plusargs, trace=True, strict=True):
+    """One model run of a case; its log as text. The run's count of failed model assertions is
+    printed, and when strict any failed assertion leaves the case without a figure."""
     folder.mkdir(parents=True, exist_ok=True)
     command = [str(binary), f"+n={case.n}", f"+spread={int(case.spread)}",
                f"+band={calibration.band}", f"+code={calibration.code}", f"+kdco_hz={calibration.kdco:.3f}",
@@ -507,35 +561,74 @@ def run_model(binary, folder, case, calibration, plusargs, trace=True):
             raise NoFigure(f"case {case.name}: {reason.group(1)}")
         raise BenchError(f"case {case.name}: the model did not finish (exit {result.returncode}); "
                          f"see {folder / 'model.log'}")
+    count, first = assertion_report(result.stdout)
+    print(f"model {folder.name}: assertions {count}" + (f", first: {first}" if count else ""))
+    if count and strict:
+        raise NoFigure(f"run {folder.name}: {count} model assertions failed, first: {first}")
     return result.stdout
 
 
-def model_assertions(text):
-    """The count of the model's failed assertions that the testbench reports at its end."""
-    found = re.search(r"^model_bench: assertions (\d+)", text, re.M)
-    if not found:
-        raise BenchError("the model's log does not give its assertion count")
-    return int(found.group(1))
+def assertion_report(text):
+    """Count and first reason of the model's failed assertions, from the line the testbench prints
+    at its end. The line must appear exactly once."""
+    found = re.findall(r"^model_bench: assertions(.*)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the model's log gives its assertion count {len(found)} times, not once")
+    line = re.fullmatch(r" (\d+) ?(.*)", found[0])
+    if not line:
+        raise BenchError(f"unreadable assertion count '{found[0].strip()}' in the model's log")
+    count, first = int(line.group(1)), line.group(2).strip()
+    if count and not first:
+        raise BenchError(f"{count} model assertions failed but the log names none")
+    return count, first
 
 
-def run_case(vvp, folder, case, calibration, plusargs, step):
+def tone_amplitude_ps(n, tone_hz):
+    """Reference phase amplitude of a tone at division ratio n."""
+    if n <= 0 or tone_hz <= 0:
+        raise BenchError(f"division ratio {n} or tone {tone_hz} Hz is not positive")
+    return TONE_ERROR * T_REF_PS / n / min(ERROR_PEAK, (tone_hz / ERROR_CORNER) ** 2)
+
+
+def tone_peak_errors(trace, windows, n, c0):
+    """Largest cancelled phase error in output periods over each tone window: the divider's time
+    error less the modulator's share and the TDC target, as the lock detector sees it."""
+    period = T_REF_PS / n
+    error = (output_phase(trace, n, c0) - trace["ref_offset_ps"][:-1]) / period
+    first_cycle = int(trace["cycle"][0])
+    peaks = []
+    for tone, first, last in windows:
+        start, stop = first - first_cycle, last - first_cycle
+        if start < 0 or stop > len(error) or stop <= start:
+            raise BenchError(f"tone {tone:g} Hz: cycles {first} to {last} are not in the trace")
+        peaks.append(float(np.max(np.abs(error[start:stop]))))
+    return peaks
+
+
+def run_case(vvp, folder, case, calibration, plusargs, step, start):
+    """Tone run of a case from reset, through the sequencer's own calibration, from one start."""
     folder.mkdir(parents=True, exist_ok=True)
     target = case.n * fits.F_REF
     tones = folder / "tones.txt"
-    # the highest tones go first: their phase error clears the lock flag, which holds the
-    # cancellation gain near its calibrated value through the tones that set the -3 dB point
-    tones.write_text("".join(f"{tone:.6f} {DEVIATION / (2 * math.pi * tone) * 1e12:.4f}\n"
+    tones.write_text("".join(f"{tone:.6f} {tone_amplitude_ps(case.n, tone):.4f}\n"
                              for tone in sorted(TONES_HZ, reverse=True)))
     trace = folder / "model.trace"
-    text = run_model(vvp, folder, case, calibration, plusargs + [
-        f"+settle_cycles={SETTLE_CYCLES}", f"+measure_cycles={MEASURE_CYCLES}", f"+tones={tones}"])
+    text = run_model(vvp, folder, case, calibration, plusargs + start_plusargs(start) + [
+        "+cal_stored=0", f"+settle_cycles={SETTLE_CYCLES}", f"+measure_cycles={MEASURE_CYCLES}", f"+tones={tones}"])
+    release_time_ps(text)
     windows = sorted(tone_windows(text))
     if [round(tone) for tone, _, _ in windows] != [round(tone) for tone in TONES_HZ]:
         raise BenchError(f"case {case.name}: the testbench reported tones {[tone for tone, _, _ in windows]}")
     samples = read_trace(trace)
+    peaks = tone_peak_errors(samples, windows, case.n, calibration.c0)
+    found = re.search(r"^model_bench: (calibration band \d+ code \d+ kdco \d+ gain \d+)$", text, re.M)
+    if not found:
+        raise BenchError(f"case {case.name}: the log does not give the sequencer's calibration")
     return {
+        "calibration": found.group(1),
         "gains": case_response(samples, windows, case.n, calibration.c0),
         "gain_error": window_gain_error(samples, windows, 1 / target / step),
+        "peaks": peaks,
         "lock_low": len(re.findall(r"^tone .* lock 0$", text, re.M)),
     }
 
@@ -648,9 +741,6 @@ def run_depth(vvp, folder, case, calibration, plusargs):
     text = run_model(vvp, folder, case, calibration, plusargs + [
         "+settle_cycles=0", "+measure_cycles=0", "+depth=1", f"+depth_limit_us={DEPTH_LIMIT_US:g}",
         f"+depth_log={log_path}"], trace=False)
-    assertions = model_assertions(text)
-    if assertions:
-        raise NoFigure(f"case {case.name}: {assertions} model assertions failed")
     monitor = quarter_depth_pct(monitor_quarters(text))
     sums, first, last = trace_quarters(read_trace(log_path, DEPTH_COLUMNS))
     model_depth = quarter_depth_pct(sums)
@@ -712,9 +802,6 @@ def run_spur(binary, folder, case, calibration, plusargs):
     text = run_model(binary, folder, case, calibration, plusargs + [
         "+settle_cycles=0", "+measure_cycles=0", "+spur=1", f"+spur_settle_cycles={SPUR_SETTLE_CYCLES}",
         f"+spur_cycles={SPUR_CYCLES}", f"+phase_log={log_path}"], trace=False)
-    assertions = model_assertions(text)
-    if assertions:
-        raise NoFigure(f"case {case.name}: {assertions} model assertions failed")
     log = read_trace(log_path, PHASE_COLUMNS)
     if len(log["cycle"]) != SPUR_CYCLES:
         raise BenchError(f"case {case.name}: the phase record holds {len(log['cycle'])} cycles, not {SPUR_CYCLES}")
@@ -753,19 +840,96 @@ def slowest_lock(results):
     return max(results, key=results.get)
 
 
-def run_lock(vvp, folder, case, calibration, plusargs, phase):
-    text = run_model(vvp, folder, case, calibration, plusargs + [
-        "+cal_stored=0", "+lock_only=1", "+settle_cycles=0", "+measure_cycles=0", f"+osc_start_phase={phase}"])
-    return lock_time_us(read_trace(folder / "model.trace", LOCK_COLUMNS), release_time_ps(text))
+def loop_start_ps(text):
+    """The divider edge's time from the reference edge in the first cycle that the loop acts on."""
+    found = re.findall(r"^model_bench: loop start at cycle \d+, divider edge (\S+) ps from the reference$", text, re.M)
+    if not found:
+        raise BenchError("the lock run's log does not give the phase at loop start")
+    value = float(found[0])
+    if not (math.isfinite(value) and abs(value) <= T_REF_PS):
+        raise BenchError(f"phase at loop start {value} ps lies beyond a reference period")
+    return value
+
+
+def with_step(plusargs, step):
+    """The model's arguments with the TDC step replaced."""
+    kept = [arg for arg in plusargs if not arg.startswith("+tdc_step_ps=")]
+    if len(kept) != len(plusargs) - 1:
+        raise BenchError("the model's arguments do not hold exactly one TDC step")
+    return kept + [f"+tdc_step_ps={step * 1e12:.4f}"]
+
+
+def run_lock(vvp, folder, case, calibration, plusargs, start):
+    """Lock time, the band found and the phase at loop start of one start from reset."""
+    text = run_model(vvp, folder, case, calibration, plusargs + start_plusargs(start) + [
+        "+cal_stored=0", "+lock_only=1", "+settle_cycles=0", "+measure_cycles=0"])
+    lock_us, band = lock_time_us(read_trace(folder / "model.trace", LOCK_COLUMNS), release_time_ps(text))
+    return lock_us, band, loop_start_ps(text)
+
+
+def lock_sweep(vvp, folder, cases, calibrations, plusargs, label=""):
+    """Lock time of every spread case at every start; prints each run's figure and returns the
+    figures by run name with the count of runs."""
+    results, expected = {}, 0
+    for case in cases:
+        for k, start in enumerate(LOCK_STARTS):
+            name = f"{case.name}{label}_start{k}"
+            expected += 1
+            try:
+                lock_us, band, start_ps = run_lock(vvp, folder / f"lock_{name}", case, calibrations[case.name],
+                                                   plusargs, start)
+            except NoFigure as error:
+                print(f"model lock_{name}: no figure, {error}")
+                continue
+            results[name] = lock_us
+            print(f"model lock_{name}: oscillator at {start.osc_phase / 2:g} period, reference "
+                  f"{start.reference_ps / 1e3:.4g} ns later, divider edge {start_ps / 1e3:+.3f} ns from the "
+                  f"reference at loop start, band {band}")
+            print(f"lock_us_{name} = {lock_us:.4g}")
+    return results, expected
 
 
 def run_drift(vvp, folder, case, calibration, plusargs, shift_pct):
     text = run_model(vvp, folder, case, calibration, plusargs + [
         f"+settle_cycles={TRIANGLE_CYCLES}", "+measure_cycles=0", f"+drift_pct={shift_pct:.4f}",
-        f"+drift_us={DRIFT_US:g}", f"+drift_hold_us={DRIFT_HOLD_US:g}"])
+        f"+drift_us={DRIFT_US:g}", f"+drift_hold_us={DRIFT_HOLD_US:g}"], strict=False)
     start, _, end, assertions = drift_cycles(text)
     figures = drift_figures(read_trace(folder / "model.trace", DRIFT_COLUMNS), start, end)
     return dict(figures, assertions=assertions)
+
+
+# tdc timer
+def timer_intervals():
+    return [2e-9] * tdc_bench.WARMUP + [TIMER_WINDOWS[0], 2e-9, TIMER_WINDOWS[1], 2e-9]
+
+
+def timer_window(over_windows, expected=len(TIMER_WINDOWS)):
+    """The ring's run time in an over-range window, from the (en high time, timer to en fall) pairs
+    of the tdc bench's latency. Every over-range window must give one, within TIMER_RANGE, and the
+    windows must agree within TIMER_AGREEMENT; the mean is the model's over-range time."""
+    windows = [float(total) for total, _ in over_windows]
+    if len(windows) != expected:
+        raise BenchError(f"the timer run gave {len(windows)} over-range windows, expected {expected}")
+    if not all(math.isfinite(w) and TIMER_RANGE[0] < w < TIMER_RANGE[1] for w in windows):
+        raise BenchError(f"over-range windows {windows} lie outside {TIMER_RANGE[0] * 1e9:g} to "
+                         f"{TIMER_RANGE[1] * 1e9:g} ns")
+    if max(windows) - min(windows) > TIMER_AGREEMENT:
+        raise BenchError(f"over-range windows {windows} differ by more than {TIMER_AGREEMENT * 1e12:g} ps")
+    return float(np.mean(windows)), windows
+
+
+def measure_timer(corner):
+    """The TDC window's timer on transistors at the corner: the tdc bench's deck with two
+    over-range windows."""
+    run = corner.folder / "tdc_timer"
+    intervals = timer_intervals()
+    try:
+        refs, _, _ = tdc_bench.run_bench(str(run), str(corner.header), str(corner.netlist), intervals,
+                                         vdd=corner.vdd, pace=0)
+        _, over = tdc_bench.latency(str(run), refs, intervals, corner.vdd)
+    except tdc_bench.tm.DecodeError as error:
+        raise BenchError(f"tdc timer run: {error}") from None
+    return timer_window(over)
 
 
 # tdc
@@ -790,6 +954,14 @@ def main():
     clock.mark("tdc")
     print("run tdc fit: transistors, windows 1.5 to 3.9 ns")
     print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
+
+    over, windows = measure_timer(corner)
+    clock.mark("tdc timer")
+    print(f"run tdc timer: transistors, the tdc bench's deck without its pacer, over-range windows of "
+          f"{' and '.join(f'{w * 1e9:g}' for w in TIMER_WINDOWS)} ns after {tdc_bench.WARMUP} warm-up windows")
+    for window, found in zip(TIMER_WINDOWS, windows):
+        print(f"tdc_timer_window_{window * 1e9:g}_ns = {found * 1e9:.3f}")
+    print(f"tdc_over_ns = {over * 1e9:.3f} (the model's over-range time, mean of the windows above)")
 
     # mid-code frequency of every band in one run
     (mids,), delays = measure_oscillator(corner, "osc_bands", list(range(BANDS)), [(MID_CODE, corner.vdd)])
@@ -842,72 +1014,99 @@ def main():
     table_path = model_folder / "oscillator_table.txt"
     write_table(table_path, table)
     plusargs = [f"+osc_table={table_path}", f"+tdc_step_ps={tdc['step'] * 1e12:.4f}",
-                f"+divider_retime_ps={divider_delay * 1e12:.3f}"]
+                f"+tdc_over_ns={over * 1e9:.4f}", f"+divider_retime_ps={divider_delay * 1e12:.3f}"]
     (model_folder / "plusargs.txt").write_text("".join(arg + "\n" for arg in plusargs))
 
     vvp, origin = model_binary(model_folder)
     print(f"model: Verilator build of the model and RTL, {origin}")
     clock.mark("model build")
-    results = {}
+    # bandwidth and peaking from reset through the sequencer's own calibration, at each start
+    results, failed = {}, 0
     for case in CASES:
         calibration = calibrations[case.name]
+        amplitudes = [tone_amplitude_ps(case.n, tone) for tone in TONES_HZ]
         print(f"run model {case.name}: model fitted above on transistor block runs, RTL in Verilator, N {case.n:g}, "
-              f"spread {'on' if case.spread else 'off'}, band {calibration.band} code {calibration.code}, "
-              f"gain chord {calibration.kdco / 1e3:.4g} kHz, cancellation gain preset for a "
-              f"{NOMINAL_STEP * 1e12:.0f} ps step, tones of {DEVIATION * 100:.3g}% peak deviation")
-        try:
-            run = run_case(vvp, model_folder / case.name, case, calibration, plusargs, tdc["step"])
-            corner_hz, peaking = bandwidth(TONES_HZ, run["gains"])
-        except NoFigure as error:
-            print(f"model {case.name}: no figure, {error}")
+              f"spread {'on' if case.spread else 'off'}, from reset with the band search, gain count and "
+              f"cancellation gain preset for a {NOMINAL_STEP * 1e12:.0f} ps step, tones of {min(amplitudes):.1f} to "
+              f"{max(amplitudes):.1f} ps ({TONE_ERROR:g} output period over (f / {ERROR_CORNER / 1e3:g} kHz)^2 "
+              f"up to {ERROR_PEAK:g}), starts {describe_starts(TONE_STARTS)}")
+        case_results = {}
+        for k, start in enumerate(TONE_STARTS):
+            name = f"{case.name}_start{k}"
+            try:
+                run = run_case(vvp, model_folder / name, case, calibration, plusargs, tdc["step"], start)
+                peak = max(run["peaks"])
+                if peak >= TONE_ERROR_LIMIT:
+                    raise NoFigure(f"a tone's phase error reached {peak:.3f} period, not under {TONE_ERROR_LIMIT:g}")
+                corner_hz, peaking = bandwidth(TONES_HZ, run["gains"])
+            except NoFigure as error:
+                print(f"model {name}: no figure, {error}")
+                continue
+            finally:
+                clock.mark(f"model {case.name}")
+            case_results[name] = (corner_hz, peaking)
+            print(f"model {name}: {run['calibration']}")
+            for tone, gain, error in zip(TONES_HZ, run["gains"], run["peaks"]):
+                print(f"model {name} tone {tone / 1e6:.3f} MHz: {20 * math.log10(abs(gain)):+.2f} dB "
+                      f"{math.degrees(np.angle(gain)):+.1f} deg, peak error {error:.3f} period")
+            print(f"bw_mhz_{name} = {corner_hz / 1e6:.4g}")
+            print(f"peaking_db_{name} = {peaking:.3g}")
+            print(f"tone_error_period_{name} = {max(run['peaks']):.3g}")
+            print(f"gain_error_pct_{name} = {100 * run['gain_error']:.3g}")
+            print(f"model {name}: lock flag low at the end of {run['lock_low']} of {len(TONES_HZ)} tone windows")
+        if len(case_results) < len(TONE_STARTS):
+            failed += 1
+            print(f"bw_mhz_{case.name} and peaking_db_{case.name}: not printed, "
+                  f"{len(TONE_STARTS) - len(case_results)} of {len(TONE_STARTS)} starts gave no figure")
             continue
-        finally:
-            clock.mark(f"model {case.name}")
-        results[case.name] = (corner_hz, peaking)
-        for tone, gain in zip(TONES_HZ, run["gains"]):
-            print(f"model {case.name} tone {tone / 1e6:.3f} MHz: {20 * math.log10(abs(gain)):+.2f} dB "
-                  f"{math.degrees(np.angle(gain)):+.1f} deg")
-        print(f"bw_mhz_{case.name} = {corner_hz / 1e6:.4g}")
-        print(f"peaking_db_{case.name} = {peaking:.3g}")
-        print(f"gain_error_pct_{case.name} = {100 * run['gain_error']:.3g}")
-        print(f"model {case.name}: lock flag low at the end of {run['lock_low']} of {len(TONES_HZ)} tone windows, "
-              "which holds the cancellation gain but does not act on the loop")
+        bandwidth_start, peaking_start = worst_case(case_results)
+        print(f"bw_mhz_{case.name}: start farthest from 1 MHz, {bandwidth_start}")
+        print(f"bw_mhz_{case.name} = {case_results[bandwidth_start][0] / 1e6:.4g}")
+        print(f"peaking_db_{case.name}: largest, {peaking_start}")
+        print(f"peaking_db_{case.name} = {case_results[peaking_start][1]:.3g}")
+        results.update(case_results)
 
-    if len(results) == len(CASES):
+    if failed == 0:
         bandwidth_case, peaking_case = worst_case(results)
-        print(f"bw_mhz: case farthest from 1 MHz, {bandwidth_case}")
+        print(f"bw_mhz: run farthest from 1 MHz, {bandwidth_case}")
         print(f"bw_mhz = {results[bandwidth_case][0] / 1e6:.4g}")
         print(f"peaking_db: largest, {peaking_case}")
         print(f"peaking_db = {results[peaking_case][1]:.3g}")
     else:
-        print(f"bw_mhz and peaking_db: not printed, {len(CASES) - len(results)} of {len(CASES)} cases gave no figure")
+        print(f"bw_mhz and peaking_db: not printed, {failed} of {len(CASES)} cases gave no figure")
 
-    # reset to lock with the band search at each start phase of the oscillator
-    lock_results = {}
-    for case in CASES:
-        if not case.spread:
-            continue
+    # reset to lock over the oscillator's start phase and the reference's delay
+    spread_cases = [case for case in CASES if case.spread]
+    for case in spread_cases:
         print(f"run model lock_{case.name}: model fitted above on transistor block runs, RTL in Verilator, N {case.n:g}, "
-              "spread on, from reset with the band search, gain count and cancellation gain preset, oscillator "
-              f"started at {', '.join(f'{phase / 2:g}' for phase in LOCK_PHASES)} of a period")
-        for k, phase in enumerate(LOCK_PHASES):
-            name = f"{case.name}_phase{k}"
-            try:
-                lock_results[name], found_band = run_lock(vvp, model_folder / f"lock_{name}", case,
-                                                          calibrations[case.name], plusargs, phase)
-            except NoFigure as error:
-                print(f"model lock_{name}: no figure, {error}")
-                continue
-            print(f"lock_us_{name} = {lock_results[name]:.4g}")
-            print(f"lock_band_{name} = {found_band}")
-        clock.mark(f"model lock {case.name}")
-    expected = len(LOCK_PHASES) * sum(1 for case in CASES if case.spread)
+              "spread on, from reset with the band search, gain count and cancellation gain preset, starts "
+              f"{describe_starts(LOCK_STARTS)}")
+    lock_results, expected = lock_sweep(vvp, model_folder, spread_cases, calibrations, plusargs)
+    clock.mark("model lock")
+    print(f"model lock: {len(LOCK_STARTS) * len(spread_cases)} runs")
     if len(lock_results) == expected:
         slowest = slowest_lock(lock_results)
-        print(f"lock_us: slowest, {slowest}")
+        print(f"lock_us: slowest of {expected} runs, {slowest}")
         print(f"lock_us = {lock_results[slowest]:.4g}")
     else:
         print(f"lock_us: not printed, {expected - len(lock_results)} of {expected} lock runs gave no figure")
+
+    # the same sweep with the TDC step that the extracted ring may reach at ss
+    if corner.name == SLOW_STEP_CORNER:
+        print(f"run model lock step {SLOW_STEP * 1e12:.0f} ps: as the lock runs above with a TDC step of "
+              f"{SLOW_STEP * 1e12:.0f} ps in place of the fitted {tdc['step'] * 1e12:.4g} ps, the gain preset "
+              f"still for {NOMINAL_STEP * 1e12:.0f} ps")
+        slow_results, slow_expected = lock_sweep(vvp, model_folder, spread_cases, calibrations,
+                                                 with_step(plusargs, SLOW_STEP), f"_step{SLOW_STEP * 1e12:.0f}ps")
+        clock.mark("model lock step")
+        if len(slow_results) == slow_expected:
+            slowest = slowest_lock(slow_results)
+            print(f"lock_us_step_{SLOW_STEP * 1e12:.0f}ps: slowest of {slow_expected} runs, {slowest}")
+            print(f"lock_us_step_{SLOW_STEP * 1e12:.0f}ps = {slow_results[slowest]:.4g}")
+            print(f"lock_budget_us_step_{SLOW_STEP * 1e12:.0f}ps = {LOCK_BUDGET_US - slow_results[slowest]:.4g}")
+        else:
+            print(f"lock_us_step_{SLOW_STEP * 1e12:.0f}ps: not printed, {slow_expected - len(slow_results)} of "
+                  f"{slow_expected} lock runs gave no figure")
 
     # spread depth as the monitor reads it, against the model's own edges over the same quarters
     depth_results = {}

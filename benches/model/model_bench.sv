@@ -58,6 +58,14 @@ module model_bench;
 
   always @(posedge lock) if (lock_flag_ps < 0.0 && release_ps >= 0.0) lock_flag_ps = $realtime;
 
+  // phase at loop start, from the first time error the loop acts on
+  always @(posedge pll.running) begin
+    @(negedge ref_clk);
+    #3;
+    $display("model_bench: loop start at cycle %0d, divider edge %.1f ps from the reference", pll.cycles,
+             pll.time_error_ps);
+  end
+
   // depth: the monitor's quarter window through the registers, and for each cycle the triangle's
   // quarter and the oscillator edges counted at the reference edge
   int          depth_mode;
@@ -177,6 +185,8 @@ module model_bench;
     end
     $display("model_bench: lock at cycle %0d", pll.cycles);
     $display("model_bench: lock flag at %.1f ps, band %0d, cal_fail %b", lock_flag_ps, pll.band, pll.cal_fail);
+    $display("model_bench: calibration band %0d code %0d kdco %0d gain %0d", pll.result_band, pll.result_code,
+             pll.result_kdco, pll.result_gain);
 
     // the first quarter window that the monitor completes, read as the host reads it
     if (depth_mode != 0) begin
@@ -234,7 +244,8 @@ module model_bench;
     // a tone starts at a reference edge with zero phase, and the next one waits for a
     // zero crossing of the last, so the reference never takes a phase step
     foreach (tone_hz[k]) begin
-      pll.reference.modulation_at_ps = ($floor($realtime / period_ps) + 1.5) * period_ps;
+      pll.reference.modulation_at_ps = ($floor(($realtime - pll.reference.delay_ps) / period_ps) + 1.5) * period_ps
+                                     + pll.reference.delay_ps;
       pll.reference.modulation_hz = tone_hz[k];
       pll.reference.modulation_ps = tone_ps[k];
       cycles(2 + settle_cycles);
