@@ -346,9 +346,19 @@ cover marked *to come* names the pending row that stands for it.
      - The phase at loop start can lie anywhere within the reference period, and pull-in from the worst
        phase takes up to 2.8 us against 1.7 us of margin.
      - high
-     - Division, modulator, e_q delay line and holding register restarted on one reference edge; the
-       lock-time cases swept over the reference period (CR-4).
-     - *To come*: own row ``lock_time_start_phase``.
+     - After a search the divider counts a held word above N, so its edge sweeps to the reference
+       edge while the modulator, the dither and the e_q delay line run on behind it; the loop and the
+       modulator's word start on the edge after the first reading in range with the reference first.
+       No word changes while the divider edge passes a load edge. The lock-time cases sweep the
+       reference over its period (CR-4).
+     - ``tests/test_rtl_sequencer.py`` (eight divider phases at N 24, N 16, 23.5 and 20.37, a 45 ps
+       step, a held word below N that must time out and fail). Logic bench cases ``loop_start_1200_0``
+       to ``loop_start_800_7`` (model, ``benches/logic/logic.sh`` on the tree of commit d0cb2e7): the
+       loop started with the divider edge 1.62 to 2.99 ns behind the reference edge, no word change
+       within 4.69 ns of a load edge, lock at 22.48 to 24.52 us. Model bench, 128 starts over 16
+       reference delays and four oscillator phases at 0.8 and 1.2 GHz (``signoff sim`` at each corner
+       on the tree of commit 53e0eaa, model fitted on schematic block runs): slowest lock 27.38, 28.04
+       and 27.73 us at tt, ss and ff.
    * - RV-18
      - With errors of +0.6, +0.6, -0.6, -0.6 periods the lock detector raises lock, or keeps it, while
        every sample lies beyond half a period.
@@ -364,7 +374,14 @@ cover marked *to come* names the pending row that stands for it.
      - medium
      - Tones scaled under 0.3 period, any assertion fails its case, calibration by the sequencer, the
        over-range time from the tdc bench.
-     - *To come*: own rows ``model_tone_assertion`` and ``bandwidth_after_count``.
+     - ``tests/test_model_bench_fit.py`` (a missing, repeated or garbled assertion count fails, a
+       firing assertion fails a lock run and a tone case, tone amplitudes, the peak error of a known
+       trace, the worst start in both orders, the timer's windows). Model bench at each corner
+       (``signoff sim`` on the tree of commit 53e0eaa, model fitted on schematic block runs): every run
+       printed 0 assertions, tone errors at most 0.21 period, calibration from reset at four starts,
+       over-range time 5.32, 6.51 and 4.28 ns at tt, ss and ff from the tdc timer run. The peaking that
+       these runs read, 3.56, 2.79 and 2.74 dB, misses the specification's 2 dB and is on the pending
+       list.
    * - RV-20
      - agree_pct compares the settling run with itself on another TDC, so the oscillator and divider
        models are never compared with transistors.
@@ -422,7 +439,11 @@ cover marked *to come* names the pending row that stands for it.
      - high
      - Bypass held through the search and counts; bias settling to 0.1% reported; the lock budget held
        with the extracted step.
-     - *To come*: own row ``lock_time_start_phase``.
+     - ``byp`` held until the loop starts (``rtl/sequencer.sv``, reset test and logic bench). Bias bench
+       ``settle_us`` 1.98, 2.56 and 1.62 us at tt, ss and ff (``signoff sim`` on the tree of commit
+       d0cb2e7, schematic), so the 2 us bias wait stays. With a 45 ps TDC step the slowest lock run at
+       ss takes 30.35 us (model bench ``lock_us_step_45ps``), over the budget: own row
+       ``lock_time_45ps_step``.
    * - CR-5
      - Over 5 to 7 cycles after the step an open loop reads 14% and passes.
      - high
