@@ -117,9 +117,9 @@ The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g ro
 
 ## Loop filter
 
-`loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 8/64 (pole at 16.5 MHz) and Kf = 48. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 82600 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.63 MHz) and is computed by a serial divider in 38 cycles.
+`loop_filter` realizes H(z) = K2 (1 - a)/(1 - a z^-1) (Kf + 1/(1 - z^-1)) with a = 8/64 (pole at 16.5 MHz) and Kf = 48. The accumulator includes the current sample and holds its state in DAC codes, clamped to 0 to 1023 so that it does not wind up at a rail. The output is rounded and clamped to the DAC range. K2 is 83000 * 2^20 / Kdco (so K2 Kdco Kf is 2 pi 0.63 MHz) and is computed by a serial divider in 38 cycles.
 
-The earlier a = 23/64 and Kf = 58 put the model's -3 dB point at 0.723, 0.911 and 1.230 MHz for loop-gain errors of -20%, 0 and +25% (`make model-response` with K2 numerator 66200, from the model). The ratio of the outer two, 1.70, is wider than the 1.67 of the limits, so no K2 fits both. The model behaves like a discrete loop with about two reference periods of delay, in which a lower Kf narrows that ratio and a higher pole keeps the peaking at -20% under 2 dB. With the present values that calculation gives 0.757 to 1.239 MHz and at most 1.86 dB. The higher pole passes more of the shaped TDC error above the loop bandwidth, which the jitter budget has to carry.
+The earlier a = 23/64 and Kf = 58 put the model's -3 dB point at 0.723, 0.911 and 1.230 MHz for loop-gain errors of -20%, 0 and +25% (`make model-response` with K2 numerator 66200, from the model). The ratio of the outer two, 1.70, is wider than the 1.67 of the limits, so no K2 fits both. The model behaves like a discrete loop with about two reference periods of delay, in which a lower Kf narrows that ratio and a higher pole keeps the peaking at -20% under 2 dB. With the present values the linear calculation of the loop as built (`python3 benches/model/loop_linear.py` on the working tree, with the code 1.5 reference periods after the edge it measures and the divider edge 1.9 ns after the reference edge, tested in `tests/test_loop_linear.py`) gives 0.769, 0.960 and 1.224 MHz with 1.71, 1.47 and 1.26 dB of peaking for loop-gain errors of -20%, 0 and +25%. The higher pole passes more of the shaped TDC error above the loop bandwidth, which the jitter budget has to carry.
 
 The figures below come from `make model-response`, run on the model around `devspread_top` with its configuration written over APB (default oscillator table, 30 ps TDC, 1.2 GHz, spread off) with K2 numerator 83000. A loop-gain error is made by storing Kdco that much too low. The -3 dB point is interpolated between tones 0.1 MHz apart, so it is good to about 1%, and the -20% point lies within that of the lower limit. Before the model wrapped the top, the same run gave 0.750, 0.952 and 1.243 MHz, because the loop then started a few cycles earlier against the tones. The table comes from commit c9dac57. At commit 8f84bf7, after the carry-save rework of the datapath, the same run gives 0.751, 0.948 and 1.236 MHz with 1.71, 1.47 and 1.34 dB.
 
@@ -128,6 +128,8 @@ The figures below come from `make model-response`, run on the model around `devs
 | -20% | 0.756 MHz | 1.70 dB |
 | 0 | 0.948 MHz | 1.47 dB |
 | +25% | 1.238 MHz | 1.33 dB |
+
+At integer N the cancellation gain's update closes a second path through phi, because sign(e_q) then averages -1/2 and a change of g moves phi by the TDC target times dg/g. With that path the linear calculation gives 3.63 dB at the tt TDC step of 24.9 ps, and the model bench reads 3.38 to 3.56 dB for integer_1200 at tt (`signoff sim signoff/devspread.toml model --corner tt`, working tree, model fitted on schematic block runs). No pole, zero or K2 removes that path, as described in the failure note on loop peaking through the gain update.
 
 The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are formed ahead in two register stages each. The target term comes from the modulator's current error, which is the e_q of the row two cycles later, and the reading's flags choose between it, zero and the over-range value of 4 periods. After the reading, only the fine step and the wrap flag are still to come: the coefficient and its multiples by 30 and 960 are registered, the count step's product is formed during the decode, and the output uses the same three multiples of (Kf + 1) times the coefficient, so each sum is one carry-save tree ending in one carry-propagate adder. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
 
