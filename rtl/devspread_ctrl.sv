@@ -71,7 +71,8 @@ module devspread_ctrl (
   logic signed [10:0] code;
   logic        code_valid, sign_seen, over_seen;
 
-  logic signed [27:0] error, error_next;
+  logic signed [27:0] error;
+  logic signed [31:0] target_next;
   logic signed [31:0] error_used;
   logic signed [23:0] phi;
   logic signed [5:0]  count_step, fine_step;
@@ -95,8 +96,8 @@ module devspread_ctrl (
   end
   assign lor = lor_stages[1];
 
-  // configuration held from START. N and spread are taken straight from the inputs in START,
-  // so that the first modulus after reset already follows N.
+  // configuration held from START. In START N is taken straight from the input, so that the
+  // divisions and the modulator's N register load it at the edge that ends START.
   logic        taking_config, divide_load, gain_load, calibration_done, hold_modulus;
   logic        run_decode, run_cancel, run_filter, run_lock;
   logic [28:0] held_n;
@@ -104,9 +105,7 @@ module devspread_ctrl (
   logic [9:0]  held_lock_cycles;
   logic [15:0] held_c0;
   logic [28:0] n_used;
-  logic        spread_used;
-  assign n_used      = taking_config ? n_target : held_n;
-  assign spread_used = taking_config ? spread_enable : held_spread;
+  assign n_used = taking_config ? n_target : held_n;
 
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -223,13 +222,17 @@ module devspread_ctrl (
     .quarter(triangle_quarter), .at_top
   );
 
-  // excitation near integer N
+  // excitation near integer N, from the held configuration through a flop, so that like N it
+  // reaches the modulator from a register
   logic excite;
-  assign excite = !spread_used && (n_used[23:16] == 8'h00 || n_used[23:16] == 8'hff);
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) excite <= 1'b0;
+    else          excite <= !held_spread && (held_n[23:16] == 8'h00 || held_n[23:16] == 8'hff);
+  end
 
   mash2 modulator (
     .clk(ref_clk), .rst_n(reset_n),
-    .n_value, .excite, .hold(hold_modulus), .modulus, .error, .error_next
+    .n_value, .excite, .hold(hold_modulus), .c0(held_c0), .modulus, .error, .target_next
   );
 
   tdc_decode decoder (
@@ -242,7 +245,7 @@ module devspread_ctrl (
     .clk(ref_clk), .rst_n(reset_n),
     .load(gain_load), .preset_settled(cal_stored && cal_gain_settled), .run(run_cancel),
     .gain_preset(taking_config ? cal_gain : gain_calibrated), .c0(held_c0),
-    .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error, .error_next,
+    .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error, .target_next,
     .phi, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled
   );
 

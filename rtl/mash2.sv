@@ -4,9 +4,10 @@ module mash2 (
   input  logic [28:0]        n_value,
   input  logic               excite,
   input  logic               hold,
+  input  logic [15:0]        c0,
   output logic [4:0]         modulus,
   output logic signed [27:0] error,
-  output logic signed [27:0] error_next
+  output logic signed [31:0] target_next
 );
 
   logic [23:0]       acc1, acc2;
@@ -80,16 +81,16 @@ module mash2 (
   assign error = $signed({3'b000, carry2, 24'd0}) - $signed({4'b0000, acc1})
                + $signed({{2{excite_sum[1]}}, excite_sum, 24'd0});
 
-  // the same after the coming edge, so that a product of it can be registered a cycle early
+  // the target c0 + e_q after the coming edge, so that the filter's product of it can be
+  // registered a cycle early. Written as (carry1 + carry2 + excite sum) 2^24 plus the rest,
+  // c0 - acc1 - N - dither, the held c0 is one more row of a sum of registers, and after the
+  // carry chain of the three-input sum only the top eight bits are added.
   logic signed [1:0] excite_sum_next;
-  assign excite_sum_next = excite_sum + extra;
-  // the negated fraction comes from the same three inputs as the first stage, so that it
-  // does not wait for that stage's carry chain
-  logic [23:0]       fraction_negated;
+  logic [31:0]       rest;
   logic signed [3:0] whole_next;
-  assign fraction_negated = ~acc1 + ~n_value[23:0] + (dither ? 24'd1 : 24'd2);
-  assign whole_next       = $signed({3'b000, carry2_next}) + 4'(excite_sum_next)
-                          - $signed({3'b000, |fraction_negated});
-  assign error_next       = {whole_next, fraction_negated};
+  assign excite_sum_next = excite_sum + extra;
+  assign rest            = {4'd0, c0, 12'd0} + ~{8'd0, acc1} + ~{8'd0, n_value[23:0]} + (dither ? 32'd1 : 32'd2);
+  assign whole_next      = $signed({2'b00, both[25:24]}) + 4'(excite_sum_next);
+  assign target_next     = {rest[31:24] + {{4{whole_next[3]}}, whole_next}, rest[23:0]};
 
 endmodule

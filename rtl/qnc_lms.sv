@@ -17,7 +17,7 @@ module qnc_lms #(
   input  logic               over_seen,
   input  logic               settled,
   input  logic signed [27:0] error,
-  input  logic signed [27:0] error_next,
+  input  logic signed [31:0] target_next,
   output logic signed [23:0] phi,
   output logic [1:0]         target_kind,
   output logic signed [31:0] target_ahead,
@@ -79,25 +79,27 @@ module qnc_lms #(
   (* keep *) always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) reciprocal_newton <= 24'd1 << 20; else if (reciprocal_write) reciprocal_newton <= reciprocal_next;
 
-  // a discarded reading counts as zero and an over-range one as 4 periods
-  logic signed [31:0] target, target_used;
-  assign target       = 32'(error_d2) + $signed({4'd0, c0, 12'd0});
-  // registered from the modulator's next error, so it holds the current error's target and
+  // registered from the modulator's next target, so it holds the current error's target and
   // the filter's product of it starts at a register
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) target_ahead <= '0;
-    else        target_ahead <= 32'(error_next) + $signed({4'd0, c0, 12'd0});
+    else        target_ahead <= target_next;
   end
 
+  // a discarded reading counts as zero and an over-range one as 4 periods. The held c0 is a row of
+  // the phase's sum of its own, so no addition comes ahead of the sum.
+  logic signed [31:0] error_row, c0_row;
   always_comb begin
+    c0_row = '0;
     if (code_valid) begin
-      target_used = target;
+      error_row   = 32'(error_d2);
+      c0_row      = {4'd0, c0, 12'd0};
       target_kind = 2'd0;
     end else if (over_seen && run) begin
-      target_used = sign_seen ? -OVER_PHI : OVER_PHI;
+      error_row   = sign_seen ? -OVER_PHI : OVER_PHI;
       target_kind = sign_seen ? 2'd2 : 2'd3;
     end else begin
-      target_used = '0;
+      error_row   = '0;
       target_kind = 2'd1;
     end
   end
@@ -116,7 +118,8 @@ module qnc_lms #(
   end
 
   // the code's parts times 1/g in one carry-save sum, with the fine step and the wrap as the
-  // last rows. each inverted row takes its +1 in a free low bit of another row.
+  // last rows. each inverted row takes its +1 in a free low bit of another row, the error's and
+  // c0's together as 2 in the third count row.
   typedef logic [31:0] row_t;
 
   function automatic logic [63:0] compress(input row_t a, input row_t b, input row_t c);
@@ -133,23 +136,24 @@ module qnc_lms #(
 
   logic [191:0] count_rows, fine_rows;
   row_t         wrap_row;
-  assign count_rows = product_rows(count_step, reciprocal_30) | (192'd1 << 64);
+  assign count_rows = product_rows(count_step, reciprocal_30) | (192'd2 << 64);
   assign fine_rows  = product_rows(fine_step, {8'd0, reciprocal_phase}) | (192'(wrapped && !sign_seen) << 64);
   assign wrap_row = !wrapped ? '0 : sign_seen ? reciprocal_960 : ~reciprocal_960;
 
-  logic [63:0] a, b, c, d, e, f, g, h, i, j, k, m;
+  logic [63:0] a, b, c, d, e, f, g, h, i, j, k, m, n;
   always_comb begin
     a = compress(count_rows[31:0], count_rows[63:32], count_rows[95:64]);
     b = compress(count_rows[127:96], count_rows[159:128], count_rows[191:160]);
     c = compress(a[31:0], a[63:32], b[31:0]);
-    d = compress(b[63:32], ~target_used, c[31:0]);
+    d = compress(b[63:32], ~error_row, ~c0_row);
     e = compress(fine_rows[31:0], fine_rows[63:32], fine_rows[95:64]);
     f = compress(fine_rows[127:96], fine_rows[159:128], fine_rows[191:160]);
-    g = compress(c[63:32], d[31:0], d[63:32]);
+    g = compress(c[31:0], c[63:32], d[31:0]);
+    n = compress(g[31:0], g[63:32], d[63:32]);
     h = compress(e[31:0], e[63:32], f[31:0]);
-    i = compress(f[63:32], wrap_row, g[31:0]);
+    i = compress(f[63:32], wrap_row, n[31:0]);
     j = compress(h[31:0], h[63:32], i[31:0]);
-    k = compress(i[63:32], g[63:32], j[31:0]);
+    k = compress(i[63:32], n[63:32], j[31:0]);
     m = compress(j[63:32], k[31:0], k[63:32]);
   end
 
@@ -202,7 +206,8 @@ module qnc_lms #(
   assign window_below = $signed({3'd0, window_start}) - $signed({3'd0, gain}) + $signed({3'd0, window_limit}) - 27'sd1;
 
   logic small_phi;
-  assign small_phi = (phi_full < (32'sd1 <<< 24)) && (phi_full > -(32'sd1 <<< 24));
+  // |phi| under one period from the top bits alone
+  assign small_phi = phi_full[31:24] == 8'h00 || (phi_full[31:24] == 8'hff && phi_full[23:0] != 0);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -79,13 +79,28 @@ module sequencer #(
     endcase
   end
 
-  // target counts: 2N in 32 cycles, 4N in 64, 16N in 256
+  // target counts: 2N in 32 cycles, 4N in 64, 16N in 256. They take N from a flop, a cycle
+  // after START, because the configuration flag's mux otherwise started their slowest path.
+  logic [28:0] n_counted;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) n_counted <= '0;
+    else        n_counted <= n_target;
+  end
+
   logic        too_fast;
   logic [32:0] distance;
   logic signed [33:0] distance_signed;
-  assign too_fast        = {count_final, 23'd0} > {5'd0, n_target};
-  assign distance_signed = $signed({1'b0, count_final, 22'd0}) - $signed({5'd0, n_target});
+  assign too_fast        = {count_final, 23'd0} > {5'd0, n_counted};
+  assign distance_signed = $signed({1'b0, count_final, 22'd0}) - $signed({5'd0, n_counted});
   assign distance        = distance_signed[33] ? 33'(-distance_signed) : 33'(distance_signed);
+
+  // |distance| >= kept as two sums of the count, N and the kept distance, without the magnitude
+  logic signed [34:0] above_kept, below_kept;
+  logic               farther;
+  assign above_kept = $signed({2'b00, count_final, 22'd0}) - $signed({6'd0, n_counted}) - $signed({2'b00, distance_kept});
+  assign below_kept = $signed({2'b00, count_final, 22'd0}) - $signed({6'd0, n_counted}) + $signed({2'b00, distance_kept})
+                    - 35'sd1;
+  assign farther    = !above_kept[34] || below_kept[34];
 
   // chord slope and the linear estimate of the code
   logic signed [11:0] slope;
@@ -94,7 +109,7 @@ module sequencer #(
   logic               target_below;
   logic [30:0]        kdco_product;
   assign slope           = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-  assign below_low       = $signed({3'd0, n_target[28:12]}) - $signed({1'b0, count_low, 8'd0});
+  assign below_low       = $signed({3'd0, n_counted[28:12]}) - $signed({1'b0, count_low, 8'd0});
   assign below_magnitude = below_low[19] ? 20'(-below_low) : 20'(below_low);
   assign kdco_product    = 31'(slope[10:0]) * 31'(KDCO_SCALE);
 
@@ -296,7 +311,7 @@ module sequencer #(
                 band          <= band + 4'd1;
               end
               3'd5: begin
-                if (distance >= distance_kept) band <= band - 4'd1;
+                if (farther) band <= band - 4'd1;
                 code <= 10'd128;
               end
               3'd6: begin

@@ -50,6 +50,17 @@ module tdc_decode (
     end
   end
 
+  // the step choices load the sign and the valid flag 180 times, so they take copies of their
+  // own. Each copy has its own kept process, since Yosys merges identical flops otherwise.
+  logic sign_choice, over_choice, base_choice, valid_choice;
+  (* keep *) always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) sign_choice <= 1'b0; else sign_choice <= sign;
+  (* keep *) always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) over_choice <= 1'b0; else over_choice <= over;
+  (* keep *) always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) base_choice <= 1'b0; else base_choice <= enable;
+  assign valid_choice = base_choice & ~over_choice;
+
   function automatic int wrap(input int stage);
     return (stage + 2 * STAGES) % STAGES;
   endfunction
@@ -66,40 +77,17 @@ module tdc_decode (
     end
   end
 
-  // a misread stage adds two neighbouring candidates. the isolated one is then the
-  // edge, and a run of three has the edge in its middle.
-  function automatic logic [14:0] lowest(input logic [14:0] bits);
-    logic [14:0] seen;
-    for (int i = 0; i < STAGES; i++) seen[i] = |(bits & ((15'd1 << i) - 15'd1));
-    return bits & ~seen;
-  endfunction
-
-  logic [14:0] chosen, lowest_middle, lowest_isolated, lowest_candidate;
-  assign lowest_middle    = lowest(middle);
-  assign lowest_isolated  = lowest(isolated);
-  assign lowest_candidate = lowest(candidate);
-  always_comb begin
-    if (|middle)        chosen = lowest_middle;
-    else if (|isolated) chosen = lowest_isolated;
-    else                chosen = lowest_candidate;
-  end
-
   // s0 of the clean state is inferred from three stages opposite the edge, so that
   // one misread stage moves the phase by one step at most.
   logic [14:0] first_half;
-  logic [14:0] phase_bits [5];
   always_comb begin
     logic level;
-    logic [4:0] value;
     for (int i = 0; i < STAGES; i++) begin
       level = (state_q[wrap(i + 6)] & ~state_q[wrap(i + 7)])
             | (state_q[wrap(i + 6)] & state_q[wrap(i + 8)])
             | (~state_q[wrap(i + 7)] & state_q[wrap(i + 8)]);
       first_half[i] = level ^ ((i != 0) && (i % 2 == 0));
-      value = 5'(wrap(i - 1) + (first_half[i] ? 0 : STAGES));
-      for (int b = 0; b < 5; b++) phase_bits[b][i] = chosen[i] & value[b];
     end
-    for (int b = 0; b < 5; b++) ring_phase[b] = |phase_bits[b];
   end
 
   // phase and its increase since the last reading, both ways round
@@ -127,33 +115,64 @@ module tdc_decode (
   assign count_step = !valid ? 6'sd0 : sign_q ? count_up : count_down;
 
   // the fine step and the wrap are formed for every candidate stage and both halves from
-  // registers, so that the decode only selects them. exactly one stage is chosen, because an
-  // odd ring always holds at least one candidate.
+  // registers, so that the decode only selects them. an odd ring always holds at least one
+  // candidate, so one stage is always chosen.
   logic signed [5:0] fine_choice [STAGES][2];
   logic              below_choice [STAGES][2];
   always_comb begin
-    logic signed [5:0] difference;
+    logic signed [5:0] up, down;
     for (int i = 0; i < STAGES; i++) begin
       for (int h = 0; h < 2; h++) begin
-        difference         = 6'(wrap(i - 1) + h * STAGES) - $signed({1'b0, fine_before});
-        fine_choice[i][h]  = !valid ? 6'sd0 : sign_q ? difference : -difference;
+        up                 = 6'(wrap(i - 1) + h * STAGES) - $signed({1'b0, fine_before});
+        down               = $signed({1'b0, fine_before}) - 6'(wrap(i - 1) + h * STAGES);
+        fine_choice[i][h]  = !valid_choice ? 6'sd0 : sign_choice ? up : down;
         below_choice[i][h] = 5'(wrap(i - 1) + h * STAGES) < fine_before;
       end
     end
   end
 
-  logic signed [5:0] fine_selected;
-  logic              fine_below;
+  // a misread stage adds two neighbouring candidates. the isolated one is then the edge, and a
+  // run of three has the edge in its middle. For each kind the lowest marked stage is found by a
+  // tree of selections four deep, and the kind is chosen last.
+  logic [11:0] choice [STAGES];
   always_comb begin
-    fine_selected = '0;
-    fine_below    = 1'b0;
     for (int i = 0; i < STAGES; i++) begin
-      fine_selected = fine_selected | ({6{chosen[i]}} & (first_half[i] ? fine_choice[i][0] : fine_choice[i][1]));
-      fine_below    = fine_below | (chosen[i] & (first_half[i] ? below_choice[i][0] : below_choice[i][1]));
+      choice[i] = first_half[i] ? {5'(wrap(i - 1)), below_choice[i][0], fine_choice[i][0]}
+                                : {5'(wrap(i - 1) + STAGES), below_choice[i][1], fine_choice[i][1]};
     end
   end
-  assign fine_step = fine_selected;
-  assign wrapped   = valid && (count_q < count_before || (count_q == count_before && fine_below));
+
+  logic [11:0] picked_kind [3];
+  logic        marked_kind [3];
+  always_comb begin
+    logic [14:0] marked;
+    logic [11:0] value [16];
+    logic        any [16];
+    for (int kind = 0; kind < 3; kind++) begin
+      marked = (kind == 0) ? middle : (kind == 1) ? isolated : candidate;
+      for (int i = 0; i < STAGES; i++) begin
+        any[i]   = marked[i];
+        value[i] = choice[i];
+      end
+      any[15]   = 1'b0;
+      value[15] = '0;
+      for (int width = 1; width < 16; width *= 2) begin
+        for (int i = 0; i < 16; i += 2 * width) begin
+          value[i] = any[i] ? value[i] : value[i + width];
+          any[i]   = any[i] | any[i + width];
+        end
+      end
+      picked_kind[kind] = value[0];
+      marked_kind[kind] = any[0];
+    end
+  end
+
+  logic [11:0] picked;
+  assign picked     = marked_kind[0] ? picked_kind[0] : marked_kind[1] ? picked_kind[1] : picked_kind[2];
+  assign ring_phase = picked[11:7];
+
+  assign fine_step = picked[5:0];
+  assign wrapped   = valid && (count_q < count_before || (count_q == count_before && picked[6]));
 
   // an over-range reading is only a base
   assign valid     = have_base & ~over_q;

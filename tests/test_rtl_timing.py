@@ -94,3 +94,50 @@ def test_missing_source_or_library_fails(tmp_path, design):
     # the flow holds the ABC script, so without it there is no figure at all
     result, figures = run(tmp_path, [design], environment={"FLOW_HOME": str(tmp_path / "noflow")})
     assert result.returncode != 0 and "setup_slack_ns" not in figures and "repaired_setup_slack_ns" not in figures
+
+
+# the configuration flag's combinational cone, cut at every flop, against the modulator's nets
+RTL = sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "devspread_top.sv")
+FLOPS = "$aldff,$aldffe,$adff,$adffe,$dff,$dffe"
+
+
+def flag_cone(tmp_path, sources):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    lists = {name: tmp_path / f"{name}.txt" for name in ("flag", "modulator", "reached")}
+    script = (f"read_slang --top devspread_ctrl {' '.join(str(s) for s in sources)}; hierarchy -check -top devspread_ctrl; "
+              "proc; flatten; opt_clean; "
+              f"tee -q -o {lists['flag']} select -list w:*taking_config; "
+              f"tee -q -o {lists['modulator']} select -list w:modulator.*; "
+              f"tee -q -o {lists['reached']} select -list w:*taking_config %co*:-{FLOPS} w:modulator.* %i")
+    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, TMPDIR="/tmp"))
+    found = {name: path.read_text().split() if path.exists() else [] for name, path in lists.items()}
+    return result, found
+
+
+def test_modulator_starts_from_flops(tmp_path):
+    result, found = flag_cone(tmp_path, RTL)
+    assert result.returncode == 0, result.stderr
+    assert found["flag"] and len(found["modulator"]) > 10
+    assert found["reached"] == []
+
+
+def test_flag_cone_finds_a_combinational_n(tmp_path):
+    # the modulator fed from the selected N instead of the triangle's register
+    sources = []
+    for source in RTL:
+        text = source.read_text()
+        if source.name == "devspread_ctrl.sv":
+            assert text.count(".n_value, .excite, .hold(hold_modulus)") == 1
+            text = text.replace(".n_value, .excite, .hold(hold_modulus)", ".n_value(n_used), .excite, .hold(hold_modulus)")
+        (tmp_path / source.name).write_text(text)
+        sources.append(tmp_path / source.name)
+    result, found = flag_cone(tmp_path, sources)
+    assert result.returncode == 0, result.stderr
+    assert "devspread_ctrl/modulator.sum1" in found["reached"] and "devspread_ctrl/modulator.target_next" in found["reached"]
+
+
+def test_flag_cone_fails_without_a_source(tmp_path):
+    result, found = flag_cone(tmp_path, [s for s in RTL if s.name != "mash2.sv"])
+    assert result.returncode != 0 and found["reached"] == []

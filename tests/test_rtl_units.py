@@ -196,10 +196,10 @@ def mash_rows(n, cycles, excite=0):
     return [(int(round(n * FRACTION)), excite)] * cycles
 
 
-@pytest.mark.parametrize("n, excite", [(22.3141, 0), (24.0, 1)])
-def test_mash_next_error_is_the_error_a_cycle_later(n, excite):
-    response = run_bench("mash", mash_rows(n, 300, excite=excite), f"next_{excite}")
-    assert [r[2] for r in response[:-1]] == [r[1] for r in response[1:]]
+@pytest.mark.parametrize("n, excite, c0", [(22.3141, 0, 0), (24.0, 1, 0), (22.3141, 0, 10240), (24.0, 1, 9830)])
+def test_mash_next_target_is_the_error_a_cycle_later_plus_c0(n, excite, c0):
+    response = run_bench("mash", mash_rows(n, 300, excite=excite), f"next_{excite}_{c0}", [f"+c0={c0}"])
+    assert [r[2] - c0 * 4096 for r in response[:-1]] == [r[1] for r in response[1:]]
     assert len({r[1] for r in response}) > 3
 
 

@@ -185,10 +185,11 @@ module rtl_tb_loop;
                              dac_code, modulus, $itor(debug_gain) / 65536.0, lock, lol);
     f_now = 1.0e12 / period;
     if (lock && lock_cycle < 0) lock_cycle = row;
-    // the reset value 16 stands until the synchroniser releases the logic, three falling edges after rst_n
+    // the reset value 16 stands until the synchroniser releases the logic, three falling edges after
+    // rst_n, and one edge more while the modulator's N register takes the configured N
     if (rst_n) released = released + 1;
-    if (released > 3 && modulus < modulus_low) modulus_low = modulus;
-    if (released > 3 && modulus > modulus_high) modulus_high = modulus;
+    if (released > 4 && modulus < modulus_low) modulus_low = modulus;
+    if (released > 4 && modulus > modulus_high) modulus_high = modulus;
     if (lock_cycle >= 0 && lol && stop_ref == 0) lol_after_lock = lol_after_lock + 1;
     if (returned_row > 0 && dropped == 1 && lock && relock_row < 0) relock_row = row;
     if (lock_cycle >= 0 && (dac_code == 0 || dac_code == 1023)) rail_after_lock = rail_after_lock + 1;

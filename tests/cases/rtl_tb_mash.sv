@@ -6,9 +6,13 @@ module rtl_tb_mash;
   logic [28:0] n_value = '0;
   logic        excite = 1'b0;
   logic [4:0]  modulus;
-  logic signed [27:0] error, error_next;
+  logic signed [27:0] error;
+  logic signed [31:0] target_next;
 
-  mash2 dut (.clk, .rst_n, .n_value, .excite, .hold(1'b0), .modulus, .error, .error_next);
+  logic [15:0] c0;
+  initial if (!$value$plusargs("c0=%d", c0)) c0 = '0;
+
+  mash2 dut (.clk, .rst_n, .n_value, .excite, .hold(1'b0), .c0, .modulus, .error, .target_next);
 
   integer stimulus, response, fields, n_in, excite_in;
   initial begin
@@ -23,7 +27,7 @@ module rtl_tb_mash;
       n_value = 29'(n_in);
       excite  = 1'(excite_in);
       #5 clk = 1'b0;
-      #1 $fwrite(response, "%0d %0d %0d\n", modulus, error, error_next);
+      #1 $fwrite(response, "%0d %0d %0d\n", modulus, error, target_next);
       #4 clk = 1'b1;
     end
     $fclose(response);

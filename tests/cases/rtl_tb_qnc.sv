@@ -22,7 +22,7 @@ module rtl_tb_qnc;
   initial if (!$value$plusargs("preset_settled=%d", preset_settled)) preset_settled = 1'b0;
 
   qnc_lms dut (.clk, .rst_n, .load, .preset_settled, .run, .gain_preset, .c0, .count_step, .fine_step, .wrapped(1'b0),
-               .code_valid, .sign_seen, .over_seen, .settled, .error, .error_next(28'sd0), .phi, .error_used, .gain, .gain_settled);
+               .code_valid, .sign_seen, .over_seen, .settled, .error, .target_next(32'sd0), .phi, .error_used, .gain, .gain_settled);
 
   // phi is sampled before the edge that consumes it, the gain after
   integer stimulus, response, fields;

@@ -45,10 +45,11 @@ module rtl_tb_sequencer;
 
   // the modulator's copy without the hold, whose error and word the device's must follow
   logic [4:0]  free_modulus;
-  logic signed [27:0] free_error, free_error_next;
+  logic signed [27:0] free_error;
+  logic signed [31:0] free_target_next;
   mash2 free_modulator (
-    .clk(ref_clk), .rst_n(dut.reset_n), .n_value(dut.n_value), .excite(dut.excite), .hold(1'b0),
-    .modulus(free_modulus), .error(free_error), .error_next(free_error_next)
+    .clk(ref_clk), .rst_n(dut.reset_n), .n_value(dut.n_value), .excite(dut.excite), .hold(1'b0), .c0(dut.held_c0),
+    .modulus(free_modulus), .error(free_error), .target_next(free_target_next)
   );
 
   always #10 ref_clk = ~ref_clk;
@@ -113,7 +114,7 @@ module rtl_tb_sequencer;
   // the device's error against the free copy on every edge, and its word once the loop runs
   always @(negedge ref_clk) if (rst_n) begin
     #2;
-    if (dut.error !== free_error || dut.error_next !== free_error_next) error_mismatches++;
+    if (dut.error !== free_error || dut.target_next !== free_target_next) error_mismatches++;
     if (running && modulus !== free_modulus) word_mismatches++;
     if (held_now) begin
       if (modulus < held_low) held_low = modulus;

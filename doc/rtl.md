@@ -34,7 +34,7 @@ From the release of `rst_n`, the search starts after the bias wait and both quot
 
 The registers' default bias wait stays at 100 cycles (2 us). With `byp` held, the bias bench's settling figure (`settle_us`, the DAC current at code 0 within 0.1% of its final value after a 10 ns supply ramp) reads 1.98, 2.56 and 1.62 us at tt, ss and ff (`signoff sim signoff/devspread.toml bias --corner` at each corner, working tree, schematic). At ss the current is still 6.7% low 1.5 us after the supply and within 1% only after 1.97 us (the same deck with the current written out, outside signoff), and the first band count starts when the wait ends, so a shorter wait would search the bands on a current several percent low. Because `byp` now stays high through the search, the current is within 0.1% before the neighbour comparison and the gain counts begin, 2.9 and 5.6 us after the wait.
 
-The sequencer's mode flags leave from flops that are set from the next state. `running` has four copies, one each for the decoder, the canceller, the filter and the lock detector, and `taking_config`, which selects N and spread in START, has its own flop, so no state decode fans out into the datapath.
+The sequencer's mode flags leave from flops that are set from the next state. `running` has four copies, one each for the decoder, the canceller, the filter and the lock detector, and `taking_config`, which selects N in START, has its own flop, so no state decode fans out into the datapath. The selected N reaches the divisions and the triangle's N register, but no logic of the modulator.
 
 ## Loop start
 
@@ -153,6 +153,8 @@ When spread is off and the fraction of N lies within 1/256 of an integer, the se
 
 `spread_triangle` lowers N by step = N/160000 per cycle for 800 cycles and raises it by the same amount for 800 cycles, a depth of 0.5% of N (step rounded to 24 fraction bits). It starts at the top of the triangle when the loop starts and is held at N otherwise.
 
+The modulator takes N and the excitation flag from registers. The triangle's output register holds N less the offset. While the triangle is held it takes the selected N one edge late, so in START the modulator still runs on the previous N, and after reset the modulus keeps its reset value 16 for one edge more. While the triangle runs the register moves by the step at the same edges as the offset did, so the ramp, its quarters, the slope feed and the restart at the top keep their timing, and e_q, which the modulator forms from its own accumulators, still describes its words against the N it used. The excitation flag follows the held N and spread through a flop. `mash2` also forms the next target, c0 + e_q after the coming edge, with the held c0 as one row of a sum of registers, so no addition of c0 follows the modulator's carry chain (see the loop logic timing document).
+
 ## Lock detection
 
 Lock is set after `lock_cycles` consecutive cycles in which the 16-cycle mean of phi is within +/-0.25 output period, the gain is settled and the DAC code is off both rails. The integrator centres the mean phase for any gain, and a loop at a rail slips slowly enough to look settled, so the mean alone is not enough (the design review, RV-9). Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023. The row of an over-range reading held in lock counts as beyond but is left out of the mean, as described under Over-range readings.
@@ -183,7 +185,7 @@ The logic has not been through the project's OpenROAD flow. The earlier results 
 | commit c9dac57 | same | unplaced, buffered and sized by OpenROAD | -17.3 ns | ring state (`decoder.state_q[14]`) to the accumulator (`filter.integral[0]`) |
 | commit 8f84bf7 | `make logic-timing`, the flow's ABC speed script | none, unsized / unplaced repair | -2.01 / -1.88 ns | configuration flag to `canceller.target_ahead[27]` |
 
-Before the code was split into parts, the path after the reading took about 30 ns at the slow corner, against 20 ns. Mapped to generic gates with Han-Carlson adders, it was 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). The count step's product is now formed beside the ring decode, and the priority in the decode is a prefix OR, so after the decode only a 6-bit fine step is multiplied and summed in one carry-save tree per result. Adding latency instead is not open: half a period more widens the spread of the -3 dB point over the gain tolerance beyond the limits (see Loop filter).
+Before the code was split into parts, the path after the reading took about 30 ns at the slow corner, against 20 ns. Mapped to generic gates with Han-Carlson adders, it was 116 two-input gates deep (decode 54, multiplier 31, sum 25, clamp 6). The count step's product is now formed beside the ring decode, and the lowest candidate of each kind is found by a tree of selections, so after the decode only a 6-bit fine step is multiplied and summed in one carry-save tree per result. Adding latency instead is not open: half a period more widens the spread of the -3 dB point over the gain tolerance beyond the limits (see Loop filter).
 
 ## Top module
 
@@ -268,11 +270,11 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 
 | Test | Checks |
 |---|---|
-| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup, an over-range reading of either sign entering as 4 periods when not held (a code step of about 60 in its direction), three held over-range readings leaving the code and the state unchanged and the rest following H(z) without them. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail, a skipped over-range row keeping lock and the mean (an unskipped one clears the mean for 16 cycles), loss after four skipped rows and not after three. TDC target conversion, as in the peripheral logic document. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
+| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, the next target equal to the next error plus c0 (0, 2.5 and 2.4 periods), high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup, an over-range reading of either sign entering as 4 periods when not held (a code step of about 60 in its direction), three held over-range readings leaving the code and the state unchanged and the rest following H(z) without them. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail, a skipped over-range row keeping lock and the mean (an unskipped one clears the mean for 16 cycles), loss after four skipped rows and not after three. TDC target conversion, as in the peripheral logic document. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
 | test_rtl_loop.py | Twelve loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. In one, an over-range reading forced 300 cycles after lock leaves the DAC code unchanged and lock set, and one forced in pull-in moves the code by 40 to 75 codes (57 with the bench's Kdco), which fails with the hold tied low. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself. The logic bench's load-edge check (`benches/logic/logic_load_check.sv`, driven by `tests/cases/rtl_tb_load_check.sv`) flags a word change 0.7 ns before or after a rising divider edge but not 1.5 ns away, ignores a falling edge and flags an unknown word |
 | test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
 | test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB), a divider that counts the word present at each rising edge and the project's TDC model: at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, both quotients ready at falling edge 874 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped. The loop start at N 24 from eight divider phases across the reference period, at N 16, 23.5 and 20.37, and with a 45 ps step and a 4 ns over-range time: the held word (whole part of N plus one, or plus two from a fraction of 0.75, limited to 31) through the sweep and for 31.9, the loop started within one sweep on a reading in range with the reference first, a window of at most three sweep steps, no word change within 1 ns of a rising divider edge, and the modulator's error and its later words equal to those of a copy without the hold. A copy whose held word lies one period below N, made in the test, times out in ALIGN and fails those checks |
-| test_rtl_timing.py | `benches/logic/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure |
+| test_rtl_timing.py | `benches/logic/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure. On `devspread_ctrl`, no combinational path from the configuration flag into the modulator, found when the modulator is fed from the selected N and failing without a source |
 | test_rtl_cosim.py | `make cosim` (into the folder named by `BUILD`), the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
 The loop cases run 2000 cycles (2400 with spread) from reset with a 20-cycle bias wait, the stored code 10 LSB below the locking code and a lock count of 64. The checks are lock before cycle 1500, no loss of lock or rail after it, the rms cancelled error (reading less e_q times the output period) under one TDC step over the last 512 cycles, phi under 0.1 period rms, g within 5% of the true value and, with spread, a frequency depth of 0.45 to 0.55%. The figures below come from that behavioural bench, not from the model or from transistors.
