@@ -14,6 +14,6 @@ model-response: $(MODEL_BUILD)/logic/logic_bench.vvp
 	$(PYTHON) benches/logic/logic_response.py --lock-us 15 --gain-error 0 $< $(MODEL_BUILD)/response
 	$(PYTHON) benches/logic/logic_response.py --lock-us 15 --gain-error 0.25 $< $(MODEL_BUILD)/response
 
-$(MODEL_BUILD)/logic/logic_bench.vvp: $(wildcard model/*.sv rtl/*.sv) benches/logic/logic_bench.sv
+$(MODEL_BUILD)/logic/logic_bench.vvp: $(wildcard model/*.sv rtl/*.sv) benches/logic/logic_bench.sv benches/logic/logic_load_check.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s logic_bench model/*.sv rtl/*.sv benches/logic/logic_bench.sv
+	iverilog -g2012 -o $@ -s logic_bench model/*.sv rtl/*.sv benches/logic/logic_bench.sv benches/logic/logic_load_check.sv
