@@ -124,14 +124,14 @@ module devspread_ctrl (
   // a restart waits for the triangle's top, so spread is never switched off below N
   logic [9:0]  preset_code;
   logic [23:0] kdco_measured, gain_calibrated;
-  logic        divide_ready;
+  logic        divide_ready, gain_measured;
   assign divide_ready = k2_ready && feed_ready;
 
   sequencer start_sequence (
     .clk(ref_clk), .rst_n(reset_n), .restart, .restart_allowed(!spread_active || at_top), .lor,
     .cal_stored, .n_target(n_used), .cal_band, .cal_code, .bias_wait_cycles,
-    .mon_increment, .divide_ready, .reading_sign(sign_seen), .reading_over(over_seen),
-    .band, .code(preset_code), .kdco(kdco_measured), .gain_preset(gain_calibrated), .byp, .cal_fail, .hold_modulus,
+    .mon_increment, .divide_ready, .reading_sign(sign_seen), .reading_over(over_seen), .reading_code(code),
+    .band, .code(preset_code), .kdco(kdco_measured), .gain_preset(gain_calibrated), .gain_measured, .byp, .cal_fail, .hold_modulus,
     .taking_config, .divide_load, .gain_load, .calibration_done,
     .running, .run_decode, .run_cancel, .run_filter, .run_lock
   );
@@ -243,7 +243,7 @@ module devspread_ctrl (
 
   qnc_lms canceller (
     .clk(ref_clk), .rst_n(reset_n),
-    .load(gain_load), .preset_settled(cal_stored && cal_gain_settled), .run(run_cancel),
+    .load(gain_load), .preset_settled(cal_stored && cal_gain_settled || gain_measured), .run(run_cancel),
     .gain_preset(taking_config ? cal_gain : gain_calibrated), .c0(held_c0),
     .count_step, .fine_step, .wrapped, .code_valid, .sign_seen, .over_seen, .settled, .error, .target_next,
     .phi, .target_kind, .target_ahead, .reciprocal, .error_used, .gain, .gain_settled

@@ -165,6 +165,7 @@ module qnc_lms #(
   // correlates with the excitation sequence
   // g rounded down to a power of two, so the step is 0.5 to 1 times 2^-6 g phi
   logic signed [11:0] phi_row;
+  logic signed [31:0] phi_mean;
   logic               error_negative, error_zero, row_used;
   logic [2:0]         octave;
   logic signed [36:0] residual;
@@ -217,6 +218,7 @@ module qnc_lms #(
       product_low    <= '0;
       product_high   <= '0;
       phi_row        <= '0;
+      phi_mean       <= '0;
       error_negative <= 1'b0;
       error_zero     <= 1'b1;
       row_used       <= 1'b0;
@@ -250,7 +252,12 @@ module qnc_lms #(
         default: ;
       endcase
 
-      phi_row        <= 12'(phi >>> 8);
+      // the update takes phi less its running mean over about 8 cycles, because a phase offset
+      // left from pull-in correlates with the sign of e_q near integer N and drags g away. The
+      // mean follows only rows that the update could use, so an over-range row's 4 periods stay
+      // out of it.
+      if (code_valid && !over_seen && small_phi) phi_mean <= phi_mean + ((32'(phi) - phi_mean) >>> 3);
+      phi_row        <= 12'((32'(phi) - phi_mean) >>> 8);
       error_negative <= error_d2 < 0;
       error_zero     <= error_d2 == 0;
       row_used       <= run && code_valid && !over_seen && small_phi && settled;

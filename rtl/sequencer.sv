@@ -20,11 +20,13 @@ module sequencer #(
   // flags of the TDC reading captured at the last edge
   input  logic        reading_sign,
   input  logic        reading_over,
+  input  logic [10:0] reading_code,
 
   output logic [3:0]  band,
   output logic [9:0]  code,
   output logic [23:0] kdco,
   output logic [23:0] gain_preset,
+  output logic        gain_measured,
   output logic        byp,
   output logic        cal_fail,
   output logic        hold_modulus,
@@ -48,8 +50,8 @@ module sequencer #(
   localparam logic [19:0] KDCO_SCALE = 20'd1041667;
   localparam int          REF_CLEAN = 16;
   // one sweep of the divider edge round the reference period takes N / (held word - N) cycles,
-  // at most 4N
-  localparam int          ALIGN_LIMIT = 128;
+  // at most 4N, and the step measurement may need a second sweep
+  localparam int          ALIGN_LIMIT = 256;
 
   typedef enum logic [3:0] {START, BIAS, MEASURE, SLOPE, DIVIDE, PRESET, ACQUIRE, ALIGN, RUN, REF_WAIT, FAIL} state_t;
   state_t state, state_next;
@@ -122,12 +124,25 @@ module sequencer #(
   );
 
   // g = 667 / N, loaded with the configuration
-  logic gain_ready;
+  logic        gain_ready;
+  logic [23:0] gain_nominal;
   serial_divider #(.NUMERATOR(50), .DENOMINATOR(29), .QUOTIENT(24)) gain_divider (
     .clk, .rst_n, .load(taking_config),
     .numerator(GAIN_NUMERATOR), .denominator(n_target),
-    .quotient(gain_preset), .ready(gain_ready)
+    .quotient(gain_nominal), .ready(gain_ready)
   );
+
+  // g from the TDC step measured during the sweep, which replaces the nominal preset once ready
+  logic        gauge_clear, gauge_sample, first_run_seen, gauge_ready, gauge_load, gain_gauged;
+  logic [23:0] gauge_gain;
+  assign gauge_clear = state == START || state == PRESET;
+  step_gauge gauge (
+    .clk, .rst_n, .clear(gauge_clear), .sample(gauge_sample),
+    .reading_sign, .reading_over, .reading_code, .n_target, .gain_nominal,
+    .first_run_seen, .gain(gauge_gain), .ready(gauge_ready)
+  );
+  assign gain_preset  = gain_gauged ? gauge_gain : gain_nominal;
+  assign gain_measured = gain_gauged;
 
   logic [11:0] offset_rounded;
   logic signed [12:0] code_estimate;
@@ -204,7 +219,7 @@ module sequencer #(
       state            <= state_next;
       taking_config    <= state_next == START;
       divide_load      <= state_next == START || state_next == PRESET;
-      gain_load        <= state_next == START || state_next == PRESET;
+      gain_load        <= state_next == START || state_next == PRESET || gauge_load;
       calibration_done <= state == PRESET && state_next == ACQUIRE;
       running          <= state_next == RUN;
     end
@@ -219,6 +234,23 @@ module sequencer #(
     if (!rst_n) run_copy_filter <= 1'b0; else run_copy_filter <= state_next == RUN;
   (* keep *) always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) run_copy_lock <= 1'b0; else run_copy_lock <= state_next == RUN;
+
+  // the measured gain is loaded once after a search, while the LMS still waits for the phase.
+  // The flag falls on the edge into START or PRESET, because the LMS takes it with the preset
+  // loaded on the next edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_gauged <= 1'b0;
+      gauge_load  <= 1'b0;
+    end else begin
+      gauge_load <= 1'b0;
+      if (gauge_clear || state_next == START || state_next == PRESET) gain_gauged <= 1'b0;
+      else if (gauge_ready && !gain_gauged) begin
+        gain_gauged <= 1'b1;
+        gauge_load  <= 1'b1;
+      end
+    end
+  end
 
   // loop start flags
   always_ff @(negedge clk or negedge rst_n) begin
@@ -238,8 +270,11 @@ module sequencer #(
   // A reading counts only once the held word has been counted, three edges after the first,
   // because the modulator's own words move the edge by up to two periods. The TDC pins feed no
   // logic before their flops, since they settle less than a nanosecond before the edge at ss.
-  assign release_word = state == ALIGN && (align_timeout || (entering && held_edges == 2'd3));
+  // The loop waits for the entry that closes the step measurement's sweep, at most one sweep
+  // later.
+  assign release_word = state == ALIGN && (align_timeout || (entering && held_edges == 2'd3 && first_run_seen));
   assign hold_modulus = sweeping && !release_word;
+  assign gauge_sample = sweeping && held_edges == 2'd3;
 
   assign run_decode = run_copy_decode;
   assign run_cancel = run_copy_cancel;

@@ -10,7 +10,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "cases" / "rtl_tb_sequencer.sv"
 TDC = ROOT / "model" / "tdc_model.sv"
 REFERENCE_NS = 20.0
-ALIGN_LIMIT = 128
+ALIGN_LIMIT = 256
 
 
 def build(folder, sources):
@@ -142,3 +142,70 @@ def test_reversed_sweep_is_caught(reversed_image):
     assert checks["start_sign"] == 0
     assert any("held words" in fault for fault in faults)
     assert any("started" in fault for fault in faults)
+
+
+# the step gauge between the TDC model and its decoder, with divider edges a fixed sweep apart
+GAUGE_BENCH = ROOT / "tests" / "cases" / "rtl_tb_step_gauge.sv"
+
+
+@pytest.fixture(scope="module")
+def gauge_image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("gauge") / "gauge.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(path), "-s", "rtl_tb_step_gauge", str(GAUGE_BENCH), str(TDC)]
+                            + [str(source) for source in RTL], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return path
+
+
+def gauge(image, *plusargs):
+    checks = calibrate(image, *plusargs)
+    return checks["ready"], checks["gain_micro"] / 1e6
+
+
+@pytest.mark.parametrize("n, step_ps, over_ns, sweep_ns", [
+    (24.0, 30.0, 8.0, 0.833), (24.0, 45.0, 4.0, 0.833), (16.0, 30.0, 8.0, 1.25), (16.0, 18.8, 4.0, 1.56)])
+def test_gauge_gives_the_steps_in_an_output_period(gauge_image, n, step_ps, over_ns, sweep_ns):
+    ready, gain = gauge(gauge_image, f"+n={n}", f"+tdc_step_ps={step_ps}", f"+tdc_over_ns={over_ns}",
+                        f"+sweep_ns={sweep_ns}")
+    assert ready == 1
+    assert abs(gain / (REFERENCE_NS * 1000.0 / step_ps / n) - 1) < 0.015
+
+
+def test_gauge_halves_with_a_doubled_step(gauge_image):
+    _, single = gauge(gauge_image, "+tdc_step_ps=30")
+    _, double = gauge(gauge_image, "+tdc_step_ps=60")
+    assert abs(double / single - 0.5) < 0.01
+
+
+def test_gauge_ignores_the_frequency_error(gauge_image):
+    # a sweep of 1.2 ns instead of one period is the held word on an oscillator 1.5% slow
+    _, nominal = gauge(gauge_image, "+sweep_ns=0.833")
+    _, slow = gauge(gauge_image, "+sweep_ns=1.2")
+    assert abs(slow / nominal - 1) < 0.01
+
+
+@pytest.mark.parametrize("bad", [1, 2], ids=["wrong_sign", "over_range"])
+def test_gauge_skips_a_bad_reading(gauge_image, bad):
+    clean = gauge(gauge_image)
+    checks = calibrate(gauge_image, f"+bad={bad}")
+    assert checks["bad_done"] == 1
+    assert (checks["ready"], checks["gain_micro"] / 1e6) == clean
+
+
+def test_gauge_control_reading_is_used(gauge_image):
+    # the same code in range with the reference first is taken, which shows the bad cases reach it
+    checks = calibrate(gauge_image, "+bad=3")
+    assert checks["bad_done"] == 1 and checks["ready"] == 0
+
+
+@pytest.mark.parametrize("plusargs", [("+sample_edges=0",), ("+sweep_ns=-0.8",)], ids=["no_samples", "backward"])
+def test_gauge_without_a_measurement(gauge_image, plusargs):
+    assert gauge(gauge_image, *plusargs)[0] == 0
+
+
+@pytest.mark.parametrize("step_ps", [30.0, 45.0])
+def test_sequencer_loads_the_measured_gain(image, step_ps):
+    checks = calibrate(image, "+n=24", "+phase=2", f"+tdc_step_ps={step_ps}")
+    assert start_faults(checks, 24.0) == []
+    assert checks["gauged"] == 1
+    assert abs(checks["gauge_milli"] / (REFERENCE_NS * 1e6 / step_ps / 24.0) - 1) < 0.015

@@ -184,6 +184,8 @@ module rtl_tb_sequencer;
     report("near_loads", near_loads);
     report("error_mismatches", error_mismatches);
     report("word_mismatches", word_mismatches);
+    report("gauged", dut.start_sequence.gain_gauged);
+    report("gauge_milli", $rtoi(dut.start_sequence.gauge_gain / 65.536));
     $finish;
   end
 

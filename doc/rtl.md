@@ -21,16 +21,16 @@ The sequencer (`sequencer`, instantiated in `devspread_ctrl`) measures the oscil
 | DIVIDE | Preset code = 128 + 768 (16N - count at 128) / difference by a serial division, rounded | 30 |
 | PRESET | A code outside 0 to 1023 fails. Otherwise the code is preset and K2, the slope feed and the LMS gain are loaded | 1 |
 | ACQUIRE | Waits for both quotients with the measured Kdco while the divider counts the held word | 39 |
-| ALIGN | Waits for the reading that shows the divider edge just behind the reference edge, as described under Loop start | 1 to 4N, at most 128 |
+| ALIGN | Waits for the reading that shows the divider edge just behind the reference edge once the TDC step has been measured, as described under Loop start | 1 to 8N, at most 256 |
 | RUN | The phase loop runs | |
 | REF_WAIT | After a loss of reference, 16 clean cycles, then RUN again (or a new search if calibration had not finished) | 16 |
 | FAIL | `cal_fail` set, `lol` held, lock never asserted, `byp` left as it was, left only by a restart | |
 
-The LMS gain starts from 667/N raw TDC steps per output period, which is the steps in one reference period at a 30 ps step, scaled by the target period. That division is loaded in START and is complete long before it is used. When calibration completes, the result outputs take the band, the preset code, the gain preset and the measured Kdco, and then follow the band, code and gain while locked as with stored calibration.
+The LMS gain is loaded in PRESET with 667/N raw TDC steps per output period, which is the steps in one reference period at a 30 ps step, scaled by the target period. That division is loaded in START and is complete long before it is used. During the loop start the sequencer measures the step and loads the gain again from the measurement, as described under Loop start. When calibration completes, the result outputs take the band, the preset code, the gain preset of 667/N and the measured Kdco, and then follow the band, code and gain while locked as with stored calibration.
 
 The target is outside every band when the chosen band's linear estimate leaves the DAC range, or when the two gain counts show no slope. In both cases the sequencer raises `cal_fail` and never runs the loop, so `lol` stays set. A relock after a loss of reference uses the band and code that calibration found, and the gain and K2 already in use.
 
-From the release of `rst_n`, the search starts after the bias wait and both quotients are ready about 870 cycles later (17.5 us). Through the model at 1.2 GHz with the registers' default bias wait of 100 cycles, the quotients were ready 19.78 us after release, the sweep started the loop 6 cycles later and lock followed at 22.92 us (logic bench case `search_1200`, below). Without the sweep the same case locked at 24.30 us.
+From the release of `rst_n`, the search starts after the bias wait and both quotients are ready about 870 cycles later (17.5 us). Through the model at 1.2 GHz with the registers' default bias wait of 100 cycles, the quotients were ready 19.78 us after release, the sweep started the loop 6 cycles later and lock followed at 22.42 us (logic bench case `search_1200`, below). Before the step was measured the same case locked at 22.92 us, and without the sweep at 24.30 us.
 
 The registers' default bias wait stays at 100 cycles (2 us). With `byp` held, the bias bench's settling figure (`settle_us`, the DAC current at code 0 within 0.1% of its final value after a 10 ns supply ramp) reads 1.98, 2.56 and 1.62 us at tt, ss and ff (`signoff sim signoff/devspread.toml bias --corner` at each corner, working tree, schematic). At ss the current is still 6.7% low 1.5 us after the supply and within 1% only after 1.97 us (the same deck with the current written out, outside signoff), and the first band count starts when the wait ends, so a shorter wait would search the bands on a current several percent low. Because `byp` now stays high through the search, the current is within 0.1% before the neighbour comparison and the gain counts begin, 2.9 and 5.6 us after the wait.
 
@@ -44,7 +44,20 @@ From the edge after the one that presets the DAC code, the output register of `m
 
 During the sweep each reference edge opens a window that the next divider edge closes, because a reference edge that comes while a window is open is ignored. The reading is therefore over range while the divider edge is more than the over-range time behind the reference edge, and comes back into range, with the reference first, once the edge has passed the reference edge, at most two sweep steps behind it. In ALIGN, once both quotients are ready, the first reading in range with the reference first that follows a reading over range or with the divider first starts the loop at the next edge, and the modulator's word returns on that edge. The decision uses the reading's flags from the decoder's input flops, because the TDC outputs settle less than a nanosecond before the falling edge at ss and can feed no logic before a flop. The reading at that edge lies two to three sweep steps behind the reference edge, and the held word already loaded adds one more, so the pull-in starts at most 5 output periods behind (3.75 ns at 1.2 GHz with a one-period step), whatever phase calibration left. The modulator's excursions of up to two periods then keep every load edge clear of the falling edge. A reading counts only after the held word has been counted for three edges, because before that the modulator's own words move the edge by up to two periods. Through the model, from eight divider phases across the reference period at 1.2 and at 0.8 GHz, the loop started with the divider edge 1.62 to 2.99 ns (1.95 to 2.75 periods) behind the reference edge and no word changed within 4.69 ns of a load edge (logic bench cases `loop_start_1200_0` to `loop_start_800_7`, under Model and logic bench).
 
-If no reading starts the loop within 128 cycles of entering ALIGN (one sweep takes at most 4N cycles), the loop starts with the modulator's word wherever the edge lies. For N of 30.75 and above the held word is limited to 31, where the sweep is too slow or runs the wrong way and ends in that time-out. A relock after a loss of reference that follows a search passes through ALIGN in the same way, with the word held from the end of the 16-cycle wait. A start from stored calibration is not swept, because the transistor loop run and the co-simulation expect the loop to start on the edge that completes both quotients. Such a start, and its relock, still begin at the phase the divider happens to have.
+The sweep also measures the TDC step, so that the cancellation gain need not assume 30 ps (`step_gauge`, instantiated in `sequencer`). The window grows by the same time each divider cycle, and in each sweep one reference cycle has no divider edge. The first run of readings in range with the reference first, from code c1 to code c1 + D over m steps, and the first reading c2 of the next run, C cycles after c1, therefore give the reference period as (C - 1) D/m + c1 - c2 raw steps, whatever the oscillator's frequency error, and the gain g as that over N. The frequency error matters: at ss the preset code leaves the oscillator 1.4% slow at 1.2 GHz (code 465 against 507 to 525 in lock), which lengthens each sweep step from 0.83 to 1.14 ns, so a gain taken from the sweep step alone would be 37% high (model bench at ss, `signoff sim signoff/devspread.toml model --corner ss` on the working tree, model fitted on schematic block runs). The GRO's first-order shaped quantization leaves D and c1 - c2 within two steps each, which put g within 1.2% of the true value for steps of 18.8 to 45 ps and over-range times of 4 to 8 ns in the step gauge's unit bench (`tests/test_rtl_sequencer.py`, with the project's TDC model). Readings over range, with the divider first or before the held word has been counted for three edges are not used, a run ends at its first such reading, and a run of one reading starts the measurement again. The division (C - 1) D + m (c1 - c2) over m N takes 40 cycles by a serial divider, and a quotient from a sum at or below zero or outside half to twice 667/N is discarded, which leaves the gain at 667/N.
+
+The loop therefore starts only on an entry into range that follows a complete first run, normally the entry of the second sweep, which is at most one sweep later than without the measurement. The measured gain is loaded within about 45 cycles of the loop start, while the loop is still pulling in, and it counts as settled, like a stored gain with `cal_gain_settled` set, so it is updated at the normal step and lock needs no settling window after a pull-in. The measurement is made once after each search, and a relock through ALIGN keeps the gain in use.
+
+In the model bench's lock runs (128 starts a corner over 16 reference delays and 4 oscillator phases at 0.8 and 1.2 GHz with spread, and the same at ss with a 45 ps step) the loop started on cycles 990 to 1009 at ss and 990 to 1011 at tt, the same as without the measurement, and on cycles 991 to 1018 at ff, the loaded gain lay within -1.12% to +1.22% of 20 ns over the step and N, and the slowest lock took the times below (`signoff sim signoff/devspread.toml model --corner` at each corner, working tree, model fitted on schematic block runs). Before the measurement the gain started from 667/N, 17% low at tt, 9% high at ss, 50% high with the 45 ps step and 26% low at ff, and the LMS had to pull it in before lock (last column, the same bench on the logic of commit d0cb2e7, and at tt also on the working tree before the measurement). The slowest run with the 45 ps step lost 2% of gain to the pull-in offset at 0.8 GHz and is the only one above the design's aim of 25 us.
+
+| Corner | TDC step | Over-range time | Slowest lock | With 667/N |
+|---|---|---|---|---|
+| tt | 24.90 ps | 5.32 ns | 23.35 us | 27.38 us |
+| ss | 32.76 ps | 6.51 ns | 23.77 us | 28.04 us |
+| ss | 45 ps | 6.51 ns | 26.50 us | 30.35 us |
+| ff | 22.14 ps | 4.28 ns | 23.45 us | 27.73 us |
+
+If no reading starts the loop within 256 cycles of entering ALIGN (one sweep takes at most 4N cycles, and the step measurement may need two), the loop starts with the modulator's word wherever the edge lies. For N of 30.75 and above the held word is limited to 31, where the sweep is too slow or runs the wrong way and ends in that time-out. A relock after a loss of reference that follows a search passes through ALIGN in the same way, with the word held from the end of the 16-cycle wait. A start from stored calibration is not swept, because the transistor loop run and the co-simulation expect the loop to start on the edge that completes both quotients. Such a start, and its relock, still begin at the phase the divider happens to have.
 
 ## Ports of devspread_ctrl
 
@@ -113,7 +126,7 @@ phi = code/g - e_q - c0
 
 in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. code/g is formed from the code's parts with 30/g and 960/g registered a cycle after 1/g. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window, which the filter takes only before lock (see Over-range readings).
 
-The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The first 256 updates after START take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value. A stored-calibration start with `cal_gain_settled` set counts the stored gain as settled from the start and updates it at the normal step, because it was read from a settled lock; with the bit clear the stored gain is treated as a preset.
+The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The update uses phi less its running mean (an average over about 8 cycles of the rows it could use, so never of an over-range row), because near integer N the sign of e_q stays the same for many cycles and a phase offset left from pull-in would otherwise move the gain. The first 256 updates after a preset take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value. A stored-calibration start with `cal_gain_settled` set counts the stored gain as settled from the start and updates it at the normal step, because it was read from a settled lock; with the bit clear the stored gain is treated as a preset. A gain measured during the loop start is counted as settled in the same way.
 
 ## Loop filter
 
@@ -273,7 +286,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 | test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, the next target equal to the next error plus c0 (0, 2.5 and 2.4 periods), high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup, an over-range reading of either sign entering as 4 periods when not held (a code step of about 60 in its direction), three held over-range readings leaving the code and the state unchanged and the rest following H(z) without them. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail, a skipped over-range row keeping lock and the mean (an unskipped one clears the mean for 16 cycles), loss after four skipped rows and not after three. TDC target conversion, as in the peripheral logic document. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
 | test_rtl_loop.py | Twelve loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. In one, an over-range reading forced 300 cycles after lock leaves the DAC code unchanged and lock set, and one forced in pull-in moves the code by 40 to 75 codes (57 with the bench's Kdco), which fails with the hold tied low. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself. The logic bench's load-edge check (`benches/logic/logic_load_check.sv`, driven by `tests/cases/rtl_tb_load_check.sv`) flags a word change 0.7 ns before or after a rising divider edge but not 1.5 ns away, ignores a falling edge and flags an unknown word |
 | test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
-| test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB), a divider that counts the word present at each rising edge and the project's TDC model: at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, both quotients ready at falling edge 874 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped. The loop start at N 24 from eight divider phases across the reference period, at N 16, 23.5 and 20.37, and with a 45 ps step and a 4 ns over-range time: the held word (whole part of N plus one, or plus two from a fraction of 0.75, limited to 31) through the sweep and for 31.9, the loop started within one sweep on a reading in range with the reference first, a window of at most three sweep steps, no word change within 1 ns of a rising divider edge, and the modulator's error and its later words equal to those of a copy without the hold. A copy whose held word lies one period below N, made in the test, times out in ALIGN and fails those checks |
+| test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB), a divider that counts the word present at each rising edge and the project's TDC model: at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, both quotients ready at falling edge 874 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped. The loop start at N 24 from eight divider phases across the reference period, at N 16, 23.5 and 20.37, and with a 45 ps step and a 4 ns over-range time: the held word (whole part of N plus one, or plus two from a fraction of 0.75, limited to 31) through the sweep and for 31.9, the loop started within one sweep of the quotients on a reading in range with the reference first, a window of at most three sweep steps, no word change within 1 ns of a rising divider edge, and the modulator's error and its later words equal to those of a copy without the hold. A copy whose held word lies one period below N, made in the test, times out in ALIGN after 256 cycles and fails those checks. At N 24 with a 30 and a 45 ps step the measured gain is loaded and lies within 1.5% of 20 ns over the step and N. The step gauge alone (`tests/cases/rtl_tb_step_gauge.sv`) between the TDC model and `tdc_decode`, with divider edges a fixed sweep apart: the gain within 1.5% of the true one at N 24 and 16 for steps of 18.8 to 45 ps and over-range times of 4 and 8 ns, half the gain within 1% for a doubled step, the same gain within 1% for a sweep of 1.2 instead of 0.833 ns (an oscillator 1.5% slow), the same result when one reading while it waits for the next run has the wrong sign or is over range with a code that would move the gain by a tenth or more (and no result when the same code comes in range, which shows the reading reaches it), and no result without samples or with a sweep that runs backwards |
 | test_rtl_timing.py | `benches/logic/logic_timing.sh` on a small design: a half-period path judged against 10 ns, a period change moving the slack by half as much, a missing source or library failing without a figure. On `devspread_ctrl`, no combinational path from the configuration flag into the modulator, found when the modulator is fed from the selected N and failing without a source |
 | test_rtl_cosim.py | `make cosim` (into the folder named by `BUILD`), the d_cosim deck (`tests/cases/rtl_cosim_deck.spice`) with a frozen reading that moves once, the order of every input and output bit, the row of the moved reading, the start of the loop, the bias wait, the modulus mean, and eight bad configurations that must end the run |
 
@@ -316,24 +329,24 @@ with a rising edge at every whole cycle. A change of band, code or `supply_shift
 
 The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.2 to 11.9 CPU seconds a case in Verilator (model bench of the signoff run of `.ci/run` at commit f86c854). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200` on the phase-domain model of commit 14ecc03, 45 us in 4.9 s), which would put a depth case near 15 minutes.
 
-The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table, a 30 ps TDC step and a TDC target of 1900 ps unless a case says otherwise, prints pass or FAIL for each, and counts failures. `logic.sh` gives the cases whose names end in `_ff` the model's `+tdc_over_ns=4.0`, and those cases stop the run without it. The cases below are new or changed with the sequencer, the top, the over-range hold and the loop start. The figures are from the model, in `benches/logic/logic.sh` on commit 367ab35 with the TDC target as a time and the over-range hold, which passed every case (`failures = 0`, `reset_unknowns = 0`, 6.88 CPU minutes with other runs on the machine). With the former target of 2.0 ns (logic bench of the signoff run of `.ci/run` at commit f86c854) the lock times differed by up to 1.3 us either way, such as 29.54 against 28.26 us for `search_1200_tdc_45ps` and 24.82 against 23.54 us for `search_800`. The rows of the search and gain-count cases and the loop-start rows come from `benches/logic/logic.sh` on the tree of the commit that added the loop start, which passed all 51 cases (`failures = 0`, `reset_unknowns = 0`, `cpu_minutes = 4.81`). The sixteen loop-start cases take about 3 CPU minutes of the bench, since each runs 50 us of the model from reset in about 11 CPU seconds. At 0.8 GHz the lock time still spreads by 1.7 us over the loop-start cases, because the pull-in's small offset tail drives the cancellation gain away from its preset before it settles.
+The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table, a 30 ps TDC step and a TDC target of 1900 ps unless a case says otherwise, prints pass or FAIL for each, and counts failures. `logic.sh` gives the cases whose names end in `_ff` the model's `+tdc_over_ns=4.0`, and those cases stop the run without it. The cases below are new or changed with the sequencer, the top, the over-range hold and the loop start. The figures are from the model, in `benches/logic/logic.sh` on commit 367ab35 with the TDC target as a time and the over-range hold, which passed every case (`failures = 0`, `reset_unknowns = 0`, 6.88 CPU minutes with other runs on the machine). With the former target of 2.0 ns (logic bench of the signoff run of `.ci/run` at commit f86c854) the lock times differed by up to 1.3 us either way, such as 29.54 against 28.26 us for `search_1200_tdc_45ps` and 24.82 against 23.54 us for `search_800`. The figures in the table come from `SIGNOFF_DIR=build/lock/logic bash benches/logic/logic.sh` on the working tree with the step gauge and the LMS update on phi less its mean, which passed all 51 cases (`failures = 0`, `reset_unknowns = 0`, `cpu_minutes = 5.13`), and the figures in parentheses from the tree of the commit that added the loop start. The sixteen loop-start cases take about 3 CPU minutes of the bench, since each runs 50 us of the model from reset in about 11 CPU seconds. Over the loop-start cases the lock time now spreads by 0.4 us at 1.2 GHz and 0.8 us at 0.8 GHz, against 0.5 and 1.7 us when the pull-in's offset tail still drove the gain away from its preset.
 
 | Case | Set-up | Checks | Result |
 |---|---|---|---|
-| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 22.92 us (24.30 us without the sweep) |
-| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 23.10 us (23.54 us without the sweep) |
-| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset starts 50% high | As search_1200 | Lock at 25.10 us (28.26 us without the sweep) |
-| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset starts 33% low | As search_1200 | Lock at 25.56 us (27.92 us without the sweep) |
-| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 23.06 us (23.50 us without the sweep) |
-| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 23.12 us (23.58 us without the sweep) |
+| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 22.42 us (22.92 us) |
+| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 22.72 us (23.10 us) |
+| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset of 667/N is 50% high | As search_1200 | Lock at 22.50 us (25.10 us) |
+| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset of 667/N is 33% low | As search_1200 | Lock at 22.54 us (25.56 us) |
+| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 22.70 us (23.06 us) |
+| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 22.74 us (23.12 us) |
 | calibration_outside_bands | Calibration with every band slowed to 0.55 of the table (fastest 1.13 GHz), N 24 | `cal_fail` set, `lol` high on every cycle, lock never, STATUS read over APB shows `cal_fail` and `lol` without lock | Pass, STATUS 0x0000000a |
-| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.16 us after the return |
-| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 6.68 us after the return |
-| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 7.74 us |
-| spread_800_ff | As spread_800 with the ff TDC step of 18.8 ps (tdc bench, schematic) and the over-range timer at 4.0 ns, run to 60 us. The oscillator keeps the default table, since the bench has no ff fits | Lock held, at least 2000 cycles in lock, no over-range reading in lock | Lock at 7.74 us, 2613 cycles in lock, no over-range reading, longest window in lock 3.113 ns |
-| spread_800_ff_late_target | As spread_800_ff with the target at 2900 ps | Lock held, at least 2000 cycles in lock, at least one over-range reading in lock, and the DAC code unchanged at the edge that acts on each | Lock at 10.04 us, 2498 cycles in lock, 15 over-range readings in lock, each held, longest window 4.115 ns |
-| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.68 to 7.18 us |
-| loop_start_1200_0 to loop_start_1200_7 | As search_1200, the divider moved to 0, 3, 6 ... 21 of its 25 periods when the sweep starts, which puts its edge 2.5 to 10.0 ns before or 0.8 to 8.3 ns after the reference edge when the quotients are ready | As search_1200, the reading in range with the reference first when the loop starts, the divider edge at most 4.5 periods behind the reference edge, and no word change from 1 ns before to 1 ns after a rising divider edge from the first held word to the end of the run | Pass, loop started 1 to 24 cycles after the quotients with the divider edge 1.62 to 2.30 ns (1.95 to 2.75 periods) behind, nearest word change 6.90 ns from a load, lock at 22.48 to 23.02 us |
-| loop_start_800_0 to loop_start_800_7 | As above at N 16, the divider moved by 2 of its 17 periods a case | As above | Pass, loop started 1 to 16 cycles after the quotients with the divider edge 2.54 to 2.99 ns (2.04 to 2.39 periods) behind, nearest word change 4.69 ns from a load, lock at 22.78 to 24.52 us |
+| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.14 us after the return |
+| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 4.36 us after the return |
+| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 5.18 us |
+| spread_800_ff | As spread_800 with the ff TDC step of 18.8 ps (tdc bench, schematic) and the over-range timer at 4.0 ns, run to 60 us. The oscillator keeps the default table, since the bench has no ff fits | Lock held, at least 2000 cycles in lock, no over-range reading in lock | Lock at 6.46 us, 2677 cycles in lock, no over-range reading, longest window in lock 3.113 ns |
+| spread_800_ff_late_target | As spread_800_ff with the target at 2900 ps | Lock held, at least 2000 cycles in lock, at least one over-range reading in lock, and the DAC code unchanged at the edge that acts on each | Lock at 7.54 us, 2623 cycles in lock, 15 over-range readings in lock, each held, longest window 4.114 ns |
+| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.62 to 7.18 us |
+| loop_start_1200_0 to loop_start_1200_7 | As search_1200, the divider moved to 0, 3, 6 ... 21 of its 25 periods when the sweep starts, which puts its edge 2.5 to 10.0 ns before or 0.8 to 8.3 ns after the reference edge when the quotients are ready | As search_1200, the reading in range with the reference first when the loop starts, the divider edge at most 4.5 periods behind the reference edge, and no word change from 1 ns before to 1 ns after a rising divider edge from the first held word to the end of the run | Pass, loop started 1 to 24 cycles after the quotients with the divider edge 1.62 to 2.30 ns (1.95 to 2.75 periods) behind, nearest word change 6.90 ns from a load, lock at 22.16 to 22.54 us (22.48 to 23.02 us) |
+| loop_start_800_0 to loop_start_800_7 | As above at N 16, the divider moved by 2 of its 17 periods a case | As above | Pass, loop started 1 to 16 cycles after the quotients with the divider edge 2.54 to 2.99 ns (2.04 to 2.39 periods) behind, nearest word change 4.69 ns from a load, lock at 22.14 to 22.90 us (22.78 to 24.52 us) |
 
 The Icarus reset test (`benches/logic/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and the bias wait must end at falling edge 104 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The end of the wait is read from the sequencer, because `byp` now stays high through the search. The run above counted no unknown output and no late start.
