@@ -165,7 +165,9 @@ module qnc_lms #(
   // correlates with the excitation sequence
   // g rounded down to a power of two, so the step is 0.5 to 1 times 2^-6 g phi
   logic signed [11:0] phi_row;
-  logic signed [31:0] phi_mean;
+  logic signed [23:0] phi_held;
+  logic signed [17:0] phi_fine, phi_mean;
+  logic               held_valid, held_used, held_negative, held_zero;
   logic               error_negative, error_zero, row_used;
   logic [2:0]         octave;
   logic signed [36:0] residual;
@@ -206,6 +208,9 @@ module qnc_lms #(
   assign window_above = $signed({3'd0, gain}) - $signed({3'd0, window_start}) + $signed({3'd0, window_limit}) - 27'sd1;
   assign window_below = $signed({3'd0, window_start}) - $signed({3'd0, gain}) + $signed({3'd0, window_limit}) - 27'sd1;
 
+  // the mean is kept at 2^-14 period over +/-8 periods, since only rows under one period enter it
+  assign phi_fine = 18'(phi_held >>> 2);
+
   logic small_phi;
   // |phi| under one period from the top bits alone
   assign small_phi = phi_full[31:24] == 8'h00 || (phi_full[31:24] == 8'hff && phi_full[23:0] != 0);
@@ -218,7 +223,12 @@ module qnc_lms #(
       product_low    <= '0;
       product_high   <= '0;
       phi_row        <= '0;
+      phi_held       <= '0;
       phi_mean       <= '0;
+      held_valid     <= 1'b0;
+      held_used      <= 1'b0;
+      held_negative  <= 1'b0;
+      held_zero      <= 1'b1;
       error_negative <= 1'b0;
       error_zero     <= 1'b1;
       row_used       <= 1'b0;
@@ -232,6 +242,7 @@ module qnc_lms #(
       gain           <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
       newton_phase   <= '0;
       row_used       <= 1'b0;
+      held_used      <= 1'b0;
       fast_left      <= preset_settled ? 9'd0 : 9'(FAST_UPDATES);
       window_count   <= '0;
       window_start   <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
@@ -252,15 +263,23 @@ module qnc_lms #(
         default: ;
       endcase
 
+      // phi and its row's flags are held one cycle before the update uses them, so the mean's
+      // subtraction starts from a flop and stays off the reading's path
+      phi_held      <= phi;
+      held_valid    <= code_valid && !over_seen && small_phi;
+      held_used     <= run && code_valid && !over_seen && small_phi && settled;
+      held_negative <= error_d2 < 0;
+      held_zero     <= error_d2 == 0;
+
       // the update takes phi less its running mean over about 8 cycles, because a phase offset
       // left from pull-in correlates with the sign of e_q near integer N and drags g away. The
       // mean follows only rows that the update could use, so an over-range row's 4 periods stay
       // out of it.
-      if (code_valid && !over_seen && small_phi) phi_mean <= phi_mean + ((32'(phi) - phi_mean) >>> 3);
-      phi_row        <= 12'((32'(phi) - phi_mean) >>> 8);
-      error_negative <= error_d2 < 0;
-      error_zero     <= error_d2 == 0;
-      row_used       <= run && code_valid && !over_seen && small_phi && settled;
+      if (held_valid) phi_mean <= phi_mean + ((phi_fine - phi_mean) >>> 3);
+      phi_row        <= 12'((phi_fine - phi_mean) >>> 6);
+      error_negative <= held_negative;
+      error_zero     <= held_zero;
+      row_used       <= held_used;
 
       window_end  <= row_used && !error_zero && window_count == 6'(WINDOW - 1);
       window_fast <= fast;

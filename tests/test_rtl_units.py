@@ -593,7 +593,8 @@ def test_qnc_good_preset_settles_in_one_window():
     errors = mash_errors(23.37, 200)
     response = run_bench("qnc", qnc_rows(30.0, 30.0, errors), "good")
     flag = [r[3] for r in response]
-    assert flag[64] == 0 and flag[68] == 1
+    # the update takes each row a cycle after the reading, so the window closes a cycle later
+    assert flag[65] == 0 and flag[69] == 1
 
 
 def test_qnc_stored_settled_gain_starts_settled_at_the_normal_step():
