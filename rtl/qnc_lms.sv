@@ -161,13 +161,14 @@ module qnc_lms #(
   assign phi_full = m[31:0] + m[63:32];
   assign phi      = 24'(phi_full >>> 8);
 
-  // sign-data LMS, held until the mean phase settles because a pull-in ramp
-  // correlates with the excitation sequence
-  // g rounded down to a power of two, so the step is 0.5 to 1 times 2^-6 g phi
-  logic signed [11:0] phi_row;
-  logic signed [23:0] phi_held;
-  logic signed [17:0] phi_fine, phi_mean;
-  logic               held_valid, held_used, held_negative, held_zero;
+  // sign-data LMS on first differences of e_q and phi, held until the mean phase settles because
+  // a pull-in ramp correlates with the excitation sequence. sign(e_q) itself averages -1/2 at
+  // integer N, where an update on e_q and phi would integrate phi and lag the phase loop.
+  // g rounded down to a power of two, so the step is 0.5 to 1 times 2^-6 g times the change of phi
+  logic signed [11:0] phi_row, phi_last;
+  logic signed [12:0] phi_change;
+  logic signed [27:0] error_last;
+  logic               row_valid;
   logic               error_negative, error_zero, row_used;
   logic [2:0]         octave;
   logic signed [36:0] residual;
@@ -185,8 +186,8 @@ module qnc_lms #(
   logic [8:0] fast_left;
   logic       fast;
   assign fast     = fast_left != 0;
-  assign residual = fast ? (37'(phi_row) <<< (5'd19 + {2'd0, octave})) >>> (8 + FAST_SHIFT)
-                         : (37'(phi_row) <<< (5'd19 + {2'd0, octave})) >>> (8 + MU_SHIFT);
+  assign residual = fast ? (37'(phi_change) <<< (5'd19 + {2'd0, octave})) >>> (8 + FAST_SHIFT)
+                         : (37'(phi_change) <<< (5'd19 + {2'd0, octave})) >>> (8 + MU_SHIFT);
   assign gain_sum = error_negative ? $signed({13'd0, gain}) - residual
                                    : $signed({13'd0, gain}) + residual;
 
@@ -208,12 +209,43 @@ module qnc_lms #(
   assign window_above = $signed({3'd0, gain}) - $signed({3'd0, window_start}) + $signed({3'd0, window_limit}) - 27'sd1;
   assign window_below = $signed({3'd0, window_start}) - $signed({3'd0, gain}) + $signed({3'd0, window_limit}) - 27'sd1;
 
-  // the mean is kept at 2^-14 period over +/-8 periods, since only rows under one period enter it
-  assign phi_fine = 18'(phi_held >>> 2);
+  // the reading's row is held a cycle before the update takes it, so the update's tests stay off
+  // the reading's path
+  logic signed [23:0] phi_held;
+  logic signed [27:0] error_held;
+  logic               usable_held, settled_held;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phi_held     <= '0;
+      error_held   <= '0;
+      usable_held  <= 1'b0;
+      settled_held <= 1'b0;
+    end else begin
+      phi_held     <= phi;
+      error_held   <= error_d2;
+      usable_held  <= run && code_valid && !over_seen;
+      settled_held <= settled;
+    end
+  end
 
   logic small_phi;
   // |phi| under one period from the top bits alone
-  assign small_phi = phi_full[31:24] == 8'h00 || (phi_full[31:24] == 8'hff && phi_full[23:0] != 0);
+  assign small_phi = phi_held[23:16] == 8'h00 || (phi_held[23:16] == 8'hff && phi_held[15:0] != 0);
+
+  // previous row. a difference is never taken across an invalid, over-range or large reading, or
+  // from the row before run
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phi_last   <= '0;
+      error_last <= '0;
+      row_valid  <= 1'b0;
+    end else begin
+      phi_last   <= phi_row;
+      error_last <= error_held;
+      row_valid  <= usable_held && small_phi;
+    end
+  end
+  assign phi_change = 13'(phi_row) - 13'(phi_last);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -223,12 +255,6 @@ module qnc_lms #(
       product_low    <= '0;
       product_high   <= '0;
       phi_row        <= '0;
-      phi_held       <= '0;
-      phi_mean       <= '0;
-      held_valid     <= 1'b0;
-      held_used      <= 1'b0;
-      held_negative  <= 1'b0;
-      held_zero      <= 1'b1;
       error_negative <= 1'b0;
       error_zero     <= 1'b1;
       row_used       <= 1'b0;
@@ -242,7 +268,6 @@ module qnc_lms #(
       gain           <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
       newton_phase   <= '0;
       row_used       <= 1'b0;
-      held_used      <= 1'b0;
       fast_left      <= preset_settled ? 9'd0 : 9'(FAST_UPDATES);
       window_count   <= '0;
       window_start   <= (gain_preset < GAIN_MIN) ? GAIN_MIN : gain_preset;
@@ -263,23 +288,10 @@ module qnc_lms #(
         default: ;
       endcase
 
-      // phi and its row's flags are held one cycle before the update uses them, so the mean's
-      // subtraction starts from a flop and stays off the reading's path
-      phi_held      <= phi;
-      held_valid    <= code_valid && !over_seen && small_phi;
-      held_used     <= run && code_valid && !over_seen && small_phi && settled;
-      held_negative <= error_d2 < 0;
-      held_zero     <= error_d2 == 0;
-
-      // the update takes phi less its running mean over about 8 cycles, because a phase offset
-      // left from pull-in correlates with the sign of e_q near integer N and drags g away. The
-      // mean follows only rows that the update could use, so an over-range row's 4 periods stay
-      // out of it.
-      if (held_valid) phi_mean <= phi_mean + ((phi_fine - phi_mean) >>> 3);
-      phi_row        <= 12'((phi_fine - phi_mean) >>> 6);
-      error_negative <= held_negative;
-      error_zero     <= held_zero;
-      row_used       <= held_used;
+      phi_row        <= 12'(phi_held >>> 8);
+      error_negative <= error_held < error_last;
+      error_zero     <= error_held == error_last;
+      row_used       <= usable_held && small_phi && settled_held && row_valid;
 
       window_end  <= row_used && !error_zero && window_count == 6'(WINDOW - 1);
       window_fast <= fast;

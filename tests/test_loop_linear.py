@@ -97,6 +97,62 @@ def test_gain_update_at_integer_n():
     assert doubled > against + 0.5
 
 
+def detector(update, freq_hz):
+    top, bottom = loop_linear.detector_polynomials(update)
+    inverse = np.exp(-2j * np.pi * freq_hz / loop_linear.F_REF)
+    return np.polyval(top[::-1], inverse) / np.polyval(bottom[::-1], inverse)
+
+
+def test_detector_lag_of_each_law():
+    # at the tt step the update on e_q and phi lags by 56 degrees at 125 kHz and by 29 at 250 kHz, and
+    # at zero frequency reads m / (m + s c0) = 0.5 / (0.5 - 0.5 2.28). on first differences it reads
+    # phi at zero frequency whatever the mean sign
+    sign_law = loop_linear.gain_update(24, 24.9e-12)
+    assert detector(sign_law, 0.0).real == pytest.approx(0.5 / (0.5 - 0.5 * 2.28), rel=1e-9)
+    assert np.degrees(np.angle(detector(sign_law, 125e3))) == pytest.approx(-56.1, abs=0.5)
+    assert np.degrees(np.angle(detector(sign_law, 250e3))) == pytest.approx(-29.4, abs=0.5)
+    for sign in (-1.0, -0.5, 0.5, 1.0):
+        difference = loop_linear.gain_update(24, 24.9e-12, sign=sign, magnitude=1.0, law="difference")
+        assert detector(difference, 0.0) == pytest.approx(1.0, abs=1e-12)
+        assert abs(np.degrees(np.angle(detector(difference, 125e3)))) < 1.5
+
+
+def test_difference_update_at_integer_n_leaves_the_loop_alone():
+    pole, numerator = loop_linear.rtl_coefficients()
+    loop = {"numerator_hz": numerator, "pole": pole, "zero": loop_linear.ZERO}
+    update = loop_linear.gain_update(24, 24.9e-12, sign=loop_linear.INTEGER_DIFFERENCE_SIGN,
+                                     magnitude=loop_linear.INTEGER_DIFFERENCE_MAGNITUDE, law="difference")
+    freqs = np.geomspace(1e4, 5e6, 200)
+    assert np.allclose(loop_linear.closed_loop(freqs, update=update, **loop), loop_linear.closed_loop(freqs, **loop),
+                       rtol=1e-9, atol=1e-12)
+
+
+def test_difference_update_with_a_held_sign_scales_the_bandwidth():
+    # a sign held at -1 reads phi's changes larger by b c0 / (b m) in the loop, so the -3 dB point
+    # rises by about 5% and the peaking falls, and a sign held at +1 does the opposite
+    pole, numerator = loop_linear.rtl_coefficients()
+    loop = {"numerator_hz": numerator, "pole": pole, "zero": loop_linear.ZERO}
+    corner, peaking = loop_linear.figures(**loop)
+    below = loop_linear.gain_update(24, 24.9e-12, sign=-1.0, magnitude=1.0, law="difference")
+    above = loop_linear.gain_update(24, 24.9e-12, sign=1.0, magnitude=1.0, law="difference")
+    low_corner, low_peaking = loop_linear.figures(update=below, **loop)
+    high_corner, high_peaking = loop_linear.figures(update=above, **loop)
+    assert low_corner == pytest.approx(1.052 * corner, rel=0.01)
+    assert high_corner == pytest.approx(0.952 * corner, rel=0.01)
+    assert low_peaking < peaking < high_peaking < peaking + 0.1
+
+    _, against = loop_linear.figures(update=loop_linear.gain_update(24, 24.9e-12), **loop)
+    _, difference = loop_linear.figures(update={**below, "sign": -0.5}, **loop)
+    assert against > peaking + 2.0 and abs(difference - peaking) < 0.05
+
+
+def test_unknown_update_law_fails():
+    with pytest.raises(LoopError, match="law"):
+        loop_linear.gain_update(24, 24.9e-12, law="sum")
+    with pytest.raises(LoopError, match="law"):
+        loop_linear.detector_polynomials({**loop_linear.gain_update(24, 24.9e-12), "law": "sum"})
+
+
 def test_model_bench_reads_the_linear_loop():
     # each tone from zero phase through the closed loop, read as the model bench reads its windows
     pole, numerator = loop_linear.rtl_coefficients()
@@ -160,3 +216,4 @@ def test_command_reports_both_loops(capsys):
     assert loop_linear.main([]) == 0
     text = capsys.readouterr().out
     assert "filter gain +0%: bw_mhz" in text and "with gain update gain +0%: bw_mhz" in text
+    assert "with differences gain +0%: bw_mhz = 0.9600, peaking_db = 1.466" in text

@@ -532,12 +532,13 @@ def test_loss_of_reference_clears_lock_at_once():
 
 # cancellation and gain
 
-def qnc_rows(g_true, g_start, errors, c0=2.0, settled=1, mismatch=1.0):
+def qnc_rows(g_true, g_start, errors, c0=2.0, settled=1, mismatch=1.0, offsets=None):
     rows = [(1, 0, int(g_start * PERIOD), int(c0 * 4096), 0, 0, 1, 0, 0, 0)]
     history = [0.0, 0.0]
-    for k, e in enumerate(errors):
+    offsets = [0.0] * len(errors) if offsets is None else offsets
+    for k, (e, offset) in enumerate(zip(errors, offsets)):
         used = history[-2]
-        code = int(round(g_true * mismatch * (used + c0)))
+        code = int(round(g_true * mismatch * (used + c0 + offset)))
         rows.append((0, 1, int(g_start * PERIOD), int(c0 * 4096), code, 1, 1, 0, settled,
                      int(round(e * FRACTION))))
         history.append(e)
@@ -603,7 +604,7 @@ def test_qnc_stored_settled_gain_starts_settled_at_the_normal_step():
     gain = np.array([r[2] for r in response]) / PERIOD
     flag = [r[3] for r in response]
     assert flag[1] == 1
-    # at the normal step 40 updates close far less of the gap than the larger step's 40%
+    # at the normal step 40 updates close far less of the gap than the larger step's half
     assert 24.0 < gain[40] < 25.5
 
 
@@ -611,8 +612,8 @@ def test_qnc_first_updates_take_the_larger_step():
     errors = mash_errors(23.37, 200)
     response = run_bench("qnc", qnc_rows(30.0, 24.0, errors), "fast")
     gain = np.array([r[2] for r in response]) / PERIOD
-    # from 20% low, 40 updates close 40% of the gap, about four times what the normal step does
-    assert gain[40] > 26.0
+    # from 20% low, 40 updates close more than 40% of the gap, over three times what the normal step does
+    assert gain[40] > 26.6
 
 
 def test_qnc_gain_holds_until_settled():
@@ -634,6 +635,111 @@ def test_qnc_over_range_uses_the_sign():
     rows[10] = rows[10][:5] + (0, 0, 1) + rows[10][8:]
     response = run_bench("qnc", rows, "over")
     assert response[8][0] == 4 * PERIOD and response[10][0] == -4 * PERIOD
+
+
+GAIN_MIN = 8 * PERIOD
+
+
+def lms_reference(rows, response, law="difference", preset_settled=0, bridge=False):
+    """Gain after each row from the bench's own phi and e_q rows, by the update's arithmetic. Each
+    row is held a cycle before the update takes it. law "sign" is the update on e_q and phi
+    themselves, and bridge takes differences across invalid rows and from the row before run."""
+    gain, fast_left = GAIN_MIN, 256
+    phi_row = phi_last = error_last = 0
+    row_valid = row_used = error_negative = 0
+    error_zero = 1
+    phi_held = error_held = usable_held = settled_held = 0
+    gains = []
+    for row, (phi, error, _, _) in zip(rows, response):
+        load, run, preset, _, _, valid, _, over, settled, _ = row
+        usable = usable_held and abs(phi_held) < PERIOD
+        if load:
+            gain = max(preset, GAIN_MIN)
+            fast_left = 0 if preset_settled else 256
+            row_used = 0
+            phi_last, error_last, row_valid = phi_row, error_held, usable
+        else:
+            if row_used and not error_zero:
+                change = phi_row - phi_last if law == "difference" else phi_row
+                octave = max([p - 19 for p in range(20, 24) if gain >> p & 1], default=0)
+                residual = (change << (19 + octave)) >> (8 + (4 if fast_left else 6))
+                gain = min(max(gain - residual if error_negative else gain + residual, GAIN_MIN), (1 << 24) - 1)
+                fast_left = max(fast_left - 1, 0)
+
+            if law == "difference":
+                error_negative, error_zero = error_held < error_last, error_held == error_last
+                row_used = usable and settled_held and (row_valid or bridge)
+            else:
+                error_negative, error_zero = error_held < 0, error_held == 0
+                row_used = usable and settled_held
+            phi_last, error_last, row_valid = phi_row, error_held, usable
+            phi_row = ((phi_held >> 8) + 2048) % 4096 - 2048
+        gains.append(gain)
+        phi_held, error_held, settled_held = phi, error, settled
+        usable_held = run and valid and not over
+    return np.array(gains)
+
+
+def integer_n_rows(offsets, g_true=48.0, hold=40):
+    # e_q from the modulator at integer N with the excitation sequence, so o + 1, o, o - 1, o
+    response = run_bench("mash", mash_rows(24.0, len(offsets), 1), "excited_24")
+    errors = [r[1] / FRACTION for r in response]
+    rows = qnc_rows(g_true, g_true, errors, offsets=offsets)
+    return errors, [row[:8] + (int(k > hold),) + row[9:] for k, row in enumerate(rows)]
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_qnc_gain_ignores_a_phase_offset_at_integer_n(direction):
+    offsets = direction * np.linspace(0.02, 0.10, 240)
+    errors, rows = integer_n_rows(offsets)
+    response = run_bench("qnc", rows, f"integer_{direction}", ["+preset_settled=1"])
+    gain = np.array([r[2] for r in response])
+    assert np.array_equal(gain, lms_reference(rows, response, preset_settled=1))
+
+    # phi steps by 1/48 with the offset, and the old law integrates it with the mean sign of -1/2
+    phi = np.array([r[0] for r in response]) / PERIOD
+    codes = np.array([row[4] for row in rows[1:]])
+    used = np.array([0.0, 0.0] + errors[:-2])
+    assert np.allclose(phi[41:], (codes / 48.0 - used - 2.0)[40:], atol=1 / 256)
+    assert np.mean(np.sign(errors[40:])) == pytest.approx(-0.5, abs=0.01)
+    moved = (lms_reference(rows, response, law="sign", preset_settled=1)[-1] - 48 * PERIOD) / PERIOD
+    expected = -0.5 * 2 ** -6 * 32 * np.sum(phi[41:-1])
+    assert direction * expected < -2.0
+    assert moved == pytest.approx(expected, rel=0.05)
+
+    # the first differences see the offset only where phi's row steps, 2^-6 32 times each step
+    steps = np.sum(np.abs(np.diff(np.array([r[0] >> 8 for r in response[41:]]))))
+    assert 16 <= steps <= 32
+    wander = np.max(np.abs(gain - 48 * PERIOD))
+    assert wander <= steps * 2 ** -6 * 32 / 256 * PERIOD
+    assert wander < 0.02 * abs(moved) * PERIOD
+
+
+@pytest.mark.parametrize("kind, jump", [("over", 0.25), ("discarded", -0.25), ("start", 0.25)])
+def test_qnc_difference_skips_the_row_after_a_gap(kind, jump):
+    # a phase step hidden behind the gap would move g by 2^-6 G 0.25 if the rows around it formed
+    # a difference
+    errors = mash_errors(23.37, 160)
+    gap = 100
+    offsets = [0.0 if k < gap else jump for k in range(len(errors))]
+    rows = qnc_rows(32.0, 32.0, errors, offsets=offsets)
+    rows = [row[:8] + (int(k > 40),) + row[9:] for k, row in enumerate(rows)]
+    if kind == "over":
+        rows[gap] = rows[gap][:5] + (0, 1, 1) + rows[gap][8:]
+    elif kind == "discarded":
+        rows[gap] = rows[gap][:5] + (0, 1, 0) + rows[gap][8:]
+    else:
+        rows = [row[:1] + (int(k > gap),) + row[2:] for k, row in enumerate(rows)]
+    plusargs = ["+preset_settled=1"]
+    response = run_bench("qnc", rows, f"gap_{kind}", plusargs)
+    gain = np.array([r[2] for r in response])
+    assert np.array_equal(gain, lms_reference(rows, response, preset_settled=1))
+    # a row reaches the gain three rows after its own, since the update holds it a cycle
+    assert gain[gap + 3] == gain[gap + 2]
+    assert gain[gap + 4] != gain[gap + 3]
+
+    bridged = lms_reference(rows, response, preset_settled=1, bridge=True)
+    assert abs(bridged[gap + 3] - bridged[gap + 2]) >= 2 ** -6 * 32 * abs(jump) * PERIOD * 0.8
 
 
 # tdc target from ps to output periods

@@ -20,8 +20,10 @@ GAIN_ERRORS = (-0.2, 0.0, 0.25)
 BANDWIDTH_LIMITS_HZ = (0.75e6, 1.25e6)
 PEAKING_LIMIT_DB = 2.0
 
-# gain update g += 2^-6 sign(e_q) G phi with G = g rounded down to a power of two
+# gain update g += 2^-6 sign(e_q(k) - e_q(k-1)) G (phi(k) - phi(k-1)) with G = g rounded down to a
+# power of two, or on e_q and phi themselves as before
 MU = 2.0 ** -6
+LAWS = ("difference", "sign")
 # cycles from a reading to the 1/g that the next phases are formed with: the update two cycles
 # later, then a Newton step every four cycles
 GAIN_DELAY = 6
@@ -29,6 +31,9 @@ GAIN_DELAY = 6
 # offset o between -1 and 0, so sign(e_q) averages -1/2 and |e_q| at least 1/2
 INTEGER_SIGN = -0.5
 INTEGER_MAGNITUDE = 0.5
+# and the differences run -1, -1, +1, +1
+INTEGER_DIFFERENCE_SIGN = 0.0
+INTEGER_DIFFERENCE_MAGNITUDE = 1.0
 NOMINAL_STEP_S = 30e-12
 
 
@@ -53,16 +58,38 @@ def _read(path):
     return path.read_text()
 
 
-def gain_update(n, step_s, sign=INTEGER_SIGN, magnitude=INTEGER_MAGNITUDE, target_s=TARGET_S, delay=GAIN_DELAY):
+def gain_update(n, step_s, sign=INTEGER_SIGN, magnitude=INTEGER_MAGNITUDE, target_s=TARGET_S, delay=GAIN_DELAY,
+                law="sign"):
     """Parameters of the gain update's path at division ratio n and TDC step step_s: the relative
-    step per update, the mean sign and mean magnitude of e_q over the updates, the TDC target in
-    output periods and the delay."""
+    step per update, the mean sign and mean magnitude of e_q (or of its first difference) over the
+    updates, the TDC target in output periods, the delay and the law."""
     if n <= 0 or step_s <= 0:
         raise LoopError(f"division ratio {n} or TDC step {step_s} is not positive")
+    if law not in LAWS:
+        raise LoopError(f"no gain update law {law!r}")
     gain = 1 / (n * F_REF * step_s)
     octave = 2.0 ** np.floor(np.log2(gain))
     return {"step": MU * octave / gain, "sign": sign, "magnitude": magnitude,
-            "target": target_s * n * F_REF, "delay": int(delay)}
+            "target": target_s * n * F_REF, "delay": int(delay), "law": law}
+
+
+def detector_polynomials(update):
+    """phi / phi_true in powers of z^-1 with the gain update's path.
+
+    phi = phi_true - c0 x with x = dg/g. On e_q and phi, x integrates b sign(e_q) phi, which
+    averages to b (s phi - (s c0 + m) x). On first differences it integrates b (s (1 - z^-1)
+    (phi_true - c0 x) - m x), so s meets phi only through its difference."""
+    late = update["delay"] + 1
+    step, sign, magnitude, target = update["step"], update["sign"], update["magnitude"], update["target"]
+    top = _polynomial((0, 1), (1, -1), (late, step * magnitude))
+    if update.get("law", "sign") == "sign":
+        bottom = _polynomial((0, 1), (1, -1), (late, step * (sign * target + magnitude)))
+    elif update["law"] == "difference":
+        bottom = _polynomial((0, 1), (1, -1), (late, step * (sign * target + magnitude)),
+                             (late + 1, -step * sign * target))
+    else:
+        raise LoopError(f"no gain update law {update['law']!r}")
+    return top, bottom
 
 
 def _polynomial(*terms):
@@ -81,7 +108,8 @@ def loop_polynomials(numerator_hz, pole, zero, latency=LATENCY, sample_s=TARGET_
     numerator_hz is K2 Kdco, the filter's gain in DAC codes per output period times the oscillator's
     Hz per code. The code is held for a period from latency reference periods after the sample, and
     the oscillator integrates it into output cycles. With update, phi is read through the gain g:
-    phi = phi_true - (c0 + e_q) dg/g, and g moves with sign(e_q) phi."""
+    phi = phi_true - (c0 + e_q) dg/g, and g moves with sign(e_q) phi or with the product of their
+    first differences."""
     if numerator_hz <= 0 or gain <= 0 or not 0 <= pole < 1 or zero < 0:
         raise LoopError(f"K2 Kdco {numerator_hz}, gain {gain}, pole {pole} or zero {zero} out of range")
     delay = latency - sample_s * f_ref
@@ -97,11 +125,7 @@ def loop_polynomials(numerator_hz, pole, zero, latency=LATENCY, sample_s=TARGET_
                         _polynomial((0, 1), (1, -1)))
     top = np.concatenate([top, np.zeros(max(0, len(bottom) - len(top)))])
     if update is not None:
-        # phi / phi_true = (1 - z^-1 + b m z^-(d+1)) / (1 - z^-1 + b (s c0 + m) z^-(d+1))
-        late = update["delay"] + 1
-        detector_top = _polynomial((0, 1), (1, -1), (late, update["step"] * update["magnitude"]))
-        detector_bottom = _polynomial((0, 1), (1, -1), (late, update["step"] * (
-            update["sign"] * update["target"] + update["magnitude"])))
+        detector_top, detector_bottom = detector_polynomials(update)
         top = np.convolve(top, detector_top)
         bottom = np.convolve(bottom, detector_bottom)
     return top, bottom
@@ -177,6 +201,8 @@ def main(argv=None):
     parser.add_argument("--n", type=float, default=24.0, help="division ratio for the gain update's path")
     parser.add_argument("--tdc-ps", type=float, default=NOMINAL_STEP_S * 1e12, help="TDC step")
     parser.add_argument("--sign", type=float, default=INTEGER_SIGN, help="mean sign(e_q) over the updates")
+    parser.add_argument("--difference-sign", type=float, default=INTEGER_DIFFERENCE_SIGN,
+                        help="mean sign of e_q's first difference over the updates")
     args = parser.parse_args(argv)
 
     try:
@@ -186,8 +212,12 @@ def main(argv=None):
         errors = tuple(args.gain) if args.gain else GAIN_ERRORS
         options = {"latency": args.latency, "sample_s": args.target_ns * 1e-9}
         update = gain_update(args.n, args.tdc_ps * 1e-12, sign=args.sign, target_s=args.target_ns * 1e-9)
+        difference = gain_update(args.n, args.tdc_ps * 1e-12, sign=args.difference_sign,
+                                 magnitude=INTEGER_DIFFERENCE_MAGNITUDE, target_s=args.target_ns * 1e-9,
+                                 law="difference")
         plain = sweep(numerator, pole, args.zero, errors, **options)
         updated = sweep(numerator, pole, args.zero, errors, update=update, **options)
+        differenced = sweep(numerator, pole, args.zero, errors, update=difference, **options)
     except LoopError as error:
         print(f"loop_linear: {error}", file=sys.stderr)
         return 1
@@ -198,6 +228,9 @@ def main(argv=None):
     print(f"gain update at N {args.n:g}, {args.tdc_ps:g} ps step: relative step {update['step']:.5f}, "
           f"mean sign {update['sign']:g}, target {update['target']:.3f} periods, {update['delay']} cycles late")
     report("with gain update", updated)
+    print(f"gain update on first differences: mean sign {difference['sign']:g}, "
+          f"mean magnitude {difference['magnitude']:g}")
+    report("with differences", differenced)
     return 0 if held else 2
 
 

@@ -126,7 +126,7 @@ phi = code/g - e_q - c0
 
 in output periods, where 1/g is kept by Newton steps (one every two cycles) from a power-of-two seed. code/g is formed from the code's parts with 30/g and 960/g registered a cycle after 1/g. A discarded code gives phi = 0 and an over-range code gives phi = 4 periods with the sign of the window, which the filter takes only before lock (see Over-range readings).
 
-The gain follows the sign-data update g += 2^-6 sign(e_q) G phi, where G is g rounded down to a power of two (so the step is half to all of 2^-6 g phi, without a multiplier). It is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The update uses phi less its running mean (an average over about 8 cycles of the rows it could use, so never of an over-range row), because near integer N the sign of e_q stays the same for many cycles and a phase offset left from pull-in would otherwise move the gain. The first 256 updates after a preset take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value. A stored-calibration start with `cal_gain_settled` set counts the stored gain as settled from the start and updates it at the normal step, because it was read from a settled lock; with the bit clear the stored gain is treated as a preset. A gain measured during the loop start is counted as settled in the same way.
+The gain follows the sign-data update on first differences, g += 2^-6 sign(e_q(k) - e_q(k-1)) G (phi(k) - phi(k-1)), where G is g rounded down to a power of two (so the step is half to all of 2^-6 g times the change of phi, without a multiplier). Both rows of a difference must have a valid code, no over-range flag and |phi| under one period, so no difference spans a discarded or over-range reading or the loop start. The update is applied only when the code is valid, |phi| is under one period and the 16-cycle mean of phi is inside the lock window, because a pull-in ramp correlates with the excitation sequence below. The gain is held between 8 and 256. The gain adapts only after the mean has been inside the window for 16 cycles, because a pull-in ramp that passes through the window still correlates with the modulator's error. The differences matter near integer N, where e_q keeps the sign of the modulator's slowly drifting offset (its mean sign is about -1/2 at integer N and runs near -1 for tens of cycles at the top of the triangle). An update on e_q and phi themselves would then integrate phi, which adds a second path through the phase detector and raised the closed-loop peaking to 3.56 dB, and would integrate a phase offset left from pull-in into the gain. The difference of e_q is the modulator's word less N, whose sign averages zero, and a constant phase has no difference. The first 256 updates after a preset take a step four times larger (2^-4), so that a preset 20% off is mostly corrected within about 100 updates. The gain is counted as settled when a window of 64 updates moves it by less than g/64 at the larger step or g/256 at the normal one, which leaves it within about 2% of its true value. A stored-calibration start with `cal_gain_settled` set counts the stored gain as settled from the start and updates it at the normal step, because it was read from a settled lock; with the bit clear the stored gain is treated as a preset. A gain measured during the loop start is counted as settled in the same way.
 
 ## Loop filter
 
@@ -142,7 +142,7 @@ The figures below come from `make model-response`, run on the model around `devs
 | 0 | 0.948 MHz | 1.47 dB |
 | +25% | 1.238 MHz | 1.33 dB |
 
-At integer N the cancellation gain's update closes a second path through phi, because sign(e_q) then averages -1/2 and a change of g moves phi by the TDC target times dg/g. With that path the linear calculation gives 3.63 dB at the tt TDC step of 24.9 ps, and the model bench reads 3.38 to 3.56 dB for integer_1200 at tt (`signoff sim signoff/devspread.toml model --corner tt`, working tree, model fitted on schematic block runs). No pole, zero or K2 removes that path, as described in the failure note on loop peaking through the gain update.
+An update of the cancellation gain on e_q and phi themselves closes a second path through phi at integer N, because sign(e_q) then averages -1/2 and a change of g moves phi by the TDC target times dg/g. With that path the linear calculation gives 3.63 dB at the tt TDC step of 24.9 ps, and the model bench read 3.38 to 3.56 dB for integer_1200 at tt. No pole, zero or K2 removes that path, so the update works on first differences (see the cancellation gain above), with which the path vanishes at integer N and the linear calculation gives the filter's own figures. With the update on first differences and the gain preset from the measured step, the model bench reads 1.65, 1.61 and 1.69 dB of peaking at tt, ss and ff, worst over 0.8 and 1.2 GHz with spread and 1.2 GHz without, and -3 dB points of 0.911 to 1.033 MHz (`signoff sim signoff/devspread.toml model --corner tt`, and ss and ff, on the tree of the commit that made the change, model fitted on schematic block runs), as described in the failure note on loop peaking through the gain update.
 
 The filter receives phi in its parts, the code and the target (phi = code/g - target), and keeps K2 y in DAC codes rather than y. Each cycle K2 y becomes a K2 y plus K2 (1 - a)/g times the code less K2 (1 - a) times the target. The coefficient K2 (1 - a)/g and the target term are formed ahead in two register stages each. The target term comes from the modulator's current error, which is the e_q of the row two cycles later, and the reading's flags choose between it, zero and the over-range value of 4 periods. After the reading, only the fine step and the wrap flag are still to come: the coefficient and its multiples by 30 and 960 are registered, the count step's product is formed during the decode, and the output uses the same three multiples of (Kf + 1) times the coefficient, so each sum is one carry-save tree ending in one carry-propagate adder. The coefficient is one cycle old, which does not matter because g moves slowly. The output uses the accumulator before its clamp, so it differs from H(z) only while the accumulator is at a rail, by at most the increment of one cycle.
 
@@ -283,7 +283,7 @@ At every falling edge of `ref_clk` the wrapper appends a row to `cosim_log.csv` 
 
 | Test | Checks |
 |---|---|
-| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, the next target equal to the next error plus c0 (0, 2.5 and 2.4 periods), high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup, an over-range reading of either sign entering as 4 periods when not held (a code step of about 60 in its direction), three held over-range readings leaving the code and the state unchanged and the rest following H(z) without them. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail, a skipped over-range row keeping lock and the mean (an unskipped one clears the mean for 16 cycles), loss after four skipped rows and not after three. TDC target conversion, as in the peripheral logic document. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi |
+| test_rtl_units.py | Decode of all 960 phases, of the ring bench's sequence of one ring period (30 states read in order from the TDC schematic at tt, when that file is present) and of every single misread stage at 63 phases (one step at most), signed windows, over-range re-seeding, restart, the code rebuilt from its parts over 600 random readings. MASH mean within 0.002, range -1..+2, running error, the next target equal to the next error plus c0 (0, 2.5 and 2.4 periods), high-pass shaping, excitation sequence. Triangle depth 0.5% within 0.002%, minimum at cycle 800, period 1600. Filter step response against H(z) within one code for both signs and two gains, feed ramp, rails without windup, an over-range reading of either sign entering as 4 periods when not held (a code step of about 60 in its direction), three held over-range readings leaving the code and the state unchanged and the rest following H(z) without them. Lock count, window edges at +/-0.25, loss after exactly four cycles, loss at a rail, asynchronous `lor`, lock waiting for the settled gain, no lock at a rail, a skipped over-range row keeping lock and the mean (an unskipped one clears the mean for 16 cycles), loss after four skipped rows and not after three. TDC target conversion, as in the peripheral logic document. Error delay of two cycles, a one-cycle slip, gain convergence from 20% below and above, the larger first step, the settled flag within 2% of the true gain and after one window for a good preset, gain held until settled, over-range phi. The gain row by row against a reference of the update's arithmetic: at integer N with the modulator's own excitation and a drifting phase offset of either sign, where an update on e_q and phi themselves would move g and the update on first differences keeps it within 2% of that movement, and with an over-range, discarded or loop-start row before a hidden phase step, which forms no difference |
 | test_rtl_loop.py | Twelve loop cases lock and hold with the checks below, and an oscillator of the wrong sign fails. In one, an over-range reading forced 300 cycles after lock leaves the DAC code unchanged and lock set, and one forced in pull-in moves the code by 40 to 75 codes (57 with the bench's Kdco), which fails with the hold tied low. The planted fault (`tests/cases/rtl_fault_error_delay.patch`, e_q one cycle early) is the configuration's logic `[[fault]]`, which signoff plants and judges itself. The logic bench's load-edge check (`benches/logic/logic_load_check.sv`, driven by `tests/cases/rtl_tb_load_check.sv`) flags a word change 0.7 ns before or after a rising divider edge but not 1.5 ns away, ignores a falling edge and flags an unknown word |
 | test_rtl_ports.py | `cal_fail` after the search and gain counts when every band and code give the same count (none before), a restart taking 41 edges to the loop as after reset, the four triangle quarters, `ref_toggle`, `mon_increment` at two and three mon_clk edges a cycle, a new N held until a restart that waits 700 cycles for the triangle's top, `lor_async` acting on the third edge |
 | test_rtl_sequencer.py | Calibration of `devspread_ctrl` with `mon_counter` against a synthetic oscillator whose frequency is linear in band and code (mid-code 1.6 GHz less 60 MHz a band, 200 kHz per LSB), a divider that counts the word present at each rising edge and the project's TDC model: at N 24, 16 and 31.9 the band nearest at mid-code, the code within 16 LSB (one 256-cycle count) of the true code, Kdco within 3%, the gain preset 667/N, both quotients ready at falling edge 874 after release without a bias wait, and `lol` held throughout. A target below every band, above every band and a DAC whose frequency falls with the code end in `cal_fail` with the loop stopped. The loop start at N 24 from eight divider phases across the reference period, at N 16, 23.5 and 20.37, and with a 45 ps step and a 4 ns over-range time: the held word (whole part of N plus one, or plus two from a fraction of 0.75, limited to 31) through the sweep and for 31.9, the loop started within one sweep of the quotients on a reading in range with the reference first, a window of at most three sweep steps, no word change within 1 ns of a rising divider edge, and the modulator's error and its later words equal to those of a copy without the hold. A copy whose held word lies one period below N, made in the test, times out in ALIGN after 256 cycles and fails those checks. At N 24 with a 30 and a 45 ps step the measured gain is loaded and lies within 1.5% of 20 ns over the step and N. The step gauge alone (`tests/cases/rtl_tb_step_gauge.sv`) between the TDC model and `tdc_decode`, with divider edges a fixed sweep apart: the gain within 1.5% of the true one at N 24 and 16 for steps of 18.8 to 45 ps and over-range times of 4 and 8 ns, half the gain within 1% for a doubled step, the same gain within 1% for a sweep of 1.2 instead of 0.833 ns (an oscillator 1.5% slow), the same result when one reading while it waits for the next run has the wrong sign or is over range with a code that would move the gain by a tenth or more (and no result when the same code comes in range, which shows the reading reaches it), and no result without samples or with a sweep that runs backwards |
@@ -329,24 +329,24 @@ with a rising edge at every whole cycle. A change of band, code or `supply_shift
 
 The model bench (`benches/model/model.py`) runs the same model in Verilator, built once with the project (`make model-binary`, part of `make deps`). Verilator is two-state, so unknown outputs are checked only by the logic bench and the reset test in Icarus. The monitor's depth window of 256 triangles (8.2 ms, 410,000 reference cycles) took 10.2 to 11.9 CPU seconds a case in Verilator (model bench of the signoff run of `.ci/run` at commit f86c854). Icarus runs the same model and RTL at about 460 reference cycles a CPU second (logic bench case `stored_1200` on the phase-domain model of commit 14ecc03, 45 us in 4.9 s), which would put a depth case near 15 minutes.
 
-The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table, a 30 ps TDC step and a TDC target of 1900 ps unless a case says otherwise, prints pass or FAIL for each, and counts failures. `logic.sh` gives the cases whose names end in `_ff` the model's `+tdc_over_ns=4.0`, and those cases stop the run without it. The cases below are new or changed with the sequencer, the top, the over-range hold and the loop start. The figures are from the model, in `benches/logic/logic.sh` on commit 367ab35 with the TDC target as a time and the over-range hold, which passed every case (`failures = 0`, `reset_unknowns = 0`, 6.88 CPU minutes with other runs on the machine). With the former target of 2.0 ns (logic bench of the signoff run of `.ci/run` at commit f86c854) the lock times differed by up to 1.3 us either way, such as 29.54 against 28.26 us for `search_1200_tdc_45ps` and 24.82 against 23.54 us for `search_800`. The figures in the table come from `SIGNOFF_DIR=build/lock/logic bash benches/logic/logic.sh` on the working tree with the step gauge and the LMS update on phi less its mean, which passed all 51 cases (`failures = 0`, `reset_unknowns = 0`, `cpu_minutes = 5.13`), and the figures in parentheses from the tree of the commit that added the loop start. The sixteen loop-start cases take about 3 CPU minutes of the bench, since each runs 50 us of the model from reset in about 11 CPU seconds. Over the loop-start cases the lock time now spreads by 0.4 us at 1.2 GHz and 0.8 us at 0.8 GHz, against 0.5 and 1.7 us when the pull-in's offset tail still drove the gain away from its preset.
+The self-checking logic bench (`benches/logic/logic.sh`, `benches/logic/logic_bench.sv`) runs each case on the model with its default oscillator table, a 30 ps TDC step and a TDC target of 1900 ps unless a case says otherwise, prints pass or FAIL for each, and counts failures. `logic.sh` gives the cases whose names end in `_ff` the model's `+tdc_over_ns=4.0`, and those cases stop the run without it. The cases below are new or changed with the sequencer, the top, the over-range hold and the loop start. The figures are from the model, in `benches/logic/logic.sh` on commit 367ab35 with the TDC target as a time and the over-range hold, which passed every case (`failures = 0`, `reset_unknowns = 0`, 6.88 CPU minutes with other runs on the machine). With the former target of 2.0 ns (logic bench of the signoff run of `.ci/run` at commit f86c854) the lock times differed by up to 1.3 us either way, such as 29.54 against 28.26 us for `search_1200_tdc_45ps` and 24.82 against 23.54 us for `search_800`. The figures in the table come from `benches/logic/logic.sh` on the tree of the commit that put the gain update on first differences, after the step gauge, which passed all 51 cases (`failures = 0`, `reset_unknowns = 0`, `cpu_minutes = 4.95`), and the figures in parentheses from the tree of the commit that added the loop start. The sixteen loop-start cases take about 3 CPU minutes of the bench, since each runs 50 us of the model from reset in about 11 CPU seconds. Over the loop-start cases the lock time now spreads by 0.6 us at 1.2 GHz and 0.8 us at 0.8 GHz, against 0.5 and 1.7 us when the pull-in's offset tail still drove the gain away from its preset.
 
 | Case | Set-up | Checks | Result |
 |---|---|---|---|
-| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 22.42 us (22.92 us) |
-| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 22.72 us (23.10 us) |
-| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset of 667/N is 50% high | As search_1200 | Lock at 22.50 us (25.10 us) |
-| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset of 667/N is 33% low | As search_1200 | Lock at 22.54 us (25.56 us) |
-| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 22.70 us (23.06 us) |
-| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 22.74 us (23.12 us) |
+| search_1200 | Calibration from reset, N 24, spread on | Lock within 30 us of release and held, band nearest the target at mid-code, measured Kdco within 10% of the table's chord | Band 5, code 532 (table 533), Kdco +0.05%, lock at 22.44 us (22.92 us) |
+| search_800 | As above, N 16 | As above | Band 10, code 473 (table 475), Kdco -0.09%, lock at 22.84 us (23.10 us) |
+| search_1200_tdc_45ps | As search_1200 with a 45 ps TDC step, so the gain preset of 667/N is 50% high | As search_1200 | Lock at 22.46 us (25.10 us) |
+| search_1200_tdc_20ps | As search_1200 with a 20 ps TDC step, so the gain preset of 667/N is 33% low | As search_1200 | Lock at 22.50 us (25.56 us) |
+| kdco_counts_low | As search_800, the count at 128 raised and the count at 896 lowered by one each | As above | Kdco -2.95%, lock at 22.84 us (23.06 us) |
+| kdco_counts_high | As search_800, the two counts moved one each the other way | As above | Kdco +2.76%, lock at 22.86 us (23.12 us) |
 | calibration_outside_bands | Calibration with every band slowed to 0.55 of the table (fastest 1.13 GHz), N 24 | `cal_fail` set, `lol` high on every cycle, lock never, STATUS read over APB shows `cal_fail` and `lol` without lock | Pass, STATUS 0x0000000a |
-| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.14 us after the return |
-| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 4.36 us after the return |
-| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 5.18 us |
-| spread_800_ff | As spread_800 with the ff TDC step of 18.8 ps (tdc bench, schematic) and the over-range timer at 4.0 ns, run to 60 us. The oscillator keeps the default table, since the bench has no ff fits | Lock held, at least 2000 cycles in lock, no over-range reading in lock | Lock at 6.46 us, 2677 cycles in lock, no over-range reading, longest window in lock 3.113 ns |
-| spread_800_ff_late_target | As spread_800_ff with the target at 2900 ps | Lock held, at least 2000 cycles in lock, at least one over-range reading in lock, and the DAC code unchanged at the edge that acts on each | Lock at 7.54 us, 2623 cycles in lock, 15 over-range readings in lock, each held, longest window 4.114 ns |
-| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 4.62 to 7.18 us |
-| loop_start_1200_0 to loop_start_1200_7 | As search_1200, the divider moved to 0, 3, 6 ... 21 of its 25 periods when the sweep starts, which puts its edge 2.5 to 10.0 ns before or 0.8 to 8.3 ns after the reference edge when the quotients are ready | As search_1200, the reading in range with the reference first when the loop starts, the divider edge at most 4.5 periods behind the reference edge, and no word change from 1 ns before to 1 ns after a rising divider edge from the first held word to the end of the run | Pass, loop started 1 to 24 cycles after the quotients with the divider edge 1.62 to 2.30 ns (1.95 to 2.75 periods) behind, nearest word change 6.90 ns from a load, lock at 22.16 to 22.54 us (22.48 to 23.02 us) |
-| loop_start_800_0 to loop_start_800_7 | As above at N 16, the divider moved by 2 of its 17 periods a case | As above | Pass, loop started 1 to 16 cycles after the quotients with the divider edge 2.54 to 2.99 ns (2.04 to 2.39 periods) behind, nearest word change 4.69 ns from a load, lock at 22.14 to 22.90 us (22.78 to 24.52 us) |
+| reference_stop_1200 | Stored calibration, N 24, spread on, reference stopped from 20 to 25 us | Lock cleared within 0.5 us, `lor` within 16 `mon_clk` edges of the last reference toggle, STATUS read over APB during the stop, lock low until the loop has run `lock_cycles` cycles after the return, lock back within 30 us | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 5.12 us after the return |
+| reference_stop_800 | As above, N 16 | As above | `lor` after 16 edges, STATUS 0x00000016 read in 25 ns, lock back 4.84 us after the return |
+| spread_800 | Stored calibration, N 16, spread on | Lock held, modulus crossing 15/16 | Pass, lock at 6.14 us |
+| spread_800_ff | As spread_800 with the ff TDC step of 18.8 ps (tdc bench, schematic) and the over-range timer at 4.0 ns, run to 60 us. The oscillator keeps the default table, since the bench has no ff fits | Lock held, at least 2000 cycles in lock, no over-range reading in lock | Lock at 6.12 us, 2694 cycles in lock, no over-range reading, longest window in lock 3.120 ns |
+| spread_800_ff_late_target | As spread_800_ff with the target at 2900 ps | Lock held, at least 2000 cycles in lock, at least one over-range reading in lock, and the DAC code unchanged at the edge that acts on each | Lock at 5.94 us, 2703 cycles in lock, 21 over-range readings in lock, each held, longest window 4.125 ns |
+| acquisition_0 to acquisition_15 | Stored calibration, N 24, spread on, 16 initial divider phases across a division | Lock held | Pass, lock at 5.76 to 7.16 us |
+| loop_start_1200_0 to loop_start_1200_7 | As search_1200, the divider moved to 0, 3, 6 ... 21 of its 25 periods when the sweep starts, which puts its edge 2.5 to 10.0 ns before or 0.8 to 8.3 ns after the reference edge when the quotients are ready | As search_1200, the reading in range with the reference first when the loop starts, the divider edge at most 4.5 periods behind the reference edge, and no word change from 1 ns before to 1 ns after a rising divider edge from the first held word to the end of the run | Pass, loop started 1 to 24 cycles after the quotients with the divider edge 1.62 to 2.30 ns (1.95 to 2.75 periods) behind, nearest word change 6.10 ns from a load, lock at 22.40 to 22.98 us (22.48 to 23.02 us) |
+| loop_start_800_0 to loop_start_800_7 | As above at N 16, the divider moved by 2 of its 17 periods a case | As above | Pass, loop started 1 to 16 cycles after the quotients with the divider edge 2.54 to 2.99 ns (2.04 to 2.39 periods) behind, nearest word change 4.58 ns from a load, lock at 22.06 to 22.86 us (22.78 to 24.52 us) |
 
 The Icarus reset test (`benches/logic/logic_reset.sv`) checks every output of `devspread_ctrl` and every output of `devspread_top` and of each module inside it (sequencer flags and results, `mon_counter`, `lor_watchdog`, `monitor`, `regs`) for unknown values on every clock edge: with all clocks running through a release and a calibration that fails on a flat `mon_clk`, with every clock held low and held high, and with `ref_clk` held still while `mon_clk` and `pclk` run, where `lor` must rise and the pins must show `lol` without lock. The release of the top is swept across a falling edge in 50 ps steps over plus and minus 1 ns, and the bias wait must end at falling edge 104 every time (the registers' bias wait of 100 cycles, the synchroniser and START). The end of the wait is read from the sequencer, because `byp` now stays high through the search. The run above counted no unknown output and no late start.

@@ -48,7 +48,7 @@ ABC's speed script downsizes every gate off its own critical path, so most paths
 
 ## Runs
 
-All figures come from `benches/logic/logic_timing.sh` (synthesised netlist, no placement), at ss 100C 1.60 V with a 20 ns clock on the falling edge and a 5% late derate. The logic of each run is the named commit with the loop files (`loop_filter`, `qnc_lms`, `mash2`, `tdc_decode`) as described. A path is named by the nets that its start and end registers drive. Runs r8 to r18 ran the script of `make logic-timing` on the working tree's sources at each step, and r18 is the logic this document describes.
+All figures come from `benches/logic/logic_timing.sh` (synthesised netlist, no placement), at ss 100C 1.60 V with a 20 ns clock on the falling edge and a 5% late derate. The logic of each run is the named commit with the loop files (`loop_filter`, `qnc_lms`, `mash2`, `tdc_decode`) as described. A path is named by the nets that its start and end registers drive. Runs r8 to r20 ran the script of `make logic-timing` on the working tree's sources at each step, and r20 is the logic this document describes.
 
 | Run | Logic | Mapping | Unsized slack | Repaired slack | Worst path, unsized / repaired |
 |---|---|---|---|---|---|
@@ -71,7 +71,9 @@ All figures come from `benches/logic/logic_timing.sh` (synthesised netlist, no p
 | r15 | r13 with the band search's comparison as two sums (commit 839c7ce) | same | +0.41 ns | +0.41 ns | `decoder.count_q[1]` to `canceller.row_used` |
 | r16 | r15 with the step gauge and the gain update on phi less its running mean, taken from phi in the reading's cycle | same | -3.97 ns | -2.23 ns | `decoder.count_q[1]` / `decoder.count_q[0]` to `canceller.phi_mean` |
 | r17 | r16 with phi and its row's flags held a cycle before the update | same | -2.69 ns | not run | `canceller.phi_mean[1]` to `canceller.phi_mean[29]` |
-| r18 | r17 with the mean 18 bits wide at 2^-14 period (this document's logic) | same | -0.28 ns | +0.06 ns | `decoder.state_q[6]` to `filter.decay[31]` / `held_n[1]` to `band[3]` |
+| r18 | r17 with the mean 18 bits wide at 2^-14 period (commit 48d21d3) | same | -0.28 ns | +0.06 ns | `decoder.state_q[6]` to `filter.decay[31]` / `held_n[1]` to `band[3]` |
+| r19 | r18 with the gain update on first differences of e_q and phi in place of the running mean, the reading's row used in its own cycle | same | -1.37 ns | -1.03 ns | `decoder.count_q[0]` / `decoder.count_q[2]` to `canceller.row_used` |
+| r20 | r19 with the reading's row held a cycle before the update (this document's logic) | same | -2.08 ns | -1.40 ns | `decoder.state_q[4]` to `filter.integral[18]` / `filter.k2_high[1]` to `filter.output_960[35]` |
 
 In r4 (the same netlist as r3) the worst path (21.6 ns) starts at the sequencer's configuration flag, selects N, runs through the triangle's 29-bit subtraction (mapped as a ripple chain of 13 `maj3` cells, 9.3 ns), the modulator's sum and the addition of c0 into the registered target. The next groups, unsized and repaired, are the reading to `dac_code` (-1.58 and -1.35 ns), K2/g to the step's multiples (-1.54 and -1.19 ns), the gain update (-1.40 and -1.09 ns) and the reading to the integral (-1.35 and -0.90 ns). Setup at ss was therefore still open in r4 by about 2 ns.
 
@@ -117,7 +119,9 @@ The worst setup slack of each group of end registers, unsized, from OpenSTA on e
 
 Groups whose logic no run changed moved by up to 4.0 ns (the serial dividers, `modulator.acc1`, the gain update), because ABC maps again for any change and takes adders it finds off its own critical path as ripple chains of `maj3` cells. The logic of r9 mapped with a delay target of 18 ns instead of 20 ns gave the same netlist, so the flow's script does not follow the target. The copies of the decoder's sign and valid flops, which load the 180 step choices besides the loop filter's and the phase error's rows, came with the largest move, every group up by 0.5 to 3 ns from r12 to r13, and r14, the same logic with the decoder of r11 and no copies, fell back to -1.67 ns. One pair of runs cannot separate the copies' own effect from the mapping's scatter, so they are kept for r15 but not credited with a figure. Run r15 closes setup with +0.41 ns unsized and after repair, worst from the TDC count register through the phase error to `canceller.row_used`. The margin is small against the scatter above, so a change anywhere in `devspread_ctrl` can reopen it without any path of its own getting longer, and the placed flow remains the reference.
 
-The gain update that takes phi less its running mean (r16) put two 32-bit carry chains after the phase error's sum and opened setup by 2.2 ns after repair. Holding phi and its flags for a cycle moved the worst path onto the mean's own two chains (r17), and keeping the mean at 18 bits, enough for rows under one period at 2^-14 period, brought the worst path back to the reading into K2 y, -0.28 ns unsized and +0.06 ns after repair (r18). The update now acts a cycle later, which moves the settled flag of a good preset by one cycle and no loop figure measurably.
+The gain update that takes phi less its running mean (r16) put two 32-bit carry chains after the phase error's sum and opened setup by 2.2 ns after repair. Holding phi and its flags for a cycle moved the worst path onto the mean's own two chains (r17), and keeping the mean at 18 bits, enough for rows under one period at 2^-14 period, brought the worst path back to the reading into K2 y, -0.28 ns unsized and +0.06 ns after repair (r18). The update now acts a cycle later, which moves the settled flag of a good preset by one cycle.
+
+The update on first differences (r19) tests the reading's row in its own cycle, and the worst path ran from the TDC count through the phase error to `canceller.row_used` (-1.03 ns after repair). With the row held a cycle before the update (r20) no path from the reading reaches the update, but the worst paths moved to the filter's reading-to-integral and step-multiple paths, whose logic no run since r15 has changed and which closed with +1.01 and +1.14 ns there. Setup is therefore open by 1.40 ns after repair in this short run, from the mapping's scatter rather than from a longer path, and stays on the pending list until the placed flow judges it.
 
 ## Over-range hold
 

@@ -23,6 +23,18 @@ Nothing else accounts for the figure. At tt the table's local slope at the opera
 
 The path is strongest where g lies just above a power of two, since the step follows G/g, and the linear calculation reads 0.6 dB more than the model at ff.
 
-**Fix.** Not fixed in the loop filter. A sweep of the linear calculation over a from 0 to 23/64, Kf from 24 to 128 and K2 numerators from 50000 to 130000 found 33 settings that hold 0.75 to 1.25 MHz over -20% to +25% of loop gain, and with the path at the largest update step (G/g near 1) the best of them peaks by 3.99 dB. The update should correlate first differences, g += 2^-6 sign(e_q(k) - e_q(k-1)) G (phi(k) - phi(k-1)), taken only when both rows are valid. The difference of e_q is the modulator's word less N, whose sign averages zero at integer N, and the difference of phi carries no low-frequency phase. With that change the tone runs read 1.10 to 1.76 dB at every corner with bandwidth 0.87 to 1.03 MHz, g settled within 0.46% of the true gain, and integer_1200 locked at cycles 1180 to 1292 (1211 to 1877 before). The change belongs to `qnc_lms` and is not in the tree.
+**Fix.** The loop filter cannot remove the path. A sweep of the linear calculation over a from 0 to 23/64, Kf from 24 to 128 and K2 numerators from 50000 to 130000 found 33 settings that hold 0.75 to 1.25 MHz over -20% to +25% of loop gain, and with the path at the largest update step (G/g near 1) the best of them peaks by 3.99 dB.
 
-**Run.** `signoff sim signoff/devspread.toml model --corner tt` (and ss, ff), working tree, model fitted on schematic block runs. `python3 benches/model/loop_linear.py --tdc-ps 24.9` (and 32.76, 22.14), working tree, linear calculation, and the sweep with its functions outside the tree. The tone-run rows rerun each tone run's own command line from those benches on a Verilator build of the working tree with `qnc_lms` changed, outside signoff, and are measured with the bench's own tone fit.
+`qnc_lms` now correlates first differences, g += 2^-6 sign(e_q(k) - e_q(k-1)) G (phi(k) - phi(k-1)), taken only when both rows have a valid code, no over-range flag and |phi| under one period. The difference of e_q is the modulator's word less N, whose sign averages zero at integer N, and the difference of phi carries no low-frequency phase. In the linear calculation the path then vanishes at integer N, and at the three fitted TDC steps the loop gives the filter's own 0.960 MHz and 1.47 dB at the nominal gain (1.71 dB at -20%).
+
+With the gain preset of 667/N the change cost lock time with a 45 ps TDC step (the failure note on gain settling with a 45 ps TDC step). With the gain preset from the step measured during the loop start, the model bench reads the figures below.
+
+| Corner | integer_1200 | spread_1200 | spread_800 | Lock time, slowest of 128 | With a 45 ps step |
+|---|---|---|---|---|---|
+| tt | 1.44 dB | 1.65 dB | 1.37 dB | 23.45 us | |
+| ss | 1.49 dB | 1.61 dB | 1.48 dB | 23.81 us | 24.19 us |
+| ff | 1.15 dB | 1.69 dB | 1.36 dB | 23.29 us | |
+
+The -3 dB points lie between 0.911 and 1.033 MHz. The update takes each row a cycle after the reading, so that its tests stay off the reading's path. An update on phi less its running mean over about 8 cycles, tried with the same gain preset, read 1.63, 1.57 and 2.13 dB at tt, ss and ff (spread_1200 at ff over the limit), so it was not kept.
+
+**Run.** Before the change: `signoff sim signoff/devspread.toml model --corner tt` (and ss, ff), working tree, model fitted on schematic block runs. `python3 benches/model/loop_linear.py --tdc-ps 24.9` (and 32.76, 22.14), working tree, linear calculation, and the sweep with its functions outside the tree. The tone-run rows rerun each tone run's own command line from those benches on a Verilator build of the working tree with `qnc_lms` changed, outside signoff, and are measured with the bench's own tone fit. After the change: `make model-binary`, then `signoff sim signoff/devspread.toml model --corner tt` (and ss, ff) on the tree of the commit that made it, with the step gauge and the preset from the measured step, model fitted on schematic block runs. The running-mean figures come from the same bench on the tree of commit 48d21d3.
