@@ -379,9 +379,12 @@ cover marked *to come* names the pending row that stands for it.
        trace, the worst start in both orders, the timer's windows). Model bench at each corner
        (``signoff sim`` on the tree of commit 53e0eaa, model fitted on schematic block runs): every run
        printed 0 assertions, tone errors at most 0.21 period, calibration from reset at four starts,
-       over-range time 5.32, 6.51 and 4.28 ns at tt, ss and ff from the tdc timer run. The peaking that
-       these runs read, 3.56, 2.79 and 2.74 dB, misses the specification's 2 dB and is on the pending
-       list.
+       over-range time 5.32, 6.51 and 4.28 ns at tt, ss and ff from the tdc timer run. These runs read
+       3.56, 2.79 and 2.74 dB of peaking, which the linear calculation of the loop
+       (``benches/model/loop_linear.py``, ``tests/test_loop_linear.py``) traced to the cancellation
+       gain's update at integer N. With the update on first differences and the gain preset from the
+       measured step the same bench reads 1.65, 1.61 and 1.69 dB and 0.911 to 1.033 MHz (``signoff
+       sim`` on the tree of commit 4cc2234).
    * - RV-20
      - agree_pct compares the settling run with itself on another TDC, so the oscillator and divider
        models are never compared with transistors.
@@ -441,9 +444,11 @@ cover marked *to come* names the pending row that stands for it.
        with the extracted step.
      - ``byp`` held until the loop starts (``rtl/sequencer.sv``, reset test and logic bench). Bias bench
        ``settle_us`` 1.98, 2.56 and 1.62 us at tt, ss and ff (``signoff sim`` on the tree of commit
-       d0cb2e7, schematic), so the 2 us bias wait stays. With a 45 ps TDC step the slowest lock run at
-       ss takes 30.35 us (model bench ``lock_us_step_45ps``), over the budget: own row
-       ``lock_time_45ps_step``.
+       d0cb2e7, schematic), so the 2 us bias wait stays. The cancellation gain is preset from the TDC
+       step measured during the loop start (``rtl/step_gauge.sv``, ``tests/cases/rtl_tb_step_gauge.sv``:
+       a doubled step halves the gain, a slow oscillator leaves it, a wrong-sign or over-range reading
+       is not used). Model bench ``lock_us_step_45ps`` at ss 24.19 us, against 30.35 us with the fixed
+       preset (``signoff sim`` on the tree of commit 4cc2234).
    * - CR-5
      - Over 5 to 7 cycles after the step an open loop reads 14% and passes.
      - high
