@@ -74,6 +74,45 @@ def locked(log, t_out, window=32, tol=100e-12):
     return int(spread <= tol)
 
 
+def cycle_periods(osc_rises, ref_rises):
+    """Mean oscillator period in each reference cycle, from its first to its last rising edge inside
+    the cycle. A cycle with fewer than two edges fails."""
+    osc_rises = np.asarray(osc_rises, dtype=float)
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    if len(ref_rises) < 2 or np.any(np.diff(ref_rises) <= 0):
+        raise ValueError("reference edges are fewer than two or out of order")
+    periods = []
+    for begin, end in zip(ref_rises, ref_rises[1:]):
+        inside = osc_rises[(osc_rises >= begin) & (osc_rises < end)]
+        if len(inside) < 2:
+            raise ValueError(f"{len(inside)} oscillator edges in the cycle from {begin:.6e} s")
+        periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+    return np.array(periods)
+
+
+def drift_per_cycle(errors):
+    """Least-squares slope of a time error over consecutive cycles, in seconds a cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("a drift needs two finite errors or more")
+    return float(np.polyfit(np.arange(len(errors)), errors, 1)[0])
+
+
+def correction_agreement(reference, model):
+    """Rms difference of a model's correction from the reference's, in percent of the reference's rms.
+    Both are taken from the same start, so neither is offset."""
+    reference = np.asarray(reference, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if reference.ndim != 1 or model.shape != reference.shape or len(reference) < 2:
+        raise ValueError("the model's correction does not cover the reference's cycles")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(model))):
+        raise ValueError("a correction holds a non-finite value")
+    scale = np.sqrt(np.mean(reference ** 2))
+    if scale == 0:
+        raise ValueError("the reference makes no correction")
+    return 100.0 * float(np.sqrt(np.mean((reference - model) ** 2)) / scale)
+
+
 def agreement_pct(t_a, err_a, t_b, err_b, t_step, span=2e-6, tail=32):
     """Rms difference of model (b) and transistor (a) step responses, in percent of a's rms.
 

@@ -92,42 +92,6 @@ def test_count_catches_a_slipped_or_doubled_word():
     assert errors == len(sent)
 
 
-@pytest.mark.parametrize("phi, codes, expected", [
-    (0.5, [500, 500, 500, 506, 509, 510], 1),
-    (0.5, [500, 500, 500, 494, 491, 490], 0),
-    (-0.5, [500, 500, 500, 494, 491, 490], 1),
-    (-0.5, [500, 500, 500, 506, 509, 510], 0),
-])
-def test_correction_sign_in_both_directions(phi, codes, expected):
-    phis = [0.0, 0.0, 0.0, phi, phi * 0.8, phi * 0.6]
-    rows = rows_for([24] * 6, phis, codes)
-    sign, first = loop.correction_sign(rows, 3)
-    assert sign == expected
-    assert first["phi"] == phi
-
-
-def test_correction_sign_measures_from_the_code_the_reading_found():
-    # the code rose before the step; after a negative reading it falls, which is right
-    phis = [0.0, 0.05, 0.05, -0.5, -0.4, -0.3]
-    codes = [500, 520, 530, 524, 526, 528]
-    sign, first = loop.correction_sign(rows_for([24] * 6, phis, codes), 3)
-    assert first["phi"] == -0.5
-    assert sign == 1
-    sign, _ = loop.correction_sign(rows_for([24] * 6, [-p for p in phis], codes), 3)
-    assert sign == 0
-
-
-def test_correction_sign_skips_over_range_and_fails_without_a_reading():
-    phis = [0.0, 0.0, 0.0, -4.0, 0.5, 0.4]
-    codes = [500, 500, 500, 480, 490, 505]
-    rows = rows_for([24] * 6, phis, codes, over=[0, 0, 0, 1, 0, 0])
-    sign, first = loop.correction_sign(rows, 3)
-    assert first["phi"] == 0.5
-    assert sign == 1
-    with pytest.raises(fits.BenchError):
-        loop.correction_sign(rows_for([24] * 6), 3)
-
-
 def test_start_phase_in_and_out_of_lock():
     rows = rows_for([24] * 6, [3.0, 0.1, -0.2, 0.5, 0.3, 0.1])
     assert loop.start_phase(rows) == pytest.approx(-0.2)
@@ -379,56 +343,246 @@ def test_pairs_of_edges_from_event_lists(offset):
 
 def test_model_edges_read_and_fail(tmp_path):
     path = tmp_path / "edges.txt"
-    path.write_text("ref_rise 45000.000\ndiv_rise 46500.500\nref_fall 55000.000\n")
-    ref_rises, ref_falls, div_rises = loop.read_model_edges(path)
-    assert ref_rises == pytest.approx([45e-9], abs=1e-18) and ref_falls == pytest.approx([55e-9], abs=1e-18)
-    assert div_rises == pytest.approx([46.5005e-9], abs=1e-18)
+    path.write_text("osc_segment 0.000 0.500000000 1200000000.0\nref_rise 45000.000\ndiv_rise 46500.500\n"
+                    "ref_fall 55000.000\n")
+    edges = loop.read_model_edges(path)
+    assert edges["ref_rise"] == pytest.approx([45e-9], abs=1e-18)
+    assert edges["ref_fall"] == pytest.approx([55e-9], abs=1e-18)
+    assert edges["div_rise"] == pytest.approx([46.5005e-9], abs=1e-18)
+    assert edges["osc_segment"] == [(0.0, 0.5, 1.2e9)]
     with pytest.raises(fits.BenchError):
         loop.read_model_edges(tmp_path / "absent.txt")
-    path.write_text("ref_rise 45000.000\ndiv_rise 46500.500\nref_fall 55000.000\ndiv_rise four\n")
+    for text in ("ref_rise 45000.000\ndiv_rise 46500.500\nref_fall 55000.000\ndiv_rise four\n",
+                 "osc_segment 0 0.5 1.2e9\nref_rise 45000.000\nref_fall 55000.000\n",
+                 "osc_segment 0 0.5\nref_rise 45000.000\ndiv_rise 46500.500\nref_fall 55000.000\n"):
+        path.write_text(text)
+        with pytest.raises(fits.BenchError):
+            loop.read_model_edges(path)
+
+
+def test_segment_rises_across_a_change_of_frequency():
+    # 1 GHz from phase 0.5 at time zero, then 2 GHz from 10.25 ns, where the phase is 10.75
+    segments = [(0.0, 0.5, 1e9), (10.25e-9, 10.75, 2e9)]
+    rises = loop.segment_rises(segments, 0.0, 12e-9)
+    expected = [0.5e-9 + k * 1e-9 for k in range(10)] + [10.375e-9 + k * 0.5e-9 for k in range(4)]
+    assert rises == pytest.approx(expected, abs=1e-18)
+    assert loop.segment_rises(segments, 9.6e-9, 11e-9) == pytest.approx([10.375e-9, 10.875e-9], abs=1e-18)
     with pytest.raises(fits.BenchError):
-        loop.read_model_edges(path)
-    path.write_text("ref_rise 45000.000\nref_fall 55000.000\n")
+        loop.segment_rises([(0.0, 0.0, 0.0)], 0.0, 1e-9)
+
+
+def response_of(periods, phis, codes=None, over=None):
+    cycles = len(periods)
+    return {"cycle": np.arange(cycles), "period": np.array(periods, dtype=float),
+            "phi": np.array(phis, dtype=float),
+            "code": np.array(codes if codes is not None else [564] * cycles, dtype=float),
+            "over": np.array(over if over is not None else [0] * cycles)}
+
+
+T_OUT = 1 / 1.2e9
+TDC_STEP = 25e-12
+# a working loop: flat before the step, then the correction lengthens the period
+RIGHT_PERIODS = [T_OUT] * 4 + [T_OUT + d for d in (0.6e-12, 1.3e-12, 1.4e-12, 1.3e-12, 1.2e-12, 1.2e-12)]
+RIGHT_PHIS = [0.0, 0.01, -0.01, -0.48, -0.47, -0.45, -0.42, -0.36, -0.33, -0.30]
+
+
+def test_evidence_of_a_working_run():
+    evidence = loop.transistor_evidence(response_of(RIGHT_PERIODS, RIGHT_PHIS), [3e-12, 4e-12, 2e-12], TDC_STEP)
+    assert evidence["drift"] == pytest.approx(-0.5e-12, abs=1e-18)
+    assert evidence["step_read"] == pytest.approx(-0.48)
+    assert evidence["lengthening"] == pytest.approx(1.3e-12, rel=1e-6)
+    assert evidence["drift_ok"] == evidence["step_ok"] == evidence["lengthening_ok"] == 1
+
+
+def test_evidence_of_a_drifting_run_that_moves_the_code_the_right_way():
+    # 60 ps a cycle of drift: the first reading after the step is 0.67 period, and the code falls
+    phis = [0.0, 0.07, 0.14, -0.67, -0.6, -0.5, -0.45, -0.4, -0.35, -0.3]
+    codes = [564, 564, 564, 560, 558, 557, 557, 557, 557, 557]
+    errors = [0.0, 60e-12, 120e-12]
+    evidence = loop.transistor_evidence(response_of(RIGHT_PERIODS, phis, codes), errors, TDC_STEP)
+    assert evidence["drift"] == pytest.approx(60e-12, rel=1e-9)
+    assert evidence["drift_ok"] == 0
+    assert evidence["step_ok"] == 0
+    drifting_down = loop.transistor_evidence(response_of(RIGHT_PERIODS, phis, codes), errors[::-1], TDC_STEP)
+    assert drifting_down["drift_ok"] == 0
+
+
+def test_evidence_of_a_step_of_the_wrong_sign():
+    phis = [0.0, 0.01, -0.01, 0.48, 0.47, 0.45, 0.42, 0.36, 0.33, 0.30]
+    shortening = [2 * T_OUT - p for p in RIGHT_PERIODS]
+    evidence = loop.transistor_evidence(response_of(shortening, phis), [3e-12, 4e-12, 2e-12], TDC_STEP)
+    assert evidence["step_read"] == pytest.approx(0.48)
+    assert evidence["step_ok"] == 0
+    assert evidence["lengthening_ok"] == 0
+    # the right reading with the period left where it was
+    flat = loop.transistor_evidence(response_of([T_OUT] * 10, RIGHT_PHIS), [3e-12, 4e-12, 2e-12], TDC_STEP)
+    assert flat["step_ok"] == 1 and flat["lengthening_ok"] == 0
+
+
+def test_evidence_step_within_one_tdc_step():
+    # one tdc step is 0.03 period here
+    for read, ok in ((-0.48 - 0.029, 1), (-0.48 + 0.029, 1), (-0.48 - 0.031, 0), (-0.48 + 0.031, 0), (-0.24, 0)):
+        phis = RIGHT_PHIS[:3] + [read] + RIGHT_PHIS[4:]
+        assert loop.transistor_evidence(response_of(RIGHT_PERIODS, phis), [0.0] * 3, TDC_STEP)["step_ok"] == ok
+
+
+def test_evidence_removes_the_pre_step_trend():
+    # the period rises 0.5 ps a cycle before the step; a run that only continues that trend does not
+    # lengthen after the step, and the same run with the correction on top does
+    trend = [T_OUT + 0.5e-12 * k for k in range(10)]
+    assert loop.transistor_evidence(response_of(trend, RIGHT_PHIS), [0.0] * 3, TDC_STEP)["lengthening"] == \
+        pytest.approx(0.0, abs=1e-18)
+    corrected = [p + q - T_OUT for p, q in zip(trend, RIGHT_PERIODS)]
+    lengthened = loop.transistor_evidence(response_of(corrected, RIGHT_PHIS), [0.0] * 3, TDC_STEP)
+    assert lengthened["lengthening"] == pytest.approx(1.3e-12, rel=1e-6)
+
+
+def test_evidence_fails_on_short_or_over_range_runs():
     with pytest.raises(fits.BenchError):
-        loop.read_model_edges(path)
+        loop.transistor_evidence(response_of(RIGHT_PERIODS[:7], RIGHT_PHIS[:7]), [0.0] * 3, TDC_STEP)
+    with pytest.raises(fits.BenchError):
+        loop.transistor_evidence(response_of(RIGHT_PERIODS, RIGHT_PHIS), [0.0] * 2, TDC_STEP)
+    over = [0, 0, 0, 1, 0, 0, 0, 0, 0, 0]
+    with pytest.raises(fits.BenchError):
+        loop.transistor_evidence(response_of(RIGHT_PERIODS, RIGHT_PHIS, over=over), [0.0] * 3, TDC_STEP)
 
 
-def test_start_offset_from_the_settled_level():
-    error = np.concatenate([[-900e-12], np.full(40, 10e-12)])
-    assert abs(loop.start_offset(error) + 910e-12) < 1e-18
+def test_cancelled_errors_of_the_first_cycles():
+    rows = loop_rows(range(-2, 4))
+    for row, e_q in zip(rows, (0.0, 0.0, 0.5, -1.0, 0.0, 0.0)):
+        row["e_q"] = e_q
+    pairs = [(100e-9 + k * fits.T_REF, 100e-9 + k * fits.T_REF + 2e-9 + 0.5e-9 * (k == 0) - 1e-9 * (k == 1))
+             for k in range(4)]
+    errors = loop.cancelled_errors(rows, pairs, 1e-9, 3)
+    assert errors == pytest.approx([2e-9, 2e-9, 2e-9], abs=1e-18)
+    with pytest.raises(fits.BenchError):
+        loop.cancelled_errors(rows, pairs[:2], 1e-9, 3)
 
 
-MODEL_CONFIG = {"n": 24.0, "spread": 1, "band": 3, "code": 564, "g": 33.5306, "kdco_hz": 348766.0,
-                "c0_periods": 2.4, "lock_cycles": 16, "bias_wait_cycles": 0, "g_settled": 1}
+def test_start_frequency_until_the_logic_moves_the_code():
+    ref_rises = 100e-9 + fits.T_REF * np.arange(6)
+    osc = np.concatenate([np.arange(60e-9, 150e-9, 1 / 1.2e9), 150e-9 + np.arange(1, 200) / 1.1e9])
+    rows = loop_rows(range(-3, 5))
+    for row in rows:
+        row["dac_code"] = 600 if loop.analog_index(row) < 1 else 590
+    # the code first moves in row 1, so the stored code ran up to the reference edge of cycle 2
+    assert loop.start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
+    rows[0]["dac_code"] = 512
+    assert loop.start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
+    rows[2]["dac_code"] = 590
+    with pytest.raises(fits.BenchError):
+        loop.start_frequency(rows, osc, ref_rises, 600)
+    for row in rows:
+        row["dac_code"] = 600 if loop.analog_index(row) < 0 else 590
+    assert loop.start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
 
 
-def model_settling(tmp_path, step_ps, name):
-    """The model run itself as the settling run it is compared with, to give known agreements."""
-    class Corner:
-        folder = tmp_path / name
-    folder = Corner.folder / "settling"
-    folder.mkdir(parents=True)
-    (folder / "stand_in.txt").write_text((ROOT / "tests" / "cases" / "loop_stand_in.txt").read_text())
-    vvp = loop.build_settling_model(folder)
-    cycles = loop.STEP_CYCLE + loop.AGREE_CYCLES + 8
-    registers = {"n_target": 24 << 24, "spread": 1, "band": 3, "code": 564, "gain": round(33.5306 * 65536),
-                 "gain_settled": 1, "kdco": 348766, "c0": round(2.4 * 4096), "lock_cycles": 16, "bias_wait_cycles": 0}
-    command = ["vvp", "-n", str(vvp), f"+first_edge_ps={loop.FIRST_EDGE * 1e12}", "+reference_delay_ps=400",
-               f"+step_ps={loop.PHASE_STEP * 1e12}", f"+preclock_ps={loop.PRECLOCK_PERIOD * 1e12}",
-               f"+step_cycle={loop.STEP_CYCLE}", f"+cycles={cycles}", f"+start_edges={loop.START_EDGES}",
-               "+edges=edges.txt", f"+tdc_step_ps={step_ps}"] + [f"+{k}={v}" for k, v in registers.items()]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    assert "settling_model: done" in result.stdout
-    rows = [row for row in loop.read_cosim_log(folder / "cosim_log.csv") if loop.analog_index(row) <= cycles - 4]
-    log = folder / "loop_log.csv"
-    loop.write_loop_log(log, rows, loop.pairs_of_edges(*loop.read_model_edges(folder / "edges.txt")))
-    return Corner, {"folder": folder, "log": log, "config": MODEL_CONFIG}
+def oscillator_table_frequency(line, code):
+    _, mid, low, span, exponent = (float(x) for x in line.split())
+    return mid * (low + span * code / 1024) ** exponent
 
 
-def test_model_run_agrees_with_itself_and_not_with_a_doubled_step(tmp_path):
-    corner, settling = model_settling(tmp_path, 25.0, "same")
-    same = loop.run_model(corner, settling, {"step": 25e-12})
-    assert same["agree_pct"] < 1 and abs(same["start_miss"]) < 2e-12
-    corner, settling = model_settling(tmp_path, 50.0, "doubled")
-    doubled = loop.run_model(corner, settling, {"step": 25e-12})
-    assert doubled["agree_pct"] > 20
+@pytest.mark.parametrize("gain", [1.0, 0.0, 2.0, 0.5])
+def test_model_table_sets_the_start_and_the_gain(gain):
+    lines = loop.model_table(5, 600, 1.19e9, 3.5e5, gain).splitlines()
+    assert len(lines) == 16 and lines[5].startswith("5 ")
+    assert oscillator_table_frequency(lines[5], 600) == pytest.approx(1.19e9, rel=1e-12)
+    slope = oscillator_table_frequency(lines[5], 601) - oscillator_table_frequency(lines[5], 600)
+    assert slope == pytest.approx(gain * 3.5e5, rel=1e-6, abs=1e-3)
+    with pytest.raises(fits.BenchError):
+        loop.model_table(5, 900, 1.19e9, 3.5e6, gain or 1.0)
+
+
+def test_model_agreement_takes_the_worse_of_code_and_period():
+    transistor = response_of(RIGHT_PERIODS, RIGHT_PHIS, [564, 564, 564, 559, 558, 558, 559, 559, 560, 560])
+    same_codes = response_of([T_OUT + 2 * (p - T_OUT) for p in RIGHT_PERIODS], RIGHT_PHIS, transistor["code"])
+    result = loop.model_agreement(transistor, same_codes, 1 / T_OUT, 564)
+    assert result["code_pct"] == pytest.approx(0.0) and result["period_pct"] == pytest.approx(100.0)
+    assert result["agree_pct"] == pytest.approx(100.0)
+    same_periods = response_of(RIGHT_PERIODS, RIGHT_PHIS, [564, 564, 564, 554, 552, 552, 554, 554, 556, 556])
+    result = loop.model_agreement(transistor, same_periods, 1 / T_OUT, 564)
+    assert result["period_pct"] == pytest.approx(0.0) and result["code_pct"] == pytest.approx(100.0)
+    assert result["agree_pct"] == pytest.approx(100.0)
+    assert result["cycles_after_step"] == 7
+    with pytest.raises(fits.BenchError):
+        loop.model_agreement(transistor, response_of(RIGHT_PERIODS[:7], RIGHT_PHIS[:7]), 1 / T_OUT, 564)
+
+
+def test_step_record_round_trip_and_failures(tmp_path):
+    state = {"config": {"code": 600}, "frequency": 1.2e9, "slope": 3.4e5, "lead": 1.9e-9,
+             "divider_delay": 1.4e-10, "tdc_step": 2.5e-11, "cycles": 10, "tail": [0.0, 1e-5, 2e-5]}
+    response = response_of(RIGHT_PERIODS, RIGHT_PHIS)
+    path = tmp_path / "record.json"
+    loop.write_step_record(path, state, response)
+    read_state, read_response = loop.read_step_record(path)
+    assert read_state == state
+    assert read_response["period"] == pytest.approx(response["period"], rel=1e-15)
+    with pytest.raises(fits.BenchError):
+        loop.read_step_record(tmp_path / "absent.json")
+    text = path.read_text()
+    for garbled in (text[:len(text) // 2], text.replace('"slope"', '"gain"'), text.replace('"period"', '"periods"'),
+                    text.replace('"period": [', '"period": ["x",', 1)):
+        path.write_text(garbled)
+        with pytest.raises(fits.BenchError):
+            loop.read_step_record(path)
+
+
+def test_tail_shifts_against_the_start_window():
+    # 1.2 GHz up to 100 ns, then 0.1% slower
+    slow = 1.2e9 * (1 - 1e-3)
+    tail = np.concatenate([np.arange(0, 100e-9, 1 / 1.2e9), 100e-9 + np.arange(1, 400) / slow])
+    ref_rises = 40e-9 + fits.T_REF * np.arange(6)
+    shifts = loop.tail_shifts(tail, ref_rises, (20e-9, 80e-9), 4)
+    assert shifts[0] == pytest.approx(0.0, abs=1e-9) and shifts[1] == pytest.approx(0.0, abs=1e-9)
+    assert shifts[3] == pytest.approx(-1e-3, rel=1e-6)
+    assert -1e-3 < shifts[2] < 0
+    with pytest.raises(fits.BenchError):
+        loop.tail_shifts(tail[tail < 90e-9], ref_rises, (20e-9, 80e-9), 4)
+
+
+def test_top_code_moves_the_settled_code_back_up_the_triangle():
+    # a code dithering 565/566 one row in four, 47 to 78 cycles down: 565.25 plus 62.5 cycles of
+    # 7.5 kHz at 349.2 kHz per LSB (1.34 LSB) is 566.59
+    rows = loop_rows(range(47, 79))
+    for k, row in enumerate(rows):
+        row["dac_code"] = 566 if k % 4 == 0 else 565
+    assert loop.top_code(rows, 349.2e3) == 567
+    assert loop.top_code(rows, 698.4e3) == 566
+    assert loop.top_code(rows, 174.6e3) == 568
+    with pytest.raises(fits.BenchError):
+        loop.top_code(rows[1:], 349.2e3)
+    with pytest.raises(fits.BenchError):
+        loop.top_code(rows, 0.0)
+    with pytest.raises(fits.BenchError):
+        loop.top_code(loop_rows(range(780, 812)), 349.2e3)
+
+
+RECORDED_STEP = ROOT / "tests" / "cases" / "loop_step_tt.json"
+
+
+@pytest.fixture(scope="module")
+def step_model_build(tmp_path_factory):
+    return loop.build_step_model(tmp_path_factory.mktemp("step_model"))
+
+
+def recorded_agreement(folder, vvp, loop_gain=1.0, open_loop=False):
+    state, response = loop.read_step_record(RECORDED_STEP)
+    model = loop.run_step_model(folder, state, loop_gain, open_loop, vvp=vvp)
+    return loop.model_agreement(response, model, state["frequency"], state["config"]["code"])
+
+
+def test_recorded_step_agrees_with_the_model(tmp_path, step_model_build):
+    result = recorded_agreement(tmp_path, step_model_build)
+    assert result["cycles_after_step"] == 9
+    assert result["code_pct"] == pytest.approx(0.0, abs=3)
+    assert result["period_pct"] == pytest.approx(7.3, abs=2)
+    assert result["agree_pct"] <= 20
+
+
+@pytest.mark.parametrize("loop_gain, open_loop, reads", [
+    (1.0, True, 39.5), (0.0, False, 71.3), (2.0, False, 62.0), (0.5, False, 30.8)])
+def test_recorded_step_fails_a_wrong_loop(tmp_path, step_model_build, loop_gain, open_loop, reads):
+    # opened at the divider, an oscillator deaf to the code, and the loop gain doubled and halved
+    result = recorded_agreement(tmp_path, step_model_build, loop_gain, open_loop)
+    assert result["agree_pct"] == pytest.approx(reads, abs=3)
+    assert result["agree_pct"] > 20

@@ -8,6 +8,7 @@ from scipy import signal
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from measure import lock
 from measure.lock import agreement_pct, cancelled_error, locked, read_loop_log
 
 T_REF = 20e-9
@@ -277,3 +278,40 @@ def test_plot_lock_garbled_log_fails(tmp_path):
                              str(tmp_path / "bad.csv"), str(tmp_path / "bad.png")], capture_output=True)
     assert result.returncode != 0
     assert not (tmp_path / "bad.png").exists()
+
+
+def test_cycle_periods_known_and_failing():
+    ref = 10e-9 + 20e-9 * np.arange(4)
+    osc = np.concatenate([np.arange(0, 30e-9, 1e-9), 30e-9 + np.arange(1, 40) * 0.8e-9])
+    periods = lock.cycle_periods(osc, ref)
+    assert periods == pytest.approx([1e-9, 0.8e-9, 0.8e-9], rel=1e-9)
+    with pytest.raises(ValueError):
+        lock.cycle_periods(osc, ref[::-1])
+    with pytest.raises(ValueError):
+        lock.cycle_periods(osc[osc < 50e-9], ref)
+
+
+@pytest.mark.parametrize("slope", [30e-12, -45e-12])
+def test_drift_per_cycle(slope):
+    errors = 2e-9 + slope * np.arange(3) + np.array([0.0, 1e-12, 0.0])
+    assert lock.drift_per_cycle(errors) == pytest.approx(slope, rel=1e-9)
+    with pytest.raises(ValueError):
+        lock.drift_per_cycle(errors[:1])
+    with pytest.raises(ValueError):
+        lock.drift_per_cycle([0.0, float("nan"), 1.0])
+
+
+def test_correction_agreement_known_answers():
+    reference = np.array([0.0, 5.0, 6.0, 6.0, 5.0, 5.0, 4.0])
+    assert lock.correction_agreement(reference, reference) == 0.0
+    assert lock.correction_agreement(reference, 2 * reference) == pytest.approx(100.0)
+    assert lock.correction_agreement(reference, 0.5 * reference) == pytest.approx(50.0)
+    assert lock.correction_agreement(reference, np.zeros(7)) == pytest.approx(100.0)
+    # the reference sets the scale, so the order matters
+    assert lock.correction_agreement(2 * reference, reference) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        lock.correction_agreement(np.zeros(7), reference)
+    with pytest.raises(ValueError):
+        lock.correction_agreement(reference, reference[:-1])
+    with pytest.raises(ValueError):
+        lock.correction_agreement(reference, np.where(reference > 5.5, np.nan, reference))

@@ -6,6 +6,7 @@ SIGNOFF_VDD come from the environment. Every figure line names the run that made
 """
 
 import csv
+import json
 import math
 import re
 import resource
@@ -30,14 +31,15 @@ STAND_IN = ROOT / "benches" / "loop" / "dco_divider_stand_in.v"
 
 # the logic's start sequence (stored calibration, two serial divisions) takes this many falling edges
 START_EDGES = 41
+PRECLOCK_START = 1e-9
 PRECLOCK_PERIOD = 0.5e-9
 
 # oscillator fit: the band choice needs less precision than the curve, whose runs wait out the
-# ring's start-up tail (1.2% over 35 ns at ss)
-CURVE_SETTLE = 40e-9
+# ring's start-up tail (1.2% from 15 to 35 ns and 0.25% more from 50 to 110 ns at ss)
+CURVE_SETTLE = 110e-9
 BAND_SETTLE = 5e-9
 BAND_MEASURE = 10e-9
-CURVE_MEASURE = 12e-9
+CURVE_MEASURE = 20e-9
 FIRST_EDGE = 45e-9
 
 # settling run, in reference cycles after the first analog edge: the step once the loop has its first
@@ -45,22 +47,27 @@ FIRST_EDGE = 45e-9
 # rises, or at SETTLE_CYCLES
 SETTLE_CYCLES = 110
 AFTER_LOCK_CYCLES = 36
+LOCK_WINDOW = 32
 STEP_CYCLE = 3
 LOCK_CYCLES = 16
 
-# model on the same step: the agreement spans 2 us after the step, and the model's start is moved
-# until its first cycle sits as far from its lock point as the settling run's did
-AGREE_SPAN = 2e-6
-AGREE_CYCLES = int(round(AGREE_SPAN / T_REF))
-MODEL_RUNS = 3
-SETTLING_MODEL = ROOT / "benches" / "loop" / "settling_model.sv"
+# the triangle's first half: 0.5% of N down over 800 reference cycles
+SPREAD_DEPTH = 0.005
+SPREAD_HALF = 800
 
 # transistor run: the divider edge it aligns to comes after the digital start edges and the
 # oscillator's start-up tail, and the first reference edge, the start sequence's last, follows that
-# divider edge by CLOSE_AFTER
-TRANSISTOR_CYCLES = 10
-ALIGN_AFTER = 44e-9
+# divider edge by CLOSE_AFTER. Its twelve logged cycles, nine after the step, put the model with its loop
+# opened, or its gain doubled or halved, at 30% or more on the recorded tt run, where five cycles after
+# the step left the opened loop at 16%.
+TRANSISTOR_CYCLES = 14
+ALIGN_AFTER = 104e-9
 CLOSE_AFTER = 0.5e-9
+
+# the step's correction is judged over the cycles after the first one that it can move
+LENGTHEN_CYCLES = 4
+STEP_MODEL = ROOT / "benches" / "loop" / "step_model.sv"
+MODEL_SOURCES = [ROOT / "model" / name for name in ("oscillator_model.sv", "divider_model.sv", "tdc_model.sv")]
 
 
 # oscillator fit
@@ -229,7 +236,7 @@ def preclock_lines(vdd, edges):
     from a digital source before the reference arrives. Only the logic sees these edges."""
     points = [(0.0, 0.0)]
     for k in range(edges):
-        rise = 1e-9 + k * PRECLOCK_PERIOD
+        rise = PRECLOCK_START + k * PRECLOCK_PERIOD
         points += [(rise, 0.0), (rise + 20e-12, vdd), (rise + PRECLOCK_PERIOD / 2, vdd),
                    (rise + PRECLOCK_PERIOD / 2 + 20e-12, 0.0)]
     pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
@@ -283,8 +290,6 @@ def write_config(folder, calibration, tdc):
 def settling_deck(corner, stand_in_vvp):
     vdd = corner.vdd
     stop = FIRST_EDGE + (SETTLE_CYCLES + 0.8) * T_REF
-    # the log's rows trail the edges by two cycles
-    agree_end = FIRST_EDGE + (STEP_CYCLE + AGREE_CYCLES + 3.8) * T_REF
     # with klu this deck took three times the Newton iterations and twice the time of the default solver
     lines = prelude(corner, "settling run: transistor receiver and tdc, behavioural oscillator and divider",
                     ["tdc"], klu=False)
@@ -318,9 +323,6 @@ def settling_deck(corner, stand_in_vvp):
         f"if lock_seen lt {stop - T_REF:.4e}",
         "  delete all",
         f"  let settle_end = lock_seen + {AFTER_LOCK_CYCLES * T_REF:.4e}",
-        f"  if settle_end lt {agree_end:.4e}",
-        f"    let settle_end = {agree_end:.4e}",
-        "  end",
         "  stop when time = $&settle_end",
         "  resume",
         "end",
@@ -442,99 +444,169 @@ def run_settling(corner, calibration, tdc):
     written = write_loop_log(log_path, rows, pairs)
     log = lock.read_loop_log(log_path)
     t_out_mean = 1.0 / (F_TARGET * (1 - 0.0025))
+    final_code = int(rows[-1]["dac_code"])
     return {
         "locked": lock.locked(log, t_out_mean),
+        "top_code": top_code([row for row in rows if analog_index(row) >= 0][-LOCK_WINDOW:],
+                             calibration["kdco"]),
         "log": log_path,
         "folder": folder,
         "rows": written,
         "elapsed": elapsed,
         "points": points,
-        "final_code": int(rows[-1]["dac_code"]),
+        "final_code": final_code,
         "config": config,
         "reversals": reversals,
         "closest_modulus": min(gaps),
     }
 
 
-# model on the same step
-def build_settling_model(folder):
-    sources = [SETTLING_MODEL, STAND_IN, ROOT / "model" / "tdc_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    return icarus(folder / "settling_model.vvp", sources, "settling model", "settling_model")
+def top_code(rows, kdco):
+    """The settled code moved back to the top of the triangle: the mean DAC code of the settling run's
+    last rows, which dither by an LSB, plus the slope feed from the top to their mean cycle. The
+    transistor run's logic starts the triangle again from the top, and at tt the last code left
+    unmoved was two LSB low and drifted the phase 12.9 ps a cycle before the step."""
+    if len(rows) < LOCK_WINDOW:
+        raise BenchError(f"the settling run logged {len(rows)} cycles, fewer than {LOCK_WINDOW}")
+    cycles = float(np.mean([analog_index(row) for row in rows]))
+    if not 0 <= cycles < SPREAD_HALF or analog_index(rows[-1]) >= SPREAD_HALF:
+        raise BenchError(f"the settling run ends {analog_index(rows[-1])} cycles into the triangle, "
+                         f"outside its first half")
+    if kdco <= 0:
+        raise BenchError(f"oscillator gain {kdco:.3g} Hz/LSB is not positive")
+    code = float(np.mean([row["dac_code"] for row in rows]))
+    return int(round(code + cycles * F_TARGET * SPREAD_DEPTH / SPREAD_HALF / kdco))
+
+
+# model on the transistor run's step
+def build_step_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [STEP_MODEL] + MODEL_SOURCES + sorted((ROOT / "rtl").glob("*.sv"))
+    return icarus(folder / "step_model.vvp", sources, "step model", "step_model")
 
 
 def read_model_edges(path):
-    """Reference rises, reference falls and divider rises, in seconds, from the model's edge file."""
+    """Reference rises, reference falls and divider rises in seconds, and the oscillator's segments
+    (start in seconds, phase in cycles, frequency), from the model's edge file."""
     if not path.is_file():
         raise BenchError(f"the model wrote no edges at {path}")
-    edges = {"ref_rise": [], "ref_fall": [], "div_rise": []}
+    edges = {"ref_rise": [], "ref_fall": [], "div_rise": [], "osc_segment": []}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if len(fields) != 2 or fields[0] not in edges:
+        width = 4 if fields and fields[0] == "osc_segment" else 2
+        if len(fields) != width or fields[0] not in edges:
             raise BenchError(f"{path}:{number}: cannot read '{line}'")
         try:
-            edges[fields[0]].append(float(fields[1]) * 1e-12)
+            values = [float(field) for field in fields[1:]]
         except ValueError:
             raise BenchError(f"{path}:{number}: cannot read '{line}'") from None
-    if not all(edges.values()):
-        raise BenchError(f"{path}: no {' or '.join(k for k, v in edges.items() if not v)} edges")
-    return edges["ref_rise"], edges["ref_fall"], edges["div_rise"]
+        if width == 4:
+            edges["osc_segment"].append((values[0] * 1e-12, values[1], values[2]))
+        else:
+            edges[fields[0]].append(values[0] * 1e-12)
+    missing = [name for name, found in edges.items() if not found]
+    if missing:
+        raise BenchError(f"{path}: no {' or '.join(missing)} lines")
+    return edges
 
 
-def cancelled_errors(log_path):
-    log = lock.read_loop_log(log_path)
-    t_out = 1.0 / (F_TARGET * (1 - 0.0025))
-    return log["cycle"], lock.cancelled_error(log["t_ref"], log["t_div"], log["e_q"], t_out), log["t_ref"]
+def segment_rises(segments, begin, end):
+    """Rising edges of a phase-domain oscillator between two instants: edge n of a segment that
+    starts at t0 with phase p0 and frequency f lies at t0 + (n - p0) / f, until the next segment."""
+    rises = []
+    for k, (start, phase, frequency) in enumerate(segments):
+        stop = segments[k + 1][0] if k + 1 < len(segments) else end
+        if frequency <= 0:
+            raise BenchError(f"the model's oscillator runs at {frequency:g} Hz")
+        if stop <= begin or start >= end:
+            continue
+        first = math.ceil(phase + (max(start, begin) - start) * frequency - 1e-9)
+        last = math.floor(phase + (min(stop, end) - start) * frequency)
+        rises += [start + (n - phase) / frequency for n in range(first, last + 1)]
+    rises = np.array(rises)
+    return rises[(rises >= begin) & (rises < end)]
 
 
-def start_offset(error, tail=32):
-    """First cycle's cancelled error from the run's settled level."""
-    return float(error[0] - np.mean(error[-tail:]))
+def step_response(rows, ref_rises, osc_rises):
+    """DAC code, phase reading and mean oscillator period of each analog cycle that has a whole
+    reference period behind it."""
+    periods = lock.cycle_periods(osc_rises, ref_rises)
+    by_cycle = {analog_index(row): row for row in rows}
+    cycles = [k for k in range(len(periods)) if k in by_cycle]
+    if cycles != list(range(len(cycles))) or len(cycles) < STEP_CYCLE + LENGTHEN_CYCLES + 1:
+        raise BenchError(f"the log covers cycles {cycles} of {len(periods)}")
+    return {"cycle": np.array(cycles), "period": periods[:len(cycles)],
+            "code": np.array([by_cycle[k]["dac_code"] for k in cycles]),
+            "phi": np.array([by_cycle[k]["phi"] for k in cycles]),
+            "over": np.array([by_cycle[k]["over"] for k in cycles])}
 
 
-def run_model(corner, settling, tdc):
-    """The settling run again with the model's tdc, ideal with the fitted step, in place of the
-    receiver and transistor tdc. The model's lock point differs from the transistors' by the tdc's
-    offset, so its reference is moved (count-limited) until its first cycle starts as far from its
-    settled level as the settling run's did; the trajectories are then compared from that start."""
-    folder = corner.folder / "settling_model"
+def model_table(band, code, frequency, slope, loop_gain=1.0):
+    """Oscillator table whose fitted band runs at `frequency` at `code` with `slope` Hz per LSB
+    there (times loop_gain); the other bands keep the model's default rows."""
+    lines = []
+    for b in range(16):
+        if b == band:
+            gain = loop_gain * slope
+            low = 1.0 - gain * code / frequency
+            if low <= 0:
+                raise BenchError(f"a gain of {gain:.4g} Hz/LSB leaves no frequency at code 0")
+            lines.append(f"{b} {frequency:.9e} {low:.12f} {gain * 1024 / frequency:.12f} 1.0")
+        else:
+            lines.append(f"{b} {1.75e9 / 1.08 ** b:.6e} 0.8 0.4 0.9")
+    return "\n".join(lines) + "\n"
+
+
+def run_step_model(folder, state, loop_gain=1.0, open_loop=False, vvp=None):
+    """The model started from the transistor run's state: the stored calibration, the oscillator at
+    its measured period with the fitted gain at that code and the drift that the oscillator alone
+    shows there in the same cycles, the fitted divider delay and TDC step, the train's first window
+    read through the TDC fit, and the same step. loop_gain scales the oscillator's gain, and open_loop
+    leaves the divider on an oscillator held at the stored code."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stand_in.txt").write_text((settling["folder"] / "stand_in.txt").read_text())
-    config = settling["config"]
-    # the register values that the co-simulation wrapper makes of its configuration file
+    config = state["config"]
+    (folder / "oscillator.txt").write_text(model_table(config["band"], config["code"], state["frequency"],
+                                                       state["slope"], loop_gain))
     registers = {"n_target": round(config["n"] * 2 ** 24), "spread": config["spread"], "band": config["band"],
                  "code": config["code"], "gain": round(config["g"] * 2 ** 16), "gain_settled": config["g_settled"],
                  "kdco": round(config["kdco_hz"]), "c0": round(config["c0_periods"] * 4096),
                  "lock_cycles": config["lock_cycles"], "bias_wait_cycles": config["bias_wait_cycles"]}
-    vvp = build_settling_model(folder)
-    cycles, error, t_ref = cancelled_errors(settling["log"])
-    if cycles[0] != 0:
-        raise BenchError(f"the settling log starts at cycle {cycles[0]:.0f}")
-    target = start_offset(error)
-    delay = t_ref[0] - FIRST_EDGE
-    for attempt in range(1, MODEL_RUNS + 1):
-        command = ["vvp", "-n", str(vvp), f"+first_edge_ps={FIRST_EDGE * 1e12:.3f}",
-                   f"+reference_delay_ps={delay * 1e12:.3f}", f"+step_ps={PHASE_STEP * 1e12:.3f}",
-                   f"+preclock_ps={PRECLOCK_PERIOD * 1e12:.3f}", f"+step_cycle={STEP_CYCLE}",
-                   f"+cycles={int(cycles[-1]) + 4}", f"+start_edges={START_EDGES}", "+edges=edges.txt",
-                   f"+tdc_step_ps={tdc['step'] * 1e12:.4f}"] + [f"+{k}={int(v)}" for k, v in registers.items()]
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-        (folder / "model.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "settling_model: done" not in result.stdout:
-            raise BenchError(f"the settling model did not finish (exit {result.returncode}); see {folder / 'model.log'}")
-        rows = read_cosim_log(folder / "cosim_log.csv")
-        rows = [row for row in rows if analog_index(row) <= cycles[-1]]
-        write_loop_log(folder / "loop_log.csv", rows, pairs_of_edges(*read_model_edges(folder / "edges.txt")))
-        model_cycles, model_error, _ = cancelled_errors(folder / "loop_log.csv")
-        if not np.array_equal(model_cycles, cycles):
-            raise BenchError("the model's log does not cover the settling run's cycles")
-        miss = target - start_offset(model_error)
-        if abs(miss) < 1e-12 or attempt == MODEL_RUNS:
-            break
-        delay -= miss
-    t = FIRST_EDGE + cycles * T_REF
-    agree = lock.agreement_pct(t, error, t, model_error, FIRST_EDGE + STEP_CYCLE * T_REF, span=AGREE_SPAN)
-    return {"agree_pct": agree, "start_miss": miss, "runs": attempt, "reference_delay": delay,
-            "settled_difference": float(np.mean(model_error[-32:]) - np.mean(error[-32:]))}
+    (folder / "tail.txt").write_text("".join(f"{shift:.9e}\n" for shift in state["tail"]))
+    vvp = vvp or build_step_model(folder)
+    command = ["vvp", "-n", str(vvp), "+osc_table=oscillator.txt", f"+tdc_step_ps={state['tdc_step'] * 1e12:.4f}",
+               f"+divider_retime_ps={state['divider_delay'] * 1e12:.3f}", f"+lead_ps={state['lead'] * 1e12:.3f}",
+               f"+preclock_ps={PRECLOCK_PERIOD * 1e12:.3f}", f"+close_after_ps={CLOSE_AFTER * 1e12:.3f}",
+               f"+step_ps={PHASE_STEP * 1e12:.3f}", f"+reference_ps={T_REF * 1e12:.3f}",
+               f"+step_cycle={STEP_CYCLE}", f"+cycles={state['cycles'] + 3}", f"+start_edges={START_EDGES - 1}",
+               "+edges=edges.txt", "+tail=tail.txt"] + [f"+{k}={int(v)}" for k, v in registers.items()]
+    command += ["+open_loop"] if open_loop else []
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "step_model: done" not in result.stdout:
+        raise BenchError(f"the step model did not finish (exit {result.returncode}); see {folder / 'model.log'}")
+    edges = read_model_edges(folder / "edges.txt")
+    # the first reference edge closes the start sequence's window; the train follows it
+    train = np.array(edges["ref_rise"][1:])
+    rises = segment_rises(edges["osc_segment"], train[0] - T_REF, train[-1] + T_REF)
+    rows = [row for row in read_cosim_log(folder / "cosim_log.csv") if analog_index(row) >= 0]
+    response = step_response(rows, train, rises)
+    return {key: value[:state["cycles"]] for key, value in response.items()}
+
+
+def model_agreement(transistor, model, frequency, code, step_cycle=STEP_CYCLE):
+    """Agreement of the correction from the step on: the DAC code less the stored code, and the
+    oscillator period less its period at the stored code, where both runs start at `frequency`.
+    The worse of the two is the figure."""
+    cycles = min(len(transistor["cycle"]), len(model["cycle"]))
+    if cycles < step_cycle + LENGTHEN_CYCLES + 1:
+        raise BenchError(f"the runs share {cycles} cycles, too few after the step")
+    after = slice(step_cycle, cycles)
+    code_pct = lock.correction_agreement(transistor["code"][after] - code, model["code"][after] - code)
+    period_pct = lock.correction_agreement(transistor["period"][after] - 1 / frequency,
+                                           model["period"][after] - 1 / frequency)
+    return {"code_pct": code_pct, "period_pct": period_pct, "agree_pct": max(code_pct, period_pct),
+            "cycles_after_step": cycles - step_cycle}
 
 
 # transistor run
@@ -568,8 +640,17 @@ def transistor_deck(corner, lock_lead):
     lines += cosim_lines(vdd, START_EDGES - 1)
     drives = ([(f"code{k}_d", f"c{k}") for k in range(10)] + [(f"band{k}_d", f"b{k}") for k in range(4)]
               + [(f"mod{k}_d", f"p_in{k}") for k in range(5)] + [("byp_d", "byp")])
+    # the bridges give 0 at the operating point, where the logic in reset drives code 512 and the
+    # bypass on, so both are held at those values until the first start edge; with the bypass off at
+    # the operating point the ring ran 0.3 to 0.4% fast for the whole run at ss and ff
+    lines += [f"vpor por 0 pwl(0 {vdd:g} {PRECLOCK_START:.3e} {vdd:g} {PRECLOCK_START + 50e-12:.3e} 0)"]
     for digital, pin in drives:
-        lines += [f"ad_{pin} [{digital}] [{pin}_drive] to_analog", logic_buffer(f"{pin}_drive", pin)]
+        if pin in ("byp", "c9"):
+            lines += [f"ad_{pin} [{digital}] [{pin}_logic] to_analog",
+                      f"xpor_{pin} por {pin}_logic vss vss vdd_logic vdd_logic {pin}_drive sky130_fd_sc_hd__or2_1"]
+        else:
+            lines += [f"ad_{pin} [{digital}] [{pin}_drive] to_analog"]
+        lines += [logic_buffer(f"{pin}_drive", pin)]
     lines += [
         "xtop ref_in " + " ".join(f"c{k}" for k in range(10)) + " " + " ".join(f"b{k}" for k in range(4))
         + " byp " + " ".join(f"p_in{k}" for k in range(5)) + " ref_clk "
@@ -619,8 +700,7 @@ def transistor_deck(corner, lock_lead):
 def prepare_transistor_folder(corner, name, calibration, tdc, code):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    write_config(folder, dict(calibration, code=code), tdc)
-    return folder
+    return folder, write_config(folder, dict(calibration, code=code), tdc)
 
 
 def division_count_errors(rows, pairs, osc_rises):
@@ -640,19 +720,73 @@ def division_count_errors(rows, pairs, osc_rises):
     return errors, checked
 
 
-def correction_sign(rows, from_cycle):
-    """1 when the first reading in range from `from_cycle` on moves the DAC code, from the code it
-    found, the way its phase error asks."""
-    first = next((k for k, row in enumerate(rows) if analog_index(row) >= from_cycle and not row["over"]
-                  and abs(row["phi"]) > 0.1), None)
-    if first is None:
-        raise BenchError("no reading in range with a phase error to correct")
-    if first == 0:
-        raise BenchError("no code before the first reading to correct")
-    base = rows[first - 1]["dac_code"]
-    after = [row["dac_code"] for row in rows[first:]]
-    moved = (max(after) - base) if rows[first]["phi"] > 0 else (base - min(after))
-    return int(moved > 0), rows[first]
+def start_window(rows, ref_rises, code):
+    """From the cycle before the train up to the last reference edge before the logic first moves
+    the code."""
+    early = [row for row in rows if analog_index(row) < 0]
+    if not early or early[-1]["dac_code"] != code:
+        raise BenchError(f"the logic did not hold the stored code {code} up to the train")
+    moved = next((analog_index(row) for row in rows if analog_index(row) >= 0 and row["dac_code"] != code), None)
+    # a row's code is the one at its logging edge, two cycles after its own
+    last = len(ref_rises) - 1 if moved is None else moved + 1
+    return ref_rises[0] - T_REF, ref_rises[last]
+
+
+def mean_frequency(osc_rises, begin, end):
+    window = osc_rises[(osc_rises >= begin) & (osc_rises < end)]
+    if len(window) < 2:
+        raise BenchError(f"no oscillator edges from {begin:.4e} to {end:.4e} s")
+    return (len(window) - 1) / (window[-1] - window[0])
+
+
+def start_frequency(rows, osc_rises, ref_rises, code):
+    """Oscillator frequency at the stored code over the start window."""
+    return mean_frequency(osc_rises, *start_window(rows, ref_rises, code))
+
+
+def tail_shifts(tail_rises, ref_rises, window, cycles):
+    """Relative frequency of the oscillator alone at the stored code in each of the transistor run's
+    cycles, against its frequency over the start window."""
+    if len(tail_rises) == 0 or tail_rises[-1] < ref_rises[cycles]:
+        raise BenchError(f"the oscillator tail ends before cycle {cycles - 1} of the transistor run ends")
+    base = mean_frequency(tail_rises, *window)
+    return [mean_frequency(tail_rises, ref_rises[k], ref_rises[k + 1]) / base - 1 for k in range(cycles)]
+
+
+def transistor_evidence(response, errors, tdc_step, step_cycle=STEP_CYCLE):
+    """Pre-step drift of the cancelled error (s a cycle), the step as the logic read it (output
+    periods, against its level before), and the oscillator period after the step less the trend of
+    the cycles the step cannot reach (s)."""
+    if len(errors) < step_cycle or len(response["cycle"]) < step_cycle + LENGTHEN_CYCLES + 1:
+        raise BenchError("too few cycles around the step to judge the correction")
+    if any(response["over"][1:step_cycle + 1]):
+        raise BenchError("a reading around the step was over range")
+    drift = lock.drift_per_cycle(errors[:step_cycle])
+    step_read = float(response["phi"][step_cycle] - np.mean(response["phi"][1:step_cycle]))
+    before = np.arange(step_cycle + 1)
+    trend = np.polyfit(before, response["period"][:step_cycle + 1], 1)
+    after = np.arange(step_cycle + 1, step_cycle + 1 + LENGTHEN_CYCLES)
+    lengthening = float(np.mean(response["period"][after] - np.polyval(trend, after)))
+    expected = -PHASE_STEP * F_TARGET
+    return {
+        "drift": drift,
+        "drift_ok": int(abs(drift) <= tdc_step),
+        "step_read": step_read,
+        "step_ok": int(abs(step_read - expected) <= tdc_step * F_TARGET),
+        "lengthening": lengthening,
+        "lengthening_ok": int(lengthening > 0),
+    }
+
+
+def cancelled_errors(rows, pairs, period, cycles):
+    """Reference-to-divider time error less e_q output periods, for the first analog cycles."""
+    by_cycle = {analog_index(row): row for row in rows}
+    errors = []
+    for k in range(cycles):
+        if k not in by_cycle or k >= len(pairs) or None in pairs[k]:
+            raise BenchError(f"cycle {k} has no reading or no edge pair")
+        errors.append(float(lock.cancelled_error(pairs[k][0], pairs[k][1], by_cycle[k]["e_q"], period)))
+    return np.array(errors)
 
 
 def mean_power(t, current, vdd, begin, end):
@@ -663,49 +797,112 @@ def mean_power(t, current, vdd, begin, end):
     return -float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])) * vdd
 
 
+def measure_tail(corner, band, code):
+    """The oscillator alone at the settled code from its operating point to the end of the transistor
+    run's logged cycles, which end within TRANSISTOR_CYCLES reference periods of the pause."""
+    stop = ALIGN_AFTER + (TRANSISTOR_CYCLES + 1) * T_REF
+    folder, elapsed, _ = run_spice(corner, "osc_tail",
+                                   oscillator_deck(corner, [(band, code)], stop - CURVE_SETTLE, separate=True))
+    t, traces = waveform.load_wrdata(folder / "osc0.txt", ["osc", "div"])
+    return waveform.crossings(t, traces["osc"], corner.vdd / 2, "rise"), elapsed
+
+
 def run_transistor(corner, calibration, tdc, code):
-    """Ten reference cycles on transistors, started in lock at the settled code, with the reference
-    phase step of the settling run.
+    """Reference cycles on transistors, started in lock at the settled code, with the reference phase
+    step of the settling run.
 
     The divider runs from power-up, so the run places the reference against it (transistor_deck)
-    rather than the other way round. Lock at the start is checked on the logic's own phase error."""
-    folder = prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
+    rather than the other way round. Lock at the start is checked on the logic's own phase error,
+    the correction on the circuit's edges."""
+    folder, config = prepare_transistor_folder(corner, "transistor", calibration, tdc, code)
+    started = cpu_seconds()
     folder, elapsed, points = run_spice(corner, "transistor", transistor_deck(corner, tdc["lock_lead"]))
+    between = cpu_seconds()
+    tail_rises, _ = measure_tail(corner, calibration["band"], code)
+    return dict(read_transistor(folder, corner.vdd, calibration, tdc, config, tail_rises),
+                elapsed=elapsed, points=points, cpu=between - started, tail_cpu=cpu_seconds() - between)
+
+
+def read_transistor(folder, vdd, calibration, tdc, config, tail_rises):
+    code = config["code"]
     log = (folder / "ngspice.log").read_text()
     found = dict(re.findall(r"^(align_word|align_next_div|align_shift) = (\S+)", log, re.M))
     if len(found) != 3:
         raise BenchError("the transistor run did not reach the divider edge it aligns to")
     shift = float(found["align_shift"])
-    rows = [row for row in read_cosim_log(folder / "cosim_log.csv") if analog_index(row) >= 0]
+    every_row = read_cosim_log(folder / "cosim_log.csv")
+    rows = [row for row in every_row if analog_index(row) >= 0]
     t, traces = waveform.load_wrdata(folder / "transistor.txt", ["ref_clk", "div", "osc", "ivdd"])
-    half = corner.vdd / 2
-    osc_rises = waveform.crossings(t, traces["osc"], half, "rise")
+    osc_rises = waveform.crossings(t, traces["osc"], vdd / 2, "rise")
     # the closing edge belongs to the start sequence, so the log's analog cycles begin after it
-    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], corner.vdd)[1:]
+    pairs = edge_pairs(t, traces["ref_clk"], traces["div"], vdd)[1:]
     if not pairs or None in pairs[0]:
         raise BenchError("no divider edge pairs with the train's first reference edge")
     predicted = float(found["align_next_div"]) - pairs[0][1]
+    ref_rises = np.array([t_ref for t_ref, _ in pairs])
 
     start = start_phase(rows)
     count_errors, checked = division_count_errors(rows, pairs, osc_rises)
     if checked < TRANSISTOR_CYCLES - 4:
         raise BenchError(f"only {checked} division cycles could be counted")
-    sign_ok, first = correction_sign(rows, STEP_CYCLE)
+    window = start_window(every_row, ref_rises, code)
+    frequency = mean_frequency(osc_rises, *window)
+    response = step_response(rows, ref_rises, osc_rises)
+    errors = cancelled_errors(rows, pairs, 1 / frequency, STEP_CYCLE)
+    evidence = transistor_evidence(response, errors, tdc["step"])
 
-    power = mean_power(t, traces["ivdd"], corner.vdd, pairs[0][0], t[-1])
-    return {
+    # the train's first window as the model's ideal tdc would read it
+    lead = pairs[0][1] - (FIRST_EDGE + shift) - tdc["lock_lead"] + WINDOW_TARGET
+    f1, f2 = calibration["poly"][1], calibration["poly"][0]
+    state = {"config": config, "frequency": frequency, "slope": f1 + 2 * f2 * code, "lead": lead,
+             "divider_delay": calibration["divider_delay"], "tdc_step": tdc["step"],
+             "cycles": len(response["cycle"]),
+             "tail": tail_shifts(tail_rises, ref_rises, window, len(response["cycle"]))}
+    write_step_record(folder / "step_record.json", state, response)
+
+    power = mean_power(t, traces["ivdd"], vdd, pairs[0][0], t[-1])
+    return dict(evidence, **{
         "count_errors": count_errors,
         "checked": checked,
-        "sign_ok": sign_ok,
         "power_mw": power * 1e3,
-        "elapsed": elapsed,
-        "points": points,
         "simulated": FIRST_EDGE + shift + (TRANSISTOR_CYCLES - 1 + 0.8) * T_REF,
-        "first_phi": first["phi"],
         "start_phi": start,
         "prediction_error": predicted,
         "word": int(float(found["align_word"])),
-    }
+        "frequency": frequency,
+        "fit_frequency": float(np.polyval(calibration["poly"], code)),
+        "state": state,
+        "response": response,
+    })
+
+
+def write_step_record(path, state, response):
+    """The model's start and the transistor run's response, as a test case can replay them."""
+    record = {"state": state, "response": {key: [float(v) for v in values] for key, values in response.items()}}
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_step_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no step record at {path}")
+    try:
+        record = json.loads(path.read_text())
+        state, response = record["state"], {key: np.array(values, dtype=float)
+                                            for key, values in record["response"].items()}
+        missing = {"config", "frequency", "slope", "lead", "divider_delay", "tdc_step", "cycles", "tail"} - set(state)
+        missing |= {"cycle", "period", "code", "phi", "over"} - set(response)
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"{path}: cannot read the step record ({error})") from None
+    if missing:
+        raise BenchError(f"{path}: the step record lacks {sorted(missing)}")
+    return state, response
+
+
+def run_model(corner, transistor):
+    model = run_step_model(corner.folder / "step_model", transistor["state"])
+    return dict(model_agreement(transistor["response"], model, transistor["frequency"],
+                                transistor["state"]["config"]["code"]), response=model)
 
 
 def start_phase(rows, limit=0.25):
@@ -721,11 +918,11 @@ def start_phase(rows, limit=0.25):
     return max((row["phi"] for row in before), key=abs)
 
 
-def cpu_minutes():
-    """CPU time of this bench and every ngspice run it waited for."""
+def cpu_seconds():
+    """CPU time of this bench and every ngspice and Icarus run it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -733,8 +930,10 @@ def main():
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; build it with 'make cosim'")
 
+    cpu = {"fits": cpu_seconds()}
     tdc = fit_tdc(corner)
     calibration = fit_oscillator(corner)
+    cpu["fits"] = cpu_seconds() - cpu["fits"]
     print(f"run oscillator fit: transistors, {calibration['settings']} settings in {calibration['runs']} runs, "
           f"band {calibration['band']} at codes 128 512 896")
     print(f"fit_band = {calibration['band']}")
@@ -746,48 +945,67 @@ def main():
     print(f"fit_tdc_step_ps = {tdc['step'] * 1e12:.4g}")
     print(f"fit_lock_lead_ps = {tdc['lock_lead'] * 1e12:.4g}")
 
+    cpu["settling"] = cpu_seconds()
     settling = run_settling(corner, calibration, tdc)
+    cpu["settling"] = cpu_seconds() - cpu["settling"]
     print("run settling: transistor receiver and tdc, logic in d_cosim, behavioural oscillator and divider "
           "fitted above, 400 ps reference phase step, spread on, lock judged on the cancelled error")
     print(f"settling_locked = {settling['locked']}")
     print(f"settling_final_code = {settling['final_code']}")
+    print(f"settling_top_code = {settling['top_code']}")
     late = settling["reversals"]
     print(f"settling_late_inputs = {len(late)}")
     print(f"settling_latest_input_ps = {max(late) * 1e12 if late else 0.0:.3g}")
     print(f"settling_closest_modulus_ps = {settling['closest_modulus'] * 1e12:.4g}")
-    print(f"settling_minutes = {settling['elapsed'] / 60:.3g}")
 
-    model = run_model(corner, settling, tdc)
-    print("run model: the settling run's logic, behavioural oscillator and divider with the model's tdc (ideal, "
-          "step from the tdc fit) in place of the receiver and transistor tdc, started as far from its lock point, "
-          "same 400 ps step; agreement over the 2 us after the step, each run from its settled level")
-    print(f"model_runs = {model['runs']}")
-    print(f"model_start_miss_ps = {model['start_miss'] * 1e12:.3g}")
-    print(f"model_settled_difference_ps = {model['settled_difference'] * 1e12:.4g}")
-    print(f"agree_pct = {model['agree_pct']:.3g}")
-
-    transistor = run_transistor(corner, calibration, tdc, settling["final_code"])
-    print("run transistor: every analog block on transistors, logic in d_cosim, the settled code, a first "
-          "reference edge that closes the free-running divider's window, then ten cycles started in lock "
-          "with the 400 ps reference phase step at cycle 3")
+    transistor = run_transistor(corner, calibration, tdc, settling["top_code"])
+    cpu.update(transistor=transistor["cpu"], tail=transistor["tail_cpu"])
+    print(f"run transistor: every analog block on transistors, logic in d_cosim, the settled code moved back to "
+          f"the triangle's top, a first "
+          f"reference edge that closes the free-running divider's window, then {TRANSISTOR_CYCLES} cycles started "
+          f"in lock with the 400 ps reference phase step at cycle {STEP_CYCLE}; figures from its edges")
     print(f"transistor_start_phi = {transistor['start_phi']:.4g}")
     print(f"transistor_prediction_error_ps = {transistor['prediction_error'] * 1e12:.4g}")
     print(f"transistor_count_errors = {transistor['count_errors']}")
     print(f"transistor_cycles_counted = {transistor['checked']}")
-    print(f"transistor_sign_ok = {transistor['sign_ok']}")
-    print(f"transistor_step_phi = {transistor['first_phi']:.4g}")
+    print(f"transistor_start_ghz = {transistor['frequency'] / 1e9:.6g}")
+    print(f"transistor_fit_error_pct = {100 * (transistor['frequency'] / transistor['fit_frequency'] - 1):.3g}")
+    print(f"transistor_drift_ps_per_cycle = {transistor['drift'] * 1e12:.3g}")
+    print(f"transistor_drift_ok = {transistor['drift_ok']}")
+    print(f"transistor_step_read_periods = {transistor['step_read']:.4g}")
+    print(f"transistor_step_ok = {transistor['step_ok']}")
+    print(f"transistor_lengthening_fs = {transistor['lengthening'] * 1e15:.4g}")
+    print(f"transistor_lengthening_ok = {transistor['lengthening_ok']}")
     print(f"transistor_align_word = {transistor['word']}")
     print(f"power_mw = {transistor['power_mw']:.4g}")
-    print(f"transistor_minutes = {transistor['elapsed'] / 60:.3g}")
     if transistor["points"]:
         print(f"transistor_steps_per_s = {transistor['points'] / transistor['elapsed']:.4g}")
         full = transistor["elapsed"] * 3e-6 / transistor["simulated"] / 60
         print(f"full_run_estimate_min = {full:.4g}")
 
-    both = settling["locked"] == 1 and transistor["count_errors"] == 0 and transistor["sign_ok"] == 1
-    print("locked: settling run locked, and the transistor run counted every modulus and corrected with the right sign")
+    print("run oscillator tail: the oscillator with its loads alone at the stored code, from its operating point "
+          "to the end of the transistor run's cycles")
+    print(f"tail_last_cycle_ppm = {transistor['state']['tail'][-1] * 1e6:.4g}")
+
+    cpu["model"] = cpu_seconds()
+    model = run_model(corner, transistor)
+    cpu["model"] = cpu_seconds() - cpu["model"]
+    print("run step model: model oscillator, divider and tdc with the RTL in Icarus, started from the transistor "
+          "run's stored calibration, start period and first window, with the oscillator tail's drift, fitted gain "
+          "and delays, the same step; correction compared from the step on")
+    print(f"model_cycles_after_step = {model['cycles_after_step']}")
+    print(f"agree_code_pct = {model['code_pct']:.3g}")
+    print(f"agree_period_pct = {model['period_pct']:.3g}")
+    print(f"agree_pct = {model['agree_pct']:.3g}")
+
+    evidence = all(transistor[key] == 1 for key in ("drift_ok", "step_ok", "lengthening_ok"))
+    both = settling["locked"] == 1 and transistor["count_errors"] == 0 and evidence
+    print("locked: settling run locked, and the transistor run counted every modulus, held its phase before the "
+          "step, read the step at its size and lengthened its period after it")
     print(f"locked = {int(both)}")
-    print(f"cpu_minutes = {cpu_minutes():.3g}")
+    for part in ("fits", "settling", "transistor", "tail", "model"):
+        print(f"cpu_{part}_minutes = {cpu[part] / 60:.3g}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.3g}")
 
 
 if __name__ == "__main__":
