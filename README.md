@@ -172,26 +172,39 @@ therefore uses the two-run form, and prints its own steps per second and the est
    reference cycles after the lock flag rises, or once the 2 us after the step are logged if that is
    later (at most 110 cycles), and `settling_locked` is judged on the cancelled error (the
    reference-to-divider time error less e_q times the output period) over the last 32 cycles.
-2. The transistor run holds every analog block as transistors, starts at the settled code, and runs
-   one closing cycle and ten cycles in lock. The divider runs from power-up, and each of its edges
+2. The transistor run holds every analog block as transistors and runs one closing cycle and 14
+   cycles in lock. It starts at the settling run's code brought back to the top of the triangle (the
+   mean code of its last 32 rows plus the slope feed from the top to their mean cycle), because its
+   logic starts the triangle again from the top. The divider runs from power-up, and each of its edges
    opens a TDC window that only a reference edge closes, so the run pauses at the first divider edge
    after the logic's digital start edges and places the reference against it. A first edge 0.5 ns
    later, the start sequence's last, closes that window while the logic still ignores the TDC. The
    train from the second edge on leads the predicted next divider edge by a lead that reads the
-   loop's target (fitted on the TDC at the corner), and its first reading is the logic's base. The
-   readings before the step must lie within a quarter of an output period (`transistor_start_phi`),
-   every division must count the modulus the logic sent (`transistor_count_errors`), and after the
-   400 ps step at cycle 3 the DAC code must move the way the first reading in range asks
-   (`transistor_sign_ok`). It also gives `power_mw`.
-3. The model run repeats the settling run in Icarus (`benches/loop/settling_model.sv`) with the same
-   logic, stand-in and configuration, and the model's TDC (ideal, with the fitted step) in place of the
-   receiver and the transistor TDC. Its reference is moved, at most three times, until its first cycle
-   starts as far from its settled level as the settling run's did, because the two TDCs lock at
-   different offsets. `agree_pct` is the rms difference of the two cancelled-error trajectories over
-   the 2 us after the step, each taken from its own settled level, in percent of the rms of the
-   settling run's response.
+   loop's target (fitted on the TDC at the corner), and its first reading is the logic's base. Every
+   division must count the modulus the logic sent (`transistor_count_errors`). The rest is read from
+   the circuit's own edges: the cancelled error (reference-to-divider time less e_q output periods)
+   may drift by at most one TDC step a cycle before the 400 ps step at cycle 3
+   (`transistor_drift_ps_per_cycle`), the logic must read the step within one TDC step of its size,
+   -0.48 output period at 1.2 GHz (`transistor_step_read_periods`), and the oscillator's period,
+   measured from its transistor edges over the four cycles after the first one the step can move and
+   less the trend of the cycles before it, must lengthen (`transistor_lengthening_fs`). It also gives
+   `power_mw`.
+3. The tail run holds the oscillator with its loads alone at the same code, from its operating point
+   to the end of the transistor run's cycles. Its frequency in each cycle against that of the start
+   window is the ring's own drift while its bias settles (hundreds of ppm over the run), which the
+   model takes as an input.
+4. The step model runs the model's oscillator, divider and TDC (`model/`, the blocks that make the
+   bandwidth and lock-time figures) around the same logic in Icarus (`benches/loop/step_model.sv`),
+   started from the transistor run's stored calibration, its measured start frequency, the fitted gain
+   at that code, the fitted divider delay and TDC step, the tail's drift and the train's first window,
+   with the same step. Nothing in it is fitted to the transistor run's response. `agree_pct` is the
+   worse of two figures over the cycles after the step: the rms difference of the DAC code's
+   correction and of the oscillator period's correction from the transistor run's, each in percent
+   of the transistor run's rms. On the step record of a tt run (`tests/cases/loop_step_tt.json`) the
+   model reads 7.29%, and the same model with its loop opened, its oscillator gain at zero, or its
+   loop gain doubled or halved reads 30.8 to 71.3% (`tests/test_loopbench_measure.py`).
 
-`locked` is 1 only when both runs pass. The bench runs at tt, ss and ff. The logic's start sequence
+`locked` is 1 only when the settling run locks and the transistor run counts every modulus and passes the three checks on its edges. The bench runs at tt, ss and ff. The logic's start sequence
 (two serial divisions, 41 edges) depends on nothing analog, so those edges are clocked through at 2 GHz
 from a digital source before the reference arrives (40 of them in the transistor run); only the logic
 sees them.
