@@ -803,10 +803,26 @@ def test_tone_case_with_a_firing_assertion_fails(tmp_path, model_binary, monkeyp
     plusargs = [f"+osc_table={table_path}", "+tdc_step_ps=30"]
     run = model.run_case(model_binary, tmp_path / "small", case, calibration, plusargs, 30e-12, model.TONE_STARTS[0])
     assert max(run["peaks"]) < model.TONE_ERROR_LIMIT
-    # tones five times larger drive the cancelled error beyond half a period while locked
-    monkeypatch.setattr(model, "TONE_ERROR", 5 * model.TONE_ERROR)
+    # the same case on a table whose two slowest bands are swapped raises the table's assertion
+    table[14], table[15] = table[15], table[14]
+    swapped_path = tmp_path / "swapped.txt"
+    model.write_table(swapped_path, table)
+    swapped = [f"+osc_table={swapped_path}", "+tdc_step_ps=30"]
     with pytest.raises(model.NoFigure, match="assertions failed"):
-        model.run_case(model_binary, tmp_path / "large", case, calibration, plusargs, 30e-12, model.TONE_STARTS[0])
+        model.run_case(model_binary, tmp_path / "swapped", case, calibration, swapped, 30e-12, model.TONE_STARTS[0])
+
+
+def test_large_tones_read_beyond_the_error_limit(tmp_path, model_binary, monkeypatch):
+    # tones five times larger drive the cancelled error beyond the bench's limit. With the gain
+    # update on e_q and phi they also raised the lock assertion, which they no longer do, so the
+    # peak error alone leaves the case without a figure in the bench
+    table, table_path = default_table(tmp_path)
+    case = model.CASES[2]
+    calibration = model.stored_calibration(table, case)
+    plusargs = [f"+osc_table={table_path}", "+tdc_step_ps=30"]
+    monkeypatch.setattr(model, "TONE_ERROR", 5 * model.TONE_ERROR)
+    run = model.run_case(model_binary, tmp_path / "large", case, calibration, plusargs, 30e-12, model.TONE_STARTS[0])
+    assert max(run["peaks"]) >= model.TONE_ERROR_LIMIT
 
 
 # tone amplitude
