@@ -341,7 +341,15 @@ cover marked *to come* names the pending row that stands for it.
      - high
      - Drift before the step under one TDC step a cycle, the step read at its size, the oscillator's own
        period moving the right way.
-     - *To come*: own row ``transistor_run_evidence``.
+     - ``tests/test_loopbench_measure.py`` (a run that drifts while it moves the code the right way
+       fails, a step of the wrong sign fails, the trend before the step removed from the period after
+       it). Loop bench in the signoff run of ``.ci/run`` at commit a462f70 (schematic): drift before the step 0.93, -4.89 and 1.05 ps a cycle at
+       tt, ss and ff, the step read as -0.4937, -0.5344 and -0.4752 output period against -0.48 within one TDC
+       step, the period lengthened by 1378, 719 and 940 fs after it. The step read misses at ss, so
+       ``lock`` is on the pending list with that figure. The earlier drift came from the bypass open at
+       the operating point and from a stored code left down the triangle (failure note on the stored
+       code and the triangle); the fit's frequency at the stored code now lies within 0.02% of
+       the transistor run's.
    * - RV-17
      - The phase at loop start can lie anywhere within the reference period, and pull-in from the worst
        phase takes up to 2.8 us against 1.7 us of margin.
@@ -390,7 +398,10 @@ cover marked *to come* names the pending row that stands for it.
        models are never compared with transistors.
      - high
      - The transistor run's step response against the model started from its logged state (CR-5).
-     - *To come*: own row ``model_against_transistors``.
+     - ``benches/loop/step_model.sv`` on the model's oscillator, divider and TDC, started from the
+       transistor run's state. ``agree_pct`` 7.29, 40.0 and 13.1% at tt, ss and ff in the signoff run of ``.ci/run`` at commit a462f70
+       (schematic); it misses at ss, where the loop sits at the DAC's major carry (failure note on the
+       major carry at ss), and ``model_agreement`` is on the pending list with that figure.
    * - RV-21
      - A row left the pending list before its wording was met, records named the wrong runs, and tests
        checked formulas against themselves.
@@ -454,4 +465,8 @@ cover marked *to come* names the pending row that stands for it.
      - high
      - The model started at the transistor run's period, with known-answer tests in which open, doubled
        and halved loops fail.
-     - *To come*: own row ``model_against_transistors``.
+     - ``tests/test_loopbench_measure.py`` on the step record of a tt run
+       (``tests/cases/loop_step_tt.json``): the model reads 7.29%, and with its loop opened, its
+       oscillator gain at zero, or its loop gain doubled or halved 39.5, 71.3, 62.0 and 30.8%. The
+       transistor run logs 12 cycles after its closing cycle, since over five cycles after the step an
+       open loop read 16 to 17% and passed (failure note on the step comparison).

@@ -23,12 +23,9 @@ ref_in ──► ref_receiver ──┬─► tdc_window ──► gro ──►
 ## Results
 
 Every figure names the bench that made it. Unless marked, the figures come from one `signoff run
-signoff/devspread.toml` in a clean clone of commit f86c854, the run that `.ci/run` makes. The TDC rows
-come from the signoff run of `.ci/run` at commit 729adb3, after the ring's high-vt supply switches, the
-counter's keepers, the new timer and enable drivers, the 1.9 ns TDC target and the 18 GHz bench pacer;
-the other rows were not copied again from that run. All figures come
-from schematics (no block is drawn yet) or from the real-number model; none comes from an extracted
-layout. The closed loop on transistors uses the specification's two-run form (see
+signoff/devspread.toml` in a clean clone of commit a462f70, the run that `.ci/run` makes. All figures
+come from schematics (no block is drawn yet) or from the real-number model; none comes from an
+extracted layout. The closed loop on transistors uses the specification's two-run form (see
 [Closed loop](#closed-loop)).
 
 | Row | Limit | tt | ss | ff | Run |
@@ -38,7 +35,6 @@ layout. The closed loop on transistors uses the specification's two-run form (se
 | Band overlap | at least 25% | 65.8 | 63.5 | 69.0 | osc bench, schematic |
 | Prescaler miscounts at each band top | 0 | 0 | 0 | 0 | osc bench, schematic |
 | DAC DNL at the major carries, 8 mismatch samples | at most 1 LSB | 0.50 | | | dac bench, schematic |
-| DAC carry charge, largest over 255/256, 511/512 and 767/768 | printed, no limit | 3.5 to 12.8 fC over the 8 samples | | | dac bench, schematic |
 | TDC raw step | at most 45 ps | 24.12 | 32.36 | 21.16 | tdc bench, schematic (not yet extracted) |
 | TDC error spectrum slope | 17 to 23 dB/decade | 18.92 | 20.00 | 19.64 | tdc bench, schematic |
 | TDC enable skew at the switch thresholds | at most 2 ps (own budget) | 2.00 | 2.72 | 3.51 | tdc bench, schematic; unmet at ss and ff |
@@ -47,96 +43,81 @@ layout. The closed loop on transistors uses the specification's two-run form (se
 | Latest window stop and read margin at ss -40 C, 45% duty (own rows) | at most 9 ns, at least 0 | 7.41 and 0.83 ns | | | tdc crossing bench, schematic |
 | Divider miscounts, moduli 14 to 26 at 1.32 GHz | 0 | 0 | 0 | 0 | div bench, schematic |
 | Bias start-up, 10 ns and 100 us ramps | at most 2 us | 0.73 | 0.74 | 0.72 | bias bench, schematic |
-| Loop bandwidth after gain calibration, worst case | 0.75 to 1.25 MHz | 0.930 | 0.881 | 0.936 | model bench, model fitted on schematic block runs |
-| Closed-loop peaking, largest | at most 2 dB | 1.55 | 1.56 | 1.50 | model bench, model fitted on schematic block runs |
-| Bandwidth at N = 24, spread off (own row) | 0.75 to 1.25 MHz | 0.969 | 0.956 | 0.967 | model bench, model fitted on schematic block runs |
-| Reset to lock flag, band search included | at most 30 us | 27.98 | 27.06 | 28.86 | model bench, model fitted on schematic block runs |
+| Bias settling to 0.1% after the 10 ns ramp (printed) | no limit | 1.98 | 2.56 | 1.62 us | bias bench, schematic |
+| Loop bandwidth after gain calibration, worst case | 0.75 to 1.25 MHz | 0.911 | 0.916 | 0.916 | model bench, model fitted on schematic block runs |
+| Closed-loop peaking, largest | at most 2 dB | 1.65 | 1.61 | 1.69 | model bench, model fitted on schematic block runs |
+| Bandwidth at N = 24, spread off (own row) | 0.75 to 1.25 MHz | 1.033 | 0.958 | 0.918 | model bench, model fitted on schematic block runs |
+| Reset to lock flag, band search included, slowest of 128 starts | at most 30 us | 23.45 | 23.81 | 23.29 | model bench, model fitted on schematic block runs |
+| The same with a 45 ps TDC step (printed) | at most 30 us | | 24.19 | | model bench, model fitted on schematic block runs |
 | Lock held through a 5% supply fall (own row) | 1 | 1 | 1 | 1 | model bench, model fitted on schematic block runs |
-| Spread depth as read by the monitor, farthest from 0.5% | 0.45 to 0.55% | 0.4990 | 0.4990 | 0.4971 | model bench, model fitted on schematic block runs |
-| Monitor depth against the model's own edges, largest | at most 0.04% | 0.0020 | 0.0019 | 0.0029 | model bench, model fitted on schematic block runs |
-| Spread depth at 1.2 GHz (own row) | 0.45 to 0.55% | 0.4994 | 0.4994 | 0.5026 | model bench, model fitted on schematic block runs |
-| Worst fractional spur, spread off (stretch) | at most -35 dBc | -53.3 | -60.2 | -53.1 | model bench, model fitted on schematic block runs; noiseless |
-| Settling run locks, cancelled error judged | 1 | 1 (b) | 1 (b) | 1 (b) | loop bench settling run: schematic receiver and TDC, behavioural oscillator and divider |
-| Transistor run starts in lock, counts and corrects | 1 | 1 (c) | 1 (c) | 1 (c) | loop bench transistor run, schematic |
-| Closed loop locks (both runs) | 1 | 1 | 1 | 1 | loop bench, two-run form |
-| Model against transistors on the step response | at most 20% | 5.32 | 5.5 | 5.89 | loop bench: settling run against the model on the same step |
-| Analog power in lock at 1.2 GHz | at most 35 mW | 9.19 | | | loop bench transistor run, schematic (8.67 at ss, 9.81 at ff, printed) |
-| Logic bench failures | 0 | 0 of 33 | | | logic bench around the model |
+| Spread depth as read by the monitor, farthest from 0.5% | 0.45 to 0.55% | 0.4971 | 0.4971 | 0.4932 | model bench, model fitted on schematic block runs |
+| Monitor depth against the model's own edges, largest | at most 0.04% | 0.0040 | 0.0043 | 0.0068 | model bench, model fitted on schematic block runs |
+| Spread depth at 1.2 GHz (own row) | 0.45 to 0.55% | 0.4974 | 0.5013 | 0.4987 | model bench, model fitted on schematic block runs |
+| Worst fractional spur, spread off (stretch) | at most -35 dBc | -58.9 | -56.3 | -56.5 | model bench, model fitted on schematic block runs; noiseless |
+| Closed loop locks on transistors (both runs, edges judged) | 1 | 1 (b) | 0 (b) | 1 (b) | loop bench, two-run form, schematic; missed at ss |
+| Model against transistors on the step response | at most 20% | 7.29 | 40.0 | 13.1 | loop bench: the transistor run against the model started from its state; missed at ss |
+| Analog power in lock at 1.2 GHz | at most 35 mW | 9.28 | | | loop bench transistor run, schematic (8.77 at ss, 9.90 at ff, printed) |
+| Logic bench failures | 0 | 0 of 51 | | | logic bench around the model |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 
-(b) The lock flag rose 0.87, 0.89 and 0.85 us after the first reference edge at tt, ss and ff, and over the last 32 of 105
-logged cycles the cancelled error stayed within -46.8 and +46.1 ps (tt), -24.3 and +15.7 ps (ss) and
--17.9 and +19.7 ps (ff) of its mean. The DAC code settled at 562 in band 3 at tt (fitted gain
-348.8 kHz per LSB, TDC step 25.0 ps), at 525 in band 2 at ss (327.1 kHz per LSB, 33.6 ps) and at
-707 in band 5 at ff (338.5 kHz per LSB, 19.8 ps). The lock transient of the tt
-settling run is `doc/plots/lock_transient.png` (drawn by `scripts/plot_lock.py` from its loop log).
-(c) Readings before the step within 0.030 (tt), 0.101 (ss) and 0.092 (ff) output periods of the
-target, the predicted divider edge 2.9, 0.1 and 7.1 ps from the simulated one, every one of the 7
-divisions counted the modulus the logic sent, and after the 400 ps step (reading -0.45, -0.67 and
--0.69 periods) the DAC code moved down.
+(b) The settling runs locked at every corner, with the DAC code settling at 565 in band 3 at tt, 513 in
+band 2 at ss and 710 in band 5 at ff. The transistor runs started at those codes moved back to the top
+of the triangle (567, 515 and 712), where the fit's frequency lay within 0.017, 0.003 and 0.019% of
+the transistor run's own. Every division counted the modulus the logic sent. Before the 400 ps step
+the cancelled error drifted 0.93, -4.89 and 1.05 ps a cycle against TDC steps of 24.9, 33.0 and
+22.1 ps. The logic read the step as -0.4937, -0.5344 and -0.4752 output periods against -0.48 within
+one step, which misses at ss by 0.014 period. After the step the oscillator's period, from its
+transistor edges and with the trend before the step removed, lengthened by 1378, 719 and 940 fs. At
+ss the loop sits at the DAC's major carry (code 515), where the step's code change switches every bit
+and the ring's period first shortens for about 20 ns, and the model's period correction differs from
+the transistors' by 40.0% (code correction 11.6%); both ss rows are on the pending list. The lock
+transient plot `doc/plots/lock_transient.png` (drawn by `scripts/plot_lock.py`) still shows the
+settling run at tt of the signoff run at commit f86c854.
 
 The model bench fits the blocks at its own corner and runs the real-number model around the RTL in
 Verilator. Its oscillator and divider work in the phase domain, so only the edges that act are
-simulated (see `doc/rtl.md`). Its bandwidth is the worst of 0.8 and 1.2 GHz with spread and N = 24
-without, and its lock time is the slowest of eight runs from reset (band search, gain count and gain
-preset, the oscillator started at four phases, 0.8 and 1.2 GHz with spread). The depth cases lock from
-stored calibration at 0.8 and 1.2 GHz with spread, read the monitor's first window of 256 triangles
-(8.2 ms) through the registers, and count the model's own oscillator edges in the same quarters. The
-spur cases lock at N = 23 + 1/128 and 23.5 + 1/128 with spread off and take the oscillator's phase at
-each reference edge over 16384 cycles (3.05 kHz bins), from which the spurs at the first 16 multiples
-of the fraction are read in a Hann-windowed spectrum. The model has no noise source, so these spurs
-come from quantization alone, and they move by a few dB with small changes of the fitted table
-(-49.1 dBc at tt in `make modelbench-tt`, whose table differed from this run's in the fourth digit).
-`make model-response` on the model with its default table gives 0.751, 0.948 and 1.236 MHz at
-loop-gain errors of -20%, 0 and +25% (at commit 8f84bf7, edge-stepped model in Icarus). The DAC carry
-charge at ss and ff, from `signoff sim` without mismatch, is 4.11 and 5.87 fC (3.75 fC at tt). The
-shortest benches at the crossings of the ranges are recorded in `doc/crossings.rst` and the TDC's in
-`doc/tdc.rst`.
+simulated (see `doc/rtl.md`). Every model run prints its count of failed model assertions and a run
+with any gives no figure. The bandwidth and peaking cases start from reset through the sequencer's
+own band search, gain count and measured TDC step at four starts, with tones scaled so that the
+cancelled phase error stays under 0.3 period (at most 0.149 in this run), and each figure is the worst
+of 0.8 and 1.2 GHz with spread and N = 24 without. The lock time is the slowest of 128 runs from reset,
+16 reference delays over the whole reference period at each of four oscillator phases, at 0.8 and
+1.2 GHz with spread; at ss the same 128 runs are repeated with a 45 ps TDC step. The TDC's over-range
+time comes from a timer run of the tdc deck at the corner (5.32, 6.51 and 4.28 ns at tt, ss and ff).
+The depth cases lock from stored calibration at 0.8 and 1.2 GHz with spread, read the monitor's first
+window of 256 triangles (8.2 ms) through the registers, and count the model's own oscillator edges in
+the same quarters. The spur cases lock at N = 23 + 1/128 and 23.5 + 1/128 with spread off and take
+the oscillator's phase at each reference edge over 16384 cycles (3.05 kHz bins). The model has no
+noise source, so these spurs come from quantization alone. The shortest benches at the crossings of the ranges are recorded in
+`doc/crossings.rst` and the TDC's in `doc/tdc.rst`.
 
 Jitter, supply-induced jitter and duty and the logic's flow figures have no bench in the configuration
-yet.
+yet. The short timing run of the reference-domain logic (`make logic-timing`, no placement) is open by
+1.40 ns after repair on this logic (`doc/rtl_timing.md`, run r20).
 
-The same run took 21.1 minutes of wall time on 8 cores, `make deps` and the 529 measurement and unit
-tests (eight test files at once) included, against the project's own bound of 45 minutes. Its benches took
-122 CPU minutes in all. Each bench prints the CPU minutes of its corner:
+The same run took 24.8 minutes of wall time on 8 cores, `make deps` and the 696 measurement and unit
+tests (eight test files at once) included, against the project's own bound of 45 minutes. Its
+`signoff run` took 23.3 minutes. Each bench prints the CPU minutes of its corner:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 16.1 | 14.9 | 19.1 |
-| tdc | 11.8 | 12.3 | 13.0 |
-| model | 4.13 | 4.04 | 4.25 |
-| osc | 3.18 | 3.22 | 3.87 |
-| div | 2.46 | 2.13 | 2.78 |
-| bias | 0.28 | 0.28 | 0.30 |
-| dac, each of 8 samples | 0.10 to 0.15 | | |
-| logic | 2.74 | | |
+| loop | 20.5 | 18.5 | 23.3 |
+| tdc | 14.7 | 13.8 | 15.7 |
+| model | 2.68 | 2.74 | 4.36 |
+| osc | 2.75 | 2.87 | 3.23 |
+| div | 2.18 | 1.93 | 2.10 |
+| tdc crossings | 3.21 | 3.17 | 3.59 |
+| dac, each of 8 samples | 0.08 to 0.18 | | |
+| logic | 3.23 | | |
 
-The loop's minutes are the fits, the settling run (4.22, 3.63 and 5.60 minutes of wall time, 105
-cycles so that the 2 us after the step are logged) and the transistor run (7.34, 6.90 and 7.79
-minutes, about 42 steps a second, so the full 3 us run would take 76 to 85 minutes a corner). The
-model bench's minutes are 3.4 to 3.9 of block fits on transistors, 21 to 24 seconds for the two depth
-cases and under 5 seconds for the other model runs. It used the Verilator build made by `make deps`;
-a bench whose sources are newer builds its own in about a third of a minute.
-The signoff run starts the loop, tdc and model benches first, in the row order of the limits file,
-and the loop at ff ends the run. This machine ran the transistor benches faster than the one that made
-the run at commit 2159afb (55.4 minutes of wall time), where the same benches printed the same figures
-and the tdc bench took 28.5 CPU minutes at tt against 11.8 here.
-
-The signoff run of `.ci/run` at commit 729adb3 took 51.9 minutes of wall time on 8 cores (572 tests),
-over the project's own bound of 45 minutes. Its tdc bench took 46.0, 44.0 and 46.4 CPU minutes at tt,
-ss and ff with the 18 GHz pacer, and set the run's length. Its other benches took about twice their
-minutes above on the same load (loop 35.6, 32.4 and 42.7; model 7.8, 7.5 and 9.1; osc 7.6, 7.7 and
-9.0; div 5.6, 5.2 and 6.9; logic 6.6), and the tdc crossing bench took 9.2.
+The loop's minutes at tt are the fits (4.2), the settling run (3.3), the transistor run (9.1, 50.7
+steps a second, so the full 3 us run would take about 66 minutes a corner), the tail run (3.9) and the
+step model (under a second); ss and ff split alike. The signoff run of `.ci/run` at commit 729adb3 took
+51.9 minutes on another machine of the same size, where the tdc bench alone took 44 to 46 CPU minutes a
+corner, so the wall time depends on the machine as much as on the benches.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
-
-## Tools
-
-The project needs ngspice 45 (with XSPICE and `d_cosim`), Icarus Verilog, Verilator, Yosys, Python 3
-with numpy, scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed stands on the pending list.
 
 ## Use
 
@@ -159,10 +140,9 @@ means that everything that failed stands on the pending list.
 
 ## Closed loop
 
-In the signoff run above, the whole loop on transistors at tt took 7.34 minutes for its ten cycles on
-one core (42.3 steps a second), so the 3 us run would take about 80 minutes a corner, far above the 30
-minutes the specification allows. The loop bench
-therefore uses the two-run form, and prints its own steps per second and the estimate of the full run:
+In the signoff run above, the whole loop on transistors at tt ran at 50.7 steps a second, so the 3 us
+run would take about 66 minutes a corner, far above the 30 minutes the specification allows. The loop
+bench therefore uses the two-run form, and prints its own steps per second and the estimate of the full run:
 
 1. The settling run holds the reference receiver and the TDC as transistors and the logic in
    `d_cosim` (Verilator), with the oscillator and divider as a behavioural stand-in
