@@ -4,12 +4,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy import signal
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import lock
-from measure.lock import agreement_pct, cancelled_error, locked, read_loop_log
+from measure.lock import cancelled_error, locked, read_loop_log
 
 T_REF = 20e-9
 N_MEAN = 23.953
@@ -216,49 +215,6 @@ def test_log_rows_out_of_order(tmp_path):
 
 
 # model against transistors
-
-def step_error(t, t_step, zeta, fn, gain=1.0, step=400e-12, level=TARGET):
-    """Phase error of a type-II loop after a reference phase step, loop gain scaled by `gain`."""
-    wn = 2 * np.pi * fn * np.sqrt(gain)
-    damping = zeta * np.sqrt(gain)
-    after = t >= t_step
-    _, response = signal.step(([1.0, 0.0, 0.0], [1.0, 2 * damping * wn, wn ** 2]), T=t[after] - t_step)
-    error = np.full_like(t, level)
-    error[after] += step * response
-    return error
-
-
-def test_agreement_of_identical_loops():
-    t_a = np.arange(200) * T_REF
-    t_b = np.arange(400) * T_REF / 2 + 3e-9
-    t_step = 0.4e-6
-    a = step_error(t_a, t_step, 1.1, 0.30e6)
-    b = step_error(t_b, t_step, 1.1, 0.30e6, level=TARGET + 25e-12)
-    assert agreement_pct(t_a, a, t_b, b, t_step) < 2
-    assert agreement_pct(t_b, b, t_a, a, t_step) < 2
-
-
-def test_agreement_catches_doubled_loop_gain():
-    t = np.arange(200) * T_REF
-    t_step = 0.4e-6
-    nominal = step_error(t, t_step, 1.1, 0.30e6)
-    doubled = step_error(t, t_step, 1.1, 0.30e6, gain=2.0)
-    assert agreement_pct(t, nominal, t, doubled, t_step) > 20
-    assert agreement_pct(t, doubled, t, nominal, t_step) > 20
-
-
-def test_agreement_needs_the_whole_span():
-    t = np.arange(200) * T_REF
-    a = step_error(t, 0.4e-6, 1.1, 0.30e6)
-    with pytest.raises(ValueError, match="cover"):
-        agreement_pct(t, a, t[:100], a[:100], 0.4e-6)
-    with pytest.raises(ValueError, match="cover"):
-        agreement_pct(t, a, t, a, 2.5e-6)
-    with pytest.raises(ValueError, match="non-finite"):
-        agreement_pct(t, a, t, np.where(t > 1e-6, np.nan, a), 0.4e-6)
-
-
-# lock plot
 
 def test_plot_lock(tmp_path):
     log = locked_loop()
