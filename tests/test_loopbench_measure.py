@@ -459,6 +459,11 @@ def test_cancelled_errors_of_the_first_cycles():
         loop.cancelled_errors(rows, pairs[:2], 1e-9, 3)
 
 
+def start_frequency(rows, osc, ref_rises, code):
+    # as the bench reads the start: the mean frequency over the window up to the code's first move
+    return loop.mean_frequency(osc, *loop.start_window(rows, ref_rises, code))
+
+
 def test_start_frequency_until_the_logic_moves_the_code():
     ref_rises = 100e-9 + fits.T_REF * np.arange(6)
     osc = np.concatenate([np.arange(60e-9, 150e-9, 1 / 1.2e9), 150e-9 + np.arange(1, 200) / 1.1e9])
@@ -466,15 +471,15 @@ def test_start_frequency_until_the_logic_moves_the_code():
     for row in rows:
         row["dac_code"] = 600 if loop.analog_index(row) < 1 else 590
     # the code first moves in row 1, so the stored code ran up to the reference edge of cycle 2
-    assert loop.start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
+    assert start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
     rows[0]["dac_code"] = 512
-    assert loop.start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
+    assert start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
     rows[2]["dac_code"] = 590
     with pytest.raises(fits.BenchError):
-        loop.start_frequency(rows, osc, ref_rises, 600)
+        start_frequency(rows, osc, ref_rises, 600)
     for row in rows:
         row["dac_code"] = 600 if loop.analog_index(row) < 0 else 590
-    assert loop.start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
+    assert start_frequency(rows, osc, ref_rises, 600) == pytest.approx(1.2e9, rel=1e-9)
 
 
 def oscillator_table_frequency(line, code):

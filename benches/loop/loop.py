@@ -739,11 +739,6 @@ def mean_frequency(osc_rises, begin, end):
     return (len(window) - 1) / (window[-1] - window[0])
 
 
-def start_frequency(rows, osc_rises, ref_rises, code):
-    """Oscillator frequency at the stored code over the start window."""
-    return mean_frequency(osc_rises, *start_window(rows, ref_rises, code))
-
-
 def tail_shifts(tail_rises, ref_rises, window, cycles):
     """Relative frequency of the oscillator alone at the stored code in each of the transistor run's
     cycles, against its frequency over the start window."""
