@@ -135,7 +135,8 @@ paper and not simulated. Each held for the plan as written.
        band search.
      - high
      - The DAC spans +/-20% of the mid-code current (1.6 to 2.4 mA at tt), enough for half a band step, the
-       spread and fixed-band supply and temperature drift.
+       spread and a 5% supply fall after the band choice. A temperature move over the whole range after
+       calibration (from -40 C to 125 C, or back) fails: the code reaches a rail and ``lol`` rises.
      - Own row ``drift_hold``: 1 at tt, ss and ff in the signoff run of ``.ci/run`` at commit f86c854 (model bench, fitted
        supply shift over a 100 us ramp, model fitted on schematic block runs). At ss and ff the case falls
        5% from the corner's own supply (own row ``drift_hold_supply``).

@@ -170,7 +170,7 @@ The modulator takes N and the excitation flag from registers. The triangle's out
 
 ## Lock detection
 
-Lock is set after `lock_cycles` consecutive cycles in which the 16-cycle mean of phi is within +/-0.25 output period, the gain is settled and the DAC code is off both rails. The integrator centres the mean phase for any gain, and a loop at a rail slips slowly enough to look settled, so the mean alone is not enough (the design review, RV-9). Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023. The row of an over-range reading held in lock counts as beyond but is left out of the mean, as described under Over-range readings.
+Lock is set after `lock_cycles` consecutive cycles in which the 16-cycle mean of phi is within +/-0.25 output period, the gain is settled and the DAC code is off both rails. The integrator centres the mean phase for any gain, and a loop at a rail slips slowly enough to look settled, so the mean alone is not enough (the design review, RV-9). Once locked, loss of lock is set after four consecutive cycles with phi beyond +/-0.5 period (an invalid code counts as beyond) or at once when the DAC code is at 0 or 1023. The band is chosen only by calibration, so a temperature move over the whole range after it (from -40 C to 125 C, or back) ends this way. An apply with `cal_stored` clear searches the band again. The row of an over-range reading held in lock counts as beyond but is left out of the mean, as described under Over-range readings.
 
 Loss of reference reaches the logic as `lor_async` through two flops, so it acts only on reference edges. When the reference stops, the top module forces the `lock` pin low and the `lol` pin high from the monitor domain. Once the reference returns, the synchronised flag clears lock, sets `lol` and stops the loop. After 16 clean cycles the sequencer presets band and code again and the loop restarts with a discarded first difference, so lock returns only after a complete relock.
 
