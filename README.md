@@ -119,6 +119,13 @@ corner, so the wall time depends on the machine as much as on the benches.
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
+## Tools
+
+The project needs ngspice 45 (with XSPICE and `d_cosim`), Icarus Verilog, Verilator, Yosys, Python 3
+with numpy, scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed stands on the pending list.
+
 ## Use
 
 | Command | What it does |
